@@ -1,0 +1,59 @@
+#include <algorithm>
+
+#include "check/report.h"
+#include "liberty/reader.h"
+#include "project.h"
+#include "session/records.h"
+#include "util.h"
+
+namespace thrycap {
+
+std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::vector<std::string> &names) {
+  std::vector<KitComparison> comparisons;
+  for (const auto &corner : kit_corners()) {
+    LibertyGroup library = read_liberty(kit.liberty(corner.process));
+
+    // the kit file must be the corner it stands for
+    const std::string *voltage = library.attribute("nom_voltage");
+    const std::string *temperature = library.attribute("nom_temperature");
+    if (!voltage || !temperature || parse_number(*voltage, "nom_voltage") != corner.vdd ||
+        parse_number(*temperature, "nom_temperature") != corner.temp)
+      throw Error(kit.liberty(corner.process) + " is not at " + corner.name);
+
+    for (const auto &name : names) {
+      Recipe recipe = load_recipe(name);
+      auto ours = pin_figures(records_at(read_records(records_path(name)), corner.name), recipe.inputs);
+      auto shipped = pin_capacitances(library, recipe.cell);
+      for (const auto &figure : ours) {
+        auto found = shipped.find(figure.pin);
+        if (found == shipped.end()) throw Error("the kit's " + recipe.cell + " has no pin " + figure.pin);
+        comparisons.push_back({name, figure.pin, corner.name, Edge::rise, figure.rise_max, found->second.rise_max});
+        comparisons.push_back({name, figure.pin, corner.name, Edge::fall, figure.fall_max, found->second.fall_max});
+      }
+    }
+  }
+  return comparisons;
+}
+
+int run_check(const Kit &kit, const std::vector<std::string> &names, std::ostream &out, std::ostream &err) {
+  size_t failed = 0;
+  for (const auto &name : names)
+    for (const auto &line : failures(read_records(records_path(name)))) {
+      err << "failed point: " << line << "\n";
+      ++failed;
+    }
+  if (failed) {
+    err << "thrycap check: " << failed << " failed case(s); no figure is given\n";
+    return 1;
+  }
+
+  auto comparisons = kit_comparisons(kit, names);
+  for (const auto &comparison : comparisons)
+    out << comparison.cell << " " << comparison.pin << " " << to_string(comparison.edge) << " at " << comparison.corner
+        << ": ours " << format_number(comparison.ours) << " fF, kit " << format_number(comparison.kit) << " fF, error "
+        << format_number(comparison.error_pct(), 3) << " %\n";
+  out << "kit_median_error_pct = " << format_number(kit_median_error_pct(comparisons), 6) << "\n";
+  return 0;
+}
+
+}  // namespace thrycap

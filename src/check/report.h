@@ -1,0 +1,23 @@
+#pragma once
+
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "check/figures.h"
+#include "kit.h"
+
+namespace thrycap {
+
+// our rise and fall figures beside the kit's at each kit corner; a failed point is an error
+std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::vector<std::string> &names);
+
+std::string capacitance_report(const Kit &kit, const std::vector<std::string> &names);
+
+// prints kit_median_error_pct; fails on any failed point
+int run_check(const Kit &kit, const std::vector<std::string> &names, std::ostream &out, std::ostream &err);
+
+// the make target and commit that a generated file names
+std::string run_name(const std::string &target);
+
+}  // namespace thrycap

@@ -1,0 +1,177 @@
+#include "deck/deck.h"
+
+#include <cmath>
+#include <regex>
+#include <sstream>
+
+#include "util.h"
+
+namespace thrycap {
+
+namespace {
+
+std::string ps(double value) { return format_number(value, 10) + "p"; }
+
+std::string level_expression(double share) {
+  if (share == 0) return "0";
+  if (share == 1) return "{vdd}";
+  return "{" + format_number(share, 10) + "*vdd}";
+}
+
+std::string source_name(const std::string &pin) { return "v" + lower(pin); }
+
+std::string template_text(const std::string &dir, const std::string &file) {
+  return read_text(dir + "/" + file);
+}
+
+}  // namespace
+
+std::string OptionSet::options() const {
+  return "klu method=" + method + " reltol=" + format_number(reltol) + " chgtol=" + format_number(chgtol);
+}
+
+// chosen by the convergence test: half the ramp step and half reltol move no value by 0.25 %
+OptionSet first_options() { return {"first", "trap", 1e-4, 1e-18, 10}; }
+
+OptionSet retry_options() { return {"retry", "gear", 1e-4, 1e-18, 40}; }
+
+std::string fill(std::string text, const std::map<std::string, std::string> &values) {
+  for (const auto &[key, value] : values) {
+    std::string mark = "@" + key + "@";
+    for (auto at = text.find(mark); at != std::string::npos; at = text.find(mark, at + value.size()))
+      text.replace(at, mark.size(), value);
+  }
+  static const std::regex unfilled("@[A-Z_]+@");
+  std::smatch match;
+  if (std::regex_search(text, match, unfilled)) throw Error("deck template leaves " + match.str() + " unfilled");
+  return text;
+}
+
+Timeline make_timeline(const Recipe &recipe, const Thresholds &thresholds, double transition_ps,
+                       int ramp_segments) {
+  if (ramp_segments < 1) throw Error("a ramp needs at least one segment");
+  Timeline timeline;
+  std::map<std::string, double> level;
+  for (const auto &pin : recipe.inputs) {
+    level[pin] = 0;
+    timeline.waves[pin].push_back({0, 0});
+  }
+
+  int measured = 0;
+  for (size_t k = 0; k < recipe.steps.size(); ++k) {
+    const Step &step = recipe.steps[k];
+    double start = timeline.first_step_ps + k * recipe.period_ps;
+    double from_level = level.at(step.pin);
+    double to_level = 1 - from_level;
+    Edge edge = to_level > from_level ? Edge::rise : Edge::fall;
+
+    double low_pct = edge == Edge::rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall;
+    double high_pct = edge == Edge::rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall;
+    double ramp = transition_ps / ((high_pct - low_pct) / 100);
+    if (ramp >= recipe.period_ps / 2)
+      throw Error(recipe.name + ": a ramp of " + format_number(ramp) + " ps does not settle within the step");
+
+    if (step.kase) {
+      Measure measure;
+      measure.index = ++measured;
+      measure.pin = step.pin;
+      measure.edge = edge;
+      measure.kase = *step.kase;
+      measure.facing = recipe.facing_node(step.pin, edge);
+      measure.start_ps = start;
+      if (edge == Edge::rise) {
+        measure.from_ps = start + ramp * low_pct / 100;
+        measure.to_ps = start + ramp * high_pct / 100;
+        measure.swing_share = (high_pct - low_pct) / 100;
+      } else {
+        measure.from_ps = start + ramp * (1 - high_pct / 100);
+        measure.to_ps = start + ramp * (1 - low_pct / 100);
+        measure.swing_share = -(high_pct - low_pct) / 100;
+      }
+      measure.before_ps = start - 1;
+      measure.after_ps = start + recipe.period_ps - 1;
+      measure.levels["vdd"] = 1;
+      for (const auto &[pin, value] : level) measure.levels[lower(pin)] = value;
+      timeline.measures.push_back(measure);
+    }
+
+    auto &wave = timeline.waves[step.pin];
+    wave.push_back({start, from_level});
+    for (int j = 1; j <= ramp_segments; ++j)
+      wave.push_back({start + ramp * j / ramp_segments, from_level + (to_level - from_level) * j / ramp_segments});
+    level[step.pin] = to_level;
+  }
+
+  timeline.stop_ps = timeline.first_step_ps + recipe.steps.size() * recipe.period_ps;
+  return timeline;
+}
+
+std::string circuit_deck(const std::string &template_dir, const Recipe &recipe, const Timeline &timeline,
+                         const OptionSet &options, const CircuitDeck &circuit) {
+  std::ostringstream includes;
+  for (const auto &line : circuit.includes) includes << line << "\n";
+
+  std::ostringstream ports;
+  for (size_t i = 0; i < circuit.ports.size(); ++i) ports << (i ? " " : "") << lower(circuit.ports[i]);
+
+  std::ostringstream sources;
+  for (const auto &[pin, wave] : timeline.waves) {
+    sources << source_name(pin) << " " << lower(pin) << " 0 pwl(";
+    for (size_t i = 0; i < wave.size(); ++i)
+      sources << (i ? " " : "") << ps(wave[i].first) << " " << level_expression(wave[i].second);
+    sources << ")\n";
+  }
+
+  return fill(template_text(template_dir, "circuit.sp"),
+              {{"NAME", recipe.name},
+               {"CORNER", circuit.corner},
+               {"OPTION_SET", options.name},
+               {"INCLUDES", trim(includes.str())},
+               {"OPTIONS", options.options()},
+               {"PORTS", ports.str()},
+               {"CELL", recipe.cell},
+               {"SUPPLY_RAMP", ps(timeline.supply_ramp_ps)},
+               {"SOURCES", trim(sources.str())}});
+}
+
+MeasureNames names_of(const Measure &measure) {
+  std::string suffix = std::to_string(measure.index);
+  MeasureNames names{"charge" + suffix, "before" + suffix, "after" + suffix, {}};
+  int k = 0;
+  for (const auto &entry : measure.levels) names.levels[entry.first] = "level" + suffix + "_" + std::to_string(k++);
+  return names;
+}
+
+std::string point_block(const std::string &template_dir, const Timeline &timeline, const Point &point, int index,
+                        bool alone) {
+  std::ostringstream measures;
+  for (const auto &measure : timeline.measures) {
+    MeasureNames names = names_of(measure);
+    std::string node = "v(xdut." + lower(measure.facing) + ")";
+    measures << "meas tran " << names.charge << " integ i(" << source_name(measure.pin) << ") from=" << ps(measure.from_ps)
+             << " to=" << ps(measure.to_ps) << "\n";
+    for (const auto &[net, name] : names.levels)
+      measures << "meas tran " << name << " find v(" << net << ") at=" << ps(measure.before_ps) << "\n";
+    measures << "meas tran " << names.before << " find " << node << " at=" << ps(measure.before_ps) << "\n";
+    measures << "meas tran " << names.after << " find " << node << " at=" << ps(measure.after_ps) << "\n";
+  }
+
+  std::string setup;
+  if (!alone)
+    setup = "alterparam vdd=" + format_number(point.vdd, 10) + "\nreset\noption temp=" +
+            format_number(point.temp, 10);
+
+  // a large print step, so the step limit comes from the ramp knots and not from tran
+  return fill(template_text(template_dir, "point.sp"), {{"SETUP", setup},
+                                                        {"INDEX", std::to_string(index)},
+                                                        {"TSTEP", ps(20)},
+                                                        {"TSTOP", ps(timeline.stop_ps)},
+                                                        {"MEASURES", trim(measures.str())}});
+}
+
+std::string session_deck(const std::string &template_dir, const std::string &name, const std::string &osdi,
+                         const std::string &body) {
+  return fill(template_text(template_dir, "session.sp"), {{"NAME", name}, {"OSDI", osdi}, {"BODY", trim(body)}});
+}
+
+}  // namespace thrycap

@@ -1,0 +1,82 @@
+#include "kit.h"
+
+#include <filesystem>
+#include <regex>
+
+#include "util.h"
+
+namespace thrycap {
+
+namespace {
+
+std::string root_of(const std::string &variable) {
+  std::string value = environment(variable);
+  if (value.empty()) throw Error(variable + " is not set");
+  return value;
+}
+
+std::string existing(const std::string &path) {
+  if (!std::filesystem::exists(path)) throw Error("kit file " + path + " does not exist");
+  return path;
+}
+
+std::string upper_process(const std::string &process) {
+  if (process == "tt") return "TT";
+  if (process == "ff") return "FF";
+  if (process == "ss") return "SS";
+  throw Error("unknown process '" + process + "'");
+}
+
+std::string library_flavour(const std::string &flavour) {
+  if (flavour == "R") return "RVT";
+  if (flavour == "L") return "LVT";
+  if (flavour == "SL") return "SLVT";
+  throw Error("unknown flavour '" + flavour + "'");
+}
+
+}  // namespace
+
+Kit asap7_kit(const std::string &flavour) {
+  std::string pdk = root_of("PDK_ROOT") + "/asap7";
+  std::string platform = root_of("FLOW_HOME") + "/platforms/asap7";
+  library_flavour(flavour);
+
+  Kit kit;
+  kit.flavour = flavour;
+  kit.netlist = existing(pdk + "/netlist/asap7sc7p5t_28_" + flavour + ".sp");
+  kit.lef = existing(platform + "/lef/asap7sc7p5t_28_" + flavour + "_1x_220121a.lef");
+  kit.osdi = existing(pdk + "/models/osdi/bsimcmg.osdi");
+  return kit;
+}
+
+std::string Kit::model(const std::string &process) const {
+  return existing(root_of("PDK_ROOT") + "/asap7/models/ngspice/7nm_" + upper_process(process) + ".pm");
+}
+
+std::string Kit::liberty(const std::string &process) const {
+  return existing(root_of("FLOW_HOME") + "/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_" + library_flavour(flavour) +
+                  "_" + upper_process(process) + "_nldm_220123.lib");
+}
+
+Corner corner_from_name(const std::string &name) {
+  static const std::regex pattern(R"(^(tt|ff|ss)_(\d+)p(\d+)v_(m?)(\d+)c$)");
+  std::smatch match;
+  if (!std::regex_match(name, match, pattern)) throw Error("corner name '" + name + "' is not of the form tt_0p70v_25c");
+
+  Corner corner;
+  corner.name = name;
+  corner.process = match[1];
+  corner.vdd = parse_number(match[2].str() + "." + match[3].str(), "supply of " + name);
+  corner.temp = parse_number(match[5], "temperature of " + name) * (match[4].length() ? -1 : 1);
+  return corner;
+}
+
+std::vector<Corner> kit_corners() {
+  return {corner_from_name("tt_0p70v_25c"), corner_from_name("ff_0p77v_0c"), corner_from_name("ss_0p63v_100c")};
+}
+
+Point point_of(const Corner &corner) {
+  return Point{corner.process, corner.vdd, corner.temp, corner.name};
+}
+
+}  // namespace thrycap

@@ -1,0 +1,47 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "types.h"
+
+namespace thrycap {
+
+// one Liberty group, with quoted values stored without their quotes
+struct LibertyGroup {
+  std::string type;
+  std::vector<std::string> args;
+  std::vector<std::pair<std::string, std::string>> simple;
+  std::vector<std::pair<std::string, std::vector<std::string>>> complex;
+  std::vector<LibertyGroup> groups;
+  int line = 0;
+
+  // where the group and each attribute were read, for messages
+  std::string source;
+  std::vector<int> simple_lines;
+  std::vector<int> complex_lines;
+
+  const std::string *attribute(const std::string &name) const;
+  const std::vector<std::string> *complex_attribute(const std::string &name) const;
+  std::vector<const LibertyGroup *> children(const std::string &type) const;
+  const LibertyGroup *child(const std::string &type, const std::string &arg) const;
+
+  // "file:line" of an attribute, or of the group when the attribute is absent
+  std::string where(const std::string &name = "") const;
+};
+
+LibertyGroup parse_liberty(const std::string &text, const std::string &source);
+LibertyGroup read_liberty(const std::string &path);
+
+Thresholds read_thresholds(const LibertyGroup &library);
+
+// input pins of one cell, keyed by pin name
+std::map<std::string, PinCapacitance> pin_capacitances(const LibertyGroup &library,
+                                                       const std::string &cell);
+
+// width times height of a MACRO's SIZE, in square microns
+double lef_area(const std::string &lef_path, const std::string &cell);
+
+}  // namespace thrycap

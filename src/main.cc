@@ -1,0 +1,169 @@
+#include <algorithm>
+#include <filesystem>
+#include <iostream>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "check/direct.h"
+#include "check/figures.h"
+#include "check/report.h"
+#include "kit.h"
+#include "liberty/reader.h"
+#include "liberty/writer.h"
+#include "netlist/prepare.h"
+#include "project.h"
+#include "session/records.h"
+#include "session/session.h"
+#include "util.h"
+
+using namespace thrycap;
+
+namespace {
+
+const char *usage =
+    "usage: thrycap netlist CELL OUT\n"
+    "       thrycap session CELL [--corner NAME]... [--point PROCESS:VDD:TEMP]... [--alone] [--out DIR]\n"
+    "       thrycap liberty CELL CORNER OUT\n"
+    "       thrycap report OUT CELL...\n"
+    "       thrycap check CELL...\n"
+    "       thrycap direct CELL\n";
+
+struct Arguments {
+  std::vector<std::string> words;
+  std::multimap<std::string, std::string> options;
+  std::vector<std::string> flags;
+
+  std::vector<std::string> all(const std::string &name) const {
+    std::vector<std::string> values;
+    auto range = options.equal_range(name);
+    for (auto it = range.first; it != range.second; ++it) values.push_back(it->second);
+    return values;
+  }
+  bool flag(const std::string &name) const { return std::find(flags.begin(), flags.end(), name) != flags.end(); }
+};
+
+Arguments parse_arguments(int argc, char **argv, const std::vector<std::string> &with_value) {
+  Arguments arguments;
+  for (int i = 2; i < argc; ++i) {
+    std::string word = argv[i];
+    if (starts_with(word, "--")) {
+      if (std::find(with_value.begin(), with_value.end(), word) != with_value.end()) {
+        if (i + 1 >= argc) throw Error(word + " needs a value");
+        arguments.options.insert({word, argv[++i]});
+      } else {
+        arguments.flags.push_back(word);
+      }
+    } else {
+      arguments.words.push_back(word);
+    }
+  }
+  return arguments;
+}
+
+Point point_from_text(const std::string &text) {
+  auto first = text.find(':');
+  auto second = text.find(':', first == std::string::npos ? first : first + 1);
+  if (first == std::string::npos || second == std::string::npos)
+    throw Error("point '" + text + "' is not PROCESS:VDD:TEMP");
+  Point point;
+  point.process = text.substr(0, first);
+  point.vdd = parse_number(text.substr(first + 1, second - first - 1), "supply of point " + text);
+  point.temp = parse_number(text.substr(second + 1), "temperature of point " + text);
+  return point;
+}
+
+void print_failures(const std::vector<Record> &records) {
+  for (const auto &line : failures(records)) std::cerr << "thrycap: failed point: " << line << "\n";
+}
+
+int command_netlist(const Arguments &arguments) {
+  if (arguments.words.size() != 2) throw Error(usage);
+  Kit kit = asap7_kit();
+  Recipe recipe = load_recipe(arguments.words[0]);
+  write_text(arguments.words[1], prepare_netlist(read_text(kit.netlist), recipe.cell));
+  return 0;
+}
+
+int command_session(const Arguments &arguments) {
+  if (arguments.words.size() != 1) throw Error(usage);
+  std::string name = arguments.words[0];
+  Kit kit = asap7_kit();
+
+  std::vector<Point> points;
+  for (const auto &corner : arguments.all("--corner")) points.push_back(point_of(corner_from_name(corner)));
+  for (const auto &text : arguments.all("--point")) points.push_back(point_from_text(text));
+  std::string out = arguments.all("--out").empty() ? "build/runs/" + name : arguments.all("--out").back();
+  std::string netlist = arguments.all("--netlist").empty() ? netlist_path(name) : arguments.all("--netlist").back();
+
+  SessionPlan plan = cell_plan(kit, name, netlist, points, out);
+  plan.alone = arguments.flag("--alone");
+  auto records = run_session(plan);
+  write_records(out + "/records.json", records);
+  print_failures(records);
+  return 0;
+}
+
+// a cell with a failed point is left out of the file, which says so; thrycap check fails on it
+int command_liberty(const Arguments &arguments) {
+  if (arguments.words.size() != 3) throw Error(usage);
+  std::string name = arguments.words[0];
+  Corner corner = corner_from_name(arguments.words[1]);
+  Kit kit = asap7_kit();
+  Recipe recipe = load_recipe(name);
+  auto records = records_at(read_records(records_path(name)), corner.name);
+
+  auto failed = failures(records);
+  if (!failed.empty()) {
+    print_failures(records);
+    std::string text = "/* " + name + " is left out at " + corner.name + ": " + std::to_string(failed.size()) +
+                       " failed case(s), first: " + failed.front() + " */\n";
+    write_text(arguments.words[2], text);
+    return 0;
+  }
+
+  LibraryCell cell{&recipe, lef_area(kit.lef, recipe.cell), pin_figures(records, recipe.inputs)};
+  write_text(arguments.words[2], write_library("thrycap_" + corner.name, corner, kit_thresholds(kit), {cell}));
+  return 0;
+}
+
+int command_report(const Arguments &arguments) {
+  if (arguments.words.size() < 2) throw Error(usage);
+  std::vector<std::string> names(arguments.words.begin() + 1, arguments.words.end());
+  write_text(arguments.words[0], capacitance_report(asap7_kit(), names));
+  return 0;
+}
+
+int command_check(const Arguments &arguments) {
+  if (arguments.words.empty()) throw Error(usage);
+  return run_check(asap7_kit(), arguments.words, std::cout, std::cerr);
+}
+
+int command_direct(const Arguments &arguments) {
+  if (arguments.words.size() != 1) throw Error(usage);
+  return run_direct(asap7_kit(), arguments.words[0], std::cout, std::cerr);
+}
+
+}  // namespace
+
+int main(int argc, char **argv) {
+  if (argc < 2) {
+    std::cerr << usage;
+    return 2;
+  }
+  std::string command = argv[1];
+  try {
+    Arguments arguments = parse_arguments(argc, argv, {"--corner", "--point", "--out", "--netlist"});
+    if (command == "netlist") return command_netlist(arguments);
+    if (command == "session") return command_session(arguments);
+    if (command == "liberty") return command_liberty(arguments);
+    if (command == "report") return command_report(arguments);
+    if (command == "check") return command_check(arguments);
+    if (command == "direct") return command_direct(arguments);
+    std::cerr << usage;
+    return 2;
+  } catch (const std::exception &error) {
+    std::cerr << "thrycap " << command << ": " << error.what() << "\n";
+    return 1;
+  }
+}

@@ -1,0 +1,85 @@
+#include "netlist/prepare.h"
+
+#include <regex>
+#include <sstream>
+
+#include "types.h"
+#include "util.h"
+
+namespace thrycap {
+
+namespace {
+
+std::string subckt_name(const std::string &line) {
+  auto words = split(line);
+  return words.size() > 1 ? words[1] : "";
+}
+
+std::string strip_notes(const std::string &line) {
+  static const std::regex note(R"(\s*\$\S*)");
+  return std::regex_replace(line, note, "");
+}
+
+std::string prepare_device(const std::string &line) {
+  static const std::regex width(R"(\s[Ww]=\S+)");
+  return "N" + std::regex_replace(line, width, "");
+}
+
+}  // namespace
+
+std::string prepare_netlist(const std::string &kit_text, const std::string &cell) {
+  std::istringstream in(kit_text);
+  std::ostringstream out;
+  const std::string parasitic_prefix = "PM_" + cell + "%";
+  bool inside = false;
+  bool found = false;
+  bool device = false;  // continuation lines belong to a MOSFET line
+  std::string line;
+
+  while (std::getline(in, line)) {
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    std::string low = lower(line);
+
+    if (starts_with(low, ".subckt ")) {
+      std::string name = subckt_name(line);
+      inside = name == cell || starts_with(name, parasitic_prefix);
+      if (name == cell) found = true;
+    }
+    if (!inside) continue;
+
+    if (starts_with(line, "+")) {
+      std::string rest = trim(strip_notes(line.substr(1)));
+      if (device) rest = std::regex_replace(rest, std::regex(R"((^|\s)[Ww]=\S+)"), "");
+      if (!trim(rest).empty()) out << "+ " << trim(rest) << "\n";
+    } else {
+      device = !line.empty() && (line[0] == 'M' || line[0] == 'm');
+      std::string clean = strip_notes(line);
+      if (device) clean = prepare_device(clean);
+      out << clean << "\n";
+    }
+
+    if (starts_with(low, ".ends")) inside = false;
+  }
+
+  if (!found) throw Error("cell " + cell + " is not in the kit netlist");
+  return out.str();
+}
+
+std::vector<std::string> subckt_ports(const std::string &netlist_text, const std::string &cell) {
+  std::istringstream in(netlist_text);
+  std::string line;
+  while (std::getline(in, line)) {
+    if (!starts_with(lower(line), ".subckt ")) continue;
+    auto words = split(line);
+    if (words.size() < 2 || words[1] != cell) continue;
+
+    // the port list may continue on + lines
+    std::vector<std::string> ports(words.begin() + 2, words.end());
+    while (std::getline(in, line) && starts_with(line, "+"))
+      for (auto &word : split(line.substr(1))) ports.push_back(word);
+    return ports;
+  }
+  throw Error("cell " + cell + " has no .subckt line");
+}
+
+}  // namespace thrycap

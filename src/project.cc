@@ -1,0 +1,42 @@
+#include "project.h"
+
+#include <algorithm>
+#include <filesystem>
+
+#include "liberty/reader.h"
+#include "netlist/prepare.h"
+#include "util.h"
+
+namespace thrycap {
+
+std::string recipe_path(const std::string &name) { return "cells/" + name + ".toml"; }
+std::string netlist_path(const std::string &name) { return "build/netlist/" + name + ".sp"; }
+std::string records_path(const std::string &name) { return "build/runs/" + name + "/records.json"; }
+std::string corner_library_path(const std::string &corner) { return "build/liberty/thrycap_" + corner + ".lib"; }
+
+Recipe load_recipe(const std::string &name) {
+  Recipe recipe = read_recipe(recipe_path(name));
+  if (recipe.name != name) throw Error(recipe_path(name) + " names the cell " + recipe.name);
+  return recipe;
+}
+
+Thresholds kit_thresholds(const Kit &kit) { return read_thresholds(read_liberty(kit.liberty("tt"))); }
+
+SessionPlan cell_plan(const Kit &kit, const std::string &name, const std::string &netlist,
+                      const std::vector<Point> &points, const std::string &run_dir) {
+  SessionPlan plan;
+  plan.recipe = load_recipe(name);
+  plan.ports = subckt_ports(read_text(netlist), plan.recipe.cell);
+  for (const auto &pin : plan.recipe.inputs)
+    if (std::find(plan.ports.begin(), plan.ports.end(), pin) == plan.ports.end())
+      throw Error(name + ": input " + pin + " is not a port of " + plan.recipe.cell);
+  plan.thresholds = kit_thresholds(kit);
+  plan.osdi = kit.osdi;
+  plan.netlist = std::filesystem::absolute(netlist).string();
+  for (const auto &point : points) plan.models[point.process] = kit.model(point.process);
+  plan.points = points;
+  plan.run_dir = run_dir;
+  return plan;
+}
+
+}  // namespace thrycap

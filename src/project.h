@@ -1,0 +1,26 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "deck/recipe.h"
+#include "kit.h"
+#include "session/session.h"
+#include "types.h"
+
+namespace thrycap {
+
+// where the project keeps each cell's files, relative to its root
+std::string recipe_path(const std::string &name);
+std::string netlist_path(const std::string &name);
+std::string records_path(const std::string &name);
+std::string corner_library_path(const std::string &corner);
+
+Recipe load_recipe(const std::string &name);
+Thresholds kit_thresholds(const Kit &kit);
+
+// a session over the prepared netlist of a cell
+SessionPlan cell_plan(const Kit &kit, const std::string &name, const std::string &netlist,
+                      const std::vector<Point> &points, const std::string &run_dir);
+
+}  // namespace thrycap

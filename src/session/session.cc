@@ -1,0 +1,278 @@
+#include "session/session.h"
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <regex>
+#include <sstream>
+
+#include "util.h"
+
+namespace thrycap {
+
+namespace {
+
+constexpr double level_tolerance = 1e-3;  // V
+constexpr double switching_share = 0.9;
+constexpr double held_share = 0.1;
+
+std::string shell_quote(const std::string &text) {
+  std::string quoted = "'";
+  for (char c : text) quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
+  return quoted + "'";
+}
+
+std::string run_ngspice(const std::string &dir, const std::string &deck) {
+  std::string output = deck.substr(0, deck.rfind('.')) + ".out";
+  std::string command = "cd " + shell_quote(dir) + " && ngspice -b " + shell_quote(deck) + " > " +
+                        shell_quote(output) + " 2>&1";
+  int status = std::system(command.c_str());
+  if (status == -1 || (WIFEXITED(status) && WEXITSTATUS(status) == 127))
+    throw Error("ngspice could not be started for " + dir + "/" + deck);
+  return read_text(dir + "/" + output);
+}
+
+bool is_complaint(const std::string &line) {
+  static const std::regex complaint(R"(error|fail|abort|too small|singular|not found|no such|cannot)",
+                                    std::regex::icase);
+  return std::regex_search(line, complaint);
+}
+
+std::string first_lines(const std::vector<std::string> &lines, size_t count) {
+  std::string text;
+  for (size_t i = 0; i < lines.size() && i < count; ++i) text += (i ? " | " : "") + lines[i];
+  return text;
+}
+
+}  // namespace
+
+std::map<int, PointOutput> parse_output(const std::string &text) {
+  static const std::regex begin(R"(^thrycap point (\d+)\s*$)");
+  static const std::regex end(R"(^thrycap end (\d+)\s*$)");
+  static const std::regex value(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+))");
+
+  std::map<int, PointOutput> points;
+  std::istringstream in(text);
+  std::string line;
+  int current = -1;
+  std::smatch match;
+  while (std::getline(in, line)) {
+    if (std::regex_match(line, match, begin)) {
+      current = std::stoi(match[1]);
+      points[current];
+      continue;
+    }
+    if (std::regex_match(line, match, end)) {
+      if (std::stoi(match[1]) == current) points[current].ended = true;
+      current = -1;
+      continue;
+    }
+    if (current < 0) continue;
+    if (std::regex_search(line, match, value)) {
+      char *stop = nullptr;
+      std::string number = match[2];
+      double parsed = std::strtod(number.c_str(), &stop);
+      if (stop != number.c_str() && *stop == '\0') {
+        points[current].values[match[1]] = parsed;
+        continue;
+      }
+    }
+    if (is_complaint(line)) points[current].messages.push_back(trim(line));
+  }
+  return points;
+}
+
+std::vector<Record> evaluate_point(const SessionPlan &plan, const Timeline &timeline, const Point &point,
+                                   const PointOutput &output, const std::vector<std::string> &global_messages) {
+  std::vector<Record> records;
+  std::string ngspice_words = first_lines(output.messages.empty() ? global_messages : output.messages, 3);
+
+  for (const auto &measure : timeline.measures) {
+    Record record;
+    record.cell = plan.recipe.name;
+    record.pin = measure.pin;
+    record.edge = measure.edge;
+    record.kase = measure.kase;
+    record.point = point;
+    record.transients = 1;
+
+    MeasureNames names = names_of(measure);
+    auto value = [&](const std::string &name, double &into) {
+      auto found = output.values.find(name);
+      if (found == output.values.end() || !std::isfinite(found->second)) return false;
+      into = found->second;
+      return true;
+    };
+
+    std::vector<std::string> problems;
+    if (!output.ended) problems.push_back("the transient did not finish");
+
+    // levels before the ramp
+    for (const auto &[net, name] : names.levels) {
+      double level = 0;
+      double intended = measure.levels.at(net) * point.vdd;
+      if (!value(name, level))
+        problems.push_back("v(" + net + ") was not measured");
+      else if (std::fabs(level - intended) > level_tolerance)
+        problems.push_back("v(" + net + ") = " + format_number(level) + " V where " + format_number(intended) +
+                           " V was meant");
+    }
+
+    // facing node, settled level after the step against the level before it
+    double before = 0, after = 0;
+    if (value(names.before, before) && value(names.after, after)) {
+      record.facing_move = std::fabs(after - before) / point.vdd;
+      bool switching = measure.kase == Case::switching;
+      if (switching ? !(record.facing_move > switching_share) : !(record.facing_move < held_share))
+        problems.push_back("facing node " + measure.facing + " moved " + format_number(100 * record.facing_move, 3) +
+                           " % of the supply, not " + (switching ? "over 90 %" : "under 10 %"));
+    } else {
+      problems.push_back("facing node " + measure.facing + " was not measured");
+    }
+
+    // charge over swing
+    double charge = 0;
+    if (!value(names.charge, charge)) {
+      problems.push_back("charge was not measured");
+    } else {
+      record.value_ff = -charge / (measure.swing_share * point.vdd) * 1e15;
+      if (!(record.value_ff > 0)) problems.push_back("capacitance " + format_number(record.value_ff) + " fF is not positive");
+    }
+
+    record.ok = problems.empty();
+    if (!record.ok) {
+      record.value_ff = 0;
+      record.message = first_lines(problems, problems.size());
+      if (!ngspice_words.empty()) record.message += "; ngspice: " + ngspice_words;
+    }
+    records.push_back(record);
+  }
+  return records;
+}
+
+namespace {
+
+struct Pass {
+  std::vector<std::vector<Record>> points;  // records of each point, in plan order
+};
+
+std::vector<std::string> includes_for(const SessionPlan &plan, const Point &point, bool alone) {
+  if (!plan.header.empty()) return {".include " + plan.header, ".include " + plan.netlist};
+  auto model = plan.models.find(point.process);
+  if (model == plan.models.end()) throw Error("no model file for process " + point.process);
+  std::vector<std::string> lines = {".param vdd=" + format_number(point.vdd, 10), ".include " + model->second,
+                                    ".include " + plan.netlist};
+  if (alone) lines.push_back(".temp " + format_number(point.temp, 10));
+  return lines;
+}
+
+// one deck for the given points: a circuit per process loaded once with source, or one circuit a point
+std::vector<std::vector<Record>> run_pass(const SessionPlan &plan, const OptionSet &options,
+                                          const std::vector<size_t> &which) {
+  Timeline timeline = make_timeline(plan.recipe, plan.thresholds, plan.transition_ps, options.ramp_segments);
+  std::ostringstream body;
+  std::map<int, size_t> index_of;
+  int index = 0;
+
+  auto add_circuit = [&](const std::string &file, const Point &point, const std::string &label) {
+    CircuitDeck circuit{label, includes_for(plan, point, plan.alone), plan.ports};
+    write_text(plan.run_dir + "/" + file, circuit_deck(plan.template_dir, plan.recipe, timeline, options, circuit));
+    body << "source " << file << "\n";
+  };
+
+  if (plan.alone) {
+    for (size_t k : which) {
+      const Point &point = plan.points[k];
+      add_circuit("circuit_" + options.name + "_" + std::to_string(k) + ".sp", point,
+                  point.name.empty() ? point.process : point.name);
+      body << point_block(plan.template_dir, timeline, point, ++index, true) << "\n";
+      index_of[index] = k;
+    }
+  } else {
+    std::vector<std::string> processes;
+    for (size_t k : which)
+      if (std::find(processes.begin(), processes.end(), plan.points[k].process) == processes.end())
+        processes.push_back(plan.points[k].process);
+    for (const auto &process : processes) {
+      bool loaded = false;
+      for (size_t k : which) {
+        const Point &point = plan.points[k];
+        if (point.process != process) continue;
+        if (!loaded) add_circuit("circuit_" + options.name + "_" + process + ".sp", point, process);
+        loaded = true;
+        body << point_block(plan.template_dir, timeline, point, ++index, false) << "\n";
+        index_of[index] = k;
+      }
+    }
+  }
+
+  std::string deck = "session_" + options.name + ".sp";
+  write_text(plan.run_dir + "/" + deck, session_deck(plan.template_dir, plan.recipe.name, plan.osdi, body.str()));
+  std::string text = run_ngspice(plan.run_dir, deck);
+
+  // complaints outside every point block, such as a circuit that did not load
+  std::vector<std::string> global;
+  {
+    std::istringstream in(text);
+    std::string line;
+    bool inside = false;
+    while (std::getline(in, line)) {
+      if (starts_with(line, "thrycap point ")) inside = true;
+      else if (starts_with(line, "thrycap end ")) inside = false;
+      else if (!inside && is_complaint(line)) global.push_back(trim(line));
+    }
+  }
+
+  auto outputs = parse_output(text);
+  std::vector<std::vector<Record>> results(plan.points.size());
+  for (const auto &[number, k] : index_of)
+    results[k] = evaluate_point(plan, timeline, plan.points[k], outputs[number], global);
+  return results;
+}
+
+bool point_ok(const std::vector<Record> &records) {
+  return std::all_of(records.begin(), records.end(), [](const Record &record) { return record.ok; });
+}
+
+}  // namespace
+
+std::vector<Record> run_session(const SessionPlan &plan) {
+  if (plan.points.empty()) throw Error(plan.recipe.name + ": a session needs at least one point");
+  std::filesystem::create_directories(plan.run_dir);
+
+  std::vector<size_t> all(plan.points.size());
+  for (size_t k = 0; k < all.size(); ++k) all[k] = k;
+  auto results = run_pass(plan, plan.first, all);
+
+  std::vector<size_t> failed;
+  for (size_t k = 0; k < results.size(); ++k)
+    if (!point_ok(results[k])) failed.push_back(k);
+
+  if (!failed.empty()) {
+    auto retried = run_pass(plan, plan.retry, failed);
+    for (size_t k : failed) {
+      std::string first_message;
+      for (const auto &record : results[k])
+        if (!record.ok && first_message.empty()) first_message = record.message;
+      results[k] = retried[k];
+      for (auto &record : results[k]) {
+        record.transients = 2;
+        if (!record.ok) record.message = "failed twice; first run: " + first_message + "; retry: " + record.message;
+      }
+      // a point that fails twice gives no value to any of its cases
+      if (!point_ok(results[k]))
+        for (auto &record : results[k])
+          if (record.ok) {
+            record.ok = false;
+            record.value_ff = 0;
+            record.message = "another case of this transient failed twice";
+          }
+    }
+  }
+
+  std::vector<Record> records;
+  for (auto &point : results) records.insert(records.end(), point.begin(), point.end());
+  return records;
+}
+
+}  // namespace thrycap

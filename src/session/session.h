@@ -1,0 +1,46 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "deck/deck.h"
+#include "deck/recipe.h"
+#include "types.h"
+
+namespace thrycap {
+
+struct SessionPlan {
+  Recipe recipe;
+  std::vector<std::string> ports;
+  Thresholds thresholds;
+  double transition_ps = input_transition_ps;
+  std::string osdi;
+  std::string netlist;
+  std::map<std::string, std::string> models;  // process -> model file
+  std::string header;  // a deck header with model, .temp and vdd; used instead of models when set
+  std::vector<Point> points;
+  bool alone = false;  // every point in a deck of its own, with .temp and .param vdd
+  std::string run_dir;
+  std::string template_dir = "decks";
+  OptionSet first = first_options();
+  OptionSet retry = retry_options();
+};
+
+// every point of the plan, retried once with the second option set where it fails;
+// a point that fails twice is returned as failed records, never with a value
+std::vector<Record> run_session(const SessionPlan &plan);
+
+// the values that ngspice printed for each point, and its complaints
+struct PointOutput {
+  std::map<std::string, double> values;
+  std::vector<std::string> messages;
+  bool ended = false;
+};
+std::map<int, PointOutput> parse_output(const std::string &text);
+
+// one point's records from its output; the checks of level, facing node and sign apply
+std::vector<Record> evaluate_point(const SessionPlan &plan, const Timeline &timeline, const Point &point,
+                                   const PointOutput &output, const std::vector<std::string> &global_messages);
+
+}  // namespace thrycap

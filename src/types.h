@@ -1,0 +1,71 @@
+#pragma once
+
+#include <map>
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace thrycap {
+
+struct Error : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+enum class Edge { rise, fall };
+
+// switching: the facing node moves with the pin; held: it is kept still;
+// single: no state moves the facing node on this edge, so there is one case
+enum class Case { switching, held, single };
+
+const char *to_string(Edge edge);
+const char *to_string(Case kase);
+Edge edge_from(const std::string &text);
+Case case_from(const std::string &text);
+
+// one supply, temperature and model corner; name is set for a named corner
+struct Point {
+  std::string process;  // tt, ff or ss
+  double vdd = 0;
+  double temp = 0;
+  std::string name;
+};
+
+struct Corner {
+  std::string name;
+  std::string process;
+  double vdd = 0;
+  double temp = 0;
+};
+
+// slew and delay thresholds of a Liberty header, in percent of the supply
+struct Thresholds {
+  double slew_lower_rise = 0, slew_upper_rise = 0;
+  double slew_lower_fall = 0, slew_upper_fall = 0;
+  double input_rise = 0, input_fall = 0;
+  double output_rise = 0, output_fall = 0;
+};
+
+// one measured capacitance of a pin, edge and case at one point
+struct Record {
+  std::string cell;  // brief name, e.g. DHLx1
+  std::string pin;
+  Edge edge = Edge::rise;
+  Case kase = Case::switching;
+  Point point;
+  bool ok = false;
+  double value_ff = 0;     // charge over swing, in fF
+  double facing_move = 0;  // share of the supply that the facing node moved
+  int transients = 0;      // transients that fed this value, retries included
+  std::string message;     // why the point failed, with ngspice's own words
+};
+
+// the Liberty figures of one input pin, in fF
+struct PinCapacitance {
+  std::string pin;
+  double rise_min = 0, rise_max = 0;
+  double fall_min = 0, fall_max = 0;
+  double capacitance() const { return rise_max > fall_max ? rise_max : fall_max; }
+};
+
+}  // namespace thrycap

@@ -1,0 +1,109 @@
+#include "util.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include "types.h"
+
+namespace thrycap {
+
+const char *to_string(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
+
+const char *to_string(Case kase) {
+  switch (kase) {
+    case Case::switching: return "switching";
+    case Case::held: return "held";
+    case Case::single: return "single";
+  }
+  return "?";
+}
+
+Edge edge_from(const std::string &text) {
+  if (text == "rise") return Edge::rise;
+  if (text == "fall") return Edge::fall;
+  throw Error("unknown edge '" + text + "'");
+}
+
+Case case_from(const std::string &text) {
+  if (text == "switching") return Case::switching;
+  if (text == "held") return Case::held;
+  if (text == "single") return Case::single;
+  throw Error("unknown case '" + text + "'");
+}
+
+std::string read_text(const std::string &path) {
+  std::ifstream in(path, std::ios::binary);
+  if (!in) throw Error("cannot read " + path);
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+void write_text(const std::string &path, const std::string &text) {
+  std::filesystem::path target(path);
+  if (target.has_parent_path()) std::filesystem::create_directories(target.parent_path());
+
+  // write beside and rename, so a reader never sees half a file
+  std::string partial = path + ".partial";
+  {
+    std::ofstream out(partial, std::ios::binary);
+    if (!out) throw Error("cannot write " + path);
+    out << text;
+    if (!out) throw Error("cannot write " + path);
+  }
+  std::filesystem::rename(partial, target);
+}
+
+std::string lower(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(),
+                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+  return text;
+}
+
+std::string trim(const std::string &text) {
+  auto first = text.find_first_not_of(" \t\r\n");
+  if (first == std::string::npos) return "";
+  auto last = text.find_last_not_of(" \t\r\n");
+  return text.substr(first, last - first + 1);
+}
+
+std::vector<std::string> split(const std::string &text) {
+  std::istringstream in(text);
+  std::vector<std::string> words;
+  std::string word;
+  while (in >> word) words.push_back(word);
+  return words;
+}
+
+bool starts_with(const std::string &text, const std::string &prefix) {
+  return text.compare(0, prefix.size(), prefix) == 0;
+}
+
+double parse_number(const std::string &text, const std::string &what) {
+  std::string clean = trim(text);
+  if (clean.empty()) throw Error(what + ": no number");
+  char *end = nullptr;
+  double value = std::strtod(clean.c_str(), &end);
+  if (end != clean.c_str() + clean.size() || !std::isfinite(value))
+    throw Error(what + ": '" + clean + "' is not a number");
+  return value;
+}
+
+std::string format_number(double value, int digits) {
+  std::ostringstream out;
+  out.precision(digits);
+  out << value;
+  return out.str();
+}
+
+std::string environment(const std::string &name) {
+  const char *value = std::getenv(name.c_str());
+  return value ? value : "";
+}
+
+}  // namespace thrycap

@@ -1,0 +1,21 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace thrycap {
+
+std::string read_text(const std::string &path);
+void write_text(const std::string &path, const std::string &text);
+std::string lower(std::string text);
+std::string trim(const std::string &text);
+std::vector<std::string> split(const std::string &text);  // on white space
+bool starts_with(const std::string &text, const std::string &prefix);
+
+// a whole string as a finite number; anything else is an Error naming what
+double parse_number(const std::string &text, const std::string &what);
+
+std::string format_number(double value, int digits = 6);
+std::string environment(const std::string &name);  // empty when unset
+
+}  // namespace thrycap
