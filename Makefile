@@ -15,7 +15,7 @@ PROGRAM := build/cmake/thrycap
 SOURCES := $(shell find src tests -name '*.cc' -o -name '*.h') CMakeLists.txt tests/CMakeLists.txt
 DECKS := $(wildcard decks/*.sp)
 
-.PHONY: program liberty report samples test check signoff pending clean
+.PHONY: program liberty report samples test test-miller check signoff pending clean
 
 program: $(PROGRAM)
 
@@ -23,7 +23,7 @@ program: $(PROGRAM)
 $(PROGRAM): $(SOURCES)
 	@if [ -f build/cmake/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/cmake/CMakeCache.txt; then rm -rf build/cmake; fi
 	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
-	cmake --build build/cmake -j $(JOBS)
+	cmake --build build/cmake -j $(JOBS) --target thrycap
 	touch $@
 
 build/netlist/%.sp: cells/%.toml $(PROGRAM)
@@ -34,8 +34,12 @@ build/runs/%/corners: FORCE
 	@mkdir -p $(@D)
 	@echo '$(CORNERS)' | cmp -s - $@ || echo '$(CORNERS)' > $@
 
-build/runs/%/records.json: build/runs/%/corners build/netlist/%.sp cells/%.toml $(DECKS) $(PROGRAM)
-	$(PROGRAM) session $* $(addprefix --corner ,$(CORNERS))
+# a cell outside BUILD_CELLS keeps the records it has
+define cell_rules
+build/runs/$(1)/records.json: $(if $(filter $(1),$(BUILD_CELLS)),build/runs/$(1)/corners build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM),| build/netlist/$(1).sp $(PROGRAM))
+	$(PROGRAM) session $(1) $(addprefix --corner ,$(CORNERS))
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
 build/liberty/%.lib: $(PROGRAM)
 	$(PROGRAM) liberty $(notdir $*) $(patsubst %/,%,$(dir $*)) $@
@@ -56,8 +60,17 @@ report: liberty
 samples: liberty
 	cp build/liberty/thrycap_$(SAMPLE_CORNER).lib liberty/thrycap_$(SAMPLE_CORNER).lib
 
-test: program
+TESTS := build/cmake/tests/unit_tests build/cmake/tests/sim_tests
+
+$(TESTS): $(PROGRAM)
+	cmake --build build/cmake -j $(JOBS) --target $(notdir $@)
+
+test: $(TESTS)
 	cd build/cmake && ctest --output-on-failure -j $(JOBS)
+
+# the Miller testbench alone, run from this checkout's root
+test-miller: build/cmake/tests/sim_tests
+	build/cmake/tests/sim_tests --gtest_filter='MillerPart.*'
 
 signoff: liberty
 	signoff run signoff/thrycap.toml

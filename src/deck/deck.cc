@@ -50,6 +50,8 @@ std::string fill(std::string text, const std::map<std::string, std::string> &val
 Timeline make_timeline(const Recipe &recipe, const Thresholds &thresholds, double transition_ps,
                        int ramp_segments) {
   if (ramp_segments < 1) throw Error("a ramp needs at least one segment");
+  if (!(transition_ps > 0) || !std::isfinite(transition_ps))
+    throw Error("input transition " + format_number(transition_ps) + " ps is not a positive time");
   Timeline timeline;
   std::map<std::string, double> level;
   for (const auto &pin : recipe.inputs) {
@@ -67,6 +69,9 @@ Timeline make_timeline(const Recipe &recipe, const Thresholds &thresholds, doubl
 
     double low_pct = edge == Edge::rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall;
     double high_pct = edge == Edge::rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall;
+    if (!(low_pct >= 0 && low_pct < high_pct && high_pct <= 100))
+      throw Error("slew thresholds " + format_number(low_pct) + " and " + format_number(high_pct) + " % of the " +
+                  to_string(edge) + " edge are not a lower and an upper threshold");
     double ramp = transition_ps / ((high_pct - low_pct) / 100);
     if (ramp >= recipe.period_ps / 2)
       throw Error(recipe.name + ": a ramp of " + format_number(ramp) + " ps does not settle within the step");

@@ -112,13 +112,16 @@ Recipe read_recipe(const std::string &path) {
   if (!period || *period <= 0) throw Error(path + ": period_ps is missing or not positive");
   recipe.period_ps = *period;
 
-  recipe.group = text_of(root["liberty"]["group"], path + ": liberty.group");
-  recipe.variables = list_of(root["liberty"]["variables"], path + ": liberty.variables");
-  if (recipe.variables.size() != 2) throw Error(path + ": liberty.variables must name two variables");
-  recipe.group_attributes = strings_of(root["liberty"]["attributes"], path + ": liberty.attributes");
-  recipe.functions = strings_of(root["liberty"]["functions"], path + ": liberty.functions");
-  for (const auto &output : recipe.outputs)
-    if (!recipe.functions.count(output)) throw Error(path + ": output " + output + " has no function");
+  // a test circuit of the method has no Liberty view
+  if (root["liberty"]) {
+    recipe.group = text_of(root["liberty"]["group"], path + ": liberty.group");
+    recipe.variables = list_of(root["liberty"]["variables"], path + ": liberty.variables");
+    if (recipe.variables.size() != 2) throw Error(path + ": liberty.variables must name two variables");
+    recipe.group_attributes = strings_of(root["liberty"]["attributes"], path + ": liberty.attributes");
+    recipe.functions = strings_of(root["liberty"]["functions"], path + ": liberty.functions");
+    for (const auto &output : recipe.outputs)
+      if (!recipe.functions.count(output)) throw Error(path + ": output " + output + " has no function");
+  }
 
   const toml::table *facing = root["facing"].as_table();
   if (!facing) throw Error(path + ": facing is missing");

@@ -1,0 +1,89 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+#include "sim_support.h"
+
+using namespace thrycap;
+using namespace thrycap::testing;
+
+namespace {
+
+const std::vector<std::string> cells = {"DFFHQNx1", "DHLx1"};
+
+void expect_all_agree(const std::vector<Record> &records, const std::vector<Record> &other, double share,
+                      const std::string &what) {
+  auto reference = by_case(other);
+  ASSERT_EQ(records.size(), other.size()) << what;
+  for (const auto &record : records) {
+    ASSERT_TRUE(record.ok) << describe(record) << ": " << record.message;
+    const Record &match = reference.at({label(record.point), record.pin, record.edge, record.kase});
+    ASSERT_TRUE(match.ok) << what << ": " << describe(match) << ": " << match.message;
+    EXPECT_NEAR(record.value_ff, match.value_ff, share * match.value_ff) << what << ": " << describe(record);
+  }
+}
+
+}  // namespace
+
+// every case of every recipe at TT, with its facing node past the limit in the same transient
+TEST(Recipes, FacingNodeOfEveryCaseAtTypical) {
+  Kit kit = asap7_kit();
+  for (const auto &name : cells) {
+    auto plan = cell_session(kit, name, {{"tt", 0.7, 25, ""}}, run_folder("facing_" + name));
+    auto records = run_session(plan);
+    EXPECT_EQ(records.size(), plan.recipe.inputs.size() * 4 - plan.recipe.single.size() * 1) << name;
+    for (const auto &record : records) {
+      ASSERT_TRUE(record.ok) << describe(record) << ": " << record.message;
+      EXPECT_EQ(record.transients, 1) << describe(record);
+      if (record.kase == Case::switching)
+        EXPECT_GT(record.facing_move, 0.9) << describe(record);
+      else
+        EXPECT_LT(record.facing_move, 0.1) << describe(record);
+    }
+  }
+}
+
+// the clock's other edge has both cases where a latch opens, and one where it only closes
+TEST(Recipes, ClockFallCases) {
+  Recipe flop = load_recipe("DFFHQNx1");
+  EXPECT_FALSE(flop.is_single("CLK", Edge::fall));
+  Recipe latch = load_recipe("DHLx1");
+  EXPECT_TRUE(latch.is_single("CLK", Edge::fall));
+  EXPECT_FALSE(latch.is_single("CLK", Edge::rise));
+}
+
+// points set by alterparam, reset and option temp in one session against decks that carry them
+TEST(Session, ExtremePointsAgainstEachAlone) {
+  Kit kit = asap7_kit();
+  std::vector<Point> points = {{"ss", 0.55, -40, ""}, {"ff", 0.85, 125, ""}};
+  for (const auto &name : cells) {
+    auto plan = cell_session(kit, name, points, run_folder("together_" + name));
+    auto together = run_session(plan);
+
+    std::vector<Record> alone;
+    for (size_t k = 0; k < points.size(); ++k) {
+      plan.points = {points[k]};
+      plan.alone = true;
+      plan.run_dir = run_folder("alone_" + name + "_" + std::to_string(k));
+      auto single = run_session(plan);
+      alone.insert(alone.end(), single.begin(), single.end());
+    }
+    expect_all_agree(together, alone, 0.001, name + " in one session against alone");
+  }
+}
+
+// half the ramp step and half reltol move no value by more than 0.25 %
+TEST(Session, ConvergenceAtTheExtremes) {
+  Kit kit = asap7_kit();
+  std::vector<Point> points = {{"ss", 0.55, 125, ""}, {"ff", 0.85, -40, ""}};
+  for (const auto &name : cells) {
+    auto plan = cell_session(kit, name, points, run_folder("converge_" + name));
+    auto chosen = run_session(plan);
+
+    plan.first.reltol /= 2;
+    plan.first.ramp_segments *= 2;
+    plan.run_dir = run_folder("converge_half_" + name);
+    auto halved = run_session(plan);
+    expect_all_agree(chosen, halved, 0.0025, name + " against half step and reltol");
+  }
+}

@@ -1,0 +1,71 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <tuple>
+#include <vector>
+
+#include "deck/recipe.h"
+#include "kit.h"
+#include "liberty/reader.h"
+#include "netlist/prepare.h"
+#include "project.h"
+#include "session/records.h"
+#include "session/session.h"
+#include "util.h"
+
+namespace thrycap::testing {
+
+inline std::string run_folder(const std::string &name) {
+  std::string dir = std::filesystem::absolute("build/tests/" + name).string();
+  std::filesystem::remove_all(dir);
+  std::filesystem::create_directories(dir);
+  return dir;
+}
+
+// the kit cell prepared as the product prepares it, into the test folder
+inline std::string kit_netlist(const Kit &kit, const std::string &cell) {
+  std::string path = std::filesystem::absolute("build/tests/netlists/" + cell + ".sp").string();
+  write_text(path, prepare_netlist(read_text(kit.netlist), cell));
+  return path;
+}
+
+inline SessionPlan plan_for(const Kit &kit, const std::string &recipe_file, const std::string &netlist,
+                            const std::vector<Point> &points, const std::string &run_dir) {
+  SessionPlan plan;
+  plan.recipe = read_recipe(recipe_file);
+  plan.ports = subckt_ports(read_text(netlist), plan.recipe.cell);
+  plan.thresholds = kit_thresholds(kit);
+  plan.osdi = kit.osdi;
+  plan.netlist = std::filesystem::absolute(netlist).string();
+  for (const auto &point : points) plan.models[point.process] = kit.model(point.process);
+  plan.points = points;
+  plan.run_dir = run_dir;
+  return plan;
+}
+
+inline SessionPlan cell_session(const Kit &kit, const std::string &name, const std::vector<Point> &points,
+                                const std::string &run_dir) {
+  Recipe recipe = load_recipe(name);
+  return plan_for(kit, recipe_path(name), kit_netlist(kit, recipe.cell), points, run_dir);
+}
+
+using CaseKey = std::tuple<std::string, std::string, Edge, Case>;  // point label, pin, edge, case
+
+inline std::string label(const Point &point) {
+  return point.process + "_" + format_number(point.vdd) + "_" + format_number(point.temp);
+}
+
+inline std::map<CaseKey, Record> by_case(const std::vector<Record> &records) {
+  std::map<CaseKey, Record> cases;
+  for (const auto &record : records) cases[{label(record.point), record.pin, record.edge, record.kase}] = record;
+  return cases;
+}
+
+inline std::string name_of(const CaseKey &key) {
+  return std::get<0>(key) + " " + std::get<1>(key) + " " + to_string(std::get<2>(key)) + " " +
+         to_string(std::get<3>(key));
+}
+
+}  // namespace thrycap::testing

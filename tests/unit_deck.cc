@@ -1,0 +1,169 @@
+#include <gtest/gtest.h>
+
+#include <functional>
+#include <string>
+
+#include "deck/deck.h"
+#include "deck/recipe.h"
+#include "types.h"
+
+using namespace thrycap;
+
+namespace {
+
+std::string error_of(const std::function<void()> &action) {
+  try {
+    action();
+  } catch (const Error &error) {
+    return error.what();
+  }
+  return "";
+}
+
+Thresholds slew(double low_rise, double high_rise, double low_fall, double high_fall) {
+  Thresholds thresholds;
+  thresholds.slew_lower_rise = low_rise;
+  thresholds.slew_upper_rise = high_rise;
+  thresholds.slew_lower_fall = low_fall;
+  thresholds.slew_upper_fall = high_fall;
+  thresholds.input_rise = thresholds.input_fall = 50;
+  thresholds.output_rise = thresholds.output_fall = 50;
+  return thresholds;
+}
+
+const Thresholds kit_thresholds = slew(10, 90, 10, 90);
+
+// last knot of the ramp that starts at start_ps, with the ten segments used below
+double ramp_end(const Timeline &timeline, const std::string &pin, double start_ps) {
+  const auto &wave = timeline.waves.at(pin);
+  for (size_t i = 0; i + 10 < wave.size(); ++i)
+    if (wave[i].first == start_ps) return wave[i + 10].first;
+  return -1;
+}
+
+}  // namespace
+
+// DHLx1: step 2 is D rise switching at 400 ps, step 3 is D fall switching at 600 ps
+TEST(Timeline, RiseWindow) {
+  Timeline timeline = make_timeline(read_recipe("cells/DHLx1.toml"), kit_thresholds, 40, 10);
+  const Measure &rise = timeline.measures.at(0);
+  EXPECT_EQ(rise.pin, "D");
+  EXPECT_EQ(rise.edge, Edge::rise);
+  EXPECT_DOUBLE_EQ(rise.start_ps, 400);
+  EXPECT_DOUBLE_EQ(rise.from_ps, 405);
+  EXPECT_DOUBLE_EQ(rise.to_ps, 445);
+  EXPECT_DOUBLE_EQ(rise.swing_share, 0.8);
+  EXPECT_DOUBLE_EQ(ramp_end(timeline, "D", 400), 450);
+}
+
+TEST(Timeline, FallWindow) {
+  Timeline timeline = make_timeline(read_recipe("cells/DHLx1.toml"), kit_thresholds, 40, 10);
+  const Measure &fall = timeline.measures.at(1);
+  EXPECT_EQ(fall.pin, "D");
+  EXPECT_EQ(fall.edge, Edge::fall);
+  EXPECT_DOUBLE_EQ(fall.start_ps, 600);
+  EXPECT_DOUBLE_EQ(fall.from_ps, 605);
+  EXPECT_DOUBLE_EQ(fall.to_ps, 645);
+  EXPECT_DOUBLE_EQ(fall.swing_share, -0.8);
+  EXPECT_DOUBLE_EQ(ramp_end(timeline, "D", 600), 650);
+}
+
+TEST(Timeline, NarrowThresholdsLengthenRamp) {
+  Timeline timeline = make_timeline(read_recipe("cells/DHLx1.toml"), slew(20, 80, 20, 80), 40, 10);
+  const Measure &rise = timeline.measures.at(0);
+  EXPECT_NEAR(ramp_end(timeline, "D", 400) - 400, 66.67, 0.01);
+  EXPECT_NEAR(rise.from_ps, 413.33, 0.01);
+  EXPECT_NEAR(rise.to_ps, 453.33, 0.01);
+  EXPECT_DOUBLE_EQ(rise.swing_share, 0.6);
+}
+
+// rise 10/90 against fall 20/80, so each edge must take its own pair
+TEST(Timeline, EdgesUseTheirOwnThresholds) {
+  Timeline timeline = make_timeline(read_recipe("cells/DHLx1.toml"), slew(10, 90, 20, 80), 40, 10);
+  EXPECT_DOUBLE_EQ(ramp_end(timeline, "D", 400) - 400, 50);
+  EXPECT_NEAR(ramp_end(timeline, "D", 600) - 600, 66.67, 0.01);
+  EXPECT_NEAR(timeline.measures.at(1).from_ps, 613.33, 0.01);
+  EXPECT_DOUBLE_EQ(timeline.measures.at(1).swing_share, -0.6);
+
+  timeline = make_timeline(read_recipe("cells/DHLx1.toml"), slew(20, 80, 10, 90), 40, 10);
+  EXPECT_NEAR(ramp_end(timeline, "D", 400) - 400, 66.67, 0.01);
+  EXPECT_DOUBLE_EQ(ramp_end(timeline, "D", 600) - 600, 50);
+}
+
+// DFFHQNx1 step 4 (D falls at 800 ps) comes after CLK rise, D rise, CLK fall
+TEST(Timeline, LevelsFollowStimulus) {
+  Timeline timeline = make_timeline(read_recipe("cells/DFFHQNx1.toml"), kit_thresholds, 40, 10);
+  ASSERT_EQ(timeline.measures.size(), 8u);
+  const Measure &measure = timeline.measures.at(2);
+  EXPECT_EQ(measure.index, 3);
+  EXPECT_EQ(measure.pin, "D");
+  EXPECT_EQ(measure.edge, Edge::fall);
+  EXPECT_EQ(measure.kase, Case::switching);
+  EXPECT_EQ(measure.facing, "N_M3_d");
+  EXPECT_DOUBLE_EQ(measure.start_ps, 800);
+  EXPECT_DOUBLE_EQ(measure.before_ps, 799);
+  EXPECT_DOUBLE_EQ(measure.after_ps, 999);
+  EXPECT_EQ(measure.levels, (std::map<std::string, double>{{"clk", 0}, {"d", 1}, {"vdd", 1}}));
+  EXPECT_DOUBLE_EQ(timeline.stop_ps, 2000);
+}
+
+TEST(Timeline, FirstMeasureAfterClockRise) {
+  Timeline timeline = make_timeline(read_recipe("cells/DFFHQNx1.toml"), kit_thresholds, 40, 10);
+  const Measure &measure = timeline.measures.at(0);
+  EXPECT_EQ(measure.pin, "D");
+  EXPECT_EQ(measure.edge, Edge::rise);
+  EXPECT_EQ(measure.kase, Case::held);
+  EXPECT_EQ(measure.levels, (std::map<std::string, double>{{"clk", 1}, {"d", 0}, {"vdd", 1}}));
+}
+
+// half the 200 ps step is the limit: 79.9 ps gives a 99.875 ps ramp, 80.1 ps one of 100.125 ps
+TEST(Timeline, RampMustSettleWithinStep) {
+  Recipe recipe = read_recipe("cells/DHLx1.toml");
+  EXPECT_NO_THROW(make_timeline(recipe, kit_thresholds, 79.9, 10));
+  std::string message = error_of([&] { make_timeline(recipe, kit_thresholds, 80.1, 10); });
+  EXPECT_NE(message.find("does not settle"), std::string::npos) << message;
+}
+
+// a ramp of no length puts two knots of the stimulus at the same time
+TEST(Timeline, NonPositiveTransitionFails) {
+  Recipe recipe = read_recipe("cells/DHLx1.toml");
+  EXPECT_NO_THROW(make_timeline(recipe, kit_thresholds, 0.1, 10));
+  EXPECT_THROW(make_timeline(recipe, kit_thresholds, 0, 10), Error);
+  EXPECT_THROW(make_timeline(recipe, kit_thresholds, -40, 10), Error);
+}
+
+TEST(Timeline, RampNeedsSegment) {
+  Recipe recipe = read_recipe("cells/DHLx1.toml");
+  EXPECT_NO_THROW(make_timeline(recipe, kit_thresholds, 40, 1));
+  EXPECT_THROW(make_timeline(recipe, kit_thresholds, 40, 0), Error);
+}
+
+TEST(Timeline, MissingThresholdsFail) {
+  EXPECT_THROW(make_timeline(read_recipe("cells/DHLx1.toml"), Thresholds{}, 40, 10), Error);
+}
+
+TEST(Timeline, SwappedThresholdsFail) {
+  EXPECT_THROW(make_timeline(read_recipe("cells/DHLx1.toml"), slew(90, 10, 90, 10), 40, 10), Error);
+}
+
+TEST(Fill, ReplacesEveryMark) {
+  std::string text = fill("* thrycap @NAME@ @CORNER@\nxdut @NAME@\n", {{"NAME", "DHLx1"}, {"CORNER", "tt_0p70v_25c"}});
+  EXPECT_EQ(text, "* thrycap DHLx1 tt_0p70v_25c\nxdut DHLx1\n");
+}
+
+TEST(Fill, UnfilledMarkFails) {
+  std::string message = error_of([] { fill("* thrycap @NAME@ @CORNER@\n", {{"NAME", "DHLx1"}}); });
+  EXPECT_NE(message.find("@CORNER@"), std::string::npos) << message;
+}
+
+TEST(Fill, DeckTemplatesAreFilled) {
+  Timeline timeline = make_timeline(read_recipe("cells/DHLx1.toml"), kit_thresholds, 40, 10);
+  Point point{"tt", 0.7, 25, "tt_0p70v_25c"};
+  std::string block = point_block("decks", timeline, point, 3, false);
+  EXPECT_EQ(block.find('@'), std::string::npos) << block;
+  EXPECT_NE(block.find("echo thrycap point 3"), std::string::npos) << block;
+  EXPECT_NE(block.find("meas tran charge1 integ i(vd) from=405p to=445p"), std::string::npos) << block;
+
+  std::string session = session_deck("decks", "DHLx1", "bsimcmg.osdi", block);
+  EXPECT_EQ(session.find('@'), std::string::npos) << session;
+}

@@ -1,0 +1,110 @@
+#include <gtest/gtest.h>
+
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "deck/recipe.h"
+#include "types.h"
+
+using namespace thrycap;
+
+namespace {
+
+std::string error_of(const std::function<void()> &action) {
+  try {
+    action();
+  } catch (const Error &error) {
+    return error.what();
+  }
+  return "";
+}
+
+std::string broken(const std::string &name) {
+  return error_of([&] { read_recipe("tests/cases/unit/" + name + ".toml"); });
+}
+
+}  // namespace
+
+TEST(Recipe, FlipFlop) {
+  Recipe recipe = read_recipe("cells/DFFHQNx1.toml");
+  EXPECT_EQ(recipe.name, "DFFHQNx1");
+  EXPECT_EQ(recipe.cell, "DFFHQNx1_ASAP7_75t_R");
+  EXPECT_EQ(recipe.inputs, (std::vector<std::string>{"CLK", "D"}));
+  EXPECT_EQ(recipe.outputs, (std::vector<std::string>{"QN"}));
+  EXPECT_EQ(recipe.clocks, (std::vector<std::string>{"CLK"}));
+  EXPECT_EQ(recipe.group, "ff");
+  EXPECT_EQ(recipe.group_attributes.at("clocked_on"), "CLK");
+  EXPECT_EQ(recipe.facing_node("D", Edge::rise), "N_M3_d");
+  EXPECT_EQ(recipe.facing_node("CLK", Edge::rise), "N_M7_d");
+  EXPECT_EQ(recipe.facing_node("CLK", Edge::fall), "N_M3_d");
+  EXPECT_TRUE(recipe.single.empty());
+  EXPECT_EQ(recipe.steps.size(), 9u);
+}
+
+TEST(Recipe, Latch) {
+  Recipe recipe = read_recipe("cells/DHLx1.toml");
+  EXPECT_EQ(recipe.name, "DHLx1");
+  EXPECT_EQ(recipe.cell, "DHLx1_ASAP7_75t_R");
+  EXPECT_EQ(recipe.inputs, (std::vector<std::string>{"CLK", "D"}));
+  EXPECT_EQ(recipe.group, "latch");
+  EXPECT_EQ(recipe.group_attributes.at("enable"), "CLK");
+  EXPECT_EQ(recipe.facing_node("CLK", Edge::fall), "N_M3_d");
+  EXPECT_TRUE(recipe.is_single("CLK", Edge::fall));
+  EXPECT_FALSE(recipe.is_single("CLK", Edge::rise));
+  EXPECT_FALSE(recipe.is_single("D", Edge::fall));
+  EXPECT_EQ(recipe.steps.size(), 10u);
+}
+
+TEST(Recipe, UnknownFacingPinFails) {
+  Recipe recipe = read_recipe("cells/DHLx1.toml");
+  std::string message = error_of([&] { recipe.facing_node("nokit", Edge::rise); });
+  EXPECT_NE(message.find("nokit"), std::string::npos) << message;
+}
+
+// the broken files differ from recipe_good.toml in one place each
+TEST(Recipe, SmallRecipeIsRead) {
+  Recipe recipe = read_recipe("tests/cases/unit/recipe_good.toml");
+  EXPECT_EQ(recipe.inputs, (std::vector<std::string>{"D"}));
+  EXPECT_EQ(recipe.steps.size(), 4u);
+}
+
+TEST(Recipe, HeldCaseMissing) {
+  std::string message = broken("recipe_no_held");
+  EXPECT_NE(message.find("D fall lacks a measured case"), std::string::npos) << message;
+}
+
+TEST(Recipe, CaseMeasuredTwice) {
+  std::string message = broken("recipe_twice");
+  EXPECT_NE(message.find("D rise switching is measured twice"), std::string::npos) << message;
+}
+
+TEST(Recipe, SingleOnEdgeNotListed) {
+  std::string message = broken("recipe_not_single");
+  EXPECT_NE(message.find("not listed as single"), std::string::npos) << message;
+}
+
+TEST(Recipe, SwitchingOnSingleEdge) {
+  std::string message = broken("recipe_single_measured");
+  EXPECT_NE(message.find("the edge has a single case"), std::string::npos) << message;
+}
+
+TEST(Recipe, FacingNodeMissingForEdge) {
+  std::string message = broken("recipe_no_facing");
+  EXPECT_NE(message.find("no facing node for D fall"), std::string::npos) << message;
+}
+
+TEST(Recipe, StepOnPinThatIsNotInput) {
+  std::string message = broken("recipe_not_input");
+  EXPECT_NE(message.find("CLK, which is not an input"), std::string::npos) << message;
+}
+
+TEST(Recipe, GarbledFile) {
+  std::string message = broken("recipe_garbled");
+  EXPECT_NE(message.find("recipe_garbled.toml"), std::string::npos) << message;
+}
+
+TEST(Recipe, MissingFile) {
+  std::string message = broken("nokit");
+  EXPECT_NE(message.find("nokit.toml"), std::string::npos) << message;
+}
