@@ -75,11 +75,19 @@ test-miller: build/cmake/tests/sim_tests
 signoff: liberty
 	signoff run signoff/thrycap.toml
 
+# an accuracy gate (a spec row or the kit reference) may never stand on the list
+PENDING ?= signoff/pending
 pending:
-	@echo '--- signoff/pending'
-	@cat signoff/pending
+	@echo '--- $(PENDING)'
+	@cat $(PENDING)
+	@if grep -vE '^[[:space:]]*(#|$$)' $(PENDING) | awk '{print $$1}' | grep -E '^thrycap(-[a-z]+)?:(spec|reference)(:|$$)'; then \
+	  echo 'pending: an accuracy gate stands on $(PENDING)' >&2; exit 1; fi
 
-check: test liberty signoff pending
+# each stage with its time, as CI prints it
+check:
+	@for stage in test liberty signoff pending; do \
+	  start=$$SECONDS; $(MAKE) --no-print-directory $$stage; \
+	  echo "check: $$stage took $$((SECONDS - start)) s"; done
 
 clean:
 	rm -rf build

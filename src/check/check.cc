@@ -8,7 +8,7 @@
 
 namespace thrycap {
 
-std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::vector<std::string> &names) {
+std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::map<std::string, std::vector<Record>> &records) {
   std::vector<KitComparison> comparisons;
   for (const auto &corner : kit_corners()) {
     LibertyGroup library = read_liberty(kit.liberty(corner.process));
@@ -20,9 +20,9 @@ std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::vector<std
         parse_number(*temperature, "nom_temperature") != corner.temp)
       throw Error(kit.liberty(corner.process) + " is not at " + corner.name);
 
-    for (const auto &name : names) {
+    for (const auto &[name, cell_records] : records) {
       Recipe recipe = load_recipe(name);
-      auto ours = pin_figures(records_at(read_records(records_path(name)), corner.name), recipe.inputs);
+      auto ours = pin_figures(records_at(cell_records, corner.name), recipe.inputs);
       auto shipped = pin_capacitances(library, recipe.cell);
       for (const auto &figure : ours) {
         auto found = shipped.find(figure.pin);
@@ -33,6 +33,12 @@ std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::vector<std
     }
   }
   return comparisons;
+}
+
+std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::vector<std::string> &names) {
+  std::map<std::string, std::vector<Record>> records;
+  for (const auto &name : names) records[name] = read_records(records_path(name));
+  return kit_comparisons(kit, records);
 }
 
 int run_check(const Kit &kit, const std::vector<std::string> &names, std::ostream &out, std::ostream &err) {

@@ -32,6 +32,8 @@ std::pair<double, double> range_of(const LibertyGroup &pin, const std::string &n
   return {parse_number((*values)[0], where + " " + name), parse_number((*values)[1], where + " " + name)};
 }
 
+}  // namespace
+
 WrittenPin written_pin(const LibertyGroup &cell, const std::string &pin, const std::string &where) {
   const LibertyGroup *group = cell.child("pin", pin);
   if (!group) throw Error(where + " has no pin " + pin);
@@ -45,8 +47,6 @@ WrittenPin written_pin(const LibertyGroup &cell, const std::string &pin, const s
   std::tie(written.fall_low, written.fall_high) = range_of(*group, "fall_capacitance_range", at);
   return written;
 }
-
-}  // namespace
 
 int run_direct(const Kit &kit, const std::string &name, std::ostream &out, std::ostream &err) {
   Point point;

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <ostream>
 #include <string>
 #include <vector>
@@ -11,6 +12,7 @@ namespace thrycap {
 
 // our rise and fall figures beside the kit's at each kit corner; a failed point is an error
 std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::vector<std::string> &names);
+std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::map<std::string, std::vector<Record>> &records);
 
 std::string capacitance_report(const Kit &kit, const std::vector<std::string> &names);
 

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The design was reviewed twice before it was built. The first review hunted failures of ordinary operation, of limits and errors, and of budgets, and gave the findings R1 to R10. The second gave six cases, S1 to S6. Each row below says what the project did with a finding and which test or run covers it. A row that is not built yet names the part of the specification that will cover it, and that part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A clock edge on which the output cannot toggle (DFFHQNx1 CLK fall) has no "output toggles" case, so a recipe either loses the point or measures the held case twice.
+     - high
+     - Cases are defined per edge by the node that faces the pin. The clock's other edge uses the latch that opens, and an edge on which no state moves the facing node has one case, reported as such (DHLx1 CLK fall).
+     - ``Recipes.FacingNodeOfEveryCaseAtTypical`` simulates every case of DFFHQNx1 and DHLx1 at TT, DFFHQNx1 CLK fall included. The limits are tested just past 90 % and 10 % in ``unit_session.cc``. DFFASRHQNx1 RESETN rise is not built yet (the remaining cells).
+   * - R2
+     - ICGx1 ENA drives a NOR2 with SE, whose output switches on every ENA edge while SE is low, so the held case holds nothing.
+     - medium
+     - ENA is held with SE high and switched with SE low, and SE the other way round.
+     - Not built yet (the remaining cells, ICGx1).
+   * - R3
+     - A scalar ``alter`` of the supply leaves a PWL supply at the deck's level, so a point runs at another supply than it is filed at.
+     - high
+     - Every source is written in terms of ``vdd``, set with ``alterparam`` and ``reset``. v(VDD) and every held input must be within 1 mV of the intended level before each ramp. Solver options are ``.options`` of the circuit.
+     - ``Session.ExtremePointsAgainstEachAlone`` (SS 0.55 V -40 C and FF 0.85 V 125 C in one session against each alone, 0.1 %) and the level tests of ``unit_session.cc``.
+   * - R4
+     - A training point that aborts twice dropped its cell from every library and ended CI open.
+     - high
+     - A failed point is recorded without a value, fails ``thrycap check`` and every figure that it feeds, and is never a pending omission.
+     - The records and check code are covered by ``unit_records.cc``. The test that plants an aborted SS -40 C transient is not built yet (the remaining cells).
+   * - R5
+     - With the default ``chgtol`` of 1e-14 C the step control accepts charge errors of the size of the result (about 3e-16 C).
+     - high
+     - ``chgtol``, ``reltol`` and the step inside a ramp are set explicitly, chosen by a convergence test.
+     - ``Session.ConvergenceAtTheExtremes`` at SS 0.55 V 125 C and FF 0.85 V -40 C, and ``Method.GateAgainstFineStepReference``.
+   * - R6
+     - The CI budget left out signoff, the benches and the fault copies.
+     - high
+     - Fault builds remake only the faulted cell at the corners their check reads, sessions are short, and CI prints each stage's time.
+     - ``make check`` prints the time of each stage. The measurement on two cores from an empty cache is not built yet (the remaining cells).
+   * - R7
+     - The budget figure counted training points, so a retried point could never fail it.
+     - medium
+     - Every record counts the transients that fed it, retries included.
+     - Records carry the count. The budget figure is not built yet (the surrogate).
+   * - R8
+     - A swap of supply and temperature planted in a shared row builder changes no prediction.
+     - medium
+     - The patch changes the training records only.
+     - Not built yet (the surrogate).
+   * - R9
+     - ``report_net`` prints two digits and a range, so a 0.1 % comparison fails.
+     - medium
+     - ``report_net -digits 6``, upper figure against the sum of ``capacitance``, lower against the lowest range values.
+     - Not built yet (the predicted corners).
+   * - R10
+     - The Miller fault's test read no recipe and passed on the faulty copy.
+     - medium
+     - A hand-written DHLx1 testbench in ``tests/cases/`` is compared with the reported Miller part, and the facing-node check also fails the faulty case.
+     - ``MillerPart.DHLx1DataAgainstHandWrittenTestbench`` and the faults ``miller_opaque_rebuilt`` and ``miller_opaque_testbench``, which signoff catches on the faulty copy.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 20 34
+
+   * - id
+     - case
+     - verdict
+     - what stands
+   * - S1
+     - The six predicted corners are never compared with SPICE, because the direct benches run only at the signoff corners and all three of those are measured.
+     - not built yet
+     - Each predicted corner is to be a ``[[corner]]`` of ``signoff/thrycap.toml``, so that every direct bench runs there and a value outside 5 % or 0.02 fF fails. The predicted corners stand in ``signoff/pending``.
+   * - S2
+     - The held-out and budget limits have no row in the locked table, so a model past them still signs off.
+     - not built yet
+     - The surrogate is to add the rows ``heldout`` (at most 1.0) and ``budget`` (at most 30) to ``signoff/thrycap.toml``. It stands in ``signoff/pending``.
+   * - S3
+     - DLLx1, ICGx1, SDFHx1 and DFFASRHQNx1 have no direct row, so a wrong netlist or recipe on them could ship.
+     - not built yet
+     - Each of these cells is to come with its ``direct_CELL`` bench and spec row in ``signoff/thrycap.toml``. The rows of the four cells in ``signoff/pending`` say so.
+   * - S4
+     - No gate times a path, so the libraries are never shown to give the right delays.
+     - see the pending list
+     - A timed-path gate is described in ``signoff/pending`` until it is built.
+   * - S5
+     - SE of SDFHx1 has two opposite switching cases (selected data rising or falling), and one of them can make the held case the larger.
+     - not built yet
+     - The SDFHx1 recipe is to measure SE switching with both D and SI polarities on each edge and take the range over all three cases. The rule is in the SDFHx1 row of ``signoff/pending``.
+   * - S6
+     - A permanent pending row for the substituted asynchronous flop would block every release.
+     - fixed
+     - The row for DFFASRHQNx1 stands only until the cell is built and passes. The README keeps the name mapping.

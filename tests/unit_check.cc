@@ -1,0 +1,118 @@
+#include <gtest/gtest.h>
+
+#include "check/direct.h"
+#include "check/report.h"
+#include "kit.h"
+#include "liberty/reader.h"
+
+using namespace thrycap;
+
+namespace {
+
+Record make_record(const std::string &pin, Edge edge, Case kase, const std::string &corner, double value) {
+  Record record;
+  record.cell = "DFFHQNx1";
+  record.pin = pin;
+  record.edge = edge;
+  record.kase = kase;
+  record.point = point_of(corner_from_name(corner));
+  record.ok = true;
+  record.value_ff = value;
+  record.transients = 1;
+  return record;
+}
+
+std::vector<Record> flop_records() {
+  std::vector<Record> records;
+  for (const auto &corner : kit_corners()) {
+    records.push_back(make_record("D", Edge::rise, Case::switching, corner.name, 0.5));
+    records.push_back(make_record("D", Edge::rise, Case::held, corner.name, 0.4));
+    records.push_back(make_record("D", Edge::fall, Case::switching, corner.name, 0.3));
+    records.push_back(make_record("D", Edge::fall, Case::held, corner.name, 0.45));
+    records.push_back(make_record("CLK", Edge::rise, Case::switching, corner.name, 0.44));
+    records.push_back(make_record("CLK", Edge::rise, Case::held, corner.name, 0.43));
+    records.push_back(make_record("CLK", Edge::fall, Case::switching, corner.name, 0.42));
+    records.push_back(make_record("CLK", Edge::fall, Case::held, corner.name, 0.41));
+  }
+  return records;
+}
+
+const KitComparison &find(const std::vector<KitComparison> &comparisons, const std::string &pin, Edge edge,
+                          const std::string &corner) {
+  for (const auto &comparison : comparisons)
+    if (comparison.pin == pin && comparison.edge == edge && comparison.corner == corner) return comparison;
+  throw Error("no comparison");
+}
+
+}  // namespace
+
+// the kit's TT DFFHQNx1 D: rise_capacitance 0.558822, fall_capacitance 0.555706
+TEST(KitComparison, EdgesAgainstHandCalculation) {
+  auto comparisons = kit_comparisons(asap7_kit(), {{"DFFHQNx1", flop_records()}});
+  ASSERT_EQ(comparisons.size(), 12u);
+
+  const auto &rise = find(comparisons, "D", Edge::rise, "tt_0p70v_25c");
+  EXPECT_DOUBLE_EQ(rise.ours, 0.5);
+  EXPECT_NEAR(rise.kit, 0.558822, 1e-9);
+  EXPECT_NEAR(rise.error_pct(), 10.5260, 1e-3);
+
+  const auto &fall = find(comparisons, "D", Edge::fall, "tt_0p70v_25c");
+  EXPECT_DOUBLE_EQ(fall.ours, 0.45);
+  EXPECT_NEAR(fall.kit, 0.555706, 1e-9);
+  EXPECT_NEAR(fall.error_pct(), 19.0219, 1e-3);
+}
+
+TEST(KitComparison, FailedCaseRefused) {
+  auto records = flop_records();
+  records[3].ok = false;
+  records[3].message = "facing node moved 3 % of the supply";
+  EXPECT_THROW(kit_comparisons(asap7_kit(), {{"DFFHQNx1", records}}), Error);
+}
+
+TEST(KitComparison, MissingCornerRefused) {
+  auto records = flop_records();
+  records.resize(8);
+  EXPECT_THROW(kit_comparisons(asap7_kit(), {{"DFFHQNx1", records}}), Error);
+}
+
+namespace {
+
+const char *written_cell = R"(library (x) {
+  cell (C) {
+    pin (D) {
+      direction : input;
+      capacitance : 0.9;
+      rise_capacitance : 0.8;
+      fall_capacitance : 0.7;
+      rise_capacitance_range (0.6, 0.8);
+      fall_capacitance_range (0.5, 0.7);
+    }
+    pin (E) {
+      direction : input;
+      capacitance : 0.9;
+      rise_capacitance : 0.8;
+      fall_capacitance : 0.7;
+      rise_capacitance_range (0.6, 0.8);
+    }
+  }
+})";
+
+}  // namespace
+
+TEST(WrittenPin, EachFigureFromItsOwnAttribute) {
+  LibertyGroup library = parse_liberty(written_cell, "written");
+  WrittenPin pin = written_pin(*library.child("cell", "C"), "D", "written C");
+  EXPECT_DOUBLE_EQ(pin.capacitance, 0.9);
+  EXPECT_DOUBLE_EQ(pin.rise, 0.8);
+  EXPECT_DOUBLE_EQ(pin.fall, 0.7);
+  EXPECT_DOUBLE_EQ(pin.rise_low, 0.6);
+  EXPECT_DOUBLE_EQ(pin.rise_high, 0.8);
+  EXPECT_DOUBLE_EQ(pin.fall_low, 0.5);
+  EXPECT_DOUBLE_EQ(pin.fall_high, 0.7);
+}
+
+TEST(WrittenPin, MissingRangeOrPinRefused) {
+  LibertyGroup library = parse_liberty(written_cell, "written");
+  EXPECT_THROW(written_pin(*library.child("cell", "C"), "E", "written C"), Error);
+  EXPECT_THROW(written_pin(*library.child("cell", "C"), "nokit", "written C"), Error);
+}

@@ -1,0 +1,30 @@
+# Thrycap
+
+Thrycap characterises the input pin capacitance of the ASAP7 sequential cells with ngspice and writes Liberty for them. Each input is driven by a straight ramp, and the charge that its source delivers between the slew thresholds of the kit's Liberty header is divided by the voltage between those thresholds. Every pin is measured on both edges, once with the node that the pin faces moving (the switching case) and once with it held, so the Liberty figures carry the Miller part as a range. The method and its checks are described in `doc/reference.rst`.
+
+This release measures DFFHQNx1_ASAP7_75t_R and DHLx1_ASAP7_75t_R (R flavour) at the three corners that the kit ships.
+
+| corner | process | vdd (V) | temperature (C) |
+|---|---|---|---|
+| tt_0p70v_25c | TT | 0.70 | 25 |
+| ff_0p77v_0c | FF | 0.77 | 0 |
+| ss_0p63v_100c | SS | 0.63 | 100 |
+
+The other cells, the response models and the predicted corners are listed in `signoff/pending` with the reason each is open.
+
+## Commands
+
+    make liberty     # builds the program, runs one ngspice session per cell, writes build/liberty/thrycap_CORNER.lib
+    make check       # the tests: ctest, make liberty, signoff, then prints signoff/pending
+
+Both commands set themselves up from a clean checkout. `make report` regenerates `reports/capacitance.md`, and `make samples` copies the typical corner's library to `liberty/`, where it is committed and compared with every rebuild.
+
+The machine must have cmake, g++, Eigen, GoogleTest, Boost, nlohmann-json and toml++ (`.ci/run` installs them with apt-get), ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT/asap7` and OpenROAD-flow-scripts in `$FLOW_HOME`, whose ASAP7 platform holds the kit's Liberty and LEF.
+
+## Sign-off
+
+The project needs the `signoff` tool. `make check` runs `signoff run signoff/thrycap.toml`, which reads and simulates the written libraries again, runs the project's direct benches at every corner and plants the faults under `tests/faults/`. Only a last line of SIGNOFF PASS means signed off. `signoff/thrycap.limits.toml` is the locked specification and is copied unchanged from the project's shared lock.
+
+## The asynchronous flip-flop
+
+The specification names a flip-flop with asynchronous set and reset, ASYNC_DFFHx1. The kit's netlists contain no cell of that name, so DFFASRHQNx1_ASAP7_75t_R, the kit's flip-flop with asynchronous set and reset, takes its place. Its pins are named as the kit's `.sp` netlist names them (RESETN and SETN). It is not built yet and stands in `signoff/pending` until it is built and passes.
