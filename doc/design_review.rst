@@ -96,7 +96,7 @@ Second review
    * - S5
      - SE of SDFHx1 has two opposite switching cases (selected data rising or falling), and one of them can make the held case the larger.
      - not built yet
-     - The SDFHx1 recipe is to measure SE switching with both D and SI polarities on each edge and take the range over all three cases. The rule is in the SDFHx1 row of ``signoff/pending``.
+     - The case holds. A probe session (``thrycap session`` at tt_0p70v_25c with two draft SDFHx1 recipes, one for each polarity) gave SE rise 0.972 fF with D low and SI high and 0.829 fF with D high and SI low, and the held case itself moved by 0.082 fF between D = SI = 0 and D = SI = 1. The SDFHx1 recipe is to measure SE switching with both polarities and held at both levels on each edge, and to take the range over all of them. The rule is in the SDFHx1 row of ``signoff/pending``.
    * - S6
      - A permanent pending row for the substituted asynchronous flop would block every release.
      - fixed
