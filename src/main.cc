@@ -7,6 +7,7 @@
 
 #include "check/direct.h"
 #include "check/figures.h"
+#include "check/paths.h"
 #include "check/report.h"
 #include "kit.h"
 #include "liberty/reader.h"
@@ -27,7 +28,8 @@ const char *usage =
     "       thrycap liberty CELL CORNER OUT\n"
     "       thrycap report OUT CELL...\n"
     "       thrycap check CELL...\n"
-    "       thrycap direct CELL\n";
+    "       thrycap direct CELL\n"
+    "       thrycap paths [CORNER]\n";
 
 struct Arguments {
   std::vector<std::string> words;
@@ -144,6 +146,11 @@ int command_direct(const Arguments &arguments) {
   return run_direct(asap7_kit(), arguments.words[0], std::cout, std::cerr);
 }
 
+int command_paths(const Arguments &arguments) {
+  if (arguments.words.size() > 1) throw Error(usage);
+  return run_paths(asap7_kit(), arguments.words.empty() ? "" : arguments.words[0], std::cout, std::cerr);
+}
+
 }  // namespace
 
 int main(int argc, char **argv) {
@@ -160,6 +167,7 @@ int main(int argc, char **argv) {
     if (command == "report") return command_report(arguments);
     if (command == "check") return command_check(arguments);
     if (command == "direct") return command_direct(arguments);
+    if (command == "paths") return command_paths(arguments);
     std::cerr << usage;
     return 2;
   } catch (const std::exception &error) {

@@ -1,0 +1,486 @@
+#include "check/paths.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <map>
+#include <regex>
+#include <set>
+#include <sstream>
+
+#include <sys/wait.h>
+
+#include "deck/deck.h"
+#include "liberty/reader.h"
+#include "netlist/prepare.h"
+#include "project.h"
+#include "util.h"
+
+namespace thrycap {
+
+namespace {
+
+const std::string verilog_path = "tests/cases/timed_path.v";
+const std::string script_path = "tcl/timed_path.tcl";
+const std::string template_dir = "decks";
+const std::string design = "timed_path";
+const std::string input_port = "in";
+const std::string timed_net = "net";
+const std::string driver_name = "driver";
+
+// the first rise and fall only bring every flop and latch to its held state, the second pair is measured
+constexpr double supply_ramp_ps = 50;
+constexpr double edge_spacing_ps = 200;
+constexpr int edge_count = 4;
+constexpr double max_step_ps = 0.5;
+
+std::string ps(double value) { return format_number(value, 10) + "p"; }
+
+std::string shell_quote(const std::string &text) {
+  std::string quoted = "'";
+  for (char c : text) quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
+  return quoted + "'";
+}
+
+std::string run_tool(const std::string &dir, const std::string &tool, const std::string &arguments,
+                     const std::string &output, int &status) {
+  std::string command = "cd " + shell_quote(dir) + " && " + tool + " " + arguments + " > " + shell_quote(output) +
+                        " 2>&1";
+  int raw = std::system(command.c_str());
+  if (raw == -1 || !WIFEXITED(raw) || WEXITSTATUS(raw) == 127)
+    throw Error(tool + " could not be run in " + dir);
+  status = WEXITSTATUS(raw);
+  return read_text(dir + "/" + output);
+}
+
+std::string last_lines(const std::string &text, size_t count) {
+  std::vector<std::string> lines;
+  std::istringstream in(text);
+  std::string line;
+  while (std::getline(in, line))
+    if (!trim(line).empty()) lines.push_back(trim(line));
+  std::string joined;
+  for (size_t i = lines.size() > count ? lines.size() - count : 0; i < lines.size(); ++i)
+    joined += (joined.empty() ? "" : " | ") + lines[i];
+  return joined;
+}
+
+bool is_complaint(const std::string &line) {
+  static const std::regex complaint(R"(error|fail|abort|too small|singular|not found|no such|cannot)",
+                                    std::regex::icase);
+  return std::regex_search(line, complaint);
+}
+
+double positive_delay(const std::string &text, const std::string &what) {
+  double value = parse_number(text, what);
+  if (!(value > 0)) throw Error(what + " is not a positive delay (" + text + ")");
+  return value;
+}
+
+std::string driver_liberty(const Kit &kit, const std::string &process) {
+  static const std::map<std::string, std::string> flavours = {{"R", "RVT"}, {"L", "LVT"}, {"SL", "SLVT"}};
+  static const std::map<std::string, std::string> processes = {{"tt", "TT"}, {"ff", "FF"}, {"ss", "SS"}};
+  auto flavour = flavours.find(kit.flavour);
+  auto upper = processes.find(process);
+  if (flavour == flavours.end() || upper == processes.end())
+    throw Error("no kit INVBUF library for flavour " + kit.flavour + " and process " + process);
+  std::string home = environment("FLOW_HOME");
+  if (home.empty()) throw Error("FLOW_HOME is not set");
+
+  // OpenSTA reads the gzipped file as it lies
+  std::string path = home + "/platforms/asap7/lib/NLDM/asap7sc7p5t_INVBUF_" + flavour->second + "_" +
+                     upper->second + "_nldm_220122.lib.gz";
+  if (!std::filesystem::exists(path)) throw Error("kit file " + path + " does not exist");
+  return path;
+}
+
+// the written library must be the corner it is timed at
+LibertyGroup corner_library(const Corner &corner, const std::string &path) {
+  LibertyGroup library = read_liberty(path);
+  const std::string *voltage = library.attribute("nom_voltage");
+  const std::string *temperature = library.attribute("nom_temperature");
+  if (!voltage || !temperature || parse_number(*voltage, path + " nom_voltage") != corner.vdd ||
+      parse_number(*temperature, path + " nom_temperature") != corner.temp)
+    throw Error(path + " is not at " + corner.name);
+  return library;
+}
+
+double written_capacitance(const LibertyGroup &library, const std::string &cell, const std::string &pin,
+                           Edge edge) {
+  const LibertyGroup *cell_group = library.child("cell", cell);
+  if (!cell_group) throw Error(library.where() + ": no cell " + cell);
+  const LibertyGroup *pin_group = cell_group->child("pin", pin);
+  if (!pin_group) throw Error(cell_group->where() + ": " + cell + " has no pin " + pin);
+  std::string name = std::string(to_string(edge)) + "_capacitance";
+  const std::string *text = pin_group->attribute(name);
+  if (!text) throw Error(pin_group->where() + ": " + cell + " pin " + pin + " has no " + name);
+  double value = parse_number(*text, pin_group->where(name) + ": " + name);
+  if (!(value > 0)) throw Error(pin_group->where(name) + ": " + name + " is not positive");
+  return value;
+}
+
+std::string spice_net(const PathInstance &instance, const std::string &pin, const std::string &net) {
+  if (net == "1'b0") return "vss";
+  if (net == "1'b1") return "vdd";
+  if (net.empty()) return lower(instance.name + "_" + pin);
+  return lower(net);
+}
+
+std::string spice_instance(const PathInstance &instance, const std::vector<std::string> &ports) {
+  std::ostringstream line;
+  line << "x" << lower(instance.name);
+  for (const auto &port : ports) {
+    if (lower(port) == "vss" || lower(port) == "vdd") {
+      line << " " << lower(port);
+      continue;
+    }
+    const std::string *net = instance.net_of(port);
+    if (!net) throw Error(verilog_path + ": " + instance.name + " leaves out pin " + port + " of " + instance.cell);
+    line << " " << spice_net(instance, port, *net);
+  }
+  for (const auto &[pin, net] : instance.pins)
+    if (std::find(ports.begin(), ports.end(), pin) == ports.end())
+      throw Error(verilog_path + ": " + instance.cell + " has no pin " + pin + " (instance " + instance.name + ")");
+  line << " " << instance.cell;
+  return line.str();
+}
+
+std::string input_wave(const Thresholds &thresholds, double vdd) {
+  std::ostringstream points;
+  points << "0 0";
+  double level = 0;
+  for (int k = 1; k <= edge_count; ++k) {
+    bool rise = k % 2 == 1;
+    double start = k * edge_spacing_ps;
+    double swing = rise ? thresholds.slew_upper_rise - thresholds.slew_lower_rise
+                        : thresholds.slew_upper_fall - thresholds.slew_lower_fall;
+    double ramp = input_transition_ps / (swing / 100);
+    double next = rise ? vdd : 0;
+    points << " " << ps(start) << " " << format_number(level, 10) << " " << ps(start + ramp) << " "
+           << format_number(next, 10);
+    level = next;
+  }
+  return points.str();
+}
+
+// the driver is a buffer, so the net takes the input's edge; with an inverter no crossing fits and the run fails
+std::string measure(const std::string &label, Edge edge, const Thresholds &thresholds, double vdd) {
+  std::string name = label + "_" + to_string(edge);
+  bool rise = edge == Edge::rise;
+  double start = (rise ? edge_count - 1 : edge_count) * edge_spacing_ps;
+  double trig = vdd * (rise ? thresholds.input_rise : thresholds.input_fall) / 100;
+  double targ = vdd * (rise ? thresholds.output_rise : thresholds.output_fall) / 100;
+  std::string crossing = std::string(to_string(edge)) + "=1 td=" + ps(start - 1);
+  return "meas tran " + name + " trig v(" + input_port + ") val=" + format_number(trig, 10) + " " + crossing +
+         " targ v(" + timed_net + ") val=" + format_number(targ, 10) + " " + crossing + "\n" + "echo " + design +
+         " " + label + " " + to_string(edge) + " $&" + name + "\n";
+}
+
+}  // namespace
+
+double delay_ratio(double sta_ps, double spice_ps) {
+  if (!std::isfinite(sta_ps) || sta_ps <= 0)
+    throw Error("timed delay " + format_number(sta_ps) + " ps is not positive");
+  if (!std::isfinite(spice_ps) || spice_ps <= 0)
+    throw Error("ngspice delay " + format_number(spice_ps) + " ps is not positive");
+  return std::fabs(sta_ps - spice_ps) / std::max(path_share * spice_ps, path_floor_ps);
+}
+
+const PathEdge &worst_edge(const std::vector<PathEdge> &edges, double (PathEdge::*figure)() const) {
+  if (edges.empty()) throw Error("no timed edge to compare");
+  const PathEdge *found = &edges.front();
+  for (const auto &edge : edges)
+    if ((edge.*figure)() > (found->*figure)()) found = &edge;
+  return *found;
+}
+
+StaDelays parse_sta_output(const std::string &text) {
+  static const std::regex loads(R"(^timed_path loads (\d+)$)");
+  static const std::regex delay(R"(^timed_path (rise|fall) (\S+)$)");
+  StaDelays delays;
+  std::set<std::string> seen;
+  bool ended = false;
+
+  std::istringstream in(text);
+  std::string line;
+  std::smatch match;
+  while (std::getline(in, line)) {
+    std::string clean = trim(line);
+    if (clean.empty()) continue;
+    if (ended) throw Error("OpenSTA printed after its last line: " + clean);
+
+    std::string key;
+    if (std::regex_match(clean, match, loads)) {
+      key = "loads";
+      delays.loads = std::stoi(match[1]);
+    } else if (std::regex_match(clean, match, delay)) {
+      key = match[1];
+      double value = positive_delay(match[2], "OpenSTA " + key + " delay");
+      (key == "rise" ? delays.rise_ps : delays.fall_ps) = value;
+    } else if (clean == "timed_path end") {
+      key = "end";
+      ended = true;
+    } else {
+      throw Error("OpenSTA printed a line that is not the timed path's: " + clean);
+    }
+    if (!seen.insert(key).second) throw Error("OpenSTA printed the " + key + " line twice");
+  }
+
+  for (const char *key : {"loads", "rise", "fall", "end"})
+    if (!seen.count(key)) throw Error(std::string("OpenSTA printed no ") + key + " line");
+  if (delays.loads < 1) throw Error("OpenSTA found no load on the timed net");
+  return delays;
+}
+
+SpiceDelays parse_spice_output(const std::string &text) {
+  static const std::regex delay(R"(^timed_path (cells|plain) (rise|fall) (\S+)$)");
+  SpiceDelays delays;
+  std::map<std::string, double *> slots = {{"cells rise", &delays.cells_rise_ps},
+                                           {"cells fall", &delays.cells_fall_ps},
+                                           {"plain rise", &delays.plain_rise_ps},
+                                           {"plain fall", &delays.plain_fall_ps}};
+  std::set<std::string> seen;
+  bool ended = false;
+
+  std::istringstream in(text);
+  std::string line;
+  std::smatch match;
+  while (std::getline(in, line)) {
+    std::string clean = trim(line);
+    if (is_complaint(clean)) throw Error("ngspice: " + clean);
+    if (!starts_with(clean, design + " ") && clean != design) continue;
+    if (ended) throw Error("ngspice printed after the timed path's last line: " + clean);
+
+    std::string key;
+    if (clean == design + " end") {
+      key = "end";
+      ended = true;
+    } else if (std::regex_match(clean, match, delay)) {
+      key = match[1].str() + " " + match[2].str();
+      double value = positive_delay(match[3], "ngspice " + key + " delay") * 1e12;
+      if (value >= edge_spacing_ps)
+        throw Error("ngspice " + key + " delay " + format_number(value) + " ps does not fit between the edges");
+      *slots.at(key) = value;
+    } else {
+      throw Error("ngspice printed a timed path line that does not parse: " + clean);
+    }
+    if (!seen.insert(key).second) throw Error("ngspice printed the " + key + " line twice");
+  }
+
+  for (const char *key : {"cells rise", "cells fall", "plain rise", "plain fall", "end"})
+    if (!seen.count(key)) throw Error(std::string("ngspice printed no ") + key + " line");
+  return delays;
+}
+
+const std::string *PathInstance::net_of(const std::string &pin) const {
+  for (const auto &entry : pins)
+    if (entry.first == pin) return &entry.second;
+  return nullptr;
+}
+
+PathNetlist read_path_netlist(const std::string &text, const std::string &source) {
+  static const std::regex module(R"(^module\s+(\w+)\s*\(([\w\s,]*)\)\s*;$)");
+  static const std::regex declaration(R"(^(input|wire)\s+([\w\s,]+);$)");
+  static const std::regex instance(R"(^(\w+)\s+(\w+)\s*\((.*)\)\s*;$)");
+  static const std::regex connection(R"(^\.(\w+)\s*\(\s*([\w']*)\s*\)$)");
+  static const std::regex constant(R"(^1'b[01]$)");
+
+  PathNetlist netlist;
+  std::set<std::string> names;
+  bool opened = false, closed = false;
+  std::istringstream in(text);
+  std::string line;
+  int number = 0;
+  std::smatch match;
+
+  while (std::getline(in, line)) {
+    ++number;
+    std::string where = source + ":" + std::to_string(number);
+    auto comment = line.find("//");
+    std::string clean = trim(comment == std::string::npos ? line : line.substr(0, comment));
+    if (clean.empty()) continue;
+    if (closed) throw Error(where + ": text after endmodule");
+
+    if (!opened) {
+      if (!std::regex_match(clean, match, module) || match[1] != design)
+        throw Error(where + ": expected 'module " + design + " (...);'");
+      opened = true;
+      continue;
+    }
+    if (clean == "endmodule") {
+      closed = true;
+      continue;
+    }
+    if (std::regex_match(clean, match, declaration)) {
+      std::string list = match[2];
+      std::replace(list.begin(), list.end(), ',', ' ');
+      for (const auto &net : split(list)) netlist.nets.push_back(net);
+      continue;
+    }
+    if (!std::regex_match(clean, match, instance)) throw Error(where + ": line does not parse: " + clean);
+
+    PathInstance cell;
+    cell.cell = match[1];
+    cell.name = match[2];
+    if (!names.insert(cell.name).second) throw Error(where + ": instance " + cell.name + " is given twice");
+    std::string list = match[3];
+    std::stringstream parts(list);
+    std::string part;
+    while (std::getline(parts, part, ',')) {
+      std::smatch pin;
+      std::string piece = trim(part);
+      if (!std::regex_match(piece, pin, connection)) throw Error(where + ": connection does not parse: " + piece);
+      if (cell.net_of(pin[1])) throw Error(where + ": pin " + pin[1].str() + " is connected twice");
+      cell.pins.push_back({pin[1], pin[2]});
+    }
+    netlist.instances.push_back(cell);
+  }
+
+  if (!opened || !closed) throw Error(source + ": no whole module " + design);
+  for (const auto &cell : netlist.instances)
+    for (const auto &[pin, net] : cell.pins)
+      if (!net.empty() && !std::regex_match(net, constant) &&
+          std::find(netlist.nets.begin(), netlist.nets.end(), net) == netlist.nets.end())
+        throw Error(source + ": " + cell.name + "." + pin + " is on undeclared net " + net);
+  return netlist;
+}
+
+std::vector<PathEdge> run_timed_path(const Kit &kit, const Corner &corner, const std::string &run_dir,
+                                     const std::string &header) {
+  std::filesystem::create_directories(run_dir);
+  std::string verilog = std::filesystem::absolute(verilog_path).string();
+  PathNetlist netlist = read_path_netlist(read_text(verilog), verilog_path);
+  std::string library_path = std::filesystem::absolute(corner_library_path(corner.name)).string();
+  LibertyGroup library = corner_library(corner, library_path);
+
+  // driver and loads
+  const PathInstance *driver = nullptr;
+  std::vector<std::pair<const PathInstance *, std::string>> loads;
+  for (const auto &instance : netlist.instances) {
+    if (instance.name == driver_name) {
+      driver = &instance;
+      continue;
+    }
+    for (const auto &[pin, net] : instance.pins)
+      if (net == timed_net) loads.push_back({&instance, pin});
+  }
+  if (!driver) throw Error(verilog_path + " has no instance " + driver_name);
+  const std::string *driver_in = driver->net_of("A");
+  const std::string *driver_out = driver->net_of("Y");
+  if (!driver_in || *driver_in != input_port || !driver_out || *driver_out != timed_net)
+    throw Error(verilog_path + ": " + driver_name + " must take A from " + input_port + " and drive Y onto " +
+                timed_net);
+  if (loads.empty()) throw Error(verilog_path + " puts no load on " + timed_net);
+
+  // OpenSTA
+  std::string script = fill(read_text(script_path), {{"KIT_LIBERTY", driver_liberty(kit, corner.process)},
+                                                     {"LIBERTY", library_path},
+                                                     {"VERILOG", verilog},
+                                                     {"TRANSITION", format_number(input_transition_ps, 10)}});
+  write_text(run_dir + "/timed_path.tcl", script);
+  int status = 0;
+  std::string sta_text =
+      run_tool(run_dir, "sta", "-no_init -no_splash -exit timed_path.tcl", "timed_path_sta.log", status);
+  if (status != 0) throw Error("OpenSTA failed (exit " + std::to_string(status) + "): " + last_lines(sta_text, 3));
+  StaDelays sta = parse_sta_output(sta_text);
+  if (sta.loads != static_cast<int>(loads.size()))
+    throw Error("OpenSTA sees " + std::to_string(sta.loads) + " loads on " + timed_net + ", the netlist " +
+                std::to_string(loads.size()));
+
+  // written load of each edge
+  double rise_ff = 0, fall_ff = 0;
+  for (const auto &[instance, pin] : loads) {
+    rise_ff += written_capacitance(library, instance->cell, pin, Edge::rise);
+    fall_ff += written_capacitance(library, instance->cell, pin, Edge::fall);
+  }
+
+  // transistor netlist of every cell on the path
+  std::string kit_text = read_text(kit.netlist);
+  std::string cells_text;
+  std::map<std::string, std::vector<std::string>> ports;
+  for (const auto &instance : netlist.instances)
+    if (!ports.count(instance.cell)) {
+      std::string text = prepare_netlist(kit_text, instance.cell);
+      ports[instance.cell] = subckt_ports(text, instance.cell);
+      cells_text += text;
+    }
+  std::string cells_path = std::filesystem::absolute(run_dir + "/timed_path_netlist.sp").string();
+  write_text(cells_path, cells_text);
+
+  // ngspice
+  Thresholds thresholds = kit_thresholds(kit);
+  std::string driver_line = spice_instance(*driver, ports.at(driver->cell));
+  std::string load_lines;
+  for (const auto &instance : netlist.instances)
+    if (&instance != driver) load_lines += spice_instance(instance, ports.at(instance.cell)) + "\n";
+
+  std::string setup = header.empty() ? ".param vdd=" + format_number(corner.vdd, 10) + "\n.include " +
+                                           kit.model(corner.process) + "\n.temp " + format_number(corner.temp, 10)
+                                     : ".include " + std::filesystem::absolute(header).string();
+  auto circuit = [&](const std::string &file, const std::string &label, const std::string &instances) {
+    write_text(run_dir + "/" + file,
+               fill(read_text(template_dir + "/timed_path.sp"),
+                    {{"CORNER", corner.name},
+                     {"LOAD", label},
+                     {"SETUP", setup},
+                     {"NETLIST", cells_path},
+                     {"OPTIONS", first_options().options()},
+                     {"INSTANCES", driver_line + "\n" + trim(instances)},
+                     {"SUPPLY_RAMP", ps(supply_ramp_ps)},
+                     {"INPUT", input_wave(thresholds, corner.vdd)}}));
+  };
+  circuit("timed_path_cells.sp", "cells", load_lines);
+  circuit("timed_path_rise.sp", "plain rise", "cload " + timed_net + " 0 " + format_number(rise_ff, 10) + "f");
+  circuit("timed_path_fall.sp", "plain fall", "cload " + timed_net + " 0 " + format_number(fall_ff, 10) + "f");
+
+  std::string transient = "tran 1p " + ps((edge_count + 1) * edge_spacing_ps) + " 0 " + ps(max_step_ps) + " uic\n";
+  std::string body = "source timed_path_cells.sp\n" + transient +
+                     measure("cells", Edge::rise, thresholds, corner.vdd) +
+                     measure("cells", Edge::fall, thresholds, corner.vdd) + "destroy all\n" +
+                     "source timed_path_rise.sp\n" + transient + measure("plain", Edge::rise, thresholds, corner.vdd) +
+                     "destroy all\n" + "source timed_path_fall.sp\n" + transient +
+                     measure("plain", Edge::fall, thresholds, corner.vdd) + "echo " + design + " end\n";
+  write_text(run_dir + "/timed_path_session.sp", session_deck(template_dir, design, kit.osdi, body));
+  std::string spice_text =
+      run_tool(run_dir, "ngspice", "-b timed_path_session.sp", "timed_path_session.out", status);
+  if (status != 0) throw Error("ngspice failed (exit " + std::to_string(status) + "): " + last_lines(spice_text, 3));
+  SpiceDelays spice = parse_spice_output(spice_text);
+
+  return {{Edge::rise, sta.rise_ps, spice.cells_rise_ps, rise_ff, spice.plain_rise_ps},
+          {Edge::fall, sta.fall_ps, spice.cells_fall_ps, fall_ff, spice.plain_fall_ps}};
+}
+
+int run_paths(const Kit &kit, const std::string &corner_name, std::ostream &out, std::ostream &) {
+  std::string signoff_corner = environment("SIGNOFF_CORNER");
+  std::string name = corner_name.empty() ? signoff_corner : corner_name;
+  if (name.empty()) throw Error("no corner: name one or set SIGNOFF_CORNER");
+  if (!signoff_corner.empty() && signoff_corner != name)
+    throw Error("corner " + name + " is not SIGNOFF_CORNER " + signoff_corner);
+  Corner corner = corner_from_name(name);
+
+  // signoff's own figures for the corner must be the ones its name gives
+  std::string process = environment("SIGNOFF_PROCESS");
+  std::string vdd = environment("SIGNOFF_VDD");
+  std::string temp = environment("SIGNOFF_TEMP");
+  if ((!process.empty() && process != corner.process) ||
+      (!vdd.empty() && parse_number(vdd, "SIGNOFF_VDD") != corner.vdd) ||
+      (!temp.empty() && parse_number(temp, "SIGNOFF_TEMP") != corner.temp))
+    throw Error("signoff's process, supply or temperature is not that of " + name);
+
+  std::string signoff_dir = environment("SIGNOFF_DIR");
+  std::string run_dir = signoff_dir.empty() ? "build/paths/" + name : signoff_dir + "/thrycap";
+  auto edges = run_timed_path(kit, corner, run_dir, environment("SIGNOFF_HEADER"));
+
+  out << "timed path at " << name << ", " << input_transition_ps << " ps input transition\n";
+  for (const auto &edge : edges)
+    out << to_string(edge.edge) << ": OpenSTA " << format_number(edge.sta_ps) << " ps, ngspice "
+        << format_number(edge.spice_ps) << " ps, ratio " << format_number(edge.ratio(), 4) << "; written load "
+        << format_number(edge.load_ff) << " fF, ngspice into it " << format_number(edge.plain_ps)
+        << " ps, table ratio " << format_number(edge.table_ratio(), 4) << "\n";
+  out << "table_worst_ratio = " << format_number(worst_edge(edges, &PathEdge::table_ratio).table_ratio(), 6) << "\n";
+  out << "worst_ratio = " << format_number(worst_edge(edges).ratio(), 6) << "\n";
+  return 0;
+}
+
+}  // namespace thrycap
