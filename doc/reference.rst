@@ -121,7 +121,7 @@ Verification
      - ``liberty/`` against the rebuilt file, 1 %
      - signoff ``rebuilt``
    * - method
-     - 1 fF and 2 fF by hand calculation, and a NAND2 against a 0.25 ps reference, 0.5 %
+     - 1 fF and 2 fF from a hand calculation, and a NAND2 against a 0.25 ps reference, 0.5 %
      - ``Method.*``
    * - Miller part
      - a hand-written DHLx1 testbench, 0.02 fF
@@ -135,6 +135,9 @@ Verification
    * - recipe cases
      - every case of every cell at TT
      - ``Recipes.*``
+   * - timed path
+     - the kit's BUFx2 into sixteen Thrycap pins, OpenSTA against ngspice for both edges, 5 % or 2 ps, printed and not gating
+     - bench ``timed_path`` (``thrycap paths``), stretch row ``timed_path``
    * - pending list
      - no accuracy gate stands on it
      - ``PendingList.*``, ``make pending``

@@ -8,6 +8,8 @@
 #include <fstream>
 #include <sstream>
 
+#include <unistd.h>
+
 #include "types.h"
 
 namespace thrycap {
@@ -49,7 +51,7 @@ void write_text(const std::string &path, const std::string &text) {
   if (target.has_parent_path()) std::filesystem::create_directories(target.parent_path());
 
   // write beside and rename, so a reader never sees half a file
-  std::string partial = path + ".partial";
+  std::string partial = path + ".partial." + std::to_string(getpid());
   {
     std::ofstream out(partial, std::ios::binary);
     if (!out) throw Error("cannot write " + path);

@@ -31,8 +31,9 @@ TEST(Method, LinearAndMillerCapacitorAgainstHandCalculation) {
 // the session's settings against a reference with a 0.25 ps ramp step and reltol 1e-6
 TEST(Method, GateAgainstFineStepReference) {
   Kit kit = asap7_kit();
-  std::string netlist = kit_netlist(kit, "NAND2xp33_ASAP7_75t_R");
-  auto plan = plan_for(kit, "tests/cases/method/NAND2xp33.toml", netlist, {typical}, run_folder("method_gate"));
+  std::string dir = run_folder("method_gate");
+  std::string netlist = kit_netlist(kit, "NAND2xp33_ASAP7_75t_R", dir);
+  auto plan = plan_for(kit, "tests/cases/method/NAND2xp33.toml", netlist, {typical}, dir);
   auto records = run_session(plan);
 
   plan.run_dir = run_folder("method_gate_fine");

@@ -24,9 +24,9 @@ inline std::string run_folder(const std::string &name) {
   return dir;
 }
 
-// the kit cell prepared as the product prepares it, into the test folder
-inline std::string kit_netlist(const Kit &kit, const std::string &cell) {
-  std::string path = std::filesystem::absolute("build/tests/netlists/" + cell + ".sp").string();
+// the kit cell prepared as the product prepares it, into the test's own folder
+inline std::string kit_netlist(const Kit &kit, const std::string &cell, const std::string &dir) {
+  std::string path = dir + "/" + cell + ".sp";
   write_text(path, prepare_netlist(read_text(kit.netlist), cell));
   return path;
 }
@@ -48,7 +48,7 @@ inline SessionPlan plan_for(const Kit &kit, const std::string &recipe_file, cons
 inline SessionPlan cell_session(const Kit &kit, const std::string &name, const std::vector<Point> &points,
                                 const std::string &run_dir) {
   Recipe recipe = load_recipe(name);
-  return plan_for(kit, recipe_path(name), kit_netlist(kit, recipe.cell), points, run_dir);
+  return plan_for(kit, recipe_path(name), kit_netlist(kit, recipe.cell, run_dir), points, run_dir);
 }
 
 using CaseKey = std::tuple<std::string, std::string, Edge, Case>;  // point label, pin, edge, case

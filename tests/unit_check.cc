@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include <sstream>
+
 #include "check/direct.h"
 #include "check/report.h"
 #include "kit.h"
@@ -115,4 +117,22 @@ TEST(WrittenPin, MissingRangeOrPinRefused) {
   LibertyGroup library = parse_liberty(written_cell, "written");
   EXPECT_THROW(written_pin(*library.child("cell", "C"), "E", "written C"), Error);
   EXPECT_THROW(written_pin(*library.child("cell", "C"), "nokit", "written C"), Error);
+}
+
+TEST(Check, PrintsTheMedianOfCleanRecords) {
+  std::ostringstream out, err;
+  EXPECT_EQ(run_check(asap7_kit(), {{"DFFHQNx1", flop_records()}}, out, err), 0);
+  EXPECT_NE(out.str().find("kit_median_error_pct = "), std::string::npos);
+  EXPECT_EQ(err.str(), "");
+}
+
+// a failed point fails the check, names cell, pin, edge, case and corner, and gives no figure
+TEST(Check, FailedPointFailsWithoutFigure) {
+  auto records = flop_records();
+  records[3].ok = false;
+  records[3].message = "failed twice";
+  std::ostringstream out, err;
+  EXPECT_EQ(run_check(asap7_kit(), {{"DFFHQNx1", records}}, out, err), 1);
+  EXPECT_EQ(out.str().find("kit_median_error_pct"), std::string::npos);
+  EXPECT_NE(err.str().find("DFFHQNx1 D fall held at tt_0p70v_25c: failed twice"), std::string::npos) << err.str();
 }

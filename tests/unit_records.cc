@@ -81,7 +81,7 @@ TEST(RecordsJson, RoundTripKeepsEveryField) {
 }
 
 TEST(RecordsJson, RoundTripThroughFile) {
-  std::string path = (std::filesystem::temp_directory_path() / "thrycap_unit_records.json").string();
+  std::string path = "build/tests/records_round_trip/records.json";
   std::vector<Record> records = {measured("D", Edge::rise, Case::held, 0.5714285714)};
   write_records(path, records);
   auto read = read_records(path);

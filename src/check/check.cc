@@ -41,10 +41,11 @@ std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::vector<std
   return kit_comparisons(kit, records);
 }
 
-int run_check(const Kit &kit, const std::vector<std::string> &names, std::ostream &out, std::ostream &err) {
+int run_check(const Kit &kit, const std::map<std::string, std::vector<Record>> &records, std::ostream &out,
+              std::ostream &err) {
   size_t failed = 0;
-  for (const auto &name : names)
-    for (const auto &line : failures(read_records(records_path(name)))) {
+  for (const auto &[name, cell_records] : records)
+    for (const auto &line : failures(cell_records)) {
       err << "failed point: " << line << "\n";
       ++failed;
     }
@@ -53,13 +54,19 @@ int run_check(const Kit &kit, const std::vector<std::string> &names, std::ostrea
     return 1;
   }
 
-  auto comparisons = kit_comparisons(kit, names);
+  auto comparisons = kit_comparisons(kit, records);
   for (const auto &comparison : comparisons)
     out << comparison.cell << " " << comparison.pin << " " << to_string(comparison.edge) << " at " << comparison.corner
         << ": ours " << format_number(comparison.ours) << " fF, kit " << format_number(comparison.kit) << " fF, error "
         << format_number(comparison.error_pct(), 3) << " %\n";
   out << "kit_median_error_pct = " << format_number(kit_median_error_pct(comparisons), 6) << "\n";
   return 0;
+}
+
+int run_check(const Kit &kit, const std::vector<std::string> &names, std::ostream &out, std::ostream &err) {
+  std::map<std::string, std::vector<Record>> records;
+  for (const auto &name : names) records[name] = read_records(records_path(name));
+  return run_check(kit, records, out, err);
 }
 
 }  // namespace thrycap

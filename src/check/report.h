@@ -18,6 +18,8 @@ std::string capacitance_report(const Kit &kit, const std::vector<std::string> &n
 
 // prints kit_median_error_pct; fails on any failed point
 int run_check(const Kit &kit, const std::vector<std::string> &names, std::ostream &out, std::ostream &err);
+int run_check(const Kit &kit, const std::map<std::string, std::vector<Record>> &records, std::ostream &out,
+              std::ostream &err);
 
 // the make target and commit that a generated file names
 std::string run_name(const std::string &target);
