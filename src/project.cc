@@ -22,14 +22,14 @@ Recipe load_recipe(const std::string &name) {
 
 Thresholds kit_thresholds(const Kit &kit) { return read_thresholds(read_liberty(kit.liberty("tt"))); }
 
-SessionPlan cell_plan(const Kit &kit, const std::string &name, const std::string &netlist,
-                      const std::vector<Point> &points, const std::string &run_dir) {
+SessionPlan session_plan(const Kit &kit, const Recipe &recipe, const std::string &netlist,
+                         const std::vector<Point> &points, const std::string &run_dir) {
   SessionPlan plan;
-  plan.recipe = load_recipe(name);
+  plan.recipe = recipe;
   plan.ports = subckt_ports(read_text(netlist), plan.recipe.cell);
   for (const auto &pin : plan.recipe.inputs)
     if (std::find(plan.ports.begin(), plan.ports.end(), pin) == plan.ports.end())
-      throw Error(name + ": input " + pin + " is not a port of " + plan.recipe.cell);
+      throw Error(recipe.name + ": input " + pin + " is not a port of " + plan.recipe.cell);
   plan.thresholds = kit_thresholds(kit);
   plan.osdi = kit.osdi;
   plan.netlist = std::filesystem::absolute(netlist).string();
@@ -37,6 +37,11 @@ SessionPlan cell_plan(const Kit &kit, const std::string &name, const std::string
   plan.points = points;
   plan.run_dir = run_dir;
   return plan;
+}
+
+SessionPlan cell_plan(const Kit &kit, const std::string &name, const std::string &netlist,
+                      const std::vector<Point> &points, const std::string &run_dir) {
+  return session_plan(kit, load_recipe(name), netlist, points, run_dir);
 }
 
 }  // namespace thrycap

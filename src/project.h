@@ -19,6 +19,10 @@ std::string corner_library_path(const std::string &corner);
 Recipe load_recipe(const std::string &name);
 Thresholds kit_thresholds(const Kit &kit);
 
+// a session of a recipe over a netlist; the inputs must be ports of its cell
+SessionPlan session_plan(const Kit &kit, const Recipe &recipe, const std::string &netlist,
+                         const std::vector<Point> &points, const std::string &run_dir);
+
 // a session over the prepared netlist of a cell
 SessionPlan cell_plan(const Kit &kit, const std::string &name, const std::string &netlist,
                       const std::vector<Point> &points, const std::string &run_dir);

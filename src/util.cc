@@ -6,8 +6,10 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <regex>
 #include <sstream>
 
+#include <sys/wait.h>
 #include <unistd.h>
 
 #include "types.h"
@@ -101,6 +103,28 @@ std::string format_number(double value, int digits) {
   out.precision(digits);
   out << value;
   return out.str();
+}
+
+std::string shell_quote(const std::string &text) {
+  std::string quoted = "'";
+  for (char c : text) quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
+  return quoted + "'";
+}
+
+std::string run_tool(const std::string &dir, const std::string &tool, const std::string &arguments,
+                     const std::string &output, int &status) {
+  std::string command = "cd " + shell_quote(dir) + " && " + tool + " " + arguments + " > " + shell_quote(output) +
+                        " 2>&1";
+  int raw = std::system(command.c_str());
+  if (raw == -1 || !WIFEXITED(raw) || WEXITSTATUS(raw) == 127) throw Error(tool + " could not be run in " + dir);
+  status = WEXITSTATUS(raw);
+  return read_text(dir + "/" + output);
+}
+
+bool is_complaint(const std::string &line) {
+  static const std::regex complaint(R"(error|fail|abort|too small|singular|not found|no such|cannot)",
+                                    std::regex::icase);
+  return std::regex_search(line, complaint);
 }
 
 std::string environment(const std::string &name) {

@@ -16,6 +16,15 @@ bool starts_with(const std::string &text, const std::string &prefix);
 double parse_number(const std::string &text, const std::string &what);
 
 std::string format_number(double value, int digits = 6);
+
+std::string shell_quote(const std::string &text);
+
+// runs the tool in dir with its output in dir/output; a tool that cannot be started is an Error
+std::string run_tool(const std::string &dir, const std::string &tool, const std::string &arguments,
+                     const std::string &output, int &status);
+
+// a line in which ngspice or OpenSTA reports a failure
+bool is_complaint(const std::string &line);
 std::string environment(const std::string &name);  // empty when unset
 
 }  // namespace thrycap

@@ -33,16 +33,7 @@ inline std::string kit_netlist(const Kit &kit, const std::string &cell, const st
 
 inline SessionPlan plan_for(const Kit &kit, const std::string &recipe_file, const std::string &netlist,
                             const std::vector<Point> &points, const std::string &run_dir) {
-  SessionPlan plan;
-  plan.recipe = read_recipe(recipe_file);
-  plan.ports = subckt_ports(read_text(netlist), plan.recipe.cell);
-  plan.thresholds = kit_thresholds(kit);
-  plan.osdi = kit.osdi;
-  plan.netlist = std::filesystem::absolute(netlist).string();
-  for (const auto &point : points) plan.models[point.process] = kit.model(point.process);
-  plan.points = points;
-  plan.run_dir = run_dir;
-  return plan;
+  return session_plan(kit, read_recipe(recipe_file), netlist, points, run_dir);
 }
 
 inline SessionPlan cell_session(const Kit &kit, const std::string &name, const std::vector<Point> &points,

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "test_support.h"
+
 #include <chrono>
 #include <cmath>
 #include <functional>
@@ -11,17 +13,10 @@
 #include "util.h"
 
 using namespace thrycap;
+using thrycap::testing::error_of;
 
 namespace {
 
-std::string error_of(const std::function<void()> &action) {
-  try {
-    action();
-  } catch (const Error &error) {
-    return error.what();
-  }
-  return "";
-}
 
 const char *header_text = R"(library (small) {
   delay_model : table_lookup;

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "test_support.h"
+
 #include <functional>
 #include <sstream>
 #include <string>
@@ -10,17 +12,10 @@
 #include "util.h"
 
 using namespace thrycap;
+using thrycap::testing::error_of;
 
 namespace {
 
-std::string error_of(const std::function<void()> &action) {
-  try {
-    action();
-  } catch (const Error &error) {
-    return error.what();
-  }
-  return "";
-}
 
 std::vector<std::string> lines_of(const std::string &text) {
   std::istringstream in(text);

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "test_support.h"
+
 #include <cmath>
 #include <functional>
 #include <string>
@@ -9,17 +11,10 @@
 #include "util.h"
 
 using namespace thrycap;
+using thrycap::testing::error_of;
 
 namespace {
 
-std::string error_of(const std::function<void()> &action) {
-  try {
-    action();
-  } catch (const Error &error) {
-    return error.what();
-  }
-  return "";
-}
 
 std::string replace(std::string text, const std::string &from, const std::string &to) {
   auto at = text.find(from);

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "test_support.h"
+
 #include <functional>
 #include <string>
 #include <vector>
@@ -8,17 +10,10 @@
 #include "types.h"
 
 using namespace thrycap;
+using thrycap::testing::error_of;
 
 namespace {
 
-std::string error_of(const std::function<void()> &action) {
-  try {
-    action();
-  } catch (const Error &error) {
-    return error.what();
-  }
-  return "";
-}
 
 std::string broken(const std::string &name) {
   return error_of([&] { read_recipe("tests/cases/unit/" + name + ".toml"); });

@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include "test_support.h"
+
 #include <algorithm>
 #include <filesystem>
 #include <functional>
@@ -10,17 +12,10 @@
 #include "types.h"
 
 using namespace thrycap;
+using thrycap::testing::error_of;
 
 namespace {
 
-std::string error_of(const std::function<void()> &action) {
-  try {
-    action();
-  } catch (const Error &error) {
-    return error.what();
-  }
-  return "";
-}
 
 Record measured(const std::string &pin, Edge edge, Case kase, double value_ff) {
   Record record;

@@ -37,23 +37,6 @@ constexpr double max_step_ps = 0.5;
 
 std::string ps(double value) { return format_number(value, 10) + "p"; }
 
-std::string shell_quote(const std::string &text) {
-  std::string quoted = "'";
-  for (char c : text) quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
-  return quoted + "'";
-}
-
-std::string run_tool(const std::string &dir, const std::string &tool, const std::string &arguments,
-                     const std::string &output, int &status) {
-  std::string command = "cd " + shell_quote(dir) + " && " + tool + " " + arguments + " > " + shell_quote(output) +
-                        " 2>&1";
-  int raw = std::system(command.c_str());
-  if (raw == -1 || !WIFEXITED(raw) || WEXITSTATUS(raw) == 127)
-    throw Error(tool + " could not be run in " + dir);
-  status = WEXITSTATUS(raw);
-  return read_text(dir + "/" + output);
-}
-
 std::string last_lines(const std::string &text, size_t count) {
   std::vector<std::string> lines;
   std::istringstream in(text);
@@ -64,12 +47,6 @@ std::string last_lines(const std::string &text, size_t count) {
   for (size_t i = lines.size() > count ? lines.size() - count : 0; i < lines.size(); ++i)
     joined += (joined.empty() ? "" : " | ") + lines[i];
   return joined;
-}
-
-bool is_complaint(const std::string &line) {
-  static const std::regex complaint(R"(error|fail|abort|too small|singular|not found|no such|cannot)",
-                                    std::regex::icase);
-  return std::regex_search(line, complaint);
 }
 
 double positive_delay(const std::string &text, const std::string &what) {

@@ -16,26 +16,9 @@ constexpr double level_tolerance = 1e-3;  // V
 constexpr double switching_share = 0.9;
 constexpr double held_share = 0.1;
 
-std::string shell_quote(const std::string &text) {
-  std::string quoted = "'";
-  for (char c : text) quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
-  return quoted + "'";
-}
-
 std::string run_ngspice(const std::string &dir, const std::string &deck) {
-  std::string output = deck.substr(0, deck.rfind('.')) + ".out";
-  std::string command = "cd " + shell_quote(dir) + " && ngspice -b " + shell_quote(deck) + " > " +
-                        shell_quote(output) + " 2>&1";
-  int status = std::system(command.c_str());
-  if (status == -1 || (WIFEXITED(status) && WEXITSTATUS(status) == 127))
-    throw Error("ngspice could not be started for " + dir + "/" + deck);
-  return read_text(dir + "/" + output);
-}
-
-bool is_complaint(const std::string &line) {
-  static const std::regex complaint(R"(error|fail|abort|too small|singular|not found|no such|cannot)",
-                                    std::regex::icase);
-  return std::regex_search(line, complaint);
+  int status = 0;
+  return run_tool(dir, "ngspice", "-b " + shell_quote(deck), deck.substr(0, deck.rfind('.')) + ".out", status);
 }
 
 std::string first_lines(const std::vector<std::string> &lines, size_t count) {
