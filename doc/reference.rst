@@ -174,4 +174,4 @@ Each fault's build remakes only the faulted cell, and only at the typical corner
 Figures
 -------
 
-The figures below were made by ``make report`` at commit 0bc73d111c91 and by ``signoff run signoff/thrycap.toml`` on the same records. The kit median error is 6.33 % over 24 figures, the largest single error is 18.6 % (DHLx1 CLK fall at ss_0p63v_100c), and the worst direct ratio is 2.5e-5. Per-pin values are in ``reports/capacitance.md``.
+The figures below were made by ``make report`` at commit 765a52acb7ae and by ``signoff run signoff/thrycap.toml`` on the same records. The kit median error is 6.33 % over 24 figures, the largest single error is 18.6 % (DHLx1 CLK fall at ss_0p63v_100c), and the worst direct ratio is 2.5e-5. Per-pin values are in ``reports/capacitance.md``.
