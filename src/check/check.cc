@@ -35,10 +35,18 @@ std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::map<std::s
   return comparisons;
 }
 
-std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::vector<std::string> &names) {
+namespace {
+
+std::map<std::string, std::vector<Record>> records_of(const std::vector<std::string> &names) {
   std::map<std::string, std::vector<Record>> records;
   for (const auto &name : names) records[name] = read_records(records_path(name));
-  return kit_comparisons(kit, records);
+  return records;
+}
+
+}  // namespace
+
+std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::vector<std::string> &names) {
+  return kit_comparisons(kit, records_of(names));
 }
 
 int run_check(const Kit &kit, const std::map<std::string, std::vector<Record>> &records, std::ostream &out,
@@ -64,9 +72,7 @@ int run_check(const Kit &kit, const std::map<std::string, std::vector<Record>> &
 }
 
 int run_check(const Kit &kit, const std::vector<std::string> &names, std::ostream &out, std::ostream &err) {
-  std::map<std::string, std::vector<Record>> records;
-  for (const auto &name : names) records[name] = read_records(records_path(name));
-  return run_check(kit, records, out, err);
+  return run_check(kit, records_of(names), out, err);
 }
 
 }  // namespace thrycap

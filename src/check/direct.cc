@@ -57,16 +57,10 @@ int run_direct(const Kit &kit, const std::string &name, std::ostream &out, std::
   std::string header = required("SIGNOFF_HEADER");
   std::string netlist = required("SIGNOFF_NETLIST");
 
-  SessionPlan plan;
-  plan.recipe = load_recipe(name);
-  plan.ports = subckt_ports(read_text(netlist), plan.recipe.cell);
-  plan.thresholds = kit_thresholds(kit);
-  plan.osdi = kit.osdi;
+  // signoff's header brings model, temperature and vdd in place of the kit's model file
+  SessionPlan plan = cell_plan(kit, name, netlist, {point}, required("SIGNOFF_DIR") + "/thrycap");
   plan.header = header;
-  plan.netlist = netlist;
-  plan.points = {point};
   plan.alone = true;
-  plan.run_dir = required("SIGNOFF_DIR") + "/thrycap";
 
   auto records = run_session(plan);
   auto failed = failures(records);
