@@ -1,7 +1,8 @@
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
-.SECONDARY:
+# every file that a rule makes is a target in its own right, so one that is deleted is made again
+.NOTINTERMEDIATE:
 
 CELLS := DFFHQNx1 DHLx1
 KIT_CORNERS := tt_0p70v_25c ff_0p77v_0c ss_0p63v_100c
@@ -12,7 +13,8 @@ SAMPLE_CORNER := tt_0p70v_25c
 JOBS ?= $(shell nproc)
 
 PROGRAM := build/cmake/thrycap
-SOURCES := $(shell find src tests -name '*.cc' -o -name '*.h') CMakeLists.txt tests/CMakeLists.txt
+SOURCES := $(shell find src -name '*.cc' -o -name '*.h') CMakeLists.txt
+TEST_SOURCES := $(shell find tests -name '*.cc' -o -name '*.h') tests/CMakeLists.txt
 DECKS := $(wildcard decks/*.sp)
 
 .PHONY: program liberty report samples test test-miller check signoff pending clean
@@ -26,7 +28,15 @@ $(PROGRAM): $(SOURCES)
 	cmake --build build/cmake -j $(JOBS) --target thrycap
 	touch $@
 
-build/netlist/%.sp: cells/%.toml $(PROGRAM)
+# the kit files that each stage reads, as the program finds them
+ifneq ($(filter-out clean pending,$(or $(MAKECMDGOALS),program)),)
+include build/kit.mk
+endif
+build/kit.mk: $(PROGRAM)
+	$(PROGRAM) kit > $@.partial
+	mv $@.partial $@
+
+build/netlist/%.sp: cells/%.toml $(PROGRAM) $(KIT_NETLIST)
 	$(PROGRAM) netlist $* $@
 
 # the corners of the last session, rewritten only when they change
@@ -34,21 +44,23 @@ build/runs/%/corners: FORCE
 	@mkdir -p $(@D)
 	@echo '$(CORNERS)' | cmp -s - $@ || echo '$(CORNERS)' > $@
 
-# a cell outside BUILD_CELLS keeps the records it has
+# a cell outside BUILD_CELLS keeps the records it has; a session with a failed point runs again
 define cell_rules
-build/runs/$(1)/records.json: $(if $(filter $(1),$(BUILD_CELLS)),build/runs/$(1)/corners build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM),| build/netlist/$(1).sp $(PROGRAM))
-	$(PROGRAM) session $(1) $(addprefix --corner ,$(CORNERS))
+build/runs/$(1)/records.json: $(if $(filter $(1),$(BUILD_CELLS)),build/runs/$(1)/corners build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/runs/$(1)/failed),FORCE),| build/netlist/$(1).sp $(PROGRAM))
+	$(PROGRAM) session $(1) --out build/runs/$(1) $(addprefix --corner ,$(CORNERS))
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
-build/liberty/%.lib: $(PROGRAM)
+build/liberty/%.lib: $(PROGRAM) $(KIT_LIBERTY)
 	$(PROGRAM) liberty $(notdir $*) $(patsubst %/,%,$(dir $*)) $@
 
 define corner_rules
 $(foreach cell,$(CELLS),build/liberty/$(1)/$(cell).lib: build/runs/$(cell)/records.json
 )
+# merged aside and moved, so that a killed merge leaves no library behind
 build/liberty/thrycap_$(1).lib: $(foreach cell,$(CELLS),build/liberty/$(1)/$(cell).lib) src/liberty/merge.awk
-	awk -f src/liberty/merge.awk $(foreach cell,$(CELLS),build/liberty/$(1)/$(cell).lib) > $$@
+	awk -f src/liberty/merge.awk $(foreach cell,$(CELLS),build/liberty/$(1)/$(cell).lib) > $$@.partial
+	mv $$@.partial $$@
 endef
 $(foreach corner,$(KIT_CORNERS),$(eval $(call corner_rules,$(corner))))
 
@@ -62,7 +74,7 @@ samples: liberty
 
 TESTS := build/cmake/tests/unit_tests build/cmake/tests/sim_tests
 
-$(TESTS): $(PROGRAM)
+$(TESTS): $(PROGRAM) $(TEST_SOURCES)
 	cmake --build build/cmake -j $(JOBS) --target $(notdir $@)
 
 test: $(TESTS)

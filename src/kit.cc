@@ -1,5 +1,6 @@
 #include "kit.h"
 
+#include <cctype>
 #include <filesystem>
 #include <regex>
 
@@ -58,8 +59,27 @@ std::string Kit::liberty(const std::string &process) const {
                   "_" + upper_process(process) + "_nldm_220123.lib");
 }
 
+void check_point(const Point &point) {
+  std::string name = point.name.empty() ? point.process + ":" + format_number(point.vdd) + ":" +
+                                              format_number(point.temp)
+                                        : point.name;
+  upper_process(point.process);
+  if (!(point.vdd >= lowest_supply && point.vdd <= highest_supply))
+    throw Error("point " + name + ": supply " + format_number(point.vdd) + " V is outside " +
+                format_number(lowest_supply) + " to " + format_number(highest_supply) + " V");
+  if (!(point.temp >= lowest_temperature && point.temp <= highest_temperature))
+    throw Error("point " + name + ": temperature " + format_number(point.temp) + " C is outside " +
+                format_number(lowest_temperature) + " to " + format_number(highest_temperature) + " C");
+}
+
+double parse_temperature(const std::string &text, const std::string &what) {
+  if (starts_with(text, "m") && text.size() > 1 && std::isdigit(static_cast<unsigned char>(text[1])))
+    return -parse_number(text.substr(1), what);
+  return parse_number(text, what);
+}
+
 Corner corner_from_name(const std::string &name) {
-  static const std::regex pattern(R"(^(tt|ff|ss)_(\d+)p(\d+)v_(m?)(\d+)c$)");
+  static const std::regex pattern(R"(^(tt|ff|ss)_(\d+)p(\d+)v_(m?\d+)c$)");
   std::smatch match;
   if (!std::regex_match(name, match, pattern)) throw Error("corner name '" + name + "' is not of the form tt_0p70v_25c");
 
@@ -67,7 +87,8 @@ Corner corner_from_name(const std::string &name) {
   corner.name = name;
   corner.process = match[1];
   corner.vdd = parse_number(match[2].str() + "." + match[3].str(), "supply of " + name);
-  corner.temp = parse_number(match[5], "temperature of " + name) * (match[4].length() ? -1 : 1);
+  corner.temp = parse_temperature(match[4], "temperature of " + name);
+  check_point(point_of(corner));
   return corner;
 }
 

@@ -24,12 +24,13 @@ namespace {
 
 const char *usage =
     "usage: thrycap netlist CELL OUT\n"
-    "       thrycap session CELL [--corner NAME]... [--point PROCESS:VDD:TEMP]... [--alone] [--out DIR]\n"
+    "       thrycap session CELL --out DIR [--corner NAME]... [--point PROCESS:VDD:TEMP]... [--alone] [--netlist FILE]\n"
     "       thrycap liberty CELL CORNER OUT\n"
     "       thrycap report OUT CELL...\n"
     "       thrycap check CELL...\n"
     "       thrycap direct CELL\n"
-    "       thrycap paths [CORNER]\n";
+    "       thrycap paths [CORNER]\n"
+    "       thrycap kit\n";
 
 struct Arguments {
   std::vector<std::string> words;
@@ -45,33 +46,55 @@ struct Arguments {
   bool flag(const std::string &name) const { return std::find(flags.begin(), flags.end(), name) != flags.end(); }
 };
 
-Arguments parse_arguments(int argc, char **argv, const std::vector<std::string> &with_value) {
+// options that take a value and flags that take none, per command; anything else is refused
+struct Command {
+  std::vector<std::string> with_value;
+  std::vector<std::string> flags;
+};
+
+const std::map<std::string, Command> commands = {
+    {"netlist", {}},
+    {"session", {{"--corner", "--point", "--out", "--netlist"}, {"--alone"}}},
+    {"liberty", {}},
+    {"report", {}},
+    {"check", {}},
+    {"direct", {}},
+    {"paths", {}},
+    {"kit", {}},
+};
+
+Arguments parse_arguments(int argc, char **argv, const Command &command) {
   Arguments arguments;
+  auto listed = [](const std::vector<std::string> &names, const std::string &name) {
+    return std::find(names.begin(), names.end(), name) != names.end();
+  };
   for (int i = 2; i < argc; ++i) {
     std::string word = argv[i];
-    if (starts_with(word, "--")) {
-      if (std::find(with_value.begin(), with_value.end(), word) != with_value.end()) {
-        if (i + 1 >= argc) throw Error(word + " needs a value");
-        arguments.options.insert({word, argv[++i]});
-      } else {
-        arguments.flags.push_back(word);
-      }
-    } else {
+    if (!starts_with(word, "-") || word == "-") {
       arguments.words.push_back(word);
+    } else if (listed(command.with_value, word)) {
+      if (i + 1 >= argc) throw Error(word + " needs a value");
+      arguments.options.insert({word, argv[++i]});
+    } else if (listed(command.flags, word)) {
+      arguments.flags.push_back(word);
+    } else {
+      throw Error("unknown option " + word);
     }
   }
   return arguments;
 }
 
+// tt:0.7:25; the temperature may be spelt m40 as in a corner name
 Point point_from_text(const std::string &text) {
   auto first = text.find(':');
   auto second = text.find(':', first == std::string::npos ? first : first + 1);
-  if (first == std::string::npos || second == std::string::npos)
+  if (first == std::string::npos || second == std::string::npos || text.find(':', second + 1) != std::string::npos)
     throw Error("point '" + text + "' is not PROCESS:VDD:TEMP");
   Point point;
   point.process = text.substr(0, first);
   point.vdd = parse_number(text.substr(first + 1, second - first - 1), "supply of point " + text);
-  point.temp = parse_number(text.substr(second + 1), "temperature of point " + text);
+  point.temp = parse_temperature(text.substr(second + 1), "temperature of point " + text);
+  check_point(point);
   return point;
 }
 
@@ -95,13 +118,29 @@ int command_session(const Arguments &arguments) {
   std::vector<Point> points;
   for (const auto &corner : arguments.all("--corner")) points.push_back(point_of(corner_from_name(corner)));
   for (const auto &text : arguments.all("--point")) points.push_back(point_from_text(text));
-  std::string out = arguments.all("--out").empty() ? "build/runs/" + name : arguments.all("--out").back();
-  std::string netlist = arguments.all("--netlist").empty() ? netlist_path(name) : arguments.all("--netlist").back();
+  if (points.empty()) throw Error("no point: give --corner or --point");
+
+  // every session has a folder of its own, named by its caller
+  if (arguments.all("--out").size() != 1) throw Error("give the run folder once with --out");
+  if (arguments.all("--netlist").size() > 1) throw Error("give --netlist at most once");
+  std::string out = arguments.all("--out").front();
+  std::string netlist = arguments.all("--netlist").empty() ? netlist_path(name) : arguments.all("--netlist").front();
 
   SessionPlan plan = cell_plan(kit, name, netlist, points, out);
   plan.alone = arguments.flag("--alone");
   auto records = run_session(plan);
   write_records(out + "/records.json", records);
+
+  // Make runs a session again while this file is there
+  std::string failed_path = out + "/failed";
+  auto failed = failures(records);
+  if (failed.empty()) {
+    std::filesystem::remove(failed_path);
+  } else {
+    std::string text;
+    for (const auto &line : failed) text += line + "\n";
+    write_text(failed_path, text);
+  }
   print_failures(records);
   return 0;
 }
@@ -113,7 +152,8 @@ int command_liberty(const Arguments &arguments) {
   Corner corner = corner_from_name(arguments.words[1]);
   Kit kit = asap7_kit();
   Recipe recipe = load_recipe(name);
-  auto records = records_at(read_records(records_path(name)), corner.name);
+  Thresholds thresholds = kit_thresholds(kit);
+  auto records = cell_records(recipe, read_records(records_path(name)), corner.name, thresholds, records_path(name));
 
   auto failed = failures(records);
   if (!failed.empty()) {
@@ -125,7 +165,7 @@ int command_liberty(const Arguments &arguments) {
   }
 
   LibraryCell cell{&recipe, lef_area(kit.lef, recipe.cell), pin_figures(records, recipe.inputs)};
-  write_text(arguments.words[2], write_library("thrycap_" + corner.name, corner, kit_thresholds(kit), {cell}));
+  write_text(arguments.words[2], write_library("thrycap_" + corner.name, corner, thresholds, {cell}));
   return 0;
 }
 
@@ -146,6 +186,17 @@ int command_direct(const Arguments &arguments) {
   return run_direct(asap7_kit(), arguments.words[0], std::cout, std::cerr);
 }
 
+// the kit files that each stage reads, as Make variables, so that a changed kit file remakes what it feeds
+int command_kit(const Arguments &arguments) {
+  if (!arguments.words.empty()) throw Error(usage);
+  Kit kit = asap7_kit();
+  std::cout << "KIT_NETLIST := " << kit.netlist << "\n";
+  std::cout << "KIT_SESSION := " << kit.osdi << " " << kit.model("tt") << " " << kit.model("ff") << " "
+            << kit.model("ss") << " " << kit.liberty("tt") << "\n";
+  std::cout << "KIT_LIBERTY := " << kit.liberty("tt") << " " << kit.lef << "\n";
+  return 0;
+}
+
 int command_paths(const Arguments &arguments) {
   if (arguments.words.size() > 1) throw Error(usage);
   return run_paths(asap7_kit(), arguments.words.empty() ? "" : arguments.words[0], std::cout, std::cerr);
@@ -159,8 +210,13 @@ int main(int argc, char **argv) {
     return 2;
   }
   std::string command = argv[1];
+  auto known = commands.find(command);
+  if (known == commands.end()) {
+    std::cerr << usage;
+    return 2;
+  }
   try {
-    Arguments arguments = parse_arguments(argc, argv, {"--corner", "--point", "--out", "--netlist"});
+    Arguments arguments = parse_arguments(argc, argv, known->second);
     if (command == "netlist") return command_netlist(arguments);
     if (command == "session") return command_session(arguments);
     if (command == "liberty") return command_liberty(arguments);
@@ -168,6 +224,7 @@ int main(int argc, char **argv) {
     if (command == "check") return command_check(arguments);
     if (command == "direct") return command_direct(arguments);
     if (command == "paths") return command_paths(arguments);
+    if (command == "kit") return command_kit(arguments);
     std::cerr << usage;
     return 2;
   } catch (const std::exception &error) {

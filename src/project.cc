@@ -26,10 +26,19 @@ SessionPlan session_plan(const Kit &kit, const Recipe &recipe, const std::string
                          const std::vector<Point> &points, const std::string &run_dir) {
   SessionPlan plan;
   plan.recipe = recipe;
-  plan.ports = subckt_ports(read_text(netlist), plan.recipe.cell);
+  std::string text = read_text(netlist);
+  plan.ports = subckt_ports(text, plan.recipe.cell);
   for (const auto &pin : plan.recipe.inputs)
     if (std::find(plan.ports.begin(), plan.ports.end(), pin) == plan.ports.end())
       throw Error(recipe.name + ": input " + pin + " is not a port of " + plan.recipe.cell);
+
+  // a misspelt facing node would only show as a failed point after the whole session
+  auto nets = subckt_nets(text, plan.recipe.cell);
+  for (const auto &[pin, edges] : plan.recipe.facing)
+    for (const auto &[edge, node] : edges)
+      if (!nets.count(lower(node)))
+        throw Error(recipe.source + ": facing node " + node + " of " + pin + " " + to_string(edge) +
+                    " is not a net of " + plan.recipe.cell + " in " + netlist);
   plan.thresholds = kit_thresholds(kit);
   plan.osdi = kit.osdi;
   plan.netlist = std::filesystem::absolute(netlist).string();

@@ -44,6 +44,8 @@ struct Thresholds {
   double slew_lower_fall = 0, slew_upper_fall = 0;
   double input_rise = 0, input_fall = 0;
   double output_rise = 0, output_fall = 0;
+  bool operator==(const Thresholds &other) const;
+  bool operator!=(const Thresholds &other) const { return !(*this == other); }
 };
 
 // one measured capacitance of a pin, edge and case at one point
@@ -57,6 +59,7 @@ struct Record {
   double value_ff = 0;     // charge over swing, in fF
   double facing_move = 0;  // share of the supply that the facing node moved
   int transients = 0;      // transients that fed this value, retries included
+  Thresholds thresholds;   // the slew thresholds that the charge was integrated between
   std::string message;     // why the point failed, with ngspice's own words
 };
 

@@ -16,6 +16,13 @@
 
 namespace thrycap {
 
+bool Thresholds::operator==(const Thresholds &other) const {
+  return slew_lower_rise == other.slew_lower_rise && slew_upper_rise == other.slew_upper_rise &&
+         slew_lower_fall == other.slew_lower_fall && slew_upper_fall == other.slew_upper_fall &&
+         input_rise == other.input_rise && input_fall == other.input_fall && output_rise == other.output_rise &&
+         output_fall == other.output_fall;
+}
+
 const char *to_string(Edge edge) { return edge == Edge::rise ? "rise" : "fall"; }
 
 const char *to_string(Case kase) {

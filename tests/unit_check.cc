@@ -6,6 +6,7 @@
 #include "check/report.h"
 #include "kit.h"
 #include "liberty/reader.h"
+#include "test_support.h"
 
 using namespace thrycap;
 
@@ -21,6 +22,7 @@ Record make_record(const std::string &pin, Edge edge, Case kase, const std::stri
   record.ok = true;
   record.value_ff = value;
   record.transients = 1;
+  record.thresholds = thrycap::testing::header_thresholds();
   return record;
 }
 

@@ -124,3 +124,20 @@ TEST(KitNetlist, UnknownCellFails) {
   std::string message = error_of([&] { prepare_netlist(kit, "nokit"); });
   EXPECT_NE(message.find("nokit"), std::string::npos) << message;
 }
+
+TEST(SubcktNets, PortsAndNetsOfTheCellOnly) {
+  std::string text = prepare_netlist(small_kit, "INVx1_ASAP7_75t_R");
+  auto nets = subckt_nets(text, "INVx1_ASAP7_75t_R");
+  for (const char *net : {"vss", "vdd", "a", "y", "n_m0_g", "n_m1_g"}) EXPECT_EQ(nets.count(net), 1u) << net;
+
+  // nets of a parasitic subcircuit and device parameters are not nets of the cell
+  EXPECT_EQ(nets.count("1"), 0u);
+  EXPECT_EQ(nets.count("nmos_rvt"), 0u);
+  EXPECT_EQ(nets.count("pm_invx1_asap7_75t_r%a"), 0u);
+}
+
+TEST(SubcktNets, KitLatchHasItsStorageNode) {
+  auto nets = subckt_nets(prepare_netlist(kit_netlist(), "DHLx1_ASAP7_75t_R"), "DHLx1_ASAP7_75t_R");
+  EXPECT_EQ(nets.count("n_m3_d"), 1u);
+  EXPECT_EQ(nets.count("n_m3_x"), 0u);
+}

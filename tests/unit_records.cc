@@ -8,6 +8,8 @@
 #include <string>
 #include <vector>
 
+#include "deck/recipe.h"
+#include "kit.h"
 #include "session/records.h"
 #include "types.h"
 
@@ -28,6 +30,7 @@ Record measured(const std::string &pin, Edge edge, Case kase, double value_ff) {
   record.value_ff = value_ff;
   record.facing_move = kase == Case::switching ? 0.998 : 0.002;
   record.transients = 1;
+  record.thresholds = thrycap::testing::header_thresholds();
   return record;
 }
 
@@ -43,7 +46,9 @@ Record failed(const std::string &pin, Edge edge, Case kase) {
 std::string record_json(const std::string &edge, const std::string &kase, const std::string &value) {
   return R"([{"cell": "DHLx1", "pin": "D", "edge": ")" + edge + R"(", "case": ")" + kase +
          R"(", "process": "tt", "vdd": 0.7, "temp": 25, "corner": "tt_0p70v_25c", "ok": true,)" +
-         R"( "facing_move": 0.998, "transients": 1, "message": "")" + value + "}]";
+         R"( "facing_move": 0.998, "transients": 1, "message": "", "thresholds": {"slew_lower_rise": 10,)" +
+         R"( "slew_upper_rise": 90, "slew_lower_fall": 10, "slew_upper_fall": 90, "input_rise": 50, "input_fall": 50,)" +
+         R"( "output_rise": 50, "output_fall": 50})" + value + "}]";
 }
 
 void expect_same(const Record &read, const Record &written) {
@@ -159,19 +164,89 @@ TEST(PinFigures, PinWithoutRecordsFails) {
   EXPECT_NE(message.find("D fall"), std::string::npos) << message;
 }
 
-TEST(RecordsAt, TakesNamedCorner) {
-  Record fast = measured("D", Edge::rise, Case::held, 0.55);
-  fast.point = Point{"ff", 0.77, 0, "ff_0p77v_0c"};
-  std::vector<Record> records = {measured("D", Edge::rise, Case::held, 0.5), fast};
-  auto found = records_at(records, "ff_0p77v_0c");
-  ASSERT_EQ(found.size(), 1u);
-  EXPECT_EQ(found[0].value_ff, 0.55);
+// every case of the DHLx1 recipe at one corner
+std::vector<Record> latch_records(const std::string &corner = "tt_0p70v_25c") {
+  std::vector<Record> records;
+  for (const auto &kase : read_recipe("cells/DHLx1.toml").measured_cases()) {
+    records.push_back(measured(kase.pin, kase.edge, kase.kase, 0.5));
+    records.back().point = point_of(corner_from_name(corner));
+  }
+  return records;
 }
 
-TEST(RecordsAt, AbsentCornerFails) {
-  std::vector<Record> records = {measured("D", Edge::rise, Case::held, 0.5)};
-  std::string message = error_of([&] { records_at(records, "ss_0p63v_100c"); });
-  EXPECT_NE(message.find("ss_0p63v_100c"), std::string::npos) << message;
+const std::string source = "build/runs/DHLx1/records.json";
+
+TEST(CellRecords, EveryCaseAtTheCorner) {
+  Recipe recipe = read_recipe("cells/DHLx1.toml");
+  auto records = latch_records();
+  auto fast = latch_records("ff_0p77v_0c");
+  records.insert(records.end(), fast.begin(), fast.end());
+  auto found = cell_records(recipe, records, "ff_0p77v_0c", thrycap::testing::header_thresholds(), source);
+  ASSERT_EQ(found.size(), recipe.measured_cases().size());
+  for (const auto &record : found) EXPECT_EQ(record.point.name, "ff_0p77v_0c");
+}
+
+TEST(CellRecords, MissingCaseIsNamed) {
+  Recipe recipe = read_recipe("cells/DHLx1.toml");
+  auto records = latch_records();
+  auto gone = std::find_if(records.begin(), records.end(), [](const Record &record) {
+    return record.pin == "D" && record.edge == Edge::rise && record.kase == Case::held;
+  });
+  ASSERT_NE(gone, records.end());
+  records.erase(gone);
+  std::string message =
+      error_of([&] { cell_records(recipe, records, "tt_0p70v_25c", thrycap::testing::header_thresholds(), source); });
+  EXPECT_NE(message.find(source + ": DHLx1 D rise held at tt_0p70v_25c has no record"), std::string::npos) << message;
+}
+
+TEST(CellRecords, AbsentCornerIsNamed) {
+  Recipe recipe = read_recipe("cells/DHLx1.toml");
+  std::string message = error_of(
+      [&] { cell_records(recipe, latch_records(), "ss_0p63v_100c", thrycap::testing::header_thresholds(), source); });
+  EXPECT_NE(message.find("at ss_0p63v_100c has no record"), std::string::npos) << message;
+}
+
+TEST(CellRecords, RepeatedOrForeignRecordFails) {
+  Recipe recipe = read_recipe("cells/DHLx1.toml");
+  auto records = latch_records();
+  records.push_back(records.front());
+  std::string message =
+      error_of([&] { cell_records(recipe, records, "tt_0p70v_25c", thrycap::testing::header_thresholds(), source); });
+  EXPECT_NE(message.find("has 2 records"), std::string::npos) << message;
+
+  records = latch_records();
+  records.push_back(measured("D", Edge::rise, Case::single, 0.5));
+  message =
+      error_of([&] { cell_records(recipe, records, "tt_0p70v_25c", thrycap::testing::header_thresholds(), source); });
+  EXPECT_NE(message.find("a case that its recipe does not measure"), std::string::npos) << message;
+
+  records = latch_records();
+  records.front().cell = "DFFHQNx1";
+  message =
+      error_of([&] { cell_records(recipe, records, "tt_0p70v_25c", thrycap::testing::header_thresholds(), source); });
+  EXPECT_NE(message.find("a record of DFFHQNx1"), std::string::npos) << message;
+}
+
+// a header whose slew threshold moved from 10 to 30 % may not be written beside values measured at 10 %
+TEST(CellRecords, OtherThresholdsRefused) {
+  Recipe recipe = read_recipe("cells/DHLx1.toml");
+  Thresholds changed = thrycap::testing::header_thresholds();
+  changed.slew_lower_rise = 30;
+  std::string message = error_of([&] { cell_records(recipe, latch_records(), "tt_0p70v_25c", changed, source); });
+  EXPECT_NE(message.find("was measured at slew 10 to 90 % rising"), std::string::npos) << message;
+  EXPECT_NE(message.find("now gives slew 30 to 90 % rising"), std::string::npos) << message;
+
+  changed = thrycap::testing::header_thresholds();
+  changed.output_fall = 50.5;
+  EXPECT_NE(error_of([&] { cell_records(recipe, latch_records(), "tt_0p70v_25c", changed, source); }), "");
+}
+
+TEST(RecordsJson, RecordWithoutThresholdsFails) {
+  std::string text = record_json("rise", "held", R"(, "value_ff": 0.5)");
+  auto at = text.find(R"(, "thresholds")");
+  std::string without = text.substr(0, at) + text.substr(text.find('}', at) + 1);
+  std::string message = error_of([&] { records_from_json(without, "test"); });
+  EXPECT_NE(message.find("thresholds"), std::string::npos) << message;
 }
 
 TEST(Failures, NameCellPinEdgeCaseAndCorner) {

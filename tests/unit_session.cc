@@ -1,16 +1,20 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <filesystem>
+#include <map>
 #include <sstream>
 #include <string>
 
 #include "deck/deck.h"
 #include "deck/recipe.h"
 #include "session/session.h"
+#include "test_support.h"
 #include "types.h"
 #include "util.h"
 
 using namespace thrycap;
+using thrycap::testing::error_of;
 
 namespace {
 
@@ -232,4 +236,42 @@ TEST_F(Evaluate, NgspiceWordsAreKept) {
   output.messages = {"Error: measure  charge1  (INTEG) : out of interval"};
   auto records = evaluate();
   expect_failed(records[0], "ngspice: Error: measure  charge1");
+}
+
+TEST(PointLabels, EachBlockNamesItsPoint) {
+  std::map<int, PointOutput> outputs;
+  outputs[1].label = "tt 0.7 -40";
+  outputs[2].label = "tt 0.7 125";
+  std::map<int, Point> written = {{1, Point{"tt", 0.7, -40, ""}}, {2, Point{"tt", 0.7, 125, ""}}};
+  check_point_labels(outputs, written, "session_first.sp");
+
+  // another session's deck in the same folder: the blocks name the other points
+  std::swap(written[1], written[2]);
+  std::string message = error_of([&] { check_point_labels(outputs, written, "session_first.sp"); });
+  EXPECT_NE(message.find("block 1 of the output names point 'tt 0.7 -40', the session wrote it for 'tt 0.7 125'"),
+            std::string::npos)
+      << message;
+}
+
+TEST(PointLabels, BlockOfNoPointFails) {
+  std::map<int, PointOutput> outputs;
+  outputs[3].label = "tt 0.7 25";
+  std::map<int, Point> written = {{1, Point{"tt", 0.7, 25, ""}}};
+  EXPECT_NE(error_of([&] { check_point_labels(outputs, written, "session_first.sp"); }), "");
+}
+
+TEST(ParseOutput, BlockLabel) {
+  auto points = parse_output("thrycap point 4 ss 0.55 125\nthrycap end 4\n");
+  EXPECT_EQ(points.at(4).label, "ss 0.55 125");
+}
+
+TEST(FolderLock, SecondSessionInTheFolderFails) {
+  std::string dir = ::testing::TempDir() + "folder_lock";
+  std::filesystem::create_directories(dir);
+  {
+    FolderLock first(dir);
+    std::string message = error_of([&] { FolderLock second(dir); });
+    EXPECT_NE(message.find("run folder " + dir + " is in use by another session"), std::string::npos) << message;
+  }
+  FolderLock again(dir);
 }

@@ -10,6 +10,7 @@ namespace thrycap {
 
 std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::map<std::string, std::vector<Record>> &records) {
   std::vector<KitComparison> comparisons;
+  Thresholds thresholds = kit_thresholds(kit);
   for (const auto &corner : kit_corners()) {
     LibertyGroup library = read_liberty(kit.liberty(corner.process));
 
@@ -20,9 +21,10 @@ std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::map<std::s
         parse_number(*temperature, "nom_temperature") != corner.temp)
       throw Error(kit.liberty(corner.process) + " is not at " + corner.name);
 
-    for (const auto &[name, cell_records] : records) {
+    for (const auto &[name, all] : records) {
       Recipe recipe = load_recipe(name);
-      auto ours = pin_figures(records_at(cell_records, corner.name), recipe.inputs);
+      auto at = cell_records(recipe, all, corner.name, thresholds, records_path(name));
+      auto ours = pin_figures(at, recipe.inputs);
       auto shipped = pin_capacitances(library, recipe.cell);
       for (const auto &figure : ours) {
         auto found = shipped.find(figure.pin);

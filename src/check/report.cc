@@ -43,9 +43,10 @@ double value_of(const Record *record) {
   return record->value_ff;
 }
 
-void cell_section(std::ostringstream &out, const std::string &name) {
+void cell_section(std::ostringstream &out, const Kit &kit, const std::string &name) {
   Recipe recipe = load_recipe(name);
   auto records = read_records(records_path(name));
+  Thresholds thresholds = kit_thresholds(kit);
 
   out << "## " << name << "\n\n";
   out << "| pin | edge | corner | switching | held | Miller part | Liberty value |\n";
@@ -54,7 +55,7 @@ void cell_section(std::ostringstream &out, const std::string &name) {
   for (const auto &pin : recipe.inputs) {
     for (Edge edge : {Edge::rise, Edge::fall}) {
       for (const auto &corner : kit_corners()) {
-        auto at = records_at(records, corner.name);
+        auto at = cell_records(recipe, records, corner.name, thresholds, records_path(name));
         out << "| " << pin << " | " << to_string(edge) << " | " << corner.name << " | ";
         if (recipe.is_single(pin, edge)) {
           double single = value_of(find_case(at, pin, edge, Case::single));
@@ -93,7 +94,7 @@ std::string capacitance_report(const Kit &kit, const std::vector<std::string> &n
       << "with a " << format_number(input_transition_ps) << " ps input transition. The Miller part is the "
       << "switching case less the held case, and the Liberty value is the larger of the two.\n\n";
 
-  for (const auto &name : names) cell_section(out, name);
+  for (const auto &name : names) cell_section(out, kit, name);
 
   auto comparisons = kit_comparisons(kit, names);
   out << "## Against the kit's Liberty\n\n";

@@ -139,6 +139,10 @@ std::string circuit_deck(const std::string &template_dir, const Recipe &recipe, 
                {"SOURCES", trim(sources.str())}});
 }
 
+std::string point_label(const Point &point) {
+  return point.process + " " + format_number(point.vdd, 10) + " " + format_number(point.temp, 10);
+}
+
 MeasureNames names_of(const Measure &measure) {
   std::string suffix = std::to_string(measure.index);
   MeasureNames names{"charge" + suffix, "before" + suffix, "after" + suffix, {}};
@@ -169,6 +173,7 @@ std::string point_block(const std::string &template_dir, const Timeline &timelin
   // a large print step, so the step limit comes from the ramp knots and not from tran
   return fill(template_text(template_dir, "point.sp"), {{"SETUP", setup},
                                                         {"INDEX", std::to_string(index)},
+                                                        {"LABEL", point_label(point)},
                                                         {"TSTEP", ps(20)},
                                                         {"TSTOP", ps(timeline.stop_ps)},
                                                         {"MEASURES", trim(measures.str())}});

@@ -67,6 +67,9 @@ struct MeasureNames {
 };
 MeasureNames names_of(const Measure &measure);
 
+// process, supply and temperature as the point block echoes them
+std::string point_label(const Point &point);
+
 // alone: the circuit already carries the point's supply and temperature
 std::string point_block(const std::string &template_dir, const Timeline &timeline, const Point &point, int index,
                         bool alone);

@@ -93,6 +93,16 @@ const std::string &Recipe::facing_node(const std::string &pin, Edge edge) const 
   return edge_entry->second;
 }
 
+std::vector<MeasuredCase> Recipe::measured_cases() const {
+  std::vector<MeasuredCase> cases;
+  std::map<std::string, bool> high;
+  for (const auto &step : steps) {
+    high[step.pin] = !high[step.pin];
+    if (step.kase) cases.push_back({step.pin, high[step.pin] ? Edge::rise : Edge::fall, *step.kase});
+  }
+  return cases;
+}
+
 Recipe read_recipe(const std::string &path) {
   toml::table table;
   try {
@@ -103,6 +113,7 @@ Recipe read_recipe(const std::string &path) {
   const toml::node_view<const toml::node> root{static_cast<const toml::node &>(table)};
 
   Recipe recipe;
+  recipe.source = path;
   recipe.name = text_of(root["name"], path + ": name");
   recipe.cell = text_of(root["cell"], path + ": cell");
   recipe.inputs = list_of(root["inputs"], path + ": inputs");

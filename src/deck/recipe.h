@@ -21,9 +21,16 @@ struct SingleEdge {
   std::string reason;
 };
 
+struct MeasuredCase {
+  std::string pin;
+  Edge edge = Edge::rise;
+  Case kase = Case::switching;
+};
+
 struct Recipe {
   std::string name;  // brief name, e.g. DFFHQNx1
   std::string cell;  // netlist name, e.g. DFFHQNx1_ASAP7_75t_R
+  std::string source;  // the file it was read from
   std::vector<std::string> inputs;
   std::vector<std::string> outputs;
   std::vector<std::string> clocks;
@@ -43,6 +50,7 @@ struct Recipe {
 
   bool is_single(const std::string &pin, Edge edge) const;
   const std::string &facing_node(const std::string &pin, Edge edge) const;
+  std::vector<MeasuredCase> measured_cases() const;  // in the order of the steps
 };
 
 Recipe read_recipe(const std::string &path);

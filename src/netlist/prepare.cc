@@ -1,6 +1,7 @@
 #include "netlist/prepare.h"
 
 #include <regex>
+#include <set>
 #include <sstream>
 
 #include "types.h"
@@ -80,6 +81,42 @@ std::vector<std::string> subckt_ports(const std::string &netlist_text, const std
     return ports;
   }
   throw Error("cell " + cell + " has no .subckt line");
+}
+
+std::set<std::string> subckt_nets(const std::string &netlist_text, const std::string &cell) {
+  std::set<std::string> nets;
+  for (const auto &port : subckt_ports(netlist_text, cell)) nets.insert(lower(port));
+
+  // joined element lines of the cell's own subcircuit, not of its PM_ subcircuits
+  std::vector<std::string> elements;
+  std::istringstream in(netlist_text);
+  std::string line;
+  bool inside = false;
+  while (std::getline(in, line)) {
+    std::string low = lower(trim(line));
+    if (starts_with(low, ".subckt ")) {
+      auto words = split(line);
+      inside = words.size() > 1 && words[1] == cell;
+      continue;
+    }
+    if (!inside) continue;
+    if (starts_with(low, ".ends")) break;
+    if (starts_with(low, "+") && !elements.empty()) elements.back() += " " + low.substr(1);
+    else if (!low.empty() && low[0] != '*') elements.push_back(low);
+  }
+
+  for (const auto &element : elements) {
+    auto words = split(element);
+    size_t nodes = 0;
+    switch (words.front()[0]) {
+      case 'n': case 'm': nodes = 4; break;
+      case 'r': case 'c': case 'l': nodes = 2; break;
+      case 'x': nodes = words.size() - 2; break;
+      default: continue;
+    }
+    for (size_t k = 1; k <= nodes && k < words.size(); ++k) nets.insert(words[k]);
+  }
+  return nets;
 }
 
 }  // namespace thrycap

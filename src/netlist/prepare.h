@@ -1,5 +1,6 @@
 #pragma once
 
+#include <set>
 #include <string>
 #include <vector>
 
@@ -11,5 +12,8 @@ std::string prepare_netlist(const std::string &kit_text, const std::string &cell
 
 // port names of a subcircuit as its .subckt line gives them
 std::vector<std::string> subckt_ports(const std::string &netlist_text, const std::string &cell);
+
+// nets of the cell's own subcircuit in lower case, as v(xdut.NET) can name them
+std::set<std::string> subckt_nets(const std::string &netlist_text, const std::string &cell);
 
 }  // namespace thrycap

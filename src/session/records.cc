@@ -12,6 +12,36 @@ namespace thrycap {
 
 using nlohmann::json;
 
+namespace {
+
+const std::vector<std::pair<const char *, double Thresholds::*>> threshold_fields = {
+    {"slew_lower_rise", &Thresholds::slew_lower_rise}, {"slew_upper_rise", &Thresholds::slew_upper_rise},
+    {"slew_lower_fall", &Thresholds::slew_lower_fall}, {"slew_upper_fall", &Thresholds::slew_upper_fall},
+    {"input_rise", &Thresholds::input_rise},           {"input_fall", &Thresholds::input_fall},
+    {"output_rise", &Thresholds::output_rise},         {"output_fall", &Thresholds::output_fall}};
+
+json thresholds_to_json(const Thresholds &thresholds) {
+  json item = json::object();
+  for (const auto &[key, field] : threshold_fields) item[key] = thresholds.*field;
+  return item;
+}
+
+Thresholds thresholds_from_json(const json &item) {
+  Thresholds thresholds;
+  for (const auto &[key, field] : threshold_fields) thresholds.*field = item.at(key).get<double>();
+  return thresholds;
+}
+
+std::string describe_thresholds(const Thresholds &thresholds) {
+  return "slew " + format_number(thresholds.slew_lower_rise) + " to " + format_number(thresholds.slew_upper_rise) +
+         " % rising, " + format_number(thresholds.slew_lower_fall) + " to " +
+         format_number(thresholds.slew_upper_fall) + " % falling, input " + format_number(thresholds.input_rise) +
+         " and " + format_number(thresholds.input_fall) + " %, output " + format_number(thresholds.output_rise) +
+         " and " + format_number(thresholds.output_fall) + " %";
+}
+
+}  // namespace
+
 std::string records_to_json(const std::vector<Record> &records) {
   json list = json::array();
   for (const auto &record : records) {
@@ -26,7 +56,8 @@ std::string records_to_json(const std::vector<Record> &records) {
                  {"ok", record.ok},
                  {"facing_move", record.facing_move},
                  {"transients", record.transients},
-                 {"message", record.message}};
+                 {"message", record.message},
+                 {"thresholds", thresholds_to_json(record.thresholds)}};
     if (record.ok) item["value_ff"] = record.value_ff;
     list.push_back(item);
   }
@@ -52,6 +83,7 @@ std::vector<Record> records_from_json(const std::string &text, const std::string
       record.facing_move = item.at("facing_move").get<double>();
       record.transients = item.at("transients").get<int>();
       record.message = item.at("message").get<std::string>();
+      record.thresholds = thresholds_from_json(item.at("thresholds"));
       if (record.ok) {
         record.value_ff = item.at("value_ff").get<double>();
         if (!std::isfinite(record.value_ff) || record.value_ff <= 0)
@@ -71,11 +103,30 @@ void write_records(const std::string &path, const std::vector<Record> &records) 
   write_text(path, records_to_json(records));
 }
 
-std::vector<Record> records_at(const std::vector<Record> &records, const std::string &corner) {
+std::vector<Record> cell_records(const Recipe &recipe, const std::vector<Record> &records, const std::string &corner,
+                                 const Thresholds &thresholds, const std::string &source) {
   std::vector<Record> found;
-  std::copy_if(records.begin(), records.end(), std::back_inserter(found),
-               [&](const Record &record) { return record.point.name == corner; });
-  if (found.empty()) throw Error("no record at corner " + corner);
+  for (const auto &record : records) {
+    if (record.point.name != corner) continue;
+    if (record.cell != recipe.name)
+      throw Error(source + ": a record of " + record.cell + " among those of " + recipe.name);
+    if (record.thresholds != thresholds)
+      throw Error(source + ": " + describe(record) + " was measured at " + describe_thresholds(record.thresholds) +
+                  ", the kit's header now gives " + describe_thresholds(thresholds));
+    found.push_back(record);
+  }
+
+  for (const auto &kase : recipe.measured_cases()) {
+    auto count = std::count_if(found.begin(), found.end(), [&](const Record &record) {
+      return record.pin == kase.pin && record.edge == kase.edge && record.kase == kase.kase;
+    });
+    std::string name = recipe.name + " " + kase.pin + " " + to_string(kase.edge) + " " + to_string(kase.kase) +
+                       " at " + corner;
+    if (count == 0) throw Error(source + ": " + name + " has no record");
+    if (count > 1) throw Error(source + ": " + name + " has " + std::to_string(count) + " records");
+  }
+  if (found.size() != recipe.measured_cases().size())
+    throw Error(source + ": " + recipe.name + " at " + corner + " has a record of a case that its recipe does not measure");
   return found;
 }
 

@@ -1,10 +1,16 @@
 #include "session/session.h"
 
+#include <cerrno>
 #include <cmath>
 #include <cstdlib>
+#include <cstring>
 #include <filesystem>
 #include <regex>
 #include <sstream>
+
+#include <fcntl.h>
+#include <sys/file.h>
+#include <unistd.h>
 
 #include "util.h"
 
@@ -30,7 +36,7 @@ std::string first_lines(const std::vector<std::string> &lines, size_t count) {
 }  // namespace
 
 std::map<int, PointOutput> parse_output(const std::string &text) {
-  static const std::regex begin(R"(^thrycap point (\d+)\s*$)");
+  static const std::regex begin(R"(^thrycap point (\d+)\s*(.*?)\s*$)");
   static const std::regex end(R"(^thrycap end (\d+)\s*$)");
   static const std::regex value(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+))");
 
@@ -42,7 +48,7 @@ std::map<int, PointOutput> parse_output(const std::string &text) {
   while (std::getline(in, line)) {
     if (std::regex_match(line, match, begin)) {
       current = std::stoi(match[1]);
-      points[current];
+      points[current].label = match[2];
       continue;
     }
     if (std::regex_match(line, match, end)) {
@@ -78,6 +84,7 @@ std::vector<Record> evaluate_point(const SessionPlan &plan, const Timeline &time
     record.kase = measure.kase;
     record.point = point;
     record.transients = 1;
+    record.thresholds = plan.thresholds;
 
     MeasureNames names = names_of(measure);
     auto value = [&](const std::string &name, double &into) {
@@ -131,6 +138,30 @@ std::vector<Record> evaluate_point(const SessionPlan &plan, const Timeline &time
     records.push_back(record);
   }
   return records;
+}
+
+FolderLock::FolderLock(const std::string &dir) {
+  std::string path = dir + "/session.lock";
+  descriptor_ = ::open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+  if (descriptor_ < 0) throw Error("cannot open " + path + ": " + std::strerror(errno));
+  if (::flock(descriptor_, LOCK_EX | LOCK_NB) != 0) {
+    ::close(descriptor_);
+    throw Error("run folder " + dir + " is in use by another session");
+  }
+}
+
+FolderLock::~FolderLock() { ::close(descriptor_); }
+
+void check_point_labels(const std::map<int, PointOutput> &outputs, const std::map<int, Point> &written,
+                        const std::string &source) {
+  for (const auto &[number, output] : outputs) {
+    auto point = written.find(number);
+    if (point == written.end())
+      throw Error(source + ": block " + std::to_string(number) + " of the output is not a point of this session");
+    if (output.label != point_label(point->second))
+      throw Error(source + ": block " + std::to_string(number) + " of the output names point '" + output.label +
+                  "', the session wrote it for '" + point_label(point->second) + "'");
+  }
 }
 
 namespace {
@@ -207,6 +238,10 @@ std::vector<std::vector<Record>> run_pass(const SessionPlan &plan, const OptionS
   }
 
   auto outputs = parse_output(text);
+  std::map<int, Point> written;
+  for (const auto &[number, k] : index_of) written[number] = plan.points[k];
+  check_point_labels(outputs, written, plan.run_dir + "/" + deck);
+
   std::vector<std::vector<Record>> results(plan.points.size());
   for (const auto &[number, k] : index_of)
     results[k] = evaluate_point(plan, timeline, plan.points[k], outputs[number], global);
@@ -222,6 +257,7 @@ bool point_ok(const std::vector<Record> &records) {
 std::vector<Record> run_session(const SessionPlan &plan) {
   if (plan.points.empty()) throw Error(plan.recipe.name + ": a session needs at least one point");
   std::filesystem::create_directories(plan.run_dir);
+  FolderLock lock(plan.run_dir);
 
   std::vector<size_t> all(plan.points.size());
   for (size_t k = 0; k < all.size(); ++k) all[k] = k;

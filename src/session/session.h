@@ -33,11 +33,30 @@ std::vector<Record> run_session(const SessionPlan &plan);
 
 // the values that ngspice printed for each point, and its complaints
 struct PointOutput {
+  std::string label;  // the point that the block names
   std::map<std::string, double> values;
   std::vector<std::string> messages;
   bool ended = false;
 };
 std::map<int, PointOutput> parse_output(const std::string &text);
+
+// a block that names another point than the one written at its place means that the folder's
+// files were not this session's own
+void check_point_labels(const std::map<int, PointOutput> &outputs, const std::map<int, Point> &written,
+                        const std::string &source);
+
+// one session a folder: a second session into the same folder would overwrite the decks that the
+// first one's ngspice reads; the kernel drops the lock when the process ends, however it ends
+class FolderLock {
+ public:
+  explicit FolderLock(const std::string &dir);
+  ~FolderLock();
+  FolderLock(const FolderLock &) = delete;
+  FolderLock &operator=(const FolderLock &) = delete;
+
+ private:
+  int descriptor_ = -1;
+};
 
 // one point's records from its output; the checks of level, facing node and sign apply
 std::vector<Record> evaluate_point(const SessionPlan &plan, const Timeline &timeline, const Point &point,

@@ -1,0 +1,42 @@
+#!/usr/bin/env bash
+# thrycap refuses bad command lines before it simulates anything
+set -u
+program=${1:?usage: cli.sh PROGRAM}
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+failures=0
+
+# the command must end non-zero and say the expected words
+refuses() {
+  local words=$1; shift
+  local output status
+  output=$("$program" "$@" 2>&1); status=$?
+  if [ "$status" -eq 0 ] || ! grep -qF -- "$words" <<< "$output"; then
+    echo "FAIL: thrycap $* ended $status, expected a refusal saying '$words':"
+    echo "$output" | sed 's/^/  /'
+    failures=$((failures + 1))
+  fi
+}
+
+out="$scratch/run"
+refuses "unknown option --corners" session DHLx1 --out "$out" --corners tt_0p70v_25c
+refuses "unknown option --alone" liberty DHLx1 tt_0p70v_25c "$scratch/x.lib" --alone
+refuses "unknown option -v" check DHLx1 -v
+refuses "give the run folder once with --out" session DHLx1 --corner tt_0p70v_25c
+refuses "give the run folder once with --out" session DHLx1 --corner tt_0p70v_25c --out "$out" --out "$out.2"
+refuses "no point" session DHLx1 --out "$out"
+refuses "supply 0 V is outside 0.55 to 0.85 V" session DHLx1 --out "$out" --point tt:0:25
+refuses "supply -0.7 V is outside 0.55 to 0.85 V" session DHLx1 --out "$out" --point tt:-0.7:25
+refuses "temperature 500 C is outside -40 to 125 C" session DHLx1 --out "$out" --point tt:0.7:500
+refuses "temperature -50 C is outside -40 to 125 C" session DHLx1 --out "$out" --point tt:0.7:m50
+refuses "temperature -50 C is outside -40 to 125 C" session DHLx1 --out "$out" --corner tt_0p70v_m50c
+refuses "is not PROCESS:VDD:TEMP" session DHLx1 --out "$out" --point tt:0.7
+refuses "unknown process 'nokit'" session DHLx1 --out "$out" --point nokit:0.7:25
+
+# m40 and -40 are both read, so the session gets as far as the netlist
+refuses "nokit.sp" session DHLx1 --out "$out" --point ss:0.6:m40 --netlist "$scratch/nokit.sp"
+refuses "nokit.sp" session DHLx1 --out "$out" --point ss:0.6:-40 --netlist "$scratch/nokit.sp"
+refuses "nokit.sp" session DHLx1 --out "$out" --corner ss_0p60v_m40c --netlist "$scratch/nokit.sp"
+
+[ "$failures" -eq 0 ] || { echo "$failures case(s) failed"; exit 1; }
+echo "every bad command line was refused"

@@ -1,0 +1,91 @@
+#!/usr/bin/env bash
+# the Makefile's rules on a scratch copy of the project, with a stand-in program that simulates nothing
+set -u
+root=${1:?usage: make_rules.sh PROJECT_ROOT}
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+failures=0
+
+cp -r "$root/Makefile" "$root/CMakeLists.txt" "$root/cells" "$root/decks" "$root/src" "$scratch"
+mkdir -p "$scratch/tests" "$scratch/kit" "$scratch/build/cmake"
+cp "$root/tests/CMakeLists.txt" "$scratch/tests"
+touch "$scratch/tests/unit_example.cc"
+for file in netlist.sp model.pm header.lib cells.lef; do echo "$file" > "$scratch/kit/$file"; done
+
+# stand-in: logs each session and writes what each step makes
+program="$scratch/build/cmake/thrycap"
+cat > "$program" <<STUB
+#!/usr/bin/env bash
+set -eu
+case \$1 in
+  kit) echo "KIT_NETLIST := $scratch/kit/netlist.sp"
+       echo "KIT_SESSION := $scratch/kit/model.pm $scratch/kit/header.lib"
+       echo "KIT_LIBERTY := $scratch/kit/header.lib $scratch/kit/cells.lef" ;;
+  netlist) mkdir -p "\$(dirname "\$3")"; echo netlist > "\$3" ;;
+  session) echo "session \$2" >> "$scratch/sessions.log"
+           out=\$4; echo '[]' > "\$out/records.json"
+           if [ "\${STUB_FAIL:-}" = "\$2" ]; then echo failed > "\$out/failed"; else rm -f "\$out/failed"; fi ;;
+  liberty) mkdir -p "\$(dirname "\$4")"; printf 'library (x) {\n  cell (%s) {\n  }\n}\n' "\$2" > "\$4" ;;
+  *) exit 2 ;;
+esac
+STUB
+chmod +x "$program"
+
+# sessions of one make run, sorted
+sessions_of() {
+  rm -f "$scratch/sessions.log"
+  (cd "$scratch" && make -s "$@" liberty > "$scratch/make.log" 2>&1) || { echo "make failed:"; cat "$scratch/make.log"; }
+  sort "$scratch/sessions.log" 2>/dev/null | tr '\n' ' ' | sed 's/ $//'
+}
+
+expect() {
+  local what=$1 want=$2 got=$3
+  if [ "$got" != "$want" ]; then
+    echo "FAIL: $what: sessions '$got', expected '$want'"
+    failures=$((failures + 1))
+  fi
+}
+
+sleep 1
+expect "first build" "session DFFHQNx1 session DHLx1" "$(sessions_of)"
+expect "nothing changed" "" "$(sessions_of)"
+
+rm "$scratch/build/runs/DHLx1/records.json"
+expect "records deleted" "session DHLx1" "$(sessions_of)"
+
+touch "$scratch/cells/DFFHQNx1.toml"
+expect "a session with a failed point" "session DFFHQNx1" "$(sessions_of STUB_FAIL=DFFHQNx1)"
+expect "after a failed point" "session DFFHQNx1" "$(sessions_of)"
+expect "after the rerun passed" "" "$(sessions_of)"
+
+sleep 1
+touch "$scratch/tests/unit_example.cc"
+expect "a test source edited" "" "$(sessions_of)"
+
+touch "$scratch/kit/header.lib"
+expect "the kit header changed" "session DFFHQNx1 session DHLx1" "$(sessions_of)"
+
+sleep 1
+touch "$scratch/kit/cells.lef"
+expect "the kit LEF changed" "" "$(sessions_of)"
+if [ "$scratch/kit/cells.lef" -nt "$scratch/build/liberty/tt_0p70v_25c/DHLx1.lib" ]; then
+  echo "FAIL: a changed LEF did not remake the per-cell libraries"
+  failures=$((failures + 1))
+fi
+
+# a merge killed part way leaves no library for the next run to keep
+rm "$scratch/build/liberty/thrycap_tt_0p70v_25c.lib"
+printf 'BEGIN { system("sleep 30") }\n' > "$scratch/src/liberty/merge.awk"
+(cd "$scratch" && exec setsid make -s build/liberty/thrycap_tt_0p70v_25c.lib > /dev/null 2>&1) &
+group=$!
+for _ in $(seq 50); do [ -e "$scratch/build/liberty/thrycap_tt_0p70v_25c.lib.partial" ] && break; sleep 0.1; done
+sleep 0.5
+kill -KILL -- "-$group"
+wait
+if [ -e "$scratch/build/liberty/thrycap_tt_0p70v_25c.lib" ]; then
+  echo "FAIL: a killed merge left build/liberty/thrycap_tt_0p70v_25c.lib"
+  failures=$((failures + 1))
+fi
+
+[ "$failures" -eq 0 ] || { echo "$failures case(s) failed"; exit 1; }
+echo "every rule case passed"
