@@ -101,3 +101,58 @@ Second review
      - A permanent pending row for the substituted asynchronous flop would block every release.
      - fixed
      - The row for DFFASRHQNx1 stands only until the cell is built and passes. The README keeps the name mapping.
+
+Review of the first landing
+---------------------------
+
+The first landing was tried as a new user would try it: a clean clone, ``.ci/run`` with an empty HOME, and ``signoff run``. Each case below was run and seen on that landing, and each fix comes with a test that plants the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U2
+     - Two ``thrycap session`` runs into one ``--out`` folder overwrote each other's decks, both ended 0, and the surviving ``records.json`` could carry one point's label with the other's values (DHLx1 at tt 0.7 V -40 C and 125 C).
+     - high
+     - A session locks its run folder (``flock`` on ``session.lock``, released by the kernel however the process ends) and a second session into it is refused. Each point block of the output echoes its process, supply and temperature, and a block that names another point than the one written at its place fails the session.
+     - ``FolderLock.SecondSessionInTheFolderFails``, ``PointLabels.*`` and ``ParseOutput.BlockLabel``.
+   * - U3
+     - A record deleted from ``records.json`` collapsed a range silently (``rise_capacitance_range (0.518738, 0.518738)`` where a clean run gives (0.504639, 0.518738)), and ``liberty``, ``check`` and ``make liberty`` ended 0.
+     - high
+     - One reader, ``cell_records``, serves ``liberty``, ``check`` and ``report``. It requires exactly one record of every case of the recipe at the corner and fails naming the file, cell, pin, edge, case and corner.
+     - ``CellRecords.MissingCaseIsNamed``, ``CellRecords.AbsentCornerIsNamed`` and ``CellRecords.RepeatedOrForeignRecordFails``.
+   * - U4
+     - A valid but changed slew threshold in the kit's header was written beside values measured at the old one (30 % written next to 10 % values).
+     - high
+     - Every record carries the eight thresholds that it was measured with, and reading refuses records whose thresholds differ from the header that the library is written with. Sessions depend on the kit files that they read (``thrycap kit`` lists them for Make), so a changed header runs them again.
+     - ``CellRecords.OtherThresholdsRefused``, ``RecordsJson.RecordWithoutThresholdsFails`` and the header case of ``MakeRules.RemakeWhatIsMissingOrFailed``.
+   * - U5
+     - ``thrycap session`` without ``--out`` overwrote the project's records. After ``rm build/runs/CELL/records.json``, ``make liberty`` had nothing to do, because ``.SECONDARY`` made every file intermediate. Failed records stayed after the cause was fixed.
+     - medium
+     - ``--out`` is required. The Makefile marks every file as not intermediate, and a session that leaves a failed point writes ``build/runs/CELL/failed``, whose presence makes the next ``make liberty`` run the session again.
+     - ``MakeRules.RemakeWhatIsMissingOrFailed`` (a deleted record file, a failed point, the run after it) and ``CommandLine.Refusals``.
+   * - U6
+     - A facing node that is not a net of the prepared netlist (a recipe typo) was reported as a failed point after the whole session, and ``make liberty`` ended 0.
+     - medium
+     - The session plan reads the nets of the cell's own subcircuit and refuses a facing node that is not one of them, naming the node, the pin and edge and the recipe, before any deck is written.
+     - ``SessionPlan.MisspeltFacingNodeRefused`` and ``SubcktNets.*``.
+   * - U7
+     - Points outside the model's range (``tt:0:25``, ``tt:-0.7:25``, ``tt:0.7:500``) ran and failed with NaN or a singular matrix. Unknown flags were ignored. A corner name took ``m40`` while ``--point`` refused it.
+     - low
+     - Every point must lie in the sampling space (0.55 to 0.85 V, -40 to 125 C, process tt, ff or ss) and is refused with a message that names it. Each command lists the options it takes and refuses any other. Corner names and ``--point`` read the temperature with one function that takes both ``m40`` and ``-40``.
+     - ``CheckPoint.*`` (each limit just inside and just outside), ``Temperature.MinusSpeltEitherWay`` and ``CommandLine.Refusals``.
+   * - U8
+     - A hard kill during the merge left a 0-byte library that the next ``make liberty`` kept.
+     - medium
+     - The merge writes ``thrycap_CORNER.lib.partial`` and moves it into place only when complete.
+     - The killed-merge case of ``MakeRules.RemakeWhatIsMissingOrFailed``, which kills make's process group during the merge.
+   * - U9
+     - Editing a test file ran every ngspice session again, because the Makefile counted ``tests/`` among the program's sources.
+     - low
+     - The program depends on ``src/`` and ``CMakeLists.txt`` only, and the test programs on ``tests/`` as well.
+     - The test-source case of ``MakeRules.RemakeWhatIsMissingOrFailed``.
