@@ -1,15 +1,9 @@
 #include "check/paths.h"
 
 #include <algorithm>
-#include <cmath>
-#include <cstdlib>
 #include <filesystem>
 #include <map>
-#include <regex>
-#include <set>
 #include <sstream>
-
-#include <sys/wait.h>
 
 #include "deck/deck.h"
 #include "liberty/reader.h"
@@ -31,7 +25,6 @@ const std::string driver_name = "driver";
 
 // the first rise and fall only bring every flop and latch to its held state, the second pair is measured
 constexpr double supply_ramp_ps = 50;
-constexpr double edge_spacing_ps = 200;
 constexpr int edge_count = 4;
 constexpr double max_step_ps = 0.5;
 
@@ -47,12 +40,6 @@ std::string last_lines(const std::string &text, size_t count) {
   for (size_t i = lines.size() > count ? lines.size() - count : 0; i < lines.size(); ++i)
     joined += (joined.empty() ? "" : " | ") + lines[i];
   return joined;
-}
-
-double positive_delay(const std::string &text, const std::string &what) {
-  double value = parse_number(text, what);
-  if (!(value > 0)) throw Error(what + " is not a positive delay (" + text + ")");
-  return value;
 }
 
 std::string driver_liberty(const Kit &kit, const std::string &process) {
@@ -129,7 +116,7 @@ std::string input_wave(const Thresholds &thresholds, double vdd) {
   double level = 0;
   for (int k = 1; k <= edge_count; ++k) {
     bool rise = k % 2 == 1;
-    double start = k * edge_spacing_ps;
+    double start = k * path_edge_spacing_ps;
     double swing = rise ? thresholds.slew_upper_rise - thresholds.slew_lower_rise
                         : thresholds.slew_upper_fall - thresholds.slew_lower_fall;
     double ramp = input_transition_ps / (swing / 100);
@@ -145,7 +132,7 @@ std::string input_wave(const Thresholds &thresholds, double vdd) {
 std::string measure(const std::string &label, Edge edge, const Thresholds &thresholds, double vdd) {
   std::string name = label + "_" + to_string(edge);
   bool rise = edge == Edge::rise;
-  double start = (rise ? edge_count - 1 : edge_count) * edge_spacing_ps;
+  double start = (rise ? edge_count - 1 : edge_count) * path_edge_spacing_ps;
   double trig = vdd * (rise ? thresholds.input_rise : thresholds.input_fall) / 100;
   double targ = vdd * (rise ? thresholds.output_rise : thresholds.output_fall) / 100;
   std::string crossing = std::string(to_string(edge)) + "=1 td=" + ps(start - 1);
@@ -155,173 +142,6 @@ std::string measure(const std::string &label, Edge edge, const Thresholds &thres
 }
 
 }  // namespace
-
-double delay_ratio(double sta_ps, double spice_ps) {
-  if (!std::isfinite(sta_ps) || sta_ps <= 0)
-    throw Error("timed delay " + format_number(sta_ps) + " ps is not positive");
-  if (!std::isfinite(spice_ps) || spice_ps <= 0)
-    throw Error("ngspice delay " + format_number(spice_ps) + " ps is not positive");
-  return std::fabs(sta_ps - spice_ps) / std::max(path_share * spice_ps, path_floor_ps);
-}
-
-const PathEdge &worst_edge(const std::vector<PathEdge> &edges, double (PathEdge::*figure)() const) {
-  if (edges.empty()) throw Error("no timed edge to compare");
-  const PathEdge *found = &edges.front();
-  for (const auto &edge : edges)
-    if ((edge.*figure)() > (found->*figure)()) found = &edge;
-  return *found;
-}
-
-StaDelays parse_sta_output(const std::string &text) {
-  static const std::regex loads(R"(^timed_path loads (\d+)$)");
-  static const std::regex delay(R"(^timed_path (rise|fall) (\S+)$)");
-  StaDelays delays;
-  std::set<std::string> seen;
-  bool ended = false;
-
-  std::istringstream in(text);
-  std::string line;
-  std::smatch match;
-  while (std::getline(in, line)) {
-    std::string clean = trim(line);
-    if (clean.empty()) continue;
-    if (ended) throw Error("OpenSTA printed after its last line: " + clean);
-
-    std::string key;
-    if (std::regex_match(clean, match, loads)) {
-      key = "loads";
-      delays.loads = std::stoi(match[1]);
-    } else if (std::regex_match(clean, match, delay)) {
-      key = match[1];
-      double value = positive_delay(match[2], "OpenSTA " + key + " delay");
-      (key == "rise" ? delays.rise_ps : delays.fall_ps) = value;
-    } else if (clean == "timed_path end") {
-      key = "end";
-      ended = true;
-    } else {
-      throw Error("OpenSTA printed a line that is not the timed path's: " + clean);
-    }
-    if (!seen.insert(key).second) throw Error("OpenSTA printed the " + key + " line twice");
-  }
-
-  for (const char *key : {"loads", "rise", "fall", "end"})
-    if (!seen.count(key)) throw Error(std::string("OpenSTA printed no ") + key + " line");
-  if (delays.loads < 1) throw Error("OpenSTA found no load on the timed net");
-  return delays;
-}
-
-SpiceDelays parse_spice_output(const std::string &text) {
-  static const std::regex delay(R"(^timed_path (cells|plain) (rise|fall) (\S+)$)");
-  SpiceDelays delays;
-  std::map<std::string, double *> slots = {{"cells rise", &delays.cells_rise_ps},
-                                           {"cells fall", &delays.cells_fall_ps},
-                                           {"plain rise", &delays.plain_rise_ps},
-                                           {"plain fall", &delays.plain_fall_ps}};
-  std::set<std::string> seen;
-  bool ended = false;
-
-  std::istringstream in(text);
-  std::string line;
-  std::smatch match;
-  while (std::getline(in, line)) {
-    std::string clean = trim(line);
-    if (is_complaint(clean)) throw Error("ngspice: " + clean);
-    if (!starts_with(clean, design + " ") && clean != design) continue;
-    if (ended) throw Error("ngspice printed after the timed path's last line: " + clean);
-
-    std::string key;
-    if (clean == design + " end") {
-      key = "end";
-      ended = true;
-    } else if (std::regex_match(clean, match, delay)) {
-      key = match[1].str() + " " + match[2].str();
-      double value = positive_delay(match[3], "ngspice " + key + " delay") * 1e12;
-      if (value >= edge_spacing_ps)
-        throw Error("ngspice " + key + " delay " + format_number(value) + " ps does not fit between the edges");
-      *slots.at(key) = value;
-    } else {
-      throw Error("ngspice printed a timed path line that does not parse: " + clean);
-    }
-    if (!seen.insert(key).second) throw Error("ngspice printed the " + key + " line twice");
-  }
-
-  for (const char *key : {"cells rise", "cells fall", "plain rise", "plain fall", "end"})
-    if (!seen.count(key)) throw Error(std::string("ngspice printed no ") + key + " line");
-  return delays;
-}
-
-const std::string *PathInstance::net_of(const std::string &pin) const {
-  for (const auto &entry : pins)
-    if (entry.first == pin) return &entry.second;
-  return nullptr;
-}
-
-PathNetlist read_path_netlist(const std::string &text, const std::string &source) {
-  static const std::regex module(R"(^module\s+(\w+)\s*\(([\w\s,]*)\)\s*;$)");
-  static const std::regex declaration(R"(^(input|wire)\s+([\w\s,]+);$)");
-  static const std::regex instance(R"(^(\w+)\s+(\w+)\s*\((.*)\)\s*;$)");
-  static const std::regex connection(R"(^\.(\w+)\s*\(\s*([\w']*)\s*\)$)");
-  static const std::regex constant(R"(^1'b[01]$)");
-
-  PathNetlist netlist;
-  std::set<std::string> names;
-  bool opened = false, closed = false;
-  std::istringstream in(text);
-  std::string line;
-  int number = 0;
-  std::smatch match;
-
-  while (std::getline(in, line)) {
-    ++number;
-    std::string where = source + ":" + std::to_string(number);
-    auto comment = line.find("//");
-    std::string clean = trim(comment == std::string::npos ? line : line.substr(0, comment));
-    if (clean.empty()) continue;
-    if (closed) throw Error(where + ": text after endmodule");
-
-    if (!opened) {
-      if (!std::regex_match(clean, match, module) || match[1] != design)
-        throw Error(where + ": expected 'module " + design + " (...);'");
-      opened = true;
-      continue;
-    }
-    if (clean == "endmodule") {
-      closed = true;
-      continue;
-    }
-    if (std::regex_match(clean, match, declaration)) {
-      std::string list = match[2];
-      std::replace(list.begin(), list.end(), ',', ' ');
-      for (const auto &net : split(list)) netlist.nets.push_back(net);
-      continue;
-    }
-    if (!std::regex_match(clean, match, instance)) throw Error(where + ": line does not parse: " + clean);
-
-    PathInstance cell;
-    cell.cell = match[1];
-    cell.name = match[2];
-    if (!names.insert(cell.name).second) throw Error(where + ": instance " + cell.name + " is given twice");
-    std::string list = match[3];
-    std::stringstream parts(list);
-    std::string part;
-    while (std::getline(parts, part, ',')) {
-      std::smatch pin;
-      std::string piece = trim(part);
-      if (!std::regex_match(piece, pin, connection)) throw Error(where + ": connection does not parse: " + piece);
-      if (cell.net_of(pin[1])) throw Error(where + ": pin " + pin[1].str() + " is connected twice");
-      cell.pins.push_back({pin[1], pin[2]});
-    }
-    netlist.instances.push_back(cell);
-  }
-
-  if (!opened || !closed) throw Error(source + ": no whole module " + design);
-  for (const auto &cell : netlist.instances)
-    for (const auto &[pin, net] : cell.pins)
-      if (!net.empty() && !std::regex_match(net, constant) &&
-          std::find(netlist.nets.begin(), netlist.nets.end(), net) == netlist.nets.end())
-        throw Error(source + ": " + cell.name + "." + pin + " is on undeclared net " + net);
-  return netlist;
-}
 
 std::vector<PathEdge> run_timed_path(const Kit &kit, const Corner &corner, const std::string &run_dir,
                                      const std::string &header) {
@@ -411,7 +231,7 @@ std::vector<PathEdge> run_timed_path(const Kit &kit, const Corner &corner, const
   circuit("timed_path_rise.sp", "plain rise", "cload " + timed_net + " 0 " + format_number(rise_ff, 10) + "f");
   circuit("timed_path_fall.sp", "plain fall", "cload " + timed_net + " 0 " + format_number(fall_ff, 10) + "f");
 
-  std::string transient = "tran 1p " + ps((edge_count + 1) * edge_spacing_ps) + " 0 " + ps(max_step_ps) + " uic\n";
+  std::string transient = "tran 1p " + ps((edge_count + 1) * path_edge_spacing_ps) + " 0 " + ps(max_step_ps) + " uic\n";
   std::string body = "source timed_path_cells.sp\n" + transient +
                      measure("cells", Edge::rise, thresholds, corner.vdd) +
                      measure("cells", Edge::fall, thresholds, corner.vdd) + "destroy all\n" +

@@ -1,0 +1,29 @@
+#pragma once
+
+#include <vector>
+
+#include "types.h"
+
+namespace thrycap {
+
+// error of a timed delay against ngspice, as a share of the larger of 5 % and 2 ps,
+// the bar that signoff sets for a Liberty delay
+constexpr double path_share = 0.05;
+constexpr double path_floor_ps = 2;
+double delay_ratio(double sta_ps, double spice_ps);
+
+// one edge at the loads of the timed net
+struct PathEdge {
+  Edge edge = Edge::rise;
+  double sta_ps = 0;    // OpenSTA: the kit's driver table into the written pin capacitance
+  double spice_ps = 0;  // ngspice: the driver into the cells' own pins
+  double load_ff = 0;   // written rise or fall capacitance, summed over the loads
+  double plain_ps = 0;  // ngspice: the driver into a capacitor of load_ff
+  double ratio() const { return delay_ratio(sta_ps, spice_ps); }
+  double table_ratio() const { return delay_ratio(sta_ps, plain_ps); }
+};
+
+const PathEdge &worst_edge(const std::vector<PathEdge> &edges,
+                           double (PathEdge::*figure)() const = &PathEdge::ratio);
+
+}  // namespace thrycap
