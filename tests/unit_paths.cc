@@ -15,7 +15,6 @@ using thrycap::testing::error_of;
 
 namespace {
 
-
 std::string replace(std::string text, const std::string &from, const std::string &to) {
   auto at = text.find(from);
   if (at == std::string::npos) throw std::runtime_error("test text lacks " + from);
@@ -75,6 +74,8 @@ TEST(StaOutput, GarbledDelayFails) {
   EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "41.259026", "41.25x")); }), "");
   EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "41.694942", "nan")); }), "");
   EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "timed_path rise 41.259026", "timed_path rise")); }), "");
+  EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "timed_path rise", "timed_path rize")); }), "");
+  EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "loads 16", "loads 1x")); }), "");
 }
 
 TEST(StaOutput, MissingLineFails) {
@@ -114,9 +115,13 @@ TEST(SpiceOutput, FailedMeasureFails) {
   EXPECT_NE(error_of([&] { parse_spice_output(failed); }), "");
   EXPECT_NE(error_of([] { parse_spice_output(spice_text + "Error: &cells_fall: no such variable.\n"); }), "");
   EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "3.84115E-11", "3.84115E-1x")); }), "");
+  EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "cells rise", "cells rize")); }), "");
+  EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "3.92655E-11", "3.92655E-11 ps")); }), "");
 }
 
 TEST(SpiceOutput, MissingLineFails) {
+  EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "timed_path cells rise 3.84115E-11\n", "")); }), "");
+  EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "timed_path cells fall 3.92655E-11\n", "")); }), "");
   EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "timed_path plain fall 4.17222E-11\n", "")); }), "");
   EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "timed_path end\n", "")); }), "");
   EXPECT_NE(error_of([] { parse_spice_output(""); }), "");
@@ -151,6 +156,33 @@ TEST(DelayRatio, BadDelayFails) {
   EXPECT_NE(error_of([] { delay_ratio(20, std::nan("")); }), "");
 }
 
+// error against the ngspice delay
+
+TEST(ErrorPercent, JustPastTheLimitOnBothSides) {
+  EXPECT_NEAR(error_pct(110.01, 100), 10.01, 1e-9);
+  EXPECT_FALSE(within_timed_path_limit(error_pct(110.01, 100)));
+  EXPECT_TRUE(within_timed_path_limit(error_pct(109.99, 100)));
+  EXPECT_FALSE(within_timed_path_limit(error_pct(89.99, 100)));
+  EXPECT_TRUE(within_timed_path_limit(error_pct(90.01, 100)));
+  EXPECT_FALSE(within_timed_path_limit(10.01));
+  EXPECT_TRUE(within_timed_path_limit(9.99));
+}
+
+TEST(ErrorPercent, TypicalRiseByHand) {
+  // (41.26 - 38.41) / 38.41 = 2.85 / 38.41
+  EXPECT_NEAR(error_pct(41.26, 38.41), 7.41994272, 1e-6);
+  EXPECT_NEAR(error_pct(38.41, 41.26), 6.90741638, 1e-6);
+}
+
+TEST(ErrorPercent, BadDelayOrFigureFails) {
+  EXPECT_NE(error_of([] { error_pct(0, 38.41); }), "");
+  EXPECT_NE(error_of([] { error_pct(41.26, 0); }), "");
+  EXPECT_NE(error_of([] { error_pct(41.26, -38.41); }), "");
+  EXPECT_NE(error_of([] { error_pct(std::nan(""), 38.41); }), "");
+  EXPECT_NE(error_of([] { within_timed_path_limit(std::nan("")); }), "");
+  EXPECT_NE(error_of([] { within_timed_path_limit(-1); }), "");
+}
+
 // worst edge
 
 TEST(WorstEdge, TakesTheLargerShareInEitherOrder) {
@@ -168,6 +200,24 @@ TEST(WorstEdge, TableShareIsItsOwnFigure) {
   EXPECT_EQ(worst_edge({fall, rise}, &PathEdge::table_ratio).edge, Edge::fall);
   EXPECT_EQ(worst_edge({rise, fall}).edge, Edge::rise);
   EXPECT_EQ(worst_edge({fall, rise}).edge, Edge::rise);
+}
+
+TEST(WorstEdge, LargerErrorInEitherOrder) {
+  PathEdge rise = edge_of(Edge::rise, 41.26, 38.41, 41.89);
+  PathEdge fall = edge_of(Edge::fall, 41.69, 39.27, 41.72);
+  EXPECT_EQ(worst_edge({rise, fall}, &PathEdge::error_pct).edge, Edge::rise);
+  EXPECT_EQ(worst_edge({fall, rise}, &PathEdge::error_pct).edge, Edge::rise);
+  EXPECT_NEAR(worst_edge({fall, rise}, &PathEdge::error_pct).error_pct(), 7.41994272, 1e-6);
+}
+
+TEST(WorstEdge, ErrorAndRatioPickTheirOwnEdge) {
+  // under 40 ps the 2 ps floor sets the ratio, so a larger percentage can be the smaller ratio
+  PathEdge rise = edge_of(Edge::rise, 21.5, 20, 20);
+  PathEdge fall = edge_of(Edge::fall, 104, 100, 100);
+  EXPECT_EQ(worst_edge({rise, fall}, &PathEdge::error_pct).edge, Edge::rise);
+  EXPECT_EQ(worst_edge({fall, rise}, &PathEdge::error_pct).edge, Edge::rise);
+  EXPECT_EQ(worst_edge({rise, fall}).edge, Edge::fall);
+  EXPECT_EQ(worst_edge({fall, rise}).edge, Edge::fall);
 }
 
 TEST(WorstEdge, NoEdgeFails) { EXPECT_NE(error_of([] { worst_edge({}); }), ""); }

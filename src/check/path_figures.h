@@ -12,6 +12,12 @@ constexpr double path_share = 0.05;
 constexpr double path_floor_ps = 2;
 double delay_ratio(double sta_ps, double spice_ps);
 
+// error of a timed delay as a share of the ngspice delay, in percent; the gate holds the
+// worst edge of the path to the limit at every signoff corner
+constexpr double timed_path_limit_pct = 10;
+double error_pct(double sta_ps, double spice_ps);
+bool within_timed_path_limit(double percent);
+
 // one edge at the loads of the timed net
 struct PathEdge {
   Edge edge = Edge::rise;
@@ -21,6 +27,7 @@ struct PathEdge {
   double plain_ps = 0;  // ngspice: the driver into a capacitor of load_ff
   double ratio() const { return delay_ratio(sta_ps, spice_ps); }
   double table_ratio() const { return delay_ratio(sta_ps, plain_ps); }
+  double error_pct() const { return thrycap::error_pct(sta_ps, spice_ps); }
 };
 
 const PathEdge &worst_edge(const std::vector<PathEdge> &edges,

@@ -272,11 +272,20 @@ int run_paths(const Kit &kit, const std::string &corner_name, std::ostream &out,
   out << "timed path at " << name << ", " << input_transition_ps << " ps input transition\n";
   for (const auto &edge : edges)
     out << to_string(edge.edge) << ": OpenSTA " << format_number(edge.sta_ps) << " ps, ngspice "
-        << format_number(edge.spice_ps) << " ps, ratio " << format_number(edge.ratio(), 4) << "; written load "
-        << format_number(edge.load_ff) << " fF, ngspice into it " << format_number(edge.plain_ps)
-        << " ps, table ratio " << format_number(edge.table_ratio(), 4) << "\n";
+        << format_number(edge.spice_ps) << " ps, error " << format_number(edge.error_pct(), 4) << " %, ratio "
+        << format_number(edge.ratio(), 4) << "; written load " << format_number(edge.load_ff)
+        << " fF, ngspice into it " << format_number(edge.plain_ps) << " ps, table ratio "
+        << format_number(edge.table_ratio(), 4) << "\n";
   out << "table_worst_ratio = " << format_number(worst_edge(edges, &PathEdge::table_ratio).table_ratio(), 6) << "\n";
   out << "worst_ratio = " << format_number(worst_edge(edges).ratio(), 6) << "\n";
+
+  // the gate and the project's own goal
+  double worst_pct = worst_edge(edges, &PathEdge::error_pct).error_pct();
+  out << "worst_error_pct = " << format_number(worst_pct, 6) << "\n";
+  out << "gate of " << format_number(timed_path_limit_pct) << " % on the worst error: "
+      << (within_timed_path_limit(worst_pct) ? "met" : "missed") << "\n";
+  out << "goal of " << format_number(path_share * 100) << " % or " << format_number(path_floor_ps)
+      << " ps: " << (worst_edge(edges).ratio() <= 1 ? "met" : "missed") << "\n";
   return 0;
 }
 
