@@ -7,5 +7,5 @@
 
 vvss vss 0 0
 vvdd vdd 0 pwl(0 0 @SUPPLY_RAMP@ {vdd})
-vin in 0 pwl(@INPUT@)
+@SOURCES@
 .end

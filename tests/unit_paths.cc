@@ -4,10 +4,16 @@
 
 #include <cmath>
 #include <functional>
+#include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
-#include "check/paths.h"
+#include "check/path_figures.h"
+#include "check/path_loads.h"
+#include "check/path_netlist.h"
+#include "check/path_outputs.h"
+#include "liberty/reader.h"
 #include "util.h"
 
 using namespace thrycap;
@@ -49,6 +55,20 @@ const std::string verilog_text = R"(module timed_path (in);
   DHLx1_ASAP7_75t_R latch (.CLK(1'b1), .D(net), .Q());
 endmodule
 )";
+
+const std::string committed_path = "tests/cases/timed_path.v";
+
+// the netlist less every line that names the instance
+std::string without(const std::string &text, const std::string &instance) {
+  std::istringstream in(text);
+  std::string kept, line;
+  while (std::getline(in, line))
+    if (line.find(" " + instance) == std::string::npos) kept += line + "\n";
+  return kept;
+}
+
+const std::map<std::string, std::vector<std::string>> library_pins = {
+    {"DFFHQNx1_ASAP7_75t_R", {"CLK", "D"}}, {"DHLx1_ASAP7_75t_R", {"CLK", "D"}}};
 
 PathEdge edge_of(Edge edge, double sta_ps, double spice_ps, double plain_ps) {
   PathEdge result;
@@ -228,6 +248,7 @@ TEST(PathNetlist, ReadsInstancesAndOpenPins) {
   PathNetlist netlist = read_path_netlist(verilog_text, "small.v");
   ASSERT_EQ(netlist.instances.size(), 3u);
   EXPECT_EQ(netlist.nets, (std::vector<std::string>{"in", "net"}));
+  EXPECT_EQ(netlist.inputs, (std::vector<std::string>{"in"}));
   const PathInstance &flop = netlist.instances[1];
   EXPECT_EQ(flop.cell, "DFFHQNx1_ASAP7_75t_R");
   ASSERT_NE(flop.net_of("QN"), nullptr);
@@ -237,7 +258,7 @@ TEST(PathNetlist, ReadsInstancesAndOpenPins) {
 }
 
 TEST(PathNetlist, CommittedCaseHasSixteenLoads) {
-  PathNetlist netlist = read_path_netlist(read_text("tests/cases/timed_path.v"), "tests/cases/timed_path.v");
+  PathNetlist netlist = read_path_netlist(read_text(committed_path), committed_path);
   int loads = 0;
   for (const auto &instance : netlist.instances)
     for (const auto &[pin, net] : instance.pins)
@@ -254,4 +275,59 @@ TEST(PathNetlist, GarbledOrIncompleteFails) {
   EXPECT_NE(error_of([] { read_path_netlist(replace(verilog_text, "module timed_path", "module other"), "small.v"); }),
             "");
   EXPECT_NE(error_of([] { read_path_netlist("", "small.v"); }), "");
+  EXPECT_NE(error_of([] { read_path_netlist(replace(verilog_text, "(in);", "(in, data);"), "small.v"); }), "");
+  EXPECT_NE(error_of([] { read_path_netlist(replace(verilog_text, "input in;", "input in, data;"), "small.v"); }), "");
+}
+
+// library cells and their pins on the net
+
+TEST(LibraryCells, ReadsTheSignoffConfiguration) {
+  EXPECT_EQ(library_cells(read_text("signoff/thrycap.toml"), "signoff/thrycap.toml"),
+            (std::vector<std::string>{"DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"}));
+}
+
+TEST(LibraryCells, MissingOrGarbledListFails) {
+  const std::string good = "[library]\ncells = [\"DFFHQNx1_ASAP7_75t_R\", \"DHLx1_ASAP7_75t_R\"]\n";
+  EXPECT_EQ(library_cells(good, "small.toml").size(), 2u);
+  EXPECT_NE(error_of([&] { library_cells(replace(good, "[library]", "[libary]"), "small.toml"); }), "");
+  EXPECT_NE(error_of([&] { library_cells(replace(good, "cells =", "cell ="), "small.toml"); }), "");
+  EXPECT_NE(error_of([&] { library_cells(replace(good, "]\n", "\n"), "small.toml"); }), "");
+  EXPECT_NE(error_of([&] { library_cells(replace(good, "\"DHLx1_ASAP7_75t_R\"", "7"), "small.toml"); }), "");
+  EXPECT_NE(error_of([&] { library_cells(replace(good, "DHLx1", "DFFHQNx1"), "small.toml"); }), "");
+  EXPECT_NE(error_of([] { library_cells("[library]\ncells = []\n", "small.toml"); }), "");
+  EXPECT_NE(error_of([] { library_cells("", "small.toml"); }), "");
+}
+
+TEST(PathLoads, CommittedNetlistCoversTheCommittedLibrary) {
+  LibertyGroup library = read_liberty("liberty/thrycap_tt_0p70v_25c.lib");
+  std::map<std::string, std::vector<std::string>> pins;
+  for (const auto &cell : library_cells(read_text("signoff/thrycap.toml"), "signoff/thrycap.toml"))
+    for (const auto &entry : pin_capacitances(library, cell)) pins[cell].push_back(entry.first);
+  ASSERT_EQ(pins, library_pins);
+  PathNetlist netlist = read_path_netlist(read_text(committed_path), committed_path);
+  EXPECT_EQ(error_of([&] { require_every_pin(netlist, "net", pins, "timed_path.v"); }), "");
+}
+
+TEST(PathLoads, MissingPinFailsNamingCellAndPin) {
+  PathNetlist netlist = read_path_netlist(without(read_text(committed_path), "latch_clk"), "timed_path.v");
+  std::string message = error_of([&] { require_every_pin(netlist, "net", library_pins, "timed_path.v"); });
+  EXPECT_NE(message.find("DHLx1_ASAP7_75t_R pin CLK"), std::string::npos) << message;
+  EXPECT_EQ(message.find("DHLx1_ASAP7_75t_R pin D"), std::string::npos) << message;
+  EXPECT_EQ(message.find("DFFHQNx1"), std::string::npos) << message;
+}
+
+TEST(PathLoads, PinTiedOffIsNotALoad) {
+  std::string text = read_text(committed_path);
+  for (const char *instance : {"flop_d1", "flop_d2", "flop_d3"}) text = without(text, instance);
+  PathNetlist netlist = read_path_netlist(replace(text, ".CLK(1'b0), .D(net)", ".CLK(net), .D(1'b0)"), "timed_path.v");
+  std::string message = error_of([&] { require_every_pin(netlist, "net", library_pins, "timed_path.v"); });
+  EXPECT_NE(message.find("DFFHQNx1_ASAP7_75t_R pin D"), std::string::npos) << message;
+}
+
+TEST(PathLoads, CellMissingFromTheNetlistFails) {
+  auto pins = library_pins;
+  pins["SDFHx1_ASAP7_75t_R"] = {"CLK", "D", "SE", "SI"};
+  PathNetlist netlist = read_path_netlist(read_text(committed_path), "timed_path.v");
+  std::string message = error_of([&] { require_every_pin(netlist, "net", pins, "timed_path.v"); });
+  EXPECT_NE(message.find("SDFHx1_ASAP7_75t_R pin SE"), std::string::npos) << message;
 }

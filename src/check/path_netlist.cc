@@ -30,6 +30,7 @@ PathNetlist read_path_netlist(const std::string &text, const std::string &source
   static const std::regex constant(R"(^1'b[01]$)");
 
   PathNetlist netlist;
+  std::vector<std::string> ports;
   std::set<std::string> names;
   bool opened = false, closed = false;
   std::istringstream in(text);
@@ -48,6 +49,9 @@ PathNetlist read_path_netlist(const std::string &text, const std::string &source
     if (!opened) {
       if (!std::regex_match(clean, match, module) || match[1] != design)
         throw Error(where + ": expected 'module " + design + " (...);'");
+      std::string list = match[2];
+      std::replace(list.begin(), list.end(), ',', ' ');
+      ports = split(list);
       opened = true;
       continue;
     }
@@ -58,7 +62,10 @@ PathNetlist read_path_netlist(const std::string &text, const std::string &source
     if (std::regex_match(clean, match, declaration)) {
       std::string list = match[2];
       std::replace(list.begin(), list.end(), ',', ' ');
-      for (const auto &net : split(list)) netlist.nets.push_back(net);
+      for (const auto &net : split(list)) {
+        netlist.nets.push_back(net);
+        if (match[1] == "input") netlist.inputs.push_back(net);
+      }
       continue;
     }
     if (!std::regex_match(clean, match, instance)) throw Error(where + ": line does not parse: " + clean);
@@ -81,6 +88,10 @@ PathNetlist read_path_netlist(const std::string &text, const std::string &source
   }
 
   if (!opened || !closed) throw Error(source + ": no whole module " + design);
+  std::vector<std::string> sorted_ports = ports, sorted_inputs = netlist.inputs;
+  std::sort(sorted_ports.begin(), sorted_ports.end());
+  std::sort(sorted_inputs.begin(), sorted_inputs.end());
+  if (sorted_ports != sorted_inputs) throw Error(source + ": the ports of " + design + " are not its inputs");
   for (const auto &cell : netlist.instances)
     for (const auto &[pin, net] : cell.pins)
       if (!net.empty() && !std::regex_match(net, constant) &&

@@ -14,6 +14,7 @@ struct PathInstance {
 };
 
 struct PathNetlist {
+  std::vector<std::string> inputs;
   std::vector<std::string> nets;  // ports and wires
   std::vector<PathInstance> instances;
 };

@@ -19,14 +19,20 @@ const std::string verilog_path = "tests/cases/timed_path.v";
 const std::string script_path = "tcl/timed_path.tcl";
 const std::string template_dir = "decks";
 const std::string design = "timed_path";
+const std::string config_path = "signoff/thrycap.toml";
 const std::string input_port = "in";
+const std::string data_port = "data";
 const std::string timed_net = "net";
 const std::string driver_name = "driver";
 
-// the first rise and fall only bring every flop and latch to its held state, the second pair is measured
+// the first rise and fall set every flop and latch, the second pair is measured
 constexpr double supply_ramp_ps = 50;
 constexpr int edge_count = 4;
 constexpr double max_step_ps = 0.5;
+
+// data rises once, after the net's first fall has settled at every corner (by 525 ps at ss)
+// and over 100 ps before its measured rise, so the latches it feeds open on a new value
+constexpr double data_edge_ps = 540;
 
 std::string ps(double value) { return format_number(value, 10) + "p"; }
 
@@ -110,22 +116,45 @@ std::string spice_instance(const PathInstance &instance, const std::vector<std::
   return line.str();
 }
 
+double ramp_ps(const Thresholds &thresholds, Edge edge) {
+  double swing = edge == Edge::rise ? thresholds.slew_upper_rise - thresholds.slew_lower_rise
+                                    : thresholds.slew_upper_fall - thresholds.slew_lower_fall;
+  return input_transition_ps / (swing / 100);
+}
+
 std::string input_wave(const Thresholds &thresholds, double vdd) {
   std::ostringstream points;
   points << "0 0";
   double level = 0;
   for (int k = 1; k <= edge_count; ++k) {
-    bool rise = k % 2 == 1;
+    Edge edge = k % 2 == 1 ? Edge::rise : Edge::fall;
     double start = k * path_edge_spacing_ps;
-    double swing = rise ? thresholds.slew_upper_rise - thresholds.slew_lower_rise
-                        : thresholds.slew_upper_fall - thresholds.slew_lower_fall;
-    double ramp = input_transition_ps / (swing / 100);
-    double next = rise ? vdd : 0;
-    points << " " << ps(start) << " " << format_number(level, 10) << " " << ps(start + ramp) << " "
-           << format_number(next, 10);
+    double next = edge == Edge::rise ? vdd : 0;
+    points << " " << ps(start) << " " << format_number(level, 10) << " " << ps(start + ramp_ps(thresholds, edge))
+           << " " << format_number(next, 10);
     level = next;
   }
   return points.str();
+}
+
+std::string data_wave(const Thresholds &thresholds, double vdd) {
+  return "0 0 " + ps(data_edge_ps) + " 0 " + ps(data_edge_ps + ramp_ps(thresholds, Edge::rise)) + " " +
+         format_number(vdd, 10);
+}
+
+std::string sources(const PathNetlist &netlist, const Thresholds &thresholds, double vdd) {
+  if (std::find(netlist.inputs.begin(), netlist.inputs.end(), input_port) == netlist.inputs.end())
+    throw Error(verilog_path + " has no input " + input_port);
+  std::string lines;
+  for (const auto &port : netlist.inputs) {
+    if (port == input_port)
+      lines += "v" + port + " " + port + " 0 pwl(" + input_wave(thresholds, vdd) + ")\n";
+    else if (port == data_port)
+      lines += "v" + port + " " + port + " 0 pwl(" + data_wave(thresholds, vdd) + ")\n";
+    else
+      throw Error(verilog_path + ": the testbench has no source for input " + port);
+  }
+  return trim(lines);
 }
 
 // the driver is a buffer, so the net takes the input's edge; with an inverter no crossing fits and the run fails
@@ -169,6 +198,12 @@ std::vector<PathEdge> run_timed_path(const Kit &kit, const Corner &corner, const
     throw Error(verilog_path + ": " + driver_name + " must take A from " + input_port + " and drive Y onto " +
                 timed_net);
   if (loads.empty()) throw Error(verilog_path + " puts no load on " + timed_net);
+
+  // every input pin of every library cell
+  std::map<std::string, std::vector<std::string>> library_pins;
+  for (const auto &cell : library_cells(read_text(config_path), config_path))
+    for (const auto &entry : pin_capacitances(library, cell)) library_pins[cell].push_back(entry.first);
+  require_every_pin(netlist, timed_net, library_pins, verilog_path);
 
   // OpenSTA
   std::string script = fill(read_text(script_path), {{"KIT_LIBERTY", driver_liberty(kit, corner.process)},
@@ -225,7 +260,7 @@ std::vector<PathEdge> run_timed_path(const Kit &kit, const Corner &corner, const
                      {"OPTIONS", first_options().options()},
                      {"INSTANCES", driver_line + "\n" + trim(instances)},
                      {"SUPPLY_RAMP", ps(supply_ramp_ps)},
-                     {"INPUT", input_wave(thresholds, corner.vdd)}}));
+                     {"SOURCES", sources(netlist, thresholds, corner.vdd)}}));
   };
   circuit("timed_path_cells.sp", "cells", load_lines);
   circuit("timed_path_rise.sp", "plain rise", "cload " + timed_net + " 0 " + format_number(rise_ff, 10) + "f");

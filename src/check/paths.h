@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "check/path_figures.h"
+#include "check/path_loads.h"
 #include "check/path_netlist.h"
 #include "check/path_outputs.h"
 #include "kit.h"

@@ -1,26 +1,38 @@
-module timed_path (in);
-  input in;
+module timed_path (in, data);
+  input in, data;
   wire net;
 
   BUFx2_ASAP7_75t_R driver (.A(in), .Y(net));
 
-  // clock pins, D held low
+  // every input pin of every library cell is a load, each in the case that its
+  // written capacitance takes, which is the larger of the two cases that the
+  // report "Input capacitance at the kit's corners" gives per pin, edge and corner
+
+  // flop clock, held on both edges at every corner: D stays low, so the slave
+  // takes the 0 it holds on each rise and the master opens on its own 0 on each fall
   DFFHQNx1_ASAP7_75t_R flop_clk0 (.CLK(net), .D(1'b0), .QN());
   DFFHQNx1_ASAP7_75t_R flop_clk1 (.CLK(net), .D(1'b0), .QN());
   DFFHQNx1_ASAP7_75t_R flop_clk2 (.CLK(net), .D(1'b0), .QN());
   DFFHQNx1_ASAP7_75t_R flop_clk3 (.CLK(net), .D(1'b0), .QN());
-  DHLx1_ASAP7_75t_R latch_clk0 (.CLK(net), .D(1'b0), .Q());
-  DHLx1_ASAP7_75t_R latch_clk1 (.CLK(net), .D(1'b0), .Q());
-  DHLx1_ASAP7_75t_R latch_clk2 (.CLK(net), .D(1'b0), .Q());
-  DHLx1_ASAP7_75t_R latch_clk3 (.CLK(net), .D(1'b0), .Q());
 
-  // data pins
-  // CLK is held where the master or latch is open, so every D edge is the
-  // switching case that the written capacitance takes
+  // latch clock, switching on the rise and the single case on the fall. data rises
+  // while net is low, so the latch opens on a new D. Switching is the larger case
+  // at tt and ff, and at ss the held case is larger by only 0.0001 fF.
+  DHLx1_ASAP7_75t_R latch_clk0 (.CLK(net), .D(data), .Q());
+  DHLx1_ASAP7_75t_R latch_clk1 (.CLK(net), .D(data), .Q());
+  DHLx1_ASAP7_75t_R latch_clk2 (.CLK(net), .D(data), .Q());
+  DHLx1_ASAP7_75t_R latch_clk3 (.CLK(net), .D(data), .Q());
+
+  // flop data, switching on both edges at every corner: CLK low keeps the
+  // master transparent
   DFFHQNx1_ASAP7_75t_R flop_d0 (.CLK(1'b0), .D(net), .QN());
   DFFHQNx1_ASAP7_75t_R flop_d1 (.CLK(1'b0), .D(net), .QN());
   DFFHQNx1_ASAP7_75t_R flop_d2 (.CLK(1'b0), .D(net), .QN());
   DFFHQNx1_ASAP7_75t_R flop_d3 (.CLK(1'b0), .D(net), .QN());
+
+  // latch data, switching on both edges: CLK high keeps the latch transparent.
+  // The rise at ss is the exception, where the held case is larger by 0.0024 fF,
+  // and one netlist serves every corner.
   DHLx1_ASAP7_75t_R latch_d0 (.CLK(1'b1), .D(net), .Q());
   DHLx1_ASAP7_75t_R latch_d1 (.CLK(1'b1), .D(net), .Q());
   DHLx1_ASAP7_75t_R latch_d2 (.CLK(1'b1), .D(net), .Q());
