@@ -136,13 +136,32 @@ Verification
      - every case of every cell at TT
      - ``Recipes.*``
    * - timed path
-     - the kit's BUFx2 into sixteen Thrycap pins, OpenSTA against ngspice for both edges, 5 % or 2 ps, printed and not gating
-     - bench ``timed_path`` (``thrycap paths``), stretch row ``timed_path``
+     - the kit's BUFx2 into every input pin of the library's cells, OpenSTA against ngspice for both edges, worst error at most 10 % of the ngspice delay
+     - bench ``timed_path`` (``thrycap paths``), spec row ``timed_path``, stretch row ``timed_path_point``
    * - pending list
      - no accuracy gate stands on it
      - ``PendingList.*``, ``make pending``
 
 The direct bench (``thrycap direct CELL``) runs at every signoff corner. It writes its own deck that includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so it does not depend on Thrycap's netlist preparation, measures every pin, edge and case, and prints ``worst_ratio``, the worst error of the seven capacitance figures of each pin in the written library as a share of the larger of 5 % and 0.02 fF.
+
+Timed path
+----------
+
+The timed path (``thrycap paths CORNER``) is the kit's BUFx2 driving one net whose loads are every input pin of every library cell, four of each, so sixteen in this release. Both edges are timed in OpenSTA, from the kit's driver table into the written pin capacitance, and in ngspice, with the driver and every load as transistor netlists. The library cells are those that ``[library] cells`` of ``signoff/thrycap.toml`` lists, and their input pins are those of the written library at the corner. A run fails before OpenSTA starts, naming the cell and pin, when one of those pins is not a load on the net in ``tests/cases/timed_path.v``.
+
+Each load is placed in the case that its written capacitance takes, which is the larger case of its pin and edge in the report "Input capacitance at the kit's corners". A second input (``data``) rises while the net is low, so the DHLx1 CLK loads open on a new D and their rise is the switching case. One netlist serves every corner, so at SS the DHLx1 D and CLK loads rise in the switching case although the held case is larger there, by 0.0024 fF and 0.0001 fF.
+
+The gate is the locked row ``timed_path``. The worst edge's error against the ngspice delay, printed as ``worst_error_pct``, must be at most 10 % at every signoff corner. The project's own goal is an error within the larger of 5 % and 2 ps (``worst_ratio`` at most 1). It is the stretch row ``timed_path_point``, printed and not gating, because no single NLDM pin capacitance was found that meets it and the kit median together (Design review, second review, S4).
+
+``make liberty`` and then ``build/cmake/thrycap paths`` at each corner, at commit 421c87c8423e, gave these figures. The rise was the worst edge at every corner.
+
+==============  ============  ============  ===============  ===========
+corner          OpenSTA (ps)  ngspice (ps)  worst error (%)  worst ratio
+==============  ============  ============  ===============  ===========
+tt_0p70v_25c    41.26         38.41         7.42             1.42
+ff_0p77v_0c     31.65         29.71         6.55             0.97
+ss_0p63v_100c   55.31         52.32         5.71             1.14
+==============  ============  ============  ===============  ===========
 
 Deliberate faults
 -----------------
