@@ -4,17 +4,22 @@
 
 #include <cmath>
 #include <functional>
+#include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
-#include "check/paths.h"
+#include "check/path_figures.h"
+#include "check/path_loads.h"
+#include "check/path_netlist.h"
+#include "check/path_outputs.h"
+#include "liberty/reader.h"
 #include "util.h"
 
 using namespace thrycap;
 using thrycap::testing::error_of;
 
 namespace {
-
 
 std::string replace(std::string text, const std::string &from, const std::string &to) {
   auto at = text.find(from);
@@ -51,6 +56,20 @@ const std::string verilog_text = R"(module timed_path (in);
 endmodule
 )";
 
+const std::string committed_path = "tests/cases/timed_path.v";
+
+// the netlist less every line that names the instance
+std::string without(const std::string &text, const std::string &instance) {
+  std::istringstream in(text);
+  std::string kept, line;
+  while (std::getline(in, line))
+    if (line.find(" " + instance) == std::string::npos) kept += line + "\n";
+  return kept;
+}
+
+const std::map<std::string, std::vector<std::string>> library_pins = {
+    {"DFFHQNx1_ASAP7_75t_R", {"CLK", "D"}}, {"DHLx1_ASAP7_75t_R", {"CLK", "D"}}};
+
 PathEdge edge_of(Edge edge, double sta_ps, double spice_ps, double plain_ps) {
   PathEdge result;
   result.edge = edge;
@@ -75,6 +94,8 @@ TEST(StaOutput, GarbledDelayFails) {
   EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "41.259026", "41.25x")); }), "");
   EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "41.694942", "nan")); }), "");
   EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "timed_path rise 41.259026", "timed_path rise")); }), "");
+  EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "timed_path rise", "timed_path rize")); }), "");
+  EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "loads 16", "loads 1x")); }), "");
 }
 
 TEST(StaOutput, MissingLineFails) {
@@ -114,9 +135,13 @@ TEST(SpiceOutput, FailedMeasureFails) {
   EXPECT_NE(error_of([&] { parse_spice_output(failed); }), "");
   EXPECT_NE(error_of([] { parse_spice_output(spice_text + "Error: &cells_fall: no such variable.\n"); }), "");
   EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "3.84115E-11", "3.84115E-1x")); }), "");
+  EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "cells rise", "cells rize")); }), "");
+  EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "3.92655E-11", "3.92655E-11 ps")); }), "");
 }
 
 TEST(SpiceOutput, MissingLineFails) {
+  EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "timed_path cells rise 3.84115E-11\n", "")); }), "");
+  EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "timed_path cells fall 3.92655E-11\n", "")); }), "");
   EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "timed_path plain fall 4.17222E-11\n", "")); }), "");
   EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "timed_path end\n", "")); }), "");
   EXPECT_NE(error_of([] { parse_spice_output(""); }), "");
@@ -151,6 +176,33 @@ TEST(DelayRatio, BadDelayFails) {
   EXPECT_NE(error_of([] { delay_ratio(20, std::nan("")); }), "");
 }
 
+// error against the ngspice delay
+
+TEST(ErrorPercent, JustPastTheLimitOnBothSides) {
+  EXPECT_NEAR(error_pct(110.01, 100), 10.01, 1e-9);
+  EXPECT_FALSE(within_timed_path_limit(error_pct(110.01, 100)));
+  EXPECT_TRUE(within_timed_path_limit(error_pct(109.99, 100)));
+  EXPECT_FALSE(within_timed_path_limit(error_pct(89.99, 100)));
+  EXPECT_TRUE(within_timed_path_limit(error_pct(90.01, 100)));
+  EXPECT_FALSE(within_timed_path_limit(10.01));
+  EXPECT_TRUE(within_timed_path_limit(9.99));
+}
+
+TEST(ErrorPercent, TypicalRiseByHand) {
+  // (41.26 - 38.41) / 38.41 = 2.85 / 38.41
+  EXPECT_NEAR(error_pct(41.26, 38.41), 7.41994272, 1e-6);
+  EXPECT_NEAR(error_pct(38.41, 41.26), 6.90741638, 1e-6);
+}
+
+TEST(ErrorPercent, BadDelayOrFigureFails) {
+  EXPECT_NE(error_of([] { error_pct(0, 38.41); }), "");
+  EXPECT_NE(error_of([] { error_pct(41.26, 0); }), "");
+  EXPECT_NE(error_of([] { error_pct(41.26, -38.41); }), "");
+  EXPECT_NE(error_of([] { error_pct(std::nan(""), 38.41); }), "");
+  EXPECT_NE(error_of([] { within_timed_path_limit(std::nan("")); }), "");
+  EXPECT_NE(error_of([] { within_timed_path_limit(-1); }), "");
+}
+
 // worst edge
 
 TEST(WorstEdge, TakesTheLargerShareInEitherOrder) {
@@ -170,6 +222,24 @@ TEST(WorstEdge, TableShareIsItsOwnFigure) {
   EXPECT_EQ(worst_edge({fall, rise}).edge, Edge::rise);
 }
 
+TEST(WorstEdge, LargerErrorInEitherOrder) {
+  PathEdge rise = edge_of(Edge::rise, 41.26, 38.41, 41.89);
+  PathEdge fall = edge_of(Edge::fall, 41.69, 39.27, 41.72);
+  EXPECT_EQ(worst_edge({rise, fall}, &PathEdge::error_pct).edge, Edge::rise);
+  EXPECT_EQ(worst_edge({fall, rise}, &PathEdge::error_pct).edge, Edge::rise);
+  EXPECT_NEAR(worst_edge({fall, rise}, &PathEdge::error_pct).error_pct(), 7.41994272, 1e-6);
+}
+
+TEST(WorstEdge, ErrorAndRatioPickTheirOwnEdge) {
+  // under 40 ps the 2 ps floor sets the ratio, so a larger percentage can be the smaller ratio
+  PathEdge rise = edge_of(Edge::rise, 21.5, 20, 20);
+  PathEdge fall = edge_of(Edge::fall, 104, 100, 100);
+  EXPECT_EQ(worst_edge({rise, fall}, &PathEdge::error_pct).edge, Edge::rise);
+  EXPECT_EQ(worst_edge({fall, rise}, &PathEdge::error_pct).edge, Edge::rise);
+  EXPECT_EQ(worst_edge({rise, fall}).edge, Edge::fall);
+  EXPECT_EQ(worst_edge({fall, rise}).edge, Edge::fall);
+}
+
 TEST(WorstEdge, NoEdgeFails) { EXPECT_NE(error_of([] { worst_edge({}); }), ""); }
 
 // netlist of the path
@@ -178,6 +248,7 @@ TEST(PathNetlist, ReadsInstancesAndOpenPins) {
   PathNetlist netlist = read_path_netlist(verilog_text, "small.v");
   ASSERT_EQ(netlist.instances.size(), 3u);
   EXPECT_EQ(netlist.nets, (std::vector<std::string>{"in", "net"}));
+  EXPECT_EQ(netlist.inputs, (std::vector<std::string>{"in"}));
   const PathInstance &flop = netlist.instances[1];
   EXPECT_EQ(flop.cell, "DFFHQNx1_ASAP7_75t_R");
   ASSERT_NE(flop.net_of("QN"), nullptr);
@@ -187,7 +258,7 @@ TEST(PathNetlist, ReadsInstancesAndOpenPins) {
 }
 
 TEST(PathNetlist, CommittedCaseHasSixteenLoads) {
-  PathNetlist netlist = read_path_netlist(read_text("tests/cases/timed_path.v"), "tests/cases/timed_path.v");
+  PathNetlist netlist = read_path_netlist(read_text(committed_path), committed_path);
   int loads = 0;
   for (const auto &instance : netlist.instances)
     for (const auto &[pin, net] : instance.pins)
@@ -204,4 +275,59 @@ TEST(PathNetlist, GarbledOrIncompleteFails) {
   EXPECT_NE(error_of([] { read_path_netlist(replace(verilog_text, "module timed_path", "module other"), "small.v"); }),
             "");
   EXPECT_NE(error_of([] { read_path_netlist("", "small.v"); }), "");
+  EXPECT_NE(error_of([] { read_path_netlist(replace(verilog_text, "(in);", "(in, data);"), "small.v"); }), "");
+  EXPECT_NE(error_of([] { read_path_netlist(replace(verilog_text, "input in;", "input in, data;"), "small.v"); }), "");
+}
+
+// library cells and their pins on the net
+
+TEST(LibraryCells, ReadsTheSignoffConfiguration) {
+  EXPECT_EQ(library_cells(read_text("signoff/thrycap.toml"), "signoff/thrycap.toml"),
+            (std::vector<std::string>{"DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"}));
+}
+
+TEST(LibraryCells, MissingOrGarbledListFails) {
+  const std::string good = "[library]\ncells = [\"DFFHQNx1_ASAP7_75t_R\", \"DHLx1_ASAP7_75t_R\"]\n";
+  EXPECT_EQ(library_cells(good, "small.toml").size(), 2u);
+  EXPECT_NE(error_of([&] { library_cells(replace(good, "[library]", "[libary]"), "small.toml"); }), "");
+  EXPECT_NE(error_of([&] { library_cells(replace(good, "cells =", "cell ="), "small.toml"); }), "");
+  EXPECT_NE(error_of([&] { library_cells(replace(good, "]\n", "\n"), "small.toml"); }), "");
+  EXPECT_NE(error_of([&] { library_cells(replace(good, "\"DHLx1_ASAP7_75t_R\"", "7"), "small.toml"); }), "");
+  EXPECT_NE(error_of([&] { library_cells(replace(good, "DHLx1", "DFFHQNx1"), "small.toml"); }), "");
+  EXPECT_NE(error_of([] { library_cells("[library]\ncells = []\n", "small.toml"); }), "");
+  EXPECT_NE(error_of([] { library_cells("", "small.toml"); }), "");
+}
+
+TEST(PathLoads, CommittedNetlistCoversTheCommittedLibrary) {
+  LibertyGroup library = read_liberty("liberty/thrycap_tt_0p70v_25c.lib");
+  std::map<std::string, std::vector<std::string>> pins;
+  for (const auto &cell : library_cells(read_text("signoff/thrycap.toml"), "signoff/thrycap.toml"))
+    for (const auto &entry : pin_capacitances(library, cell)) pins[cell].push_back(entry.first);
+  ASSERT_EQ(pins, library_pins);
+  PathNetlist netlist = read_path_netlist(read_text(committed_path), committed_path);
+  EXPECT_EQ(error_of([&] { require_every_pin(netlist, "net", pins, "timed_path.v"); }), "");
+}
+
+TEST(PathLoads, MissingPinFailsNamingCellAndPin) {
+  PathNetlist netlist = read_path_netlist(without(read_text(committed_path), "latch_clk"), "timed_path.v");
+  std::string message = error_of([&] { require_every_pin(netlist, "net", library_pins, "timed_path.v"); });
+  EXPECT_NE(message.find("DHLx1_ASAP7_75t_R pin CLK"), std::string::npos) << message;
+  EXPECT_EQ(message.find("DHLx1_ASAP7_75t_R pin D"), std::string::npos) << message;
+  EXPECT_EQ(message.find("DFFHQNx1"), std::string::npos) << message;
+}
+
+TEST(PathLoads, PinTiedOffIsNotALoad) {
+  std::string text = read_text(committed_path);
+  for (const char *instance : {"flop_d1", "flop_d2", "flop_d3"}) text = without(text, instance);
+  PathNetlist netlist = read_path_netlist(replace(text, ".CLK(1'b0), .D(net)", ".CLK(net), .D(1'b0)"), "timed_path.v");
+  std::string message = error_of([&] { require_every_pin(netlist, "net", library_pins, "timed_path.v"); });
+  EXPECT_NE(message.find("DFFHQNx1_ASAP7_75t_R pin D"), std::string::npos) << message;
+}
+
+TEST(PathLoads, CellMissingFromTheNetlistFails) {
+  auto pins = library_pins;
+  pins["SDFHx1_ASAP7_75t_R"] = {"CLK", "D", "SE", "SI"};
+  PathNetlist netlist = read_path_netlist(read_text(committed_path), "timed_path.v");
+  std::string message = error_of([&] { require_every_pin(netlist, "net", pins, "timed_path.v"); });
+  EXPECT_NE(message.find("SDFHx1_ASAP7_75t_R pin SE"), std::string::npos) << message;
 }
