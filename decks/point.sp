@@ -1,6 +1,6 @@
 destroy all
 @SETUP@
 echo thrycap point @INDEX@ @LABEL@
-tran @TSTEP@ @TSTOP@ uic
+tran @TSTEP@ @TSTOP@ 0 @TMAX@ uic
 @MEASURES@
 echo thrycap end @INDEX@

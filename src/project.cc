@@ -39,6 +39,12 @@ SessionPlan session_plan(const Kit &kit, const Recipe &recipe, const std::string
       if (!nets.count(lower(node)))
         throw Error(recipe.source + ": facing node " + node + " of " + pin + " " + to_string(edge) +
                     " is not a net of " + plan.recipe.cell + " in " + netlist);
+  for (const auto &[pin, edges] : plan.recipe.floating)
+    for (const auto &[edge, nodes] : edges)
+      for (const auto &node : nodes)
+        if (!nets.count(lower(node)))
+          throw Error(recipe.source + ": floating node " + node + " of " + pin + " " + to_string(edge) +
+                      " is not a net of " + plan.recipe.cell + " in " + netlist);
   plan.thresholds = kit_thresholds(kit);
   plan.osdi = kit.osdi;
   plan.netlist = std::filesystem::absolute(netlist).string();

@@ -18,6 +18,11 @@ enum class Edge { rise, fall };
 // single: no state moves the facing node on this edge, so there is one case
 enum class Case { switching, held, single };
 
+// short: events 200 ps apart, as a clocked pin sees them; settled: after an idle before the edge
+enum class State { short_spacing, settled };
+
+const char *to_string(State state);
+State state_from(const std::string &text);
 const char *to_string(Edge edge);
 const char *to_string(Case kase);
 Edge edge_from(const std::string &text);
@@ -54,12 +59,15 @@ struct Record {
   std::string pin;
   Edge edge = Edge::rise;
   Case kase = Case::switching;
+  std::string history;  // the events before the edge, as the recipe names them
+  State state = State::short_spacing;
   Point point;
   bool ok = false;
   double value_ff = 0;     // charge over swing, in fF
   double facing_move = 0;  // share of the supply that the facing node moved
   int transients = 0;      // transients that fed this value, retries included
   Thresholds thresholds;   // the slew thresholds that the charge was integrated between
+  double idle_ps = 0;      // settled: the idle after which the case had come to rest
   std::string message;     // why the point failed, with ngspice's own words
 };
 

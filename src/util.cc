@@ -34,6 +34,14 @@ const char *to_string(Case kase) {
   return "?";
 }
 
+const char *to_string(State state) { return state == State::short_spacing ? "short" : "settled"; }
+
+State state_from(const std::string &text) {
+  if (text == "short") return State::short_spacing;
+  if (text == "settled") return State::settled;
+  throw Error("unknown state '" + text + "'");
+}
+
 Edge edge_from(const std::string &text) {
   if (text == "rise") return Edge::rise;
   if (text == "fall") return Edge::fall;

@@ -31,49 +31,85 @@ std::string fixed(double value, int decimals) {
   return buffer;
 }
 
-const Record *find_case(const std::vector<Record> &records, const std::string &pin, Edge edge, Case kase) {
-  for (const auto &record : records)
-    if (record.pin == pin && record.edge == edge && record.kase == kase) return &record;
-  return nullptr;
+double value_of(const Record &record) {
+  if (!record.ok) throw Error(describe(record) + " failed: " + record.message);
+  return record.value_ff;
 }
 
-double value_of(const Record *record) {
-  if (!record) throw Error("a case is missing from the records");
-  if (!record->ok) throw Error(describe(*record) + " failed: " + record->message);
-  return record->value_ff;
+// the largest value of one case over its histories and states, or NaN if the edge has no such case
+double largest(const std::vector<Record> &records, const std::string &pin, Edge edge, Case kase) {
+  double most = std::nan("");
+  for (const auto &record : records)
+    if (record.pin == pin && record.edge == edge && record.kase == kase)
+      most = std::isnan(most) ? value_of(record) : std::max(most, value_of(record));
+  return most;
+}
+
+std::string idle_text(double idle_ps) {
+  return idle_ps >= 1e6 ? format_number(idle_ps / 1e6) + " us" : format_number(idle_ps / 1e3) + " ns";
 }
 
 void cell_section(std::ostringstream &out, const Kit &kit, const std::string &name) {
   Recipe recipe = load_recipe(name);
   auto records = read_records(records_path(name));
   Thresholds thresholds = kit_thresholds(kit);
+  std::map<std::string, std::vector<Record>> at;
+  for (const auto &corner : kit_corners())
+    at[corner.name] = cell_records(recipe, records, corner.name, thresholds, records_path(name));
 
   out << "## " << name << "\n\n";
-  out << "| pin | edge | corner | switching | held | Miller part | Liberty value |\n";
-  out << "|---|---|---|---:|---:|---:|---:|\n";
-  std::vector<std::string> notes;
+  out << "Each case is the largest over its histories and states.\n\n";
+  out << "| pin | edge | corner | switching | held | Miller part | Liberty range |\n";
+  out << "|---|---|---|---:|---:|---:|---|\n";
   for (const auto &pin : recipe.inputs) {
     for (Edge edge : {Edge::rise, Edge::fall}) {
       for (const auto &corner : kit_corners()) {
-        auto at = cell_records(recipe, records, corner.name, thresholds, records_path(name));
+        const auto &cases = at.at(corner.name);
+        double least = 0, most = 0;
+        bool first = true;
+        for (const auto &record : cases)
+          if (record.pin == pin && record.edge == edge) {
+            least = first ? value_of(record) : std::min(least, value_of(record));
+            most = first ? value_of(record) : std::max(most, value_of(record));
+            first = false;
+          }
         out << "| " << pin << " | " << to_string(edge) << " | " << corner.name << " | ";
         if (recipe.is_single(pin, edge)) {
-          double single = value_of(find_case(at, pin, edge, Case::single));
-          out << "one case | " << fixed(single, 4) << " | none | " << fixed(single, 4) << " |\n";
+          out << "one case | " << fixed(largest(cases, pin, edge, Case::single), 4) << " | none | ";
         } else {
-          double switching = value_of(find_case(at, pin, edge, Case::switching));
-          double held = value_of(find_case(at, pin, edge, Case::held));
-          out << fixed(switching, 4) << " | " << fixed(held, 4) << " | " << fixed(switching - held, 4) << " | "
-              << fixed(std::max(switching, held), 4) << " |\n";
+          double switching = largest(cases, pin, edge, Case::switching);
+          double held = largest(cases, pin, edge, Case::held);
+          out << fixed(switching, 4) << " | " << fixed(held, 4) << " | " << fixed(switching - held, 4) << " | ";
         }
+        out << fixed(least, 4) << " to " << fixed(most, 4) << " |\n";
       }
     }
   }
-  for (const auto &single : recipe.single)
-    notes.push_back(single.pin + " " + to_string(single.edge) + " has one case, because " + single.reason + ".");
   out << "\n";
-  for (const auto &note : notes) out << note << "\n";
-  if (!notes.empty()) out << "\n";
+  for (const auto &single : recipe.single)
+    out << single.pin << " " << to_string(single.edge) << " has one case, because " << single.reason << ".\n";
+  if (!recipe.single.empty()) out << "\n";
+
+  // every case, history and state
+  out << "| pin | edge | case | history | state |";
+  for (const auto &corner : kit_corners()) out << " " << corner.name << " |";
+  out << "\n|---|---|---|---|---|";
+  for (size_t k = 0; k < kit_corners().size(); ++k) out << "---:|";
+  out << "\n";
+  for (const auto &kase : recipe.measured_cases()) {
+    out << "| " << kase.pin << " | " << to_string(kase.edge) << " | " << to_string(kase.kase) << " | " << kase.history
+        << " | " << to_string(kase.state) << " |";
+    for (const auto &corner : kit_corners())
+      for (const auto &record : at.at(corner.name))
+        if (record.pin == kase.pin && record.edge == kase.edge && record.kase == kase.kase &&
+            record.history == kase.history && record.state == kase.state) {
+          out << " " << fixed(value_of(record), 4);
+          if (record.state == State::settled) out << " (" << idle_text(record.idle_ps) << ")";
+          out << " |";
+        }
+    out << "\n";
+  }
+  out << "\n";
 }
 
 }  // namespace
@@ -91,8 +127,10 @@ std::string capacitance_report(const Kit &kit, const std::vector<std::string> &n
   out << "# Input capacitance at the kit's corners\n\n";
   out << "Generated by " << run_name("report") << ", from the session records of `make liberty`. "
       << "Values are in fF, measured by charge over swing between the slew thresholds of the kit's header "
-      << "with a " << format_number(input_transition_ps) << " ps input transition. The Miller part is the "
-      << "switching case less the held case, and the Liberty value is the larger of the two.\n\n";
+      << "with a " << format_number(input_transition_ps) << " ps input transition. A short state follows events "
+      << "200 ps apart, and a settled one follows an idle before the edge, whose length is given in brackets. "
+      << "The Miller part is the largest switching case less the largest held case, and the Liberty range runs "
+      << "from the smallest to the largest value of every case, history and state.\n\n";
 
   for (const auto &name : names) cell_section(out, kit, name);
 

@@ -26,14 +26,19 @@ std::string template_text(const std::string &dir, const std::string &file) {
 
 }  // namespace
 
+const std::vector<double> &idle_ladder_ps() {
+  static const std::vector<double> ladder = {1e3, 1e5, 1e7};
+  return ladder;
+}
+
 std::string OptionSet::options() const {
   return "klu method=" + method + " reltol=" + format_number(reltol) + " chgtol=" + format_number(chgtol);
 }
 
-// chosen by the convergence test: half the ramp step and half reltol move no value by 0.25 %
-OptionSet first_options() { return {"first", "trap", 1e-4, 1e-18, 10}; }
+// chosen by the convergence test: half the ramp step, half the largest step and half reltol move no value by 0.25 %
+OptionSet first_options() { return {"first", "trap", 1e-4, 1e-18, 10, 1e4}; }
 
-OptionSet retry_options() { return {"retry", "gear", 1e-4, 1e-18, 40}; }
+OptionSet retry_options() { return {"retry", "gear", 1e-4, 1e-18, 40, 1e3}; }
 
 std::string fill(std::string text, const std::map<std::string, std::string> &values) {
   for (const auto &[key, value] : values) {
@@ -46,6 +51,26 @@ std::string fill(std::string text, const std::map<std::string, std::string> &val
   if (std::regex_search(text, match, unfilled)) throw Error("deck template leaves " + match.str() + " unfilled");
   return text;
 }
+
+namespace {
+
+struct Ramp {
+  double ramp = 0;
+  double low_pct = 0, high_pct = 0;
+};
+
+Ramp ramp_of(const Thresholds &thresholds, Edge edge, double transition_ps) {
+  Ramp ramp;
+  ramp.low_pct = edge == Edge::rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall;
+  ramp.high_pct = edge == Edge::rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall;
+  if (!(ramp.low_pct >= 0 && ramp.low_pct < ramp.high_pct && ramp.high_pct <= 100))
+    throw Error("slew thresholds " + format_number(ramp.low_pct) + " and " + format_number(ramp.high_pct) +
+                " % of the " + to_string(edge) + " edge are not a lower and an upper threshold");
+  ramp.ramp = transition_ps / ((ramp.high_pct - ramp.low_pct) / 100);
+  return ramp;
+}
+
+}  // namespace
 
 Timeline make_timeline(const Recipe &recipe, const Thresholds &thresholds, double transition_ps,
                        int ramp_segments) {
@@ -60,54 +85,81 @@ Timeline make_timeline(const Recipe &recipe, const Thresholds &thresholds, doubl
   }
 
   int measured = 0;
-  for (size_t k = 0; k < recipe.steps.size(); ++k) {
-    const Step &step = recipe.steps[k];
-    double start = timeline.first_step_ps + k * recipe.period_ps;
-    double from_level = level.at(step.pin);
-    double to_level = 1 - from_level;
-    Edge edge = to_level > from_level ? Edge::rise : Edge::fall;
+  double cursor = timeline.first_step_ps;
+  auto play = [&](const std::vector<Step> &steps, State state, int rung) {
+    auto edges = step_edges(recipe.inputs, steps);
+    size_t idle_step = 0;
+    double idle_start = 0;
+    for (size_t k = 0; k < steps.size(); ++k) {
+      const Step &step = steps[k];
+      double from_level = level.at(step.pin);
+      double to_level = 1 - from_level;
+      Edge edge = to_level > from_level ? Edge::rise : Edge::fall;
+      Ramp ramp = ramp_of(thresholds, edge, transition_ps);
+      if (ramp.ramp >= recipe.period_ps / 2)
+        throw Error(recipe.name + ": a ramp of " + format_number(ramp.ramp) + " ps does not settle within the step");
 
-    double low_pct = edge == Edge::rise ? thresholds.slew_lower_rise : thresholds.slew_lower_fall;
-    double high_pct = edge == Edge::rise ? thresholds.slew_upper_rise : thresholds.slew_upper_fall;
-    if (!(low_pct >= 0 && low_pct < high_pct && high_pct <= 100))
-      throw Error("slew thresholds " + format_number(low_pct) + " and " + format_number(high_pct) + " % of the " +
-                  to_string(edge) + " edge are not a lower and an upper threshold");
-    double ramp = transition_ps / ((high_pct - low_pct) / 100);
-    if (ramp >= recipe.period_ps / 2)
-      throw Error(recipe.name + ": a ramp of " + format_number(ramp) + " ps does not settle within the step");
-
-    if (step.kase) {
-      Measure measure;
-      measure.index = ++measured;
-      measure.pin = step.pin;
-      measure.edge = edge;
-      measure.kase = *step.kase;
-      measure.facing = recipe.facing_node(step.pin, edge);
-      measure.start_ps = start;
-      if (edge == Edge::rise) {
-        measure.from_ps = start + ramp * low_pct / 100;
-        measure.to_ps = start + ramp * high_pct / 100;
-        measure.swing_share = (high_pct - low_pct) / 100;
-      } else {
-        measure.from_ps = start + ramp * (1 - high_pct / 100);
-        measure.to_ps = start + ramp * (1 - low_pct / 100);
-        measure.swing_share = -(high_pct - low_pct) / 100;
+      if (step.idle) {
+        idle_step = k;
+        idle_start = cursor;
+        cursor += idle_ladder_ps().at(rung);
       }
-      measure.before_ps = start - 1;
-      measure.after_ps = start + recipe.period_ps - 1;
-      measure.levels["vdd"] = 1;
-      for (const auto &[pin, value] : level) measure.levels[lower(pin)] = value;
-      timeline.measures.push_back(measure);
+      double start = cursor;
+
+      if (step.kase) {
+        Measure measure;
+        measure.index = ++measured;
+        measure.pin = step.pin;
+        measure.edge = edge;
+        measure.kase = *step.kase;
+        measure.history = step.history;
+        measure.state = state;
+        measure.rung = rung;
+        measure.moves = step.moves;
+        measure.floating_levels = step.levels;
+        measure.facing = recipe.facing_node(step.pin, edge);
+        measure.start_ps = start;
+        if (edge == Edge::rise) {
+          measure.from_ps = start + ramp.ramp * ramp.low_pct / 100;
+          measure.to_ps = start + ramp.ramp * ramp.high_pct / 100;
+          measure.swing_share = (ramp.high_pct - ramp.low_pct) / 100;
+        } else {
+          measure.from_ps = start + ramp.ramp * (1 - ramp.high_pct / 100);
+          measure.to_ps = start + ramp.ramp * (1 - ramp.low_pct / 100);
+          measure.swing_share = -(ramp.high_pct - ramp.low_pct) / 100;
+        }
+        measure.before_ps = start - 1;
+        measure.after_ps = start + recipe.period_ps - 1;
+        measure.levels["vdd"] = 1;
+        for (const auto &[pin, value] : level) measure.levels[lower(pin)] = value;
+
+        // the idle that this case follows must have let its stage's floating nodes come to rest
+        if (state == State::settled) {
+          const std::string &idle_pin = steps[idle_step].pin;
+          measure.idle_nodes = recipe.floating_nodes(idle_pin, edges[idle_step]);
+          if (measure.idle_nodes.empty()) measure.idle_nodes = {recipe.facing_node(idle_pin, edges[idle_step])};
+          measure.idle_middle_ps = idle_start + idle_ladder_ps().at(rung) / 2;
+          measure.idle_end_ps = idle_start + idle_ladder_ps().at(rung) - 1;
+        }
+        for (const auto &[node, value] : measure.floating_levels) measure.rails[node] = recipe.rails.at(node);
+        timeline.measures.push_back(measure);
+      }
+
+      auto &wave = timeline.waves[step.pin];
+      wave.push_back({start, from_level});
+      for (int j = 1; j <= ramp_segments; ++j)
+        wave.push_back({start + ramp.ramp * j / ramp_segments, from_level + (to_level - from_level) * j / ramp_segments});
+      level[step.pin] = to_level;
+      cursor += recipe.period_ps;
     }
+  };
 
-    auto &wave = timeline.waves[step.pin];
-    wave.push_back({start, from_level});
-    for (int j = 1; j <= ramp_segments; ++j)
-      wave.push_back({start + ramp * j / ramp_segments, from_level + (to_level - from_level) * j / ramp_segments});
-    level[step.pin] = to_level;
+  play(recipe.steps, State::short_spacing, 0);
+  if (!recipe.settle.empty()) {
+    timeline.rungs = static_cast<int>(idle_ladder_ps().size());
+    for (int rung = 0; rung < timeline.rungs; ++rung) play(recipe.settle, State::settled, rung);
   }
-
-  timeline.stop_ps = timeline.first_step_ps + recipe.steps.size() * recipe.period_ps;
+  timeline.stop_ps = cursor;
   return timeline;
 }
 
@@ -145,14 +197,22 @@ std::string point_label(const Point &point) {
 
 MeasureNames names_of(const Measure &measure) {
   std::string suffix = std::to_string(measure.index);
-  MeasureNames names{"charge" + suffix, "before" + suffix, "after" + suffix, {}};
+  MeasureNames names{"charge" + suffix, "before" + suffix, "after" + suffix, {}, {}, {}};
   int k = 0;
   for (const auto &entry : measure.levels) names.levels[entry.first] = "level" + suffix + "_" + std::to_string(k++);
+  k = 0;
+  for (const auto &entry : measure.floating_levels)
+    names.floating[entry.first] = "float" + suffix + "_" + std::to_string(k++);
+  k = 0;
+  for (const auto &node : measure.idle_nodes) {
+    names.idle[node] = {"middle" + suffix + "_" + std::to_string(k), "end" + suffix + "_" + std::to_string(k)};
+    ++k;
+  }
   return names;
 }
 
-std::string point_block(const std::string &template_dir, const Timeline &timeline, const Point &point, int index,
-                        bool alone) {
+std::string point_block(const std::string &template_dir, const Timeline &timeline, const OptionSet &options,
+                        const Point &point, int index, bool alone) {
   std::ostringstream measures;
   for (const auto &measure : timeline.measures) {
     MeasureNames names = names_of(measure);
@@ -163,6 +223,12 @@ std::string point_block(const std::string &template_dir, const Timeline &timelin
       measures << "meas tran " << name << " find v(" << net << ") at=" << ps(measure.before_ps) << "\n";
     measures << "meas tran " << names.before << " find " << node << " at=" << ps(measure.before_ps) << "\n";
     measures << "meas tran " << names.after << " find " << node << " at=" << ps(measure.after_ps) << "\n";
+    for (const auto &[net, name] : names.floating)
+      measures << "meas tran " << name << " find v(xdut." << lower(net) << ") at=" << ps(measure.before_ps) << "\n";
+    for (const auto &[net, pair] : names.idle) {
+      measures << "meas tran " << pair.first << " find v(xdut." << lower(net) << ") at=" << ps(measure.idle_middle_ps) << "\n";
+      measures << "meas tran " << pair.second << " find v(xdut." << lower(net) << ") at=" << ps(measure.idle_end_ps) << "\n";
+    }
   }
 
   std::string setup;
@@ -170,12 +236,13 @@ std::string point_block(const std::string &template_dir, const Timeline &timelin
     setup = "alterparam vdd=" + format_number(point.vdd, 10) + "\nreset\noption temp=" +
             format_number(point.temp, 10);
 
-  // a large print step, so the step limit comes from the ramp knots and not from tran
+  // the ramp knots keep the step fine inside a ramp, and the largest step lets an idle pass cheaply
   return fill(template_text(template_dir, "point.sp"), {{"SETUP", setup},
                                                         {"INDEX", std::to_string(index)},
                                                         {"LABEL", point_label(point)},
                                                         {"TSTEP", ps(20)},
                                                         {"TSTOP", ps(timeline.stop_ps)},
+                                                        {"TMAX", ps(options.max_step_ps)},
                                                         {"MEASURES", trim(measures.str())}});
 }
 

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -19,8 +20,16 @@ struct OptionSet {
   double reltol = 0;
   double chgtol = 0;
   int ramp_segments = 0;  // knots inside each ramp, so the step there is at most ramp / segments
+  double max_step_ps = 0; // largest step of the transient, which sets the cost of an idle
   std::string options() const;
 };
+
+// idles of the settled section, one replay of the section each; a case has settled at the first
+// length where its floating nodes move less than settle_move over the idle's last half, or where
+// its value agrees with that of the next length within settle_share
+const std::vector<double> &idle_ladder_ps();
+constexpr double settle_move = 1e-3;  // V
+constexpr double settle_share = 0.0025;
 
 OptionSet first_options();
 OptionSet retry_options();
@@ -31,6 +40,14 @@ struct Measure {
   std::string pin;
   Edge edge = Edge::rise;
   Case kase = Case::switching;
+  std::string history;
+  State state = State::short_spacing;
+  int rung = 0;                          // settled: the idle length of the replay, as an index of the ladder
+  std::optional<Edge> moves;             // switching: the way the facing node must go
+  std::map<std::string, Level> floating_levels;  // held or single: node -> level just before the ramp
+  std::map<std::string, std::string> rails;      // node -> vss or vdd, for the nodes above and below
+  std::vector<std::string> idle_nodes;   // settled: nodes that must be still over the idle's last half
+  double idle_middle_ps = 0, idle_end_ps = 0;
   std::string facing;
   double start_ps = 0;           // ramp begins
   double from_ps = 0, to_ps = 0;  // threshold crossings, in time order
@@ -41,6 +58,7 @@ struct Measure {
 };
 
 struct Timeline {
+  int rungs = 0;  // replays of the settled section
   double supply_ramp_ps = 50;
   double first_step_ps = 200;
   double stop_ps = 0;
@@ -63,7 +81,9 @@ std::string circuit_deck(const std::string &template_dir, const Recipe &recipe, 
 // names of the values that one measure prints
 struct MeasureNames {
   std::string charge, before, after;
-  std::map<std::string, std::string> levels;  // net -> name
+  std::map<std::string, std::string> levels;    // net -> name
+  std::map<std::string, std::string> floating;  // floating node -> name, before the ramp
+  std::map<std::string, std::pair<std::string, std::string>> idle;  // node -> names at the idle's middle and end
 };
 MeasureNames names_of(const Measure &measure);
 
@@ -71,8 +91,8 @@ MeasureNames names_of(const Measure &measure);
 std::string point_label(const Point &point);
 
 // alone: the circuit already carries the point's supply and temperature
-std::string point_block(const std::string &template_dir, const Timeline &timeline, const Point &point, int index,
-                        bool alone);
+std::string point_block(const std::string &template_dir, const Timeline &timeline, const OptionSet &options,
+                        const Point &point, int index, bool alone);
 
 std::string session_deck(const std::string &template_dir, const std::string &name, const std::string &osdi,
                          const std::string &body);

@@ -1,7 +1,9 @@
 #include "deck/recipe.h"
 
 #include <algorithm>
+#include <functional>
 #include <set>
+#include <tuple>
 
 #include <toml++/toml.hpp>
 
@@ -45,39 +47,177 @@ bool contains(const std::vector<std::string> &items, const std::string &item) {
   return std::find(items.begin(), items.end(), item) != items.end();
 }
 
-// every pin and edge has a switching and a held case, or exactly one single case
-void check_cases(const Recipe &recipe, const std::string &where) {
-  std::map<std::pair<std::string, Edge>, std::set<Case>> measured;
-  std::map<std::string, bool> level;
-  for (const auto &pin : recipe.inputs) level[pin] = false;
+Step read_step(const toml::node_view<const toml::node> &item, const std::string &where) {
+  Step step;
+  step.pin = text_of(item["pin"], where + ".pin");
+  if (item["case"]) step.kase = case_from(text_of(item["case"], where + ".case"));
+  if (item["history"]) step.history = text_of(item["history"], where + ".history");
+  if (item["moves"]) step.moves = edge_from(text_of(item["moves"], where + ".moves"));
+  if (item["levels"])
+    for (const auto &[node, level] : strings_of(item["levels"], where + ".levels")) step.levels[node] = level_from(level);
+  if (item["idle"]) {
+    auto idle = item["idle"].value<bool>();
+    if (!idle) throw Error(where + ".idle is not true or false");
+    step.idle = *idle;
+  }
+  return step;
+}
 
-  for (const auto &step : recipe.steps) {
-    if (!level.count(step.pin)) throw Error(where + ": step on " + step.pin + ", which is not an input");
-    level[step.pin] = !level[step.pin];
-    Edge edge = level[step.pin] ? Edge::rise : Edge::fall;
-    if (!step.kase) continue;
+void check_section(const Recipe &recipe, const std::vector<Step> &steps, const std::string &section,
+                   const std::string &where, std::map<std::pair<std::string, Edge>, std::set<Case>> &measured) {
+  std::map<std::string, bool> high;
+  for (const auto &pin : recipe.inputs) high[pin] = false;
+  std::set<std::tuple<std::string, Edge, Case, std::string>> histories;
+  bool after_idle = false;
+
+  for (const auto &step : steps) {
+    std::string at = where + ": " + section + " step on " + step.pin;
+    if (!high.count(step.pin)) throw Error(at + ", which is not an input");
+    high[step.pin] = !high[step.pin];
+    Edge edge = high[step.pin] ? Edge::rise : Edge::fall;
+    at += " " + std::string(to_string(edge));
+    after_idle = after_idle || step.idle;
+    if (step.idle && section == "step") throw Error(at + ": an idle belongs to the settle section");
+    if (!step.kase) {
+      if (!step.history.empty() || step.moves || !step.levels.empty())
+        throw Error(at + " is not measured but gives a history, moves or levels");
+      continue;
+    }
 
     bool single = recipe.is_single(step.pin, edge);
     if (single != (*step.kase == Case::single))
-      throw Error(where + ": " + step.pin + " " + to_string(edge) + " is measured as " + to_string(*step.kase) +
+      throw Error(at + " is measured as " + to_string(*step.kase) +
                   (single ? ", but the edge has a single case" : ", but the edge is not listed as single"));
-    if (!measured[{step.pin, edge}].insert(*step.kase).second)
-      throw Error(where + ": " + step.pin + " " + to_string(edge) + " " + to_string(*step.kase) + " is measured twice");
+    if (step.history.empty()) throw Error(at + " " + to_string(*step.kase) + " names no history");
+    if (!histories.insert({step.pin, edge, *step.kase, step.history}).second)
+      throw Error(at + " " + to_string(*step.kase) + ": history '" + step.history + "' is given twice");
+    if (section == "settle" && !after_idle) throw Error(at + " is measured before any idle");
+    measured[{step.pin, edge}].insert(*step.kase);
+
+    // a switching case names the way its facing node goes, a held case the levels of its floating nodes
+    if (*step.kase == Case::switching) {
+      if (!step.moves) throw Error(at + " switching does not say which way the facing node moves");
+      if (!step.levels.empty()) throw Error(at + " switching gives floating levels, which only held cases check");
+    } else {
+      if (step.moves) throw Error(at + " " + to_string(*step.kase) + " gives moves, which only switching cases check");
+      const auto &nodes = recipe.floating_nodes(step.pin, edge);
+      for (const auto &[node, level] : step.levels)
+        if (std::find(nodes.begin(), nodes.end(), node) == nodes.end())
+          throw Error(at + ": " + node + " is not a floating node of " + step.pin + " " + to_string(edge));
+    }
   }
+
+  for (const auto &[pin, level] : high)
+    if (level) throw Error(where + ": the " + section + " section leaves " + pin + " high");
+}
+
+// each switching direction and each level of every floating node is measured or declared unreachable
+void check_histories(const Recipe &recipe, const std::string &where) {
+  auto declared = [&](const std::string &pin, Edge edge, Case kase, const std::function<bool(const Unreachable &)> &what) {
+    return std::any_of(recipe.unreachable.begin(), recipe.unreachable.end(), [&](const Unreachable &entry) {
+      return entry.pin == pin && entry.edge == edge && entry.kase == kase && what(entry);
+    });
+  };
+  auto edges = step_edges(recipe.inputs, recipe.steps);
 
   for (const auto &pin : recipe.inputs) {
     for (Edge edge : {Edge::rise, Edge::fall}) {
-      const auto &cases = measured[{pin, edge}];
-      std::set<Case> wanted = recipe.is_single(pin, edge) ? std::set<Case>{Case::single}
-                                                          : std::set<Case>{Case::switching, Case::held};
-      if (cases != wanted)
-        throw Error(where + ": " + pin + " " + to_string(edge) + " lacks a measured case");
-      recipe.facing_node(pin, edge);
+      std::string name = pin + " " + to_string(edge);
+      for (Case kase : {Case::switching, Case::held, Case::single}) {
+        std::vector<const Step *> cases;
+        for (size_t k = 0; k < recipe.steps.size(); ++k)
+          if (recipe.steps[k].pin == pin && edges[k] == edge && recipe.steps[k].kase == kase)
+            cases.push_back(&recipe.steps[k]);
+        if (cases.empty()) continue;
+
+        if (kase == Case::switching) {
+          for (Edge moves : {Edge::rise, Edge::fall}) {
+            bool seen = std::any_of(cases.begin(), cases.end(), [&](const Step *step) { return step->moves == moves; });
+            if (!seen && !declared(pin, edge, kase, [&](const Unreachable &entry) { return entry.moves == moves; }))
+              throw Error(where + ": " + name + " switching with the facing node going " + to_string(moves) +
+                          " is neither measured nor declared unreachable");
+          }
+          continue;
+        }
+        for (const auto &node : recipe.floating_nodes(pin, edge)) {
+          for (Level level : {Level::low, Level::high}) {
+            bool seen = std::any_of(cases.begin(), cases.end(), [&](const Step *step) {
+              auto found = step->levels.find(node);
+              return found != step->levels.end() && found->second == level;
+            });
+            if (!seen && !declared(pin, edge, kase, [&](const Unreachable &entry) {
+                  return entry.node == node && entry.level == level;
+                }))
+              throw Error(where + ": " + name + " " + to_string(kase) + " with " + node + " " + to_string(level) +
+                          " is neither measured nor declared unreachable");
+          }
+        }
+      }
     }
   }
 }
 
+void check_cases(const Recipe &recipe, const std::string &where) {
+  std::map<std::pair<std::string, Edge>, std::set<Case>> short_cases, settled_cases;
+  check_section(recipe, recipe.steps, "step", where, short_cases);
+  check_section(recipe, recipe.settle, "settle", where, settled_cases);
+
+  // a cell is measured in both states; a test circuit of the method may leave out the settled one
+  bool cell = !recipe.group.empty();
+  if (cell && recipe.settle.empty()) throw Error(where + ": no settle section");
+  if (!recipe.settle.empty() && !recipe.settle.front().idle) throw Error(where + ": the settle section must begin with an idle");
+
+  for (const auto &pin : recipe.inputs) {
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+      std::set<Case> wanted = recipe.is_single(pin, edge) ? std::set<Case>{Case::single}
+                                                          : std::set<Case>{Case::switching, Case::held};
+      if (short_cases[{pin, edge}] != wanted)
+        throw Error(where + ": " + pin + " " + to_string(edge) + " lacks a measured case");
+      if (!recipe.settle.empty() && settled_cases[{pin, edge}] != wanted)
+        throw Error(where + ": " + pin + " " + to_string(edge) + " lacks a case in the settle section");
+      recipe.facing_node(pin, edge);
+      if (cell && !(recipe.floating.count(pin) && recipe.floating.at(pin).count(edge)))
+        throw Error(where + ": no floating nodes are listed for " + pin + " " + to_string(edge));
+    }
+  }
+
+  for (const auto &[pin, edges] : recipe.floating)
+    for (const auto &[edge, nodes] : edges)
+      for (const auto &node : nodes)
+        if (!recipe.rails.count(node)) throw Error(where + ": floating node " + node + " has no rail");
+  for (const auto &entry : recipe.unreachable)
+    if (entry.reason.empty()) throw Error(where + ": an unreachable " + entry.pin + " history gives no reason");
+  check_histories(recipe, where);
+}
+
 }  // namespace
+
+const char *to_string(Level level) { return level == Level::low ? "low" : "high"; }
+
+Level level_from(const std::string &text) {
+  if (text == "low") return Level::low;
+  if (text == "high") return Level::high;
+  throw Error("unknown level '" + text + "'");
+}
+
+std::vector<Edge> step_edges(const std::vector<std::string> &inputs, const std::vector<Step> &steps) {
+  std::map<std::string, bool> high;
+  for (const auto &pin : inputs) high[pin] = false;
+  std::vector<Edge> edges;
+  for (const auto &step : steps) {
+    high[step.pin] = !high[step.pin];
+    edges.push_back(high[step.pin] ? Edge::rise : Edge::fall);
+  }
+  return edges;
+}
+
+const std::vector<std::string> &Recipe::floating_nodes(const std::string &pin, Edge edge) const {
+  static const std::vector<std::string> none;
+  auto pin_entry = floating.find(pin);
+  if (pin_entry == floating.end()) return none;
+  auto edge_entry = pin_entry->second.find(edge);
+  return edge_entry == pin_entry->second.end() ? none : edge_entry->second;
+}
 
 bool Recipe::is_single(const std::string &pin, Edge edge) const {
   return std::any_of(single.begin(), single.end(),
@@ -95,10 +235,11 @@ const std::string &Recipe::facing_node(const std::string &pin, Edge edge) const 
 
 std::vector<MeasuredCase> Recipe::measured_cases() const {
   std::vector<MeasuredCase> cases;
-  std::map<std::string, bool> high;
-  for (const auto &step : steps) {
-    high[step.pin] = !high[step.pin];
-    if (step.kase) cases.push_back({step.pin, high[step.pin] ? Edge::rise : Edge::fall, *step.kase});
+  for (State state : {State::short_spacing, State::settled}) {
+    const auto &section = state == State::short_spacing ? steps : settle;
+    auto edges = step_edges(inputs, section);
+    for (size_t k = 0; k < section.size(); ++k)
+      if (section[k].kase) cases.push_back({section[k].pin, edges[k], *section[k].kase, section[k].history, state});
   }
   return cases;
 }
@@ -154,15 +295,49 @@ Recipe read_recipe(const std::string &path) {
     }
   }
 
+  if (root["floating"]) {
+    const toml::table *floating = root["floating"].as_table();
+    if (!floating) throw Error(path + ": floating is not a table");
+    for (const auto &[pin, edges] : *floating) {
+      std::string pin_name(pin.str());
+      if (!contains(recipe.inputs, pin_name)) throw Error(path + ": floating nodes for " + pin_name + ", which is not an input");
+      const toml::table *by_edge = edges.as_table();
+      if (!by_edge) throw Error(path + ": floating." + pin_name + " is not a table");
+      for (const auto &[edge, nodes] : *by_edge)
+        recipe.floating[pin_name][edge_from(std::string(edge.str()))] =
+            list_of(root["floating"][pin.str()][edge.str()], path + ": floating." + pin_name + "." + std::string(edge.str()));
+    }
+  }
+  if (root["rails"])
+    for (const auto &[node, rail] : strings_of(root["rails"], path + ": rails")) {
+      if (rail != "vss" && rail != "vdd") throw Error(path + ": rail of " + node + " is '" + rail + "', not vss or vdd");
+      recipe.rails[node] = rail;
+    }
+
+  if (const toml::array *entries = root["unreachable"].as_array()) {
+    for (const auto &entry : *entries) {
+      const toml::node_view<const toml::node> item{entry};
+      std::string where = path + ": unreachable";
+      Unreachable unreachable;
+      unreachable.pin = text_of(item["pin"], where + ".pin");
+      unreachable.edge = edge_from(text_of(item["edge"], where + ".edge"));
+      unreachable.kase = case_from(text_of(item["case"], where + ".case"));
+      if (item["moves"]) unreachable.moves = edge_from(text_of(item["moves"], where + ".moves"));
+      if (item["node"]) unreachable.node = text_of(item["node"], where + ".node");
+      if (item["level"]) unreachable.level = level_from(text_of(item["level"], where + ".level"));
+      unreachable.reason = text_of(item["reason"], where + ".reason");
+      if (unreachable.moves.has_value() == !unreachable.node.empty())
+        throw Error(where + " for " + unreachable.pin + " must give either moves or a node and level");
+      recipe.unreachable.push_back(unreachable);
+    }
+  }
+
   const toml::array *steps = root["step"].as_array();
   if (!steps || steps->empty()) throw Error(path + ": no step");
-  for (const auto &entry : *steps) {
-    const toml::node_view<const toml::node> item{entry};
-    Step step;
-    step.pin = text_of(item["pin"], path + ": step.pin");
-    if (item["case"]) step.kase = case_from(text_of(item["case"], path + ": step.case"));
-    recipe.steps.push_back(step);
-  }
+  for (const auto &entry : *steps) recipe.steps.push_back(read_step(toml::node_view<const toml::node>{entry}, path + ": step"));
+  if (const toml::array *settle = root["settle"].as_array())
+    for (const auto &entry : *settle)
+      recipe.settle.push_back(read_step(toml::node_view<const toml::node>{entry}, path + ": settle"));
 
   for (const auto &clock : recipe.clocks)
     if (!contains(recipe.inputs, clock)) throw Error(path + ": clock " + clock + " is not an input");

@@ -9,10 +9,19 @@
 
 namespace thrycap {
 
+// level class of a floating stack node just before a measured edge
+enum class Level { low, high };
+const char *to_string(Level level);
+Level level_from(const std::string &text);
+
 // one input ramp of the stimulus; a step with a case is measured
 struct Step {
   std::string pin;
   std::optional<Case> kase;
+  std::string history;                   // names the events before the edge, unique per pin, edge and case
+  std::optional<Edge> moves;             // switching: the way the facing node goes
+  std::map<std::string, Level> levels;   // held or single: floating node -> level before the edge
+  bool idle = false;                     // settled section: an idle comes before this step
 };
 
 struct SingleEdge {
@@ -21,15 +30,28 @@ struct SingleEdge {
   std::string reason;
 };
 
+// a history that the cell cannot set up: a facing-node direction of a switching case, or a node level
+struct Unreachable {
+  std::string pin;
+  Edge edge = Edge::rise;
+  Case kase = Case::switching;
+  std::optional<Edge> moves;
+  std::string node;
+  Level level = Level::low;
+  std::string reason;
+};
+
 struct MeasuredCase {
   std::string pin;
   Edge edge = Edge::rise;
   Case kase = Case::switching;
+  std::string history;
+  State state = State::short_spacing;
 };
 
 struct Recipe {
-  std::string name;  // brief name, e.g. DFFHQNx1
-  std::string cell;  // netlist name, e.g. DFFHQNx1_ASAP7_75t_R
+  std::string name;    // brief name, e.g. DFFHQNx1
+  std::string cell;    // netlist name, e.g. DFFHQNx1_ASAP7_75t_R
   std::string source;  // the file it was read from
   std::vector<std::string> inputs;
   std::vector<std::string> outputs;
@@ -43,16 +65,24 @@ struct Recipe {
   std::map<std::string, std::string> group_attributes;
   std::map<std::string, std::string> functions;  // output pin -> function
 
-  // node inside the cell that faces each pin on each edge
+  // node inside the cell that faces each pin on each edge, and the stack nodes of its stage that float
   std::map<std::string, std::map<Edge, std::string>> facing;
+  std::map<std::string, std::map<Edge, std::vector<std::string>>> floating;
+  std::map<std::string, std::string> rails;  // floating node -> vss or vdd
   std::vector<SingleEdge> single;
-  std::vector<Step> steps;
+  std::vector<Unreachable> unreachable;
+  std::vector<Step> steps;   // short section
+  std::vector<Step> settle;  // settled section, replayed once for each idle length
 
   bool is_single(const std::string &pin, Edge edge) const;
   const std::string &facing_node(const std::string &pin, Edge edge) const;
-  std::vector<MeasuredCase> measured_cases() const;  // in the order of the steps
+  const std::vector<std::string> &floating_nodes(const std::string &pin, Edge edge) const;
+  std::vector<MeasuredCase> measured_cases() const;  // short section first, in the order of the steps
 };
 
 Recipe read_recipe(const std::string &path);
+
+// the edge of every step of a section, every input starting low
+std::vector<Edge> step_edges(const std::vector<std::string> &inputs, const std::vector<Step> &steps);
 
 }  // namespace thrycap

@@ -49,6 +49,9 @@ std::string records_to_json(const std::vector<Record> &records) {
                  {"pin", record.pin},
                  {"edge", to_string(record.edge)},
                  {"case", to_string(record.kase)},
+                 {"history", record.history},
+                 {"state", to_string(record.state)},
+                 {"idle_ps", record.idle_ps},
                  {"process", record.point.process},
                  {"vdd", record.point.vdd},
                  {"temp", record.point.temp},
@@ -75,6 +78,9 @@ std::vector<Record> records_from_json(const std::string &text, const std::string
       record.pin = item.at("pin").get<std::string>();
       record.edge = edge_from(item.at("edge").get<std::string>());
       record.kase = case_from(item.at("case").get<std::string>());
+      record.history = item.at("history").get<std::string>();
+      record.state = state_from(item.at("state").get<std::string>());
+      record.idle_ps = item.at("idle_ps").get<double>();
       record.point.process = item.at("process").get<std::string>();
       record.point.vdd = item.at("vdd").get<double>();
       record.point.temp = item.at("temp").get<double>();
@@ -118,10 +124,11 @@ std::vector<Record> cell_records(const Recipe &recipe, const std::vector<Record>
 
   for (const auto &kase : recipe.measured_cases()) {
     auto count = std::count_if(found.begin(), found.end(), [&](const Record &record) {
-      return record.pin == kase.pin && record.edge == kase.edge && record.kase == kase.kase;
+      return record.pin == kase.pin && record.edge == kase.edge && record.kase == kase.kase &&
+             record.history == kase.history && record.state == kase.state;
     });
-    std::string name = recipe.name + " " + kase.pin + " " + to_string(kase.edge) + " " + to_string(kase.kase) +
-                       " at " + corner;
+    std::string name = recipe.name + " " + kase.pin + " " + to_string(kase.edge) + " " + to_string(kase.kase) + " (" +
+                       kase.history + ", " + to_string(kase.state) + ") at " + corner;
     if (count == 0) throw Error(source + ": " + name + " has no record");
     if (count > 1) throw Error(source + ": " + name + " has " + std::to_string(count) + " records");
   }
@@ -135,7 +142,9 @@ std::string describe(const Record &record) {
                           ? record.point.process + " " + format_number(record.point.vdd) + " V " +
                                 format_number(record.point.temp) + " C"
                           : record.point.name;
-  return record.cell + " " + record.pin + " " + to_string(record.edge) + " " + to_string(record.kase) + " at " + where;
+  std::string history = record.history.empty() ? "" : " (" + record.history + ", " + to_string(record.state) + ")";
+  return record.cell + " " + record.pin + " " + to_string(record.edge) + " " + to_string(record.kase) + history +
+         " at " + where;
 }
 
 std::vector<std::string> failures(const std::vector<Record> &records) {

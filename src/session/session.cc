@@ -6,6 +6,7 @@
 #include <cstring>
 #include <filesystem>
 #include <regex>
+#include <tuple>
 #include <sstream>
 
 #include <fcntl.h>
@@ -71,72 +72,174 @@ std::map<int, PointOutput> parse_output(const std::string &text) {
   return points;
 }
 
+Level classify(double volts, const std::string &rail, double vdd, bool &between) {
+  between = false;
+  double share = volts / vdd;
+  if (rail == "vss") {
+    if (share < rail_share) return Level::low;
+    if (share > off_rail_share) return Level::high;
+  } else {
+    if (share > 1 - rail_share) return Level::high;
+    if (share < 1 - off_rail_share) return Level::low;
+  }
+  between = true;
+  return Level::low;
+}
+
+namespace {
+
+// one measure's record and what the settled ladder needs of it
+struct Evaluated {
+  Record record;
+  double idle_move = 0;  // V, largest move of the idle nodes over the idle's last half
+  std::string idle_node;
+};
+
+Evaluated evaluate_measure(const SessionPlan &plan, const Measure &measure, const Point &point,
+                           const PointOutput &output, const std::string &ngspice_words) {
+  Evaluated evaluated;
+  Record &record = evaluated.record;
+  record.cell = plan.recipe.name;
+  record.pin = measure.pin;
+  record.edge = measure.edge;
+  record.kase = measure.kase;
+  record.history = measure.history;
+  record.state = measure.state;
+  record.point = point;
+  record.transients = 1;
+  record.thresholds = plan.thresholds;
+  if (measure.state == State::settled) record.idle_ps = idle_ladder_ps().at(measure.rung);
+
+  MeasureNames names = names_of(measure);
+  auto value = [&](const std::string &name, double &into) {
+    auto found = output.values.find(name);
+    if (found == output.values.end() || !std::isfinite(found->second)) return false;
+    into = found->second;
+    return true;
+  };
+
+  std::vector<std::string> problems;
+  if (!output.ended) problems.push_back("the transient did not finish");
+
+  // levels before the ramp
+  for (const auto &[net, name] : names.levels) {
+    double level = 0;
+    double intended = measure.levels.at(net) * point.vdd;
+    if (!value(name, level))
+      problems.push_back("v(" + net + ") was not measured");
+    else if (std::fabs(level - intended) > level_tolerance)
+      problems.push_back("v(" + net + ") = " + format_number(level) + " V where " + format_number(intended) +
+                         " V was meant");
+  }
+
+  // facing node, settled level after the step against the level before it
+  double before = 0, after = 0;
+  if (value(names.before, before) && value(names.after, after)) {
+    record.facing_move = std::fabs(after - before) / point.vdd;
+    bool switching = measure.kase == Case::switching;
+    if (switching ? !(record.facing_move > switching_share) : !(record.facing_move < held_share))
+      problems.push_back("facing node " + measure.facing + " moved " + format_number(100 * record.facing_move, 3) +
+                         " % of the supply, not " + (switching ? "over 90 %" : "under 10 %"));
+    else if (switching && measure.moves && (after > before ? Edge::rise : Edge::fall) != *measure.moves)
+      problems.push_back("facing node " + measure.facing + " went " + (after > before ? "up" : "down") + ", not " +
+                         (*measure.moves == Edge::rise ? "up" : "down"));
+  } else {
+    problems.push_back("facing node " + measure.facing + " was not measured");
+  }
+
+  // floating nodes of the facing stage just before the ramp
+  for (const auto &[node, name] : names.floating) {
+    double volts = 0;
+    if (!value(name, volts)) {
+      problems.push_back("floating node " + node + " was not measured");
+      continue;
+    }
+    bool between = false;
+    Level found = classify(volts, measure.rails.at(node), point.vdd, between);
+    Level wanted = measure.floating_levels.at(node);
+    if (between || found != wanted)
+      problems.push_back("floating node " + node + " was at " + format_number(volts) + " V, not " + to_string(wanted));
+  }
+
+  // idle nodes over the idle's last half
+  for (const auto &[node, pair] : names.idle) {
+    double middle = 0, end = 0;
+    if (!value(pair.first, middle) || !value(pair.second, end)) {
+      problems.push_back("idle node " + node + " was not measured");
+      continue;
+    }
+    if (std::fabs(end - middle) >= evaluated.idle_move) {
+      evaluated.idle_move = std::fabs(end - middle);
+      evaluated.idle_node = node;
+    }
+  }
+
+  // charge over swing
+  double charge = 0;
+  if (!value(names.charge, charge)) {
+    problems.push_back("charge was not measured");
+  } else {
+    record.value_ff = -charge / (measure.swing_share * point.vdd) * 1e15;
+    if (!(record.value_ff > 0)) problems.push_back("capacitance " + format_number(record.value_ff) + " fF is not positive");
+  }
+
+  record.ok = problems.empty();
+  if (!record.ok) {
+    record.value_ff = 0;
+    record.message = first_lines(problems, problems.size());
+    if (!ngspice_words.empty()) record.message += "; ngspice: " + ngspice_words;
+  }
+  return evaluated;
+}
+
+// the first idle of the ladder after which the case had come to rest
+Record settled_record(const std::vector<Evaluated> &rungs) {
+  for (const auto &rung : rungs)
+    if (!rung.record.ok) return rung.record;
+  for (size_t k = 0; k < rungs.size(); ++k) {
+    if (rungs[k].idle_move < settle_move) return rungs[k].record;
+    if (k + 1 < rungs.size() &&
+        std::fabs(rungs[k].record.value_ff - rungs[k + 1].record.value_ff) <= settle_share * rungs[k + 1].record.value_ff)
+      return rungs[k + 1].record;
+  }
+
+  const Evaluated &last = rungs.back();
+  Record record = last.record;
+  record.ok = false;
+  record.value_ff = 0;
+  record.message = "did not settle within idles of " + format_number(idle_ladder_ps().front() / 1e3) + " ns to " +
+                   format_number(idle_ladder_ps().back() / 1e3) + " ns: " + last.idle_node + " moved " +
+                   format_number(last.idle_move * 1e3, 3) + " mV over the last half of the longest idle, and its value " +
+                   "changed by " + format_number(100 * std::fabs(rungs.front().record.value_ff / last.record.value_ff - 1), 3) +
+                   " % from the shortest";
+  return record;
+}
+
+}  // namespace
+
 std::vector<Record> evaluate_point(const SessionPlan &plan, const Timeline &timeline, const Point &point,
                                    const PointOutput &output, const std::vector<std::string> &global_messages) {
   std::vector<Record> records;
   std::string ngspice_words = first_lines(output.messages.empty() ? global_messages : output.messages, 3);
 
+  // a settled case appears once in every replay of the settled section, in the same order
+  std::vector<std::vector<Evaluated>> settled;
+  std::map<std::tuple<std::string, Edge, Case, std::string>, size_t> slot;
   for (const auto &measure : timeline.measures) {
-    Record record;
-    record.cell = plan.recipe.name;
-    record.pin = measure.pin;
-    record.edge = measure.edge;
-    record.kase = measure.kase;
-    record.point = point;
-    record.transients = 1;
-    record.thresholds = plan.thresholds;
-
-    MeasureNames names = names_of(measure);
-    auto value = [&](const std::string &name, double &into) {
-      auto found = output.values.find(name);
-      if (found == output.values.end() || !std::isfinite(found->second)) return false;
-      into = found->second;
-      return true;
-    };
-
-    std::vector<std::string> problems;
-    if (!output.ended) problems.push_back("the transient did not finish");
-
-    // levels before the ramp
-    for (const auto &[net, name] : names.levels) {
-      double level = 0;
-      double intended = measure.levels.at(net) * point.vdd;
-      if (!value(name, level))
-        problems.push_back("v(" + net + ") was not measured");
-      else if (std::fabs(level - intended) > level_tolerance)
-        problems.push_back("v(" + net + ") = " + format_number(level) + " V where " + format_number(intended) +
-                           " V was meant");
+    Evaluated evaluated = evaluate_measure(plan, measure, point, output, ngspice_words);
+    if (measure.state == State::short_spacing) {
+      records.push_back(evaluated.record);
+      continue;
     }
-
-    // facing node, settled level after the step against the level before it
-    double before = 0, after = 0;
-    if (value(names.before, before) && value(names.after, after)) {
-      record.facing_move = std::fabs(after - before) / point.vdd;
-      bool switching = measure.kase == Case::switching;
-      if (switching ? !(record.facing_move > switching_share) : !(record.facing_move < held_share))
-        problems.push_back("facing node " + measure.facing + " moved " + format_number(100 * record.facing_move, 3) +
-                           " % of the supply, not " + (switching ? "over 90 %" : "under 10 %"));
-    } else {
-      problems.push_back("facing node " + measure.facing + " was not measured");
+    auto key = std::make_tuple(measure.pin, measure.edge, measure.kase, measure.history);
+    auto found = slot.find(key);
+    if (found == slot.end()) {
+      found = slot.insert({key, settled.size()}).first;
+      settled.emplace_back();
     }
-
-    // charge over swing
-    double charge = 0;
-    if (!value(names.charge, charge)) {
-      problems.push_back("charge was not measured");
-    } else {
-      record.value_ff = -charge / (measure.swing_share * point.vdd) * 1e15;
-      if (!(record.value_ff > 0)) problems.push_back("capacitance " + format_number(record.value_ff) + " fF is not positive");
-    }
-
-    record.ok = problems.empty();
-    if (!record.ok) {
-      record.value_ff = 0;
-      record.message = first_lines(problems, problems.size());
-      if (!ngspice_words.empty()) record.message += "; ngspice: " + ngspice_words;
-    }
-    records.push_back(record);
+    settled[found->second].push_back(evaluated);
   }
+  for (const auto &rungs : settled) records.push_back(settled_record(rungs));
   return records;
 }
 
@@ -199,7 +302,7 @@ std::vector<std::vector<Record>> run_pass(const SessionPlan &plan, const OptionS
       const Point &point = plan.points[k];
       add_circuit("circuit_" + options.name + "_" + std::to_string(k) + ".sp", point,
                   point.name.empty() ? point.process : point.name);
-      body << point_block(plan.template_dir, timeline, point, ++index, true) << "\n";
+      body << point_block(plan.template_dir, timeline, options, point, ++index, true) << "\n";
       index_of[index] = k;
     }
   } else {
@@ -214,7 +317,7 @@ std::vector<std::vector<Record>> run_pass(const SessionPlan &plan, const OptionS
         if (point.process != process) continue;
         if (!loaded) add_circuit("circuit_" + options.name + "_" + process + ".sp", point, process);
         loaded = true;
-        body << point_block(plan.template_dir, timeline, point, ++index, false) << "\n";
+        body << point_block(plan.template_dir, timeline, options, point, ++index, false) << "\n";
         index_of[index] = k;
       }
     }

@@ -58,6 +58,12 @@ class FolderLock {
   int descriptor_ = -1;
 };
 
+// level class of a floating stack node: one on the vss rail is low below 10 % of vdd and high above 20 %,
+// one on the vdd rail high above 90 % and low below 80 %; between is neither
+constexpr double rail_share = 0.1;
+constexpr double off_rail_share = 0.2;
+Level classify(double volts, const std::string &rail, double vdd, bool &between);
+
 // one point's records from its output; the checks of level, facing node and sign apply
 std::vector<Record> evaluate_point(const SessionPlan &plan, const Timeline &timeline, const Point &point,
                                    const PointOutput &output, const std::vector<std::string> &global_messages);
