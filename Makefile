@@ -48,6 +48,10 @@ build/runs/%/corners: FORCE
 define cell_rules
 build/runs/$(1)/records.json: $(if $(filter $(1),$(BUILD_CELLS)),build/runs/$(1)/corners build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/runs/$(1)/failed),FORCE),| build/netlist/$(1).sp $(PROGRAM))
 	$(PROGRAM) session $(1) --out build/runs/$(1) $(addprefix --corner ,$(CORNERS))
+
+# the history sweep runs at the kit's corners whatever corners are asked for
+build/sweep/$(1)/records.json: $(if $(filter $(1),$(BUILD_CELLS)),build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/sweep/$(1)/failed),FORCE),| build/netlist/$(1).sp $(PROGRAM))
+	$(PROGRAM) sweep $(1) --out build/sweep/$(1) $(addprefix --corner ,$(KIT_CORNERS))
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
@@ -55,7 +59,7 @@ build/liberty/%.lib: $(PROGRAM) $(KIT_LIBERTY)
 	$(PROGRAM) liberty $(notdir $*) $(patsubst %/,%,$(dir $*)) $@
 
 define corner_rules
-$(foreach cell,$(CELLS),build/liberty/$(1)/$(cell).lib: build/runs/$(cell)/records.json
+$(foreach cell,$(CELLS),build/liberty/$(1)/$(cell).lib: build/runs/$(cell)/records.json build/sweep/$(cell)/records.json
 )
 # merged aside and moved, so that a killed merge leaves no library behind
 build/liberty/thrycap_$(1).lib: $(foreach cell,$(CELLS),build/liberty/$(1)/$(cell).lib) src/liberty/merge.awk

@@ -16,6 +16,7 @@
 #include "project.h"
 #include "session/records.h"
 #include "session/session.h"
+#include "session/sweep.h"
 #include "util.h"
 
 using namespace thrycap;
@@ -25,6 +26,7 @@ namespace {
 const char *usage =
     "usage: thrycap netlist CELL OUT\n"
     "       thrycap session CELL --out DIR [--corner NAME]... [--point PROCESS:VDD:TEMP]... [--alone] [--netlist FILE]\n"
+    "       thrycap sweep CELL --out DIR [--corner NAME]... [--point PROCESS:VDD:TEMP]... [--netlist FILE]\n"
     "       thrycap liberty CELL CORNER OUT\n"
     "       thrycap report OUT CELL...\n"
     "       thrycap check CELL...\n"
@@ -55,6 +57,7 @@ struct Command {
 const std::map<std::string, Command> commands = {
     {"netlist", {}},
     {"session", {{"--corner", "--point", "--out", "--netlist"}, {"--alone"}}},
+    {"sweep", {{"--corner", "--point", "--out", "--netlist"}, {}}},
     {"liberty", {}},
     {"report", {}},
     {"check", {}},
@@ -110,7 +113,8 @@ int command_netlist(const Arguments &arguments) {
   return 0;
 }
 
-int command_session(const Arguments &arguments) {
+// a session or a sweep of one cell into a run folder of its own
+int run_cell(const Arguments &arguments, bool sweep) {
   if (arguments.words.size() != 1) throw Error(usage);
   std::string name = arguments.words[0];
   Kit kit = asap7_kit();
@@ -128,6 +132,7 @@ int command_session(const Arguments &arguments) {
 
   SessionPlan plan = cell_plan(kit, name, netlist, points, out);
   plan.alone = arguments.flag("--alone");
+  if (sweep) plan = sweep_plan(plan);
   auto records = run_session(plan);
   write_records(out + "/records.json", records);
 
@@ -145,7 +150,11 @@ int command_session(const Arguments &arguments) {
   return 0;
 }
 
-// a cell with a failed point is left out of the file, which says so; thrycap check fails on it
+int command_session(const Arguments &arguments) { return run_cell(arguments, false); }
+int command_sweep(const Arguments &arguments) { return run_cell(arguments, true); }
+
+// a cell with a failed point is left out of the file, which says so, and thrycap check fails on it;
+// a cell whose history sweep finds a value outside its written range is left out of every corner's file
 int command_liberty(const Arguments &arguments) {
   if (arguments.words.size() != 3) throw Error(usage);
   std::string name = arguments.words[0];
@@ -153,15 +162,35 @@ int command_liberty(const Arguments &arguments) {
   Kit kit = asap7_kit();
   Recipe recipe = load_recipe(name);
   Thresholds thresholds = kit_thresholds(kit);
-  auto records = cell_records(recipe, read_records(records_path(name)), corner.name, thresholds, records_path(name));
+  auto all = read_records(records_path(name));
+  auto records = cell_records(recipe, all, corner.name, thresholds, records_path(name));
 
+  auto left_out = [&](const std::string &why) {
+    write_text(arguments.words[2], "/* " + name + " is left out at " + corner.name + ": " + why + " */\n");
+    return 0;
+  };
   auto failed = failures(records);
   if (!failed.empty()) {
     print_failures(records);
-    std::string text = "/* " + name + " is left out at " + corner.name + ": " + std::to_string(failed.size()) +
-                       " failed case(s), first: " + failed.front() + " */\n";
-    write_text(arguments.words[2], text);
-    return 0;
+    return left_out(std::to_string(failed.size()) + " failed case(s), first: " + failed.front());
+  }
+
+  auto swept = read_records(sweep_path(name));
+  for (const auto &kit_corner : kit_corners()) {
+    auto at = cell_records(recipe, all, kit_corner.name, thresholds, records_path(name));
+    auto sweep = swept_records(recipe, swept, kit_corner.name, thresholds, sweep_path(name));
+    auto sweep_failed = failures(sweep);
+    if (!failures(at).empty() || !sweep_failed.empty()) {
+      print_failures(sweep);
+      return left_out("the history sweep at " + kit_corner.name + " has failed points" +
+                      (sweep_failed.empty() ? "" : ", first: " + sweep_failed.front()));
+    }
+    auto misses = sweep_misses(at, sweep);
+    if (!misses.empty()) {
+      std::cerr << "thrycap liberty: " << name << " misses its history sweep: " << misses.front().describe() << "\n";
+      return left_out("the history sweep at " + kit_corner.name + " found " + std::to_string(misses.size()) +
+                      " value(s) outside the written range, worst " + misses.front().describe());
+    }
   }
 
   LibraryCell cell{&recipe, lef_area(kit.lef, recipe.cell), pin_figures(records, recipe.inputs)};
@@ -219,6 +248,7 @@ int main(int argc, char **argv) {
     Arguments arguments = parse_arguments(argc, argv, known->second);
     if (command == "netlist") return command_netlist(arguments);
     if (command == "session") return command_session(arguments);
+    if (command == "sweep") return command_sweep(arguments);
     if (command == "liberty") return command_liberty(arguments);
     if (command == "report") return command_report(arguments);
     if (command == "check") return command_check(arguments);

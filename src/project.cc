@@ -12,6 +12,7 @@ namespace thrycap {
 std::string recipe_path(const std::string &name) { return "cells/" + name + ".toml"; }
 std::string netlist_path(const std::string &name) { return "build/netlist/" + name + ".sp"; }
 std::string records_path(const std::string &name) { return "build/runs/" + name + "/records.json"; }
+std::string sweep_path(const std::string &name) { return "build/sweep/" + name + "/records.json"; }
 std::string corner_library_path(const std::string &corner) { return "build/liberty/thrycap_" + corner + ".lib"; }
 
 Recipe load_recipe(const std::string &name) {

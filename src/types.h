@@ -15,8 +15,9 @@ struct Error : std::runtime_error {
 enum class Edge { rise, fall };
 
 // switching: the facing node moves with the pin; held: it is kept still;
-// single: no state moves the facing node on this edge, so there is one case
-enum class Case { switching, held, single };
+// single: no state moves the facing node on this edge, so there is one case;
+// swept: an edge of the history sweep, whose facing node is recorded and not judged
+enum class Case { switching, held, single, swept };
 
 // short: events 200 ps apart, as a clocked pin sees them; settled: after an idle before the edge
 enum class State { short_spacing, settled };

@@ -30,6 +30,7 @@ const char *to_string(Case kase) {
     case Case::switching: return "switching";
     case Case::held: return "held";
     case Case::single: return "single";
+    case Case::swept: return "swept";
   }
   return "?";
 }
@@ -52,6 +53,7 @@ Case case_from(const std::string &text) {
   if (text == "switching") return Case::switching;
   if (text == "held") return Case::held;
   if (text == "single") return Case::single;
+  if (text == "swept") return Case::swept;
   throw Error("unknown case '" + text + "'");
 }
 

@@ -154,9 +154,10 @@ TEST(Fill, UnfilledMarkFails) {
 TEST(Fill, DeckTemplatesAreFilled) {
   Timeline timeline = make_timeline(read_recipe("cells/DHLx1.toml"), kit_thresholds, 40, 10);
   Point point{"tt", 0.7, 25, "tt_0p70v_25c"};
-  std::string block = point_block("decks", timeline, point, 3, false);
+  std::string block = point_block("decks", timeline, first_options(), point, 3, false);
   EXPECT_EQ(block.find('@'), std::string::npos) << block;
-  EXPECT_NE(block.find("echo thrycap point 3"), std::string::npos) << block;
+  EXPECT_NE(block.find("echo thrycap point 3 tt 0.7 25"), std::string::npos) << block;
+  EXPECT_NE(block.find(" 0 10000p uic"), std::string::npos) << block;
   EXPECT_NE(block.find("meas tran charge1 integ i(vd) from=405p to=445p"), std::string::npos) << block;
 
   std::string session = session_deck("decks", "DHLx1", "bsimcmg.osdi", block);

@@ -61,7 +61,22 @@ TEST(Recipe, UnknownFacingPinFails) {
 TEST(Recipe, SmallRecipeIsRead) {
   Recipe recipe = read_recipe("tests/cases/unit/recipe_good.toml");
   EXPECT_EQ(recipe.inputs, (std::vector<std::string>{"D"}));
-  EXPECT_EQ(recipe.steps.size(), 4u);
+  EXPECT_EQ(recipe.steps.size(), 6u);
+  EXPECT_EQ(recipe.settle.size(), 4u);
+  EXPECT_EQ(recipe.floating_nodes("D", Edge::rise), (std::vector<std::string>{"N_M3_s"}));
+  EXPECT_EQ(recipe.rails.at("N_M11_s"), "vdd");
+  EXPECT_EQ(recipe.unreachable.size(), 3u);
+  EXPECT_EQ(recipe.steps[2].levels.at("N_M3_s"), Level::high);
+  EXPECT_EQ(recipe.steps[1].moves, Edge::rise);
+  EXPECT_TRUE(recipe.settle[0].idle);
+
+  // short cases first, then the settled ones, each with its history
+  auto cases = recipe.measured_cases();
+  ASSERT_EQ(cases.size(), 9u);
+  EXPECT_EQ(cases[4].history, "after a D fall");
+  EXPECT_EQ(cases[4].edge, Edge::rise);
+  EXPECT_EQ(cases[5].state, State::settled);
+  EXPECT_EQ(cases[8].edge, Edge::fall);
 }
 
 TEST(Recipe, HeldCaseMissing) {
@@ -71,7 +86,7 @@ TEST(Recipe, HeldCaseMissing) {
 
 TEST(Recipe, CaseMeasuredTwice) {
   std::string message = broken("recipe_twice");
-  EXPECT_NE(message.find("D rise switching is measured twice"), std::string::npos) << message;
+  EXPECT_NE(message.find("history 'closed on D low' is given twice"), std::string::npos) << message;
 }
 
 TEST(Recipe, SingleOnEdgeNotListed) {
@@ -102,4 +117,64 @@ TEST(Recipe, GarbledFile) {
 TEST(Recipe, MissingFile) {
   std::string message = broken("nokit");
   EXPECT_NE(message.find("nokit.toml"), std::string::npos) << message;
+}
+
+TEST(Recipe, HistoryMissing) {
+  std::string message = broken("recipe_no_history");
+  EXPECT_NE(message.find("step on D fall held names no history"), std::string::npos) << message;
+}
+
+TEST(Recipe, SwitchingWithoutDirection) {
+  std::string message = broken("recipe_no_moves");
+  EXPECT_NE(message.find("does not say which way the facing node moves"), std::string::npos) << message;
+}
+
+// an undeclared gap: a floating level or a switching direction neither measured nor declared unreachable
+TEST(Recipe, FloatingLevelGap) {
+  std::string message = broken("recipe_level_gap");
+  EXPECT_NE(message.find("D rise held with N_M3_s low is neither measured nor declared unreachable"),
+            std::string::npos)
+      << message;
+}
+
+TEST(Recipe, DirectionGap) {
+  std::string message = broken("recipe_direction_gap");
+  EXPECT_NE(message.find("D fall switching with the facing node going fall is neither measured nor declared"),
+            std::string::npos)
+      << message;
+}
+
+TEST(Recipe, UnreachableWithoutReason) {
+  std::string message = broken("recipe_no_reason");
+  EXPECT_NE(message.find("gives no reason"), std::string::npos) << message;
+}
+
+TEST(Recipe, FloatingNodeWithoutRail) {
+  std::string message = broken("recipe_no_rail");
+  EXPECT_NE(message.find("floating node N_M11_s has no rail"), std::string::npos) << message;
+}
+
+TEST(Recipe, LevelOfAnotherEdgesNode) {
+  std::string message = broken("recipe_foreign_level");
+  EXPECT_NE(message.find("N_M3_s is not a floating node of D fall"), std::string::npos) << message;
+}
+
+TEST(Recipe, SettleSectionLacksCase) {
+  std::string message = broken("recipe_settle_lacks_case");
+  EXPECT_NE(message.find("D rise lacks a case in the settle section"), std::string::npos) << message;
+}
+
+TEST(Recipe, SettledCaseBeforeIdle) {
+  std::string message = broken("recipe_before_idle");
+  EXPECT_NE(message.find("is measured before any idle"), std::string::npos) << message;
+}
+
+TEST(Recipe, SectionLeavesInputHigh) {
+  std::string message = broken("recipe_left_high");
+  EXPECT_NE(message.find("the step section leaves D high"), std::string::npos) << message;
+}
+
+TEST(Recipe, CellWithoutSettleSection) {
+  std::string message = broken("recipe_no_settle");
+  EXPECT_NE(message.find("no settle section"), std::string::npos) << message;
 }

@@ -8,6 +8,7 @@
 #include "project.h"
 #include "session/records.h"
 #include "session/session.h"
+#include "session/sweep.h"
 #include "util.h"
 
 namespace thrycap {
@@ -62,7 +63,12 @@ int run_direct(const Kit &kit, const std::string &name, std::ostream &out, std::
   plan.header = header;
   plan.alone = true;
 
+  // the cases of the recipe and every window of the history sweep, each in a run folder of its own
   auto records = run_session(plan);
+  SessionPlan sweep = sweep_plan(plan);
+  sweep.run_dir = plan.run_dir + "/sweep";
+  auto swept = run_session(sweep);
+  records.insert(records.end(), swept.begin(), swept.end());
   auto failed = failures(records);
   if (!failed.empty()) {
     for (const auto &line : failed) err << "direct run failed: " << line << "\n";

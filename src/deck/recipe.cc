@@ -51,6 +51,7 @@ Step read_step(const toml::node_view<const toml::node> &item, const std::string 
   Step step;
   step.pin = text_of(item["pin"], where + ".pin");
   if (item["case"]) step.kase = case_from(text_of(item["case"], where + ".case"));
+  if (step.kase == Case::swept) throw Error(where + ".case: swept edges come from the history sweep, not a recipe");
   if (item["history"]) step.history = text_of(item["history"], where + ".history");
   if (item["moves"]) step.moves = edge_from(text_of(item["moves"], where + ".moves"));
   if (item["levels"])

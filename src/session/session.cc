@@ -137,7 +137,8 @@ Evaluated evaluate_measure(const SessionPlan &plan, const Measure &measure, cons
   if (value(names.before, before) && value(names.after, after)) {
     record.facing_move = std::fabs(after - before) / point.vdd;
     bool switching = measure.kase == Case::switching;
-    if (switching ? !(record.facing_move > switching_share) : !(record.facing_move < held_share))
+    bool judged = measure.kase != Case::swept;
+    if (judged && (switching ? !(record.facing_move > switching_share) : !(record.facing_move < held_share)))
       problems.push_back("facing node " + measure.facing + " moved " + format_number(100 * record.facing_move, 3) +
                          " % of the supply, not " + (switching ? "over 90 %" : "under 10 %"));
     else if (switching && measure.moves && (after > before ? Edge::rise : Edge::fall) != *measure.moves)

@@ -22,8 +22,8 @@ case \$1 in
        echo "KIT_SESSION := $scratch/kit/model.pm $scratch/kit/header.lib"
        echo "KIT_LIBERTY := $scratch/kit/header.lib $scratch/kit/cells.lef" ;;
   netlist) mkdir -p "\$(dirname "\$3")"; echo netlist > "\$3" ;;
-  session) echo "session \$2" >> "$scratch/sessions.log"
-           out=\$4; echo '[]' > "\$out/records.json"
+  session|sweep) echo "\$1 \$2" >> "$scratch/sessions.log"
+           out=\$4; mkdir -p "\$out"; echo '[]' > "\$out/records.json"
            if [ "\${STUB_FAIL:-}" = "\$2" ]; then echo failed > "\$out/failed"; else rm -f "\$out/failed"; fi ;;
   liberty) mkdir -p "\$(dirname "\$4")"; printf 'library (x) {\n  cell (%s) {\n  }\n}\n' "\$2" > "\$4" ;;
   *) exit 2 ;;
@@ -47,15 +47,17 @@ expect() {
 }
 
 sleep 1
-expect "first build" "session DFFHQNx1 session DHLx1" "$(sessions_of)"
+expect "first build" "session DFFHQNx1 session DHLx1 sweep DFFHQNx1 sweep DHLx1" "$(sessions_of)"
 expect "nothing changed" "" "$(sessions_of)"
 
 rm "$scratch/build/runs/DHLx1/records.json"
 expect "records deleted" "session DHLx1" "$(sessions_of)"
+rm "$scratch/build/sweep/DFFHQNx1/records.json"
+expect "sweep deleted" "sweep DFFHQNx1" "$(sessions_of)"
 
 touch "$scratch/cells/DFFHQNx1.toml"
-expect "a session with a failed point" "session DFFHQNx1" "$(sessions_of STUB_FAIL=DFFHQNx1)"
-expect "after a failed point" "session DFFHQNx1" "$(sessions_of)"
+expect "a session with a failed point" "session DFFHQNx1 sweep DFFHQNx1" "$(sessions_of STUB_FAIL=DFFHQNx1)"
+expect "after a failed point" "session DFFHQNx1 sweep DFFHQNx1" "$(sessions_of)"
 expect "after the rerun passed" "" "$(sessions_of)"
 
 sleep 1
@@ -63,7 +65,7 @@ touch "$scratch/tests/unit_example.cc"
 expect "a test source edited" "" "$(sessions_of)"
 
 touch "$scratch/kit/header.lib"
-expect "the kit header changed" "session DFFHQNx1 session DHLx1" "$(sessions_of)"
+expect "the kit header changed" "session DFFHQNx1 session DHLx1 sweep DFFHQNx1 sweep DHLx1" "$(sessions_of)"
 
 sleep 1
 touch "$scratch/kit/cells.lef"

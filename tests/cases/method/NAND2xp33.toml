@@ -10,29 +10,66 @@ period_ps = 200
 A = { rise = "N_M2_d", fall = "N_M2_d" }
 B = { rise = "N_M2_d", fall = "N_M2_d" }
 
+# Y is the NAND of A and B, so a switching edge moves it against the pin
+[[unreachable]]
+pin = "A"
+edge = "rise"
+case = "switching"
+moves = "rise"
+reason = "Y falls when A rises"
+
+[[unreachable]]
+pin = "A"
+edge = "fall"
+case = "switching"
+moves = "fall"
+reason = "Y rises when A falls"
+
+[[unreachable]]
+pin = "B"
+edge = "rise"
+case = "switching"
+moves = "rise"
+reason = "Y falls when B rises"
+
+[[unreachable]]
+pin = "B"
+edge = "fall"
+case = "switching"
+moves = "fall"
+reason = "Y rises when B falls"
+
 [[step]]
 pin = "A"                   # B low, Y stays high
 case = "held"
+history = "B low"
 
 [[step]]
 pin = "A"
 case = "held"
+history = "B low"
 
 [[step]]
 pin = "B"
 case = "held"
+history = "A low"
 
 [[step]]
 pin = "A"                   # B high, Y falls
 case = "switching"
+history = "B high"
+moves = "fall"
 
 [[step]]
 pin = "A"
 case = "switching"
+history = "B high"
+moves = "rise"
 
 [[step]]
 pin = "B"
 case = "held"
+history = "A low"
 
 [[step]]
 pin = "A"
@@ -40,7 +77,14 @@ pin = "A"
 [[step]]
 pin = "B"                   # A high, Y falls
 case = "switching"
+history = "A high"
+moves = "fall"
 
 [[step]]
 pin = "B"
 case = "switching"
+history = "A high"
+moves = "rise"
+
+[[step]]
+pin = "A"
