@@ -17,7 +17,7 @@ void expect_all_agree(const std::vector<Record> &records, const std::vector<Reco
   ASSERT_EQ(records.size(), other.size()) << what;
   for (const auto &record : records) {
     ASSERT_TRUE(record.ok) << describe(record) << ": " << record.message;
-    const Record &match = reference.at({label(record.point), record.pin, record.edge, record.kase});
+    const Record &match = reference.at(key_of(record));
     ASSERT_TRUE(match.ok) << what << ": " << describe(match) << ": " << match.message;
     EXPECT_NEAR(record.value_ff, match.value_ff, share * match.value_ff) << what << ": " << describe(record);
   }
@@ -31,7 +31,7 @@ TEST(Recipes, FacingNodeOfEveryCaseAtTypical) {
   for (const auto &name : cells) {
     auto plan = cell_session(kit, name, {{"tt", 0.7, 25, ""}}, run_folder("facing_" + name));
     auto records = run_session(plan);
-    EXPECT_EQ(records.size(), plan.recipe.inputs.size() * 4 - plan.recipe.single.size() * 1) << name;
+    EXPECT_EQ(records.size(), plan.recipe.measured_cases().size()) << name;
     for (const auto &record : records) {
       ASSERT_TRUE(record.ok) << describe(record) << ": " << record.message;
       EXPECT_EQ(record.transients, 1) << describe(record);
@@ -72,7 +72,7 @@ TEST(Session, ExtremePointsAgainstEachAlone) {
   }
 }
 
-// half the ramp step and half reltol move no value by more than 0.25 %
+// half the ramp step, half the largest step and half reltol move no value by more than 0.25 %
 TEST(Session, ConvergenceAtTheExtremes) {
   Kit kit = asap7_kit();
   std::vector<Point> points = {{"ss", 0.55, 125, ""}, {"ff", 0.85, -40, ""}};
@@ -82,6 +82,7 @@ TEST(Session, ConvergenceAtTheExtremes) {
 
     plan.first.reltol /= 2;
     plan.first.ramp_segments *= 2;
+    plan.first.max_step_ps /= 2;
     plan.run_dir = run_folder("converge_half_" + name);
     auto halved = run_session(plan);
     expect_all_agree(chosen, halved, 0.0025, name + " against half step and reltol");

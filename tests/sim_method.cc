@@ -37,13 +37,13 @@ TEST(Method, GateAgainstFineStepReference) {
   auto records = run_session(plan);
 
   plan.run_dir = run_folder("method_gate_fine");
-  plan.first = {"fine", "trap", 1e-6, 1e-20, 200};
+  plan.first = {"fine", "trap", 1e-6, 1e-20, 200, 1};
   auto reference = by_case(run_session(plan));
 
   ASSERT_EQ(records.size(), 8u);
   for (const auto &record : records) {
     ASSERT_TRUE(record.ok) << describe(record) << ": " << record.message;
-    const Record &fine = reference.at({label(record.point), record.pin, record.edge, record.kase});
+    const Record &fine = reference.at(key_of(record));
     ASSERT_TRUE(fine.ok) << fine.message;
     EXPECT_NEAR(record.value_ff, fine.value_ff, 0.005 * fine.value_ff) << describe(record);
   }

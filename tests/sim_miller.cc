@@ -41,10 +41,15 @@ TEST(MillerPart, DHLx1DataAgainstHandWrittenTestbench) {
 
   ASSERT_GT(reference.at("open_move"), 0.9);
   ASSERT_LT(reference.at("shut_move"), 0.1);
+  // the histories that the testbench sets up: D toggles while the latch is open, then rises after it closed
+  // on D low and falls after a rise while closed
   for (Edge edge : {Edge::rise, Edge::fall}) {
     std::string label_text = "tt_0.7_25";
-    const Record &switching = cases.at({label_text, "D", edge, Case::switching});
-    const Record &held = cases.at({label_text, "D", edge, Case::held});
+    bool rise = edge == Edge::rise;
+    const Record &switching = cases.at({label_text, "D", edge, Case::switching,
+                                        rise ? "transparent on D low" : "transparent on D high", State::short_spacing});
+    const Record &held = cases.at({label_text, "D", edge, Case::held,
+                                   rise ? "closed on D low" : "D rise while closed", State::short_spacing});
     ASSERT_TRUE(switching.ok) << "Miller part of DHLx1 D: " << describe(switching) << ": " << switching.message;
     ASSERT_TRUE(held.ok) << "Miller part of DHLx1 D: " << describe(held) << ": " << held.message;
     double reported = switching.value_ff - held.value_ff;

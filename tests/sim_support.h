@@ -42,7 +42,8 @@ inline SessionPlan cell_session(const Kit &kit, const std::string &name, const s
   return plan_for(kit, recipe_path(name), kit_netlist(kit, recipe.cell, run_dir), points, run_dir);
 }
 
-using CaseKey = std::tuple<std::string, std::string, Edge, Case>;  // point label, pin, edge, case
+// point label, pin, edge, case, history, state
+using CaseKey = std::tuple<std::string, std::string, Edge, Case, std::string, State>;
 
 inline std::string label(const Point &point) {
   return point.process + "_" + format_number(point.vdd) + "_" + format_number(point.temp);
@@ -50,13 +51,13 @@ inline std::string label(const Point &point) {
 
 inline std::map<CaseKey, Record> by_case(const std::vector<Record> &records) {
   std::map<CaseKey, Record> cases;
-  for (const auto &record : records) cases[{label(record.point), record.pin, record.edge, record.kase}] = record;
+  for (const auto &record : records)
+    cases[{label(record.point), record.pin, record.edge, record.kase, record.history, record.state}] = record;
   return cases;
 }
 
-inline std::string name_of(const CaseKey &key) {
-  return std::get<0>(key) + " " + std::get<1>(key) + " " + to_string(std::get<2>(key)) + " " +
-         to_string(std::get<3>(key));
+inline CaseKey key_of(const Record &record) {
+  return {label(record.point), record.pin, record.edge, record.kase, record.history, record.state};
 }
 
 }  // namespace thrycap::testing

@@ -6,6 +6,10 @@
 #include "check/report.h"
 #include "kit.h"
 #include "liberty/reader.h"
+#include "project.h"
+
+#include <map>
+#include <tuple>
 #include "test_support.h"
 
 using namespace thrycap;
@@ -26,18 +30,21 @@ Record make_record(const std::string &pin, Edge edge, Case kase, const std::stri
   return record;
 }
 
+// every case, history and state of the recipe, each case with one value over its histories
 std::vector<Record> flop_records() {
+  std::map<std::tuple<std::string, Edge, Case>, double> values = {
+      {{"D", Edge::rise, Case::switching}, 0.5},    {{"D", Edge::rise, Case::held}, 0.4},
+      {{"D", Edge::fall, Case::switching}, 0.3},    {{"D", Edge::fall, Case::held}, 0.45},
+      {{"CLK", Edge::rise, Case::switching}, 0.44}, {{"CLK", Edge::rise, Case::held}, 0.43},
+      {{"CLK", Edge::fall, Case::switching}, 0.42}, {{"CLK", Edge::fall, Case::held}, 0.41}};
   std::vector<Record> records;
-  for (const auto &corner : kit_corners()) {
-    records.push_back(make_record("D", Edge::rise, Case::switching, corner.name, 0.5));
-    records.push_back(make_record("D", Edge::rise, Case::held, corner.name, 0.4));
-    records.push_back(make_record("D", Edge::fall, Case::switching, corner.name, 0.3));
-    records.push_back(make_record("D", Edge::fall, Case::held, corner.name, 0.45));
-    records.push_back(make_record("CLK", Edge::rise, Case::switching, corner.name, 0.44));
-    records.push_back(make_record("CLK", Edge::rise, Case::held, corner.name, 0.43));
-    records.push_back(make_record("CLK", Edge::fall, Case::switching, corner.name, 0.42));
-    records.push_back(make_record("CLK", Edge::fall, Case::held, corner.name, 0.41));
-  }
+  for (const auto &corner : kit_corners())
+    for (const auto &kase : load_recipe("DFFHQNx1").measured_cases()) {
+      records.push_back(
+          make_record(kase.pin, kase.edge, kase.kase, corner.name, values.at({kase.pin, kase.edge, kase.kase})));
+      records.back().history = kase.history;
+      records.back().state = kase.state;
+    }
   return records;
 }
 
@@ -136,5 +143,7 @@ TEST(Check, FailedPointFailsWithoutFigure) {
   std::ostringstream out, err;
   EXPECT_EQ(run_check(asap7_kit(), {{"DFFHQNx1", records}}, out, err), 1);
   EXPECT_EQ(out.str().find("kit_median_error_pct"), std::string::npos);
-  EXPECT_NE(err.str().find("DFFHQNx1 D fall held at tt_0p70v_25c: failed twice"), std::string::npos) << err.str();
+  std::string name = "DFFHQNx1 " + records[3].pin + " " + to_string(records[3].edge) + " " +
+                     to_string(records[3].kase) + " (" + records[3].history + ", short) at tt_0p70v_25c: failed twice";
+  EXPECT_NE(err.str().find(name), std::string::npos) << err.str();
 }

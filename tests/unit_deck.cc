@@ -36,84 +36,110 @@ double ramp_end(const Timeline &timeline, const std::string &pin, double start_p
   return -1;
 }
 
+const std::string small_recipe = "tests/cases/unit/recipe_good.toml";
+
 }  // namespace
 
-// DHLx1: step 2 is D rise switching at 400 ps, step 3 is D fall switching at 600 ps
+// the small latch recipe: step 1 is D rise switching at 200 ps, step 2 D fall switching at 400 ps
 TEST(Timeline, RiseWindow) {
-  Timeline timeline = make_timeline(read_recipe("cells/DHLx1.toml"), kit_thresholds, 40, 10);
+  Timeline timeline = make_timeline(read_recipe(small_recipe), kit_thresholds, 40, 10);
   const Measure &rise = timeline.measures.at(0);
   EXPECT_EQ(rise.pin, "D");
   EXPECT_EQ(rise.edge, Edge::rise);
-  EXPECT_DOUBLE_EQ(rise.start_ps, 400);
-  EXPECT_DOUBLE_EQ(rise.from_ps, 405);
-  EXPECT_DOUBLE_EQ(rise.to_ps, 445);
+  EXPECT_DOUBLE_EQ(rise.start_ps, 200);
+  EXPECT_DOUBLE_EQ(rise.from_ps, 205);
+  EXPECT_DOUBLE_EQ(rise.to_ps, 245);
   EXPECT_DOUBLE_EQ(rise.swing_share, 0.8);
-  EXPECT_DOUBLE_EQ(ramp_end(timeline, "D", 400), 450);
+  EXPECT_DOUBLE_EQ(ramp_end(timeline, "D", 200), 250);
+  EXPECT_EQ(rise.moves, Edge::fall);
 }
 
 TEST(Timeline, FallWindow) {
-  Timeline timeline = make_timeline(read_recipe("cells/DHLx1.toml"), kit_thresholds, 40, 10);
+  Timeline timeline = make_timeline(read_recipe(small_recipe), kit_thresholds, 40, 10);
   const Measure &fall = timeline.measures.at(1);
   EXPECT_EQ(fall.pin, "D");
   EXPECT_EQ(fall.edge, Edge::fall);
-  EXPECT_DOUBLE_EQ(fall.start_ps, 600);
-  EXPECT_DOUBLE_EQ(fall.from_ps, 605);
-  EXPECT_DOUBLE_EQ(fall.to_ps, 645);
+  EXPECT_DOUBLE_EQ(fall.start_ps, 400);
+  EXPECT_DOUBLE_EQ(fall.from_ps, 405);
+  EXPECT_DOUBLE_EQ(fall.to_ps, 445);
   EXPECT_DOUBLE_EQ(fall.swing_share, -0.8);
-  EXPECT_DOUBLE_EQ(ramp_end(timeline, "D", 600), 650);
+  EXPECT_DOUBLE_EQ(ramp_end(timeline, "D", 400), 450);
 }
 
 TEST(Timeline, NarrowThresholdsLengthenRamp) {
-  Timeline timeline = make_timeline(read_recipe("cells/DHLx1.toml"), slew(20, 80, 20, 80), 40, 10);
+  Timeline timeline = make_timeline(read_recipe(small_recipe), slew(20, 80, 20, 80), 40, 10);
   const Measure &rise = timeline.measures.at(0);
-  EXPECT_NEAR(ramp_end(timeline, "D", 400) - 400, 66.67, 0.01);
-  EXPECT_NEAR(rise.from_ps, 413.33, 0.01);
-  EXPECT_NEAR(rise.to_ps, 453.33, 0.01);
+  EXPECT_NEAR(ramp_end(timeline, "D", 200) - 200, 66.67, 0.01);
+  EXPECT_NEAR(rise.from_ps, 213.33, 0.01);
+  EXPECT_NEAR(rise.to_ps, 253.33, 0.01);
   EXPECT_DOUBLE_EQ(rise.swing_share, 0.6);
 }
 
 // rise 10/90 against fall 20/80, so each edge must take its own pair
 TEST(Timeline, EdgesUseTheirOwnThresholds) {
-  Timeline timeline = make_timeline(read_recipe("cells/DHLx1.toml"), slew(10, 90, 20, 80), 40, 10);
-  EXPECT_DOUBLE_EQ(ramp_end(timeline, "D", 400) - 400, 50);
-  EXPECT_NEAR(ramp_end(timeline, "D", 600) - 600, 66.67, 0.01);
-  EXPECT_NEAR(timeline.measures.at(1).from_ps, 613.33, 0.01);
+  Timeline timeline = make_timeline(read_recipe(small_recipe), slew(10, 90, 20, 80), 40, 10);
+  EXPECT_DOUBLE_EQ(ramp_end(timeline, "D", 200) - 200, 50);
+  EXPECT_NEAR(ramp_end(timeline, "D", 400) - 400, 66.67, 0.01);
+  EXPECT_NEAR(timeline.measures.at(1).from_ps, 413.33, 0.01);
   EXPECT_DOUBLE_EQ(timeline.measures.at(1).swing_share, -0.6);
 
-  timeline = make_timeline(read_recipe("cells/DHLx1.toml"), slew(20, 80, 10, 90), 40, 10);
-  EXPECT_NEAR(ramp_end(timeline, "D", 400) - 400, 66.67, 0.01);
-  EXPECT_DOUBLE_EQ(ramp_end(timeline, "D", 600) - 600, 50);
+  timeline = make_timeline(read_recipe(small_recipe), slew(20, 80, 10, 90), 40, 10);
+  EXPECT_NEAR(ramp_end(timeline, "D", 200) - 200, 66.67, 0.01);
+  EXPECT_DOUBLE_EQ(ramp_end(timeline, "D", 400) - 400, 50);
 }
 
-// DFFHQNx1 step 4 (D falls at 800 ps) comes after CLK rise, D rise, CLK fall
+// step 4 (D falls at 800 ps) is held with N_M11_s low
 TEST(Timeline, LevelsFollowStimulus) {
-  Timeline timeline = make_timeline(read_recipe("cells/DFFHQNx1.toml"), kit_thresholds, 40, 10);
-  ASSERT_EQ(timeline.measures.size(), 8u);
-  const Measure &measure = timeline.measures.at(2);
-  EXPECT_EQ(measure.index, 3);
+  Timeline timeline = make_timeline(read_recipe(small_recipe), kit_thresholds, 40, 10);
+  ASSERT_EQ(timeline.measures.size(), 5u + 3u * 4u);
+  const Measure &measure = timeline.measures.at(3);
+  EXPECT_EQ(measure.index, 4);
   EXPECT_EQ(measure.pin, "D");
   EXPECT_EQ(measure.edge, Edge::fall);
-  EXPECT_EQ(measure.kase, Case::switching);
+  EXPECT_EQ(measure.kase, Case::held);
+  EXPECT_EQ(measure.history, "after a D rise");
   EXPECT_EQ(measure.facing, "N_M3_d");
   EXPECT_DOUBLE_EQ(measure.start_ps, 800);
   EXPECT_DOUBLE_EQ(measure.before_ps, 799);
   EXPECT_DOUBLE_EQ(measure.after_ps, 999);
-  EXPECT_EQ(measure.levels, (std::map<std::string, double>{{"clk", 0}, {"d", 1}, {"vdd", 1}}));
-  EXPECT_DOUBLE_EQ(timeline.stop_ps, 2000);
+  EXPECT_EQ(measure.levels, (std::map<std::string, double>{{"d", 1}, {"vdd", 1}}));
+  EXPECT_EQ(measure.floating_levels, (std::map<std::string, Level>{{"N_M11_s", Level::low}}));
+  EXPECT_EQ(measure.rails.at("N_M11_s"), "vdd");
+  EXPECT_TRUE(measure.idle_nodes.empty());
 }
 
-TEST(Timeline, FirstMeasureAfterClockRise) {
-  Timeline timeline = make_timeline(read_recipe("cells/DFFHQNx1.toml"), kit_thresholds, 40, 10);
-  const Measure &measure = timeline.measures.at(0);
-  EXPECT_EQ(measure.pin, "D");
-  EXPECT_EQ(measure.edge, Edge::rise);
-  EXPECT_EQ(measure.kase, Case::held);
-  EXPECT_EQ(measure.levels, (std::map<std::string, double>{{"clk", 1}, {"d", 0}, {"vdd", 1}}));
+// the settle section is replayed after 1.4 ns with idles of 1 ns, 100 ns and 10 us before each of its steps
+TEST(Timeline, SettledReplays) {
+  Timeline timeline = make_timeline(read_recipe(small_recipe), kit_thresholds, 40, 10);
+  EXPECT_EQ(timeline.rungs, 3);
+  const Measure &first = timeline.measures.at(5);
+  EXPECT_EQ(first.state, State::settled);
+  EXPECT_EQ(first.rung, 0);
+  EXPECT_DOUBLE_EQ(first.start_ps, 2400);
+  EXPECT_DOUBLE_EQ(first.idle_middle_ps, 1900);
+  EXPECT_DOUBLE_EQ(first.idle_end_ps, 2399);
+  EXPECT_EQ(first.idle_nodes, (std::vector<std::string>{"N_M3_s"}));
+
+  const Measure &second = timeline.measures.at(9);
+  EXPECT_EQ(second.rung, 1);
+  EXPECT_EQ(second.history, first.history);
+  EXPECT_DOUBLE_EQ(second.start_ps, 1400 + 4 * 1e3 + 800 + 1e5);
+  EXPECT_DOUBLE_EQ(second.idle_middle_ps, 1400 + 4 * 1e3 + 800 + 5e4);
+
+  // the held fall after its idle watches the p-stack node
+  EXPECT_EQ(timeline.measures.at(16).idle_nodes, (std::vector<std::string>{"N_M11_s"}));
+  EXPECT_DOUBLE_EQ(timeline.stop_ps, 1400 + 3 * 800 + 4 * (1e3 + 1e5 + 1e7));
+}
+
+TEST(Timeline, IdleLadder) {
+  EXPECT_EQ(idle_ladder_ps(), (std::vector<double>{1e3, 1e5, 1e7}));
+  EXPECT_DOUBLE_EQ(first_options().max_step_ps, 1e4);
+  EXPECT_LT(retry_options().max_step_ps, first_options().max_step_ps);
 }
 
 // half the 200 ps step is the limit: 79.9 ps gives a 99.875 ps ramp, 80.1 ps one of 100.125 ps
 TEST(Timeline, RampMustSettleWithinStep) {
-  Recipe recipe = read_recipe("cells/DHLx1.toml");
+  Recipe recipe = read_recipe(small_recipe);
   EXPECT_NO_THROW(make_timeline(recipe, kit_thresholds, 79.9, 10));
   std::string message = error_of([&] { make_timeline(recipe, kit_thresholds, 80.1, 10); });
   EXPECT_NE(message.find("does not settle"), std::string::npos) << message;
@@ -121,24 +147,24 @@ TEST(Timeline, RampMustSettleWithinStep) {
 
 // a ramp of no length puts two knots of the stimulus at the same time
 TEST(Timeline, NonPositiveTransitionFails) {
-  Recipe recipe = read_recipe("cells/DHLx1.toml");
+  Recipe recipe = read_recipe(small_recipe);
   EXPECT_NO_THROW(make_timeline(recipe, kit_thresholds, 0.1, 10));
   EXPECT_THROW(make_timeline(recipe, kit_thresholds, 0, 10), Error);
   EXPECT_THROW(make_timeline(recipe, kit_thresholds, -40, 10), Error);
 }
 
 TEST(Timeline, RampNeedsSegment) {
-  Recipe recipe = read_recipe("cells/DHLx1.toml");
+  Recipe recipe = read_recipe(small_recipe);
   EXPECT_NO_THROW(make_timeline(recipe, kit_thresholds, 40, 1));
   EXPECT_THROW(make_timeline(recipe, kit_thresholds, 40, 0), Error);
 }
 
 TEST(Timeline, MissingThresholdsFail) {
-  EXPECT_THROW(make_timeline(read_recipe("cells/DHLx1.toml"), Thresholds{}, 40, 10), Error);
+  EXPECT_THROW(make_timeline(read_recipe(small_recipe), Thresholds{}, 40, 10), Error);
 }
 
 TEST(Timeline, SwappedThresholdsFail) {
-  EXPECT_THROW(make_timeline(read_recipe("cells/DHLx1.toml"), slew(90, 10, 90, 10), 40, 10), Error);
+  EXPECT_THROW(make_timeline(read_recipe(small_recipe), slew(90, 10, 90, 10), 40, 10), Error);
 }
 
 TEST(Fill, ReplacesEveryMark) {
@@ -152,13 +178,13 @@ TEST(Fill, UnfilledMarkFails) {
 }
 
 TEST(Fill, DeckTemplatesAreFilled) {
-  Timeline timeline = make_timeline(read_recipe("cells/DHLx1.toml"), kit_thresholds, 40, 10);
+  Timeline timeline = make_timeline(read_recipe(small_recipe), kit_thresholds, 40, 10);
   Point point{"tt", 0.7, 25, "tt_0p70v_25c"};
   std::string block = point_block("decks", timeline, first_options(), point, 3, false);
   EXPECT_EQ(block.find('@'), std::string::npos) << block;
   EXPECT_NE(block.find("echo thrycap point 3 tt 0.7 25"), std::string::npos) << block;
   EXPECT_NE(block.find(" 0 10000p uic"), std::string::npos) << block;
-  EXPECT_NE(block.find("meas tran charge1 integ i(vd) from=405p to=445p"), std::string::npos) << block;
+  EXPECT_NE(block.find("meas tran charge1 integ i(vd) from=205p to=245p"), std::string::npos) << block;
 
   std::string session = session_deck("decks", "DHLx1", "bsimcmg.osdi", block);
   EXPECT_EQ(session.find('@'), std::string::npos) << session;

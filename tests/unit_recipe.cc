@@ -34,7 +34,8 @@ TEST(Recipe, FlipFlop) {
   EXPECT_EQ(recipe.facing_node("CLK", Edge::rise), "N_M7_d");
   EXPECT_EQ(recipe.facing_node("CLK", Edge::fall), "N_M3_d");
   EXPECT_TRUE(recipe.single.empty());
-  EXPECT_EQ(recipe.steps.size(), 9u);
+  EXPECT_EQ(recipe.steps.size(), 24u);
+  EXPECT_EQ(recipe.settle.size(), 12u);
 }
 
 TEST(Recipe, Latch) {
@@ -48,7 +49,8 @@ TEST(Recipe, Latch) {
   EXPECT_TRUE(recipe.is_single("CLK", Edge::fall));
   EXPECT_FALSE(recipe.is_single("CLK", Edge::rise));
   EXPECT_FALSE(recipe.is_single("D", Edge::fall));
-  EXPECT_EQ(recipe.steps.size(), 10u);
+  EXPECT_EQ(recipe.steps.size(), 22u);
+  EXPECT_EQ(recipe.settle.size(), 12u);
 }
 
 TEST(Recipe, UnknownFacingPinFails) {

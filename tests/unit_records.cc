@@ -170,6 +170,8 @@ std::vector<Record> latch_records(const std::string &corner = "tt_0p70v_25c") {
   std::vector<Record> records;
   for (const auto &kase : read_recipe("cells/DHLx1.toml").measured_cases()) {
     records.push_back(measured(kase.pin, kase.edge, kase.kase, 0.5));
+    records.back().history = kase.history;
+    records.back().state = kase.state;
     records.back().point = point_of(corner_from_name(corner));
   }
   return records;
@@ -191,13 +193,16 @@ TEST(CellRecords, MissingCaseIsNamed) {
   Recipe recipe = read_recipe("cells/DHLx1.toml");
   auto records = latch_records();
   auto gone = std::find_if(records.begin(), records.end(), [](const Record &record) {
-    return record.pin == "D" && record.edge == Edge::rise && record.kase == Case::held;
+    return record.pin == "D" && record.edge == Edge::rise && record.kase == Case::held &&
+           record.history == "D fall while closed";
   });
   ASSERT_NE(gone, records.end());
   records.erase(gone);
   std::string message =
       error_of([&] { cell_records(recipe, records, "tt_0p70v_25c", thrycap::testing::header_thresholds(), source); });
-  EXPECT_NE(message.find(source + ": DHLx1 D rise held at tt_0p70v_25c has no record"), std::string::npos) << message;
+  EXPECT_NE(message.find(source + ": DHLx1 D rise held (D fall while closed, short) at tt_0p70v_25c has no record"),
+            std::string::npos)
+      << message;
 }
 
 TEST(CellRecords, AbsentCornerIsNamed) {

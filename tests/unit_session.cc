@@ -8,6 +8,7 @@
 
 #include "deck/deck.h"
 #include "deck/recipe.h"
+#include "session/records.h"
 #include "session/session.h"
 #include "test_support.h"
 #include "types.h"
@@ -33,24 +34,37 @@ thrycap point 3
 charge1 = -3.200000000e-16
 )";
 
-// DHLx1 at 0.7 V: measures 1 and 2 are D switching, 4 is D rise held, 3 is CLK fall single
+// the small latch recipe at 0.7 V: measures 1 and 2 are D switching (node falling, then rising), 3 and 5 are
+// D rise held (net N_M3_s high, then low), 4 is D fall held (N_M11_s low); 6 to 9, 10 to 13 and 14 to 17 are
+// the four settled cases after idles of 1 ns, 100 ns and 10 us
 class Evaluate : public ::testing::Test {
  protected:
   void SetUp() override {
-    plan.recipe = read_recipe("cells/DHLx1.toml");
+    plan.recipe = read_recipe("tests/cases/unit/recipe_good.toml");
     plan.thresholds.slew_lower_rise = plan.thresholds.slew_lower_fall = 10;
     plan.thresholds.slew_upper_rise = plan.thresholds.slew_upper_fall = 90;
     timeline = make_timeline(plan.recipe, plan.thresholds, 40, 10);
     point = Point{"tt", 0.7, 25, "tt_0p70v_25c"};
 
-    // a clean point: 0.5 fF everywhere, levels exact, facing nodes fully moved or still
+    // a clean point: 0.5 fF everywhere, levels exact, facing nodes fully moved the declared way or still,
+    // floating nodes well inside their classes and idle nodes at rest
     output.ended = true;
     for (const auto &measure : timeline.measures) {
       MeasureNames names = names_of(measure);
       output.values[names.charge] = -0.5e-15 * measure.swing_share * point.vdd;
       for (const auto &[net, name] : names.levels) output.values[name] = measure.levels.at(net) * point.vdd;
-      output.values[names.before] = 0;
-      output.values[names.after] = measure.kase == Case::switching ? point.vdd : 0;
+      bool falls = measure.moves == Edge::fall;
+      output.values[names.before] = falls ? point.vdd : 0;
+      output.values[names.after] = measure.kase == Case::switching && !falls ? point.vdd : 0;
+      for (const auto &[node, name] : names.floating) {
+        bool vss = measure.rails.at(node) == "vss";
+        bool high = measure.floating_levels.at(node) == Level::high;
+        output.values[name] = point.vdd * (vss ? (high ? 0.75 : -0.1) : (high ? 1.15 : 0.7));
+      }
+      for (const auto &[node, pair] : names.idle) {
+        output.values[pair.first] = 0.3;
+        output.values[pair.second] = 0.3;
+      }
     }
   }
 
@@ -58,6 +72,14 @@ class Evaluate : public ::testing::Test {
 
   const Measure &measure(int index) { return timeline.measures.at(index - 1); }
   MeasureNames names(int index) { return names_of(measure(index)); }
+
+  // the idle node of a settled measure moves by the given volts over the idle's last half
+  void idle_moves(int index, double volts) {
+    for (const auto &[node, pair] : names(index).idle) output.values[pair.second] = 0.3 + volts;
+  }
+  void value_of(int index, double value_ff) {
+    output.values[names(index).charge] = -value_ff * 1e-15 * measure(index).swing_share * point.vdd;
+  }
 
   // a record that failed for the given reason
   void expect_failed(const Record &record, const std::string &reason) {
@@ -103,16 +125,19 @@ TEST(ParseOutput, ComplaintOutsideBlocksIsNotKept) {
 }
 
 TEST_F(Evaluate, CleanPointPasses) {
+  ASSERT_EQ(timeline.measures.size(), 17u);
   auto records = evaluate();
-  ASSERT_EQ(records.size(), 7u);
+  ASSERT_EQ(records.size(), 9u);
   for (const auto &record : records) {
     EXPECT_TRUE(record.ok) << record.pin << " " << to_string(record.edge) << ": " << record.message;
     EXPECT_NEAR(record.value_ff, 0.5, 1e-9);
     EXPECT_EQ(record.cell, "DHLx1");
     EXPECT_EQ(record.point.name, "tt_0p70v_25c");
   }
-  EXPECT_EQ(records[2].pin, "CLK");
-  EXPECT_EQ(records[2].kase, Case::single);
+  EXPECT_EQ(records[4].history, "after a D fall");
+  EXPECT_EQ(records[4].state, State::short_spacing);
+  EXPECT_EQ(records[5].state, State::settled);
+  EXPECT_EQ(records[5].idle_ps, 1e3);
 }
 
 // 3.2e-16 C / (0.8 * 0.7 V) = 0.5714285714 fF
@@ -140,7 +165,7 @@ TEST_F(Evaluate, WrongSignCharge) {
 }
 
 TEST_F(Evaluate, SwitchingFacingNodeLimit) {
-  output.values[names(1).after] = 0.9005 * point.vdd;
+  output.values[names(1).after] = 0.0995 * point.vdd;  // falls by 90.05 %
   output.values[names(2).after] = 0.8995 * point.vdd;
   auto records = evaluate();
   EXPECT_TRUE(records[0].ok) << records[0].message;
@@ -149,57 +174,154 @@ TEST_F(Evaluate, SwitchingFacingNodeLimit) {
 }
 
 TEST_F(Evaluate, HeldFacingNodeLimit) {
-  ASSERT_EQ(measure(4).kase, Case::held);
+  ASSERT_EQ(measure(3).kase, Case::held);
   ASSERT_EQ(measure(5).kase, Case::held);
-  output.values[names(4).after] = 0.0995 * point.vdd;
+  output.values[names(3).after] = 0.0995 * point.vdd;
   output.values[names(5).after] = 0.1005 * point.vdd;
   auto records = evaluate();
-  EXPECT_TRUE(records[3].ok) << records[3].message;
+  EXPECT_TRUE(records[2].ok) << records[2].message;
   expect_failed(records[4], "facing node N_M3_d moved");
 }
 
-// a falling facing node counts the same as a rising one
-TEST_F(Evaluate, FacingNodeMoveIsUnsigned) {
-  output.values[names(1).before] = point.vdd;
-  output.values[names(1).after] = 0.0995 * point.vdd;
-  output.values[names(4).before] = point.vdd;
-  output.values[names(4).after] = 0.8995 * point.vdd;
-  auto records = evaluate();
-  EXPECT_TRUE(records[0].ok) << records[0].message;
-  expect_failed(records[3], "facing node");
+// a held node that falls counts the same as one that rises
+TEST_F(Evaluate, HeldMoveIsUnsigned) {
+  output.values[names(3).before] = point.vdd;
+  output.values[names(3).after] = 0.8995 * point.vdd;
+  expect_failed(evaluate()[2], "facing node");
 }
 
-TEST_F(Evaluate, SingleFacingNodeMustStayStill) {
-  ASSERT_EQ(measure(3).kase, Case::single);
-  output.values[names(3).after] = 0.1005 * point.vdd;
-  expect_failed(evaluate()[2], "facing node");
+// a switching case whose facing node goes the other way than the recipe says is not that history
+TEST_F(Evaluate, SwitchingDirectionChecked) {
+  ASSERT_EQ(measure(1).moves, Edge::fall);
+  output.values[names(1).before] = 0;
+  output.values[names(1).after] = point.vdd;
+  output.values[names(2).before] = point.vdd;
+  output.values[names(2).after] = 0;
+  auto records = evaluate();
+  expect_failed(records[0], "went up, not down");
+  expect_failed(records[1], "went down, not up");
+}
+
+// an n-stack node is low below 10 % of vdd and high above 20 %, a p-stack node high above 90 % and low below 80 %
+TEST_F(Evaluate, FloatingLevelLimits) {
+  ASSERT_EQ(measure(3).floating_levels.at("N_M3_s"), Level::high);
+  ASSERT_EQ(measure(5).floating_levels.at("N_M3_s"), Level::low);
+  ASSERT_EQ(measure(4).floating_levels.at("N_M11_s"), Level::low);
+  output.values[names(3).floating.at("N_M3_s")] = 0.2005 * point.vdd;
+  output.values[names(5).floating.at("N_M3_s")] = 0.0995 * point.vdd;
+  output.values[names(4).floating.at("N_M11_s")] = 0.7995 * point.vdd;
+  auto records = evaluate();
+  EXPECT_TRUE(records[2].ok) << records[2].message;
+  EXPECT_TRUE(records[4].ok) << records[4].message;
+  EXPECT_TRUE(records[3].ok) << records[3].message;
+
+  output.values[names(3).floating.at("N_M3_s")] = 0.1995 * point.vdd;
+  output.values[names(5).floating.at("N_M3_s")] = 0.1005 * point.vdd;
+  output.values[names(4).floating.at("N_M11_s")] = 0.8005 * point.vdd;
+  records = evaluate();
+  expect_failed(records[2], "floating node N_M3_s was at 0.13965 V, not high");
+  expect_failed(records[4], "floating node N_M3_s was at 0.07035 V, not low");
+  expect_failed(records[3], "floating node N_M11_s was at 0.56035 V, not low");
+}
+
+TEST_F(Evaluate, FloatingNodeOnTheOtherSide) {
+  output.values[names(5).floating.at("N_M3_s")] = 0.75 * point.vdd;
+  expect_failed(evaluate()[4], "not low");
+  output.values.erase(names(5).floating.at("N_M3_s"));
+  expect_failed(evaluate()[4], "floating node N_M3_s was not measured");
+}
+
+TEST(Classify, BothRailsJustPastEachLimit) {
+  bool between = false;
+  EXPECT_EQ(classify(0.0995, "vss", 1, between), Level::low);
+  EXPECT_FALSE(between);
+  EXPECT_EQ(classify(0.2005, "vss", 1, between), Level::high);
+  EXPECT_FALSE(between);
+  classify(0.1005, "vss", 1, between);
+  EXPECT_TRUE(between);
+  classify(0.1995, "vss", 1, between);
+  EXPECT_TRUE(between);
+  EXPECT_EQ(classify(0.9005, "vdd", 1, between), Level::high);
+  EXPECT_FALSE(between);
+  EXPECT_EQ(classify(0.7995, "vdd", 1, between), Level::low);
+  EXPECT_FALSE(between);
+  classify(0.8995, "vdd", 1, between);
+  EXPECT_TRUE(between);
+  classify(0.8005, "vdd", 1, between);
+  EXPECT_TRUE(between);
+}
+
+// settled: the first idle over whose last half the nodes move less than 1 mV
+TEST_F(Evaluate, SettledAtTheFirstIdleAtRest) {
+  ASSERT_EQ(measure(8).state, State::settled);
+  ASSERT_EQ(measure(12).rung, 1);
+  idle_moves(8, 1.1e-3);
+  idle_moves(12, 0.9e-3);
+  value_of(12, 0.52);
+  auto records = evaluate();
+  const Record &held = records[7];
+  ASSERT_EQ(held.history, "settled");
+  ASSERT_EQ(held.edge, Edge::rise);
+  EXPECT_TRUE(held.ok) << held.message;
+  EXPECT_EQ(held.idle_ps, 1e5);
+  EXPECT_NEAR(held.value_ff, 0.52, 1e-9);
+}
+
+// or where its value agrees with that after a hundred times the idle within 0.25 %
+TEST_F(Evaluate, SettledByValueAfterAHundredTimesTheIdle) {
+  for (int index : {8, 12, 16}) idle_moves(index, 5e-3);
+  value_of(8, 0.5);
+  value_of(12, 0.50124);  // 0.2474 % apart
+  value_of(16, 0.45);
+  auto records = evaluate();
+  EXPECT_TRUE(records[7].ok) << records[7].message;
+  EXPECT_EQ(records[7].idle_ps, 1e5);
+  EXPECT_NEAR(records[7].value_ff, 0.50124, 1e-9);
+
+  value_of(12, 0.50126);  // 0.2514 % apart, and the last two far apart
+  records = evaluate();
+  expect_failed(records[7], "did not settle within idles of 1 ns to 10000 ns");
+}
+
+// a case that never comes to rest fails by name
+TEST_F(Evaluate, NeverSettledFailsByName) {
+  for (int index : {8, 12, 16}) idle_moves(index, 5e-3);
+  value_of(8, 0.50);
+  value_of(12, 0.47);
+  value_of(16, 0.44);
+  auto records = evaluate();
+  expect_failed(records[7], "N_M3_s moved 5 mV over the last half of the longest idle");
+  auto lines = failures(records);
+  ASSERT_EQ(lines.size(), 1u);
+  EXPECT_NE(lines[0].find("DHLx1 D rise held (settled, settled) at tt_0p70v_25c: did not settle"), std::string::npos)
+      << lines[0];
 }
 
 TEST_F(Evaluate, SupplyLevelLimit) {
   output.values[names(1).levels.at("vdd")] = point.vdd + 0.9e-3;
   output.values[names(2).levels.at("vdd")] = point.vdd - 0.9e-3;
-  output.values[names(4).levels.at("vdd")] = point.vdd + 1.1e-3;
+  output.values[names(3).levels.at("vdd")] = point.vdd + 1.1e-3;
   output.values[names(5).levels.at("vdd")] = point.vdd - 1.1e-3;
   auto records = evaluate();
   EXPECT_TRUE(records[0].ok) << records[0].message;
   EXPECT_TRUE(records[1].ok) << records[1].message;
-  expect_failed(records[3], "v(vdd) = ");
+  expect_failed(records[2], "v(vdd) = ");
   expect_failed(records[4], "v(vdd) = ");
 }
 
-// CLK is held high while D moves in measure 1, and held low in measure 4
+// D is high before measure 2 and low before measure 3
 TEST_F(Evaluate, HeldInputLevelLimit) {
-  ASSERT_EQ(measure(1).levels.at("clk"), 1);
-  ASSERT_EQ(measure(4).levels.at("clk"), 0);
-  output.values[names(1).levels.at("clk")] = point.vdd - 0.9e-3;
-  output.values[names(4).levels.at("clk")] = 0.9e-3;
-  output.values[names(2).levels.at("clk")] = point.vdd - 1.1e-3;
-  output.values[names(5).levels.at("clk")] = 1.1e-3;
+  ASSERT_EQ(measure(2).levels.at("d"), 1);
+  ASSERT_EQ(measure(3).levels.at("d"), 0);
+  output.values[names(2).levels.at("d")] = point.vdd - 0.9e-3;
+  output.values[names(3).levels.at("d")] = 0.9e-3;
+  output.values[names(4).levels.at("d")] = point.vdd - 1.1e-3;
+  output.values[names(5).levels.at("d")] = 1.1e-3;
   auto records = evaluate();
-  EXPECT_TRUE(records[0].ok) << records[0].message;
-  EXPECT_TRUE(records[3].ok) << records[3].message;
-  expect_failed(records[1], "v(clk) = ");
-  expect_failed(records[4], "v(clk) = ");
+  EXPECT_TRUE(records[1].ok) << records[1].message;
+  EXPECT_TRUE(records[2].ok) << records[2].message;
+  expect_failed(records[3], "v(d) = ");
+  expect_failed(records[4], "v(d) = ");
 }
 
 TEST_F(Evaluate, MissingValues) {
@@ -211,6 +333,11 @@ TEST_F(Evaluate, MissingValues) {
   expect_failed(records[1], "facing node N_M3_d was not measured");
   expect_failed(records[3], "v(d) was not measured");
   EXPECT_TRUE(records[2].ok) << records[2].message;
+}
+
+TEST_F(Evaluate, MissingIdleNodeFails) {
+  output.values.erase(names(16).idle.begin()->second.second);
+  expect_failed(evaluate()[7], "idle node N_M3_s was not measured");
 }
 
 TEST_F(Evaluate, NanFromText) {

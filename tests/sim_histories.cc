@@ -1,0 +1,112 @@
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <string>
+#include <tuple>
+#include <vector>
+
+#include "deck/walk.h"
+#include "session/sweep.h"
+#include "sim_support.h"
+
+using namespace thrycap;
+using namespace thrycap::testing;
+
+namespace {
+
+Step step(const std::string &pin, bool idle = false, const std::string &history = "") {
+  Step result;
+  result.pin = pin;
+  result.idle = idle;
+  if (!history.empty()) {
+    result.kase = Case::held;
+    result.history = history;
+  }
+  return result;
+}
+
+const Record &find(const std::vector<Record> &records, const std::string &pin, Edge edge, Case kase,
+                   const std::string &history, State state) {
+  auto found = std::find_if(records.begin(), records.end(), [&](const Record &record) {
+    return record.pin == pin && record.edge == edge && record.kase == kase && record.history == history &&
+           record.state == state;
+  });
+  if (found == records.end()) throw Error("no record of " + pin + " " + to_string(edge) + " after " + history);
+  if (!found->ok) throw Error(describe(*found) + ": " + found->message);
+  return *found;
+}
+
+}  // namespace
+
+// DHLx1 D rise held after the latch closed on D low, and after a D fall while closed: the n-stack node starts
+// high in one and near 0 V in the other, so they differ at 200 ps, and meet once an idle has let it settle
+TEST(Histories, LatchDataHeldDiffersShortAndAgreesSettled) {
+  Kit kit = asap7_kit();
+  auto plan = cell_session(kit, "DHLx1", {{"ss", 0.55, 125, ""}}, run_folder("histories_latch"));
+  plan.recipe.settle = {step("CLK"), step("CLK"), step("D", true, "closed on D low"), step("D"),
+                        step("CLK"), step("CLK"), step("D"), step("D"), step("D", true, "D fall while closed"),
+                        step("D")};
+  auto records = run_session(plan);
+
+  double closed = find(records, "D", Edge::rise, Case::held, "closed on D low", State::short_spacing).value_ff;
+  double toggled = find(records, "D", Edge::rise, Case::held, "D fall while closed", State::short_spacing).value_ff;
+  EXPECT_GT(closed - toggled, 0.05 * closed) << closed << " against " << toggled;
+
+  const Record &first = find(records, "D", Edge::rise, Case::held, "closed on D low", State::settled);
+  const Record &second = find(records, "D", Edge::rise, Case::held, "D fall while closed", State::settled);
+  EXPECT_NEAR(first.value_ff, second.value_ff, 0.0025 * second.value_ff)
+      << "after idles of " << first.idle_ps << " and " << second.idle_ps << " ps";
+}
+
+// a switching direction that the recipe declares unreachable, when forced, fails the facing-node check
+TEST(Histories, ForcedUnreachableDirectionFails) {
+  Kit kit = asap7_kit();
+  auto plan = cell_session(kit, "DHLx1", {{"tt", 0.7, 25, ""}}, run_folder("histories_forced"));
+  auto forced = std::find_if(plan.recipe.steps.begin(), plan.recipe.steps.end(),
+                             [](const Step &step) { return step.history == "transparent on D low"; });
+  ASSERT_NE(forced, plan.recipe.steps.end());
+  ASSERT_EQ(forced->moves, Edge::fall);
+  forced->moves = Edge::rise;
+  plan.recipe.settle.clear();
+  auto records = run_session(plan);
+
+  auto failed = failures(records);
+  ASSERT_FALSE(failed.empty());
+  EXPECT_NE(failed.front().find("D rise switching (transparent on D low, short)"), std::string::npos) << failed.front();
+  EXPECT_NE(failed.front().find("went down, not up"), std::string::npos) << failed.front();
+}
+
+// every window of three earlier events before each edge, at each kit corner, against the range that the
+// recipe's cases span there
+class HistorySweep : public ::testing::TestWithParam<std::tuple<std::string, std::string>> {};
+
+TEST_P(HistorySweep, WrittenRangeSpansEverySequence) {
+  auto [name, corner] = GetParam();
+  Kit kit = asap7_kit();
+  Point point = point_of(corner_from_name(corner));
+  auto plan = cell_session(kit, name, {point}, run_folder("sweep_" + name + "_" + corner));
+  auto cases = run_session(plan);
+  for (const auto &record : cases) ASSERT_TRUE(record.ok) << describe(record) << ": " << record.message;
+
+  SessionPlan sweep = sweep_plan(plan);
+  sweep.run_dir = plan.run_dir + "/sweep";
+  auto swept = run_session(sweep);
+  ASSERT_EQ(swept.size(), history_walk(plan.recipe.inputs, sweep_depth).windows.size());
+
+  int switching = 0, held = 0, between = 0;
+  for (const auto &record : swept) {
+    ASSERT_TRUE(record.ok) << describe(record) << ": " << record.message;
+    (record.facing_move > 0.9 ? switching : record.facing_move < 0.1 ? held : between)++;
+  }
+  auto misses = sweep_misses(cases, swept);
+  std::cout << name << " at " << corner << ": " << switching << " switching, " << held << " held, " << between
+            << " between, " << misses.size() << " outside the written range\n";
+  for (const auto &miss : misses) ADD_FAILURE() << miss.describe();
+}
+
+INSTANTIATE_TEST_SUITE_P(KitCorners, HistorySweep,
+                         ::testing::Combine(::testing::Values("DFFHQNx1", "DHLx1"),
+                                            ::testing::Values("tt_0p70v_25c", "ff_0p77v_0c", "ss_0p63v_100c")),
+                         [](const auto &info) {
+                           return std::get<0>(info.param) + "_" + std::get<1>(info.param);
+                         });
