@@ -49,9 +49,9 @@ define cell_rules
 build/runs/$(1)/records.json: $(if $(filter $(1),$(BUILD_CELLS)),build/runs/$(1)/corners build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/runs/$(1)/failed),FORCE),| build/netlist/$(1).sp $(PROGRAM))
 	$(PROGRAM) session $(1) --out build/runs/$(1) $(addprefix --corner ,$(CORNERS))
 
-# the history sweep runs at the kit's corners whatever corners are asked for
-build/sweep/$(1)/records.json: $(if $(filter $(1),$(BUILD_CELLS)),build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/sweep/$(1)/failed),FORCE),| build/netlist/$(1).sp $(PROGRAM))
-	$(PROGRAM) sweep $(1) --out build/sweep/$(1) $(addprefix --corner ,$(KIT_CORNERS))
+# the history sweep runs at the kit's corners among those asked for
+build/sweep/$(1)/records.json: $(if $(filter $(1),$(BUILD_CELLS)),build/runs/$(1)/corners build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/sweep/$(1)/failed),FORCE),| build/netlist/$(1).sp $(PROGRAM))
+	$(PROGRAM) sweep $(1) --out build/sweep/$(1) $(addprefix --corner ,$(filter $(KIT_CORNERS),$(CORNERS)))
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 

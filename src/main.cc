@@ -175,8 +175,11 @@ int command_liberty(const Arguments &arguments) {
     return left_out(std::to_string(failed.size()) + " failed case(s), first: " + failed.front());
   }
 
+  // every kit corner that the session ran, which a build of fewer corners narrows
   auto swept = read_records(sweep_path(name));
   for (const auto &kit_corner : kit_corners()) {
+    bool ran = std::any_of(all.begin(), all.end(), [&](const Record &record) { return record.point.name == kit_corner.name; });
+    if (!ran) continue;
     auto at = cell_records(recipe, all, kit_corner.name, thresholds, records_path(name));
     auto sweep = swept_records(recipe, swept, kit_corner.name, thresholds, sweep_path(name));
     auto sweep_failed = failures(sweep);

@@ -69,6 +69,7 @@ struct Record {
   int transients = 0;      // transients that fed this value, retries included
   Thresholds thresholds;   // the slew thresholds that the charge was integrated between
   double idle_ps = 0;      // settled: the idle after which the case had come to rest
+  std::map<std::string, double> floating;  // floating node -> volts just before the edge
   std::string message;     // why the point failed, with ngspice's own words
 };
 

@@ -32,6 +32,7 @@ TEST(Recipes, FacingNodeOfEveryCaseAtTypical) {
     auto plan = cell_session(kit, name, {{"tt", 0.7, 25, ""}}, run_folder("facing_" + name));
     auto records = run_session(plan);
     EXPECT_EQ(records.size(), plan.recipe.measured_cases().size()) << name;
+    auto edges = step_edges(plan.recipe.inputs, plan.recipe.steps);
     for (const auto &record : records) {
       ASSERT_TRUE(record.ok) << describe(record) << ": " << record.message;
       EXPECT_EQ(record.transients, 1) << describe(record);
@@ -39,6 +40,21 @@ TEST(Recipes, FacingNodeOfEveryCaseAtTypical) {
         EXPECT_GT(record.facing_move, 0.9) << describe(record);
       else
         EXPECT_LT(record.facing_move, 0.1) << describe(record);
+      if (record.state != State::short_spacing) continue;
+
+      // each floating node in the class that the recipe declares for the history
+      for (size_t k = 0; k < plan.recipe.steps.size(); ++k) {
+        const Step &step = plan.recipe.steps[k];
+        if (step.pin != record.pin || edges[k] != record.edge || step.kase != record.kase ||
+            step.history != record.history)
+          continue;
+        for (const auto &[node, level] : step.levels) {
+          bool between = false;
+          Level found = classify(record.floating.at(node), plan.recipe.rails.at(node), 0.7, between);
+          EXPECT_TRUE(!between && found == level) << describe(record) << ": " << node << " at "
+                                                  << record.floating.at(node) << " V, declared " << to_string(level);
+        }
+      }
     }
   }
 }

@@ -118,7 +118,7 @@ TEST(Timeline, SettledReplays) {
   EXPECT_DOUBLE_EQ(first.start_ps, 2400);
   EXPECT_DOUBLE_EQ(first.idle_middle_ps, 1900);
   EXPECT_DOUBLE_EQ(first.idle_end_ps, 2399);
-  EXPECT_EQ(first.idle_nodes, (std::vector<std::string>{"N_M3_s"}));
+  EXPECT_EQ(first.idle_nodes, (std::vector<std::string>{"N_M3_d"}));  // switching: the stage conducts
 
   const Measure &second = timeline.measures.at(9);
   EXPECT_EQ(second.rung, 1);

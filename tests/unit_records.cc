@@ -45,7 +45,7 @@ Record failed(const std::string &pin, Edge edge, Case kase) {
 // one record as JSON, with the value field given as text
 std::string record_json(const std::string &edge, const std::string &kase, const std::string &value) {
   return R"([{"cell": "DHLx1", "pin": "D", "edge": ")" + edge + R"(", "case": ")" + kase +
-         R"(", "history": "closed on D low", "state": "short", "idle_ps": 0,)" +
+         R"(", "history": "closed on D low", "state": "short", "idle_ps": 0, "floating": {"N_M3_s": 0.52},)" +
          R"( "process": "tt", "vdd": 0.7, "temp": 25, "corner": "tt_0p70v_25c", "ok": true,)" +
          R"( "facing_move": 0.998, "transients": 1, "message": "", "thresholds": {"slew_lower_rise": 10,)" +
          R"( "slew_upper_rise": 90, "slew_lower_fall": 10, "slew_upper_fall": 90, "input_rise": 50, "input_fall": 50,)" +

@@ -202,31 +202,15 @@ TEST_F(Evaluate, SwitchingDirectionChecked) {
   expect_failed(records[1], "went down, not up");
 }
 
-// an n-stack node is low below 10 % of vdd and high above 20 %, a p-stack node high above 90 % and low below 80 %
-TEST_F(Evaluate, FloatingLevelLimits) {
-  ASSERT_EQ(measure(3).floating_levels.at("N_M3_s"), Level::high);
-  ASSERT_EQ(measure(5).floating_levels.at("N_M3_s"), Level::low);
-  ASSERT_EQ(measure(4).floating_levels.at("N_M11_s"), Level::low);
-  output.values[names(3).floating.at("N_M3_s")] = 0.2005 * point.vdd;
-  output.values[names(5).floating.at("N_M3_s")] = 0.0995 * point.vdd;
-  output.values[names(4).floating.at("N_M11_s")] = 0.7995 * point.vdd;
+// the floating nodes' levels are kept with each record, and a node that was not measured fails the point
+TEST_F(Evaluate, FloatingLevelsAreKept) {
+  output.values[names(3).floating.at("N_M3_s")] = 0.1995 * point.vdd;
   auto records = evaluate();
   EXPECT_TRUE(records[2].ok) << records[2].message;
-  EXPECT_TRUE(records[4].ok) << records[4].message;
-  EXPECT_TRUE(records[3].ok) << records[3].message;
+  EXPECT_NEAR(records[2].floating.at("N_M3_s"), 0.13965, 1e-9);
+  EXPECT_NEAR(records[3].floating.at("N_M11_s"), 0.49, 1e-9);
+  EXPECT_TRUE(records[0].floating.empty());
 
-  output.values[names(3).floating.at("N_M3_s")] = 0.1995 * point.vdd;
-  output.values[names(5).floating.at("N_M3_s")] = 0.1005 * point.vdd;
-  output.values[names(4).floating.at("N_M11_s")] = 0.8005 * point.vdd;
-  records = evaluate();
-  expect_failed(records[2], "floating node N_M3_s was at 0.13965 V, not high");
-  expect_failed(records[4], "floating node N_M3_s was at 0.07035 V, not low");
-  expect_failed(records[3], "floating node N_M11_s was at 0.56035 V, not low");
-}
-
-TEST_F(Evaluate, FloatingNodeOnTheOtherSide) {
-  output.values[names(5).floating.at("N_M3_s")] = 0.75 * point.vdd;
-  expect_failed(evaluate()[4], "not low");
   output.values.erase(names(5).floating.at("N_M3_s"));
   expect_failed(evaluate()[4], "floating node N_M3_s was not measured");
 }

@@ -134,10 +134,11 @@ Timeline make_timeline(const Recipe &recipe, const Thresholds &thresholds, doubl
         for (const auto &[pin, value] : level) measure.levels[lower(pin)] = value;
 
         // the idle that this case follows must have let its stage's floating nodes come to rest
+        // a stage that conducts through the idle has no floating node, so its facing node is watched
         if (state == State::settled) {
-          const std::string &idle_pin = steps[idle_step].pin;
-          measure.idle_nodes = recipe.floating_nodes(idle_pin, edges[idle_step]);
-          if (measure.idle_nodes.empty()) measure.idle_nodes = {recipe.facing_node(idle_pin, edges[idle_step])};
+          const Step &idle = steps[idle_step];
+          if (idle.kase != Case::switching) measure.idle_nodes = recipe.floating_nodes(idle.pin, edges[idle_step]);
+          if (measure.idle_nodes.empty()) measure.idle_nodes = {recipe.facing_node(idle.pin, edges[idle_step])};
           measure.idle_middle_ps = idle_start + idle_ladder_ps().at(rung) / 2;
           measure.idle_end_ps = idle_start + idle_ladder_ps().at(rung) - 1;
         }

@@ -52,6 +52,7 @@ std::string records_to_json(const std::vector<Record> &records) {
                  {"history", record.history},
                  {"state", to_string(record.state)},
                  {"idle_ps", record.idle_ps},
+                 {"floating", record.floating},
                  {"process", record.point.process},
                  {"vdd", record.point.vdd},
                  {"temp", record.point.temp},
@@ -81,6 +82,7 @@ std::vector<Record> records_from_json(const std::string &text, const std::string
       record.history = item.at("history").get<std::string>();
       record.state = state_from(item.at("state").get<std::string>());
       record.idle_ps = item.at("idle_ps").get<double>();
+      record.floating = item.at("floating").get<std::map<std::string, double>>();
       record.point.process = item.at("process").get<std::string>();
       record.point.vdd = item.at("vdd").get<double>();
       record.point.temp = item.at("temp").get<double>();

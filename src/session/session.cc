@@ -148,18 +148,15 @@ Evaluated evaluate_measure(const SessionPlan &plan, const Measure &measure, cons
     problems.push_back("facing node " + measure.facing + " was not measured");
   }
 
-  // floating nodes of the facing stage just before the ramp
+  // floating nodes of the facing stage just before the ramp, kept for the report; their class is checked
+  // at TT by the recipe test, because the level that a history leaves depends on the point
   for (const auto &[node, name] : names.floating) {
     double volts = 0;
     if (!value(name, volts)) {
       problems.push_back("floating node " + node + " was not measured");
       continue;
     }
-    bool between = false;
-    Level found = classify(volts, measure.rails.at(node), point.vdd, between);
-    Level wanted = measure.floating_levels.at(node);
-    if (between || found != wanted)
-      problems.push_back("floating node " + node + " was at " + format_number(volts) + " V, not " + to_string(wanted));
+    record.floating[node] = volts;
   }
 
   // idle nodes over the idle's last half

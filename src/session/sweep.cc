@@ -56,7 +56,7 @@ std::vector<Record> swept_records(const Recipe &recipe, const std::vector<Record
 }
 
 std::string SweepMiss::describe() const {
-  return thrycap::describe(swept) + " after '" + swept.history + "': " + format_number(swept.value_ff, 4) +
+  return thrycap::describe(swept) + ": " + format_number(swept.value_ff, 4) +
          " fF against the written range " + format_number(low, 4) + " to " + format_number(high, 4) +
          " fF, " + format_number(ratio, 3) + " of the 5 % or 0.02 fF allowed";
 }
