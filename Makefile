@@ -4,6 +4,7 @@ SHELL := bash
 # every file that a rule makes is a target in its own right, so one that is deleted is made again
 .NOTINTERMEDIATE:
 
+# longest session first, so that make -j starts it first
 CELLS := DFFHQNx1 DHLx1
 KIT_CORNERS := tt_0p70v_25c ff_0p77v_0c ss_0p63v_100c
 CORNERS ?= $(KIT_CORNERS)
@@ -102,7 +103,7 @@ pending:
 # each stage with its time, as CI prints it
 check:
 	@for stage in test liberty signoff pending; do \
-	  start=$$SECONDS; $(MAKE) --no-print-directory $$stage; \
+	  start=$$SECONDS; $(MAKE) --no-print-directory -j $(JOBS) $$stage; \
 	  echo "check: $$stage took $$((SECONDS - start)) s"; done
 
 clean:

@@ -161,3 +161,58 @@ The first landing was tried as a new user would try it: a clean clone, ``.ci/run
      - low
      - The program depends on ``src/`` and ``CMakeLists.txt`` only, and the test programs on ``tests/`` as well.
      - The test-source case of ``MakeRules.RemakeWhatIsMissingOrFailed``.
+
+Histories and the settled state
+-------------------------------
+
+An independent testbench at ten points and a change of ``period_ps`` showed that each case was one stimulus whose value depended on the recipe's order and timing. A reviewer then worked the planned change through by reading and gave H1 to H5. The rows below say what was built for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - Reached by other orders than the recipe's, DFFHQNx1 and DHLx1 D rise held were 16 to 19 % lower (the n-stack node at 0 V instead of precharged), DHLx1 D fall held 6 to 7 % higher, DFFHQNx1 D fall held 6 % lower, and DFFHQNx1 CLK rise 0.4 to 0.7 % above the written figure with QN rising.
+     - high
+     - Every case is measured over its histories: each floating node of the facing stage at each level it can reach, and each switching case with the facing node going each way the cell allows. The new recipes hold 14 (DHLx1) and 18 (DFFHQNx1) short cases. At tt_0p70v_25c DHLx1 D rise now spans 0.4272 to 0.5249 fF, and DFFHQNx1 CLK rise reaches 0.4458 fF with QN rising.
+     - ``Recipes.FacingNodeOfEveryCaseAtTypical`` (facing node and floating classes at TT), ``KitCorners/HistorySweep.*`` (every window of three earlier events at the kit corners within the written range).
+   * - V2
+     - A longer event spacing moved SS 0.55 V 125 C D rise held from 0.4648 fF (200 ps) to 0.4168 fF (100 ns), and the idle cost 33 s a microsecond because the 20 ps print step of ``tran`` also capped the largest step.
+     - high
+     - Two named states. Short cases keep the 200 ps spacing, and the settled section measures every case after an idle. The transient's largest step is set explicitly (10 ns, 1 ns in the retry set).
+     - ``Timeline.SettledReplays``, ``Timeline.IdleLadder``, ``Session.ConvergenceAtTheExtremes`` (half the largest step too).
+   * - H1
+     - One converged spacing for every event would erase the histories, so the sweep could not fail and the short values that a clocked pin sees would be measured nowhere.
+     - high
+     - Idles go only before measured edges of the settle section, and the histories and the sweep run at 200 ps.
+     - ``Histories.LatchDataHeldDiffersShortAndAgreesSettled``: at SS 0.55 V 125 C the two DHLx1 D rise held histories differ by more than 5 % at 200 ps and agree within 0.25 % after the idle.
+   * - H2
+     - Some histories cannot be set up (every CLK rise of DHLx1 opens the latch, the storage node is the inverse of D while transparent), so a recipe written to the letter would fail every point.
+     - medium
+     - Recipes name the floating nodes of each facing stage and their rails, declare every history that cannot be set up with its reason, and the reader refuses a gap that is not declared.
+     - ``Recipe.FloatingLevelGap``, ``Recipe.DirectionGap``, ``Recipe.UnreachableWithoutReason`` and the other recipe cases, and ``Histories.ForcedUnreachableDirectionFails`` (a direction declared unreachable, forced, fails the facing-node check).
+   * - H3
+     - A doubling test passes while values still drift, and a case that never converges would keep its last value.
+     - high
+     - The ladder of idles is 1 ns, 100 ns and 10 us. A case has settled when its watched nodes move less than 1 mV over the idle's last half or its value agrees within 0.25 % with the idle a hundred times longer, and a case that has not settled after the last idle fails the point by name.
+     - ``Evaluate.SettledAtTheFirstIdleAtRest``, ``Evaluate.SettledByValueAfterAHundredTimesTheIdle`` (0.2474 % and 0.2514 %), ``Evaluate.NeverSettledFailsByName``, and the four extreme points of the two session tests, where every settled case must settle.
+   * - H4
+     - A swept value below the written range could stand on the pending list while the wrong range ships.
+     - high
+     - ``thrycap liberty`` compares the sweep with the written range at every kit corner that the session ran and leaves the cell out of every library on a miss, naming the worst. The direct benches run the same walk.
+     - ``Histories.MissingHistoryLeavesTheLatchOut`` applies ``tests/faults/dhlx1_no_toggle_history.patch`` to a copy and requires DHLx1 left out with the miss named (0.4272 fF against 0.5046 to 0.5249 fF at tt_0p70v_25c), and ``SweepMisses.*`` tests the limit in both regimes.
+   * - H5
+     - With the print step as the largest step, eight idles of 0.1 us cost about 53 s a point.
+     - high
+     - An explicit largest step of 10 ns, one idle for each static state, every case in one transient per point, and no operating-point start.
+     - The cost of a DFFHQNx1 point is measured by ``make report`` and given in the report "Input capacitance at the kit's corners", section Cost of a point.
+   * - V3
+     - Both settling tests pass at the first idle wherever leakage cannot move a node measurably within it. A probe of DHLx1 D rise held found the value still 2 to 15 % from its end point at 25 C and -40 C (the nodes settle in about 10 us at 25 C and well over 100 us at -40 C), and a node that charges in subthreshold through a conducting device drifts by about the same voltage in every decade, so it never passes.
+     - medium
+     - still open. A switching case after an idle in a transparent state is watched by its facing node, so its settled value is taken after 1 ns. The value after a long transparent phase is higher (DFFHQNx1 D rise 0.5645 fF after 10 us at tt_0p70v_25c against the written 0.5519 fF, 2.3 %) and is not in the written maximum. The histories that leave a stack node coupled above vdd are measured short only, because that node drifts for microseconds at -40 C.
+     - Not covered by a gate. The figures are from ``thrycap session`` probes of this release.

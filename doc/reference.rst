@@ -27,7 +27,7 @@ A cell is taken from the kit's netlist with every ``PM_CELL%NET`` subcircuit tha
 Recipes
 -------
 
-A recipe in ``cells/`` gives the stimulus that sets every state it measures in, because the state after the supply ramp is not assumed. Inputs start low, and each step ramps one input to its other level. A step with a case is measured.
+A recipe in ``cells/`` gives the stimulus that sets every state it measures in, because the state after the supply ramp is not assumed. It has two sections of steps. Each step ramps one input to its other level, every input starts and ends each section low, and a step with a case is measured. The short section runs its steps 200 ps apart, the spacing that a clocked pin sees. The settle section is run three times after it, with an idle of 1 ns, 100 ns and 10 us inserted before every step marked ``idle``.
 
 ================  ==================================================================================
 key               meaning
@@ -35,25 +35,36 @@ key               meaning
 name, cell        brief name and netlist name
 inputs, outputs   pins, as the ``.subckt`` line of the kit's ``.sp`` netlist names them
 clocks            inputs marked ``clock : true`` in Liberty
-period_ps         time from one step to the next
+period_ps         time from one step to the next in the short section
 liberty           state group (``ff`` or ``latch``), its two variables, its attributes and the functions
 facing            node inside the cell that faces each pin on each edge (extracted netlist names)
+floating          stack nodes of the facing stage that float before each pin and edge
+rails             the rail that each floating node sits near when its stage last conducted from that side
 single            an edge on which no state moves the facing node, with the reason
-step              pin, and ``case`` = switching, held or single where the step is measured
+unreachable       a history that the cell cannot set up, with the reason
+step, settle      pin; where measured, ``case`` (switching, held or single) and ``history``, and for a
+                  switching case ``moves`` (the way the facing node goes), for a held case ``levels``
+                  (the class of each floating node before the edge); ``idle`` in the settle section
 ================  ==================================================================================
 
-Every pin and edge must have one switching and one held case, or one single case, and the recipe reader refuses anything else. The facing node is the first stage whose state the edge can move.
+Every pin and edge must have a switching and a held case, or single cases only, in both sections. A switching case must be measured with the facing node going each way, and a held or single case with each floating node of its pin and edge low and high, unless the recipe declares the history unreachable with a reason. The recipe reader refuses a gap that is not declared, a history named twice, a level of a node that does not float on that edge, a settled case before any idle and a section that leaves an input high. The session plan refuses a facing or floating node that is not a net of the cell before any deck is written.
 
-==========  ============  ============================  ========================================
-cell        pin, edge     facing node                   cases
-==========  ============  ============================  ========================================
-DFFHQNx1    D             master node (net 8)           CLK low (transparent), CLK high (held)
-DFFHQNx1    CLK rise      slave node (net 10)           slave takes a new value, or the same
-DFFHQNx1    CLK fall      master node (net 8)           master opens on a new D, or the same
-DHLx1       D             storage node (net 8)          CLK high (transparent), CLK low (held)
-DHLx1       CLK rise      storage node (net 8)          latch opens on a new D, or the same
-DHLx1       CLK fall      storage node (net 8)          one case: the latch closes
-==========  ============  ============================  ========================================
+==========  ============  ===================  ==================================  ========================================
+cell        pin, edge     facing node          floating nodes                      histories
+==========  ============  ===================  ==================================  ========================================
+DFFHQNx1    D             master node (net 8)  master stack nodes (nets 12, 16)    closed on D low or high, D toggled while
+                                                                                   closed, transparent
+DFFHQNx1    CLK rise      slave node (net 10)  master keeper nodes (nets 15, 13)   QN rising or falling, slave keeps 0 or 1
+DFFHQNx1    CLK fall      master node (net 8)  master stack nodes (nets 12, 16)    master opens on a new D either way, or
+                                                                                   on the same D after each stack level
+DHLx1       D             storage node (8)     input stack nodes (nets 10, 13)     closed on D low or high, D toggled while
+                                                                                   closed, transparent
+DHLx1       CLK rise      storage node (8)     input stack nodes (nets 10, 13)     node 8 rising or falling, or kept after
+                                                                                   each stack level
+DHLx1       CLK fall      storage node (8)     none                                one case, with D low and with D high
+==========  ============  ===================  ==================================  ========================================
+
+The stack node between the D-gated and the clock-gated device of a clocked inverter floats while its stage is off. It keeps the level that the stage last left on it: near vdd less a threshold when the stage closed on D low, and slightly below 0 V after a D fall while closed, which takes 15 to 19 % off D rise held. The stored value plays no part, and no history keeps a latch closed across a clock pulse, because every opening rewrites both stack nodes. The recipes declare the switching direction that the storage node cannot take while its stage is transparent (it is the inverse of D) as unreachable.
 
 Sessions
 --------
@@ -62,14 +73,26 @@ Each cell gets one ngspice session in its own run folder. The control script loa
 
 The input transition is 40 ps from 10 to 90 %, the geometric middle of the kit's transition index (5 to 320 ps). Each ramp is written with knots at a tenth of its length, so that the time step inside a ramp is at most 5 ps while the rest of the transient takes the simulator's own steps. Solver and tolerance settings are ``.options`` lines of the circuit, because ``reset`` drops an option that the control script gives.
 
-==========  ========  ========  ========  ==============
-option set  method    reltol    chgtol    ramp knots
-==========  ========  ========  ========  ==============
-first       trap      1e-4      1e-18     10
-retry       gear      1e-4      1e-18     40
-==========  ========  ========  ========  ==============
+==========  ========  ========  ========  ==========  ============
+option set  method    reltol    chgtol    ramp knots  largest step
+==========  ========  ========  ========  ==========  ============
+first       trap      1e-4      1e-18     10          10 ns
+retry       gear      1e-4      1e-18     40          1 ns
+==========  ========  ========  ========  ==========  ============
 
-The measured charge is about 3e-16 C, far below ngspice's default ``chgtol`` of 1e-14 C, so ``chgtol`` is set explicitly. The first set was chosen by the convergence test (``Session.ConvergenceAtTheExtremes``): at SS 0.55 V 125 C and FF 0.85 V -40 C, half the ramp step and half ``reltol`` must move no value by more than 0.25 %.
+The measured charge is about 3e-16 C, far below ngspice's default ``chgtol`` of 1e-14 C, so ``chgtol`` is set explicitly. The largest step is the fourth argument of ``tran``. Without it the print step (20 ps) also caps the step, and a microsecond of idle costs about 30 s. The ramp knots keep the step fine inside every ramp whatever the largest step. The first set was chosen by the convergence test (``Session.ConvergenceAtTheExtremes``): at SS 0.55 V 125 C and FF 0.85 V -40 C, half the ramp step, half the largest step and half ``reltol`` must move no value by more than 0.25 %.
+
+Settled state
+-------------
+
+Every case is also measured after an idle before its edge, in the settle section, once for each static state of the cell. Leakage moves a floating stack node during the idle, so the value after it can differ from every short history. The section is replayed with idles of 1 ns, 100 ns and 10 us, and a case has settled at the first idle over whose last half the watched nodes move less than 1 mV, or whose value agrees within 0.25 % with the value after the idle a hundred times longer. The watched nodes are the floating nodes of the stage that faces the step after the idle. A stage that conducts through the idle (the switching cases) has none, so its facing node is watched. A case that has not settled after 10 us fails the point, naming cell, pin, case, history and corner.
+
+Both tests pass at the first idle wherever leakage is too slow to move a node measurably within it, which is the case at 25 C and below. The settled value there is close to the short one. At 125 C the nodes settle within a microsecond and the value is the settled one. The records keep the idle after which each case settled, and the report gives it.
+
+History sweep
+-------------
+
+``thrycap sweep`` runs one walk per point in which every input toggles 200 ps apart, ordered so that every window of three earlier events and one measured event occurs exactly once, from every combination of input levels (64 windows for a cell of two inputs). Every event after the first three is measured with the same charge integration and classified by its facing node. ``make liberty`` runs the sweep at the kit's corners, and ``thrycap liberty`` compares every swept value with the range that the cell's cases span at that corner. A value outside that range by more than 5 % or 0.02 fF, the larger, is a miss. A cell with a miss is left out of every corner's library, with the worst miss named in the file, and stands in ``signoff/pending`` by name with its measured error until its recipe holds the history. The direct benches run the same walk on signoff's netlist, so the swept extremes are compared with the written range there too.
 
 Checks of every point
 ---------------------
@@ -82,15 +105,17 @@ check                     sampled                                               
 levels                    v(VDD) and every input 1 ps before the ramp                     within 1 mV of the intended level
 facing node, switching    the facing node 1 ps before the ramp and 1 ps before the next   moves by more than 90 % of vdd
 facing node, held         the same                                                        moves by less than 10 % of vdd
+facing node, direction    the same, for a switching case                                  goes the way the recipe says
+settled                   the watched nodes at the middle and end of the idle             see Settled state
 capacitance               charge over swing                                               a positive number
 ========================  ==============================================================  ================================
 
-The facing node is judged by its settled level after the step, so a short feedthrough bump of a clocked node (up to 22 % of the supply on the master node of DFFHQNx1 at CLK fall) does not fail a held case. A point that fails a check, or whose transient aborts or leaves a value missing, is run again with the retry set. A point that fails twice is recorded as failed with ngspice's words and never gets a value. Its cell is left out of that corner's library, whose file says so, and ``thrycap check`` fails, naming cell, pin, edge, case and corner.
+The level of each floating node before the edge is kept with the record. It is checked against the recipe's class at TT (``Recipes.FacingNodeOfEveryCaseAtTypical``) and not at every point, because the level that a history leaves depends on the point: at SS 0.55 V -40 C the p-stack node of DHLx1 stays at 0.90 of vdd after the latch closes on D high, where it is at 0.70 at TT. A node on the vss rail is low below 10 % of vdd and high above 20 %, one on the vdd rail high above 90 % and low below 80 %. The facing node is judged by its settled level after the step, so a short feedthrough bump of a clocked node (up to 22 % of the supply on the master node of DFFHQNx1 at CLK fall) does not fail a held case. A point that fails a check, or whose transient aborts or leaves a value missing, is run again with the retry set. A point that fails twice is recorded as failed with ngspice's words and never gets a value. Its cell is left out of that corner's library, whose file says so, and ``thrycap check`` fails, naming cell, pin, edge, case and corner.
 
 Liberty
 -------
 
-For each edge the larger of the two cases is ``rise_capacitance`` (or ``fall_capacitance``), and ``rise_capacitance_range`` is the smaller and the larger. ``capacitance`` is the larger of rise and fall. The Miller part is the switching case less the held case, and is reported beside the totals. Each library holds its corner's ``operating_conditions``, ``nom_voltage``, ``nom_temperature``, ``voltage_map``, the ``pg_pin`` groups, the slew and delay thresholds of the kit's SEQ RVT TT header, the area from the kit's LEF, and the state group with the function of each output. No timing arc is written.
+For each edge the largest value over every case, history and state is ``rise_capacitance`` (or ``fall_capacitance``), and ``rise_capacitance_range`` runs from the smallest to the largest. ``capacitance`` is the larger of rise and fall. The Miller part is the largest switching case less the largest held case, and is reported beside the totals with every case, history and state. Each library holds its corner's ``operating_conditions``, ``nom_voltage``, ``nom_temperature``, ``voltage_map``, the ``pg_pin`` groups, the slew and delay thresholds of the kit's SEQ RVT TT header, the area from the kit's LEF, and the state group with the function of each output. No timing arc is written.
 
 Verification
 ------------
@@ -127,14 +152,23 @@ Verification
      - a hand-written DHLx1 testbench, 0.02 fF
      - ``MillerPart.*``
    * - session against single runs
-     - two extreme points, 0.1 %
+     - two extreme points (SS 0.55 V -40 C, FF 0.85 V 125 C), 0.1 %, every settled case settled
      - ``Session.ExtremePointsAgainstEachAlone``
    * - numerical settings
-     - half the step and half ``reltol``, 0.25 %
+     - half the ramp step, half the largest step and half ``reltol`` at SS 0.55 V 125 C and FF 0.85 V -40 C, 0.25 %, every settled case settled
      - ``Session.ConvergenceAtTheExtremes``
    * - recipe cases
-     - every case of every cell at TT
+     - every case of every cell at TT, its facing node and its floating nodes' classes
      - ``Recipes.*``
+   * - case histories
+     - every window of three earlier events before each edge at the three kit corners, within the written range by 5 % or 0.02 fF
+     - ``KitCorners/HistorySweep.*``, and ``make liberty`` leaves a cell out on a miss
+   * - histories and settling
+     - the two D rise held histories of DHLx1 differ by more than 5 % at 200 ps and agree within 0.25 % once settled (SS 0.55 V 125 C); a direction declared unreachable fails when forced; a recipe without the history of a D fall while closed leaves DHLx1 out
+     - ``Histories.*``
+   * - settling rule
+     - the first idle at rest or agreeing with a hundred times its length, each just past its limit, and a case that never settles failing by name
+     - ``Evaluate.Settled*``, ``Evaluate.NeverSettledFailsByName``
    * - timed path
      - the kit's BUFx2 into every input pin of the library's cells, OpenSTA against ngspice for both edges, worst error at most 10 % of the ngspice delay
      - bench ``timed_path`` (``thrycap paths``), spec row ``timed_path``, stretch row ``timed_path_point``
@@ -142,7 +176,7 @@ Verification
      - no accuracy gate stands on it
      - ``PendingList.*``, ``make pending``
 
-The direct bench (``thrycap direct CELL``) runs at every signoff corner. It writes its own deck that includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so it does not depend on Thrycap's netlist preparation, measures every pin, edge and case, and prints ``worst_ratio``, the worst error of the seven capacitance figures of each pin in the written library as a share of the larger of 5 % and 0.02 fF.
+The direct bench (``thrycap direct CELL``) runs at every signoff corner. It writes its own deck that includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so it does not depend on Thrycap's netlist preparation, measures every pin, edge, case, history and state and the whole history sweep, and prints ``worst_ratio``, the worst error of the seven capacitance figures of each pin in the written library as a share of the larger of 5 % and 0.02 fF.
 
 Timed path
 ----------

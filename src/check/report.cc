@@ -1,6 +1,7 @@
 #include "check/report.h"
 
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <map>
@@ -112,6 +113,36 @@ void cell_section(std::ostringstream &out, const Kit &kit, const std::string &na
   out << "\n";
 }
 
+// wall time of one point of the cell at TT on one core, with every case and state and with the short
+// section alone, each run twice and the faster kept, because the machine may be shared
+struct PointCost {
+  double whole_s = 0, short_s = 0;
+  size_t ramps_short = 0, ramps_settle = 0;
+};
+
+PointCost point_cost(const Kit &kit, const std::string &name) {
+  PointCost cost;
+  auto timed = [&](bool settle, const std::string &dir) {
+    double best = 0;
+    for (int run = 0; run < 2; ++run) {
+      SessionPlan plan = cell_plan(kit, name, netlist_path(name), {point_of(corner_from_name("tt_0p70v_25c"))}, dir);
+      if (!settle) plan.recipe.settle.clear();
+      auto start = std::chrono::steady_clock::now();
+      auto records = run_session(plan);
+      double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+      if (!failures(records).empty()) throw Error("the timed point of " + name + " failed: " + failures(records).front());
+      best = run == 0 ? seconds : std::min(best, seconds);
+    }
+    return best;
+  };
+  cost.whole_s = timed(true, "build/benchmark/" + name);
+  cost.short_s = timed(false, "build/benchmark/" + name + "_short");
+  Recipe recipe = load_recipe(name);
+  cost.ramps_short = recipe.steps.size();
+  cost.ramps_settle = recipe.settle.size() * idle_ladder_ps().size();
+  return cost;
+}
+
 }  // namespace
 
 std::string run_name(const std::string &target) {
@@ -133,6 +164,22 @@ std::string capacitance_report(const Kit &kit, const std::vector<std::string> &n
       << "from the smallest to the largest value of every case, history and state.\n\n";
 
   for (const auto &name : names) cell_section(out, kit, name);
+
+  // cost of a point, measured here because the budget is stated for one
+  const std::string timed = "DFFHQNx1";
+  if (std::find(names.begin(), names.end(), timed) != names.end()) {
+    PointCost cost = point_cost(kit, timed);
+    out << "## Cost of a point\n\n";
+    out << "One " << timed << " point at tt_0p70v_25c with every case, history and state took "
+        << fixed(cost.whole_s, 1) << " s of wall time on one core (the faster of two runs), against a goal of 10 s";
+    out << (cost.whole_s <= 10 ? ", which it meets. " : ", which it misses. ");
+    out << "The short section alone (" << cost.ramps_short << " ramps) took " << fixed(cost.short_s, 1)
+        << " s, and the settled section, replayed once for each idle of 1 ns, 100 ns and 10 us ("
+        << cost.ramps_settle << " ramps with their idles), took the rest, " << fixed(cost.whole_s - cost.short_s, 1)
+        << " s. Each ramp and the 200 ps after it cost about " << fixed(cost.short_s / cost.ramps_short, 2)
+        << " s, so the ramps of the three replays take most of the time and the idles, with a largest step of "
+        << format_number(first_options().max_step_ps / 1e3) << " ns, little of it.\n\n";
+  }
 
   auto comparisons = kit_comparisons(kit, names);
   out << "## Against the kit's Liberty\n\n";

@@ -1,6 +1,6 @@
 # Thrycap
 
-Thrycap characterises the input pin capacitance of the ASAP7 sequential cells with ngspice and writes Liberty for them. Each input is driven by a straight ramp, and the charge that its source delivers between the slew thresholds of the kit's Liberty header is divided by the voltage between those thresholds. Every pin is measured on both edges, once with the node that the pin faces moving (the switching case) and once with it held, so the Liberty figures carry the Miller part as a range. The method and its checks are described in `doc/reference.rst`.
+Thrycap characterises the input pin capacitance of the ASAP7 sequential cells with ngspice and writes Liberty for them. Each input is driven by a straight ramp, and the charge that its source delivers between the slew thresholds of the kit's Liberty header is divided by the voltage between those thresholds. Every pin is measured on both edges, with the node that the pin faces moving (the switching case) and with it held, each after every history that leaves the facing stage in a different state and once more after an idle, so the Liberty figures carry the Miller part and the histories as a range. A sweep of every sequence of three earlier input events checks that range at the kit's corners. The method and its checks are described in `doc/reference.rst`.
 
 This release measures DFFHQNx1_ASAP7_75t_R and DHLx1_ASAP7_75t_R (R flavour) at the three corners that the kit ships.
 
@@ -14,7 +14,7 @@ The other cells, the response models and the predicted corners are listed in `si
 
 ## Commands
 
-    make liberty     # builds the program, runs one ngspice session per cell, writes build/liberty/thrycap_CORNER.lib
+    make liberty     # builds the program, runs one ngspice session and one history sweep per cell, writes build/liberty/thrycap_CORNER.lib
     make check       # the tests: ctest, make liberty, signoff, then prints signoff/pending
 
 Both commands set themselves up from a clean checkout. `make report` regenerates `reports/capacitance.md`, and `make samples` copies the typical corner's library to `liberty/`, where it is committed and compared with every rebuild.
