@@ -79,8 +79,9 @@ samples: liberty
 
 TESTS := build/cmake/tests/unit_tests build/cmake/tests/sim_tests
 
-$(TESTS): $(PROGRAM) $(TEST_SOURCES)
-	cmake --build build/cmake -j $(JOBS) --target $(notdir $@)
+# one build of both, because two builds in one tree under make -j would race
+$(TESTS) &: $(PROGRAM) $(TEST_SOURCES)
+	cmake --build build/cmake -j $(JOBS) --target $(notdir $(TESTS))
 
 test: $(TESTS)
 	cd build/cmake && ctest --output-on-failure -j $(JOBS)

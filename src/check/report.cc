@@ -173,12 +173,16 @@ std::string capacitance_report(const Kit &kit, const std::vector<std::string> &n
     out << "One " << timed << " point at tt_0p70v_25c with every case, history and state took "
         << fixed(cost.whole_s, 1) << " s of wall time on one core (the faster of two runs), against a goal of 10 s";
     out << (cost.whole_s <= 10 ? ", which it meets. " : ", which it misses. ");
+    double per_ramp = cost.short_s / cost.ramps_short;
+    double settle_s = cost.whole_s - cost.short_s;
+    double idle_s = std::max(0.0, settle_s - per_ramp * cost.ramps_settle);
     out << "The short section alone (" << cost.ramps_short << " ramps) took " << fixed(cost.short_s, 1)
-        << " s, and the settled section, replayed once for each idle of 1 ns, 100 ns and 10 us ("
-        << cost.ramps_settle << " ramps with their idles), took the rest, " << fixed(cost.whole_s - cost.short_s, 1)
-        << " s. Each ramp and the 200 ps after it cost about " << fixed(cost.short_s / cost.ramps_short, 2)
-        << " s, so the ramps of the three replays take most of the time and the idles, with a largest step of "
-        << format_number(first_options().max_step_ps / 1e3) << " ns, little of it.\n\n";
+        << " s, about " << fixed(per_ramp, 2) << " s a ramp. The settled section, replayed once for each idle of "
+        << "1 ns, 100 ns and 10 us (" << cost.ramps_settle << " ramps), took the other " << fixed(settle_s, 1)
+        << " s, of which its ramps at the same rate account for " << fixed(settle_s - idle_s, 1) << " s and the idles for "
+        << fixed(idle_s, 1) << " s. The largest step is " << format_number(first_options().max_step_ps / 1e3)
+        << " ns, so an idle at rest is cheap, and the idles cost their time where the floating nodes still drift "
+        << "and the step control follows them.\n\n";
   }
 
   auto comparisons = kit_comparisons(kit, names);
