@@ -27,6 +27,7 @@ std::string command_output(const std::string &command) {
 }
 
 std::string fixed(double value, int decimals) {
+  if (std::fabs(value) < 0.5 * std::pow(10.0, -decimals)) value = 0;
   char buffer[64];
   std::snprintf(buffer, sizeof buffer, "%.*f", decimals, value);
   return buffer;
