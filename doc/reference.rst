@@ -187,15 +187,17 @@ Each load is placed in the case that its written capacitance takes, which is the
 
 The gate is the locked row ``timed_path``. The worst edge's error against the ngspice delay, printed as ``worst_error_pct``, must be at most 10 % at every signoff corner. The project's own goal is an error within the larger of 5 % and 2 ps (``worst_ratio`` at most 1). It is the stretch row ``timed_path_point``, printed and not gating, because no single NLDM pin capacitance was found that meets it and the kit median together (Design review, second review, S4).
 
-``make liberty`` and then ``build/cmake/thrycap paths`` at each corner, at commit 421c87c8423e, gave these figures. The rise was the worst edge at every corner.
+``signoff run signoff/thrycap.toml`` at commit 3047d12dbdd4, on the libraries with every history and settled state, gave these figures. The rise was the worst edge at every corner.
 
 ==============  ============  ============  ===============  ===========
 corner          OpenSTA (ps)  ngspice (ps)  worst error (%)  worst ratio
 ==============  ============  ============  ===============  ===========
-tt_0p70v_25c    41.26         38.41         7.42             1.42
-ff_0p77v_0c     31.65         29.71         6.55             0.97
-ss_0p63v_100c   55.31         52.32         5.71             1.14
+tt_0p70v_25c    41.36         38.41         7.68             1.47
+ff_0p77v_0c     31.72         29.71         6.77             1.01
+ss_0p63v_100c   55.49         52.32         6.07             1.21
 ==============  ============  ============  ===============  ===========
+
+The first landing's libraries, without the histories (``make liberty`` and ``thrycap paths`` at commit 421c87c8423e), gave 7.42 %, 6.55 % and 5.71 %. The written figures grew with the largest history, so the timed delay grew while the ngspice delay, which sees the pins as they are, did not.
 
 Deliberate faults
 -----------------
@@ -227,4 +229,4 @@ Each fault's build remakes only the faulted cell, and only at the typical corner
 Figures
 -------
 
-The figures below were made by ``make report`` at commit 765a52acb7ae and by ``signoff run signoff/thrycap.toml`` on the same records. The kit median error is 6.33 % over 24 figures, the largest single error is 18.6 % (DHLx1 CLK fall at ss_0p63v_100c), and the worst direct ratio is 2.5e-5. Per-pin values are in ``reports/capacitance.md``.
+The figures below were made by ``make report`` at commit 3047d12dbdd4 and by ``signoff run signoff/thrycap.toml`` on the same libraries. The kit median error is 5.90 % over 24 figures, and the worst direct ratio is 0.0095 (ff_0p77v_0c), where the direct bench runs every case, history and state and the whole sweep on signoff's netlist. Per-pin values are in the report "Input capacitance at the kit's corners".
