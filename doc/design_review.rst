@@ -120,7 +120,7 @@ The first landing was tried as a new user would try it: a clean clone, ``.ci/run
      - The specification bounds a whole timed path at 10 %, but the timed path was only a stretch row against the 5 % or 2 ps bar of a point, and its net held a fixed set of pins that would not follow the library.
      - high
      - ``thrycap paths`` prints ``worst_error_pct``, the worst edge's error as a percentage of the ngspice delay, for the locked row ``timed_path`` (at most 10 % at every signoff corner). The 5 % or 2 ps share stays as the stretch row ``timed_path_point``. Every input pin of every cell in ``[library]`` must be a load on the net, in the case that its written capacitance takes, and a run fails naming the cell and pin that is not.
-     - ``unit_paths.cc``: a delay pair at 10.01 % and 9.99 % on both sides of the ngspice delay, the two edges unequal in both orders, garbled and missing OpenSTA and ngspice lines, 41.26 against 38.41 ps as 7.42 % by hand, and a netlist lacking one cell's pin. The run at commit 421c87c8423e gave 7.42 %, 6.55 % and 5.71 % at the three kit corners.
+     - ``unit_paths.cc``: a delay pair at 10.01 % and 9.99 % on both sides of the ngspice delay, the two edges unequal in both orders, garbled and missing OpenSTA and ngspice lines, the figure of 41.26 against 38.41 ps (7.42 %) against a hand calculation, and a netlist lacking one cell's pin. The run at commit 421c87c8423e gave 7.42 %, 6.55 % and 5.71 % at the three kit corners.
    * - U2
      - Two ``thrycap session`` runs into one ``--out`` folder overwrote each other's decks, both ended 0, and the surviving ``records.json`` could carry one point's label with the other's values (DHLx1 at tt 0.7 V -40 C and 125 C).
      - high
