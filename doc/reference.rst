@@ -62,6 +62,10 @@ DHLx1       D             storage node (8)     input stack nodes (nets 10, 13)  
 DHLx1       CLK rise      storage node (8)     input stack nodes (nets 10, 13)     node 8 rising or falling, or kept after
                                                                                    each stack level
 DHLx1       CLK fall      storage node (8)     none                                one case, with D low and with D high
+DLLx1       D             storage node (8)     input stack nodes (nets 10, 13)     as DHLx1, with the clock inverted
+DLLx1       CLK fall      storage node (8)     input stack nodes (nets 10, 13)     node 8 rising or falling, or kept after
+                                                                                   each stack level
+DLLx1       CLK rise      storage node (8)     none                                one case, with D low and with D high
 ==========  ============  ===================  ==================================  ========================================
 
 The stack node between the D-gated and the clock-gated device of a clocked inverter floats while its stage is off. It keeps the level that the stage last left on it: near vdd less a threshold when the stage closed on D low, and slightly below 0 V after a D fall while closed, which takes 15 to 19 % off D rise held. The stored value plays no part, and no history keeps a latch closed across a clock pulse, because every opening rewrites both stack nodes. The recipes declare the switching direction that the storage node cannot take while its stage is transparent (it is the inverse of D) as unreachable.

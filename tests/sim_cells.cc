@@ -9,7 +9,7 @@ using namespace thrycap::testing;
 
 namespace {
 
-const std::vector<std::string> cells = {"DFFHQNx1", "DHLx1"};
+const std::vector<std::string> cells = {"DFFHQNx1", "DHLx1", "DLLx1"};
 
 void expect_all_agree(const std::vector<Record> &records, const std::vector<Record> &other, double share,
                       const std::string &what) {
@@ -66,6 +66,9 @@ TEST(Recipes, ClockFallCases) {
   Recipe latch = load_recipe("DHLx1");
   EXPECT_TRUE(latch.is_single("CLK", Edge::fall));
   EXPECT_FALSE(latch.is_single("CLK", Edge::rise));
+  Recipe low = load_recipe("DLLx1");
+  EXPECT_TRUE(low.is_single("CLK", Edge::rise));
+  EXPECT_FALSE(low.is_single("CLK", Edge::fall));
 }
 
 // points set by alterparam, reset and option temp in one session against decks that carry them

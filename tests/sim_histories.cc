@@ -105,7 +105,7 @@ TEST_P(HistorySweep, WrittenRangeSpansEverySequence) {
 }
 
 INSTANTIATE_TEST_SUITE_P(KitCorners, HistorySweep,
-                         ::testing::Combine(::testing::Values("DFFHQNx1", "DHLx1"),
+                         ::testing::Combine(::testing::Values("DFFHQNx1", "DHLx1", "DLLx1"),
                                             ::testing::Values("tt_0p70v_25c", "ff_0p77v_0c", "ss_0p63v_100c")),
                          [](const auto &info) {
                            return std::get<0>(info.param) + "_" + std::get<1>(info.param);

@@ -53,6 +53,15 @@ TEST(Recipe, Latch) {
   EXPECT_EQ(recipe.settle.size(), 12u);
 }
 
+TEST(Recipe, LowTransparentLatch) {
+  Recipe recipe = read_recipe("cells/DLLx1.toml");
+  EXPECT_EQ(recipe.cell, "DLLx1_ASAP7_75t_R");
+  EXPECT_EQ(recipe.group, "latch");
+  EXPECT_EQ(recipe.group_attributes.at("enable"), "!CLK");
+  EXPECT_TRUE(recipe.is_single("CLK", Edge::rise));
+  EXPECT_EQ(recipe.floating_nodes("CLK", Edge::fall), (std::vector<std::string>{"N_M3_s", "N_M11_s"}));
+}
+
 TEST(Recipe, UnknownFacingPinFails) {
   Recipe recipe = read_recipe("cells/DHLx1.toml");
   std::string message = error_of([&] { recipe.facing_node("nokit", Edge::rise); });

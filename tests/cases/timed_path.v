@@ -23,6 +23,19 @@ module timed_path (in, data);
   DHLx1_ASAP7_75t_R latch_clk2 (.CLK(net), .D(data), .Q());
   DHLx1_ASAP7_75t_R latch_clk3 (.CLK(net), .D(data), .Q());
 
+  // low-transparent latch clock with D low: the single case with D low on the rise, its larger one, and
+  // the latch reopening on its own 0 on the fall, a held case 0.3 % below the switching case written at tt
+  DLLx1_ASAP7_75t_R low_clk0 (.CLK(net), .D(1'b0), .Q());
+  DLLx1_ASAP7_75t_R low_clk1 (.CLK(net), .D(1'b0), .Q());
+  DLLx1_ASAP7_75t_R low_clk2 (.CLK(net), .D(1'b0), .Q());
+  DLLx1_ASAP7_75t_R low_clk3 (.CLK(net), .D(1'b0), .Q());
+
+  // low-transparent latch data, switching on both edges: CLK low keeps the latch transparent
+  DLLx1_ASAP7_75t_R low_d0 (.CLK(1'b0), .D(net), .Q());
+  DLLx1_ASAP7_75t_R low_d1 (.CLK(1'b0), .D(net), .Q());
+  DLLx1_ASAP7_75t_R low_d2 (.CLK(1'b0), .D(net), .Q());
+  DLLx1_ASAP7_75t_R low_d3 (.CLK(1'b0), .D(net), .Q());
+
   // flop data, switching on both edges at every corner: CLK low keeps the
   // master transparent
   DFFHQNx1_ASAP7_75t_R flop_d0 (.CLK(1'b0), .D(net), .QN());
