@@ -68,7 +68,7 @@ std::string without(const std::string &text, const std::string &instance) {
 }
 
 const std::map<std::string, std::vector<std::string>> library_pins = {
-    {"DFFHQNx1_ASAP7_75t_R", {"CLK", "D"}}, {"DHLx1_ASAP7_75t_R", {"CLK", "D"}}};
+    {"DFFHQNx1_ASAP7_75t_R", {"CLK", "D"}}, {"DHLx1_ASAP7_75t_R", {"CLK", "D"}}, {"DLLx1_ASAP7_75t_R", {"CLK", "D"}}};
 
 PathEdge edge_of(Edge edge, double sta_ps, double spice_ps, double plain_ps) {
   PathEdge result;
@@ -257,13 +257,13 @@ TEST(PathNetlist, ReadsInstancesAndOpenPins) {
   EXPECT_EQ(flop.net_of("Q"), nullptr);
 }
 
-TEST(PathNetlist, CommittedCaseHasSixteenLoads) {
+TEST(PathNetlist, CommittedCaseHasFourLoadsOfEveryPin) {
   PathNetlist netlist = read_path_netlist(read_text(committed_path), committed_path);
   int loads = 0;
   for (const auto &instance : netlist.instances)
     for (const auto &[pin, net] : instance.pins)
       if (net == "net" && instance.name != "driver") ++loads;
-  EXPECT_EQ(loads, 16);
+  EXPECT_EQ(loads, 24);
 }
 
 TEST(PathNetlist, GarbledOrIncompleteFails) {
@@ -283,7 +283,7 @@ TEST(PathNetlist, GarbledOrIncompleteFails) {
 
 TEST(LibraryCells, ReadsTheSignoffConfiguration) {
   EXPECT_EQ(library_cells(read_text("signoff/thrycap.toml"), "signoff/thrycap.toml"),
-            (std::vector<std::string>{"DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R"}));
+            (std::vector<std::string>{"DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"}));
 }
 
 TEST(LibraryCells, MissingOrGarbledListFails) {
@@ -319,7 +319,8 @@ TEST(PathLoads, MissingPinFailsNamingCellAndPin) {
 TEST(PathLoads, PinTiedOffIsNotALoad) {
   std::string text = read_text(committed_path);
   for (const char *instance : {"flop_d1", "flop_d2", "flop_d3"}) text = without(text, instance);
-  PathNetlist netlist = read_path_netlist(replace(text, ".CLK(1'b0), .D(net)", ".CLK(net), .D(1'b0)"), "timed_path.v");
+  PathNetlist netlist =
+      read_path_netlist(replace(text, "flop_d0 (.CLK(1'b0), .D(net)", "flop_d0 (.CLK(net), .D(1'b0)"), "timed_path.v");
   std::string message = error_of([&] { require_every_pin(netlist, "net", library_pins, "timed_path.v"); });
   EXPECT_NE(message.find("DFFHQNx1_ASAP7_75t_R pin D"), std::string::npos) << message;
 }
