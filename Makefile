@@ -46,13 +46,14 @@ build/runs/%/corners: FORCE
 	@echo '$(CORNERS)' | cmp -s - $@ || echo '$(CORNERS)' > $@
 
 # a cell outside BUILD_CELLS keeps the records it has; a session with a failed point runs again
+# a session reruns only the points that build/cache lacks, so a rebuilt program that writes the same decks runs no ngspice
 define cell_rules
 build/runs/$(1)/records.json: $(if $(filter $(1),$(BUILD_CELLS)),build/runs/$(1)/corners build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/runs/$(1)/failed),FORCE),| build/netlist/$(1).sp $(PROGRAM))
-	$(PROGRAM) session $(1) --out build/runs/$(1) $(addprefix --corner ,$(CORNERS))
+	$(PROGRAM) session $(1) --out build/runs/$(1) --cache build/cache $(addprefix --corner ,$(CORNERS))
 
 # the history sweep runs at the kit's corners among those asked for
 build/sweep/$(1)/records.json: $(if $(filter $(1),$(BUILD_CELLS)),build/runs/$(1)/corners build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/sweep/$(1)/failed),FORCE),| build/netlist/$(1).sp $(PROGRAM))
-	$(PROGRAM) sweep $(1) --out build/sweep/$(1) $(addprefix --corner ,$(filter $(KIT_CORNERS),$(CORNERS)))
+	$(PROGRAM) sweep $(1) --out build/sweep/$(1) --cache build/cache $(addprefix --corner ,$(filter $(KIT_CORNERS),$(CORNERS)))
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 

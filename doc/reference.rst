@@ -8,14 +8,14 @@ Flow
 
 ``make liberty`` runs these steps for each cell. Every file under ``build/`` is generated.
 
-================  ==========================================  ===============================================
+================  ==========================================  ================================================================
 step              input                                       output
-================  ==========================================  ===============================================
+================  ==========================================  ================================================================
 netlist           the kit's ``.sp`` netlist of the flavour    ``build/netlist/CELL.sp``
-session           recipe ``cells/CELL.toml``, deck templates  ``build/runs/CELL/records.json``
+session           recipe ``cells/CELL.toml``, deck templates  ``build/runs/CELL/records.json``, ``build/cache/``
 liberty           records of one corner                       ``build/liberty/CORNER/CELL.lib``
 merge             every cell of one corner                    ``build/liberty/thrycap_CORNER.lib``
-================  ==========================================  ===============================================
+================  ==========================================  ================================================================
 
 ``make report`` writes ``reports/capacitance.md`` from the records, and ``make samples`` copies the typical corner's library to ``liberty/``.
 
@@ -112,6 +112,29 @@ capacitance               charge over swing                                     
 
 The level of each floating node before the edge is kept with the record. It is checked against the recipe's class at TT (``Recipes.FacingNodeOfEveryCaseAtTypical``) and not at every point, because the level that a history leaves depends on the point: at SS 0.55 V -40 C the p-stack node of DHLx1 stays at 0.90 of vdd after the latch closes on D high, where it is at 0.70 at TT. A node on the vss rail is low below 10 % of vdd and high above 20 %, one on the vdd rail high above 90 % and low below 80 %. The facing node is judged by its settled level after the step, so a short feedthrough bump of a clocked node (up to 22 % of the supply on the master node of DFFHQNx1 at CLK fall) does not fail a held case. A point that fails a check, or whose transient aborts or leaves a value missing, is run again with the retry set. A point that fails twice is recorded as failed with ngspice's words and never gets a value. Its cell is left out of that corner's library, whose file says so, and ``thrycap check`` fails, naming cell, pin, edge, case and corner.
 
+Cache
+-----
+
+Every point that passes is stored in ``build/cache/`` in a file of its own, named by the SHA-256 of the deck that would run the point alone (``DIGEST.json``, in the format of ``records.json``). A session looks up each of its points before it writes its deck, and the deck holds only the points that the cache lacks. A stored point returns its records as they were measured, with the count of transients that fed them. Each session under Make prints how many of its points came from the cache. ``make liberty`` passes ``--cache build/cache`` to every session and sweep. The direct benches, the timings of ``make report`` and the tests use no cache unless a test names one. CI starts from an empty ``build/``, so every landing simulates afresh.
+
+==============  ====================================================================================
+part of digest  contents
+==============  ====================================================================================
+deck            session deck and circuit deck of the point alone after template substitution, with
+                supply, temperature, options, stimulus and measurements
+files           contents of the OSDI file, the model file (or signoff's header), the netlist and
+                every file that they include by a path that exists
+point           process, supply, temperature and corner name
+option sets     the first and the retry set
+cases           pin, edge, case, history, state and checked nodes of every measure, and the header's
+                slew and delay thresholds
+ngspice         the line of ``ngspice -v`` that names the version, read once per session
+==============  ====================================================================================
+
+Each file enters the deck by its place in that list and never by its path, so neither the run folder nor the checkout changes the digest. A change of a recipe, a template, the kit's model or netlist, the point, an option set or ngspice misses. A change of the program that leaves every deck as it was hits, and a rebuilt ``thrycap`` reruns the sessions under Make without starting a transient. The code that turns ngspice's output into records is not part of the digest. A change there must raise ``entry_format`` in ``src/session/cache.cc``, or ``build/cache/`` must be removed.
+
+A point that fails is not stored, so that it runs again the next time. An entry is written beside its final name and then renamed, so a killed session leaves no partial entry. An entry that cannot be read, is not a list of records, or holds other cases, another point, a failed case or other thresholds stops the session with an error that names the file. It is never taken as a miss or as a value. ``make clean`` removes the cache with the rest of ``build/``.
+
 Liberty
 -------
 
@@ -172,6 +195,9 @@ Verification
    * - timed path
      - the kit's BUFx2 into every input pin of the library's cells, OpenSTA against ngspice for both edges, worst error at most 10 % of the ngspice delay
      - bench ``timed_path`` (``thrycap paths``), spec row ``timed_path``, stretch row ``timed_path_point``
+   * - cache
+     - a stored point returns its records, a changed model, netlist, recipe, template, point, option set or ngspice version misses, a garbled entry fails by name, and a rebuilt program under ``make liberty`` starts no transient
+     - ``CacheKey.*``, ``Cache.*``
    * - pending list
      - no accuracy gate stands on it
      - ``PendingList.*``, ``make pending``

@@ -26,7 +26,8 @@ namespace {
 const char *usage =
     "usage: thrycap netlist CELL OUT\n"
     "       thrycap session CELL --out DIR [--corner NAME]... [--point PROCESS:VDD:TEMP]... [--alone] [--netlist FILE]\n"
-    "       thrycap sweep CELL --out DIR [--corner NAME]... [--point PROCESS:VDD:TEMP]... [--netlist FILE]\n"
+    "                       [--cache DIR]\n"
+    "       thrycap sweep CELL --out DIR [--corner NAME]... [--point PROCESS:VDD:TEMP]... [--netlist FILE] [--cache DIR]\n"
     "       thrycap liberty CELL CORNER OUT\n"
     "       thrycap report OUT CELL...\n"
     "       thrycap check CELL...\n"
@@ -56,8 +57,8 @@ struct Command {
 
 const std::map<std::string, Command> commands = {
     {"netlist", {}},
-    {"session", {{"--corner", "--point", "--out", "--netlist"}, {"--alone"}}},
-    {"sweep", {{"--corner", "--point", "--out", "--netlist"}, {}}},
+    {"session", {{"--corner", "--point", "--out", "--netlist", "--cache"}, {"--alone"}}},
+    {"sweep", {{"--corner", "--point", "--out", "--netlist", "--cache"}, {}}},
     {"liberty", {}},
     {"report", {}},
     {"check", {}},
@@ -127,14 +128,22 @@ int run_cell(const Arguments &arguments, bool sweep) {
   // every session has a folder of its own, named by its caller
   if (arguments.all("--out").size() != 1) throw Error("give the run folder once with --out");
   if (arguments.all("--netlist").size() > 1) throw Error("give --netlist at most once");
+  if (arguments.all("--cache").size() > 1) throw Error("give --cache at most once");
   std::string out = arguments.all("--out").front();
   std::string netlist = arguments.all("--netlist").empty() ? netlist_path(name) : arguments.all("--netlist").front();
+  std::string cache = arguments.all("--cache").empty() ? "" : arguments.all("--cache").front();
+  if (!arguments.all("--cache").empty() && cache.empty()) throw Error("--cache needs a folder");
 
   SessionPlan plan = cell_plan(kit, name, netlist, points, out);
   plan.alone = arguments.flag("--alone");
+  plan.cache_dir = cache;
   if (sweep) plan = sweep_plan(plan);
-  auto records = run_session(plan);
+  SessionTally tally;
+  auto records = run_session(plan, &tally);
   write_records(out + "/records.json", records);
+  if (!plan.cache_dir.empty())
+    std::cerr << "thrycap " << (sweep ? "sweep " : "session ") << name << ": " << tally.cached << " of "
+              << tally.points << " points from " << plan.cache_dir << "\n";
 
   // Make runs a session again while this file is there
   std::string failed_path = out + "/failed";

@@ -13,6 +13,8 @@
 #include <sys/file.h>
 #include <unistd.h>
 
+#include "session/cache.h"
+#include "session/records.h"
 #include "util.h"
 
 namespace thrycap {
@@ -265,13 +267,7 @@ void check_point_labels(const std::map<int, PointOutput> &outputs, const std::ma
   }
 }
 
-namespace {
-
-struct Pass {
-  std::vector<std::vector<Record>> points;  // records of each point, in plan order
-};
-
-std::vector<std::string> includes_for(const SessionPlan &plan, const Point &point, bool alone) {
+std::vector<std::string> circuit_includes(const SessionPlan &plan, const Point &point, bool alone) {
   if (!plan.header.empty()) return {".include " + plan.header, ".include " + plan.netlist};
   auto model = plan.models.find(point.process);
   if (model == plan.models.end()) throw Error("no model file for process " + point.process);
@@ -280,6 +276,8 @@ std::vector<std::string> includes_for(const SessionPlan &plan, const Point &poin
   if (alone) lines.push_back(".temp " + format_number(point.temp, 10));
   return lines;
 }
+
+namespace {
 
 // one deck for the given points: a circuit per process loaded once with source, or one circuit a point
 std::vector<std::vector<Record>> run_pass(const SessionPlan &plan, const OptionSet &options,
@@ -290,7 +288,7 @@ std::vector<std::vector<Record>> run_pass(const SessionPlan &plan, const OptionS
   int index = 0;
 
   auto add_circuit = [&](const std::string &file, const Point &point, const std::string &label) {
-    CircuitDeck circuit{label, includes_for(plan, point, plan.alone), plan.ports};
+    CircuitDeck circuit{label, circuit_includes(plan, point, plan.alone), plan.ports};
     write_text(plan.run_dir + "/" + file, circuit_deck(plan.template_dir, plan.recipe, timeline, options, circuit));
     body << "source " << file << "\n";
   };
@@ -355,17 +353,38 @@ bool point_ok(const std::vector<Record> &records) {
 
 }  // namespace
 
-std::vector<Record> run_session(const SessionPlan &plan) {
+std::vector<Record> run_session(const SessionPlan &plan, SessionTally *tally) {
   if (plan.points.empty()) throw Error(plan.recipe.name + ": a session needs at least one point");
   std::filesystem::create_directories(plan.run_dir);
   FolderLock lock(plan.run_dir);
 
-  std::vector<size_t> all(plan.points.size());
-  for (size_t k = 0; k < all.size(); ++k) all[k] = k;
-  auto results = run_pass(plan, plan.first, all);
+  // stored points
+  std::vector<std::vector<Record>> results(plan.points.size());
+  std::vector<std::string> entries;
+  if (!plan.cache_dir.empty()) entries = cache_files(plan, ngspice_version(plan.run_dir));
+  std::vector<size_t> missed;
+  for (size_t k = 0; k < plan.points.size(); ++k) {
+    if (entries.empty()) {
+      missed.push_back(k);
+      continue;
+    }
+    std::error_code error;
+    bool stored = std::filesystem::exists(entries[k], error);
+    if (error) throw Error("cannot read cache entry " + entries[k] + ": " + error.message());
+    if (stored)
+      results[k] = read_cache_entry(entries[k], plan, plan.points[k]);
+    else
+      missed.push_back(k);
+  }
+  if (tally) *tally = {plan.points.size(), plan.points.size() - missed.size()};
+
+  if (!missed.empty()) {
+    auto ran = run_pass(plan, plan.first, missed);
+    for (size_t k : missed) results[k] = ran[k];
+  }
 
   std::vector<size_t> failed;
-  for (size_t k = 0; k < results.size(); ++k)
+  for (size_t k : missed)
     if (!point_ok(results[k])) failed.push_back(k);
 
   if (!failed.empty()) {
@@ -389,6 +408,11 @@ std::vector<Record> run_session(const SessionPlan &plan) {
           }
     }
   }
+
+  // a failed point is not stored, so that it runs again
+  if (!entries.empty())
+    for (size_t k : missed)
+      if (point_ok(results[k])) write_records(entries[k], results[k]);
 
   std::vector<Record> records;
   for (auto &point : results) records.insert(records.end(), point.begin(), point.end());

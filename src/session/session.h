@@ -22,14 +22,24 @@ struct SessionPlan {
   std::vector<Point> points;
   bool alone = false;  // every point in a deck of its own, with .temp and .param vdd
   std::string run_dir;
+  std::string cache_dir;  // records of each point by the digest of its deck run alone; empty for none
   std::string template_dir = "decks";
   OptionSet first = first_options();
   OptionSet retry = retry_options();
 };
 
+// points of a session and those of them that the cache held
+struct SessionTally {
+  size_t points = 0;
+  size_t cached = 0;
+};
+
 // every point of the plan, retried once with the second option set where it fails;
 // a point that fails twice is returned as failed records, never with a value
-std::vector<Record> run_session(const SessionPlan &plan);
+std::vector<Record> run_session(const SessionPlan &plan, SessionTally *tally = nullptr);
+
+// .param, .include and .temp lines of a point's circuit; alone: the circuit carries supply and temperature
+std::vector<std::string> circuit_includes(const SessionPlan &plan, const Point &point, bool alone);
 
 // the values that ngspice printed for each point, and its complaints
 struct PointOutput {

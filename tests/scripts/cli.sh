@@ -37,6 +37,10 @@ refuses "unknown process 'nokit'" session DHLx1 --out "$out" --point nokit:0.7:2
 refuses "nokit.sp" session DHLx1 --out "$out" --point ss:0.6:m40 --netlist "$scratch/nokit.sp"
 refuses "nokit.sp" session DHLx1 --out "$out" --point ss:0.6:-40 --netlist "$scratch/nokit.sp"
 refuses "nokit.sp" session DHLx1 --out "$out" --corner ss_0p60v_m40c --netlist "$scratch/nokit.sp"
+refuses "give --cache at most once" session DHLx1 --out "$out" --corner tt_0p70v_25c --cache "$scratch/a" --cache "$scratch/b"
+refuses "give --cache at most once" sweep DHLx1 --out "$out" --corner tt_0p70v_25c --cache "$scratch/a" --cache "$scratch/b"
+refuses "--cache needs a folder" session DHLx1 --out "$out" --corner tt_0p70v_25c --cache ""
+refuses "unknown option --cache" liberty DHLx1 tt_0p70v_25c "$scratch/x.lib" --cache "$scratch/a"
 
 [ "$failures" -eq 0 ] || { echo "$failures case(s) failed"; exit 1; }
 echo "every bad command line was refused"

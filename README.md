@@ -17,9 +17,9 @@ The other cells, the response models and the predicted corners are listed in `si
     make liberty     # builds the program, runs one ngspice session and one history sweep per cell, writes build/liberty/thrycap_CORNER.lib
     make check       # the tests: ctest, make liberty, signoff, then prints signoff/pending
 
-Both commands set themselves up from a clean checkout. `make report` regenerates `reports/capacitance.md`, and `make samples` copies the typical corner's library to `liberty/`, where it is committed and compared with every rebuild.
+Both commands set themselves up from a clean checkout. Every point that passes is kept in `build/cache/` under the digest of its deck, so a later `make liberty` simulates only the points whose deck, kit files or ngspice changed. `make report` regenerates `reports/capacitance.md`, and `make samples` copies the typical corner's library to `liberty/`, where it is committed and compared with every rebuild.
 
-The machine must have cmake, g++, Eigen, GoogleTest, Boost, nlohmann-json and toml++ (`.ci/run` installs them with apt-get), ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT/asap7` and OpenROAD-flow-scripts in `$FLOW_HOME`, whose ASAP7 platform holds the kit's Liberty and LEF.
+The machine must have cmake, g++, Eigen, GoogleTest, Boost, nlohmann-json, toml++ and OpenSSL's libcrypto (`.ci/run` installs them with apt-get), ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT/asap7` and OpenROAD-flow-scripts in `$FLOW_HOME`, whose ASAP7 platform holds the kit's Liberty and LEF.
 
 ## Sign-off
 
