@@ -34,7 +34,7 @@ First review
      - A training point that aborts twice dropped its cell from every library and ended CI open.
      - high
      - A failed point is recorded without a value, fails ``thrycap check`` and every figure that it feeds, and is never a pending omission.
-     - The records and check code are covered by ``unit_records.cc``. The test that plants an aborted SS -40 C transient is not built yet (the remaining cells).
+     - The records and check code are covered by ``unit_records.cc``. ``Failures.AbortedPointFailsTheCheck`` applies ``tests/faults/session_abort_ss_m40.patch`` to a copy, whose transients at SS and -40 C stop after 1 ps, runs DHLx1 at tt_0p70v_25c and SS 0.55 V -40 C, and requires ``thrycap check`` to fail naming the cell, pin, edge, case and point of every failed case and no other, with no figure.
    * - R5
      - With the default ``chgtol`` of 1e-14 C the step control accepts charge errors of the size of the result (about 3e-16 C).
      - high
