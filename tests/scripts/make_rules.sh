@@ -46,8 +46,13 @@ expect() {
   fi
 }
 
+# every cell of the Makefile, and all of their sessions and sweeps
+cells=$(sed -n 's/^CELLS := //p' "$scratch/Makefile")
+[ -n "$cells" ] || { echo "FAIL: the Makefile names no CELLS"; exit 1; }
+every=$(for cell in $cells; do echo "session $cell"; echo "sweep $cell"; done | sort | tr '\n' ' ' | sed 's/ $//')
+
 sleep 1
-expect "first build" "session DFFHQNx1 session DHLx1 sweep DFFHQNx1 sweep DHLx1" "$(sessions_of)"
+expect "first build" "$every" "$(sessions_of)"
 expect "nothing changed" "" "$(sessions_of)"
 
 rm "$scratch/build/runs/DHLx1/records.json"
@@ -65,7 +70,7 @@ touch "$scratch/tests/unit_example.cc"
 expect "a test source edited" "" "$(sessions_of)"
 
 touch "$scratch/kit/header.lib"
-expect "the kit header changed" "session DFFHQNx1 session DHLx1 sweep DFFHQNx1 sweep DHLx1" "$(sessions_of)"
+expect "the kit header changed" "$every" "$(sessions_of)"
 
 sleep 1
 touch "$scratch/kit/cells.lef"
