@@ -87,8 +87,8 @@ Second review
      - The surrogate is to add the rows ``heldout`` (at most 1.0) and ``budget`` (at most 30) to ``signoff/thrycap.toml``. It stands in ``signoff/pending``.
    * - S3
      - DLLx1, ICGx1, SDFHx1 and DFFASRHQNx1 have no direct row, so a wrong netlist or recipe on them could ship.
-     - not built yet
-     - Each of these cells is to come with its ``direct_CELL`` bench and spec row in ``signoff/thrycap.toml``. The rows of the four cells in ``signoff/pending`` say so.
+     - partly fixed
+     - DLLx1 has its ``direct_dllx1`` bench and spec row in ``signoff/thrycap.toml``. ICGx1, SDFHx1 and DFFASRHQNx1 are not in the library, and their rows in ``signoff/pending`` say why.
    * - S4
      - No gate times a path, so the libraries are never shown to give the right delays.
      - fixed
