@@ -133,8 +133,8 @@ Timeline make_timeline(const Recipe &recipe, const Thresholds &thresholds, doubl
         measure.levels["vdd"] = 1;
         for (const auto &[pin, value] : level) measure.levels[lower(pin)] = value;
 
-        // the idle that this case follows must have let its stage's floating nodes come to rest
-        // a stage that conducts through the idle has no floating node, so its facing node is watched
+        // the idle before this case is watched on its stage's floating nodes, or on its facing node where
+        // the stage conducts through the idle and none floats
         if (state == State::settled) {
           const Step &idle = steps[idle_step];
           if (idle.kase != Case::switching) measure.idle_nodes = recipe.floating_nodes(idle.pin, edges[idle_step]);
