@@ -24,7 +24,7 @@ First review
      - ICGx1 ENA drives a NOR2 with SE, whose output switches on every ENA edge while SE is low, so the held case holds nothing.
      - medium
      - ENA is held with SE high and switched with SE low, and SE the other way round.
-     - Not built yet (the remaining cells, ICGx1).
+     - ``Recipes.FacingNodeOfEveryCaseAtTypical`` on every ICGx1 case at TT (ENA and SE each switching with the other enable low and held with it high), and ``Histories.ClockGateEnableHeldWithScanLowFails``: an ENA edge with SE low, measured as held, fails the facing-node check.
    * - R3
      - A scalar ``alter`` of the supply leaves a PWL supply at the deck's level, so a point runs at another supply than it is filed at.
      - high

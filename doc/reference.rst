@@ -66,6 +66,11 @@ DLLx1       D             storage node (8)     input stack nodes (nets 10, 13)  
 DLLx1       CLK fall      storage node (8)     input stack nodes (nets 10, 13)     node 8 rising or falling, or kept after
                                                                                    each stack level
 DLLx1       CLK rise      storage node (8)     none                                one case, with D low and with D high
+ICGx1       ENA, SE       NOR output (net 5)   NOR p-stack node (net 18), falls    switching with the other enable low, held
+                                                                                   with it high, latch open or closed
+ICGx1       CLK rise      NAND output (10)     NAND stack nodes (nets 16, 17)      GCLK toggles when enabled, or stays low
+ICGx1       CLK fall      storage node (9)     latch stack nodes (nets 12, 13)     the latch opens on a new enable either
+                                                                                   way, or on the same after each level
 ==========  ============  ===================  ==================================  ========================================
 
 The stack node between the D-gated and the clock-gated device of a clocked inverter floats while its stage is off. It keeps the level that the stage last left on it: near vdd less a threshold when the stage closed on D low, and slightly below 0 V after a D fall while closed, which takes 15 to 19 % off D rise held. The stored value plays no part, and no history keeps a latch closed across a clock pulse, because every opening rewrites both stack nodes. The recipes declare the switching direction that the storage node cannot take while its stage is transparent (it is the inverse of D) as unreachable.
@@ -88,6 +93,8 @@ The measured charge is about 3e-16 C, far below ngspice's default ``chgtol`` of 
 
 Settled state
 -------------
+
+The retry set uses ngspice's default matrix solver, because KLU has stopped with a timestep too small in long idles of ICGx1 at FF 0.85 V -40 C where the same deck without it runs to the end.
 
 Every case is also measured after an idle before its edge, in the settle section, once for each static state of the cell. Leakage moves a floating stack node during the idle, so the value after it can differ from every short history. The section is replayed with idles of 1 ns, 100 ns and 10 us, and a case has settled at the first idle over whose last half the watched nodes move less than 1 mV, or whose value agrees within 0.25 % with the value after the idle a hundred times longer. The watched nodes are the floating nodes of the stage that faces the step after the idle. A stage that conducts through the idle (the switching cases) has none, so its facing node is watched. A case that has not settled after 10 us fails the point, naming cell, pin, case, history and corner.
 

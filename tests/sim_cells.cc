@@ -9,7 +9,7 @@ using namespace thrycap::testing;
 
 namespace {
 
-const std::vector<std::string> cells = {"DFFHQNx1", "DHLx1", "DLLx1"};
+const std::vector<std::string> cells = {"DFFHQNx1", "DHLx1", "DLLx1", "ICGx1"};
 
 void expect_all_agree(const std::vector<Record> &records, const std::vector<Record> &other, double share,
                       const std::string &what) {

@@ -105,8 +105,29 @@ TEST_P(HistorySweep, WrittenRangeSpansEverySequence) {
 }
 
 INSTANTIATE_TEST_SUITE_P(KitCorners, HistorySweep,
-                         ::testing::Combine(::testing::Values("DFFHQNx1", "DHLx1", "DLLx1"),
+                         ::testing::Combine(::testing::Values("DFFHQNx1", "DHLx1", "DLLx1", "ICGx1"),
                                             ::testing::Values("tt_0p70v_25c", "ff_0p77v_0c", "ss_0p63v_100c")),
                          [](const auto &info) {
                            return std::get<0>(info.param) + "_" + std::get<1>(info.param);
                          });
+
+// ICGx1 ENA with SE low moves the NOR output, so measured as held it must fail the facing-node check
+TEST(Histories, ClockGateEnableHeldWithScanLowFails) {
+  Kit kit = asap7_kit();
+  auto plan = cell_session(kit, "ICGx1", {{"tt", 0.7, 25, ""}}, run_folder("histories_gate"));
+  auto forced = std::find_if(plan.recipe.steps.begin(), plan.recipe.steps.end(), [](const Step &step) {
+    return step.pin == "ENA" && step.kase == Case::switching && step.history == "transparent, SE low";
+  });
+  ASSERT_NE(forced, plan.recipe.steps.end());
+  forced->kase = Case::held;
+  forced->moves.reset();
+  plan.recipe.settle.clear();
+  auto records = run_session(plan);
+
+  auto failed = failures(records);
+  auto forced_line = std::find_if(failed.begin(), failed.end(), [](const std::string &line) {
+    return line.find("ICGx1 ENA ") == 0 && line.find(" held (transparent, SE low, short)") != std::string::npos;
+  });
+  ASSERT_NE(forced_line, failed.end());
+  EXPECT_NE(forced_line->find("not under 10 %"), std::string::npos) << *forced_line;
+}

@@ -467,3 +467,50 @@ TEST(LibertyWriter, ZeroAndMissingFunctionThrow) {
       error_of([&] { write_library("thrycap_tt", tt_corner(), kit_thresholds(), {bare}); });
   EXPECT_NE(message.find("pin Q"), std::string::npos) << message;
 }
+
+// the clock gate: a statetable, an internal state pin, a state_function output and the clock-gating attributes
+TEST(LibertyWriter, ClockGateAttributes) {
+  Recipe gate;
+  gate.name = "ICGx1";
+  gate.cell = "ICGx1_ASAP7_75t_R";
+  gate.inputs = {"CLK", "ENA", "SE"};
+  gate.outputs = {"GCLK"};
+  gate.clocks = {"CLK"};
+  gate.group = "statetable";
+  gate.variables = {"CLK ENA SE", "IQ"};
+  gate.group_attributes = {{"table", "L L L : - : L, L H - : - : H, L - H : - : H, H - - : - : N"}};
+  gate.state_functions = {{"GCLK", "CLK & IQ"}};
+  gate.internal = {"IQ"};
+  gate.cell_attributes = {{"clock_gating_integrated_cell", "latch_posedge_precontrol"}};
+  gate.pin_attributes = {{"CLK", {{"clock_gate_clock_pin", "true"}}},
+                         {"ENA", {{"clock_gate_enable_pin", "true"}}},
+                         {"SE", {{"clock_gate_test_pin", "true"}}},
+                         {"GCLK", {{"clock_gate_out_pin", "true"}}}};
+  LibraryCell cell{&gate, 0.2916,
+                   {figures("CLK", 0.40, 0.52, 0.41, 0.47), figures("ENA", 0.2, 0.3, 0.2, 0.3),
+                    figures("SE", 0.2, 0.3, 0.2, 0.3)}};
+  LibertyGroup library = parse_liberty(write_library("thrycap_tt", tt_corner(), kit_thresholds(), {cell}), "written.lib");
+  const LibertyGroup *written = library.child("cell", "ICGx1_ASAP7_75t_R");
+  ASSERT_NE(written, nullptr);
+  EXPECT_EQ(*written->attribute("clock_gating_integrated_cell"), "latch_posedge_precontrol");
+  const LibertyGroup *table = written->child("statetable", "CLK ENA SE");
+  ASSERT_NE(table, nullptr);
+  EXPECT_EQ(table->args, (std::vector<std::string>{"CLK ENA SE", "IQ"}));
+  EXPECT_EQ(*table->attribute("table"), "L L L : - : L, L H - : - : H, L - H : - : H, H - - : - : N");
+  EXPECT_EQ(*written->child("pin", "IQ")->attribute("direction"), "internal");
+  EXPECT_EQ(*written->child("pin", "IQ")->attribute("internal_node"), "IQ");
+  const LibertyGroup *out = written->child("pin", "GCLK");
+  EXPECT_EQ(*out->attribute("state_function"), "CLK & IQ");
+  EXPECT_EQ(out->attribute("function"), nullptr);
+  EXPECT_EQ(*out->attribute("clock_gate_out_pin"), "true");
+  EXPECT_EQ(*written->child("pin", "CLK")->attribute("clock_gate_clock_pin"), "true");
+  EXPECT_EQ(*written->child("pin", "ENA")->attribute("clock_gate_enable_pin"), "true");
+  EXPECT_EQ(*written->child("pin", "SE")->attribute("clock_gate_test_pin"), "true");
+
+  // an output with both a function and a state_function, or neither, is refused
+  gate.functions = {{"GCLK", "CLK"}};
+  EXPECT_THROW(write_library("thrycap_tt", tt_corner(), kit_thresholds(), {cell}), Error);
+  gate.functions.clear();
+  gate.state_functions.clear();
+  EXPECT_THROW(write_library("thrycap_tt", tt_corner(), kit_thresholds(), {cell}), Error);
+}

@@ -68,7 +68,8 @@ std::string without(const std::string &text, const std::string &instance) {
 }
 
 const std::map<std::string, std::vector<std::string>> library_pins = {
-    {"DFFHQNx1_ASAP7_75t_R", {"CLK", "D"}}, {"DHLx1_ASAP7_75t_R", {"CLK", "D"}}, {"DLLx1_ASAP7_75t_R", {"CLK", "D"}}};
+    {"DFFHQNx1_ASAP7_75t_R", {"CLK", "D"}}, {"DHLx1_ASAP7_75t_R", {"CLK", "D"}}, {"DLLx1_ASAP7_75t_R", {"CLK", "D"}},
+    {"ICGx1_ASAP7_75t_R", {"CLK", "ENA", "SE"}}};
 
 PathEdge edge_of(Edge edge, double sta_ps, double spice_ps, double plain_ps) {
   PathEdge result;
@@ -263,7 +264,7 @@ TEST(PathNetlist, CommittedCaseHasFourLoadsOfEveryPin) {
   for (const auto &instance : netlist.instances)
     for (const auto &[pin, net] : instance.pins)
       if (net == "net" && instance.name != "driver") ++loads;
-  EXPECT_EQ(loads, 24);
+  EXPECT_EQ(loads, 36);
 }
 
 TEST(PathNetlist, GarbledOrIncompleteFails) {
@@ -283,7 +284,8 @@ TEST(PathNetlist, GarbledOrIncompleteFails) {
 
 TEST(LibraryCells, ReadsTheSignoffConfiguration) {
   EXPECT_EQ(library_cells(read_text("signoff/thrycap.toml"), "signoff/thrycap.toml"),
-            (std::vector<std::string>{"DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"}));
+            (std::vector<std::string>{"DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R",
+                                      "ICGx1_ASAP7_75t_R"}));
 }
 
 TEST(LibraryCells, MissingOrGarbledListFails) {

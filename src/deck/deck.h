@@ -21,6 +21,7 @@ struct OptionSet {
   double chgtol = 0;
   int ramp_segments = 0;  // knots inside each ramp, so the step there is at most ramp / segments
   double max_step_ps = 0; // largest step of the transient, which sets the cost of an idle
+  bool klu = true;        // KLU as the matrix solver
   std::string options() const;
 };
 

@@ -271,9 +271,24 @@ Recipe read_recipe(const std::string &path) {
     recipe.variables = list_of(root["liberty"]["variables"], path + ": liberty.variables");
     if (recipe.variables.size() != 2) throw Error(path + ": liberty.variables must name two variables");
     recipe.group_attributes = strings_of(root["liberty"]["attributes"], path + ": liberty.attributes");
-    recipe.functions = strings_of(root["liberty"]["functions"], path + ": liberty.functions");
+    if (root["liberty"]["functions"])
+      recipe.functions = strings_of(root["liberty"]["functions"], path + ": liberty.functions");
+    if (root["liberty"]["state_functions"])
+      recipe.state_functions = strings_of(root["liberty"]["state_functions"], path + ": liberty.state_functions");
+    if (root["liberty"]["internal"]) recipe.internal = list_of(root["liberty"]["internal"], path + ": liberty.internal");
+    if (root["liberty"]["cell_attributes"])
+      recipe.cell_attributes = strings_of(root["liberty"]["cell_attributes"], path + ": liberty.cell_attributes");
+    if (const toml::table *pins = root["liberty"]["pin_attributes"].as_table())
+      for (const auto &[pin, attributes] : *pins) {
+        std::string name(pin.str());
+        if (!contains(recipe.inputs, name) && !contains(recipe.outputs, name))
+          throw Error(path + ": liberty.pin_attributes names " + name + ", which is not a pin");
+        recipe.pin_attributes[name] =
+            strings_of(root["liberty"]["pin_attributes"][pin.str()], path + ": liberty.pin_attributes." + name);
+      }
     for (const auto &output : recipe.outputs)
-      if (!recipe.functions.count(output)) throw Error(path + ": output " + output + " has no function");
+      if (recipe.functions.count(output) + recipe.state_functions.count(output) != 1)
+        throw Error(path + ": output " + output + " needs exactly one of function and state_function");
   }
 
   const toml::table *facing = root["facing"].as_table();

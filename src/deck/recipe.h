@@ -63,7 +63,11 @@ struct Recipe {
   std::string group;
   std::vector<std::string> variables;
   std::map<std::string, std::string> group_attributes;
-  std::map<std::string, std::string> functions;  // output pin -> function
+  std::map<std::string, std::string> functions;        // output pin -> function
+  std::map<std::string, std::string> state_functions;  // output pin -> state_function, for a statetable
+  std::vector<std::string> internal;                   // internal pins that name a state variable
+  std::map<std::string, std::string> cell_attributes;  // such as clock_gating_integrated_cell
+  std::map<std::string, std::map<std::string, std::string>> pin_attributes;  // such as clock_gate_enable_pin
 
   // node inside the cell that faces each pin on each edge, and the stack nodes of its stage that float
   std::map<std::string, std::map<Edge, std::string>> facing;

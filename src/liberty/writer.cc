@@ -4,6 +4,7 @@
 #include <cctype>
 #include <cmath>
 #include <set>
+#include <regex>
 #include <sstream>
 
 #include "util.h"
@@ -83,9 +84,12 @@ void check_cell(const LibraryCell &cell) {
     check_name(pin, where + " output pin");
     if (!seen.insert(pin).second) throw Error(where + " pin " + pin + ": listed twice");
     auto function = recipe.functions.find(pin);
-    if (function == recipe.functions.end() || trim(function->second).empty())
-      throw Error(where + " pin " + pin + ": no function");
-    check_string(function->second, where + " pin " + pin + " function");
+    auto state_function = recipe.state_functions.find(pin);
+    bool has_function = function != recipe.functions.end() && !trim(function->second).empty();
+    bool has_state_function = state_function != recipe.state_functions.end() && !trim(state_function->second).empty();
+    if (has_function == has_state_function)
+      throw Error(where + " pin " + pin + ": needs exactly one of function and state_function");
+    check_string(has_function ? function->second : state_function->second, where + " pin " + pin + " function");
   }
   for (const auto &clock : recipe.clocks)
     if (std::find(recipe.inputs.begin(), recipe.inputs.end(), clock) == recipe.inputs.end())
@@ -106,6 +110,18 @@ void check_cell(const LibraryCell &cell) {
     check_name(key, where + " " + recipe.group + " attribute");
     check_string(value, where + " " + recipe.group + " attribute " + key);
   }
+}
+
+// a bare word or number as it stands, anything else as a string
+std::string attribute_value(const std::string &value) {
+  static const std::regex bare(R"(^[A-Za-z0-9_.]+$)");
+  return std::regex_match(value, bare) ? value : "\"" + value + "\"";
+}
+
+void write_pin_attributes(std::ostringstream &out, const Recipe &recipe, const std::string &pin) {
+  auto found = recipe.pin_attributes.find(pin);
+  if (found == recipe.pin_attributes.end()) return;
+  for (const auto &[key, value] : found->second) out << "      " << key << " : " << attribute_value(value) << ";\n";
 }
 
 void write_pg_pins(std::ostringstream &out) {
@@ -134,13 +150,23 @@ void write_cell(std::ostringstream &out, const LibraryCell &cell) {
 
   out << "  cell (" << recipe.cell << ") {\n";
   out << "    area : " << number(cell.area) << ";\n";
+  for (const auto &[key, value] : recipe.cell_attributes) out << "    " << key << " : " << attribute_value(value) << ";\n";
   write_pg_pins(out);
   write_state_group(out, recipe);
 
-  for (const auto &pin : recipe.outputs) {
+  for (const auto &pin : recipe.internal)
     out << "    pin (" << pin << ") {\n"
-        << "      direction : output;\n"
-        << "      function : \"" << recipe.functions.at(pin) << "\";\n"
+        << "      direction : internal;\n"
+        << "      internal_node : \"" << pin << "\";\n"
+        << "    }\n";
+
+  for (const auto &pin : recipe.outputs) {
+    bool state = recipe.state_functions.count(pin) > 0;
+    out << "    pin (" << pin << ") {\n"
+        << "      direction : output;\n";
+    write_pin_attributes(out, recipe, pin);
+    out << "      " << (state ? "state_function" : "function") << " : \""
+        << (state ? recipe.state_functions.at(pin) : recipe.functions.at(pin)) << "\";\n"
         << "      related_power_pin : VDD;\n"
         << "      related_ground_pin : VSS;\n"
         << "    }\n";
@@ -152,6 +178,7 @@ void write_cell(std::ostringstream &out, const LibraryCell &cell) {
     out << "    pin (" << pin << ") {\n"
         << "      direction : input;\n";
     if (clock) out << "      clock : true;\n";
+    write_pin_attributes(out, recipe, pin);
     out << "      related_power_pin : VDD;\n"
         << "      related_ground_pin : VSS;\n"
         << "      capacitance : " << number(figures.capacitance()) << ";\n"

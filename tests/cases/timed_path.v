@@ -36,6 +36,24 @@ module timed_path (in, data);
   DLLx1_ASAP7_75t_R low_d2 (.CLK(1'b0), .D(net), .Q());
   DLLx1_ASAP7_75t_R low_d3 (.CLK(1'b0), .D(net), .Q());
 
+  // clock gate clock, enabled by ENA: GCLK follows on each rise, the switching case, and the latch reopens
+  // on its own enable on each fall, a held case 2 % below the one written at tt
+  ICGx1_ASAP7_75t_R gate_clk0 (.CLK(net), .ENA(1'b1), .SE(1'b0), .GCLK());
+  ICGx1_ASAP7_75t_R gate_clk1 (.CLK(net), .ENA(1'b1), .SE(1'b0), .GCLK());
+  ICGx1_ASAP7_75t_R gate_clk2 (.CLK(net), .ENA(1'b1), .SE(1'b0), .GCLK());
+  ICGx1_ASAP7_75t_R gate_clk3 (.CLK(net), .ENA(1'b1), .SE(1'b0), .GCLK());
+
+  // clock gate enables, switching on both edges: the other enable low lets the NOR follow, and CLK high
+  // keeps the latch closed, as in the largest case at tt
+  ICGx1_ASAP7_75t_R gate_ena0 (.CLK(1'b1), .ENA(net), .SE(1'b0), .GCLK());
+  ICGx1_ASAP7_75t_R gate_ena1 (.CLK(1'b1), .ENA(net), .SE(1'b0), .GCLK());
+  ICGx1_ASAP7_75t_R gate_ena2 (.CLK(1'b1), .ENA(net), .SE(1'b0), .GCLK());
+  ICGx1_ASAP7_75t_R gate_ena3 (.CLK(1'b1), .ENA(net), .SE(1'b0), .GCLK());
+  ICGx1_ASAP7_75t_R gate_se0 (.CLK(1'b1), .ENA(1'b0), .SE(net), .GCLK());
+  ICGx1_ASAP7_75t_R gate_se1 (.CLK(1'b1), .ENA(1'b0), .SE(net), .GCLK());
+  ICGx1_ASAP7_75t_R gate_se2 (.CLK(1'b1), .ENA(1'b0), .SE(net), .GCLK());
+  ICGx1_ASAP7_75t_R gate_se3 (.CLK(1'b1), .ENA(1'b0), .SE(net), .GCLK());
+
   // flop data, switching on both edges at every corner: CLK low keeps the
   // master transparent
   DFFHQNx1_ASAP7_75t_R flop_d0 (.CLK(1'b0), .D(net), .QN());
