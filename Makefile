@@ -5,7 +5,7 @@ SHELL := bash
 .NOTINTERMEDIATE:
 
 # longest session first, so that make -j starts it first
-CELLS := ICGx1 DLLx1 DFFHQNx1 DHLx1
+CELLS := DLLx1 DFFHQNx1 DHLx1
 KIT_CORNERS := tt_0p70v_25c ff_0p77v_0c ss_0p63v_100c
 CORNERS ?= $(KIT_CORNERS)
 # a fault build remakes only these

@@ -28,31 +28,41 @@ std::string replace(std::string text, const std::string &from, const std::string
 }
 
 const std::string sta_text =
-    "timed_path loads 16\n"
-    "timed_path rise 41.259026\n"
-    "timed_path fall 41.694942\n"
+    "timed_path net_dffhqnx1 loads 8\n"
+    "timed_path net_dffhqnx1 rise 41.259026\n"
+    "timed_path net_dffhqnx1 fall 41.694942\n"
+    "timed_path net_dhlx1 loads 8\n"
+    "timed_path net_dhlx1 rise 40.5\n"
+    "timed_path net_dhlx1 fall 39.75\n"
     "timed_path end\n";
 
 const std::string spice_text =
     "Note: No compatibility mode selected!\n"
     "Circuit: * thrycap timed path tt_0p70v_25c cells\n"
     " Reference value :  1.07500e-11\n"
-    "timed_path cells rise 3.84115E-11\n"
-    "timed_path cells fall 3.92655E-11\n"
-    "timed_path plain rise 4.18945E-11\n"
-    "timed_path plain fall 4.17222E-11\n"
+    "timed_path cells net_dffhqnx1 rise 3.84115E-11\n"
+    "timed_path cells net_dffhqnx1 fall 3.92655E-11\n"
+    "timed_path cells net_dhlx1 rise 3.7E-11\n"
+    "timed_path cells net_dhlx1 fall 3.6E-11\n"
+    "timed_path plain net_dffhqnx1 rise 4.18945E-11\n"
+    "timed_path plain net_dhlx1 rise 4.0E-11\n"
+    "timed_path plain net_dffhqnx1 fall 4.17222E-11\n"
+    "timed_path plain net_dhlx1 fall 3.9E-11\n"
     "timed_path end\n"
     "ngspice-45 done\n"
     "unrecognized parameter (version) - ignored\n";
 
 const std::string verilog_text = R"(module timed_path (in);
   input in;
-  wire net;
+  wire net_flop, net_latch;
 
-  BUFx2_ASAP7_75t_R driver (.A(in), .Y(net));
+  BUFx2_ASAP7_75t_R driver_flop (.A(in), .Y(net_flop));
+  BUFx2_ASAP7_75t_R driver_latch (.A(in), .Y(net_latch));
   // loads
-  DFFHQNx1_ASAP7_75t_R flop (.CLK(net), .D(1'b0), .QN());
-  DHLx1_ASAP7_75t_R latch (.CLK(1'b1), .D(net), .Q());
+  DFFHQNx1_ASAP7_75t_R flop_clk (.CLK(net_flop), .D(1'b0), .QN());
+  DFFHQNx1_ASAP7_75t_R flop_d (.CLK(1'b0), .D(net_flop), .QN());
+  DHLx1_ASAP7_75t_R latch_clk (.CLK(net_latch), .D(1'b0), .Q());
+  DHLx1_ASAP7_75t_R latch_d (.CLK(1'b1), .D(net_latch), .Q());
 endmodule
 )";
 
@@ -68,8 +78,10 @@ std::string without(const std::string &text, const std::string &instance) {
 }
 
 const std::map<std::string, std::vector<std::string>> library_pins = {
-    {"DFFHQNx1_ASAP7_75t_R", {"CLK", "D"}}, {"DHLx1_ASAP7_75t_R", {"CLK", "D"}}, {"DLLx1_ASAP7_75t_R", {"CLK", "D"}},
-    {"ICGx1_ASAP7_75t_R", {"CLK", "ENA", "SE"}}};
+    {"DFFHQNx1_ASAP7_75t_R", {"CLK", "D"}}, {"DHLx1_ASAP7_75t_R", {"CLK", "D"}}, {"DLLx1_ASAP7_75t_R", {"CLK", "D"}}};
+
+const std::map<std::string, std::vector<std::string>> small_pins = {{"DFFHQNx1_ASAP7_75t_R", {"CLK", "D"}},
+                                                                     {"DHLx1_ASAP7_75t_R", {"CLK", "D"}}};
 
 PathEdge edge_of(Edge edge, double sta_ps, double spice_ps, double plain_ps) {
   PathEdge result;
@@ -84,38 +96,42 @@ PathEdge edge_of(Edge edge, double sta_ps, double spice_ps, double plain_ps) {
 
 // OpenSTA output
 
-TEST(StaOutput, ReadsEveryLine) {
-  StaDelays delays = parse_sta_output(sta_text);
-  EXPECT_EQ(delays.loads, 16);
-  EXPECT_DOUBLE_EQ(delays.rise_ps, 41.259026);
-  EXPECT_DOUBLE_EQ(delays.fall_ps, 41.694942);
+TEST(StaOutput, ReadsEveryNet) {
+  auto nets = parse_sta_output(sta_text);
+  ASSERT_EQ(nets.size(), 2u);
+  EXPECT_EQ(nets.at("net_dffhqnx1").loads, 8);
+  EXPECT_DOUBLE_EQ(nets.at("net_dffhqnx1").rise_ps, 41.259026);
+  EXPECT_DOUBLE_EQ(nets.at("net_dffhqnx1").fall_ps, 41.694942);
+  EXPECT_DOUBLE_EQ(nets.at("net_dhlx1").rise_ps, 40.5);
+  EXPECT_DOUBLE_EQ(nets.at("net_dhlx1").fall_ps, 39.75);
 }
 
 TEST(StaOutput, GarbledDelayFails) {
   EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "41.259026", "41.25x")); }), "");
   EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "41.694942", "nan")); }), "");
-  EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "timed_path rise 41.259026", "timed_path rise")); }), "");
-  EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "timed_path rise", "timed_path rize")); }), "");
-  EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "loads 16", "loads 1x")); }), "");
+  EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "rise 41.259026", "rise")); }), "");
+  EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "net_dffhqnx1 rise", "net_dffhqnx1 rize")); }), "");
+  EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "loads 8", "loads 1x")); }), "");
 }
 
 TEST(StaOutput, MissingLineFails) {
-  EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "timed_path rise 41.259026\n", "")); }), "");
-  EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "timed_path fall 41.694942\n", "")); }), "");
-  EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "timed_path loads 16\n", "")); }), "");
+  EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "timed_path net_dffhqnx1 rise 41.259026\n", "")); }), "");
+  EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "timed_path net_dhlx1 fall 39.75\n", "")); }), "");
+  EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "timed_path net_dhlx1 loads 8\n", "")); }), "");
   EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "timed_path end\n", "")); }), "");
+  EXPECT_NE(error_of([] { parse_sta_output("timed_path end\n"); }), "");
   EXPECT_NE(error_of([] { parse_sta_output(""); }), "");
 }
 
 TEST(StaOutput, ForeignOrRepeatedLineFails) {
   EXPECT_NE(error_of([] { parse_sta_output("Warning: timed_path.v line 5, module BUFx2 not found.\n" + sta_text); }),
             "");
-  EXPECT_NE(error_of([] { parse_sta_output(sta_text + "timed_path rise 40\n"); }), "");
-  EXPECT_NE(error_of([] { parse_sta_output("timed_path rise 40\n" + sta_text); }), "");
+  EXPECT_NE(error_of([] { parse_sta_output(sta_text + "timed_path net_dhlx1 rise 40\n"); }), "");
+  EXPECT_NE(error_of([] { parse_sta_output("timed_path net_dhlx1 rise 40\n" + sta_text); }), "");
 }
 
 TEST(StaOutput, NoLoadOrNoDelayFails) {
-  EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "loads 16", "loads 0")); }), "");
+  EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "net_dhlx1 loads 8", "net_dhlx1 loads 0")); }), "");
   EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "41.694942", "0")); }), "");
   EXPECT_NE(error_of([] { parse_sta_output(replace(sta_text, "41.694942", "-41.694942")); }), "");
 }
@@ -123,28 +139,39 @@ TEST(StaOutput, NoLoadOrNoDelayFails) {
 // ngspice output
 
 TEST(SpiceOutput, ReadsDelaysInPicoseconds) {
-  SpiceDelays delays = parse_spice_output(spice_text);
-  EXPECT_NEAR(delays.cells_rise_ps, 38.4115, 1e-9);
-  EXPECT_NEAR(delays.cells_fall_ps, 39.2655, 1e-9);
-  EXPECT_NEAR(delays.plain_rise_ps, 41.8945, 1e-9);
-  EXPECT_NEAR(delays.plain_fall_ps, 41.7222, 1e-9);
+  auto nets = parse_spice_output(spice_text);
+  ASSERT_EQ(nets.size(), 2u);
+  const SpiceDelays &flop = nets.at("net_dffhqnx1");
+  EXPECT_NEAR(flop.cells_rise_ps, 38.4115, 1e-9);
+  EXPECT_NEAR(flop.cells_fall_ps, 39.2655, 1e-9);
+  EXPECT_NEAR(flop.plain_rise_ps, 41.8945, 1e-9);
+  EXPECT_NEAR(flop.plain_fall_ps, 41.7222, 1e-9);
+  EXPECT_NEAR(nets.at("net_dhlx1").cells_fall_ps, 36, 1e-9);
+  EXPECT_NEAR(nets.at("net_dhlx1").plain_rise_ps, 40, 1e-9);
 }
 
 TEST(SpiceOutput, FailedMeasureFails) {
   // a failed meas leaves the echo without its value
-  std::string failed = replace(spice_text, "timed_path cells fall 3.92655E-11", "timed_path cells fall");
+  std::string failed = replace(spice_text, "net_dffhqnx1 fall 3.92655E-11", "net_dffhqnx1 fall");
   EXPECT_NE(error_of([&] { parse_spice_output(failed); }), "");
-  EXPECT_NE(error_of([] { parse_spice_output(spice_text + "Error: &cells_fall: no such variable.\n"); }), "");
+  EXPECT_NE(error_of([] { parse_spice_output(spice_text + "Error: &cells_net_dhlx1_fall: no such variable.\n"); }),
+            "");
   EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "3.84115E-11", "3.84115E-1x")); }), "");
-  EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "cells rise", "cells rize")); }), "");
+  EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "cells net_dhlx1 rise", "cells net_dhlx1 rize")); }),
+            "");
   EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "3.92655E-11", "3.92655E-11 ps")); }), "");
 }
 
 TEST(SpiceOutput, MissingLineFails) {
-  EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "timed_path cells rise 3.84115E-11\n", "")); }), "");
-  EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "timed_path cells fall 3.92655E-11\n", "")); }), "");
-  EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "timed_path plain fall 4.17222E-11\n", "")); }), "");
+  EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "timed_path cells net_dffhqnx1 rise 3.84115E-11\n", ""));
+            }),
+            "");
+  EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "timed_path cells net_dhlx1 fall 3.6E-11\n", "")); }),
+            "");
+  EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "timed_path plain net_dhlx1 fall 3.9E-11\n", "")); }),
+            "");
   EXPECT_NE(error_of([] { parse_spice_output(replace(spice_text, "timed_path end\n", "")); }), "");
+  EXPECT_NE(error_of([] { parse_spice_output("timed_path end\n"); }), "");
   EXPECT_NE(error_of([] { parse_spice_output(""); }), "");
 }
 
@@ -247,10 +274,10 @@ TEST(WorstEdge, NoEdgeFails) { EXPECT_NE(error_of([] { worst_edge({}); }), ""); 
 
 TEST(PathNetlist, ReadsInstancesAndOpenPins) {
   PathNetlist netlist = read_path_netlist(verilog_text, "small.v");
-  ASSERT_EQ(netlist.instances.size(), 3u);
-  EXPECT_EQ(netlist.nets, (std::vector<std::string>{"in", "net"}));
+  ASSERT_EQ(netlist.instances.size(), 6u);
+  EXPECT_EQ(netlist.nets, (std::vector<std::string>{"in", "net_flop", "net_latch"}));
   EXPECT_EQ(netlist.inputs, (std::vector<std::string>{"in"}));
-  const PathInstance &flop = netlist.instances[1];
+  const PathInstance &flop = netlist.instances[2];
   EXPECT_EQ(flop.cell, "DFFHQNx1_ASAP7_75t_R");
   ASSERT_NE(flop.net_of("QN"), nullptr);
   EXPECT_EQ(*flop.net_of("QN"), "");
@@ -260,18 +287,21 @@ TEST(PathNetlist, ReadsInstancesAndOpenPins) {
 
 TEST(PathNetlist, CommittedCaseHasFourLoadsOfEveryPin) {
   PathNetlist netlist = read_path_netlist(read_text(committed_path), committed_path);
-  int loads = 0;
-  for (const auto &instance : netlist.instances)
-    for (const auto &[pin, net] : instance.pins)
-      if (net == "net" && instance.name != "driver") ++loads;
-  EXPECT_EQ(loads, 36);
+  auto nets = timed_nets(netlist, "in", library_pins, committed_path);
+  ASSERT_EQ(nets.size(), library_pins.size());
+  for (const auto &net : nets) {
+    std::map<std::string, int> count;
+    for (const auto &load : net.loads) ++count[load.second];
+    for (const auto &pin : library_pins.at(net.cell)) EXPECT_EQ(count[pin], 4) << net.cell << " " << pin;
+    EXPECT_EQ(net.loads.size(), 4 * library_pins.at(net.cell).size()) << net.cell;
+  }
 }
 
 TEST(PathNetlist, GarbledOrIncompleteFails) {
   EXPECT_NE(error_of([] { read_path_netlist(replace(verilog_text, ".D(1'b0),", ".D(1'b0)"), "small.v"); }), "");
   EXPECT_NE(error_of([] { read_path_netlist(replace(verilog_text, "endmodule\n", ""), "small.v"); }), "");
-  EXPECT_NE(error_of([] { read_path_netlist(replace(verilog_text, ".Y(net)", ".Y(other)"), "small.v"); }), "");
-  EXPECT_NE(error_of([] { read_path_netlist(replace(verilog_text, "latch (", "flop ("), "small.v"); }), "");
+  EXPECT_NE(error_of([] { read_path_netlist(replace(verilog_text, ".Y(net_flop)", ".Y(other)"), "small.v"); }), "");
+  EXPECT_NE(error_of([] { read_path_netlist(replace(verilog_text, "latch_d (", "flop_d ("), "small.v"); }), "");
   EXPECT_NE(error_of([] { read_path_netlist(replace(verilog_text, ".Q()", ".Q(), .Q()"), "small.v"); }), "");
   EXPECT_NE(error_of([] { read_path_netlist(replace(verilog_text, "module timed_path", "module other"), "small.v"); }),
             "");
@@ -284,8 +314,7 @@ TEST(PathNetlist, GarbledOrIncompleteFails) {
 
 TEST(LibraryCells, ReadsTheSignoffConfiguration) {
   EXPECT_EQ(library_cells(read_text("signoff/thrycap.toml"), "signoff/thrycap.toml"),
-            (std::vector<std::string>{"DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R",
-                                      "ICGx1_ASAP7_75t_R"}));
+            (std::vector<std::string>{"DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"}));
 }
 
 TEST(LibraryCells, MissingOrGarbledListFails) {
@@ -307,12 +336,23 @@ TEST(PathLoads, CommittedNetlistCoversTheCommittedLibrary) {
     for (const auto &entry : pin_capacitances(library, cell)) pins[cell].push_back(entry.first);
   ASSERT_EQ(pins, library_pins);
   PathNetlist netlist = read_path_netlist(read_text(committed_path), committed_path);
-  EXPECT_EQ(error_of([&] { require_every_pin(netlist, "net", pins, "timed_path.v"); }), "");
+  EXPECT_EQ(error_of([&] { timed_nets(netlist, "in", pins, "timed_path.v"); }), "");
+}
+
+TEST(PathLoads, OneNetForEachCell) {
+  PathNetlist netlist = read_path_netlist(verilog_text, "small.v");
+  auto nets = timed_nets(netlist, "in", small_pins, "small.v");
+  ASSERT_EQ(nets.size(), 2u);
+  EXPECT_EQ(nets[0].net, "net_flop");
+  EXPECT_EQ(nets[0].driver, "driver_flop");
+  EXPECT_EQ(nets[0].cell, "DFFHQNx1_ASAP7_75t_R");
+  EXPECT_EQ(nets[0].loads.size(), 2u);
+  EXPECT_EQ(nets[1].cell, "DHLx1_ASAP7_75t_R");
 }
 
 TEST(PathLoads, MissingPinFailsNamingCellAndPin) {
   PathNetlist netlist = read_path_netlist(without(read_text(committed_path), "latch_clk"), "timed_path.v");
-  std::string message = error_of([&] { require_every_pin(netlist, "net", library_pins, "timed_path.v"); });
+  std::string message = error_of([&] { timed_nets(netlist, "in", library_pins, "timed_path.v"); });
   EXPECT_NE(message.find("DHLx1_ASAP7_75t_R pin CLK"), std::string::npos) << message;
   EXPECT_EQ(message.find("DHLx1_ASAP7_75t_R pin D"), std::string::npos) << message;
   EXPECT_EQ(message.find("DFFHQNx1"), std::string::npos) << message;
@@ -321,9 +361,9 @@ TEST(PathLoads, MissingPinFailsNamingCellAndPin) {
 TEST(PathLoads, PinTiedOffIsNotALoad) {
   std::string text = read_text(committed_path);
   for (const char *instance : {"flop_d1", "flop_d2", "flop_d3"}) text = without(text, instance);
-  PathNetlist netlist =
-      read_path_netlist(replace(text, "flop_d0 (.CLK(1'b0), .D(net)", "flop_d0 (.CLK(net), .D(1'b0)"), "timed_path.v");
-  std::string message = error_of([&] { require_every_pin(netlist, "net", library_pins, "timed_path.v"); });
+  PathNetlist netlist = read_path_netlist(
+      replace(text, "flop_d0 (.CLK(1'b0), .D(net_dffhqnx1)", "flop_d0 (.CLK(net_dffhqnx1), .D(1'b0)"), "timed_path.v");
+  std::string message = error_of([&] { timed_nets(netlist, "in", library_pins, "timed_path.v"); });
   EXPECT_NE(message.find("DFFHQNx1_ASAP7_75t_R pin D"), std::string::npos) << message;
 }
 
@@ -331,6 +371,37 @@ TEST(PathLoads, CellMissingFromTheNetlistFails) {
   auto pins = library_pins;
   pins["SDFHx1_ASAP7_75t_R"] = {"CLK", "D", "SE", "SI"};
   PathNetlist netlist = read_path_netlist(read_text(committed_path), "timed_path.v");
-  std::string message = error_of([&] { require_every_pin(netlist, "net", pins, "timed_path.v"); });
-  EXPECT_NE(message.find("SDFHx1_ASAP7_75t_R pin SE"), std::string::npos) << message;
+  std::string message = error_of([&] { timed_nets(netlist, "in", pins, "timed_path.v"); });
+  EXPECT_NE(message.find("SDFHx1_ASAP7_75t_R (no net)"), std::string::npos) << message;
+}
+
+TEST(PathLoads, NetOfTwoCellsFails) {
+  std::string text = replace(verilog_text, "latch_d (.CLK(1'b1), .D(net_latch)", "latch_d (.CLK(1'b1), .D(net_flop)");
+  std::string message = error_of([&] { timed_nets(read_path_netlist(text, "small.v"), "in", small_pins, "small.v"); });
+  EXPECT_NE(message.find("net_flop holds pins of DFFHQNx1_ASAP7_75t_R and DHLx1_ASAP7_75t_R"), std::string::npos)
+      << message;
+}
+
+TEST(PathLoads, CellOnTwoNetsOrOffTheLibraryFails) {
+  std::string twice = replace(verilog_text, "latch_clk (.CLK(net_latch), .D(1'b0), .Q())",
+                              "latch_clk (.CLK(net_latch), .D(1'b0), .Q());\n  DFFHQNx1_ASAP7_75t_R flop_e (.CLK(1'b0), "
+                              ".D(net_extra), .QN())");
+  twice = replace(twice, "wire net_flop, net_latch;", "wire net_flop, net_latch, net_extra;");
+  twice = replace(twice, "  // loads", "  BUFx2_ASAP7_75t_R driver_extra (.A(in), .Y(net_extra));\n  // loads");
+  std::string message = error_of([&] { timed_nets(read_path_netlist(twice, "small.v"), "in", small_pins, "small.v"); });
+  EXPECT_NE(message.find("DFFHQNx1_ASAP7_75t_R loads both net_flop and net_extra"), std::string::npos) << message;
+
+  std::map<std::string, std::vector<std::string>> flop_only = {{"DFFHQNx1_ASAP7_75t_R", {"CLK", "D"}}};
+  message = error_of([&] { timed_nets(read_path_netlist(verilog_text, "small.v"), "in", flop_only, "small.v"); });
+  EXPECT_NE(message.find("DHLx1_ASAP7_75t_R on net_latch is not a library cell"), std::string::npos) << message;
+}
+
+TEST(PathLoads, DriverOffTheInputOrSharedFails) {
+  std::string text = replace(verilog_text, "driver_latch (.A(in)", "driver_latch (.A(net_flop)");
+  EXPECT_NE(error_of([&] { timed_nets(read_path_netlist(text, "small.v"), "in", small_pins, "small.v"); }), "");
+  text = replace(verilog_text, ".Y(net_latch)", ".Y(net_flop)");
+  std::string message = error_of([&] { timed_nets(read_path_netlist(text, "small.v"), "in", small_pins, "small.v"); });
+  EXPECT_NE(message.find("net_flop has two drivers"), std::string::npos) << message;
+  text = replace(replace(verilog_text, "driver_flop", "buffer_flop"), "driver_latch", "buffer_latch");
+  EXPECT_NE(error_of([&] { timed_nets(read_path_netlist(text, "small.v"), "in", small_pins, "small.v"); }), "");
 }

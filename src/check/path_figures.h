@@ -1,5 +1,6 @@
 #pragma once
 
+#include <string>
 #include <vector>
 
 #include "types.h"
@@ -18,8 +19,9 @@ constexpr double timed_path_limit_pct = 10;
 double error_pct(double sta_ps, double spice_ps);
 bool within_timed_path_limit(double percent);
 
-// one edge at the loads of the timed net
+// one edge of one timed net at its loads
 struct PathEdge {
+  std::string cell, net;
   Edge edge = Edge::rise;
   double sta_ps = 0;    // OpenSTA: the kit's driver table into the written pin capacitance
   double spice_ps = 0;  // ngspice: the driver into the cells' own pins

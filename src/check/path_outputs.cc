@@ -1,6 +1,5 @@
 #include "check/path_outputs.h"
 
-#include <map>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -22,10 +21,10 @@ double positive_delay(const std::string &text, const std::string &what) {
 
 }  // namespace
 
-StaDelays parse_sta_output(const std::string &text) {
-  static const std::regex loads(R"(^timed_path loads (\d+)$)");
-  static const std::regex delay(R"(^timed_path (rise|fall) (\S+)$)");
-  StaDelays delays;
+std::map<std::string, StaDelays> parse_sta_output(const std::string &text) {
+  static const std::regex loads(R"(^timed_path (\w+) loads (\d+)$)");
+  static const std::regex delay(R"(^timed_path (\w+) (rise|fall) (\S+)$)");
+  std::map<std::string, StaDelays> nets;
   std::set<std::string> seen;
   bool ended = false;
 
@@ -38,35 +37,36 @@ StaDelays parse_sta_output(const std::string &text) {
     if (ended) throw Error("OpenSTA printed after its last line: " + clean);
 
     std::string key;
-    if (std::regex_match(clean, match, loads)) {
-      key = "loads";
-      delays.loads = std::stoi(match[1]);
-    } else if (std::regex_match(clean, match, delay)) {
-      key = match[1];
-      double value = positive_delay(match[2], "OpenSTA " + key + " delay");
-      (key == "rise" ? delays.rise_ps : delays.fall_ps) = value;
-    } else if (clean == "timed_path end") {
+    if (clean == "timed_path end") {
       key = "end";
       ended = true;
+    } else if (std::regex_match(clean, match, loads)) {
+      key = match[1].str() + " loads";
+      nets[match[1]].loads = std::stoi(match[2]);
+    } else if (std::regex_match(clean, match, delay)) {
+      key = match[1].str() + " " + match[2].str();
+      double value = positive_delay(match[3], "OpenSTA " + key + " delay");
+      StaDelays &net = nets[match[1]];
+      (match[2] == "rise" ? net.rise_ps : net.fall_ps) = value;
     } else {
       throw Error("OpenSTA printed a line that is not the timed path's: " + clean);
     }
     if (!seen.insert(key).second) throw Error("OpenSTA printed the " + key + " line twice");
   }
 
-  for (const char *key : {"loads", "rise", "fall", "end"})
-    if (!seen.count(key)) throw Error(std::string("OpenSTA printed no ") + key + " line");
-  if (delays.loads < 1) throw Error("OpenSTA found no load on the timed net");
-  return delays;
+  if (!ended) throw Error("OpenSTA printed no end line");
+  if (nets.empty()) throw Error("OpenSTA printed no timed net");
+  for (const auto &[net, delays] : nets) {
+    for (const char *part : {"loads", "rise", "fall"})
+      if (!seen.count(net + " " + part)) throw Error("OpenSTA printed no " + std::string(part) + " line for " + net);
+    if (delays.loads < 1) throw Error("OpenSTA found no load on " + net);
+  }
+  return nets;
 }
 
-SpiceDelays parse_spice_output(const std::string &text) {
-  static const std::regex delay(R"(^timed_path (cells|plain) (rise|fall) (\S+)$)");
-  SpiceDelays delays;
-  std::map<std::string, double *> slots = {{"cells rise", &delays.cells_rise_ps},
-                                           {"cells fall", &delays.cells_fall_ps},
-                                           {"plain rise", &delays.plain_rise_ps},
-                                           {"plain fall", &delays.plain_fall_ps}};
+std::map<std::string, SpiceDelays> parse_spice_output(const std::string &text) {
+  static const std::regex delay(R"(^timed_path (cells|plain) (\w+) (rise|fall) (\S+)$)");
+  std::map<std::string, SpiceDelays> nets;
   std::set<std::string> seen;
   bool ended = false;
 
@@ -84,20 +84,29 @@ SpiceDelays parse_spice_output(const std::string &text) {
       key = "end";
       ended = true;
     } else if (std::regex_match(clean, match, delay)) {
-      key = match[1].str() + " " + match[2].str();
-      double value = positive_delay(match[3], "ngspice " + key + " delay") * 1e12;
+      key = match[1].str() + " " + match[2].str() + " " + match[3].str();
+      double value = positive_delay(match[4], "ngspice " + key + " delay") * 1e12;
       if (value >= path_edge_spacing_ps)
         throw Error("ngspice " + key + " delay " + format_number(value) + " ps does not fit between the edges");
-      *slots.at(key) = value;
+      SpiceDelays &net = nets[match[2]];
+      bool cells = match[1] == "cells", rise = match[3] == "rise";
+      (cells ? (rise ? net.cells_rise_ps : net.cells_fall_ps) : (rise ? net.plain_rise_ps : net.plain_fall_ps)) =
+          value;
     } else {
       throw Error("ngspice printed a timed path line that does not parse: " + clean);
     }
     if (!seen.insert(key).second) throw Error("ngspice printed the " + key + " line twice");
   }
 
-  for (const char *key : {"cells rise", "cells fall", "plain rise", "plain fall", "end"})
-    if (!seen.count(key)) throw Error(std::string("ngspice printed no ") + key + " line");
-  return delays;
+  if (!ended) throw Error("ngspice printed no end line");
+  if (nets.empty()) throw Error("ngspice printed no timed net");
+  for (const auto &entry : nets)
+    for (const char *part : {"cells %s rise", "cells %s fall", "plain %s rise", "plain %s fall"}) {
+      std::string key = part;
+      key.replace(key.find("%s"), 2, entry.first);
+      if (!seen.count(key)) throw Error("ngspice printed no " + key + " line");
+    }
+  return nets;
 }
 
 }  // namespace thrycap

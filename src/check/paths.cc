@@ -22,8 +22,6 @@ const std::string design = "timed_path";
 const std::string config_path = "signoff/thrycap.toml";
 const std::string input_port = "in";
 const std::string data_port = "data";
-const std::string timed_net = "net";
-const std::string driver_name = "driver";
 
 // the first rise and fall set every flop and latch, the second pair is measured
 constexpr double supply_ramp_ps = 50;
@@ -157,75 +155,69 @@ std::string sources(const PathNetlist &netlist, const Thresholds &thresholds, do
   return trim(lines);
 }
 
-// the driver is a buffer, so the net takes the input's edge; with an inverter no crossing fits and the run fails
-std::string measure(const std::string &label, Edge edge, const Thresholds &thresholds, double vdd) {
-  std::string name = label + "_" + to_string(edge);
+// the drivers are buffers, so each net takes the input's edge; with an inverter no crossing fits and the run fails
+std::string measure(const std::string &label, const std::string &timed_net, Edge edge,
+                    const Thresholds &thresholds, double vdd) {
+  std::string net = lower(timed_net);
+  std::string name = label + "_" + net + "_" + to_string(edge);
   bool rise = edge == Edge::rise;
   double start = (rise ? edge_count - 1 : edge_count) * path_edge_spacing_ps;
   double trig = vdd * (rise ? thresholds.input_rise : thresholds.input_fall) / 100;
   double targ = vdd * (rise ? thresholds.output_rise : thresholds.output_fall) / 100;
   std::string crossing = std::string(to_string(edge)) + "=1 td=" + ps(start - 1);
   return "meas tran " + name + " trig v(" + input_port + ") val=" + format_number(trig, 10) + " " + crossing +
-         " targ v(" + timed_net + ") val=" + format_number(targ, 10) + " " + crossing + "\n" + "echo " + design +
-         " " + label + " " + to_string(edge) + " $&" + name + "\n";
+         " targ v(" + net + ") val=" + format_number(targ, 10) + " " + crossing + "\n" + "echo " + design +
+         " " + label + " " + net + " " + to_string(edge) + " $&" + name + "\n";
 }
 
 }  // namespace
 
 std::vector<PathEdge> run_timed_path(const Kit &kit, const Corner &corner, const std::string &run_dir,
-                                     const std::string &header) {
+                                     const std::string &header, const std::string &library_file) {
   std::filesystem::create_directories(run_dir);
   std::string verilog = std::filesystem::absolute(verilog_path).string();
   PathNetlist netlist = read_path_netlist(read_text(verilog), verilog_path);
-  std::string library_path = std::filesystem::absolute(corner_library_path(corner.name)).string();
+  std::string library_path =
+      std::filesystem::absolute(library_file.empty() ? corner_library_path(corner.name) : library_file).string();
   LibertyGroup library = corner_library(corner, library_path);
 
-  // driver and loads
-  const PathInstance *driver = nullptr;
-  std::vector<std::pair<const PathInstance *, std::string>> loads;
-  for (const auto &instance : netlist.instances) {
-    if (instance.name == driver_name) {
-      driver = &instance;
-      continue;
-    }
-    for (const auto &[pin, net] : instance.pins)
-      if (net == timed_net) loads.push_back({&instance, pin});
-  }
-  if (!driver) throw Error(verilog_path + " has no instance " + driver_name);
-  const std::string *driver_in = driver->net_of("A");
-  const std::string *driver_out = driver->net_of("Y");
-  if (!driver_in || *driver_in != input_port || !driver_out || *driver_out != timed_net)
-    throw Error(verilog_path + ": " + driver_name + " must take A from " + input_port + " and drive Y onto " +
-                timed_net);
-  if (loads.empty()) throw Error(verilog_path + " puts no load on " + timed_net);
-
-  // every input pin of every library cell
+  // one net for every library cell, with every input pin of it
   std::map<std::string, std::vector<std::string>> library_pins;
   for (const auto &cell : library_cells(read_text(config_path), config_path))
     for (const auto &entry : pin_capacitances(library, cell)) library_pins[cell].push_back(entry.first);
-  require_every_pin(netlist, timed_net, library_pins, verilog_path);
+  std::vector<TimedNet> nets = timed_nets(netlist, input_port, library_pins, verilog_path);
 
   // OpenSTA
+  std::string net_list;
+  for (const auto &net : nets) net_list += (net_list.empty() ? "" : " ") + net.driver + " " + net.net;
   std::string script = fill(read_text(script_path), {{"KIT_LIBERTY", driver_liberty(kit, corner.process)},
                                                      {"LIBERTY", library_path},
                                                      {"VERILOG", verilog},
+                                                     {"NETS", net_list},
                                                      {"TRANSITION", format_number(input_transition_ps, 10)}});
   write_text(run_dir + "/timed_path.tcl", script);
   int status = 0;
   std::string sta_text =
       run_tool(run_dir, "sta", "-no_init -no_splash -exit timed_path.tcl", "timed_path_sta.log", status);
   if (status != 0) throw Error("OpenSTA failed (exit " + std::to_string(status) + "): " + last_lines(sta_text, 3));
-  StaDelays sta = parse_sta_output(sta_text);
-  if (sta.loads != static_cast<int>(loads.size()))
-    throw Error("OpenSTA sees " + std::to_string(sta.loads) + " loads on " + timed_net + ", the netlist " +
-                std::to_string(loads.size()));
-
-  // written load of each edge
-  double rise_ff = 0, fall_ff = 0;
-  for (const auto &[instance, pin] : loads) {
-    rise_ff += written_capacitance(library, instance->cell, pin, Edge::rise);
-    fall_ff += written_capacitance(library, instance->cell, pin, Edge::fall);
+  auto sta = parse_sta_output(sta_text);
+  if (sta.size() != nets.size()) throw Error("OpenSTA timed " + std::to_string(sta.size()) + " nets of " +
+                                             std::to_string(nets.size()));
+  for (const auto &net : nets) {
+    auto found = sta.find(net.net);
+    if (found == sta.end()) throw Error("OpenSTA did not time " + net.net);
+    if (found->second.loads != static_cast<int>(net.loads.size()))
+      throw Error("OpenSTA sees " + std::to_string(found->second.loads) + " loads on " + net.net +
+                  ", the netlist " + std::to_string(net.loads.size()));
   }
+
+  // written load of each net and edge
+  std::map<std::string, std::pair<double, double>> written;
+  for (const auto &net : nets)
+    for (const auto &[instance, pin] : net.loads) {
+      written[net.net].first += written_capacitance(library, instance->cell, pin, Edge::rise);
+      written[net.net].second += written_capacitance(library, instance->cell, pin, Edge::fall);
+    }
 
   // transistor netlist of every cell on the path
   std::string kit_text = read_text(kit.netlist);
@@ -240,12 +232,19 @@ std::vector<PathEdge> run_timed_path(const Kit &kit, const Corner &corner, const
   std::string cells_path = std::filesystem::absolute(run_dir + "/timed_path_netlist.sp").string();
   write_text(cells_path, cells_text);
 
-  // ngspice
+  // ngspice: every net into its cells, then each driver alone into capacitors of its written rise and fall loads
   Thresholds thresholds = kit_thresholds(kit);
-  std::string driver_line = spice_instance(*driver, ports.at(driver->cell));
-  std::string load_lines;
-  for (const auto &instance : netlist.instances)
-    if (&instance != driver) load_lines += spice_instance(instance, ports.at(instance.cell)) + "\n";
+  std::string driver_lines, load_lines;
+  std::map<std::string, std::string> driver_of;
+  for (const auto &instance : netlist.instances) {
+    std::string line = spice_instance(instance, ports.at(instance.cell)) + "\n";
+    if (starts_with(instance.name, "driver_")) {
+      driver_lines += line;
+      driver_of[instance.name] = line;
+    } else {
+      load_lines += line;
+    }
+  }
 
   std::string setup = header.empty() ? ".param vdd=" + format_number(corner.vdd, 10) + "\n.include " +
                                            kit.model(corner.process) + "\n.temp " + format_number(corner.temp, 10)
@@ -258,29 +257,50 @@ std::vector<PathEdge> run_timed_path(const Kit &kit, const Corner &corner, const
                      {"SETUP", setup},
                      {"NETLIST", cells_path},
                      {"OPTIONS", first_options().options()},
-                     {"INSTANCES", driver_line + "\n" + trim(instances)},
+                     {"INSTANCES", trim(instances)},
                      {"SUPPLY_RAMP", ps(supply_ramp_ps)},
                      {"SOURCES", sources(netlist, thresholds, corner.vdd)}}));
   };
-  circuit("timed_path_cells.sp", "cells", load_lines);
-  circuit("timed_path_rise.sp", "plain rise", "cload " + timed_net + " 0 " + format_number(rise_ff, 10) + "f");
-  circuit("timed_path_fall.sp", "plain fall", "cload " + timed_net + " 0 " + format_number(fall_ff, 10) + "f");
-
   std::string transient = "tran 1p " + ps((edge_count + 1) * path_edge_spacing_ps) + " 0 " + ps(max_step_ps) + " uic\n";
-  std::string body = "source timed_path_cells.sp\n" + transient +
-                     measure("cells", Edge::rise, thresholds, corner.vdd) +
-                     measure("cells", Edge::fall, thresholds, corner.vdd) + "destroy all\n" +
-                     "source timed_path_rise.sp\n" + transient + measure("plain", Edge::rise, thresholds, corner.vdd) +
-                     "destroy all\n" + "source timed_path_fall.sp\n" + transient +
-                     measure("plain", Edge::fall, thresholds, corner.vdd) + "echo " + design + " end\n";
+
+  circuit("timed_path_cells.sp", "cells", driver_lines + load_lines);
+  std::string body = "source timed_path_cells.sp\n" + transient;
+  for (const auto &net : nets)
+    body += measure("cells", net.net, Edge::rise, thresholds, corner.vdd) +
+            measure("cells", net.net, Edge::fall, thresholds, corner.vdd);
+  body += "destroy all\n";
+
+  for (const auto &net : nets)
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+      double load = edge == Edge::rise ? written[net.net].first : written[net.net].second;
+      std::string file = "timed_path_" + lower(net.net) + "_" + to_string(edge) + ".sp";
+      circuit(file, "plain " + net.net + " " + to_string(edge),
+              driver_of.at(net.driver) + "cload " + lower(net.net) + " 0 " + format_number(load, 10) + "f\n");
+      body += "source " + file + "\n" + transient + measure("plain", net.net, edge, thresholds, corner.vdd) +
+              "destroy all\n";
+    }
+  body += "echo " + design + " end\n";
+
   write_text(run_dir + "/timed_path_session.sp", session_deck(template_dir, design, kit.osdi, body));
   std::string spice_text =
       run_tool(run_dir, "ngspice", "-b timed_path_session.sp", "timed_path_session.out", status);
   if (status != 0) throw Error("ngspice failed (exit " + std::to_string(status) + "): " + last_lines(spice_text, 3));
-  SpiceDelays spice = parse_spice_output(spice_text);
+  auto spice = parse_spice_output(spice_text);
+  if (spice.size() != nets.size()) throw Error("ngspice timed " + std::to_string(spice.size()) + " nets of " +
+                                               std::to_string(nets.size()));
 
-  return {{Edge::rise, sta.rise_ps, spice.cells_rise_ps, rise_ff, spice.plain_rise_ps},
-          {Edge::fall, sta.fall_ps, spice.cells_fall_ps, fall_ff, spice.plain_fall_ps}};
+  std::vector<PathEdge> edges;
+  for (const auto &net : nets) {
+    auto found = spice.find(lower(net.net));
+    if (found == spice.end()) throw Error("ngspice did not time " + net.net);
+    const StaDelays &timed = sta.at(net.net);
+    const SpiceDelays &simulated = found->second;
+    edges.push_back({net.cell, net.net, Edge::rise, timed.rise_ps, simulated.cells_rise_ps, written[net.net].first,
+                     simulated.plain_rise_ps});
+    edges.push_back({net.cell, net.net, Edge::fall, timed.fall_ps, simulated.cells_fall_ps, written[net.net].second,
+                     simulated.plain_fall_ps});
+  }
+  return edges;
 }
 
 int run_paths(const Kit &kit, const std::string &corner_name, std::ostream &out, std::ostream &) {
@@ -306,7 +326,7 @@ int run_paths(const Kit &kit, const std::string &corner_name, std::ostream &out,
 
   out << "timed path at " << name << ", " << input_transition_ps << " ps input transition\n";
   for (const auto &edge : edges)
-    out << to_string(edge.edge) << ": OpenSTA " << format_number(edge.sta_ps) << " ps, ngspice "
+    out << edge.cell << " " << to_string(edge.edge) << ": OpenSTA " << format_number(edge.sta_ps) << " ps, ngspice "
         << format_number(edge.spice_ps) << " ps, error " << format_number(edge.error_pct(), 4) << " %, ratio "
         << format_number(edge.ratio(), 4) << "; written load " << format_number(edge.load_ff)
         << " fF, ngspice into it " << format_number(edge.plain_ps) << " ps, table ratio "

@@ -13,10 +13,11 @@
 
 namespace thrycap {
 
-// OpenSTA and ngspice on the timed path at one corner, both edges; the header, where given,
-// brings models, temperature and vdd in place of the kit's model file
+// OpenSTA and ngspice on every timed net at one corner, both edges; the header, where given,
+// brings models, temperature and vdd in place of the kit's model file, and the library, where given,
+// is read in place of the corner's merged one
 std::vector<PathEdge> run_timed_path(const Kit &kit, const Corner &corner, const std::string &run_dir,
-                                     const std::string &header = "");
+                                     const std::string &header = "", const std::string &library_file = "");
 
 // the corner is the argument, or else SIGNOFF_CORNER
 int run_paths(const Kit &kit, const std::string &corner_name, std::ostream &out, std::ostream &err);

@@ -1,71 +1,56 @@
 module timed_path (in, data);
   input in, data;
-  wire net;
+  wire net_dffhqnx1, net_dhlx1, net_dllx1;
 
-  BUFx2_ASAP7_75t_R driver (.A(in), .Y(net));
+  // one kit buffer for each library cell, so that each cell's pins are timed on a net of their own
+  BUFx2_ASAP7_75t_R driver_dffhqnx1 (.A(in), .Y(net_dffhqnx1));
+  BUFx2_ASAP7_75t_R driver_dhlx1 (.A(in), .Y(net_dhlx1));
+  BUFx2_ASAP7_75t_R driver_dllx1 (.A(in), .Y(net_dllx1));
 
-  // every input pin of every library cell is a load, each in the case that its
+  // every input pin of every library cell is a load, four of each, each in the case that its
   // written capacitance takes, which is the larger of the two cases that the
   // report "Input capacitance at the kit's corners" gives per pin, edge and corner
 
   // flop clock, held on both edges at every corner: D stays low, so the slave
   // takes the 0 it holds on each rise and the master opens on its own 0 on each fall
-  DFFHQNx1_ASAP7_75t_R flop_clk0 (.CLK(net), .D(1'b0), .QN());
-  DFFHQNx1_ASAP7_75t_R flop_clk1 (.CLK(net), .D(1'b0), .QN());
-  DFFHQNx1_ASAP7_75t_R flop_clk2 (.CLK(net), .D(1'b0), .QN());
-  DFFHQNx1_ASAP7_75t_R flop_clk3 (.CLK(net), .D(1'b0), .QN());
-
-  // latch clock, switching on the rise and the single case on the fall. data rises
-  // while net is low, so the latch opens on a new D. Switching is the larger case
-  // at tt and ff, and at ss the held case is larger by only 0.0001 fF.
-  DHLx1_ASAP7_75t_R latch_clk0 (.CLK(net), .D(data), .Q());
-  DHLx1_ASAP7_75t_R latch_clk1 (.CLK(net), .D(data), .Q());
-  DHLx1_ASAP7_75t_R latch_clk2 (.CLK(net), .D(data), .Q());
-  DHLx1_ASAP7_75t_R latch_clk3 (.CLK(net), .D(data), .Q());
-
-  // low-transparent latch clock with D low: the single case with D low on the rise, its larger one, and
-  // the latch reopening on its own 0 on the fall, a held case 0.3 % below the switching case written at tt
-  DLLx1_ASAP7_75t_R low_clk0 (.CLK(net), .D(1'b0), .Q());
-  DLLx1_ASAP7_75t_R low_clk1 (.CLK(net), .D(1'b0), .Q());
-  DLLx1_ASAP7_75t_R low_clk2 (.CLK(net), .D(1'b0), .Q());
-  DLLx1_ASAP7_75t_R low_clk3 (.CLK(net), .D(1'b0), .Q());
-
-  // low-transparent latch data, switching on both edges: CLK low keeps the latch transparent
-  DLLx1_ASAP7_75t_R low_d0 (.CLK(1'b0), .D(net), .Q());
-  DLLx1_ASAP7_75t_R low_d1 (.CLK(1'b0), .D(net), .Q());
-  DLLx1_ASAP7_75t_R low_d2 (.CLK(1'b0), .D(net), .Q());
-  DLLx1_ASAP7_75t_R low_d3 (.CLK(1'b0), .D(net), .Q());
-
-  // clock gate clock, enabled by ENA: GCLK follows on each rise, the switching case, and the latch reopens
-  // on its own enable on each fall, a held case 2 % below the one written at tt
-  ICGx1_ASAP7_75t_R gate_clk0 (.CLK(net), .ENA(1'b1), .SE(1'b0), .GCLK());
-  ICGx1_ASAP7_75t_R gate_clk1 (.CLK(net), .ENA(1'b1), .SE(1'b0), .GCLK());
-  ICGx1_ASAP7_75t_R gate_clk2 (.CLK(net), .ENA(1'b1), .SE(1'b0), .GCLK());
-  ICGx1_ASAP7_75t_R gate_clk3 (.CLK(net), .ENA(1'b1), .SE(1'b0), .GCLK());
-
-  // clock gate enables, switching on both edges: the other enable low lets the NOR follow, and CLK high
-  // keeps the latch closed, as in the largest case at tt
-  ICGx1_ASAP7_75t_R gate_ena0 (.CLK(1'b1), .ENA(net), .SE(1'b0), .GCLK());
-  ICGx1_ASAP7_75t_R gate_ena1 (.CLK(1'b1), .ENA(net), .SE(1'b0), .GCLK());
-  ICGx1_ASAP7_75t_R gate_ena2 (.CLK(1'b1), .ENA(net), .SE(1'b0), .GCLK());
-  ICGx1_ASAP7_75t_R gate_ena3 (.CLK(1'b1), .ENA(net), .SE(1'b0), .GCLK());
-  ICGx1_ASAP7_75t_R gate_se0 (.CLK(1'b1), .ENA(1'b0), .SE(net), .GCLK());
-  ICGx1_ASAP7_75t_R gate_se1 (.CLK(1'b1), .ENA(1'b0), .SE(net), .GCLK());
-  ICGx1_ASAP7_75t_R gate_se2 (.CLK(1'b1), .ENA(1'b0), .SE(net), .GCLK());
-  ICGx1_ASAP7_75t_R gate_se3 (.CLK(1'b1), .ENA(1'b0), .SE(net), .GCLK());
+  DFFHQNx1_ASAP7_75t_R flop_clk0 (.CLK(net_dffhqnx1), .D(1'b0), .QN());
+  DFFHQNx1_ASAP7_75t_R flop_clk1 (.CLK(net_dffhqnx1), .D(1'b0), .QN());
+  DFFHQNx1_ASAP7_75t_R flop_clk2 (.CLK(net_dffhqnx1), .D(1'b0), .QN());
+  DFFHQNx1_ASAP7_75t_R flop_clk3 (.CLK(net_dffhqnx1), .D(1'b0), .QN());
 
   // flop data, switching on both edges at every corner: CLK low keeps the
   // master transparent
-  DFFHQNx1_ASAP7_75t_R flop_d0 (.CLK(1'b0), .D(net), .QN());
-  DFFHQNx1_ASAP7_75t_R flop_d1 (.CLK(1'b0), .D(net), .QN());
-  DFFHQNx1_ASAP7_75t_R flop_d2 (.CLK(1'b0), .D(net), .QN());
-  DFFHQNx1_ASAP7_75t_R flop_d3 (.CLK(1'b0), .D(net), .QN());
+  DFFHQNx1_ASAP7_75t_R flop_d0 (.CLK(1'b0), .D(net_dffhqnx1), .QN());
+  DFFHQNx1_ASAP7_75t_R flop_d1 (.CLK(1'b0), .D(net_dffhqnx1), .QN());
+  DFFHQNx1_ASAP7_75t_R flop_d2 (.CLK(1'b0), .D(net_dffhqnx1), .QN());
+  DFFHQNx1_ASAP7_75t_R flop_d3 (.CLK(1'b0), .D(net_dffhqnx1), .QN());
+
+  // latch clock, switching on the rise and the single case on the fall. data rises
+  // while the net is low, so the latch opens on a new D. Switching is the larger case
+  // at tt and ff, and at ss the held case is larger by only 0.0001 fF.
+  DHLx1_ASAP7_75t_R latch_clk0 (.CLK(net_dhlx1), .D(data), .Q());
+  DHLx1_ASAP7_75t_R latch_clk1 (.CLK(net_dhlx1), .D(data), .Q());
+  DHLx1_ASAP7_75t_R latch_clk2 (.CLK(net_dhlx1), .D(data), .Q());
+  DHLx1_ASAP7_75t_R latch_clk3 (.CLK(net_dhlx1), .D(data), .Q());
 
   // latch data, switching on both edges: CLK high keeps the latch transparent.
   // The rise at ss is the exception, where the held case is larger by 0.0024 fF,
   // and one netlist serves every corner.
-  DHLx1_ASAP7_75t_R latch_d0 (.CLK(1'b1), .D(net), .Q());
-  DHLx1_ASAP7_75t_R latch_d1 (.CLK(1'b1), .D(net), .Q());
-  DHLx1_ASAP7_75t_R latch_d2 (.CLK(1'b1), .D(net), .Q());
-  DHLx1_ASAP7_75t_R latch_d3 (.CLK(1'b1), .D(net), .Q());
+  DHLx1_ASAP7_75t_R latch_d0 (.CLK(1'b1), .D(net_dhlx1), .Q());
+  DHLx1_ASAP7_75t_R latch_d1 (.CLK(1'b1), .D(net_dhlx1), .Q());
+  DHLx1_ASAP7_75t_R latch_d2 (.CLK(1'b1), .D(net_dhlx1), .Q());
+  DHLx1_ASAP7_75t_R latch_d3 (.CLK(1'b1), .D(net_dhlx1), .Q());
+
+  // low-transparent latch clock with D low: the single case with D low on the rise, its larger one, and
+  // the latch reopening on its own 0 on the fall, a held case 0.3 % below the switching case written at tt
+  DLLx1_ASAP7_75t_R low_clk0 (.CLK(net_dllx1), .D(1'b0), .Q());
+  DLLx1_ASAP7_75t_R low_clk1 (.CLK(net_dllx1), .D(1'b0), .Q());
+  DLLx1_ASAP7_75t_R low_clk2 (.CLK(net_dllx1), .D(1'b0), .Q());
+  DLLx1_ASAP7_75t_R low_clk3 (.CLK(net_dllx1), .D(1'b0), .Q());
+
+  // low-transparent latch data, switching on both edges: CLK low keeps the latch transparent
+  DLLx1_ASAP7_75t_R low_d0 (.CLK(1'b0), .D(net_dllx1), .Q());
+  DLLx1_ASAP7_75t_R low_d1 (.CLK(1'b0), .D(net_dllx1), .Q());
+  DLLx1_ASAP7_75t_R low_d2 (.CLK(1'b0), .D(net_dllx1), .Q());
+  DLLx1_ASAP7_75t_R low_d3 (.CLK(1'b0), .D(net_dllx1), .Q());
 endmodule

@@ -1,0 +1,61 @@
+#include <gtest/gtest.h>
+
+#include "sim_support.h"
+
+#include <regex>
+
+#include "check/paths.h"
+
+using namespace thrycap;
+using namespace thrycap::testing;
+
+namespace {
+
+const std::string sample = "liberty/thrycap_tt_0p70v_25c.lib";
+
+// every capacitance figure of one pin of one cell, times a factor
+std::string scale_pin(const std::string &text, const std::string &cell, const std::string &pin, double factor) {
+  size_t cell_at = text.find("cell (" + cell + ")");
+  if (cell_at == std::string::npos) throw Error(sample + " has no cell " + cell);
+  size_t pin_at = text.find("pin (" + pin + ")", cell_at);
+  size_t end = text.find('}', pin_at);
+  if (pin_at == std::string::npos || end == std::string::npos) throw Error(cell + " has no pin " + pin);
+
+  static const std::regex number(R"(\d+\.\d+)");
+  std::string group = text.substr(pin_at, end - pin_at), scaled;
+  std::istringstream lines(group);
+  std::string line;
+  while (std::getline(lines, line)) {
+    if (line.find("capacitance") != std::string::npos) {
+      std::string out;
+      std::smatch match;
+      while (std::regex_search(line, match, number)) {
+        out += match.prefix().str() + format_number(std::stod(match.str()) * factor, 6);
+        line = match.suffix().str();
+      }
+      line = out + line;
+    }
+    scaled += line + "\n";
+  }
+  return text.substr(0, pin_at) + scaled.substr(0, scaled.size() - 1) + text.substr(end);
+}
+
+}  // namespace
+
+// the committed sample with DHLx1 D doubled times DHLx1's own net past the gate, the other nets within it
+TEST(TimedPath, DoubledPinMissesOnItsCellsNet) {
+  Kit kit = asap7_kit();
+  Corner corner = corner_from_name("tt_0p70v_25c");
+  std::string dir = run_folder("timed_path_doubled");
+  std::string library = dir + "/doubled.lib";
+  write_text(library, scale_pin(read_text(sample), "DHLx1_ASAP7_75t_R", "D", 2));
+  ASSERT_NE(read_text(library).find("capacitance : 1.04983"), std::string::npos);
+
+  auto edges = run_timed_path(kit, corner, dir, "", library);
+  ASSERT_EQ(edges.size(), 6u);
+  for (const auto &edge : edges) {
+    SCOPED_TRACE(edge.cell + " " + to_string(edge.edge));
+    bool doubled = edge.cell == "DHLx1_ASAP7_75t_R";
+    EXPECT_EQ(within_timed_path_limit(edge.error_pct()), !doubled) << edge.error_pct();
+  }
+}

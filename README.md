@@ -2,7 +2,7 @@
 
 Thrycap characterises the input pin capacitance of the ASAP7 sequential cells with ngspice and writes Liberty for them. Each input is driven by a straight ramp, and the charge that its source delivers between the slew thresholds of the kit's Liberty header is divided by the voltage between those thresholds. Every pin is measured on both edges, with the node that the pin faces moving (the switching case) and with it held, each after every history that leaves the facing stage in a different state and once more after an idle, so the Liberty figures carry the Miller part and the histories as a range. A sweep of every sequence of three earlier input events checks that range at the kit's corners. The method and its checks are described in `doc/reference.rst`.
 
-This release measures DFFHQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, DLLx1_ASAP7_75t_R and ICGx1_ASAP7_75t_R (R flavour) at the three corners that the kit ships.
+This release measures DFFHQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R and DLLx1_ASAP7_75t_R (R flavour) at the three corners that the kit ships.
 
 | corner | process | vdd (V) | temperature (C) |
 |---|---|---|---|
