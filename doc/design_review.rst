@@ -216,3 +216,28 @@ An independent testbench at ten points and a change of ``period_ps`` showed that
      - medium
      - still open. A switching case after an idle in a transparent state is watched by its facing node, so its settled value is taken after 1 ns. The value after a long transparent phase is higher (DFFHQNx1 D rise 0.5645 fF after 10 us at tt_0p70v_25c against the written 0.5519 fF, 2.3 %) and is not in the written maximum. The histories that leave a stack node coupled above vdd are measured short only, because that node drifts for microseconds at -40 C.
      - Not covered by a gate. The figures are from ``thrycap session`` probes of this release.
+
+The clock gate and the timed nets
+---------------------------------
+
+ICGx1 was built with its histories and failed the timed-path gate in CI. The cases below were run on that build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - One timed net carried every pin of the library, so the excess of charge over swing above the charge that the delay sees (about a fifth, S4) added up over every cell. The three cells of this release gave 9.55 % at tt_0p70v_25c on that net of 24 loads, and 13.41 % with ICGx1's twelve loads added (``thrycap paths`` of commits 82ddcfa and ff8268d), so any further cell would have missed the gate whatever its model, and the miss could not be laid to a cell.
+     - high
+     - One kit BUFx2 and one net for each library cell, loaded by four of each of its input pins, with the worst edge of every net as the figure. The gate's limit is unchanged. The three cells gave a worst error of 5.56 % at tt_0p70v_25c on their own nets, 4.57 % at ss_0p63v_100c and 4.81 % at ff_0p77v_0c (``thrycap paths`` at commit 2dba048). A lighter net gives a wrong pin more weight, because the net's delay is shorter.
+     - ``TimedPath.DoubledPinMissesOnItsCellsNet`` (DHLx1 D doubled in a copy of the committed sample misses on DHLx1's net while the other nets pass), and ``PathLoads.*``: a missing pin, a pin tied off, a cell with no net, a net of two cells, a cell on two nets, a cell outside the library and a driver off the input or shared, each failing by name.
+   * - T2
+     - On a net of its own ICGx1 still misses: 12.16 % at tt_0p70v_25c (OpenSTA 49.81 ps, ngspice 44.41 ps on the rise), 10.98 % at ff_0p77v_0c and 10.25 % at ss_0p63v_100c. Its CLK pin is written at 2.2 fF, charge over swing with GCLK switching, and ngspice's delay matches a capacitor of about three quarters of the net's written load, where the other cells' nets match about four fifths.
+     - high
+     - still open. ICGx1 keeps its recipe, Liberty writer support and tests and is left out of the library, and its row in ``signoff/pending`` gives the error. No NLDM figure within the measurement method was found that times it within 10 %.
+     - Not covered by a gate while the cell is out. The figures are from ``thrycap paths`` of commit ff8268d with the net reduced to the twelve ICGx1 loads.

@@ -218,23 +218,25 @@ The direct bench (``thrycap direct CELL``) runs at every signoff corner. It writ
 Timed path
 ----------
 
-The timed path (``thrycap paths CORNER``) is the kit's BUFx2 driving one net whose loads are every input pin of every library cell, four of each, so sixteen in this release. Both edges are timed in OpenSTA, from the kit's driver table into the written pin capacitance, and in ngspice, with the driver and every load as transistor netlists. The library cells are those that ``[library] cells`` of ``signoff/thrycap.toml`` lists, and their input pins are those of the written library at the corner. A run fails before OpenSTA starts, naming the cell and pin, when one of those pins is not a load on the net in ``tests/cases/timed_path.v``.
+The timed path (``thrycap paths CORNER``) times one net for each library cell. A kit BUFx2 drives each net from the common input, and the net's loads are four of each input pin of its cell. Both edges of every net are timed in OpenSTA, from the kit's driver table into the written pin capacitance, and in ngspice, with every driver and load as transistor netlists in one transient. Each driver is also run alone into a capacitor of its net's written load, which separates the kit's table from the pin figures. The library cells are those that ``[library] cells`` of ``signoff/thrycap.toml`` lists, and their input pins are those of the written library at the corner. A run fails before OpenSTA starts when a pin is not a load on its cell's net in ``tests/cases/timed_path.v``, when a net holds pins of two cells, or when a library cell has no net, and the message names the cell and pin.
+
+A net of its own for each cell keeps one cell's figure free of the others. The written figure is charge over swing, which runs about a fifth above the charge that the delay sees (Design review, second review, S4), so a net shared by every pin sums that excess over the whole library. On one shared net of 24 loads the three cells of this release gave 9.55 % at tt_0p70v_25c, and the same net with ICGx1's twelve loads added gave 13.41 % (``thrycap paths`` of commits 82ddcfa and ff8268d). On its own net a cell's figure depends on its own pins, and a wrong pin weighs more than on the shared net because the net is lighter. ``TimedPath.DoubledPinMissesOnItsCellsNet`` doubles DHLx1 D in a copy of the committed sample, and DHLx1's net must miss the gate while the other nets stay within it.
 
 Each load is placed in the case that its written capacitance takes, which is the larger case of its pin and edge in the report "Input capacitance at the kit's corners". A second input (``data``) rises while the net is low, so the DHLx1 CLK loads open on a new D and their rise is the switching case. One netlist serves every corner, so at SS the DHLx1 D and CLK loads rise in the switching case although the held case is larger there, by 0.0024 fF and 0.0001 fF.
 
 The gate is the locked row ``timed_path``. The worst edge's error against the ngspice delay, printed as ``worst_error_pct``, must be at most 10 % at every signoff corner. The project's own goal is an error within the larger of 5 % and 2 ps (``worst_ratio`` at most 1). It is the stretch row ``timed_path_point``, printed and not gating, because no single NLDM pin capacitance was found that meets it and the kit median together (Design review, second review, S4).
 
-``signoff run signoff/thrycap.toml`` at commit 3047d12dbdd4, on the libraries with every history and settled state, gave these figures. The rise was the worst edge at every corner.
+``thrycap paths`` at commit 2dba048, on the libraries of that commit's ``make liberty``, gave these figures for the worst net and edge of each corner.
 
-==============  ============  ============  ===============  ===========
-corner          OpenSTA (ps)  ngspice (ps)  worst error (%)  worst ratio
-==============  ============  ============  ===============  ===========
-tt_0p70v_25c    41.36         38.41         7.68             1.47
-ff_0p77v_0c     31.72         29.71         6.77             1.01
-ss_0p63v_100c   55.49         52.32         6.07             1.21
-==============  ============  ============  ===============  ===========
+==============  ===============  ============  ============  ===============  ===========
+corner          net, edge        OpenSTA (ps)  ngspice (ps)  worst error (%)  worst ratio
+==============  ===============  ============  ============  ===============  ===========
+tt_0p70v_25c    DLLx1, fall      35.15         33.30         5.56             0.93
+ff_0p77v_0c     DFFHQNx1, fall   27.39         26.14         4.81             0.63
+ss_0p63v_100c   DLLx1, rise      44.07         42.15         4.57             0.91
+==============  ===============  ============  ============  ===============  ===========
 
-The first landing's libraries, without the histories (``make liberty`` and ``thrycap paths`` at commit 421c87c8423e), gave 7.42 %, 6.55 % and 5.71 %. The written figures grew with the largest history, so the timed delay grew while the ngspice delay, which sees the pins as they are, did not.
+Before the nets were split, one net carried every pin. The libraries with every history and settled state gave 7.68 %, 6.77 % and 6.07 % on it with two cells (``signoff run`` at commit 3047d12dbdd4), and 9.55 % at tt_0p70v_25c with DLLx1 added (commit 82ddcfa). The first landing's libraries, without the histories (commit 421c87c8423e), gave 7.42 %, 6.55 % and 5.71 %.
 
 Deliberate faults
 -----------------

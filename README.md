@@ -10,7 +10,7 @@ This release measures DFFHQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R and DLLx1_ASAP7_75
 | ff_0p77v_0c | FF | 0.77 | 0 |
 | ss_0p63v_100c | SS | 0.63 | 100 |
 
-The other cells, the response models and the predicted corners are listed in `signoff/pending` with the reason each is open.
+ICGx1_ASAP7_75t_R has its recipe and tests but is left out of the libraries, because its pins miss the timed-path gate. It, the other cells, the response models and the predicted corners are listed in `signoff/pending` with the reason each is open.
 
 ## Commands
 
