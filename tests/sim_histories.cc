@@ -85,6 +85,9 @@ TEST_P(HistorySweep, WrittenRangeSpansEverySequence) {
   Kit kit = asap7_kit();
   Point point = point_of(corner_from_name(corner));
   auto plan = cell_session(kit, name, {point}, run_folder("sweep_" + name + "_" + corner));
+
+  // the project's cache, where make liberty finds these same decks of the kit corners
+  plan.cache_dir = std::filesystem::absolute("build/cache").string();
   auto cases = run_session(plan);
   for (const auto &record : cases) ASSERT_TRUE(record.ok) << describe(record) << ": " << record.message;
 
