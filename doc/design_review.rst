@@ -29,7 +29,7 @@ First review
      - A scalar ``alter`` of the supply leaves a PWL supply at the deck's level, so a point runs at another supply than it is filed at.
      - high
      - Every source is written in terms of ``vdd``, set with ``alterparam`` and ``reset``. v(VDD) and every held input must be within 1 mV of the intended level before each ramp. Solver options are ``.options`` of the circuit.
-     - ``Session.ExtremePointsAgainstEachAlone`` (SS 0.55 V -40 C and FF 0.85 V 125 C in one session against each alone, 0.1 %) and the level tests of ``unit_session.cc``.
+     - ``Cells/CellSession.ExtremePointsAgainstEachAlone`` (SS 0.55 V -40 C and FF 0.85 V 125 C in one session against each alone, 0.1 %) and the level tests of ``unit_session.cc``.
    * - R4
      - A training point that aborts twice dropped its cell from every library and ended CI open.
      - high
@@ -39,7 +39,7 @@ First review
      - With the default ``chgtol`` of 1e-14 C the step control accepts charge errors of the size of the result (about 3e-16 C).
      - high
      - ``chgtol``, ``reltol`` and the step inside a ramp are set explicitly, chosen by a convergence test.
-     - ``Session.ConvergenceAtTheExtremes`` at SS 0.55 V 125 C and FF 0.85 V -40 C, and ``Method.GateAgainstFineStepReference``.
+     - ``Cells/CellSession.ConvergenceAtTheExtremes`` at SS 0.55 V 125 C and FF 0.85 V -40 C, and ``Method.GateAgainstFineStepReference``.
    * - R6
      - The CI budget left out signoff, the benches and the fault copies.
      - high
@@ -185,7 +185,7 @@ An independent testbench at ten points and a change of ``period_ps`` showed that
      - A longer event spacing moved SS 0.55 V 125 C D rise held from 0.4648 fF (200 ps) to 0.4168 fF (100 ns), and the idle cost 33 s a microsecond because the 20 ps print step of ``tran`` also capped the largest step.
      - high
      - Two named states. Short cases keep the 200 ps spacing, and the settled section measures every case after an idle. The transient's largest step is set explicitly (10 ns, 1 ns in the retry set).
-     - ``Timeline.SettledReplays``, ``Timeline.IdleLadder``, ``Session.ConvergenceAtTheExtremes`` (half the largest step too).
+     - ``Timeline.SettledReplays``, ``Timeline.IdleLadder``, ``Cells/CellSession.ConvergenceAtTheExtremes`` (half the largest step too).
    * - H1
      - One converged spacing for every event would erase the histories, so the sweep could not fail and the short values that a clocked pin sees would be measured nowhere.
      - high

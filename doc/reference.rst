@@ -89,7 +89,7 @@ first       trap      1e-4      1e-18     10          10 ns
 retry       gear      1e-4      1e-18     40          1 ns
 ==========  ========  ========  ========  ==========  ============
 
-The measured charge is about 3e-16 C, far below ngspice's default ``chgtol`` of 1e-14 C, so ``chgtol`` is set explicitly. The largest step is the fourth argument of ``tran``. Without it the print step (20 ps) also caps the step, and a microsecond of idle costs about 30 s. The ramp knots keep the step fine inside every ramp whatever the largest step. The first set was chosen by the convergence test (``Session.ConvergenceAtTheExtremes``): at SS 0.55 V 125 C and FF 0.85 V -40 C, half the ramp step, half the largest step and half ``reltol`` must move no value by more than 0.25 %.
+The measured charge is about 3e-16 C, far below ngspice's default ``chgtol`` of 1e-14 C, so ``chgtol`` is set explicitly. The largest step is the fourth argument of ``tran``. Without it the print step (20 ps) also caps the step, and a microsecond of idle costs about 30 s. The ramp knots keep the step fine inside every ramp whatever the largest step. The first set was chosen by the convergence test (``Cells/CellSession.ConvergenceAtTheExtremes``): at SS 0.55 V 125 C and FF 0.85 V -40 C, half the ramp step, half the largest step and half ``reltol`` must move no value by more than 0.25 %.
 
 Settled state
 -------------
@@ -187,10 +187,10 @@ Verification
      - ``MillerPart.*``
    * - session against single runs
      - two extreme points (SS 0.55 V -40 C, FF 0.85 V 125 C), 0.1 %, every settled case settled
-     - ``Session.ExtremePointsAgainstEachAlone``
+     - ``Cells/CellSession.ExtremePointsAgainstEachAlone``
    * - numerical settings
      - half the ramp step, half the largest step and half ``reltol`` at SS 0.55 V 125 C and FF 0.85 V -40 C, 0.25 %, every settled case settled
-     - ``Session.ConvergenceAtTheExtremes``
+     - ``Cells/CellSession.ConvergenceAtTheExtremes``
    * - recipe cases
      - every case of every cell at TT, its facing node and its floating nodes' classes
      - ``Recipes.*``

@@ -71,39 +71,43 @@ TEST(Recipes, ClockFallCases) {
   EXPECT_FALSE(low.is_single("CLK", Edge::fall));
 }
 
-// points set by alterparam, reset and option temp in one session against decks that carry them
-TEST(Session, ExtremePointsAgainstEachAlone) {
-  Kit kit = asap7_kit();
-  std::vector<Point> points = {{"ss", 0.55, -40, ""}, {"ff", 0.85, 125, ""}};
-  for (const auto &name : cells) {
-    auto plan = cell_session(kit, name, points, run_folder("together_" + name));
-    auto together = run_session(plan);
+// each cell's session tests apart, so that ctest can run them side by side
+class CellSession : public ::testing::TestWithParam<std::string> {};
 
-    std::vector<Record> alone;
-    for (size_t k = 0; k < points.size(); ++k) {
-      plan.points = {points[k]};
-      plan.alone = true;
-      plan.run_dir = run_folder("alone_" + name + "_" + std::to_string(k));
-      auto single = run_session(plan);
-      alone.insert(alone.end(), single.begin(), single.end());
-    }
-    expect_all_agree(together, alone, 0.001, name + " in one session against alone");
+// points set by alterparam, reset and option temp in one session against decks that carry them
+TEST_P(CellSession, ExtremePointsAgainstEachAlone) {
+  Kit kit = asap7_kit();
+  std::string name = GetParam();
+  std::vector<Point> points = {{"ss", 0.55, -40, ""}, {"ff", 0.85, 125, ""}};
+  auto plan = cell_session(kit, name, points, run_folder("together_" + name));
+  auto together = run_session(plan);
+
+  std::vector<Record> alone;
+  for (size_t k = 0; k < points.size(); ++k) {
+    plan.points = {points[k]};
+    plan.alone = true;
+    plan.run_dir = run_folder("alone_" + name + "_" + std::to_string(k));
+    auto single = run_session(plan);
+    alone.insert(alone.end(), single.begin(), single.end());
   }
+  expect_all_agree(together, alone, 0.001, name + " in one session against alone");
 }
 
 // half the ramp step, half the largest step and half reltol move no value by more than 0.25 %
-TEST(Session, ConvergenceAtTheExtremes) {
+TEST_P(CellSession, ConvergenceAtTheExtremes) {
   Kit kit = asap7_kit();
+  std::string name = GetParam();
   std::vector<Point> points = {{"ss", 0.55, 125, ""}, {"ff", 0.85, -40, ""}};
-  for (const auto &name : cells) {
-    auto plan = cell_session(kit, name, points, run_folder("converge_" + name));
-    auto chosen = run_session(plan);
+  auto plan = cell_session(kit, name, points, run_folder("converge_" + name));
+  auto chosen = run_session(plan);
 
-    plan.first.reltol /= 2;
-    plan.first.ramp_segments *= 2;
-    plan.first.max_step_ps /= 2;
-    plan.run_dir = run_folder("converge_half_" + name);
-    auto halved = run_session(plan);
-    expect_all_agree(chosen, halved, 0.0025, name + " against half step and reltol");
-  }
+  plan.first.reltol /= 2;
+  plan.first.ramp_segments *= 2;
+  plan.first.max_step_ps /= 2;
+  plan.run_dir = run_folder("converge_half_" + name);
+  auto halved = run_session(plan);
+  expect_all_agree(chosen, halved, 0.0025, name + " against half step and reltol");
 }
+
+INSTANTIATE_TEST_SUITE_P(Cells, CellSession, ::testing::ValuesIn(cells),
+                         [](const auto &info) { return info.param; });
