@@ -89,12 +89,10 @@ first       trap      1e-4      1e-18     10          10 ns
 retry       gear      1e-4      1e-18     40          1 ns
 ==========  ========  ========  ========  ==========  ============
 
-The measured charge is about 3e-16 C, far below ngspice's default ``chgtol`` of 1e-14 C, so ``chgtol`` is set explicitly. The largest step is the fourth argument of ``tran``. Without it the print step (20 ps) also caps the step, and a microsecond of idle costs about 30 s. The ramp knots keep the step fine inside every ramp whatever the largest step. The first set was chosen by the convergence test (``Cells/CellSession.ConvergenceAtTheExtremes``): at SS 0.55 V 125 C and FF 0.85 V -40 C, half the ramp step, half the largest step and half ``reltol`` must move no value by more than 0.25 %.
+The measured charge is about 3e-16 C, far below ngspice's default ``chgtol`` of 1e-14 C, so ``chgtol`` is set explicitly. The largest step is the fourth argument of ``tran``. Without it the print step (20 ps) also caps the step, and a microsecond of idle costs about 30 s. The ramp knots keep the step fine inside every ramp whatever the largest step. The first set was chosen by the convergence test (``Cells/CellSession.ConvergenceAtTheExtremes``): at SS 0.55 V 125 C and FF 0.85 V -40 C, half the ramp step, half the largest step and half ``reltol`` must move no value by more than 0.25 %. With the halved set KLU stops with a timestep too small in the long idles of ICGx1 at FF 0.85 V -40 C, in the retry set too, so the test's halved run retries with ngspice's default solver. A retry without KLU took over 12 minutes for one DHLx1 point, against 48 s with it, which is why the product's retry set keeps KLU.
 
 Settled state
 -------------
-
-The retry set uses ngspice's default matrix solver, because KLU has stopped with a timestep too small in long idles of ICGx1 at FF 0.85 V -40 C where the same deck without it runs to the end.
 
 Every case is also measured after an idle before its edge, in the settle section, once for each static state of the cell. Leakage moves a floating stack node during the idle, so the value after it can differ from every short history. The section is replayed with idles of 1 ns, 100 ns and 10 us, and a case has settled at the first idle over whose last half the watched nodes move less than 1 mV, or whose value agrees within 0.25 % with the value after the idle a hundred times longer. The watched nodes are the floating nodes of the stage that faces the step after the idle. A stage that conducts through the idle (the switching cases) has none, so its facing node is watched. A case that has not settled after 10 us fails the point, naming cell, pin, case, history and corner.
 

@@ -104,6 +104,10 @@ TEST_P(CellSession, ConvergenceAtTheExtremes) {
   plan.first.reltol /= 2;
   plan.first.ramp_segments *= 2;
   plan.first.max_step_ps /= 2;
+
+  // KLU stops with a timestep too small in ICGx1's long idles at FF 0.85 V -40 C under the halved set,
+  // in its retry too, while the default solver runs the same deck to the end
+  plan.retry.klu = false;
   plan.run_dir = run_folder("converge_half_" + name);
   auto halved = run_session(plan);
   expect_all_agree(chosen, halved, 0.0025, name + " against half step and reltol");

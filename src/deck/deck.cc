@@ -39,9 +39,7 @@ std::string OptionSet::options() const {
 // chosen by the convergence test: half the ramp step, half the largest step and half reltol move no value by 0.25 %
 OptionSet first_options() { return {"first", "trap", 1e-4, 1e-18, 10, 1e4}; }
 
-// the default solver, because KLU has stopped with a timestep too small in long idles at FF 0.85 V -40 C
-// where the same deck without it runs to the end
-OptionSet retry_options() { return {"retry", "gear", 1e-4, 1e-18, 40, 1e3, false}; }
+OptionSet retry_options() { return {"retry", "gear", 1e-4, 1e-18, 40, 1e3}; }
 
 std::string fill(std::string text, const std::map<std::string, std::string> &values) {
   for (const auto &[key, value] : values) {
