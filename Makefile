@@ -18,7 +18,7 @@ SOURCES := $(shell find src -name '*.cc' -o -name '*.h') CMakeLists.txt
 TEST_SOURCES := $(shell find tests -name '*.cc' -o -name '*.h') tests/CMakeLists.txt
 DECKS := $(wildcard decks/*.sp)
 
-.PHONY: program liberty report samples test test-miller check signoff pending clean
+.PHONY: program liberty report study samples test test-miller check signoff pending clean
 
 program: $(PROGRAM)
 
@@ -71,6 +71,24 @@ endef
 $(foreach corner,$(KIT_CORNERS),$(eval $(call corner_rules,$(corner))))
 
 liberty: $(foreach corner,$(CORNERS),build/liberty/thrycap_$(corner).lib)
+
+# the surrogate study: each plan's training session and the held-out points, apart from make liberty
+STUDY_CELLS ?= $(CELLS)
+PLANS := random lhs sobol
+TRAINING_SEED := 20261219
+HELDOUT_SEED := 7031
+
+define study_rules
+$(foreach plan,$(PLANS),build/study/$(1)/$(plan)/records.json: build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION)
+	$(PROGRAM) train $(1) $(plan) --seed $(TRAINING_SEED) --out build/study/$(1)/$(plan) --cache build/cache
+)
+build/study/$(1)/heldout/records.json: build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION)
+	$(PROGRAM) heldout $(1) --seed $(HELDOUT_SEED) --out build/study/$(1)/heldout
+endef
+$(foreach cell,$(STUDY_CELLS),$(eval $(call study_rules,$(cell))))
+
+study: $(foreach cell,$(STUDY_CELLS),$(foreach set,$(PLANS) heldout,build/study/$(cell)/$(set)/records.json))
+	$(PROGRAM) study reports/surrogate.md $(STUDY_CELLS)
 
 report: liberty
 	$(PROGRAM) report reports/capacitance.md $(CELLS)

@@ -16,7 +16,9 @@
 #include "project.h"
 #include "session/records.h"
 #include "session/session.h"
+#include "sampling/sampling.h"
 #include "session/sweep.h"
+#include "surrogate/study_report.h"
 #include "util.h"
 
 using namespace thrycap;
@@ -28,6 +30,9 @@ const char *usage =
     "       thrycap session CELL --out DIR [--corner NAME]... [--point PROCESS:VDD:TEMP]... [--alone] [--netlist FILE]\n"
     "                       [--cache DIR]\n"
     "       thrycap sweep CELL --out DIR [--corner NAME]... [--point PROCESS:VDD:TEMP]... [--netlist FILE] [--cache DIR]\n"
+    "       thrycap train CELL PLAN --seed N --out DIR [--cache DIR]\n"
+    "       thrycap heldout CELL --seed N --out DIR\n"
+    "       thrycap study OUT CELL...\n"
     "       thrycap liberty CELL CORNER OUT\n"
     "       thrycap report OUT CELL...\n"
     "       thrycap check CELL...\n"
@@ -59,6 +64,9 @@ const std::map<std::string, Command> commands = {
     {"netlist", {}},
     {"session", {{"--corner", "--point", "--out", "--netlist", "--cache"}, {"--alone"}}},
     {"sweep", {{"--corner", "--point", "--out", "--netlist", "--cache"}, {}}},
+    {"train", {{"--seed", "--out", "--cache"}, {}}},
+    {"heldout", {{"--seed", "--out"}, {}}},
+    {"study", {}},
     {"liberty", {}},
     {"report", {}},
     {"check", {}},
@@ -114,28 +122,25 @@ int command_netlist(const Arguments &arguments) {
   return 0;
 }
 
-// a session or a sweep of one cell into a run folder of its own
-int run_cell(const Arguments &arguments, bool sweep) {
-  if (arguments.words.size() != 1) throw Error(usage);
-  std::string name = arguments.words[0];
-  Kit kit = asap7_kit();
+std::string single(const Arguments &arguments, const std::string &name, const std::string &what) {
+  if (arguments.all(name).size() != 1 || arguments.all(name).front().empty())
+    throw Error("give the " + what + " once with " + name);
+  return arguments.all(name).front();
+}
 
-  std::vector<Point> points;
-  for (const auto &corner : arguments.all("--corner")) points.push_back(point_of(corner_from_name(corner)));
-  for (const auto &text : arguments.all("--point")) points.push_back(point_from_text(text));
+std::string at_most_one(const Arguments &arguments, const std::string &name, const std::string &what) {
+  if (arguments.all(name).size() > 1) throw Error("give " + name + " at most once");
+  if (!arguments.all(name).empty() && arguments.all(name).front().empty()) throw Error(name + " needs a " + what);
+  return arguments.all(name).empty() ? "" : arguments.all(name).front();
+}
+
+// a session of one cell at the given points into a run folder of its own, named by its caller
+int run_points(const std::string &name, const std::vector<Point> &points, const std::string &out,
+               const std::string &netlist, const std::string &cache, bool alone, bool sweep) {
   if (points.empty()) throw Error("no point: give --corner or --point");
-
-  // every session has a folder of its own, named by its caller
-  if (arguments.all("--out").size() != 1) throw Error("give the run folder once with --out");
-  if (arguments.all("--netlist").size() > 1) throw Error("give --netlist at most once");
-  if (arguments.all("--cache").size() > 1) throw Error("give --cache at most once");
-  std::string out = arguments.all("--out").front();
-  std::string netlist = arguments.all("--netlist").empty() ? netlist_path(name) : arguments.all("--netlist").front();
-  std::string cache = arguments.all("--cache").empty() ? "" : arguments.all("--cache").front();
-  if (!arguments.all("--cache").empty() && cache.empty()) throw Error("--cache needs a folder");
-
-  SessionPlan plan = cell_plan(kit, name, netlist, points, out);
-  plan.alone = arguments.flag("--alone");
+  Kit kit = asap7_kit();
+  SessionPlan plan = cell_plan(kit, name, netlist.empty() ? netlist_path(name) : netlist, points, out);
+  plan.alone = alone;
   plan.cache_dir = cache;
   if (sweep) plan = sweep_plan(plan);
   SessionTally tally;
@@ -156,6 +161,54 @@ int run_cell(const Arguments &arguments, bool sweep) {
     write_text(failed_path, text);
   }
   print_failures(records);
+  return 0;
+}
+
+int run_cell(const Arguments &arguments, bool sweep) {
+  if (arguments.words.size() != 1) throw Error(usage);
+  std::vector<Point> points;
+  for (const auto &corner : arguments.all("--corner")) points.push_back(point_of(corner_from_name(corner)));
+  for (const auto &text : arguments.all("--point")) points.push_back(point_from_text(text));
+  std::string out = single(arguments, "--out", "run folder");
+  std::string netlist = at_most_one(arguments, "--netlist", "file");
+  std::string cache = at_most_one(arguments, "--cache", "folder");
+  return run_points(arguments.words[0], points, out, netlist, cache, arguments.flag("--alone"), sweep);
+}
+
+std::uint64_t seed_of(const Arguments &arguments) {
+  std::string text = single(arguments, "--seed", "seed");
+  if (text.find_first_not_of("0123456789") != std::string::npos || text.size() > 19)
+    throw Error("seed '" + text + "' is not a whole number");
+  return std::stoull(text);
+}
+
+std::vector<Point> sampled(const std::vector<UnitPoint> &units) {
+  std::vector<Point> points;
+  for (const auto &unit : units) points.push_back(point_of(unit));
+  return points;
+}
+
+// the training points of one plan, in one session
+int command_train(const Arguments &arguments) {
+  if (arguments.words.size() != 2) throw Error(usage);
+  Plan plan = plan_from(arguments.words[1]);
+  auto points = sampled(plan_points(plan, training_count, seed_of(arguments)));
+  std::string out = single(arguments, "--out", "run folder");
+  std::string cache = at_most_one(arguments, "--cache", "folder");
+  return run_points(arguments.words[0], points, out, "", cache, false, false);
+}
+
+// the held-out points, each in a deck of its own and never from the cache
+int command_heldout(const Arguments &arguments) {
+  if (arguments.words.size() != 1) throw Error(usage);
+  auto points = sampled(random_points(heldout_count, seed_of(arguments)));
+  return run_points(arguments.words[0], points, single(arguments, "--out", "run folder"), "", "", true, false);
+}
+
+int command_study(const Arguments &arguments) {
+  if (arguments.words.size() < 2) throw Error(usage);
+  std::vector<std::string> names(arguments.words.begin() + 1, arguments.words.end());
+  write_text(arguments.words[0], surrogate_report(names));
   return 0;
 }
 
@@ -261,6 +314,9 @@ int main(int argc, char **argv) {
     if (command == "netlist") return command_netlist(arguments);
     if (command == "session") return command_session(arguments);
     if (command == "sweep") return command_sweep(arguments);
+    if (command == "train") return command_train(arguments);
+    if (command == "heldout") return command_heldout(arguments);
+    if (command == "study") return command_study(arguments);
     if (command == "liberty") return command_liberty(arguments);
     if (command == "report") return command_report(arguments);
     if (command == "check") return command_check(arguments);

@@ -12,6 +12,10 @@ namespace thrycap {
 // a point of the unit cube: supply, temperature and model corner
 using UnitPoint = std::array<double, 3>;
 
+// points of each training plan and of the held-out set
+constexpr size_t training_count = 27;
+constexpr size_t heldout_count = 20;
+
 enum class Plan { random, lhs, sobol };
 const char *to_string(Plan plan);
 Plan plan_from(const std::string &text);

@@ -42,5 +42,15 @@ refuses "give --cache at most once" sweep DHLx1 --out "$out" --corner tt_0p70v_2
 refuses "--cache needs a folder" session DHLx1 --out "$out" --corner tt_0p70v_25c --cache ""
 refuses "unknown option --cache" liberty DHLx1 tt_0p70v_25c "$scratch/x.lib" --cache "$scratch/a"
 
+# the study's sessions take a known plan and one whole seed, and the held-out points never the cache
+refuses "no sampling plan 'halton'" train DHLx1 halton --seed 1 --out "$out"
+refuses "give the seed once with --seed" train DHLx1 lhs --out "$out"
+refuses "give the seed once with --seed" train DHLx1 lhs --seed 1 --seed 2 --out "$out"
+refuses "seed '-3' is not a whole number" train DHLx1 lhs --seed -3 --out "$out"
+refuses "seed '1e3' is not a whole number" heldout DHLx1 --seed 1e3 --out "$out"
+refuses "give the run folder once with --out" heldout DHLx1 --seed 7031
+refuses "unknown option --cache" heldout DHLx1 --seed 7031 --out "$out" --cache "$scratch/a"
+refuses "unknown option --point" train DHLx1 lhs --seed 1 --out "$out" --point tt:0.7:25
+
 [ "$failures" -eq 0 ] || { echo "$failures case(s) failed"; exit 1; }
 echo "every bad command line was refused"

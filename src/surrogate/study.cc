@@ -1,0 +1,111 @@
+#include "surrogate/study.h"
+
+#include <cmath>
+#include <set>
+
+#include "session/records.h"
+#include "util.h"
+
+namespace thrycap {
+
+namespace {
+
+std::string case_key(const Record &record) {
+  return record.pin + " " + to_string(record.edge) + " " + to_string(record.kase) + " (" + record.history + ", " +
+         to_string(record.state) + ")";
+}
+
+std::string point_label(const Point &point) {
+  return point.process + " " + format_number(point.vdd, 10) + " V " + format_number(point.temp, 10) + " C";
+}
+
+}  // namespace
+
+double HeldoutError::error_pct() const {
+  if (!(direct_ff > 0)) throw Error(key + ": direct value " + format_number(direct_ff) + " fF is not positive");
+  return std::fabs(predicted_ff - direct_ff) / direct_ff * 100;
+}
+
+std::vector<CaseSeries> case_series(const std::vector<Record> &records, const std::string &source) {
+  if (records.empty()) throw Error(source + " holds no record");
+  auto failed = failures(records);
+  if (!failed.empty()) throw Error(source + ": " + failed.front());
+
+  // the points, in the order of the records
+  std::vector<Point> points;
+  std::set<std::string> seen_points;
+  for (const auto &record : records)
+    if (seen_points.insert(point_label(record.point)).second) points.push_back(record.point);
+
+  std::map<std::string, std::map<std::string, double>> values;
+  std::vector<std::string> order;
+  for (const auto &record : records) {
+    if (record.cell != records.front().cell)
+      throw Error(source + " holds records of " + records.front().cell + " and " + record.cell);
+    std::string key = case_key(record);
+    if (!values.count(key)) order.push_back(key);
+    if (!values[key].insert({point_label(record.point), record.value_ff}).second)
+      throw Error(source + ": " + key + " is given twice at " + point_label(record.point));
+  }
+
+  std::vector<CaseSeries> series;
+  for (const auto &key : order) {
+    CaseSeries one;
+    one.key = key;
+    for (const auto &point : points) {
+      auto found = values[key].find(point_label(point));
+      if (found == values[key].end()) throw Error(source + ": " + key + " is missing at " + point_label(point));
+      one.points.push_back(point);
+      one.values.push_back(found->second);
+    }
+    series.push_back(one);
+  }
+  return series;
+}
+
+PlanResult evaluate_plan(Plan plan, Model model, const std::vector<Record> &training,
+                         const std::vector<Record> &heldout, const std::string &source) {
+  PlanResult result;
+  result.plan = plan;
+  result.model = model;
+
+  // one fit for each case
+  for (const auto &series : case_series(training, source + " training")) {
+    std::vector<Coded> x;
+    for (const auto &point : series.points) x.push_back(coded(point));
+    try {
+      result.fits.insert({series.key, fit_model(model, x, series.values)});
+    } catch (const Error &error) {
+      throw Error(source + ": " + series.key + ": " + error.what());
+    }
+  }
+
+  // every held-out value against its prediction
+  auto direct = case_series(heldout, source + " held-out");
+  if (direct.size() != result.fits.size())
+    throw Error(source + ": the held-out runs hold " + std::to_string(direct.size()) + " cases, the training " +
+                std::to_string(result.fits.size()));
+  for (const auto &series : direct) {
+    auto fit = result.fits.find(series.key);
+    if (fit == result.fits.end()) throw Error(source + ": held-out case " + series.key + " was not trained");
+    for (size_t k = 0; k < series.points.size(); ++k) {
+      HeldoutError error;
+      error.key = series.key;
+      error.point = series.points[k];
+      error.predicted_ff = fit->second.predict(coded(series.points[k]));
+      error.direct_ff = series.values[k];
+      result.errors.push_back(error);
+    }
+  }
+  return result;
+}
+
+const HeldoutError &worst_error(const std::vector<HeldoutError> &errors) {
+  if (errors.empty()) throw Error("no held-out comparison");
+  const HeldoutError *worst = &errors.front();
+  for (const auto &error : errors)
+    if (error.ratio() > worst->ratio()) worst = &error;
+  return *worst;
+}
+
+}  // namespace thrycap

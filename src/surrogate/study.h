@@ -1,0 +1,44 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "sampling/sampling.h"
+#include "surrogate/surrogate.h"
+#include "types.h"
+
+namespace thrycap {
+
+// the measured value of one case (pin, edge, case, history and state) at each of a plan's points
+struct CaseSeries {
+  std::string key;
+  std::vector<Point> points;
+  std::vector<double> values;
+};
+
+// every case of one cell's records, each at the same points; a failed, missing or repeated record is an error
+std::vector<CaseSeries> case_series(const std::vector<Record> &records, const std::string &source);
+
+// a prediction against a direct run at one held-out point
+struct HeldoutError {
+  std::string key;
+  Point point;
+  double predicted_ff = 0, direct_ff = 0;
+  double ratio() const { return heldout_ratio(predicted_ff, direct_ff); }
+  double error_pct() const;
+};
+
+// one plan and model of one cell: the fit of every case and its errors at the held-out points
+struct PlanResult {
+  Plan plan = Plan::lhs;
+  Model model = Model::quadratic;
+  std::map<std::string, Fit> fits;
+  std::vector<HeldoutError> errors;
+};
+PlanResult evaluate_plan(Plan plan, Model model, const std::vector<Record> &training,
+                         const std::vector<Record> &heldout, const std::string &source);
+
+const HeldoutError &worst_error(const std::vector<HeldoutError> &errors);
+
+}  // namespace thrycap
