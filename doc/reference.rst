@@ -1,7 +1,7 @@
 Thrycap reference manual
 ========================
 
-Thrycap measures the input pin capacitance of ASAP7 sequential cells with ngspice and writes it as Liberty. The measurement follows the input capacitance of a receiver as a timing tool uses it. An ideal source drives the pin with a straight ramp, the charge that the source delivers between the lower and upper slew thresholds is integrated, and the capacitance is that charge divided by the voltage between the two thresholds. Rise and fall are measured separately. The response models of "Timing Analysis Techniques Review for sub-30 nm Circuit Designs" (section III, Eq. 1 and Eq. 2) and its sampling plans (section II) will predict corners that the kit lacks, and are not built in this release.
+Thrycap measures the input pin capacitance of ASAP7 sequential cells with ngspice and writes it as Liberty. The measurement follows the input capacitance of a receiver as a timing tool uses it. An ideal source drives the pin with a straight ramp, the charge that the source delivers between the lower and upper slew thresholds is integrated, and the capacitance is that charge divided by the voltage between the two thresholds. Rise and fall are measured separately. The response models of "Timing Analysis Techniques Review for sub-30 nm Circuit Designs" (section III, Eq. 1 and Eq. 2) are fitted over its sampling plans (section II) by ``make study`` and checked at held-out points, and are to predict corners that the kit lacks. They write no Liberty in this release.
 
 Flow
 ----
@@ -124,7 +124,7 @@ The level of each floating node before the edge is kept with the record. It is c
 Cache
 -----
 
-Every point that passes is stored in ``build/cache/`` in a file of its own, named by the SHA-256 of the deck that would run the point alone (``DIGEST.json``, in the format of ``records.json``). A session looks up each of its points before it writes its deck, and the deck holds only the points that the cache lacks. A stored point returns its records as they were measured, with the count of transients that fed them. Each session under Make prints how many of its points came from the cache. ``make liberty`` passes ``--cache build/cache`` to every session and sweep. The direct benches, the timings of ``make report`` and the tests use no cache unless a test names one. CI starts from an empty ``build/``, so every landing simulates afresh.
+Every point that passes is stored in ``build/cache/`` in a file of its own, named by the SHA-256 of the deck that would run the point alone (``DIGEST.json``, in the format of ``records.json``). A session looks up each of its points before it writes its deck, and the deck holds only the points that the cache lacks. A stored point returns its records as they were measured, with the count of transients that fed them. Each session under Make prints how many of its points came from the cache. ``make liberty`` passes ``--cache build/cache`` to every session and sweep. The direct benches, the timings of ``make report`` and the tests use no cache unless a test names one. The history sweep test names ``build/cache``, so the points that it runs at the kit corners are the ones that ``make liberty`` finds there next. CI starts from an empty ``build/``, so every landing simulates afresh.
 
 ==============  ====================================================================================
 part of digest  contents
@@ -143,6 +143,15 @@ ngspice         the line of ``ngspice -v`` that names the version, read once per
 Each file enters the deck by its place in that list and never by its path, so neither the run folder nor the checkout changes the digest. A change of a recipe, a template, the kit's model or netlist, the point, an option set or ngspice misses. A change of the program that leaves every deck as it was hits, and a rebuilt ``thrycap`` reruns the sessions under Make without starting a transient. The code that turns ngspice's output into records is not part of the digest. A change there must raise ``entry_format`` in ``src/session/cache.cc``, or ``build/cache/`` must be removed.
 
 A point that fails is not stored, so that it runs again the next time. An entry is written beside its final name and then renamed, so a killed session leaves no partial entry. An entry that cannot be read, is not a list of records, or holds other cases, another point, a failed case or other thresholds stops the session with an error that names the file. It is never taken as a miss or as a value. ``make clean`` removes the cache with the rest of ``build/``.
+
+Response models
+---------------
+
+``make study`` runs, for each cell, one training session at the 27 points of each plan and the 20 held-out points, and writes ``reports/surrogate.md``. Points are drawn in the unit cube and mapped onto 0.55 to 0.85 V, -40 to 125 C and the model corners by thirds of the third axis (SS, TT, FF). Random draws take the top 53 bits of each output of ``std::mt19937_64``, whose sequence the C++ standard fixes. The Latin hypercube puts one point in each of the 27 strata of every axis and pairs the strata by random permutation, so each corner gets nine points. The Sobol points are those of ``boost::random::sobol`` (Joe and Kuo direction numbers), which starts after the origin. The training seed is 20261219 and the held-out seed 7031, both set in the Makefile. The held-out points are drawn uniformly, run one deck each and never taken from the cache.
+
+Every case of a cell (pin, edge, Miller case, history and state) is fitted on its own by least squares with Eigen's column-pivoting QR over the coded variables x1 = (vdd - 0.70) / 0.15, x2 = (temp - 42.5) / 82.5 and x3 = -1, 0, +1 for SS, TT and FF. The linear model is Eq. 1 and the quadratic model Eq. 2 of "Timing Analysis Techniques Review for sub-30 nm Circuit Designs", section III, with 4 and 10 terms. The residual term's scale is sqrt(RSS / (n - p)), and a prediction takes the residual term at zero. A design of lower rank than the model, a training point that failed and a case missing at a point are errors. Each prediction is compared with the held-out run as a share of the larger of 5 % and 0.02 fF. The budget figure counts the transients that fed each pin's training records, retries included.
+
+The study is not part of ``make check``. The held-out and budget spec rows, the swapped-columns fault and Liberty from the models are not built yet, and ``signoff/pending`` says so.
 
 Liberty
 -------

@@ -9,7 +9,10 @@ using namespace thrycap::testing;
 
 namespace {
 
-const std::vector<std::string> cells = {"DFFHQNx1", "DHLx1", "DLLx1", "ICGx1"};
+// every recipe is checked case by case at TT; the session tests at the extreme points, which cost
+// minutes a cell, run on the cells that the library writes
+const std::vector<std::string> recipes = {"DFFHQNx1", "DHLx1", "DLLx1", "ICGx1"};
+const std::vector<std::string> library_cells = {"DFFHQNx1", "DHLx1", "DLLx1"};
 
 void expect_all_agree(const std::vector<Record> &records, const std::vector<Record> &other, double share,
                       const std::string &what) {
@@ -28,7 +31,7 @@ void expect_all_agree(const std::vector<Record> &records, const std::vector<Reco
 // every case of every recipe at TT, with its facing node past the limit in the same transient
 TEST(Recipes, FacingNodeOfEveryCaseAtTypical) {
   Kit kit = asap7_kit();
-  for (const auto &name : cells) {
+  for (const auto &name : recipes) {
     auto plan = cell_session(kit, name, {{"tt", 0.7, 25, ""}}, run_folder("facing_" + name));
     auto records = run_session(plan);
     EXPECT_EQ(records.size(), plan.recipe.measured_cases().size()) << name;
@@ -113,5 +116,5 @@ TEST_P(CellSession, ConvergenceAtTheExtremes) {
   expect_all_agree(chosen, halved, 0.0025, name + " against half step and reltol");
 }
 
-INSTANTIATE_TEST_SUITE_P(Cells, CellSession, ::testing::ValuesIn(cells),
+INSTANTIATE_TEST_SUITE_P(Cells, CellSession, ::testing::ValuesIn(library_cells),
                          [](const auto &info) { return info.param; });

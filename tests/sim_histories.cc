@@ -107,8 +107,9 @@ TEST_P(HistorySweep, WrittenRangeSpansEverySequence) {
   for (const auto &miss : misses) ADD_FAILURE() << miss.describe();
 }
 
+// the cells that the library writes; ICGx1 stays out of it, and so out of these minutes of CI
 INSTANTIATE_TEST_SUITE_P(KitCorners, HistorySweep,
-                         ::testing::Combine(::testing::Values("DFFHQNx1", "DHLx1", "DLLx1", "ICGx1"),
+                         ::testing::Combine(::testing::Values("DFFHQNx1", "DHLx1", "DLLx1"),
                                             ::testing::Values("tt_0p70v_25c", "ff_0p77v_0c", "ss_0p63v_100c")),
                          [](const auto &info) {
                            return std::get<0>(info.param) + "_" + std::get<1>(info.param);

@@ -16,6 +16,7 @@ ICGx1_ASAP7_75t_R has its recipe and tests but is left out of the libraries, bec
 
     make liberty     # builds the program, runs one ngspice session and one history sweep per cell, writes build/liberty/thrycap_CORNER.lib
     make check       # the tests: ctest, make liberty, signoff, then prints signoff/pending
+    make study       # the response models: three training plans and the held-out points per cell, reports/surrogate.md
 
 Both commands set themselves up from a clean checkout. Every point that passes is kept in `build/cache/` under the digest of its deck, so a later `make liberty` simulates only the points whose deck, kit files or ngspice changed. `make report` regenerates `reports/capacitance.md`, and `make samples` copies the typical corner's library to `liberty/`, where it is committed and compared with every rebuild.
 
