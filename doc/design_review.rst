@@ -19,12 +19,12 @@ First review
      - A clock edge on which the output cannot toggle (DFFHQNx1 CLK fall) has no "output toggles" case, so a recipe either loses the point or measures the held case twice.
      - high
      - Cases are defined per edge by the node that faces the pin. The clock's other edge uses the latch that opens, and an edge on which no state moves the facing node has one case, reported as such (DHLx1 CLK fall).
-     - ``Recipes.FacingNodeOfEveryCaseAtTypical`` simulates every case of DFFHQNx1 and DHLx1 at TT, DFFHQNx1 CLK fall included. The limits are tested just past 90 % and 10 % in ``unit_session.cc``. DFFASRHQNx1 RESETN rise is not built yet (the remaining cells).
+     - ``Recipes/FacingNode.EveryCaseAtTypical`` simulates every case of DFFHQNx1, DHLx1, DLLx1, ICGx1 and DFFASRHQNx1 at TT, DFFHQNx1 CLK fall and DFFASRHQNx1 RESETN rise included. The limits are tested just past 90 % and 10 % in ``unit_session.cc``. SDFHx1 has no recipe on the main line yet.
    * - R2
      - ICGx1 ENA drives a NOR2 with SE, whose output switches on every ENA edge while SE is low, so the held case holds nothing.
      - medium
      - ENA is held with SE high and switched with SE low, and SE the other way round.
-     - ``Recipes.FacingNodeOfEveryCaseAtTypical`` on every ICGx1 case at TT (ENA and SE each switching with the other enable low and held with it high), and ``Histories.ClockGateEnableHeldWithScanLowFails``: an ENA edge with SE low, measured as held, fails the facing-node check.
+     - ``Recipes/FacingNode.EveryCaseAtTypical`` on every ICGx1 case at TT (ENA and SE each switching with the other enable low and held with it high), and ``Histories.ClockGateEnableHeldWithScanLowFails``: an ENA edge with SE low, measured as held, fails the facing-node check.
    * - R3
      - A scalar ``alter`` of the supply leaves a PWL supply at the deck's level, so a point runs at another supply than it is filed at.
      - high
@@ -180,7 +180,7 @@ An independent testbench at ten points and a change of ``period_ps`` showed that
      - Reached by other orders than the recipe's, DFFHQNx1 and DHLx1 D rise held were 16 to 19 % lower (the n-stack node at 0 V instead of precharged), DHLx1 D fall held 6 to 7 % higher, DFFHQNx1 D fall held 6 % lower, and DFFHQNx1 CLK rise 0.4 to 0.7 % above the written figure with QN rising.
      - high
      - Every case is measured over its histories: each floating node of the facing stage at each level it can reach, and each switching case with the facing node going each way the cell allows. The new recipes hold 14 (DHLx1) and 18 (DFFHQNx1) short cases. At tt_0p70v_25c DHLx1 D rise now spans 0.4272 to 0.5249 fF, and DFFHQNx1 CLK rise reaches 0.4458 fF with QN rising.
-     - ``Recipes.FacingNodeOfEveryCaseAtTypical`` (facing node and floating classes at TT), ``KitCorners/HistorySweep.*`` (every window of three earlier events at the kit corners within the written range).
+     - ``Recipes/FacingNode.EveryCaseAtTypical`` (facing node and floating classes at TT), ``KitCorners/HistorySweep.*`` (every window of three earlier events at the kit corners within the written range).
    * - V2
      - A longer event spacing moved SS 0.55 V 125 C D rise held from 0.4648 fF (200 ps) to 0.4168 fF (100 ns), and the idle cost 33 s a microsecond because the 20 ps print step of ``tran`` also capped the largest step.
      - high

@@ -49,29 +49,41 @@ step, settle      pin; where measured, ``case`` (switching, held or single) and 
 
 Every pin and edge must have a switching and a held case, or single cases only, in both sections. A switching case must be measured with the facing node going each way, and a held or single case with each floating node of its pin and edge low and high, unless the recipe declares the history unreachable with a reason. The recipe reader refuses a gap that is not declared, a history named twice, a level of a node that does not float on that edge, a settled case before any idle and a section that leaves an input high. The session plan refuses a facing or floating node that is not a net of the cell before any deck is written.
 
-==========  ============  ===================  ==================================  ========================================
-cell        pin, edge     facing node          floating nodes                      histories
-==========  ============  ===================  ==================================  ========================================
-DFFHQNx1    D             master node (net 8)  master stack nodes (nets 12, 16)    closed on D low or high, D toggled while
-                                                                                   closed, transparent
-DFFHQNx1    CLK rise      slave node (net 10)  master keeper nodes (nets 15, 13)   QN rising or falling, slave keeps 0 or 1
-DFFHQNx1    CLK fall      master node (net 8)  master stack nodes (nets 12, 16)    master opens on a new D either way, or
-                                                                                   on the same D after each stack level
-DHLx1       D             storage node (8)     input stack nodes (nets 10, 13)     closed on D low or high, D toggled while
-                                                                                   closed, transparent
-DHLx1       CLK rise      storage node (8)     input stack nodes (nets 10, 13)     node 8 rising or falling, or kept after
-                                                                                   each stack level
-DHLx1       CLK fall      storage node (8)     none                                one case, with D low and with D high
-DLLx1       D             storage node (8)     input stack nodes (nets 10, 13)     as DHLx1, with the clock inverted
-DLLx1       CLK fall      storage node (8)     input stack nodes (nets 10, 13)     node 8 rising or falling, or kept after
-                                                                                   each stack level
-DLLx1       CLK rise      storage node (8)     none                                one case, with D low and with D high
-ICGx1       ENA, SE       NOR output (net 5)   NOR p-stack node (net 18), falls    switching with the other enable low, held
-                                                                                   with it high, latch open or closed
-ICGx1       CLK rise      NAND output (10)     NAND stack nodes (nets 16, 17)      GCLK toggles when enabled, or stays low
-ICGx1       CLK fall      storage node (9)     latch stack nodes (nets 12, 13)     the latch opens on a new enable either
-                                                                                   way, or on the same after each level
-==========  ============  ===================  ==================================  ========================================
+===========  ============  ===================  ==================================  ========================================
+cell         pin, edge     facing node          floating nodes                      histories
+===========  ============  ===================  ==================================  ========================================
+DFFHQNx1     D             master node (net 8)  master stack nodes (nets 12, 16)    closed on D low or high, D toggled while
+                                                                                    closed, transparent
+DFFHQNx1     CLK rise      slave node (net 10)  master keeper nodes (nets 15, 13)   QN rising or falling, slave keeps 0 or 1
+DFFHQNx1     CLK fall      master node (net 8)  master stack nodes (nets 12, 16)    master opens on a new D either way, or
+                                                                                    on the same D after each stack level
+DHLx1        D             storage node (8)     input stack nodes (nets 10, 13)     closed on D low or high, D toggled while
+                                                                                    closed, transparent
+DHLx1        CLK rise      storage node (8)     input stack nodes (nets 10, 13)     node 8 rising or falling, or kept after
+                                                                                    each stack level
+DHLx1        CLK fall      storage node (8)     none                                one case, with D low and with D high
+DLLx1        D             storage node (8)     input stack nodes (nets 10, 13)     as DHLx1, with the clock inverted
+DLLx1        CLK fall      storage node (8)     input stack nodes (nets 10, 13)     node 8 rising or falling, or kept after
+                                                                                    each stack level
+DLLx1        CLK rise      storage node (8)     none                                one case, with D low and with D high
+ICGx1        ENA, SE       NOR output (net 5)   NOR p-stack node (net 18), falls    switching with the other enable low, held
+                                                                                    with it high, latch open or closed
+ICGx1        CLK rise      NAND output (10)     NAND stack nodes (nets 16, 17)      GCLK toggles when enabled, or stays low
+ICGx1        CLK fall      storage node (9)     latch stack nodes (nets 12, 13)     the latch opens on a new enable either
+                                                                                    way, or on the same after each level
+DFFASRHQNx1  D             master node (net 9)  master stack nodes (nets 16, 23)    as DFFHQNx1, and transparent with SETN
+                                                                                    low
+DFFASRHQNx1  CLK rise      slave node (net 11)  master keeper nodes (nets 17, 13)   QN rising or falling, slave keeps 0 or 1
+DFFASRHQNx1  CLK fall      master node (net 9)  master stack nodes (nets 16, 23)    as DFFHQNx1
+DFFASRHQNx1  RESETN rise   NAND node (net 12)   NAND stack node (net 22)            SETN holding the flop set, or node 11
+                                                                                    low after each stack level
+DFFASRHQNx1  RESETN fall   NAND node (net 12)   none                                the flop reset from set, or already
+                                                                                    reset
+DFFASRHQNx1  SETN rise     NAND node (net 7)    NAND stack node (net 19)            node 9 high, or low after each stack
+                                                                                    level, with RESETN high and low
+DFFASRHQNx1  SETN fall     NAND node (net 7)    none                                node 9 high, or low with RESETN high
+                                                                                    and low
+===========  ============  ===================  ==================================  ========================================
 
 The stack node between the D-gated and the clock-gated device of a clocked inverter floats while its stage is off. It keeps the level that the stage last left on it: near vdd less a threshold when the stage closed on D low, and slightly below 0 V after a D fall while closed, which takes 15 to 19 % off D rise held. The stored value plays no part, and no history keeps a latch closed across a clock pulse, because every opening rewrites both stack nodes. The recipes declare the switching direction that the storage node cannot take while its stage is transparent (it is the inverse of D) as unreachable.
 
@@ -119,7 +131,7 @@ settled                   the watched nodes at the middle and end of the idle   
 capacitance               charge over swing                                               a positive number
 ========================  ==============================================================  ================================
 
-The level of each floating node before the edge is kept with the record. It is checked against the recipe's class at TT (``Recipes.FacingNodeOfEveryCaseAtTypical``) and not at every point, because the level that a history leaves depends on the point: at SS 0.55 V -40 C the p-stack node of DHLx1 stays at 0.90 of vdd after the latch closes on D high, where it is at 0.70 at TT. A node on the vss rail is low below 10 % of vdd and high above 20 %, one on the vdd rail high above 90 % and low below 80 %. The facing node is judged by its settled level after the step, so a short feedthrough bump of a clocked node (up to 22 % of the supply on the master node of DFFHQNx1 at CLK fall) does not fail a held case. A point that fails a check, or whose transient aborts or leaves a value missing, is run again with the retry set. A point that fails twice is recorded as failed with ngspice's words and never gets a value. Its cell is left out of that corner's library, whose file says so, and ``thrycap check`` fails, naming cell, pin, edge, case and corner.
+The level of each floating node before the edge is kept with the record. It is checked against the recipe's class at TT (``Recipes/FacingNode.EveryCaseAtTypical``) and not at every point, because the level that a history leaves depends on the point: at SS 0.55 V -40 C the p-stack node of DHLx1 stays at 0.90 of vdd after the latch closes on D high, where it is at 0.70 at TT. A node on the vss rail is low below 10 % of vdd and high above 20 %, one on the vdd rail high above 90 % and low below 80 %. The facing node is judged by its settled level after the step, so a short feedthrough bump of a clocked node (up to 22 % of the supply on the master node of DFFHQNx1 at CLK fall) does not fail a held case. A point that fails a check, or whose transient aborts or leaves a value missing, is run again with the retry set. A point that fails twice is recorded as failed with ngspice's words and never gets a value. Its cell is left out of that corner's library, whose file says so, and ``thrycap check`` fails, naming cell, pin, edge, case and corner.
 
 Cache
 -----

@@ -11,7 +11,7 @@ namespace {
 
 // every recipe is checked case by case at TT; the session tests at the extreme points, which cost
 // minutes a cell, run on the cells that the library writes
-const std::vector<std::string> recipes = {"DFFHQNx1", "DHLx1", "DLLx1", "ICGx1"};
+const std::vector<std::string> recipes = {"DFFHQNx1", "DHLx1", "DLLx1", "ICGx1", "DFFASRHQNx1"};
 const std::vector<std::string> library_cells = {"DFFHQNx1", "DHLx1", "DLLx1"};
 
 void expect_all_agree(const std::vector<Record> &records, const std::vector<Record> &other, double share,
@@ -29,9 +29,12 @@ void expect_all_agree(const std::vector<Record> &records, const std::vector<Reco
 }  // namespace
 
 // every case of every recipe at TT, with its facing node past the limit in the same transient
-TEST(Recipes, FacingNodeOfEveryCaseAtTypical) {
+class FacingNode : public ::testing::TestWithParam<std::string> {};
+
+TEST_P(FacingNode, EveryCaseAtTypical) {
   Kit kit = asap7_kit();
-  for (const auto &name : recipes) {
+  {
+    std::string name = GetParam();
     auto plan = cell_session(kit, name, {{"tt", 0.7, 25, ""}}, run_folder("facing_" + name));
     auto records = run_session(plan);
     EXPECT_EQ(records.size(), plan.recipe.measured_cases().size()) << name;
@@ -61,6 +64,9 @@ TEST(Recipes, FacingNodeOfEveryCaseAtTypical) {
     }
   }
 }
+
+INSTANTIATE_TEST_SUITE_P(Recipes, FacingNode, ::testing::ValuesIn(recipes),
+                         [](const auto &info) { return info.param; });
 
 // the clock's other edge has both cases where a latch opens, and one where it only closes
 TEST(Recipes, ClockFallCases) {
