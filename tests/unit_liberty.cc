@@ -10,6 +10,7 @@
 
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "project.h"
 #include "util.h"
 
 using namespace thrycap;
@@ -513,4 +514,26 @@ TEST(LibertyWriter, ClockGateAttributes) {
   gate.functions.clear();
   gate.state_functions.clear();
   EXPECT_THROW(write_library("thrycap_tt", tt_corner(), kit_thresholds(), {cell}), Error);
+}
+
+// the flop with asynchronous set and reset, from its recipe, with clear, preset and the levels when both hold
+TEST(LibertyWriter, AsynchronousClearAndPreset) {
+  Recipe recipe = load_recipe("DFFASRHQNx1");
+  std::vector<PinCapacitance> pins;
+  for (const auto &pin : recipe.inputs) pins.push_back(figures(pin, 0.4, 0.5, 0.4, 0.5));
+  LibraryCell cell{&recipe, 0.3645, pins};
+  LibertyGroup library =
+      parse_liberty(write_library("thrycap_tt", tt_corner(), kit_thresholds(), {cell}), "written.lib");
+  const LibertyGroup *written = library.child("cell", "DFFASRHQNx1_ASAP7_75t_R");
+  ASSERT_NE(written, nullptr);
+  const LibertyGroup *flop = written->child("ff", "IQN");
+  ASSERT_NE(flop, nullptr);
+  EXPECT_EQ(*flop->attribute("clocked_on"), "CLK");
+  EXPECT_EQ(*flop->attribute("next_state"), "!D");
+  EXPECT_EQ(*flop->attribute("clear"), "!SETN");
+  EXPECT_EQ(*flop->attribute("preset"), "!RESETN");
+  EXPECT_EQ(*flop->attribute("clear_preset_var1"), "L");
+  EXPECT_EQ(*flop->attribute("clear_preset_var2"), "H");
+  for (const char *pin : {"CLK", "D", "RESETN", "SETN"}) EXPECT_NE(written->child("pin", pin), nullptr) << pin;
+  EXPECT_EQ(*written->child("pin", "QN")->attribute("function"), "IQN");
 }
