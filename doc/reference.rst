@@ -223,8 +223,11 @@ Verification
      - the first idle at rest or agreeing with a hundred times its length, each just past its limit, and a case that never settles failing by name
      - ``Evaluate.Settled*``, ``Evaluate.NeverSettledFailsByName``
    * - timed path
-     - the kit's BUFx2 into every input pin of the library's cells, OpenSTA against ngspice for both edges, worst error at most 10 % of the ngspice delay
-     - bench ``timed_path`` (``thrycap paths``), spec row ``timed_path``, stretch row ``timed_path_point``
+     - a kit BUFx2 into four of every input pin of each library cell on a net of its own, OpenSTA against ngspice for both edges, worst error at most 10 % of the ngspice delay; a pin doubled in a copy of the sample misses on its cell's net
+     - bench ``timed_path`` (``thrycap paths``), spec row ``timed_path``, stretch row ``timed_path_point``, ``TimedPath.DoubledPinMissesOnItsCellsNet``
+   * - net load
+     - OpenSTA's ``report_net -digits 6`` on a net of six input pins of the three cells (``tests/cases/net_load.v``) in the committed sample: each load's upper figure against its ``capacitance``, its lower against its least range value, and both sums, within 0.1 %; a ``capacitance`` 0.2 % off its ranges, and a library that OpenSTA warns about, fail
+     - ``tcl/report_net_check.tcl``, ``NetLoad.*``, ``ReportNet.*``, ``NetLoadCompare.*``
    * - cache
      - a stored point returns its records, a changed model, netlist, recipe, template, point, option set or ngspice version misses, a garbled entry fails by name, and a rebuilt program under ``make liberty`` starts no transient
      - ``CacheKey.*``, ``Cache.*``

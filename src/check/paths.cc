@@ -46,23 +46,6 @@ std::string last_lines(const std::string &text, size_t count) {
   return joined;
 }
 
-std::string driver_liberty(const Kit &kit, const std::string &process) {
-  static const std::map<std::string, std::string> flavours = {{"R", "RVT"}, {"L", "LVT"}, {"SL", "SLVT"}};
-  static const std::map<std::string, std::string> processes = {{"tt", "TT"}, {"ff", "FF"}, {"ss", "SS"}};
-  auto flavour = flavours.find(kit.flavour);
-  auto upper = processes.find(process);
-  if (flavour == flavours.end() || upper == processes.end())
-    throw Error("no kit INVBUF library for flavour " + kit.flavour + " and process " + process);
-  std::string home = environment("FLOW_HOME");
-  if (home.empty()) throw Error("FLOW_HOME is not set");
-
-  // OpenSTA reads the gzipped file as it lies
-  std::string path = home + "/platforms/asap7/lib/NLDM/asap7sc7p5t_INVBUF_" + flavour->second + "_" +
-                     upper->second + "_nldm_220122.lib.gz";
-  if (!std::filesystem::exists(path)) throw Error("kit file " + path + " does not exist");
-  return path;
-}
-
 // the written library must be the corner it is timed at
 LibertyGroup corner_library(const Corner &corner, const std::string &path) {
   LibertyGroup library = read_liberty(path);
@@ -171,6 +154,23 @@ std::string measure(const std::string &label, const std::string &timed_net, Edge
 }
 
 }  // namespace
+
+std::string driver_liberty(const Kit &kit, const std::string &process) {
+  static const std::map<std::string, std::string> flavours = {{"R", "RVT"}, {"L", "LVT"}, {"SL", "SLVT"}};
+  static const std::map<std::string, std::string> processes = {{"tt", "TT"}, {"ff", "FF"}, {"ss", "SS"}};
+  auto flavour = flavours.find(kit.flavour);
+  auto upper = processes.find(process);
+  if (flavour == flavours.end() || upper == processes.end())
+    throw Error("no kit INVBUF library for flavour " + kit.flavour + " and process " + process);
+  std::string home = environment("FLOW_HOME");
+  if (home.empty()) throw Error("FLOW_HOME is not set");
+
+  // OpenSTA reads the gzipped file as it lies
+  std::string path = home + "/platforms/asap7/lib/NLDM/asap7sc7p5t_INVBUF_" + flavour->second + "_" +
+                     upper->second + "_nldm_220122.lib.gz";
+  if (!std::filesystem::exists(path)) throw Error("kit file " + path + " does not exist");
+  return path;
+}
 
 std::vector<PathEdge> run_timed_path(const Kit &kit, const Corner &corner, const std::string &run_dir,
                                      const std::string &header, const std::string &library_file) {

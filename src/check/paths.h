@@ -13,6 +13,9 @@
 
 namespace thrycap {
 
+// the kit's INVBUF library of the flavour and process, which holds the driver BUFx2
+std::string driver_liberty(const Kit &kit, const std::string &process);
+
 // OpenSTA and ngspice on every timed net at one corner, both edges; the header, where given,
 // brings models, temperature and vdd in place of the kit's model file, and the library, where given,
 // is read in place of the corner's merged one
