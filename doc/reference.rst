@@ -228,6 +228,9 @@ Verification
    * - net load
      - OpenSTA's ``report_net -digits 6`` on a net of six input pins of the three cells (``tests/cases/net_load.v``) in the committed sample: each load's upper figure against its ``capacitance``, its lower against its least range value, and both sums, within 0.1 %; a ``capacitance`` 0.2 % off its ranges, and a library that OpenSTA warns about, fail
      - ``tcl/report_net_check.tcl``, ``NetLoad.*``, ``ReportNet.*``, ``NetLoadCompare.*``
+   * - mapping
+     - Yosys ``dfflibmap`` of a 4-bit counter (``tests/cases/counter.v``) onto the committed sample maps all four flip-flops onto DFFHQNx1 and leaves none generic; without the flip-flop dfflibmap stops (it cannot legalize one), and with it under another name the count fails
+     - ``yosys/counter_map.ys``, ``CounterMap.*``
    * - cache
      - a stored point returns its records, a changed model, netlist, recipe, template, point, option set or ngspice version misses, a garbled entry fails by name, and a rebuilt program under ``make liberty`` starts no transient
      - ``CacheKey.*``, ``Cache.*``

@@ -1,0 +1,59 @@
+#include <gtest/gtest.h>
+
+#include "sim_support.h"
+
+#include "deck/deck.h"
+
+using namespace thrycap;
+using namespace thrycap::testing;
+
+namespace {
+
+const std::string sample = "liberty/thrycap_tt_0p70v_25c.lib";
+
+// yosys/counter_map.ys on the library; the exit status and yosys's own words
+int map_counter(const std::string &library, const std::string &dir, std::string &log) {
+  write_text(dir + "/counter_map.ys",
+             fill(read_text("yosys/counter_map.ys"),
+                  {{"VERILOG", std::filesystem::absolute("tests/cases/counter.v").string()},
+                   {"LIBERTY", std::filesystem::absolute(library).string()}}));
+  int status = 0;
+  log = run_tool(dir, "yosys", "-q counter_map.ys", "yosys.log", status);
+  return status;
+}
+
+}  // namespace
+
+// the 4-bit counter maps every flip-flop onto DFFHQNx1 of the committed sample
+TEST(CounterMap, EveryFlipFlopOnTheLibrarysCell) {
+  std::string log;
+  EXPECT_EQ(map_counter(sample, run_folder("counter_map"), log), 0) << log;
+}
+
+// with the flip-flop taken out of the library the mapping fails, in this Yosys already in dfflibmap,
+// which cannot legalize a flip-flop for a library that has none
+TEST(CounterMap, LibraryWithoutTheFlipFlopFails) {
+  std::string text = read_text(sample);
+  size_t start = text.find("  cell (DFFHQNx1_ASAP7_75t_R)");
+  size_t end = text.find("\n  cell (", start + 1);
+  ASSERT_NE(start, std::string::npos);
+  ASSERT_NE(end, std::string::npos);
+  std::string dir = run_folder("counter_map_no_flop");
+  write_text(dir + "/no_flop.lib", text.substr(0, start) + text.substr(end + 1));
+  std::string log;
+  EXPECT_NE(map_counter(dir + "/no_flop.lib", dir, log), 0) << log;
+  EXPECT_NE(log.find("cannot be legalized"), std::string::npos) << log;
+}
+
+// with the flip-flop under another name, the flops map onto it and the count on DFFHQNx1 fails
+TEST(CounterMap, FlipFlopUnderAnotherNameFailsTheAssertion) {
+  std::string text = read_text(sample);
+  const std::string name = "cell (DFFHQNx1_ASAP7_75t_R)";
+  size_t at = text.find(name);
+  ASSERT_NE(at, std::string::npos);
+  std::string dir = run_folder("counter_map_renamed");
+  write_text(dir + "/renamed.lib", text.replace(at, name.size(), "cell (DFFHQNx1_RENAMED)"));
+  std::string log;
+  EXPECT_NE(map_counter(dir + "/renamed.lib", dir, log), 0) << log;
+  EXPECT_NE(log.find("Assertion failed"), std::string::npos) << log;
+}
