@@ -242,7 +242,7 @@ ICGx1 was built with its histories and failed the timed-path gate in CI. The cas
      - still open. ICGx1 keeps its recipe, Liberty writer support and tests and is left out of the library, and its row in ``signoff/pending`` gives the error. No NLDM figure within the measurement method was found that times it within 10 %.
      - Not covered by a gate while the cell is out. The figures are from ``thrycap paths`` of commit ff8268d with the net reduced to the twelve ICGx1 loads.
    * - T3
-     - The history sweep of a cell with four inputs walks 4096 windows (about 820 ns of events 200 ps apart). ``thrycap sweep`` of a draft SDFHx1 recipe at tt_0p70v_25c ran the first 20 ns of the walk in 73 s on one core (16347 time points at 4.5 ms each, seven Newton iterations a point), so one corner takes about 50 minutes and the three kit corners two and a half hours, in ``make liberty`` and again in the direct benches. With ``reltol`` at 1e-3 the same 20 ns took 17 s, still about 12 minutes a corner. The extraction of SDFHx1 holds four resistors of 1e-5 ohm, one of them inside a p-stack net that floats, and with that resistor raised to 1 milliohm in a copy of the netlist Newton took three iterations a time point and the 20 ns took 25 s, still about 17 minutes a corner, while the architecture changes nothing in the kit's netlist.
+     - The history sweep of a cell with four inputs walks 4096 windows (about 820 ns of events 200 ps apart). ``thrycap sweep`` of a draft SDFHx1 recipe at tt_0p70v_25c ran the first 20 ns of the walk in 73 s on one core (16347 time points at 4.5 ms each, seven Newton iterations a point), so one corner takes about 50 minutes and the three kit corners two and a half hours, in ``make liberty`` and again in the direct benches. With ``reltol`` at 1e-3 the same 20 ns took 17 s, still about 12 minutes a corner. The extraction of SDFHx1 holds four resistors of 1e-5 ohm, one of them inside a p-stack net that floats, and with that resistor raised to 1 milliohm in a copy of the netlist Newton took three iterations a time point and the 20 ns took 25 s. With that change the whole sweep took 29 to 35 minutes a corner on one core (branch sdfh, commit f6fb621), about half of it at tt in ngspice's evaluation of the measure statements after the transient, while the architecture changes nothing in the kit's netlist.
      - high
      - still open. SDFHx1 and DFFASRHQNx1 are left out of the library, because a cell ships only with its sweep at the kit corners (H4), and their rows in ``signoff/pending`` give the cost.
      - Not covered by a gate. The figures are from ngspice runs of the sweep deck that ``thrycap sweep`` wrote.
