@@ -18,7 +18,7 @@ SOURCES := $(shell find src -name '*.cc' -o -name '*.h') CMakeLists.txt
 TEST_SOURCES := $(shell find tests -name '*.cc' -o -name '*.h') tests/CMakeLists.txt
 DECKS := $(wildcard decks/*.sp)
 
-.PHONY: program liberty report study samples test test-miller check signoff pending clean
+.PHONY: program liberty surrogate report study samples test test-miller check signoff pending clean
 
 program: $(PROGRAM)
 
@@ -72,20 +72,25 @@ $(foreach corner,$(KIT_CORNERS),$(eval $(call corner_rules,$(corner))))
 
 liberty: $(foreach corner,$(CORNERS),build/liberty/thrycap_$(corner).lib)
 
-# the surrogate study: each plan's training session and the held-out points, apart from make liberty
+# the surrogate study: each plan's training session and the held-out points; a set with a failed point runs again
 STUDY_CELLS ?= $(CELLS)
 PLANS := random lhs sobol
 TRAINING_SEED := 20261219
 HELDOUT_SEED := 7031
+# the cells whose quadratic Latin hypercube models are judged at the held-out points (spec rows heldout and
+# budget) and enter the predicted corners; both latches miss there and stand on signoff/pending
+PREDICTED_CELLS := DFFHQNx1
 
 define study_rules
-$(foreach plan,$(PLANS),build/study/$(1)/$(plan)/records.json: build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION)
+$(foreach plan,$(PLANS),build/study/$(1)/$(plan)/records.json: build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/study/$(1)/$(plan)/failed),FORCE)
 	$(PROGRAM) train $(1) $(plan) --seed $(TRAINING_SEED) --out build/study/$(1)/$(plan) --cache build/cache
 )
-build/study/$(1)/heldout/records.json: build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION)
+build/study/$(1)/heldout/records.json: build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/study/$(1)/heldout/failed),FORCE)
 	$(PROGRAM) heldout $(1) --seed $(HELDOUT_SEED) --out build/study/$(1)/heldout
 endef
-$(foreach cell,$(STUDY_CELLS),$(eval $(call study_rules,$(cell))))
+$(foreach cell,$(CELLS),$(eval $(call study_rules,$(cell))))
+
+surrogate: $(foreach cell,$(PREDICTED_CELLS),build/study/$(cell)/lhs/records.json build/study/$(cell)/heldout/records.json)
 
 study: $(foreach cell,$(STUDY_CELLS),$(foreach set,$(PLANS) heldout,build/study/$(cell)/$(set)/records.json))
 	$(PROGRAM) study reports/surrogate.md $(STUDY_CELLS)
@@ -109,7 +114,7 @@ test: $(TESTS)
 test-miller: build/cmake/tests/sim_tests
 	build/cmake/tests/sim_tests --gtest_filter='MillerPart.*'
 
-signoff: liberty
+signoff: liberty surrogate
 	signoff run signoff/thrycap.toml
 
 # an accuracy gate (a spec row or the kit reference) may never stand on the list
@@ -122,7 +127,7 @@ pending:
 
 # each stage with its time, as CI prints it
 check:
-	@for stage in test liberty signoff pending; do \
+	@for stage in test liberty surrogate signoff pending; do \
 	  start=$$SECONDS; $(MAKE) --no-print-directory -j $(JOBS) $$stage; \
 	  echo "check: $$stage took $$((SECONDS - start)) s"; done
 

@@ -49,12 +49,12 @@ First review
      - The budget figure counted training points, so a retried point could never fail it.
      - medium
      - Every record counts the transients that fed it, retries included.
-     - Records carry the count. The budget figure is not built yet (the surrogate).
+     - ``thrycap check --predicted`` prints ``max_transients_per_pin`` from the training records of the predicted cells for the spec row ``budget`` (at most 30). ``HeldoutFigures.MostTransientsInEitherOrder``: three retries on one cell's D read 30, four on the other's read 31, in both orders of the cells, and ``Budget.*`` on the count itself.
    * - R8
      - A swap of supply and temperature planted in a shared row builder changes no prediction.
      - medium
-     - The patch changes the training records only.
-     - Not built yet (the surrogate).
+     - The patch changes the training records only, on DFFHQNx1, the only cell whose models the held-out row judges in this release.
+     - ``tests/faults/dffhqnx1_swapped_columns.patch``, which signoff's fault ``swapped_columns`` must catch on the spec row ``heldout``, and ``Surrogate.SwappedColumnsMissTheHeldOutBound``, which fits the same records of an exact quadratic with the clean program (ratio below 1e-6) and with a copy built with the patch (past 1).
    * - R9
      - ``report_net`` prints two digits and a range, so a 0.1 % comparison fails.
      - medium
@@ -83,8 +83,8 @@ Second review
      - Each predicted corner is to be a ``[[corner]]`` of ``signoff/thrycap.toml``, so that every direct bench runs there and a value outside 5 % or 0.02 fF fails. The predicted corners stand in ``signoff/pending``.
    * - S2
      - The held-out and budget limits have no row in the locked table, so a model past them still signs off.
-     - not built yet
-     - The surrogate is to add the rows ``heldout`` (at most 1.0) and ``budget`` (at most 30) to ``signoff/thrycap.toml``. It stands in ``signoff/pending``.
+     - fixed
+     - ``signoff/thrycap.toml`` holds the rows ``heldout`` (at most 1.0) and ``budget`` (at most 30) on the bench ``accuracy``, which runs ``thrycap check`` with the predicted cells (Makefile, ``PREDICTED_CELLS``). A cell whose model misses at a held-out point is left out of that list and of every predicted corner, and stands in ``signoff/pending`` by name with its error; in this release that is both latches (V4).
    * - S3
      - DLLx1, ICGx1, SDFHx1 and DFFASRHQNx1 have no direct row, so a wrong netlist or recipe on them could ship.
      - partly fixed
@@ -216,6 +216,12 @@ An independent testbench at ten points and a change of ``period_ps`` showed that
      - medium
      - still open. A switching case after an idle in a transparent state is watched by its facing node, so its settled value is taken after 1 ns. The value after a long transparent phase is higher (DFFHQNx1 D rise 0.5645 fF after 10 us at tt_0p70v_25c against the written 0.5519 fF, 2.3 %) and is not in the written maximum. The histories that leave a stack node coupled above vdd are measured short only, because that node drifts for microseconds at -40 C.
      - Not covered by a gate. The figures are from ``thrycap session`` probes of this release.
+
+   * - V4
+     - An idle of 1 ns is taken as at rest when its watched nodes move less than 1 mV over its last half, which is a drift of up to 2 mV a nanosecond, so a node that leakage is still moving passes there. The settled value then jumps where the accepted idle changes from 1 ns to 10 us. In the held-out runs of ``make study`` at commit 1542fbf, DLLx1 D rise held (settled, closed on D low) at tt 0.7986 V 80.57 C moved its n-stack node by 0.812 mV, 72.0 mV and 0.006 mV over the last halves of the three idles and read 0.5429, 0.5266 and 0.4743 fF; the first was taken. The quadratic model cannot follow such a step, and both latches miss at the held-out points on that case: DHLx1 by 5.56 % (ratio 1.112) and DLLx1 by 6.14 % (ratio 1.228).
+     - medium
+     - still open. Taking the node test at the last idle only, and the agreement of the values at T and 100 T below it, removes the step: the ngspice output of the same runs, evaluated again under that rule outside the program, gives the latches' worst ratios 0.855 (DLLx1) and 0.784 (DHLx1). But 19, 28 and 41 settled values of DLLx1, DHLx1 and DFFHQNx1 in their Latin hypercube and held-out runs then do not settle within 10 us (nodes still moving by up to 130 mV over its last half, at points from -37 C to 40 C), and each would fail its point. The fix needs longer idles, which cost what the budget cannot carry today (H5). Both latches are left out of the predicted corners and the held-out row judges DFFHQNx1 only.
+     - ``Miss.SettledRate`` runs ``Evaluate.DISABLED_DriftingNodeIsNotAtRestAfterTheFirstIdle`` with the figures above and is registered to fail, as the listed miss ``thrycap-plan:settled_rate``.
 
 The clock gate and the timed nets
 ---------------------------------

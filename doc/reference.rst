@@ -163,7 +163,9 @@ Response models
 
 Every case of a cell (pin, edge, Miller case, history and state) is fitted on its own by least squares with Eigen's column-pivoting QR over the coded variables x1 = (vdd - 0.70) / 0.15, x2 = (temp - 42.5) / 82.5 and x3 = -1, 0, +1 for SS, TT and FF. The linear model is Eq. 1 and the quadratic model Eq. 2 of "Timing Analysis Techniques Review for sub-30 nm Circuit Designs", section III, with 4 and 10 terms. The residual term's scale is sqrt(RSS / (n - p)), and a prediction takes the residual term at zero. A design of lower rank than the model, a training point that failed and a case missing at a point are errors. Each prediction is compared with the held-out run as a share of the larger of 5 % and 0.02 fF. The budget figure counts the transients that fed each pin's training records, retries included.
 
-The study is not part of ``make check``. The held-out and budget spec rows, the swapped-columns fault and Liberty from the models are not built yet, and ``signoff/pending`` says so.
+``make surrogate`` runs the Latin hypercube session and the held-out points of each predicted cell (``PREDICTED_CELLS`` in the Makefile), and ``make check`` runs it before signoff. ``thrycap check CELL... --predicted CELL`` then fits the quadratic model of every case of each predicted cell over its Latin hypercube records, compares it with every held-out run, and prints each cell's worst case and point, the transients of each pin, ``heldout_worst_ratio`` (the worst share of the larger of 5 % and 0.02 fF over every predicted cell, case and point) and ``max_transients_per_pin``, for the spec rows ``heldout`` (at most 1.0) and ``budget`` (at most 30) of the bench ``accuracy``. A failed training or held-out point fails the check with no figure. The predicted cell of this release is DFFHQNx1. Both latches miss at the held-out points on one settled case each (design review V4), so they are left out of the list and of every predicted corner, and ``signoff/pending`` gives their errors. The fault ``swapped_columns`` swaps the supply and temperature columns of DFFHQNx1's training rows in a copy (``tests/faults/dffhqnx1_swapped_columns.patch``), and signoff must see the row ``heldout`` fail there.
+
+The random and Sobol plans run in ``make study`` only, not in CI, because on two cores they would take CI past its limit; ``signoff/pending`` gives the measured times. Liberty from the models is not built yet.
 
 Liberty
 -------

@@ -35,7 +35,7 @@ const char *usage =
     "       thrycap study OUT CELL...\n"
     "       thrycap liberty CELL CORNER OUT\n"
     "       thrycap report OUT CELL...\n"
-    "       thrycap check CELL...\n"
+    "       thrycap check [CELL...] [--predicted CELL]...\n"
     "       thrycap direct CELL\n"
     "       thrycap paths [CORNER]\n"
     "       thrycap kit\n";
@@ -69,7 +69,7 @@ const std::map<std::string, Command> commands = {
     {"study", {}},
     {"liberty", {}},
     {"report", {}},
-    {"check", {}},
+    {"check", {{"--predicted"}, {}}},
     {"direct", {}},
     {"paths", {}},
     {"kit", {}},
@@ -271,8 +271,7 @@ int command_report(const Arguments &arguments) {
 }
 
 int command_check(const Arguments &arguments) {
-  if (arguments.words.empty()) throw Error(usage);
-  return run_check(asap7_kit(), arguments.words, std::cout, std::cerr);
+  return run_check(asap7_kit(), arguments.words, arguments.all("--predicted"), std::cout, std::cerr);
 }
 
 int command_direct(const Arguments &arguments) {

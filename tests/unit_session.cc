@@ -267,6 +267,25 @@ TEST_F(Evaluate, SettledByValueAfterAHundredTimesTheIdle) {
   expect_failed(records[7], "did not settle within idles of 1 ns to 10000 ns");
 }
 
+// A listed miss (signoff/pending, thrycap-plan:settled_rate; design review V4), registered to fail: the rung of
+// 1 ns is taken as at rest when its node moves less than 1 mV over its last half, a drift of up to 2 mV a
+// nanosecond, so a node that leakage is still moving is accepted there. The figures are those of DLLx1 D rise
+// held (settled, closed on D low) at tt 0.7986 V 80.57 C in the held-out runs of make study: 0.812, 72.0 and
+// 0.006 mV over the last halves of the three idles, and values 0.5429, 0.5266 and 0.4743 fF. The settled value
+// is the one after the idle of 10 us, where the node has come to rest.
+TEST_F(Evaluate, DISABLED_DriftingNodeIsNotAtRestAfterTheFirstIdle) {
+  idle_moves(8, 0.812e-3);
+  idle_moves(12, 72.0e-3);
+  idle_moves(16, 0.006e-3);
+  value_of(8, 0.5429);
+  value_of(12, 0.5266);
+  value_of(16, 0.4743);
+  auto records = evaluate();
+  EXPECT_TRUE(records[7].ok) << records[7].message;
+  EXPECT_EQ(records[7].idle_ps, 1e7);
+  EXPECT_NEAR(records[7].value_ff, 0.4743, 1e-9);
+}
+
 // a case that never comes to rest fails by name
 TEST_F(Evaluate, NeverSettledFailsByName) {
   for (int index : {8, 12, 16}) idle_moves(index, 5e-3);

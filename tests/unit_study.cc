@@ -3,6 +3,7 @@
 #include "test_support.h"
 
 #include <cmath>
+#include <sstream>
 
 #include "sampling/sampling.h"
 #include "surrogate/study.h"
@@ -123,4 +124,81 @@ TEST(WorstError, LargerRatioInEitherOrder) {
   EXPECT_NEAR(worst_error({large, small}).ratio(), 1.2, 1e-9);
   EXPECT_NEAR(large.error_pct(), 6, 1e-9);
   EXPECT_NE(error_of([] { worst_error({}); }), "");
+}
+
+namespace {
+
+// one cell's training at the Latin hypercube points and its held-out runs at tt 0.7 V 42.5 C, where every coded
+// variable is 0 and the response is 0.5 fF times the case's scale; D switching (scale 1.1) is shifted there
+CellModels models_of(const std::string &cell, double shift_ff, int retries = 0) {
+  CellModels models{cell, records_at(latin_hypercube_points(27, 20261219)), records_at({{0.5, 0.5, 0.5}})};
+  for (auto *set : {&models.training, &models.heldout})
+    for (auto &record : *set) record.cell = cell;
+  for (auto &record : models.heldout)
+    if (record.pin == "D" && record.kase == Case::switching) record.value_ff += shift_ff;
+  for (int k = 0; k < retries; ++k)
+    for (auto &record : models.training)
+      if (record.pin == "D" && record.point.vdd == models.training[4 * k].point.vdd) record.transients = 2;
+  return models;
+}
+
+}  // namespace
+
+// by hand: predicted 0.55 fF, direct 0.58 fF, 0.03 / max(0.05 * 0.58, 0.02) = 0.03 / 0.029 = 1.034483, just past 1
+TEST(HeldoutFigures, HandCalculationAtOnePoint) {
+  CellModels models = models_of("DFFHQNx1", 0.03);
+  ASSERT_EQ(models.heldout.size(), 4u);
+  EXPECT_EQ(point_of({0.5, 0.5, 0.5}).process, "tt");
+  auto figures = heldout_figures({models});
+  const auto &[cell, worst] = figures.worst_of_all();
+  EXPECT_EQ(cell, "DFFHQNx1");
+  EXPECT_EQ(worst.key, "D rise switching (closed on D low, short)");
+  EXPECT_NEAR(worst.predicted_ff, 0.55, 1e-9);
+  EXPECT_NEAR(worst.direct_ff, 0.58, 1e-12);
+  EXPECT_NEAR(worst.ratio(), 0.03 / 0.029, 1e-8);
+  EXPECT_GT(worst.ratio(), 1);
+
+  std::ostringstream out;
+  print_heldout_figures(figures, out);
+  EXPECT_NE(out.str().find("heldout_worst_ratio = 1.03448\n"), std::string::npos) << out.str();
+  EXPECT_NE(out.str().find("max_transients_per_pin = 27\n"), std::string::npos) << out.str();
+}
+
+TEST(HeldoutFigures, WorstCellInEitherOrder) {
+  CellModels smaller = models_of("DHLx1", 0.01), larger = models_of("DFFHQNx1", 0.02);
+  for (const auto &order : {std::vector<CellModels>{smaller, larger}, std::vector<CellModels>{larger, smaller}}) {
+    auto figures = heldout_figures(order);
+    EXPECT_EQ(figures.worst.size(), 2u);
+    EXPECT_EQ(figures.worst_of_all().first, "DFFHQNx1");
+    EXPECT_NEAR(figures.worst_of_all().second.ratio(), 0.02 / std::max(0.05 * 0.57, 0.02), 1e-8);
+  }
+}
+
+// a retried point counts twice: three retries on DHLx1 D read 30, four on DFFHQNx1 D read 31
+TEST(HeldoutFigures, MostTransientsInEitherOrder) {
+  CellModels three = models_of("DHLx1", 0, 3), four = models_of("DFFHQNx1", 0, 4);
+  for (const auto &order : {std::vector<CellModels>{three, four}, std::vector<CellModels>{four, three}}) {
+    auto figures = heldout_figures(order);
+    EXPECT_EQ(figures.most_transients(), std::make_pair(std::string("DFFHQNx1 D"), 31));
+  }
+  EXPECT_EQ(heldout_figures({three}).most_transients(), std::make_pair(std::string("DHLx1 D"), 30));
+}
+
+TEST(HeldoutFigures, ForeignFailedOrRepeatedRecordsFail) {
+  CellModels models = models_of("DFFHQNx1", 0);
+  EXPECT_NE(error_of([] { heldout_figures({}); }), "");
+  EXPECT_NE(error_of([&] { heldout_figures({models, models}); }).find("given twice"), std::string::npos);
+
+  CellModels foreign = models;
+  foreign.heldout[1].cell = "DHLx1";
+  EXPECT_NE(error_of([&] { heldout_figures({foreign}); }).find("hold a record of DHLx1"), std::string::npos);
+
+  CellModels failed = models;
+  failed.training[5].ok = false;
+  failed.training[5].message = "timestep too small";
+  EXPECT_NE(error_of([&] { heldout_figures({failed}); }).find("timestep too small"), std::string::npos);
+
+  CellModels none = models;
+  none.heldout.clear();
+  EXPECT_NE(error_of([&] { heldout_figures({none}); }), "");
 }

@@ -4,6 +4,8 @@
 #include "liberty/reader.h"
 #include "project.h"
 #include "session/records.h"
+#include "surrogate/study.h"
+#include "surrogate/study_report.h"
 #include "util.h"
 
 namespace thrycap {
@@ -86,6 +88,37 @@ int run_check(const Kit &kit, const std::vector<std::string> &names, std::ostrea
     return 1;
   }
   return run_check(kit, records_of(names), out, err);
+}
+
+// the kit median of the cells' session records, then the held-out and budget figures of the predicted cells
+int run_check(const Kit &kit, const std::vector<std::string> &names, const std::vector<std::string> &predicted,
+              std::ostream &out, std::ostream &err) {
+  if (names.empty() && predicted.empty()) throw Error("name a cell or a predicted cell");
+  for (const auto &cell : predicted)
+    if (!names.empty() && std::find(names.begin(), names.end(), cell) == names.end())
+      throw Error("predicted cell " + cell + " is not among the cells checked");
+  if (!names.empty()) {
+    int status = run_check(kit, names, out, err);
+    if (status != 0 || predicted.empty()) return status;
+  }
+
+  std::vector<CellModels> models;
+  size_t failed = 0;
+  for (const auto &cell : predicted) {
+    CellModels one{cell, read_records(study_records_path(cell, "lhs")), read_records(study_records_path(cell, "heldout"))};
+    for (const auto *set : {&one.training, &one.heldout})
+      for (const auto &line : failures(*set)) {
+        err << "failed point: " << line << "\n";
+        ++failed;
+      }
+    models.push_back(std::move(one));
+  }
+  if (failed) {
+    err << "thrycap check: " << failed << " failed case(s) of the training or held-out runs; no figure is given\n";
+    return 1;
+  }
+  print_heldout_figures(heldout_figures(models), out);
+  return 0;
 }
 
 }  // namespace thrycap

@@ -21,6 +21,11 @@ int run_check(const Kit &kit, const std::vector<std::string> &names, std::ostrea
 int run_check(const Kit &kit, const std::map<std::string, std::vector<Record>> &records, std::ostream &out,
               std::ostream &err);
 
+// as above when names is not empty, then heldout_worst_ratio and max_transients_per_pin from the Latin
+// hypercube training and held-out records of the predicted cells
+int run_check(const Kit &kit, const std::vector<std::string> &names, const std::vector<std::string> &predicted,
+              std::ostream &out, std::ostream &err);
+
 // the make target and commit that a generated file names
 std::string run_name(const std::string &target);
 

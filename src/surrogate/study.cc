@@ -108,4 +108,43 @@ const HeldoutError &worst_error(const std::vector<HeldoutError> &errors) {
   return *worst;
 }
 
+const std::pair<std::string, HeldoutError> &HeldoutFigures::worst_of_all() const {
+  if (worst.empty()) throw Error("no predicted cell");
+  const auto *found = &worst.front();
+  for (const auto &entry : worst)
+    if (entry.second.ratio() > found->second.ratio()) found = &entry;
+  return *found;
+}
+
+std::pair<std::string, int> HeldoutFigures::most_transients() const {
+  return thrycap::most_transients(std::map<std::string, int>(transients.begin(), transients.end()));
+}
+
+HeldoutFigures heldout_figures(const std::vector<CellModels> &cells) {
+  if (cells.empty()) throw Error("no predicted cell");
+  HeldoutFigures figures;
+  std::set<std::string> seen;
+  for (const auto &models : cells) {
+    if (!seen.insert(models.cell).second) throw Error(models.cell + " is given twice");
+    for (const auto *set : {&models.training, &models.heldout})
+      for (const auto &record : *set)
+        if (record.cell != models.cell)
+          throw Error("the records of " + models.cell + " hold a record of " + record.cell);
+    PlanResult result = evaluate_plan(Plan::lhs, Model::quadratic, models.training, models.heldout, models.cell);
+    figures.worst.push_back({models.cell, worst_error(result.errors)});
+    for (const auto &entry : transients_per_pin(models.training)) figures.transients.push_back(entry);
+  }
+  return figures;
+}
+
+void print_heldout_figures(const HeldoutFigures &figures, std::ostream &out) {
+  for (const auto &[cell, error] : figures.worst)
+    out << "heldout " << cell << ": worst " << error.key << " at " << point_label(error.point) << ": predicted "
+        << format_number(error.predicted_ff) << " fF, direct " << format_number(error.direct_ff) << " fF, error "
+        << format_number(error.error_pct(), 3) << " %, ratio " << format_number(error.ratio(), 4) << "\n";
+  for (const auto &[pin, count] : figures.transients) out << "transients " << pin << ": " << count << "\n";
+  out << "heldout_worst_ratio = " << format_number(figures.worst_of_all().second.ratio(), 6) << "\n";
+  out << "max_transients_per_pin = " << figures.most_transients().second << "\n";
+}
+
 }  // namespace thrycap

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <ostream>
 #include <string>
 #include <vector>
 
@@ -40,5 +41,22 @@ PlanResult evaluate_plan(Plan plan, Model model, const std::vector<Record> &trai
                          const std::vector<Record> &heldout, const std::string &source);
 
 const HeldoutError &worst_error(const std::vector<HeldoutError> &errors);
+
+// the figures of the bench accuracy at the held-out points and for the budget (Verification): the quadratic
+// model of the Latin hypercube plan of each predicted cell against its held-out runs, and the transients that
+// fed each pin's training records, retries included
+struct CellModels {
+  std::string cell;
+  std::vector<Record> training, heldout;
+};
+struct HeldoutFigures {
+  std::vector<std::pair<std::string, HeldoutError>> worst;    // each cell's worst, in the order given
+  std::vector<std::pair<std::string, int>> transients;        // "CELL PIN" and its count
+  const std::pair<std::string, HeldoutError> &worst_of_all() const;
+  std::pair<std::string, int> most_transients() const;
+};
+HeldoutFigures heldout_figures(const std::vector<CellModels> &cells);
+// a line for each cell and pin, then heldout_worst_ratio and max_transients_per_pin
+void print_heldout_figures(const HeldoutFigures &figures, std::ostream &out);
 
 }  // namespace thrycap

@@ -12,10 +12,13 @@ This release measures DFFHQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R and DLLx1_ASAP7_75
 
 ICGx1_ASAP7_75t_R has its recipe and tests but is left out of the libraries, because its pins miss the timed-path gate. It, the other cells, the response models and the predicted corners are listed in `signoff/pending` with the reason each is open.
 
+The quadratic response model of the Latin hypercube plan is judged at 20 held-out points of DFFHQNx1 in every CI run (spec rows `heldout` and `budget`). Both latches miss there on one settled case and are left out of the predicted corners. CI runs the Latin hypercube and held-out sets of DFFHQNx1 only; the random and Sobol plans of every library cell run in `make study`, whose report is `reports/surrogate.md`.
+
 ## Commands
 
     make liberty     # builds the program, runs one ngspice session and one history sweep per cell, writes build/liberty/thrycap_CORNER.lib
     make check       # the tests: ctest, make liberty, signoff, then prints signoff/pending
+    make surrogate   # the Latin hypercube training and the held-out points of the predicted cells, for thrycap check
     make study       # the response models: three training plans and the held-out points per cell, reports/surrogate.md
 
 Both commands set themselves up from a clean checkout. Every point that passes is kept in `build/cache/` under the digest of its deck, so a later `make liberty` simulates only the points whose deck, kit files or ngspice changed. `make report` regenerates `reports/capacitance.md`, and `make samples` copies the typical corner's library to `liberty/`, where it is committed and compared with every rebuild.
