@@ -10,7 +10,13 @@ KIT_CORNERS := tt_0p70v_25c ff_0p77v_0c ss_0p63v_100c
 CORNERS ?= $(KIT_CORNERS)
 # a fault build remakes only these
 BUILD_CELLS ?= $(CELLS)
+# the cells whose quadratic Latin hypercube models are judged at the held-out points (spec rows heldout and
+# budget) and written at the predicted corners; both latches miss there and stand on signoff/pending
+PREDICTED_CELLS := DFFHQNx1
+# the corners that the kit lacks, predicted from the models; a fault build may leave them out
+PREDICTED_CORNERS ?= ss_0p55v_125c ss_0p60v_m40c tt_0p60v_85c tt_0p80v_25c ff_0p85v_m40c ff_0p85v_125c
 SAMPLE_CORNER := tt_0p70v_25c
+PREDICTED_SAMPLE_CORNER := tt_0p80v_25c
 JOBS ?= $(shell nproc)
 
 PROGRAM := build/cmake/thrycap
@@ -18,7 +24,7 @@ SOURCES := $(shell find src -name '*.cc' -o -name '*.h') CMakeLists.txt
 TEST_SOURCES := $(shell find tests -name '*.cc' -o -name '*.h') tests/CMakeLists.txt
 DECKS := $(wildcard decks/*.sp)
 
-.PHONY: program liberty surrogate report study samples test test-miller check signoff pending clean
+.PHONY: program liberty surrogate models corners report study samples test test-miller check signoff pending clean
 
 program: $(PROGRAM)
 
@@ -60,26 +66,25 @@ $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 build/liberty/%.lib: $(PROGRAM) $(KIT_LIBERTY)
 	$(PROGRAM) liberty $(notdir $*) $(patsubst %/,%,$(dir $*)) $@
 
+# a corner's cells (2), each from its session and sweep, and at a predicted corner (3) from its training as well
 define corner_rules
-$(foreach cell,$(CELLS),build/liberty/$(1)/$(cell).lib: build/runs/$(cell)/records.json build/sweep/$(cell)/records.json
+$(foreach cell,$(2),build/liberty/$(1)/$(cell).lib: build/runs/$(cell)/records.json build/sweep/$(cell)/records.json $(if $(3),build/study/$(cell)/lhs/records.json)
 )
 # merged aside and moved, so that a killed merge leaves no library behind
-build/liberty/thrycap_$(1).lib: $(foreach cell,$(CELLS),build/liberty/$(1)/$(cell).lib) src/liberty/merge.awk
-	awk -f src/liberty/merge.awk $(foreach cell,$(CELLS),build/liberty/$(1)/$(cell).lib) > $$@.partial
+build/liberty/thrycap_$(1).lib: $(foreach cell,$(2),build/liberty/$(1)/$(cell).lib) src/liberty/merge.awk
+	awk -f src/liberty/merge.awk $(foreach cell,$(2),build/liberty/$(1)/$(cell).lib) > $$@.partial
 	mv $$@.partial $$@
 endef
-$(foreach corner,$(KIT_CORNERS),$(eval $(call corner_rules,$(corner))))
+$(foreach corner,$(KIT_CORNERS),$(eval $(call corner_rules,$(corner),$(CELLS))))
+$(foreach corner,$(PREDICTED_CORNERS),$(eval $(call corner_rules,$(corner),$(PREDICTED_CELLS),predicted)))
 
-liberty: $(foreach corner,$(CORNERS),build/liberty/thrycap_$(corner).lib)
+liberty: $(foreach corner,$(CORNERS) $(PREDICTED_CORNERS),build/liberty/thrycap_$(corner).lib)
 
 # the surrogate study: each plan's training session and the held-out points; a set with a failed point runs again
 STUDY_CELLS ?= $(CELLS)
 PLANS := random lhs sobol
 TRAINING_SEED := 20261219
 HELDOUT_SEED := 7031
-# the cells whose quadratic Latin hypercube models are judged at the held-out points (spec rows heldout and
-# budget) and enter the predicted corners; both latches miss there and stand on signoff/pending
-PREDICTED_CELLS := DFFHQNx1
 
 define study_rules
 $(foreach plan,$(PLANS),build/study/$(1)/$(plan)/records.json: build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/study/$(1)/$(plan)/failed),FORCE)
@@ -95,11 +100,22 @@ surrogate: $(foreach cell,$(PREDICTED_CELLS),build/study/$(cell)/lhs/records.jso
 study: $(foreach cell,$(STUDY_CELLS),$(foreach set,$(PLANS) heldout,build/study/$(cell)/$(set)/records.json))
 	$(PROGRAM) study reports/surrogate.md $(STUDY_CELLS)
 
+# the predicted corners against a direct session of each cell there, apart from make liberty
+define corners_rules
+build/corners/$(1)/records.json: build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/corners/$(1)/failed),FORCE)
+	$(PROGRAM) session $(1) --out build/corners/$(1) $(addprefix --corner ,$(PREDICTED_CORNERS))
+endef
+$(foreach cell,$(CELLS),$(eval $(call corners_rules,$(cell))))
+
+corners: $(foreach cell,$(STUDY_CELLS),build/study/$(cell)/lhs/records.json build/corners/$(cell)/records.json)
+	$(PROGRAM) corners reports/corners.md $(STUDY_CELLS)
+
 report: liberty
 	$(PROGRAM) report reports/capacitance.md $(CELLS)
 
 samples: liberty
 	cp build/liberty/thrycap_$(SAMPLE_CORNER).lib liberty/thrycap_$(SAMPLE_CORNER).lib
+	cp build/liberty/thrycap_$(PREDICTED_SAMPLE_CORNER).lib liberty/thrycap_$(PREDICTED_SAMPLE_CORNER).lib
 
 TESTS := build/cmake/tests/unit_tests build/cmake/tests/sim_tests
 
@@ -114,7 +130,11 @@ test: $(TESTS)
 test-miller: build/cmake/tests/sim_tests
 	build/cmake/tests/sim_tests --gtest_filter='MillerPart.*'
 
-signoff: liberty surrogate
+# the libraries, the held-out runs and the direct sessions at the predicted corners, in one make so that both
+# cores take sessions
+models: liberty surrogate $(foreach cell,$(PREDICTED_CELLS),build/corners/$(cell)/records.json)
+
+signoff: models
 	signoff run signoff/thrycap.toml
 
 # an accuracy gate (a spec row or the kit reference) may never stand on the list
@@ -127,7 +147,7 @@ pending:
 
 # each stage with its time, as CI prints it
 check:
-	@for stage in test liberty surrogate signoff pending; do \
+	@for stage in test models signoff pending; do \
 	  start=$$SECONDS; $(MAKE) --no-print-directory -j $(JOBS) $$stage; \
 	  echo "check: $$stage took $$((SECONDS - start)) s"; done
 

@@ -58,8 +58,8 @@ First review
    * - R9
      - ``report_net`` prints two digits and a range, so a 0.1 % comparison fails.
      - medium
-     - ``report_net -digits 6``, upper figure against the sum of ``capacitance``, lower against the lowest range values.
-     - Not built yet (the predicted corners).
+     - ``report_net -digits 6``, each load's upper figure against its ``capacitance`` and its lower against its lowest range value. The net's figures are not the sums of the loads' figures where the pins are least or greatest on different edges: OpenSTA adds one edge at a time, and on the predicted sample's net of three DFFHQNx1 D pins (least on the rise, 0.462642 fF) and three CLK pins (least on the fall, 0.452501 fF) it printed a lower figure of 2.748243 fF, the fall sum, where the sum of the loads' least values is 2.745429 fF, 0.10 % away. The net's lower figure is compared with the lesser of the two edges' sums of range minima, and its upper with the greater of their sums of maxima.
+     - ``NetLoad.*`` on both committed samples (the measured corner's net of the three cells and the predicted corner's net of six DFFHQNx1 pins), a pin 0.2 % off on each, and ``NetLoadCompare.NetFiguresAreSumsOfOneEdge`` (both orders of the loads, and the sum of the loads' least values missing).
    * - R10
      - The Miller fault's test read no recipe and passed on the faulty copy.
      - medium
@@ -79,8 +79,8 @@ Second review
      - what stands
    * - S1
      - The six predicted corners are never compared with SPICE, because the direct benches run only at the signoff corners and all three of those are measured.
-     - not built yet
-     - Each predicted corner is to be a ``[[corner]]`` of ``signoff/thrycap.toml``, so that every direct bench runs there and a value outside 5 % or 0.02 fF fails. The predicted corners stand in ``signoff/pending``.
+     - partly fixed
+     - The predicted corners hold DFFHQNx1 only, because both latches miss at the held-out points (V4). With the six corners as ``[[corner]]`` entries of ``signoff/thrycap.toml``, signoff ran the benches of both latches there and they ended with an error, the cell being absent, while ``direct_dffhqnx1`` passed at all six (worst 0.353 at ss_0p55v_125c). So the corners are not in the signoff configuration. The spec row ``predicted`` compares every written figure of each predicted corner with a direct session there, within 5 % or 0.02 fF; it runs on Thrycap's own netlist preparation and without the history sweep. The row ``thrycap-plan:corners:predicted`` of ``signoff/pending`` gives the signoff run.
    * - S2
      - The held-out and budget limits have no row in the locked table, so a model past them still signs off.
      - fixed

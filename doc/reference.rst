@@ -1,7 +1,7 @@
 Thrycap reference manual
 ========================
 
-Thrycap measures the input pin capacitance of ASAP7 sequential cells with ngspice and writes it as Liberty. The measurement follows the input capacitance of a receiver as a timing tool uses it. An ideal source drives the pin with a straight ramp, the charge that the source delivers between the lower and upper slew thresholds is integrated, and the capacitance is that charge divided by the voltage between the two thresholds. Rise and fall are measured separately. The response models of "Timing Analysis Techniques Review for sub-30 nm Circuit Designs" (section III, Eq. 1 and Eq. 2) are fitted over its sampling plans (section II) by ``make study`` and checked at held-out points, and are to predict corners that the kit lacks. They write no Liberty in this release.
+Thrycap measures the input pin capacitance of ASAP7 sequential cells with ngspice and writes it as Liberty. The measurement follows the input capacitance of a receiver as a timing tool uses it. An ideal source drives the pin with a straight ramp, the charge that the source delivers between the lower and upper slew thresholds is integrated, and the capacitance is that charge divided by the voltage between the two thresholds. Rise and fall are measured separately. The response models of "Timing Analysis Techniques Review for sub-30 nm Circuit Designs" (section III, Eq. 1 and Eq. 2) are fitted over its sampling plans (section II), checked at held-out points, and write the corners that the kit lacks for the cells whose models pass there.
 
 Flow
 ----
@@ -165,7 +165,14 @@ Every case of a cell (pin, edge, Miller case, history and state) is fitted on it
 
 ``make surrogate`` runs the Latin hypercube session and the held-out points of each predicted cell (``PREDICTED_CELLS`` in the Makefile), and ``make check`` runs it before signoff. ``thrycap check CELL... --predicted CELL`` then fits the quadratic model of every case of each predicted cell over its Latin hypercube records, compares it with every held-out run, and prints each cell's worst case and point, the transients of each pin, ``heldout_worst_ratio`` (the worst share of the larger of 5 % and 0.02 fF over every predicted cell, case and point) and ``max_transients_per_pin``, for the spec rows ``heldout`` (at most 1.0) and ``budget`` (at most 30) of the bench ``accuracy``. A failed training or held-out point fails the check with no figure. The predicted cell of this release is DFFHQNx1. Both latches miss at the held-out points on one settled case each (design review V4), so they are left out of the list and of every predicted corner, and ``signoff/pending`` gives their errors. The fault ``swapped_columns`` swaps the supply and temperature columns of DFFHQNx1's training rows in a copy (``tests/faults/dffhqnx1_swapped_columns.patch``), and signoff must see the row ``heldout`` fail there.
 
-The random and Sobol plans run in ``make study`` only, not in CI, because on two cores they would take CI past its limit; ``signoff/pending`` gives the measured times. Liberty from the models is not built yet.
+The random and Sobol plans run in ``make study`` only, not in CI, because on two cores they would take CI past its limit; ``signoff/pending`` gives the measured times.
+
+Predicted corners
+-----------------
+
+``make liberty`` also writes the six corners that the kit lacks (ss_0p55v_125c, ss_0p60v_m40c, tt_0p60v_85c, tt_0p80v_25c, ff_0p85v_m40c and ff_0p85v_125c) for each predicted cell. ``thrycap liberty CELL CORNER OUT`` at such a corner fits the quadratic model of every case over the cell's Latin hypercube records and writes the case at the corner's supply, temperature and model corner, with the residual term at zero. The Liberty figures are then taken over the predicted cases as over measured ones, and the file's opening comment says that they are predicted. A failed training point fails the command, and a case predicted at zero or below is an error. The history sweep at the kit corners must pass as for a measured corner, or the cell is left out. ``liberty/thrycap_tt_0p80v_25c.lib`` is the committed sample of a predicted corner.
+
+``make models`` runs a direct session of each predicted cell at the six corners (``build/corners/CELL/``), and ``thrycap check --predicted`` compares every figure of the written library of each predicted corner with it, as a share of the larger of 5 % and 0.02 fF, and prints ``predicted_worst_ratio`` for the spec row ``predicted`` (at most 1.0). The six corners are not corners of the signoff configuration, because signoff runs the benches of both latches there, which the predicted corners leave out; ``signoff/pending`` says what was run and seen. ``make corners`` runs the same direct sessions for every cell and writes the report "Predicted corners against direct runs" (``reports/corners.md``).
 
 Liberty
 -------
@@ -228,11 +235,17 @@ Verification
      - a kit BUFx2 into four of every input pin of each library cell on a net of its own, OpenSTA against ngspice for both edges, worst error at most 10 % of the ngspice delay; a pin doubled in a copy of the sample misses on its cell's net
      - bench ``timed_path`` (``thrycap paths``), spec row ``timed_path``, stretch row ``timed_path_point``, ``TimedPath.DoubledPinMissesOnItsCellsNet``
    * - net load
-     - OpenSTA's ``report_net -digits 6`` on a net of six input pins of the three cells (``tests/cases/net_load.v``) in the committed sample: each load's upper figure against its ``capacitance``, its lower against its least range value, and both sums, within 0.1 %; a ``capacitance`` 0.2 % off its ranges, and a library that OpenSTA warns about, fail
+     - OpenSTA's ``report_net -digits 6`` on a net of six input pins of the three cells (``tests/cases/net_load.v``) in the committed measured sample, and on a net of six DFFHQNx1 pins on six flip-flops (``tests/cases/net_load_predicted.v``) in the committed predicted sample: each load's upper figure against its ``capacitance`` and its lower against its least range value, the net's lower against the lesser of the rise and fall sums of range minima and its upper against the greater of their sums of maxima (OpenSTA adds one edge at a time), within 0.1 %; a ``capacitance`` 0.2 % off its ranges, and a library that OpenSTA warns about, fail
      - ``tcl/report_net_check.tcl``, ``NetLoad.*``, ``ReportNet.*``, ``NetLoadCompare.*``
    * - mapping
-     - Yosys ``dfflibmap`` of a 4-bit counter (``tests/cases/counter.v``) onto the committed sample maps all four flip-flops onto DFFHQNx1 and leaves none generic; without the flip-flop dfflibmap stops (it cannot legalize one), and with it under another name the count fails
+     - Yosys ``dfflibmap`` of a 4-bit counter (``tests/cases/counter.v``) onto each committed sample, measured and predicted, maps all four flip-flops onto DFFHQNx1 and leaves none generic; without the flip-flop dfflibmap stops (it cannot legalize one), and with it under another name the count fails
      - ``yosys/counter_map.ys``, ``CounterMap.*``
+   * - held-out points and budget
+     - the quadratic Latin hypercube model of each predicted cell against 20 held-out runs, worst ratio at most 1.0; transients per pin at most 30
+     - spec rows ``heldout`` and ``budget`` (bench ``accuracy``), ``HeldoutFigures.*``, ``Surrogate.SwappedColumnsMissTheHeldOutBound``
+   * - predicted corners
+     - each figure of a predicted corner's written library against a direct session there, worst ratio at most 1.0; the model's prediction at two corners and the comparison against hand calculations
+     - spec row ``predicted`` (bench ``accuracy``), ``PredictedRecords.*``, ``CornerValues.*``, ``WrittenCornerValues.*``
    * - cache
      - a stored point returns its records, a changed model, netlist, recipe, template, point, option set or ngspice version misses, a garbled entry fails by name, and a rebuilt program under ``make liberty`` starts no transient
      - ``CacheKey.*``, ``Cache.*``
@@ -289,8 +302,11 @@ Each fault is a patch under ``tests/faults/`` that signoff applies to a copy of 
    * - ``fins_rebuilt``
      - the same
      - ``rebuilt``
+   * - ``swapped_columns``
+     - supply and temperature swapped in DFFHQNx1's training rows, not in the rows of the predictions
+     - ``spec:heldout``
 
-Each fault's build remakes only the faulted cell, and only at the typical corner where its check reads no other.
+Each fault's build remakes only the faulted cell, and only at the typical corner where its check reads no other, and none of the predicted corners; the swapped columns change the fit alone, so their build remakes only the program.
 
 Figures
 -------

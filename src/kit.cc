@@ -96,6 +96,13 @@ std::vector<Corner> kit_corners() {
   return {corner_from_name("tt_0p70v_25c"), corner_from_name("ff_0p77v_0c"), corner_from_name("ss_0p63v_100c")};
 }
 
+std::vector<Corner> predicted_corners() {
+  std::vector<Corner> corners;
+  for (const char *name : {"ss_0p55v_125c", "ss_0p60v_m40c", "tt_0p60v_85c", "tt_0p80v_25c", "ff_0p85v_m40c", "ff_0p85v_125c"})
+    corners.push_back(corner_from_name(name));
+  return corners;
+}
+
 Point point_of(const Corner &corner) {
   return Point{corner.process, corner.vdd, corner.temp, corner.name};
 }

@@ -18,6 +18,8 @@
 #include "session/session.h"
 #include "sampling/sampling.h"
 #include "session/sweep.h"
+#include "surrogate/corners_report.h"
+#include "surrogate/study.h"
 #include "surrogate/study_report.h"
 #include "util.h"
 
@@ -33,6 +35,7 @@ const char *usage =
     "       thrycap train CELL PLAN --seed N --out DIR [--cache DIR]\n"
     "       thrycap heldout CELL --seed N --out DIR\n"
     "       thrycap study OUT CELL...\n"
+    "       thrycap corners OUT CELL...\n"
     "       thrycap liberty CELL CORNER OUT\n"
     "       thrycap report OUT CELL...\n"
     "       thrycap check [CELL...] [--predicted CELL]...\n"
@@ -67,6 +70,7 @@ const std::map<std::string, Command> commands = {
     {"train", {{"--seed", "--out", "--cache"}, {}}},
     {"heldout", {{"--seed", "--out"}, {}}},
     {"study", {}},
+    {"corners", {}},
     {"liberty", {}},
     {"report", {}},
     {"check", {{"--predicted"}, {}}},
@@ -212,6 +216,13 @@ int command_study(const Arguments &arguments) {
   return 0;
 }
 
+int command_corners(const Arguments &arguments) {
+  if (arguments.words.size() < 2) throw Error(usage);
+  std::vector<std::string> names(arguments.words.begin() + 1, arguments.words.end());
+  write_text(arguments.words[0], corners_report(asap7_kit(), names));
+  return 0;
+}
+
 int command_session(const Arguments &arguments) { return run_cell(arguments, false); }
 int command_sweep(const Arguments &arguments) { return run_cell(arguments, true); }
 
@@ -225,7 +236,15 @@ int command_liberty(const Arguments &arguments) {
   Recipe recipe = load_recipe(name);
   Thresholds thresholds = kit_thresholds(kit);
   auto all = read_records(records_path(name));
-  auto records = cell_records(recipe, all, corner.name, thresholds, records_path(name));
+
+  // a kit corner is measured; any other is predicted by the cell's quadratic Latin hypercube model
+  auto measured_corners = kit_corners();
+  bool measured = std::any_of(measured_corners.begin(), measured_corners.end(),
+                              [&](const Corner &kit_corner) { return kit_corner.name == corner.name; });
+  std::string training = study_records_path(name, "lhs");
+  auto records = measured ? cell_records(recipe, all, corner.name, thresholds, records_path(name))
+                          : cell_records(recipe, predicted_records(read_records(training), point_of(corner), training),
+                                         corner.name, thresholds, training);
 
   auto left_out = [&](const std::string &why) {
     write_text(arguments.words[2], "/* " + name + " is left out at " + corner.name + ": " + why + " */\n");
@@ -259,7 +278,9 @@ int command_liberty(const Arguments &arguments) {
   }
 
   LibraryCell cell{&recipe, lef_area(kit.lef, recipe.cell), pin_figures(records, recipe.inputs)};
-  write_text(arguments.words[2], write_library("thrycap_" + corner.name, corner, thresholds, {cell}));
+  write_text(arguments.words[2],
+             write_library("thrycap_" + corner.name, corner, thresholds, {cell},
+                           measured ? "" : "predicted by the quadratic model of the Latin hypercube plan"));
   return 0;
 }
 
@@ -316,6 +337,7 @@ int main(int argc, char **argv) {
     if (command == "train") return command_train(arguments);
     if (command == "heldout") return command_heldout(arguments);
     if (command == "study") return command_study(arguments);
+    if (command == "corners") return command_corners(arguments);
     if (command == "liberty") return command_liberty(arguments);
     if (command == "report") return command_report(arguments);
     if (command == "check") return command_check(arguments);

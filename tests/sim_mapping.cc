@@ -9,8 +9,6 @@ using namespace thrycap::testing;
 
 namespace {
 
-const std::string sample = "liberty/thrycap_tt_0p70v_25c.lib";
-
 // yosys/counter_map.ys on the library; the exit status and yosys's own words
 int map_counter(const std::string &library, const std::string &dir, std::string &log) {
   write_text(dir + "/counter_map.ys",
@@ -22,23 +20,32 @@ int map_counter(const std::string &library, const std::string &dir, std::string 
   return status;
 }
 
+// the committed samples: the measured typical corner and a predicted corner, whose only cell is DFFHQNx1
+class CounterMap : public ::testing::TestWithParam<std::string> {
+ protected:
+  std::string sample = "liberty/thrycap_" + GetParam() + ".lib";
+  std::string folder(const std::string &name) { return run_folder(name + "_" + GetParam()); }
+};
+
 }  // namespace
 
 // the 4-bit counter maps every flip-flop onto DFFHQNx1 of the committed sample
-TEST(CounterMap, EveryFlipFlopOnTheLibrarysCell) {
+TEST_P(CounterMap, EveryFlipFlopOnTheLibrarysCell) {
   std::string log;
-  EXPECT_EQ(map_counter(sample, run_folder("counter_map"), log), 0) << log;
+  EXPECT_EQ(map_counter(sample, folder("counter_map"), log), 0) << log;
 }
 
 // with the flip-flop taken out of the library the mapping fails, in this Yosys already in dfflibmap,
 // which cannot legalize a flip-flop for a library that has none
-TEST(CounterMap, LibraryWithoutTheFlipFlopFails) {
+TEST_P(CounterMap, LibraryWithoutTheFlipFlopFails) {
   std::string text = read_text(sample);
   size_t start = text.find("  cell (DFFHQNx1_ASAP7_75t_R)");
-  size_t end = text.find("\n  cell (", start + 1);
   ASSERT_NE(start, std::string::npos);
+  // up to the next cell, or to the library's closing brace where the flip-flop is the last cell
+  size_t end = text.find("\n  cell (", start + 1);
+  if (end == std::string::npos) end = text.rfind("\n}");
   ASSERT_NE(end, std::string::npos);
-  std::string dir = run_folder("counter_map_no_flop");
+  std::string dir = folder("counter_map_no_flop");
   write_text(dir + "/no_flop.lib", text.substr(0, start) + text.substr(end + 1));
   std::string log;
   EXPECT_NE(map_counter(dir + "/no_flop.lib", dir, log), 0) << log;
@@ -46,14 +53,16 @@ TEST(CounterMap, LibraryWithoutTheFlipFlopFails) {
 }
 
 // with the flip-flop under another name, the flops map onto it and the count on DFFHQNx1 fails
-TEST(CounterMap, FlipFlopUnderAnotherNameFailsTheAssertion) {
+TEST_P(CounterMap, FlipFlopUnderAnotherNameFailsTheAssertion) {
   std::string text = read_text(sample);
   const std::string name = "cell (DFFHQNx1_ASAP7_75t_R)";
   size_t at = text.find(name);
   ASSERT_NE(at, std::string::npos);
-  std::string dir = run_folder("counter_map_renamed");
+  std::string dir = folder("counter_map_renamed");
   write_text(dir + "/renamed.lib", text.replace(at, name.size(), "cell (DFFHQNx1_RENAMED)"));
   std::string log;
   EXPECT_NE(map_counter(dir + "/renamed.lib", dir, log), 0) << log;
   EXPECT_NE(log.find("Assertion failed"), std::string::npos) << log;
 }
+
+INSTANTIATE_TEST_SUITE_P(Samples, CounterMap, ::testing::Values("tt_0p70v_25c", "tt_0p80v_25c"));

@@ -95,3 +95,26 @@ TEST(NetLoadCompare, PinTheLibraryLacksFails) {
   net.loads.push_back({"gate/CLK", "ICGx1_ASAP7_75t_R", 1.4, 2.2});
   EXPECT_NE(error_of([&] { compare_net_load(net, "liberty/thrycap_tt_0p70v_25c.lib"); }), "");
 }
+
+// the predicted sample's DFFHQNx1 D is least on the rise (0.462642, fall 0.46358) and CLK on the fall (0.452501,
+// rise 0.473481): OpenSTA's net lower is the fall sum 0.46358 + 0.452501 = 0.916081, not the sum of the loads'
+// least values 0.915143; the upper is the rise sum 0.58465 + 0.481548 = 1.066198. Both orders of the loads.
+TEST(NetLoadCompare, NetFiguresAreSumsOfOneEdge) {
+  ReportedNet net;
+  net.loads.push_back({"flop_d1/D", "DFFHQNx1_ASAP7_75t_R", 0.462642, 0.58465});
+  net.loads.push_back({"flop_clk1/CLK", "DFFHQNx1_ASAP7_75t_R", 0.452501, 0.481548});
+  net.lower = 0.916081;
+  net.upper = 1.066198;
+  for (int order = 0; order < 2; ++order) {
+    auto result = compare_net_load(net, "liberty/thrycap_tt_0p80v_25c.lib");
+    EXPECT_NEAR(result.expected.lower, 0.916081, 1e-9);
+    EXPECT_NEAR(result.expected.upper, 1.066198, 1e-9);
+    EXPECT_LE(result.worst_pct, 1e-6) << result.worst;
+    std::swap(net.loads[0], net.loads[1]);
+  }
+  // the sum of the loads' least values is 0.10 % below and misses
+  net.lower = 0.915143;
+  auto summed = compare_net_load(net, "liberty/thrycap_tt_0p80v_25c.lib");
+  EXPECT_GT(summed.worst_pct, net_load_limit_pct);
+  EXPECT_NE(summed.worst.find("net lower"), std::string::npos) << summed.worst;
+}

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <sstream>
 
+#include "kit.h"
 #include "sampling/sampling.h"
 #include "surrogate/study.h"
 
@@ -201,4 +202,69 @@ TEST(HeldoutFigures, ForeignFailedOrRepeatedRecordsFail) {
   CellModels none = models;
   none.heldout.clear();
   EXPECT_NE(error_of([&] { heldout_figures({none}); }), "");
+}
+
+// by hand: the response's slopes at the centre are 0.03 and -0.01 times the case's scale, largest for D switching
+// (1.1): 0.033 and -0.011, a difference of 0.044; the map of fits is read in both orders of its keys
+TEST(SlopeDifference, HandCalculationOnAnExactQuadratic) {
+  auto training = records_at(latin_hypercube_points(27, 20261219));
+  PlanResult result = evaluate_plan(Plan::lhs, Model::quadratic, training, records_at({{0.5, 0.5, 0.5}}), "lhs");
+  SlopeDifference slopes = largest_slope_difference(result);
+  EXPECT_EQ(slopes.key, "D rise switching (closed on D low, short)");
+  EXPECT_NEAR(slopes.supply, 0.033, 1e-9);
+  EXPECT_NEAR(slopes.temperature, -0.011, 1e-9);
+  EXPECT_NEAR(slopes.difference(), 0.044, 1e-9);
+
+  // the same fits under keys that put D switching first instead of after D held (0.040)
+  ASSERT_EQ(result.fits.begin()->first.substr(0, 10), "CLK rise h");
+  PlanResult renamed = result;
+  renamed.fits.clear();
+  for (const auto &[key, fit] : result.fits)
+    renamed.fits.insert({(key == slopes.key ? "a " : "b ") + key, fit});
+  EXPECT_EQ(renamed.fits.begin()->first, "a D rise switching (closed on D low, short)");
+  EXPECT_EQ(largest_slope_difference(renamed).key, "a D rise switching (closed on D low, short)");
+  EXPECT_NEAR(largest_slope_difference(renamed).difference(), 0.044, 1e-9);
+
+  PlanResult none;
+  EXPECT_NE(error_of([&] { largest_slope_difference(none); }), "");
+}
+
+// by hand at ss 0.55 V 125 C (x1 = -1, x2 = 1, x3 = -1): 0.5 - 0.03 - 0.01 - 0.04 + 0.005 - 0.002 = 0.423, times
+// 1.1 for D switching 0.4653 fF; and at ff 0.85 V -40 C (1, -1, 1): 0.5 + 0.03 + 0.01 + 0.04 + 0.005 - 0.002 = 0.583
+TEST(PredictedRecords, HandCalculationAtTwoCorners) {
+  auto training = records_at(latin_hypercube_points(27, 20261219));
+  auto slow = predicted_records(training, point_of(corner_from_name("ss_0p55v_125c")), "lhs");
+  ASSERT_EQ(slow.size(), 4u);
+  for (const auto &record : slow) {
+    EXPECT_EQ(record.point.name, "ss_0p55v_125c");
+    EXPECT_TRUE(record.ok);
+    EXPECT_EQ(record.history, "closed on D low");
+  }
+  EXPECT_EQ(slow[0].pin, "D");
+  EXPECT_EQ(slow[0].kase, Case::switching);
+  EXPECT_NEAR(slow[0].value_ff, 1.1 * 0.423, 1e-9);
+  EXPECT_NEAR(slow[3].value_ff, 0.8 * 0.423, 1e-9);  // CLK held
+
+  auto fast = predicted_records(training, point_of(corner_from_name("ff_0p85v_m40c")), "lhs");
+  EXPECT_NEAR(fast[0].value_ff, 1.1 * 0.583, 1e-9);
+}
+
+TEST(PredictedRecords, FailedTrainingOrNegativePredictionFails) {
+  auto training = records_at(latin_hypercube_points(27, 20261219));
+  auto failed = training;
+  failed[7].ok = false;
+  failed[7].message = "timestep too small";
+  Point corner = point_of(corner_from_name("tt_0p80v_25c"));
+  EXPECT_NE(error_of([&] { predicted_records(failed, corner, "lhs"); }).find("timestep too small"), std::string::npos);
+
+  // 0.3 + 0.35 x1 x2 is positive at every training point and -0.05 fF at 0.85 V -40 C
+  auto saddle = training;
+  for (auto &record : saddle) {
+    record.value_ff = 0.3 + 0.35 * coded(record.point).supply * coded(record.point).temperature;
+    ASSERT_GT(record.value_ff, 0);
+  }
+  EXPECT_NE(error_of([&] { predicted_records(saddle, point_of(corner_from_name("ff_0p85v_m40c")), "lhs"); })
+                .find("is predicted at -0.05 fF"),
+            std::string::npos);
+  EXPECT_NE(error_of([&] { predicted_records({}, corner, "lhs"); }), "");
 }

@@ -15,7 +15,6 @@ namespace thrycap {
 
 namespace {
 
-const std::string verilog_path = "tests/cases/net_load.v";
 const std::string script_path = "tcl/report_net_check.tcl";
 
 std::pair<double, double> range(const std::string &lower, const std::string &upper, const std::string &what) {
@@ -74,7 +73,9 @@ NetLoadResult compare_net_load(const ReportedNet &reported, const std::string &l
   NetLoadResult result;
   result.reported = reported;
 
-  // each load as the library writes it
+  // each load as the library writes it; the net's figures are the sums of one edge, the lower the least of the
+  // two edges' sums of range minima and the upper the greater of their sums of maxima, as OpenSTA adds them
+  double rise_low = 0, fall_low = 0, rise_high = 0, fall_high = 0;
   for (const auto &load : reported.loads) {
     std::string pin = load.pin.substr(load.pin.find('/') + 1);
     auto pins = pin_capacitances(library, load.cell);
@@ -86,9 +87,13 @@ NetLoadResult compare_net_load(const ReportedNet &reported, const std::string &l
     figure.upper = parse_number(*capacitance, load.cell + " " + pin + " capacitance");
     figure.lower = std::min(pins.at(pin).rise_min, pins.at(pin).fall_min);
     result.expected.loads.push_back(figure);
-    result.expected.upper += figure.upper;
-    result.expected.lower += figure.lower;
+    rise_low += pins.at(pin).rise_min;
+    fall_low += pins.at(pin).fall_min;
+    rise_high += pins.at(pin).rise_max;
+    fall_high += pins.at(pin).fall_max;
   }
+  result.expected.lower = std::min(rise_low, fall_low);
+  result.expected.upper = std::max(rise_high, fall_high);
 
   // every figure of every load and the totals, the worst as the result
   auto consider = [&](double got, double want, const std::string &what) {
@@ -107,7 +112,8 @@ NetLoadResult compare_net_load(const ReportedNet &reported, const std::string &l
   return result;
 }
 
-NetLoadResult run_net_load(const Kit &kit, const std::string &library_path, const std::string &run_dir) {
+NetLoadResult run_net_load(const Kit &kit, const std::string &library_path, const std::string &run_dir,
+                           const std::string &verilog_path) {
   std::filesystem::create_directories(run_dir);
   std::string script = fill(read_text(script_path),
                             {{"KIT_LIBERTY", driver_liberty(kit, "tt")},

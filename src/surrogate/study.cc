@@ -1,5 +1,6 @@
 #include "surrogate/study.h"
 
+#include <algorithm>
 #include <cmath>
 #include <set>
 
@@ -106,6 +107,52 @@ const HeldoutError &worst_error(const std::vector<HeldoutError> &errors) {
   for (const auto &error : errors)
     if (error.ratio() > worst->ratio()) worst = &error;
   return *worst;
+}
+
+std::vector<Record> predicted_records(const std::vector<Record> &training, const Point &point,
+                                      const std::string &source) {
+  auto series = case_series(training, source);
+  std::vector<Record> predicted;
+  for (const auto &one : series) {
+    std::vector<Coded> x;
+    for (const auto &at : one.points) x.push_back(coded(at));
+    Fit fit;
+    try {
+      fit = fit_model(Model::quadratic, x, one.values);
+    } catch (const Error &error) {
+      throw Error(source + ": " + one.key + ": " + error.what());
+    }
+    // the series' first record gives the case, the thresholds and the cell
+    auto first = std::find_if(training.begin(), training.end(),
+                              [&](const Record &record) { return case_key(record) == one.key; });
+    Record record = *first;
+    record.point = point;
+    record.value_ff = fit.predict(coded(point));
+    record.transients = 0;
+    record.facing_move = 0;
+    record.floating.clear();
+    record.message.clear();
+    if (!(record.value_ff > 0) || !std::isfinite(record.value_ff))
+      throw Error(source + ": " + one.key + " is predicted at " + format_number(record.value_ff) + " fF at " +
+                  point_label(point));
+    predicted.push_back(record);
+  }
+  return predicted;
+}
+
+double SlopeDifference::difference() const { return std::fabs(supply - temperature); }
+
+SlopeDifference largest_slope_difference(const PlanResult &result) {
+  if (result.fits.empty()) throw Error("no fit to take slopes from");
+  SlopeDifference largest;
+  bool first = true;
+  for (const auto &[key, fit] : result.fits) {
+    if (fit.coefficients.size() < 3) throw Error(key + ": the fit has no supply and temperature terms");
+    SlopeDifference one{key, fit.coefficients[1], fit.coefficients[2]};
+    if (first || one.difference() > largest.difference()) largest = one;
+    first = false;
+  }
+  return largest;
 }
 
 const std::pair<std::string, HeldoutError> &HeldoutFigures::worst_of_all() const {

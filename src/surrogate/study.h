@@ -42,6 +42,20 @@ PlanResult evaluate_plan(Plan plan, Model model, const std::vector<Record> &trai
 
 const HeldoutError &worst_error(const std::vector<HeldoutError> &errors);
 
+// every case of one cell at a point that no session ran, predicted by the quadratic model of its Latin hypercube
+// training records with the residual term at zero, as records that carry the point and the case of their series
+std::vector<Record> predicted_records(const std::vector<Record> &training, const Point &point,
+                                      const std::string &source);
+
+// the case whose supply and temperature slopes at the centre (B1 and B2 of its fit, fF a coded unit) differ most;
+// the swapped-columns fault goes on the cell where this is largest (design review R8)
+struct SlopeDifference {
+  std::string key;
+  double supply = 0, temperature = 0;
+  double difference() const;
+};
+SlopeDifference largest_slope_difference(const PlanResult &result);
+
 // the figures of the bench accuracy at the held-out points and for the budget (Verification): the quadratic
 // model of the Latin hypercube plan of each predicted cell against its held-out runs, and the transients that
 // fed each pin's training records, retries included

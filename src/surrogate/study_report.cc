@@ -113,6 +113,11 @@ std::string surrogate_report(const std::vector<std::string> &cells) {
         << " C, predicted " << format_number(worst.predicted_ff) << " fF against " << format_number(worst.direct_ff)
         << " fF direct (" << fixed(worst.error_pct(), 2) << " %, ratio " << fixed(worst.ratio(), 3) << ").\n";
 
+    SlopeDifference slopes = largest_slope_difference(chosen);
+    out << "Its supply and temperature slopes at the centre (fF a coded unit) differ most in " << slopes.key << ": "
+        << fixed(slopes.supply, 5) << " against " << fixed(slopes.temperature, 5) << ", a difference of "
+        << fixed(slopes.difference(), 5) << ".\n";
+
     const PlanResult *best = nullptr;
     for (const auto &result : results)
       if (result.model == Model::quadratic && (!best || worst_error(result.errors).ratio() < worst_error(best->errors).ratio()))

@@ -26,7 +26,7 @@ cd "$scratch"
 failures=0
 liberty() {
   rm -f ngspice.log
-  PATH="$scratch/bin:$PATH" make -s liberty CELLS=DHLx1 CORNERS=tt_0p70v_25c JOBS=1 > make.log 2>&1 \
+  PATH="$scratch/bin:$PATH" make -s liberty CELLS=DHLx1 CORNERS=tt_0p70v_25c PREDICTED_CORNERS= JOBS=1 > make.log 2>&1 \
     || { echo "FAIL: make ended with an error:"; cat make.log; exit 1; }
 }
 transients() { grep -c -- '^-b ' ngspice.log 2>/dev/null; }

@@ -22,8 +22,9 @@ case \$1 in
        echo "KIT_SESSION := $scratch/kit/model.pm $scratch/kit/header.lib"
        echo "KIT_LIBERTY := $scratch/kit/header.lib $scratch/kit/cells.lef" ;;
   netlist) mkdir -p "\$(dirname "\$3")"; echo netlist > "\$3" ;;
-  session|sweep) echo "\$1 \$2" >> "$scratch/sessions.log"
-           out=\$4; mkdir -p "\$out"; echo '[]' > "\$out/records.json"
+  session|sweep|train) echo "\$1 \$2" >> "$scratch/sessions.log"
+           out=; previous=; for word in "\$@"; do if [ "\$previous" = --out ]; then out=\$word; fi; previous=\$word; done
+           mkdir -p "\$out"; echo '[]' > "\$out/records.json"
            if [ "\${STUB_FAIL:-}" = "\$2" ]; then echo failed > "\$out/failed"; else rm -f "\$out/failed"; fi ;;
   liberty) mkdir -p "\$(dirname "\$4")"; printf 'library (x) {\n  cell (%s) {\n  }\n}\n' "\$2" > "\$4" ;;
   *) exit 2 ;;
@@ -49,7 +50,11 @@ expect() {
 # every cell of the Makefile, and all of their sessions and sweeps
 cells=$(sed -n 's/^CELLS := //p' "$scratch/Makefile")
 [ -n "$cells" ] || { echo "FAIL: the Makefile names no CELLS"; exit 1; }
-every=$(for cell in $cells; do echo "session $cell"; echo "sweep $cell"; done | sort | tr '\n' ' ' | sed 's/ $//')
+# the Latin hypercube training of each predicted cell, which make liberty runs for the predicted corners
+predicted=$(sed -n 's/^PREDICTED_CELLS := //p' "$scratch/Makefile")
+[ -n "$predicted" ] || { echo "FAIL: the Makefile names no PREDICTED_CELLS"; exit 1; }
+every=$({ for cell in $cells; do echo "session $cell"; echo "sweep $cell"; done
+          for cell in $predicted; do echo "train $cell"; done; } | sort | tr '\n' ' ' | sed 's/ $//')
 
 sleep 1
 expect "first build" "$every" "$(sessions_of)"
@@ -61,9 +66,15 @@ rm "$scratch/build/sweep/DFFHQNx1/records.json"
 expect "sweep deleted" "sweep DFFHQNx1" "$(sessions_of)"
 
 touch "$scratch/cells/DFFHQNx1.toml"
-expect "a session with a failed point" "session DFFHQNx1 sweep DFFHQNx1" "$(sessions_of STUB_FAIL=DFFHQNx1)"
-expect "after a failed point" "session DFFHQNx1 sweep DFFHQNx1" "$(sessions_of)"
+expect "a session with a failed point" "session DFFHQNx1 sweep DFFHQNx1 train DFFHQNx1" "$(sessions_of STUB_FAIL=DFFHQNx1)"
+expect "after a failed point" "session DFFHQNx1 sweep DFFHQNx1 train DFFHQNx1" "$(sessions_of)"
 expect "after the rerun passed" "" "$(sessions_of)"
+rm "$scratch/build/study/DFFHQNx1/lhs/records.json"
+expect "training deleted" "train DFFHQNx1" "$(sessions_of)"
+if [ ! -e "$scratch/build/liberty/ss_0p55v_125c/DFFHQNx1.lib" ] || [ -e "$scratch/build/liberty/ss_0p55v_125c/DHLx1.lib" ]; then
+  echo "FAIL: a predicted corner does not hold the predicted cells alone"
+  failures=$((failures + 1))
+fi
 
 sleep 1
 touch "$scratch/tests/unit_example.cc"

@@ -52,6 +52,8 @@ for side in clean patched; do
   records lhs > "$scratch/$side/build/study/DFFHQNx1/lhs/records.json"
   records heldout > "$scratch/$side/build/study/DFFHQNx1/heldout/records.json"
 done
+# the check prints the held-out figures first; the scratch folders hold no predicted corner, so it then stops
+# there with an error, after the figure that this test reads
 (cd "$scratch/clean" && "$program" check --predicted DFFHQNx1) > "$scratch/clean.out" 2>&1
 (cd "$scratch/patched" && "$scratch/build/cmake/thrycap" check --predicted DFFHQNx1) > "$scratch/patched.out" 2>&1
 

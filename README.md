@@ -12,13 +12,24 @@ This release measures DFFHQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R and DLLx1_ASAP7_75
 
 ICGx1_ASAP7_75t_R has its recipe and tests but is left out of the libraries, because its pins miss the timed-path gate. It, the other cells, the response models and the predicted corners are listed in `signoff/pending` with the reason each is open.
 
-The quadratic response model of the Latin hypercube plan is judged at 20 held-out points of DFFHQNx1 in every CI run (spec rows `heldout` and `budget`). Both latches miss there on one settled case and are left out of the predicted corners. CI runs the Latin hypercube and held-out sets of DFFHQNx1 only; the random and Sobol plans of every library cell run in `make study`, whose report is `reports/surrogate.md`.
+DFFHQNx1 is also written at the six corners that the kit lacks, from the quadratic response model of the Latin hypercube plan:
+
+| corner | process | vdd (V) | temperature (C) |
+|---|---|---|---|
+| ss_0p55v_125c | SS | 0.55 | 125 |
+| ss_0p60v_m40c | SS | 0.60 | -40 |
+| tt_0p60v_85c | TT | 0.60 | 85 |
+| tt_0p80v_25c | TT | 0.80 | 25 |
+| ff_0p85v_m40c | FF | 0.85 | -40 |
+| ff_0p85v_125c | FF | 0.85 | 125 |
+
+Every CI run judges that model at 20 held-out points (spec rows `heldout` and `budget`) and each predicted corner against a direct session there (spec row `predicted`). Both latches miss at the held-out points on one settled case and are left out of the predicted corners. CI runs the Latin hypercube and held-out sets of DFFHQNx1 only; the random and Sobol plans of every library cell run in `make study`, whose report is `reports/surrogate.md`, and `make corners` compares every cell's predictions with direct runs in `reports/corners.md`.
 
 ## Commands
 
-    make liberty     # builds the program, runs one ngspice session and one history sweep per cell, writes build/liberty/thrycap_CORNER.lib
+    make liberty     # builds the program, runs one ngspice session and one history sweep per cell and the training of the predicted cells, writes build/liberty/thrycap_CORNER.lib
     make check       # the tests: ctest, make liberty, signoff, then prints signoff/pending
-    make surrogate   # the Latin hypercube training and the held-out points of the predicted cells, for thrycap check
+    make models      # make liberty, the held-out points and the direct sessions at the predicted corners, for thrycap check
     make study       # the response models: three training plans and the held-out points per cell, reports/surrogate.md
 
 Both commands set themselves up from a clean checkout. Every point that passes is kept in `build/cache/` under the digest of its deck, so a later `make liberty` simulates only the points whose deck, kit files or ngspice changed. `make report` regenerates `reports/capacitance.md`, and `make samples` copies the typical corner's library to `liberty/`, where it is committed and compared with every rebuild.
