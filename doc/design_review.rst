@@ -53,7 +53,7 @@ First review
    * - R8
      - A swap of supply and temperature planted in a shared row builder changes no prediction.
      - medium
-     - The patch changes the training records only, on DFFHQNx1, the only cell whose models the held-out row judges in this release.
+     - The patch changes the training records only. The report "Response models over supply, temperature and corner" gives the largest difference between a case's supply and temperature slopes at the centre as 0.0624 fF a coded unit for DHLx1 and 0.0612 for DLLx1, both on the settled case of V4, and 0.0598 for DFFHQNx1. The held-out row judges DFFHQNx1 alone in this release, so the patch goes on DFFHQNx1, the cell of the largest difference among those that the row judges.
      - ``tests/faults/dffhqnx1_swapped_columns.patch``, which signoff's fault ``swapped_columns`` must catch on the spec row ``heldout``, and ``Surrogate.SwappedColumnsMissTheHeldOutBound``, which fits the same records of an exact quadratic with the clean program (ratio below 1e-6) and with a copy built with the patch (past 1).
    * - R9
      - ``report_net`` prints two digits and a range, so a 0.1 % comparison fails.

@@ -65,8 +65,8 @@ const WrittenValue &find(const std::vector<WrittenValue> &values, const std::str
 
 }  // namespace
 
-// the direct session 0.03 fF above the model on every D rise case: each D rise figure is off by 0.03 fF, by hand
-// 0.03 / max(0.05 (P + 0.03), 0.02) with P the largest or least scaled response at tt 0.8 V 25 C
+// the direct session 0.03 fF above the model on every D rise case: each D rise figure is off by 0.03 fF; the
+// hand calculation is 0.03 / max(0.05 (P + 0.03), 0.02) with P the largest or least scaled response at tt 0.8 V 25 C
 TEST(CornerValues, ShiftedDirectRunAgainstHandCalculation) {
   Corner corner = corner_from_name("tt_0p80v_25c");
   auto values = corner_values(asap7_kit(), "DFFHQNx1", corner, flop_records(training_points()),
@@ -134,7 +134,7 @@ std::string written_library(const Corner &corner, const std::vector<Record> &rec
 
 }  // namespace
 
-// the written library against a direct session 0.03 fF above it on every D rise case: by hand
+// the written library against a direct session 0.03 fF above it on every D rise case; the hand calculation is
 // 0.03 / max(0.05 (P + 0.03), 0.02) on rise_capacitance, with P the written value; every other figure agrees
 TEST(WrittenCornerValues, ShiftedDirectRunAgainstHandCalculation) {
   Corner corner = corner_from_name("ff_0p85v_125c");

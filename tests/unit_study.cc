@@ -145,7 +145,8 @@ CellModels models_of(const std::string &cell, double shift_ff, int retries = 0) 
 
 }  // namespace
 
-// by hand: predicted 0.55 fF, direct 0.58 fF, 0.03 / max(0.05 * 0.58, 0.02) = 0.03 / 0.029 = 1.034483, just past 1
+// hand calculation: predicted 0.55 fF, direct 0.58 fF, 0.03 / max(0.05 * 0.58, 0.02) = 0.03 / 0.029 = 1.034483,
+// just past 1
 TEST(HeldoutFigures, HandCalculationAtOnePoint) {
   CellModels models = models_of("DFFHQNx1", 0.03);
   ASSERT_EQ(models.heldout.size(), 4u);
@@ -204,8 +205,8 @@ TEST(HeldoutFigures, ForeignFailedOrRepeatedRecordsFail) {
   EXPECT_NE(error_of([&] { heldout_figures({none}); }), "");
 }
 
-// by hand: the response's slopes at the centre are 0.03 and -0.01 times the case's scale, largest for D switching
-// (1.1): 0.033 and -0.011, a difference of 0.044; the map of fits is read in both orders of its keys
+// hand calculation: the response's slopes at the centre are 0.03 and -0.01 times the case's scale, largest for D
+// switching (1.1): 0.033 and -0.011, a difference of 0.044; the map of fits is read in both orders of its keys
 TEST(SlopeDifference, HandCalculationOnAnExactQuadratic) {
   auto training = records_at(latin_hypercube_points(27, 20261219));
   PlanResult result = evaluate_plan(Plan::lhs, Model::quadratic, training, records_at({{0.5, 0.5, 0.5}}), "lhs");
@@ -229,8 +230,9 @@ TEST(SlopeDifference, HandCalculationOnAnExactQuadratic) {
   EXPECT_NE(error_of([&] { largest_slope_difference(none); }), "");
 }
 
-// by hand at ss 0.55 V 125 C (x1 = -1, x2 = 1, x3 = -1): 0.5 - 0.03 - 0.01 - 0.04 + 0.005 - 0.002 = 0.423, times
-// 1.1 for D switching 0.4653 fF; and at ff 0.85 V -40 C (1, -1, 1): 0.5 + 0.03 + 0.01 + 0.04 + 0.005 - 0.002 = 0.583
+// hand calculation at ss 0.55 V 125 C (x1 = -1, x2 = 1, x3 = -1): 0.5 - 0.03 - 0.01 - 0.04 + 0.005 - 0.002 = 0.423,
+// times 1.1 for D switching 0.4653 fF; and at ff 0.85 V -40 C (1, -1, 1): 0.5 + 0.03 + 0.01 + 0.04 + 0.005 - 0.002
+// = 0.583
 TEST(PredictedRecords, HandCalculationAtTwoCorners) {
   auto training = records_at(latin_hypercube_points(27, 20261219));
   auto slow = predicted_records(training, point_of(corner_from_name("ss_0p55v_125c")), "lhs");
