@@ -184,7 +184,7 @@ An independent testbench at ten points and a change of ``period_ps`` showed that
    * - V2
      - A longer event spacing moved SS 0.55 V 125 C D rise held from 0.4648 fF (200 ps) to 0.4168 fF (100 ns), and the idle cost 33 s a microsecond because the 20 ps print step of ``tran`` also capped the largest step.
      - high
-     - Two named states. Short cases keep the 200 ps spacing, and the settled section measures every case after an idle. The transient's largest step is set explicitly (10 ns, 1 ns in the retry set).
+     - Two named states. Short cases keep the 200 ps spacing, and the settled section measures every case after an idle. The transient's largest step is set explicitly (30 ns since the held-out runs entered CI, 10 ns before; 1 ns in the retry set).
      - ``Timeline.SettledReplays``, ``Timeline.IdleLadder``, ``Cells/CellSession.ConvergenceAtTheExtremes`` (half the largest step too).
    * - H1
      - One converged spacing for every event would erase the histories, so the sweep could not fail and the short values that a clocked pin sees would be measured nowhere.
@@ -209,7 +209,7 @@ An independent testbench at ten points and a change of ``period_ps`` showed that
    * - H5
      - With the print step as the largest step, eight idles of 0.1 us cost about 53 s a point.
      - high
-     - An explicit largest step of 10 ns, one idle for each static state, every case in one transient per point, and no operating-point start.
+     - An explicit largest step of 10 ns, since raised to 30 ns (the reference manual, Sessions, gives the measurement), one idle for each static state, every case in one transient per point, and no operating-point start.
      - The cost of a DFFHQNx1 point is measured by ``make report`` and given in the report "Input capacitance at the kit's corners", section Cost of a point.
    * - V3
      - Both settling tests pass at the first idle wherever leakage cannot move a node measurably within it. A probe of DHLx1 D rise held found the value still 2 to 15 % from its end point at 25 C and -40 C (the nodes settle in about 10 us at 25 C and well over 100 us at -40 C), and a node that charges in subthreshold through a conducting device drifts by about the same voltage in every decade, so it never passes.

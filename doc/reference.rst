@@ -97,11 +97,11 @@ The input transition is 40 ps from 10 to 90 %, the geometric middle of the kit's
 ==========  ========  ========  ========  ==========  ============
 option set  method    reltol    chgtol    ramp knots  largest step
 ==========  ========  ========  ========  ==========  ============
-first       trap      1e-4      1e-18     10          10 ns
+first       trap      1e-4      1e-18     10          30 ns
 retry       gear      1e-4      1e-18     40          1 ns
 ==========  ========  ========  ========  ==========  ============
 
-The measured charge is about 3e-16 C, far below ngspice's default ``chgtol`` of 1e-14 C, so ``chgtol`` is set explicitly. The largest step is the fourth argument of ``tran``. Without it the print step (20 ps) also caps the step, and a microsecond of idle costs about 30 s. The ramp knots keep the step fine inside every ramp whatever the largest step. The first set was chosen by the convergence test (``Cells/CellSession.ConvergenceAtTheExtremes``): at SS 0.55 V 125 C and FF 0.85 V -40 C, half the ramp step, half the largest step and half ``reltol`` must move no value by more than 0.25 %. With the halved set KLU stops with a timestep too small in the long idles of ICGx1 at FF 0.85 V -40 C, in the retry set too, so the test's halved run retries with ngspice's default solver. A retry without KLU took over 12 minutes for one DHLx1 point, against 48 s with it, which is why the product's retry set keeps KLU.
+The measured charge is about 3e-16 C, far below ngspice's default ``chgtol`` of 1e-14 C, so ``chgtol`` is set explicitly. The largest step is the fourth argument of ``tran``. Without it the print step (20 ps) also caps the step, and a microsecond of idle costs about 30 s. The ramp knots keep the step fine inside every ramp whatever the largest step. The first set was chosen by the convergence test (``Cells/CellSession.ConvergenceAtTheExtremes``): at SS 0.55 V 125 C and FF 0.85 V -40 C, half the ramp step, half the largest step and half ``reltol`` must move no value by more than 0.25 %. The largest step was 10 ns until the held-out runs made the cost of a point count in CI. ngspice on the session deck of one DFFHQNx1 point at tt_0p70v_25c (written by ``thrycap session`` at commit 4313f93, one core, with only the largest step changed) took 25.5 s at 10 ns, 20.1 s at 20 ns and 18.9 s at 30 ns, and moved no charge by more than 0.027 % between 10 and 30 ns. Two thirds of the transient at 10 ns was the idles of 10 us. A still larger step costs more Newton iterations than it saves time points (at 100 ns the same transient took 80645 iterations against 58196). The convergence test passed for the three library cells with 30 ns. With the halved set KLU stops with a timestep too small in the long idles of ICGx1 at FF 0.85 V -40 C, in the retry set too, so the test's halved run retries with ngspice's default solver. A retry without KLU took over 12 minutes for one DHLx1 point, against 48 s with it, which is why the product's retry set keeps KLU.
 
 Settled state
 -------------

@@ -133,7 +133,7 @@ TEST(Timeline, SettledReplays) {
 
 TEST(Timeline, IdleLadder) {
   EXPECT_EQ(idle_ladder_ps(), (std::vector<double>{1e3, 1e5, 1e7}));
-  EXPECT_DOUBLE_EQ(first_options().max_step_ps, 1e4);
+  EXPECT_DOUBLE_EQ(first_options().max_step_ps, 3e4);
   EXPECT_LT(retry_options().max_step_ps, first_options().max_step_ps);
 }
 
@@ -183,7 +183,7 @@ TEST(Fill, DeckTemplatesAreFilled) {
   std::string block = point_block("decks", timeline, first_options(), point, 3, false);
   EXPECT_EQ(block.find('@'), std::string::npos) << block;
   EXPECT_NE(block.find("echo thrycap point 3 tt 0.7 25"), std::string::npos) << block;
-  EXPECT_NE(block.find(" 0 10000p uic"), std::string::npos) << block;
+  EXPECT_NE(block.find(" 0 30000p uic"), std::string::npos) << block;
   EXPECT_NE(block.find("meas tran charge1 integ i(vd) from=205p to=245p"), std::string::npos) << block;
 
   std::string session = session_deck("decks", "DHLx1", "bsimcmg.osdi", block);

@@ -37,7 +37,7 @@ std::string OptionSet::options() const {
 }
 
 // chosen by the convergence test: half the ramp step, half the largest step and half reltol move no value by 0.25 %
-OptionSet first_options() { return {"first", "trap", 1e-4, 1e-18, 10, 1e4}; }
+OptionSet first_options() { return {"first", "trap", 1e-4, 1e-18, 10, 3e4}; }
 
 OptionSet retry_options() { return {"retry", "gear", 1e-4, 1e-18, 40, 1e3}; }
 
