@@ -24,7 +24,7 @@ SOURCES := $(shell find src -name '*.cc' -o -name '*.h') CMakeLists.txt
 TEST_SOURCES := $(shell find tests -name '*.cc' -o -name '*.h') tests/CMakeLists.txt
 DECKS := $(wildcard decks/*.sp)
 
-.PHONY: program liberty surrogate models corners report study samples test test-miller check signoff pending clean
+.PHONY: program liberty surrogate models corners report study plans samples test test-miller check signoff pending clean
 
 program: $(PROGRAM)
 
@@ -97,8 +97,15 @@ $(foreach cell,$(CELLS),$(eval $(call study_rules,$(cell))))
 
 surrogate: $(foreach cell,$(PREDICTED_CELLS),build/study/$(cell)/lhs/records.json build/study/$(cell)/heldout/records.json)
 
+STUDY_REPORT ?= reports/surrogate.md
 study: $(foreach cell,$(STUDY_CELLS),$(foreach set,$(PLANS) heldout,build/study/$(cell)/$(set)/records.json))
-	$(PROGRAM) study reports/surrogate.md $(STUDY_CELLS)
+	$(PROGRAM) study $(STUDY_REPORT) $(STUDY_CELLS)
+
+# CI runs every plan on a fixed sample of two cells, because all of them on every cell would take CI on two cores
+# past its limit; make study runs them on every cell and writes the committed report
+CI_STUDY_CELLS := DFFHQNx1 DHLx1
+plans:
+	$(MAKE) study STUDY_CELLS="$(CI_STUDY_CELLS)" STUDY_REPORT=build/surrogate.md
 
 # the predicted corners against a direct session of each cell there, apart from make liberty
 define corners_rules
@@ -147,7 +154,7 @@ pending:
 
 # each stage with its time, as CI prints it
 check:
-	@for stage in test models signoff pending; do \
+	@for stage in test models plans signoff pending; do \
 	  start=$$SECONDS; $(MAKE) --no-print-directory -j $(JOBS) $$stage; \
 	  echo "check: $$stage took $$((SECONDS - start)) s"; done
 

@@ -165,7 +165,7 @@ Every case of a cell (pin, edge, Miller case, history and state) is fitted on it
 
 ``make surrogate`` runs the Latin hypercube session and the held-out points of each predicted cell (``PREDICTED_CELLS`` in the Makefile), and ``make check`` runs it before signoff. ``thrycap check CELL... --predicted CELL`` then fits the quadratic model of every case of each predicted cell over its Latin hypercube records, compares it with every held-out run, and prints each cell's worst case and point, the transients of each pin, ``heldout_worst_ratio`` (the worst share of the larger of 5 % and 0.02 fF over every predicted cell, case and point) and ``max_transients_per_pin``, for the spec rows ``heldout`` (at most 1.0) and ``budget`` (at most 30) of the bench ``accuracy``. A failed training or held-out point fails the check with no figure. The predicted cell of this release is DFFHQNx1. Both latches miss at the held-out points on one settled case each (design review V4), so they are left out of the list and of every predicted corner, and ``signoff/pending`` gives their errors. The fault ``swapped_columns`` swaps the supply and temperature columns of DFFHQNx1's training rows in a copy (``tests/faults/dffhqnx1_swapped_columns.patch``), and signoff must see the row ``heldout`` fail there.
 
-The random and Sobol plans run in ``make study`` only, not in CI, because on two cores they would take CI past its limit; ``signoff/pending`` gives the measured times.
+CI runs every plan and the held-out points on a fixed sample of two cells, DFFHQNx1 and DHLx1 (``make plans``, ``CI_STUDY_CELLS`` in the Makefile), and writes the report to ``build/surrogate.md``; all of them on every cell would take CI on two cores past its limit. ``make study`` runs them on every library cell and writes the committed report.
 
 Predicted corners
 -----------------

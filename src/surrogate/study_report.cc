@@ -59,7 +59,9 @@ std::string surrogate_report(const std::vector<std::string> &cells) {
       << "section III, on the coded supply, temperature and corner. Sigma is the residual term's scale, "
       << "sqrt(RSS / (n - p)). The 20 held-out points of the second seed are run one deck each, apart from the "
       << "training sessions, and every prediction (residual term at zero) is compared with them. A ratio is the "
-      << "error as a share of the larger of 5 % and 0.02 fF.\n";
+      << "error as a share of the larger of 5 % and 0.02 fF. `make study` runs every library cell into this report; "
+      << "CI runs the same plans on the two cells of the Makefile's CI_STUDY_CELLS into build/surrogate.md, because "
+      << "all of them on every cell would take CI on two cores past its limit.\n";
 
   for (const auto &cell : cells) {
     auto heldout = read_records(study_records_path(cell, "heldout"));

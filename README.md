@@ -23,7 +23,7 @@ DFFHQNx1 is also written at the six corners that the kit lacks, from the quadrat
 | ff_0p85v_m40c | FF | 0.85 | -40 |
 | ff_0p85v_125c | FF | 0.85 | 125 |
 
-Every CI run judges that model at 20 held-out points (spec rows `heldout` and `budget`) and each predicted corner against a direct session there (spec row `predicted`). Both latches miss at the held-out points on one settled case and are left out of the predicted corners. CI runs the Latin hypercube and held-out sets of DFFHQNx1 only; the random and Sobol plans of every library cell run in `make study`, whose report is `reports/surrogate.md`, and `make corners` compares every cell's predictions with direct runs in `reports/corners.md`.
+Every CI run judges that model at 20 held-out points (spec rows `heldout` and `budget`) and each predicted corner against a direct session there (spec row `predicted`). Both latches miss at the held-out points on one settled case and are left out of the predicted corners. CI runs the three plans and the held-out points on a fixed sample of two cells, DFFHQNx1 and DHLx1 (`make plans`, report in `build/surrogate.md`), because all of them on every cell would take CI on two cores past its limit; `make study` runs them on every library cell and writes `reports/surrogate.md`, and `make corners` compares every cell's predictions with direct runs in `reports/corners.md`.
 
 ## Commands
 
@@ -31,6 +31,7 @@ Every CI run judges that model at 20 held-out points (spec rows `heldout` and `b
     make check       # the tests: ctest, make liberty, signoff, then prints signoff/pending
     make models      # make liberty, the held-out points and the direct sessions at the predicted corners, for thrycap check
     make study       # the response models: three training plans and the held-out points per cell, reports/surrogate.md
+    make plans       # the same on the two cells that CI runs, build/surrogate.md
 
 Both commands set themselves up from a clean checkout. Every point that passes is kept in `build/cache/` under the digest of its deck, so a later `make liberty` simulates only the points whose deck, kit files or ngspice changed. `make report` regenerates `reports/capacitance.md`, and `make samples` copies the typical corner's library to `liberty/`, where it is committed and compared with every rebuild.
 
