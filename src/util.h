@@ -16,6 +16,8 @@ bool starts_with(const std::string &text, const std::string &prefix);
 double parse_number(const std::string &text, const std::string &what);
 
 std::string format_number(double value, int digits = 6);
+// a fixed number of decimals, for the tables of the reports; a value that rounds to zero is written without a sign
+std::string fixed(double value, int decimals);
 
 std::string shell_quote(const std::string &text);
 

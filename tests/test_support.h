@@ -3,6 +3,7 @@
 #include <functional>
 #include <string>
 
+#include "surrogate/surrogate.h"
 #include "types.h"
 
 namespace thrycap::testing {
@@ -25,6 +26,14 @@ inline Thresholds header_thresholds() {
   thresholds.input_rise = thresholds.input_fall = 50;
   thresholds.output_rise = thresholds.output_fall = 50;
   return thresholds;
+}
+
+// a smooth quadratic response in the coded variables, times a scale for each case: 0.5 fF at the centre, slopes
+// 0.03 (supply), -0.01 (temperature) and 0.04 (corner), curvature 0.005 x1^2 and 0.002 x1 x2
+inline double quadratic_response(const Point &point, double scale) {
+  Coded x = coded(point);
+  return scale * (0.5 + 0.03 * x.supply - 0.01 * x.temperature + 0.04 * x.corner + 0.005 * x.supply * x.supply +
+                  0.002 * x.supply * x.temperature);
 }
 
 }  // namespace thrycap::testing

@@ -16,15 +16,9 @@
 
 using namespace thrycap;
 using thrycap::testing::error_of;
+using thrycap::testing::quadratic_response;
 
 namespace {
-
-// a quadratic response in the coded variables, scaled for each case of the recipe
-double response(const Point &point, double scale) {
-  Coded x = coded(point);
-  return scale * (0.5 + 0.03 * x.supply - 0.01 * x.temperature + 0.04 * x.corner + 0.005 * x.supply * x.supply +
-                  0.002 * x.supply * x.temperature);
-}
 
 // every case of DFFHQNx1's recipe at each point; the k-th case scaled by 1 + 0.01 k, D rise shifted by shift_ff
 std::vector<Record> flop_records(const std::vector<Point> &points, double shift_ff = 0) {
@@ -43,7 +37,7 @@ std::vector<Record> flop_records(const std::vector<Point> &points, double shift_
       record.ok = true;
       record.transients = 1;
       record.thresholds = thrycap::testing::header_thresholds();
-      record.value_ff = response(point, 1 + 0.01 * k++);
+      record.value_ff = quadratic_response(point, 1 + 0.01 * k++);
       if (kase.pin == "D" && kase.edge == Edge::rise) record.value_ff += shift_ff;
       records.push_back(record);
     }

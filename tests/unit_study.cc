@@ -11,15 +11,9 @@
 
 using namespace thrycap;
 using thrycap::testing::error_of;
+using thrycap::testing::quadratic_response;
 
 namespace {
-
-// a smooth quadratic response in the coded variables, different for each case
-double response(const Point &point, double scale) {
-  Coded x = coded(point);
-  return scale * (0.5 + 0.03 * x.supply - 0.01 * x.temperature + 0.04 * x.corner + 0.005 * x.supply * x.supply +
-                  0.002 * x.supply * x.temperature);
-}
 
 std::vector<Record> records_at(const std::vector<UnitPoint> &units, double offset = 0) {
   std::vector<Record> records;
@@ -36,7 +30,7 @@ std::vector<Record> records_at(const std::vector<UnitPoint> &units, double offse
         record.ok = true;
         record.transients = 1;
         double scale = (pin[0] == 'D' ? 1.0 : 0.8) * (kase == Case::switching ? 1.1 : 1.0);
-        record.value_ff = response(point, scale) + offset;
+        record.value_ff = quadratic_response(point, scale) + offset;
         records.push_back(record);
       }
   }

@@ -26,13 +26,6 @@ std::string command_output(const std::string &command) {
   return trim(text);
 }
 
-std::string fixed(double value, int decimals) {
-  if (std::fabs(value) < 0.5 * std::pow(10.0, -decimals)) value = 0;
-  char buffer[64];
-  std::snprintf(buffer, sizeof buffer, "%.*f", decimals, value);
-  return buffer;
-}
-
 double value_of(const Record &record) {
   if (!record.ok) throw Error(describe(record) + " failed: " + record.message);
   return record.value_ff;

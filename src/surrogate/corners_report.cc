@@ -28,14 +28,6 @@ WrittenPin as_written(const PinCapacitance &figure) {
   return pin;
 }
 
-std::string fixed(double value, int digits) {
-  std::ostringstream out;
-  out.setf(std::ios::fixed);
-  out.precision(digits);
-  out << value;
-  return out.str();
-}
-
 }  // namespace
 
 std::string corners_records_path(const std::string &cell) { return "build/corners/" + cell + "/records.json"; }

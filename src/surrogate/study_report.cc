@@ -29,14 +29,6 @@ size_t bin_of(double percent) {
   return k;
 }
 
-std::string fixed(double value, int digits) {
-  std::ostringstream out;
-  out.setf(std::ios::fixed);
-  out.precision(digits);
-  out << value;
-  return out.str();
-}
-
 double median(std::vector<double> values) {
   if (values.empty()) throw Error("no value for a median");
   std::sort(values.begin(), values.end());
