@@ -28,6 +28,15 @@ WrittenPin as_written(const PinCapacitance &figure) {
   return pin;
 }
 
+// the cases of the direct session at the corner, every one of them passed
+std::vector<Record> direct_cases(const Kit &kit, const Recipe &recipe, const Corner &corner,
+                                 const std::vector<Record> &direct, const std::string &source) {
+  auto measured = cell_records(recipe, direct, corner.name, kit_thresholds(kit), source + ", direct session");
+  auto failed = failures(measured);
+  if (!failed.empty()) throw Error(source + ": the direct session failed: " + failed.front());
+  return measured;
+}
+
 }  // namespace
 
 std::string corners_records_path(const std::string &cell) { return "build/corners/" + cell + "/records.json"; }
@@ -35,13 +44,10 @@ std::string corners_records_path(const std::string &cell) { return "build/corner
 std::vector<WrittenValue> corner_values(const Kit &kit, const std::string &cell, const Corner &corner,
                                         const std::vector<Record> &training, const std::vector<Record> &direct) {
   Recipe recipe = load_recipe(cell);
-  Thresholds thresholds = kit_thresholds(kit);
   std::string source = cell + " at " + corner.name;
   auto predicted = cell_records(recipe, predicted_records(training, point_of(corner), source + ", training"),
-                                corner.name, thresholds, source + ", prediction");
-  auto measured = cell_records(recipe, direct, corner.name, thresholds, source + ", direct session");
-  auto failed = failures(measured);
-  if (!failed.empty()) throw Error(source + ": the direct session failed: " + failed.front());
+                                corner.name, kit_thresholds(kit), source + ", prediction");
+  auto measured = direct_cases(kit, recipe, corner, direct, source);
 
   auto predicted_pins = pin_figures(predicted, recipe.inputs);
   auto measured_pins = pin_figures(measured, recipe.inputs);
@@ -58,9 +64,7 @@ std::vector<WrittenValue> written_corner_values(const Kit &kit, const std::strin
                                                 const std::string &library_path, const std::vector<Record> &direct) {
   Recipe recipe = load_recipe(cell);
   std::string source = cell + " at " + corner.name;
-  auto measured = cell_records(recipe, direct, corner.name, kit_thresholds(kit), source + ", direct session");
-  auto failed = failures(measured);
-  if (!failed.empty()) throw Error(source + ": the direct session failed: " + failed.front());
+  auto measured = direct_cases(kit, recipe, corner, direct, source);
 
   LibertyGroup library = read_liberty(library_path);
   const LibertyGroup *group = library.child("cell", recipe.cell);
