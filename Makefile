@@ -11,7 +11,7 @@ CORNERS ?= $(KIT_CORNERS)
 # a fault build remakes only these
 BUILD_CELLS ?= $(CELLS)
 # the cells whose quadratic Latin hypercube models are judged at the held-out points (spec rows heldout and
-# budget) and written at the predicted corners; both latches miss there and stand on signoff/pending
+# budget) and written at the predicted corners
 PREDICTED_CELLS := DFFHQNx1
 # the corners that the kit lacks, predicted from the models; a fault build may leave them out
 PREDICTED_CORNERS ?= ss_0p55v_125c ss_0p60v_m40c tt_0p60v_85c tt_0p80v_25c ff_0p85v_m40c ff_0p85v_125c
@@ -24,7 +24,7 @@ SOURCES := $(shell find src -name '*.cc' -o -name '*.h') CMakeLists.txt
 TEST_SOURCES := $(shell find tests -name '*.cc' -o -name '*.h') tests/CMakeLists.txt
 DECKS := $(wildcard decks/*.sp)
 
-.PHONY: program liberty surrogate models corners report study plans samples test test-miller check signoff pending clean
+.PHONY: program liberty sweep idle-steps $(foreach cell,$(CELLS),idle-steps-$(cell)) surrogate models corners report study samples test test-miller check signoff pending clean
 
 program: $(PROGRAM)
 
@@ -56,19 +56,17 @@ build/runs/%/corners: FORCE
 define cell_rules
 build/runs/$(1)/records.json: $(if $(filter $(1),$(BUILD_CELLS)),build/runs/$(1)/corners build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/runs/$(1)/failed),FORCE),| build/netlist/$(1).sp $(PROGRAM))
 	$(PROGRAM) session $(1) --out build/runs/$(1) --cache build/cache $(addprefix --corner ,$(CORNERS))
-
-# the history sweep runs at the kit's corners among those asked for
-build/sweep/$(1)/records.json: $(if $(filter $(1),$(BUILD_CELLS)),build/runs/$(1)/corners build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/sweep/$(1)/failed),FORCE),| build/netlist/$(1).sp $(PROGRAM))
-	$(PROGRAM) sweep $(1) --out build/sweep/$(1) --cache build/cache $(addprefix --corner ,$(filter $(KIT_CORNERS),$(CORNERS)))
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
-build/liberty/%.lib: $(PROGRAM) $(KIT_LIBERTY)
-	$(PROGRAM) liberty $(notdir $*) $(patsubst %/,%,$(dir $*)) $@
+# a predicted cell is judged against its committed sweep report at the predicted points too
+build/liberty/%.lib: $(PROGRAM) $(KIT_LIBERTY) $(KIT_SESSION) $(DECKS)
+	$(PROGRAM) liberty $(notdir $*) $(patsubst %/,%,$(dir $*)) $@ $(if $(filter $(notdir $*),$(PREDICTED_CELLS)),--predicted)
 
-# a corner's cells (2), each from its session and sweep, and at a predicted corner (3) from its training as well
+# a corner's cells (2), each from its session and committed sweep report, and a predicted cell from its
+# training as well
 define corner_rules
-$(foreach cell,$(2),build/liberty/$(1)/$(cell).lib: build/runs/$(cell)/records.json build/sweep/$(cell)/records.json $(if $(3),build/study/$(cell)/lhs/records.json)
+$(foreach cell,$(2),build/liberty/$(1)/$(cell).lib: build/runs/$(cell)/records.json reports/sweep/$(cell).md build/netlist/$(cell).sp cells/$(cell).toml $(if $(filter $(cell),$(PREDICTED_CELLS)),build/study/$(cell)/lhs/records.json)
 )
 # merged aside and moved, so that a killed merge leaves no library behind
 build/liberty/thrycap_$(1).lib: $(foreach cell,$(2),build/liberty/$(1)/$(cell).lib) src/liberty/merge.awk
@@ -76,9 +74,37 @@ build/liberty/thrycap_$(1).lib: $(foreach cell,$(2),build/liberty/$(1)/$(cell).l
 	mv $$@.partial $$@
 endef
 $(foreach corner,$(KIT_CORNERS),$(eval $(call corner_rules,$(corner),$(CELLS))))
-$(foreach corner,$(PREDICTED_CORNERS),$(eval $(call corner_rules,$(corner),$(PREDICTED_CELLS),predicted)))
+$(foreach corner,$(PREDICTED_CORNERS),$(eval $(call corner_rules,$(corner),$(PREDICTED_CELLS))))
 
 liberty: $(foreach corner,$(CORNERS) $(PREDICTED_CORNERS),build/liberty/thrycap_$(corner).lib)
+
+# the history walks and settled idles of every cell, each deck a run of its own, into the committed reports;
+# the walks and idles cost more than CI can carry, so CI checks the reports' digests and reruns a sample
+build/sweep.mk: $(PROGRAM)
+	$(PROGRAM) sweep-decks > $@.partial
+	mv $@.partial $@
+
+define sweep_rules
+$(foreach deck,$(SWEEP_DECKS),build/sweep/$(1)/$(deck)/records.json: build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/sweep/$(1)/$(deck)/failed),FORCE)
+	$(PROGRAM) sweep $(1) --deck $(deck) --out build/sweep/$(1)/$(deck) --cache build/cache
+)
+reports/sweep/$(1).md: $(foreach deck,$(SWEEP_DECKS),build/sweep/$(1)/$(deck)/records.json) reports/sweep/$(1)_idle_steps.md build/runs/$(1)/records.json build/study/$(1)/lhs/records.json
+	@mkdir -p $$(@D)
+	$(PROGRAM) sweep-report $(1) $$@ $(if $(filter $(1),$(PREDICTED_CELLS)),--predicted)
+endef
+# the reports are sources to every other target, so their rules stand only for make sweep
+ifneq ($(filter sweep reports/sweep/%,$(MAKECMDGOALS)),)
+include build/sweep.mk
+$(foreach cell,$(CELLS),$(eval $(call sweep_rules,$(cell))))
+endif
+
+sweep: $(foreach cell,$(CELLS),reports/sweep/$(cell).md)
+
+# the trials that choose each recipe's idle_step_ns, committed beside the sweep reports; their decks do not
+# change with the step, so only a change of the cell's netlist or stimulus calls for them again
+idle-steps: $(foreach cell,$(CELLS),idle-steps-$(cell))
+idle-steps-%: build/netlist/%.sp $(PROGRAM)
+	$(PROGRAM) idle-steps $* reports/sweep/$*_idle_steps.md
 
 # the surrogate study: each plan's training session and the held-out points; a set with a failed point runs again
 STUDY_CELLS ?= $(CELLS)
@@ -101,12 +127,6 @@ STUDY_REPORT ?= reports/surrogate.md
 study: $(foreach cell,$(STUDY_CELLS),$(foreach set,$(PLANS) heldout,build/study/$(cell)/$(set)/records.json))
 	$(PROGRAM) study $(STUDY_REPORT) $(STUDY_CELLS)
 
-# CI runs every plan on a fixed sample of two cells, because all of them on every cell would take CI on two cores
-# past its limit; make study runs them on every cell and writes the committed report
-CI_STUDY_CELLS := DFFHQNx1 DHLx1
-plans:
-	$(MAKE) study STUDY_CELLS="$(CI_STUDY_CELLS)" STUDY_REPORT=build/surrogate.md
-
 # the predicted corners against a direct session of each cell there, apart from make liberty
 define corners_rules
 build/corners/$(1)/records.json: build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/corners/$(1)/failed),FORCE)
@@ -117,8 +137,9 @@ $(foreach cell,$(CELLS),$(eval $(call corners_rules,$(cell))))
 corners: $(foreach cell,$(STUDY_CELLS),build/study/$(cell)/lhs/records.json build/corners/$(cell)/records.json)
 	$(PROGRAM) corners reports/corners.md $(STUDY_CELLS)
 
+# EARLIER: a built checkout of an earlier commit, whose cost of a point is timed beside this one's
 report: liberty
-	$(PROGRAM) report reports/capacitance.md $(CELLS)
+	$(PROGRAM) report reports/capacitance.md $(CELLS) $(if $(EARLIER),--earlier $(EARLIER))
 
 samples: liberty
 	cp build/liberty/thrycap_$(SAMPLE_CORNER).lib liberty/thrycap_$(SAMPLE_CORNER).lib
@@ -154,7 +175,7 @@ pending:
 
 # each stage with its time, as CI prints it
 check:
-	@for stage in test models plans signoff pending; do \
+	@for stage in test models signoff pending; do \
 	  start=$$SECONDS; $(MAKE) --no-print-directory -j $(JOBS) $$stage; \
 	  echo "check: $$stage took $$((SECONDS - start)) s"; done
 

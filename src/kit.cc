@@ -79,7 +79,7 @@ double parse_temperature(const std::string &text, const std::string &what) {
 }
 
 Corner corner_from_name(const std::string &name) {
-  static const std::regex pattern(R"(^(tt|ff|ss)_(\d+)p(\d+)v_(m?\d+)c$)");
+  static const std::regex pattern(R"(^(tt|ff|ss)_(\d+)p(\d+)v_(m?\d+)(?:p(\d+))?c$)");
   std::smatch match;
   if (!std::regex_match(name, match, pattern)) throw Error("corner name '" + name + "' is not of the form tt_0p70v_25c");
 
@@ -87,7 +87,7 @@ Corner corner_from_name(const std::string &name) {
   corner.name = name;
   corner.process = match[1];
   corner.vdd = parse_number(match[2].str() + "." + match[3].str(), "supply of " + name);
-  corner.temp = parse_temperature(match[4], "temperature of " + name);
+  corner.temp = parse_temperature(match[4].str() + (match[5].matched ? "." + match[5].str() : ""), "temperature of " + name);
   check_point(point_of(corner));
   return corner;
 }

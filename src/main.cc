@@ -1,4 +1,6 @@
 #include <algorithm>
+#include <chrono>
+#include <sstream>
 #include <filesystem>
 #include <iostream>
 #include <map>
@@ -10,6 +12,7 @@
 #include "check/paths.h"
 #include "check/report.h"
 #include "kit.h"
+#include "library.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "netlist/prepare.h"
@@ -17,7 +20,9 @@
 #include "session/records.h"
 #include "session/session.h"
 #include "sampling/sampling.h"
+#include "session/cache.h"
 #include "session/sweep.h"
+#include "session/sweep_report.h"
 #include "surrogate/corners_report.h"
 #include "surrogate/study.h"
 #include "surrogate/study_report.h"
@@ -31,13 +36,16 @@ const char *usage =
     "usage: thrycap netlist CELL OUT\n"
     "       thrycap session CELL --out DIR [--corner NAME]... [--point PROCESS:VDD:TEMP]... [--alone] [--netlist FILE]\n"
     "                       [--cache DIR]\n"
-    "       thrycap sweep CELL --out DIR [--corner NAME]... [--point PROCESS:VDD:TEMP]... [--netlist FILE] [--cache DIR]\n"
+    "       thrycap sweep CELL --deck ID --out DIR [--cache DIR]\n"
+    "       thrycap sweep-decks\n"
+    "       thrycap idle-steps CELL OUT\n"
+    "       thrycap sweep-report CELL OUT [--predicted]\n"
     "       thrycap train CELL PLAN --seed N --out DIR [--cache DIR]\n"
     "       thrycap heldout CELL --seed N --out DIR\n"
     "       thrycap study OUT CELL...\n"
     "       thrycap corners OUT CELL...\n"
-    "       thrycap liberty CELL CORNER OUT\n"
-    "       thrycap report OUT CELL...\n"
+    "       thrycap liberty CELL CORNER OUT [--predicted]\n"
+    "       thrycap report OUT CELL... [--earlier CHECKOUT]\n"
     "       thrycap check [CELL...] [--predicted CELL]...\n"
     "       thrycap direct CELL\n"
     "       thrycap paths [CORNER]\n"
@@ -66,13 +74,16 @@ struct Command {
 const std::map<std::string, Command> commands = {
     {"netlist", {}},
     {"session", {{"--corner", "--point", "--out", "--netlist", "--cache"}, {"--alone"}}},
-    {"sweep", {{"--corner", "--point", "--out", "--netlist", "--cache"}, {}}},
+    {"sweep", {{"--deck", "--out", "--cache"}, {}}},
+    {"sweep-decks", {}},
+    {"idle-steps", {}},
+    {"sweep-report", {{}, {"--predicted"}}},
     {"train", {{"--seed", "--out", "--cache"}, {}}},
     {"heldout", {{"--seed", "--out"}, {}}},
     {"study", {}},
     {"corners", {}},
-    {"liberty", {}},
-    {"report", {}},
+    {"liberty", {{}, {"--predicted"}}},
+    {"report", {{"--earlier"}, {}}},
     {"check", {{"--predicted"}, {}}},
     {"direct", {}},
     {"paths", {}},
@@ -139,20 +150,13 @@ std::string at_most_one(const Arguments &arguments, const std::string &name, con
 }
 
 // a session of one cell at the given points into a run folder of its own, named by its caller
-int run_points(const std::string &name, const std::vector<Point> &points, const std::string &out,
-               const std::string &netlist, const std::string &cache, bool alone, bool sweep) {
-  if (points.empty()) throw Error("no point: give --corner or --point");
-  Kit kit = asap7_kit();
-  SessionPlan plan = cell_plan(kit, name, netlist.empty() ? netlist_path(name) : netlist, points, out);
-  plan.alone = alone;
-  plan.cache_dir = cache;
-  if (sweep) plan = sweep_plan(plan);
+int run_plan(const SessionPlan &plan, const std::string &what, const std::string &out) {
   SessionTally tally;
   auto records = run_session(plan, &tally);
   write_records(out + "/records.json", records);
   if (!plan.cache_dir.empty())
-    std::cerr << "thrycap " << (sweep ? "sweep " : "session ") << name << ": " << tally.cached << " of "
-              << tally.points << " points from " << plan.cache_dir << "\n";
+    std::cerr << "thrycap " << what << ": " << tally.cached << " of " << tally.points << " points from "
+              << plan.cache_dir << "\n";
 
   // Make runs a session again while this file is there
   std::string failed_path = out + "/failed";
@@ -168,7 +172,16 @@ int run_points(const std::string &name, const std::vector<Point> &points, const 
   return 0;
 }
 
-int run_cell(const Arguments &arguments, bool sweep) {
+int run_points(const std::string &name, const std::vector<Point> &points, const std::string &out,
+               const std::string &netlist, const std::string &cache, bool alone) {
+  if (points.empty()) throw Error("no point: give --corner or --point");
+  SessionPlan plan = cell_plan(asap7_kit(), name, netlist.empty() ? netlist_path(name) : netlist, points, out);
+  plan.alone = alone;
+  plan.cache_dir = cache;
+  return run_plan(plan, "session " + name, out);
+}
+
+int command_session(const Arguments &arguments) {
   if (arguments.words.size() != 1) throw Error(usage);
   std::vector<Point> points;
   for (const auto &corner : arguments.all("--corner")) points.push_back(point_of(corner_from_name(corner)));
@@ -176,7 +189,7 @@ int run_cell(const Arguments &arguments, bool sweep) {
   std::string out = single(arguments, "--out", "run folder");
   std::string netlist = at_most_one(arguments, "--netlist", "file");
   std::string cache = at_most_one(arguments, "--cache", "folder");
-  return run_points(arguments.words[0], points, out, netlist, cache, arguments.flag("--alone"), sweep);
+  return run_points(arguments.words[0], points, out, netlist, cache, arguments.flag("--alone"));
 }
 
 std::uint64_t seed_of(const Arguments &arguments) {
@@ -199,14 +212,14 @@ int command_train(const Arguments &arguments) {
   auto points = sampled(plan_points(plan, training_count, seed_of(arguments)));
   std::string out = single(arguments, "--out", "run folder");
   std::string cache = at_most_one(arguments, "--cache", "folder");
-  return run_points(arguments.words[0], points, out, "", cache, false, false);
+  return run_points(arguments.words[0], points, out, "", cache, false);
 }
 
 // the held-out points, each in a deck of its own and never from the cache
 int command_heldout(const Arguments &arguments) {
   if (arguments.words.size() != 1) throw Error(usage);
   auto points = sampled(random_points(heldout_count, seed_of(arguments)));
-  return run_points(arguments.words[0], points, single(arguments, "--out", "run folder"), "", "", true, false);
+  return run_points(arguments.words[0], points, single(arguments, "--out", "run folder"), "", "", true);
 }
 
 int command_study(const Arguments &arguments) {
@@ -223,8 +236,103 @@ int command_corners(const Arguments &arguments) {
   return 0;
 }
 
-int command_session(const Arguments &arguments) { return run_cell(arguments, false); }
-int command_sweep(const Arguments &arguments) { return run_cell(arguments, true); }
+// one deck of a cell's sweep into a run folder of its own
+int command_sweep(const Arguments &arguments) {
+  if (arguments.words.size() != 1) throw Error(usage);
+  std::string name = arguments.words[0];
+  const SweepDeck &deck = sweep_deck(single(arguments, "--deck", "deck"));
+  std::string out = single(arguments, "--out", "run folder");
+  SessionPlan plan = deck_plan(cell_plan(asap7_kit(), name, netlist_path(name), {}, out), deck);
+  plan.cache_dir = at_most_one(arguments, "--cache", "folder");
+  return run_plan(plan, "sweep " + name + " " + deck.id, out);
+}
+
+// the decks of every cell's sweep, as a Make variable
+int command_sweep_decks(const Arguments &arguments) {
+  if (!arguments.words.empty()) throw Error(usage);
+  std::cout << "SWEEP_DECKS :=";
+  for (const auto &deck : sweep_decks()) std::cout << " " << deck.id;
+  std::cout << "\n";
+  return 0;
+}
+
+// the longest idle deck at three points under each candidate largest step, with the Newton iterations that
+// each took; the recipe's idle_step_ns must be the candidate of fewest iterations in all
+int command_idle_steps(const Arguments &arguments) {
+  if (arguments.words.size() != 2) throw Error(usage);
+  std::string name = arguments.words[0];
+  Kit kit = asap7_kit();
+  const std::vector<double> candidates_ns = {3, 10, 30, 100};
+  const std::vector<std::string> corners = {"tt_0p70v_25c", "ss_0p55v_125c", "ff_0p85v_m40c"};
+  double longest = sweep_idles_ps().back();
+
+  std::ostringstream out;
+  out << "# Largest step of the idles of " << name << "\n\n";
+  out << "Generated by " << run_name("idle-steps") << ". The 10 us idle deck of the sweep ran at three points under "
+      << "each candidate largest step, alone on one core, with no cache. The step of fewest Newton iterations in all "
+      << "is the recipe's `idle_step_ns`, which the sweep's idle decks take.\n\n";
+  out << "| largest step | point | Newton iterations | time points | seconds | passed |\n";
+  out << "|---:|---|---:|---:|---:|---|\n";
+  double chosen = 0;
+  long fewest = 0;
+  for (double step : candidates_ns) {
+    long iterations = 0;
+    bool passed = true;
+    for (const auto &corner : corners) {
+      std::string dir = "build/sweep/" + name + "/steps/" + format_number(step) + "ns_" + corner;
+      SessionPlan plan = cell_plan(kit, name, netlist_path(name), {}, dir);
+      plan.recipe.idle_step_ps = step * 1e3;
+      plan = deck_plan(plan, sweep_deck("idle_" + idle_text(longest) + "_" + corner));
+      SessionTally tally;
+      auto start = std::chrono::steady_clock::now();
+      auto records = run_session(plan, &tally);
+      double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+      bool ok = failures(records).empty();
+      passed = passed && ok;
+      iterations += tally.iterations;
+      out << "| " << format_number(step) << " ns | " << corner << " | " << tally.iterations << " | " << tally.timepoints
+          << " | " << fixed(seconds, 1) << " | " << (ok ? "yes" : "no") << " |\n";
+    }
+    if (passed && (chosen == 0 || iterations < fewest)) {
+      chosen = step;
+      fewest = iterations;
+    }
+  }
+  if (chosen == 0) throw Error(name + ": no candidate step ran the longest idle at every point");
+  out << "\nChosen: " << format_number(chosen) << " ns, with " << fewest << " Newton iterations at the three points.\n";
+  write_text(arguments.words[1], out.str());
+  return 0;
+}
+
+int command_sweep_report(const Arguments &arguments) {
+  if (arguments.words.size() != 2) throw Error(usage);
+  std::string name = arguments.words[0];
+  Kit kit = asap7_kit();
+  Recipe recipe = load_recipe(name);
+  SweepReport report;
+  report.cell = name;
+  std::string run_dir = "build/sweep/" + name;
+  auto built = built_decks(cell_plan(kit, name, netlist_path(name), {}, run_dir), ngspice_version(run_dir));
+  for (const auto &deck : built)
+    report.decks.push_back({deck.id, deck.digest, edge_extremes(deck_records(kit, name, sweep_deck(deck.id)))});
+
+  SweepReportText text;
+  text.run = run_name("sweep");
+  text.ngspice = ngspice_version(run_dir);
+  text.idle_step_ps = recipe.idle_step_ps;
+
+  // the recipe's idle step must be the one that the committed trials chose
+  std::string trials = idle_steps_path(name);
+  double chosen = chosen_idle_step_ps(read_text(trials), trials);
+  if (chosen != recipe.idle_step_ps)
+    throw Error(recipe.source + " gives idle_step_ns = " + format_number(recipe.idle_step_ps / 1e3) + ", " + trials +
+                " chose " + format_number(chosen / 1e3));
+  text.step_notes.push_back("The step is the candidate of fewest Newton iterations in the trials of `" + trials + "`.");
+
+  write_text(arguments.words[1],
+             write_sweep_report(report, sweep_verdicts(kit, name, report, arguments.flag("--predicted"), true), text));
+  return 0;
+}
 
 // a cell with a failed point is left out of the file, which says so, and thrycap check fails on it;
 // a cell whose history sweep finds a value outside its written range is left out of every corner's file
@@ -256,25 +364,13 @@ int command_liberty(const Arguments &arguments) {
     return left_out(std::to_string(failed.size()) + " failed case(s), first: " + failed.front());
   }
 
-  // every kit corner that the session ran, which a build of fewer corners narrows
-  auto swept = read_records(sweep_path(name));
-  for (const auto &kit_corner : kit_corners()) {
-    bool ran = std::any_of(all.begin(), all.end(), [&](const Record &record) { return record.point.name == kit_corner.name; });
-    if (!ran) continue;
-    auto at = cell_records(recipe, all, kit_corner.name, thresholds, records_path(name));
-    auto sweep = swept_records(recipe, swept, kit_corner.name, thresholds, sweep_path(name));
-    auto sweep_failed = failures(sweep);
-    if (!failures(at).empty() || !sweep_failed.empty()) {
-      print_failures(sweep);
-      return left_out("the history sweep at " + kit_corner.name + " has failed points" +
-                      (sweep_failed.empty() ? "" : ", first: " + sweep_failed.front()));
-    }
-    auto misses = sweep_misses(at, sweep);
-    if (!misses.empty()) {
-      std::cerr << "thrycap liberty: " << name << " misses its history sweep: " << misses.front().describe() << "\n";
-      return left_out("the history sweep at " + kit_corner.name + " found " + std::to_string(misses.size()) +
-                      " value(s) outside the written range, worst " + misses.front().describe());
-    }
+  // the committed sweep report against the decks as built and the ranges just written
+  auto problems = sweep_problems(kit, name, arguments.flag("--predicted"));
+  if (!problems.empty()) {
+    for (const auto &problem : problems) std::cerr << "thrycap liberty: " << name << ": " << problem << "\n";
+    std::string why;
+    for (const auto &problem : problems) why += (why.empty() ? "" : "; ") + problem;
+    return left_out(why);
   }
 
   LibraryCell cell{&recipe, lef_area(kit.lef, recipe.cell), pin_figures(records, recipe.inputs)};
@@ -287,7 +383,7 @@ int command_liberty(const Arguments &arguments) {
 int command_report(const Arguments &arguments) {
   if (arguments.words.size() < 2) throw Error(usage);
   std::vector<std::string> names(arguments.words.begin() + 1, arguments.words.end());
-  write_text(arguments.words[0], capacitance_report(asap7_kit(), names));
+  write_text(arguments.words[0], capacitance_report(asap7_kit(), names, at_most_one(arguments, "--earlier", "checkout")));
   return 0;
 }
 
@@ -334,6 +430,9 @@ int main(int argc, char **argv) {
     if (command == "netlist") return command_netlist(arguments);
     if (command == "session") return command_session(arguments);
     if (command == "sweep") return command_sweep(arguments);
+    if (command == "sweep-decks") return command_sweep_decks(arguments);
+    if (command == "idle-steps") return command_idle_steps(arguments);
+    if (command == "sweep-report") return command_sweep_report(arguments);
     if (command == "train") return command_train(arguments);
     if (command == "heldout") return command_heldout(arguments);
     if (command == "study") return command_study(arguments);

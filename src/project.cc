@@ -12,7 +12,6 @@ namespace thrycap {
 std::string recipe_path(const std::string &name) { return "cells/" + name + ".toml"; }
 std::string netlist_path(const std::string &name) { return "build/netlist/" + name + ".sp"; }
 std::string records_path(const std::string &name) { return "build/runs/" + name + "/records.json"; }
-std::string sweep_path(const std::string &name) { return "build/sweep/" + name + "/records.json"; }
 std::string corner_library_path(const std::string &corner) { return "build/liberty/thrycap_" + corner + ".lib"; }
 
 Recipe load_recipe(const std::string &name) {
@@ -49,7 +48,7 @@ SessionPlan session_plan(const Kit &kit, const Recipe &recipe, const std::string
   plan.thresholds = kit_thresholds(kit);
   plan.osdi = kit.osdi;
   plan.netlist = std::filesystem::absolute(netlist).string();
-  for (const auto &point : points) plan.models[point.process] = kit.model(point.process);
+  for (const auto &process : {"tt", "ff", "ss"}) plan.models[process] = kit.model(process);
   plan.points = points;
   plan.run_dir = run_dir;
   return plan;

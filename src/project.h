@@ -14,7 +14,6 @@ namespace thrycap {
 std::string recipe_path(const std::string &name);
 std::string netlist_path(const std::string &name);
 std::string records_path(const std::string &name);
-std::string sweep_path(const std::string &name);
 std::string corner_library_path(const std::string &corner);
 
 Recipe load_recipe(const std::string &name);

@@ -5,8 +5,6 @@
 #include <tuple>
 #include <vector>
 
-#include "deck/walk.h"
-#include "session/sweep.h"
 #include "sim_support.h"
 
 using namespace thrycap;
@@ -43,19 +41,22 @@ const Record &find(const std::vector<Record> &records, const std::string &pin, E
 TEST(Histories, LatchDataHeldDiffersShortAndAgreesSettled) {
   Kit kit = asap7_kit();
   auto plan = cell_session(kit, "DHLx1", {{"ss", 0.55, 125, ""}}, run_folder("histories_latch"));
-  plan.recipe.settle = {step("CLK"), step("CLK"), step("D", true, "closed on D low"), step("D"),
-                        step("CLK"), step("CLK"), step("D"), step("D"), step("D", true, "D fall while closed"),
-                        step("D")};
   auto records = run_session(plan);
-
   double closed = find(records, "D", Edge::rise, Case::held, "closed on D low", State::short_spacing).value_ff;
   double toggled = find(records, "D", Edge::rise, Case::held, "D fall while closed", State::short_spacing).value_ff;
   EXPECT_GT(closed - toggled, 0.05 * closed) << closed << " against " << toggled;
 
-  const Record &first = find(records, "D", Edge::rise, Case::held, "closed on D low", State::settled);
-  const Record &second = find(records, "D", Edge::rise, Case::held, "D fall while closed", State::settled);
-  EXPECT_NEAR(first.value_ff, second.value_ff, 0.0025 * second.value_ff)
-      << "after idles of " << first.idle_ps << " and " << second.idle_ps << " ps";
+  // the same two histories, each followed by an idle of 10 us
+  plan.recipe.settle = {step("CLK"), step("CLK"), step("D", true, "closed on D low"), step("D"),
+                        step("CLK"), step("CLK"), step("D"), step("D"), step("D", true, "D fall while closed"),
+                        step("D")};
+  plan.idle_ps = 1e7;
+  plan.first.max_step_ps = plan.retry.max_step_ps = load_recipe("DHLx1").idle_step_ps;
+  plan.run_dir = run_folder("histories_latch_settled");
+  auto settled = run_session(plan);
+  const Record &first = find(settled, "D", Edge::rise, Case::held, "closed on D low", State::settled);
+  const Record &second = find(settled, "D", Edge::rise, Case::held, "D fall while closed", State::settled);
+  EXPECT_NEAR(first.value_ff, second.value_ff, 0.0025 * second.value_ff);
 }
 
 // a switching direction that the recipe declares unreachable, when forced, fails the facing-node check
@@ -67,7 +68,6 @@ TEST(Histories, ForcedUnreachableDirectionFails) {
   ASSERT_NE(forced, plan.recipe.steps.end());
   ASSERT_EQ(forced->moves, Edge::fall);
   forced->moves = Edge::rise;
-  plan.recipe.settle.clear();
   auto records = run_session(plan);
 
   auto failed = failures(records);
@@ -75,45 +75,6 @@ TEST(Histories, ForcedUnreachableDirectionFails) {
   EXPECT_NE(failed.front().find("D rise switching (transparent on D low, short)"), std::string::npos) << failed.front();
   EXPECT_NE(failed.front().find("went down, not up"), std::string::npos) << failed.front();
 }
-
-// every window of three earlier events before each edge, at each kit corner, against the range that the
-// recipe's cases span there
-class HistorySweep : public ::testing::TestWithParam<std::tuple<std::string, std::string>> {};
-
-TEST_P(HistorySweep, WrittenRangeSpansEverySequence) {
-  auto [name, corner] = GetParam();
-  Kit kit = asap7_kit();
-  Point point = point_of(corner_from_name(corner));
-  auto plan = cell_session(kit, name, {point}, run_folder("sweep_" + name + "_" + corner));
-
-  // the project's cache, where make liberty finds these same decks of the kit corners
-  plan.cache_dir = std::filesystem::absolute("build/cache").string();
-  auto cases = run_session(plan);
-  for (const auto &record : cases) ASSERT_TRUE(record.ok) << describe(record) << ": " << record.message;
-
-  SessionPlan sweep = sweep_plan(plan);
-  sweep.run_dir = plan.run_dir + "/sweep";
-  auto swept = run_session(sweep);
-  ASSERT_EQ(swept.size(), history_walk(plan.recipe.inputs, sweep_depth).windows.size());
-
-  int switching = 0, held = 0, between = 0;
-  for (const auto &record : swept) {
-    ASSERT_TRUE(record.ok) << describe(record) << ": " << record.message;
-    (record.facing_move > 0.9 ? switching : record.facing_move < 0.1 ? held : between)++;
-  }
-  auto misses = sweep_misses(cases, swept);
-  std::cout << name << " at " << corner << ": " << switching << " switching, " << held << " held, " << between
-            << " between, " << misses.size() << " outside the written range\n";
-  for (const auto &miss : misses) ADD_FAILURE() << miss.describe();
-}
-
-// the cells that the library writes; ICGx1 stays out of it, and so out of these minutes of CI
-INSTANTIATE_TEST_SUITE_P(KitCorners, HistorySweep,
-                         ::testing::Combine(::testing::Values("DFFHQNx1", "DHLx1", "DLLx1"),
-                                            ::testing::Values("tt_0p70v_25c", "ff_0p77v_0c", "ss_0p63v_100c")),
-                         [](const auto &info) {
-                           return std::get<0>(info.param) + "_" + std::get<1>(info.param);
-                         });
 
 // ICGx1 ENA with SE low moves the NOR output, so measured as held it must fail the facing-node check
 TEST(Histories, ClockGateEnableHeldWithScanLowFails) {
@@ -125,7 +86,6 @@ TEST(Histories, ClockGateEnableHeldWithScanLowFails) {
   ASSERT_NE(forced, plan.recipe.steps.end());
   forced->kase = Case::held;
   forced->moves.reset();
-  plan.recipe.settle.clear();
   auto records = run_session(plan);
 
   auto failed = failures(records);

@@ -37,7 +37,7 @@ TEST(NetLoad, SampleAgreesPinByPin) {
 TEST(NetLoad, PinChangedByTwoPerMilleFails) {
   std::string dir = run_folder("net_load_changed");
   write_text(dir + "/changed.lib",
-             with_line("DHLx1_ASAP7_75t_R", "D", "capacitance : 0.524916;", "capacitance : 0.525966;"));
+             with_line("DHLx1_ASAP7_75t_R", "D", "capacitance : 0.518779;", "capacitance : 0.519817;"));
   auto result = run_net_load(asap7_kit(), dir + "/changed.lib", dir);
   EXPECT_GT(result.worst_pct, net_load_limit_pct);
   EXPECT_NE(result.worst.find("latch_d/D upper"), std::string::npos) << result.worst;

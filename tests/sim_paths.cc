@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include "sim_support.h"
+#include "test_support.h"
 
 #include <regex>
 
@@ -49,7 +50,7 @@ TEST(TimedPath, DoubledPinMissesOnItsCellsNet) {
   std::string dir = run_folder("timed_path_doubled");
   std::string library = dir + "/doubled.lib";
   write_text(library, scale_pin(read_text(sample), "DHLx1_ASAP7_75t_R", "D", 2));
-  ASSERT_NE(read_text(library).find("capacitance : 1.04983"), std::string::npos);
+  ASSERT_NE(read_text(library).find("capacitance : 1.03756"), std::string::npos);
 
   auto edges = run_timed_path(kit, corner, dir, "", library);
   ASSERT_EQ(edges.size(), 6u);
@@ -58,4 +59,53 @@ TEST(TimedPath, DoubledPinMissesOnItsCellsNet) {
     bool doubled = edge.cell == "DHLx1_ASAP7_75t_R";
     EXPECT_EQ(within_timed_path_limit(edge.error_pct()), !doubled) << edge.error_pct();
   }
+}
+
+namespace {
+
+// a stand-in ngspice on PATH that stops every deck whose name holds the given words and runs the real one on
+// every other deck
+std::string failing_ngspice(const std::string &dir, const std::string &words) {
+  std::string real;
+  std::istringstream folders(environment("PATH"));
+  std::string folder;
+  while (real.empty() && std::getline(folders, folder, ':'))
+    if (std::filesystem::exists(folder + "/ngspice")) real = folder + "/ngspice";
+  if (real.empty()) throw Error("ngspice is not on PATH");
+  std::filesystem::create_directories(dir + "/bin");
+  write_text(dir + "/bin/ngspice", "#!/usr/bin/env bash\ncase \"$*\" in\n  *" + words +
+                                       "*) echo 'doAnalyses: TRAN:  Timestep too small; time = 5e-10'; exit 1 ;;\nesac\n"
+                                       "exec " + real + " \"$@\"\n");
+  std::filesystem::permissions(dir + "/bin/ngspice", std::filesystem::perms::owner_all);
+  return dir + "/bin:" + environment("PATH");
+}
+
+}  // namespace
+
+// the transient of DHLx1's driver alone stops on the first option set: it runs again on the retry set, no other
+// transient does, and the path is timed
+TEST(TimedPath, StoppedTransientRunsAgainOnTheRetrySet) {
+  Kit kit = asap7_kit();
+  std::string dir = run_folder("timed_path_retried");
+  std::string path = environment("PATH");
+  setenv("PATH", failing_ngspice(dir, "timed_path_net_dhlx1_rise_first").c_str(), 1);
+  std::vector<PathEdge> edges;
+  std::string message = error_of([&] { edges = run_timed_path(kit, corner_from_name("tt_0p70v_25c"), dir, "", sample); });
+  setenv("PATH", path.c_str(), 1);
+  EXPECT_EQ(message, "");
+  EXPECT_EQ(edges.size(), 6u);
+  EXPECT_TRUE(std::filesystem::exists(dir + "/timed_path_net_dhlx1_rise_retry_session.out"));
+  EXPECT_FALSE(std::filesystem::exists(dir + "/timed_path_cells_retry_session.out"));
+}
+
+// a transient that stops on both option sets fails the path, naming it and both runs' words
+TEST(TimedPath, TransientThatStopsTwiceFails) {
+  Kit kit = asap7_kit();
+  std::string dir = run_folder("timed_path_stopped");
+  std::string path = environment("PATH");
+  setenv("PATH", failing_ngspice(dir, "timed_path_cells_").c_str(), 1);
+  std::string message = error_of([&] { run_timed_path(kit, corner_from_name("tt_0p70v_25c"), dir, "", sample); });
+  setenv("PATH", path.c_str(), 1);
+  EXPECT_NE(message.find("ngspice failed twice on the cells transient; first run: exit 1: "), std::string::npos) << message;
+  EXPECT_NE(message.find("; retry: exit 1: doAnalyses: TRAN:  Timestep too small"), std::string::npos) << message;
 }

@@ -85,7 +85,6 @@ std::vector<Record> stored_records(const SessionPlan &plan, const Point &point) 
     record.facing_move = kase.kase == Case::switching ? 0.97 : 0.02;
     record.transients = 2;
     record.thresholds = plan.thresholds;
-    if (kase.state == State::settled) record.idle_ps = 1e5;
     record.floating = {{"N_M3_s", 0.61}};
     records.push_back(record);
   }
@@ -194,7 +193,7 @@ TEST_F(CacheKey, FileIncludedByTheModelCounts) {
 TEST_F(CacheKey, ChangedRecipeMisses) {
   expect_miss([](SessionPlan &p) { p.recipe.period_ps = 250; }, "period");
   expect_miss([](SessionPlan &p) { p.recipe.steps.pop_back(); }, "one step fewer");
-  expect_miss([](SessionPlan &p) { p.recipe.settle.at(0).idle = !p.recipe.settle.at(0).idle; }, "an idle moved");
+  expect_miss([](SessionPlan &p) { p.idle_ps = 1e3; }, "the settled cases after an idle");
   expect_miss([](SessionPlan &p) { p.recipe.facing["D"][Edge::rise] = "N_M4_d"; }, "facing node");
   expect_miss([](SessionPlan &p) { p.transition_ps = 20; }, "input transition");
   expect_miss([](SessionPlan &p) { p.ports = {"VDD", "VSS", "D", "CLK", "Q"}; }, "port order");
@@ -204,6 +203,18 @@ TEST_F(CacheKey, ChangedRecipeMisses) {
   expect_miss([](SessionPlan &p) { p.recipe.steps.at(0).moves = Edge::rise; }, "facing direction");
   expect_miss([](SessionPlan &p) { p.recipe.name = "DLLx1"; }, "cell name");
   expect_miss([](SessionPlan &p) { p.thresholds.input_rise = 40; }, "delay threshold");
+}
+
+// a point runs no settle section, so its key holds none; a deck of settled cases holds it and its idle
+TEST_F(CacheKey, SettleSectionCountsOnlyWithAnIdle) {
+  SessionPlan moved = plan;
+  moved.recipe.settle.at(1).idle = !moved.recipe.settle.at(1).idle;
+  EXPECT_EQ(digest(moved), digest());
+
+  plan.idle_ps = 1e5;
+  expect_miss([](SessionPlan &p) { p.recipe.settle.at(1).idle = !p.recipe.settle.at(1).idle; }, "an idle moved");
+  expect_miss([](SessionPlan &p) { p.idle_ps = 1e3; }, "a shorter idle");
+  expect_miss([](SessionPlan &p) { p.recipe.settle.at(0).history = "renamed"; }, "settled history name");
 }
 
 TEST_F(CacheKey, ChangedTemplateMisses) {
@@ -277,7 +288,7 @@ TEST_F(CacheKey, HitReturnsTheStoredRecords) {
   write_records(path, records);
   auto found = read_cache_entry(path, plan, point);
   EXPECT_EQ(records_to_json(found), records_to_json(records));
-  ASSERT_EQ(found.size(), 9u);
+  ASSERT_EQ(found.size(), 5u);
   EXPECT_EQ(found[0].transients, 2);
   EXPECT_DOUBLE_EQ(found[3].value_ff, records[3].value_ff);
 }
@@ -303,15 +314,16 @@ TEST_F(CacheKey, GarbledEntryIsAnError) {
   garbled("", "parse error");
   garbled(good.substr(0, good.size() / 2), "parse error");
   garbled("{}", "not a list of records");
-  garbled("[]", "0 records where DHLx1 measures 9 cases");
-  garbled(with([](auto &r) { r.pop_back(); }), "8 records where DHLx1 measures 9 cases");
+  garbled("[]", "0 records where DHLx1 measures 5 cases");
+  garbled(with([](auto &r) { r.pop_back(); }), "4 records where DHLx1 measures 5 cases");
   garbled(with([](auto &r) { std::swap(r[0], r[1]); }), "record 1 is DHLx1 D fall");
   garbled(with([](auto &r) { r[2].point.vdd = 0.71; }), "is not of the point tt 0.7 25 (tt_0p70v_25c)");
   garbled(with([](auto &r) { r[2].point.name = "ff_0p77v_0c"; }), "is not of the point");
   garbled(with([](auto &r) { r[4].ok = false; }), "is a failed point");
   garbled(with([](auto &r) { r[4].value_ff = 0; }), "has a value that is not a positive number");
-  garbled(with([](auto &r) { r[5].thresholds.slew_lower_rise = 20; }), "other thresholds");
-  garbled(with([](auto &r) { r[6].transients = 0; }), "names no transient");
+  garbled(with([](auto &r) { r[3].thresholds.slew_lower_rise = 20; }), "other thresholds");
+  garbled(with([](auto &r) { r[1].transients = 0; }), "names no transient");
+  garbled(with([](auto &r) { r[2].idle_ps = 1e3; }), "record 3 is");
 
   std::string unset = good;
   unset.replace(unset.find("\"value_ff\""), 10, "\"value_fF\"");

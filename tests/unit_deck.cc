@@ -91,7 +91,7 @@ TEST(Timeline, EdgesUseTheirOwnThresholds) {
 // step 4 (D falls at 800 ps) is held with N_M11_s low
 TEST(Timeline, LevelsFollowStimulus) {
   Timeline timeline = make_timeline(read_recipe(small_recipe), kit_thresholds, 40, 10);
-  ASSERT_EQ(timeline.measures.size(), 5u + 3u * 4u);
+  ASSERT_EQ(timeline.measures.size(), 5u);
   const Measure &measure = timeline.measures.at(3);
   EXPECT_EQ(measure.index, 4);
   EXPECT_EQ(measure.pin, "D");
@@ -105,34 +105,49 @@ TEST(Timeline, LevelsFollowStimulus) {
   EXPECT_EQ(measure.levels, (std::map<std::string, double>{{"d", 1}, {"vdd", 1}}));
   EXPECT_EQ(measure.floating_levels, (std::map<std::string, Level>{{"N_M11_s", Level::low}}));
   EXPECT_EQ(measure.rails.at("N_M11_s"), "vdd");
-  EXPECT_TRUE(measure.idle_nodes.empty());
+  EXPECT_EQ(measure.state, State::short_spacing);
+  EXPECT_DOUBLE_EQ(measure.idle_ps, 0);
 }
 
-// the settle section is replayed after 1.4 ns with idles of 1 ns, 100 ns and 10 us before each of its steps
-TEST(Timeline, SettledReplays) {
-  Timeline timeline = make_timeline(read_recipe(small_recipe), kit_thresholds, 40, 10);
-  EXPECT_EQ(timeline.rungs, 3);
-  const Measure &first = timeline.measures.at(5);
+// with an idle, the short section runs unmeasured to 1.4 ns and the settle section follows, each of its four
+// steps after the idle
+TEST(Timeline, SettledAfterOneIdle) {
+  Timeline timeline = make_timeline(read_recipe(small_recipe), kit_thresholds, 40, 10, 1e5);
+  ASSERT_EQ(timeline.measures.size(), 4u);
+  const Measure &first = timeline.measures.at(0);
+  EXPECT_EQ(first.index, 1);
   EXPECT_EQ(first.state, State::settled);
-  EXPECT_EQ(first.rung, 0);
-  EXPECT_DOUBLE_EQ(first.start_ps, 2400);
-  EXPECT_DOUBLE_EQ(first.idle_middle_ps, 1900);
-  EXPECT_DOUBLE_EQ(first.idle_end_ps, 2399);
-  EXPECT_EQ(first.idle_nodes, (std::vector<std::string>{"N_M3_d"}));  // switching: the stage conducts
+  EXPECT_DOUBLE_EQ(first.idle_ps, 1e5);
+  EXPECT_DOUBLE_EQ(first.start_ps, 1400 + 1e5);
+  EXPECT_DOUBLE_EQ(timeline.measures.at(1).start_ps, 1400 + 200 + 2e5);
+  EXPECT_DOUBLE_EQ(timeline.stop_ps, 1400 + 4 * (200 + 1e5));
 
-  const Measure &second = timeline.measures.at(9);
-  EXPECT_EQ(second.rung, 1);
-  EXPECT_EQ(second.history, first.history);
-  EXPECT_DOUBLE_EQ(second.start_ps, 1400 + 4 * 1e3 + 800 + 1e5);
-  EXPECT_DOUBLE_EQ(second.idle_middle_ps, 1400 + 4 * 1e3 + 800 + 5e4);
-
-  // the held fall after its idle watches the p-stack node
-  EXPECT_EQ(timeline.measures.at(16).idle_nodes, (std::vector<std::string>{"N_M11_s"}));
-  EXPECT_DOUBLE_EQ(timeline.stop_ps, 1400 + 3 * 800 + 4 * (1e3 + 1e5 + 1e7));
+  // a shorter idle moves every edge and nothing else
+  Timeline shorter = make_timeline(read_recipe(small_recipe), kit_thresholds, 40, 10, 1e3);
+  EXPECT_DOUBLE_EQ(shorter.measures.at(1).start_ps, 1400 + 200 + 2e3);
+  EXPECT_EQ(shorter.measures.at(1).history, timeline.measures.at(1).history);
 }
 
-TEST(Timeline, IdleLadder) {
-  EXPECT_EQ(idle_ladder_ps(), (std::vector<double>{1e3, 1e5, 1e7}));
+// the short section's waves run the same in a point and before the idles
+TEST(Timeline, IdleKeepsTheShortStimulus) {
+  Timeline point = make_timeline(read_recipe(small_recipe), kit_thresholds, 40, 10);
+  Timeline settled = make_timeline(read_recipe(small_recipe), kit_thresholds, 40, 10, 1e3);
+  for (const auto &[pin, wave] : point.waves) {
+    const auto &longer = settled.waves.at(pin);
+    ASSERT_GE(longer.size(), wave.size()) << pin;
+    for (size_t k = 0; k < wave.size(); ++k) EXPECT_EQ(longer[k], wave[k]) << pin << " knot " << k;
+  }
+}
+
+TEST(Timeline, IdleMustBeATime) {
+  Recipe recipe = read_recipe(small_recipe);
+  EXPECT_THROW(make_timeline(recipe, kit_thresholds, 40, 10, -1), Error);
+  recipe.settle.clear();
+  std::string message = error_of([&] { make_timeline(recipe, kit_thresholds, 40, 10, 1e3); });
+  EXPECT_NE(message.find("settle section"), std::string::npos) << message;
+}
+
+TEST(Timeline, OptionSets) {
   EXPECT_DOUBLE_EQ(first_options().max_step_ps, 3e4);
   EXPECT_LT(retry_options().max_step_ps, first_options().max_step_ps);
 }

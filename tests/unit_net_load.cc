@@ -58,18 +58,18 @@ TEST(ReportNet, GarbledOrMissingOrWarnedFails) {
 }
 
 TEST(NetLoadCompare, JustPastTheLimitOnBothSides) {
-  // the committed sample's DHLx1 D: capacitance 0.524916, lowest range value 0.42723
+  // the committed sample's DHLx1 D: capacitance 0.518779, lowest range value 0.42723
   ReportedNet net;
-  net.loads.push_back({"latch_d/D", "DHLx1_ASAP7_75t_R", 0.42723, 0.524916 * 1.00099});
+  net.loads.push_back({"latch_d/D", "DHLx1_ASAP7_75t_R", 0.42723, 0.518779 * 1.00099});
   net.lower = 0.42723;
-  net.upper = 0.524916 * 1.00099;
+  net.upper = 0.518779 * 1.00099;
   EXPECT_LE(compare_net_load(net, "liberty/thrycap_tt_0p70v_25c.lib").worst_pct, net_load_limit_pct);
-  net.loads[0].upper = net.upper = 0.524916 * 1.00101;
+  net.loads[0].upper = net.upper = 0.518779 * 1.00101;
   auto above = compare_net_load(net, "liberty/thrycap_tt_0p70v_25c.lib");
   EXPECT_GT(above.worst_pct, net_load_limit_pct);
-  net.loads[0].upper = net.upper = 0.524916 * 0.99899;
+  net.loads[0].upper = net.upper = 0.518779 * 0.99899;
   EXPECT_GT(compare_net_load(net, "liberty/thrycap_tt_0p70v_25c.lib").worst_pct, net_load_limit_pct);
-  net.loads[0].upper = net.upper = 0.524916;
+  net.loads[0].upper = net.upper = 0.518779;
   net.loads[0].lower = net.lower = 0.42723 * 0.99899;
   auto low = compare_net_load(net, "liberty/thrycap_tt_0p70v_25c.lib");
   EXPECT_GT(low.worst_pct, net_load_limit_pct);
@@ -78,8 +78,8 @@ TEST(NetLoadCompare, JustPastTheLimitOnBothSides) {
 
 TEST(NetLoadCompare, WorstFigureInEitherOrder) {
   ReportedNet net;
-  net.loads.push_back({"latch_d/D", "DHLx1_ASAP7_75t_R", 0.42723, 0.524916 * 1.002});
-  net.loads.push_back({"flop_d/D", "DFFHQNx1_ASAP7_75t_R", 0.438139, 0.551914 * 1.001});
+  net.loads.push_back({"latch_d/D", "DHLx1_ASAP7_75t_R", 0.42723, 0.518779 * 1.002});
+  net.loads.push_back({"flop_d/D", "DFFHQNx1_ASAP7_75t_R", 0.438139, 0.545568 * 1.001});
   net.lower = 0.42723 + 0.438139;
   net.upper = net.loads[0].upper + net.loads[1].upper;
   auto first = compare_net_load(net, "liberty/thrycap_tt_0p70v_25c.lib");
@@ -96,24 +96,24 @@ TEST(NetLoadCompare, PinTheLibraryLacksFails) {
   EXPECT_NE(error_of([&] { compare_net_load(net, "liberty/thrycap_tt_0p70v_25c.lib"); }), "");
 }
 
-// the predicted sample's DFFHQNx1 D is least on the rise (0.462642, fall 0.46358) and CLK on the fall (0.452501,
-// rise 0.473481): OpenSTA's net lower is the fall sum 0.46358 + 0.452501 = 0.916081, not the sum of the loads'
-// least values 0.915143; the upper is the rise sum 0.58465 + 0.481548 = 1.066198. Both orders of the loads.
+// the predicted sample's DFFHQNx1 D is least on the rise (0.462642, fall 0.46358) and CLK on the fall (0.452544,
+// rise 0.473573): OpenSTA's net lower is the fall sum 0.46358 + 0.452544 = 0.916124, not the sum of the loads'
+// least values 0.915186; the upper is the rise sum 0.578916 + 0.48153 = 1.060446. Both orders of the loads.
 TEST(NetLoadCompare, NetFiguresAreSumsOfOneEdge) {
   ReportedNet net;
-  net.loads.push_back({"flop_d1/D", "DFFHQNx1_ASAP7_75t_R", 0.462642, 0.58465});
-  net.loads.push_back({"flop_clk1/CLK", "DFFHQNx1_ASAP7_75t_R", 0.452501, 0.481548});
-  net.lower = 0.916081;
-  net.upper = 1.066198;
+  net.loads.push_back({"flop_d1/D", "DFFHQNx1_ASAP7_75t_R", 0.462642, 0.578916});
+  net.loads.push_back({"flop_clk1/CLK", "DFFHQNx1_ASAP7_75t_R", 0.452544, 0.48153});
+  net.lower = 0.916124;
+  net.upper = 1.060446;
   for (int order = 0; order < 2; ++order) {
     auto result = compare_net_load(net, "liberty/thrycap_tt_0p80v_25c.lib");
-    EXPECT_NEAR(result.expected.lower, 0.916081, 1e-9);
-    EXPECT_NEAR(result.expected.upper, 1.066198, 1e-9);
+    EXPECT_NEAR(result.expected.lower, 0.916124, 1e-9);
+    EXPECT_NEAR(result.expected.upper, 1.060446, 1e-9);
     EXPECT_LE(result.worst_pct, 1e-6) << result.worst;
     std::swap(net.loads[0], net.loads[1]);
   }
   // the sum of the loads' least values is 0.10 % below and misses
-  net.lower = 0.915143;
+  net.lower = 0.915186;
   auto summed = compare_net_load(net, "liberty/thrycap_tt_0p80v_25c.lib");
   EXPECT_GT(summed.worst_pct, net_load_limit_pct);
   EXPECT_NE(summed.worst.find("net lower"), std::string::npos) << summed.worst;

@@ -6,7 +6,10 @@
 #include <string>
 #include <vector>
 
+#include <filesystem>
+
 #include "deck/recipe.h"
+#include "util.h"
 #include "types.h"
 
 using namespace thrycap;
@@ -81,13 +84,17 @@ TEST(Recipe, SmallRecipeIsRead) {
   EXPECT_EQ(recipe.steps[1].moves, Edge::rise);
   EXPECT_TRUE(recipe.settle[0].idle);
 
-  // short cases first, then the settled ones, each with its history
+  // the cases of a point are the short ones; the settled ones are the sweep's, each with its history
   auto cases = recipe.measured_cases();
-  ASSERT_EQ(cases.size(), 9u);
+  ASSERT_EQ(cases.size(), 5u);
   EXPECT_EQ(cases[4].history, "after a D fall");
   EXPECT_EQ(cases[4].edge, Edge::rise);
-  EXPECT_EQ(cases[5].state, State::settled);
-  EXPECT_EQ(cases[8].edge, Edge::fall);
+  EXPECT_EQ(cases[4].state, State::short_spacing);
+  auto settled = recipe.settled_cases();
+  ASSERT_EQ(settled.size(), 4u);
+  EXPECT_EQ(settled[0].state, State::settled);
+  EXPECT_EQ(settled[3].edge, Edge::fall);
+  EXPECT_DOUBLE_EQ(recipe.idle_step_ps, 0);
 }
 
 TEST(Recipe, HeldCaseMissing) {
@@ -188,4 +195,21 @@ TEST(Recipe, SectionLeavesInputHigh) {
 TEST(Recipe, CellWithoutSettleSection) {
   std::string message = broken("recipe_no_settle");
   EXPECT_NE(message.find("no settle section"), std::string::npos) << message;
+}
+
+// the sweep's idle step is read in ns; one that is not a positive number fails, naming the key
+TEST(Recipe, IdleStep) {
+  EXPECT_DOUBLE_EQ(read_recipe("cells/DHLx1.toml").idle_step_ps, 1e4);
+  std::string text = read_text("cells/DHLx1.toml");
+  std::string dir = ::testing::TempDir() + "recipe_idle_step";
+  std::filesystem::create_directories(dir);
+  for (const std::string &value : {"0", "-3", "\"ten\""}) {
+    std::string changed = text;
+    auto at = changed.find("idle_step_ns = 10");
+    ASSERT_NE(at, std::string::npos);
+    changed.replace(at, 17, "idle_step_ns = " + value);
+    write_text(dir + "/DHLx1.toml", changed);
+    std::string message = error_of([&] { read_recipe(dir + "/DHLx1.toml"); });
+    EXPECT_NE(message.find("idle_step_ns is not a positive number"), std::string::npos) << value << ": " << message;
+  }
 }

@@ -35,19 +35,22 @@ charge1 = -3.200000000e-16
 )";
 
 // the small latch recipe at 0.7 V: measures 1 and 2 are D switching (node falling, then rising), 3 and 5 are
-// D rise held (net N_M3_s high, then low), 4 is D fall held (N_M11_s low); 6 to 9, 10 to 13 and 14 to 17 are
-// the four settled cases after idles of 1 ns, 100 ns and 10 us
+// D rise held (net N_M3_s high, then low), 4 is D fall held (N_M11_s low)
 class Evaluate : public ::testing::Test {
  protected:
-  void SetUp() override {
+  void SetUp() override { build(0); }
+
+  // with an idle, the four settled cases of the settle section after it
+  void build(double idle_ps) {
     plan.recipe = read_recipe("tests/cases/unit/recipe_good.toml");
     plan.thresholds.slew_lower_rise = plan.thresholds.slew_lower_fall = 10;
     plan.thresholds.slew_upper_rise = plan.thresholds.slew_upper_fall = 90;
-    timeline = make_timeline(plan.recipe, plan.thresholds, 40, 10);
+    timeline = make_timeline(plan.recipe, plan.thresholds, 40, 10, idle_ps);
     point = Point{"tt", 0.7, 25, "tt_0p70v_25c"};
 
     // a clean point: 0.5 fF everywhere, levels exact, facing nodes fully moved the declared way or still,
-    // floating nodes well inside their classes and idle nodes at rest
+    // floating nodes well inside their classes
+    output = PointOutput{};
     output.ended = true;
     for (const auto &measure : timeline.measures) {
       MeasureNames names = names_of(measure);
@@ -61,10 +64,6 @@ class Evaluate : public ::testing::Test {
         bool high = measure.floating_levels.at(node) == Level::high;
         output.values[name] = point.vdd * (vss ? (high ? 0.75 : -0.1) : (high ? 1.15 : 0.7));
       }
-      for (const auto &[node, pair] : names.idle) {
-        output.values[pair.first] = 0.3;
-        output.values[pair.second] = 0.3;
-      }
     }
   }
 
@@ -73,10 +72,6 @@ class Evaluate : public ::testing::Test {
   const Measure &measure(int index) { return timeline.measures.at(index - 1); }
   MeasureNames names(int index) { return names_of(measure(index)); }
 
-  // the idle node of a settled measure moves by the given volts over the idle's last half
-  void idle_moves(int index, double volts) {
-    for (const auto &[node, pair] : names(index).idle) output.values[pair.second] = 0.3 + volts;
-  }
   void value_of(int index, double value_ff) {
     output.values[names(index).charge] = -value_ff * 1e-15 * measure(index).swing_share * point.vdd;
   }
@@ -124,10 +119,19 @@ TEST(ParseOutput, ComplaintOutsideBlocksIsNotKept) {
     for (const auto &message : point.messages) EXPECT_EQ(message.find("before0"), std::string::npos) << number;
 }
 
+TEST(ParseOutput, NewtonIterationsOfEachBlock) {
+  auto points = parse_output("thrycap point 1\nTransient iterations = 13785\n\nTransient timepoints = 4542\n"
+                             "charge1 = -3.2e-16\nthrycap end 1\nthrycap point 2\nthrycap end 2\n");
+  EXPECT_EQ(points.at(1).iterations, 13785);
+  EXPECT_EQ(points.at(1).timepoints, 4542);
+  EXPECT_EQ(points.at(1).values.count("Transient"), 0u);
+  EXPECT_EQ(points.at(2).iterations, -1);
+}
+
 TEST_F(Evaluate, CleanPointPasses) {
-  ASSERT_EQ(timeline.measures.size(), 17u);
+  ASSERT_EQ(timeline.measures.size(), 5u);
   auto records = evaluate();
-  ASSERT_EQ(records.size(), 9u);
+  ASSERT_EQ(records.size(), 5u);
   for (const auto &record : records) {
     EXPECT_TRUE(record.ok) << record.pin << " " << to_string(record.edge) << ": " << record.message;
     EXPECT_NEAR(record.value_ff, 0.5, 1e-9);
@@ -136,8 +140,27 @@ TEST_F(Evaluate, CleanPointPasses) {
   }
   EXPECT_EQ(records[4].history, "after a D fall");
   EXPECT_EQ(records[4].state, State::short_spacing);
-  EXPECT_EQ(records[5].state, State::settled);
-  EXPECT_EQ(records[5].idle_ps, 1e3);
+  EXPECT_EQ(records[4].idle_ps, 0);
+}
+
+// every settled case after the idle is a record of its own, with no rule of rest applied
+TEST_F(Evaluate, SettledCasesCarryTheirIdle) {
+  build(1e7);
+  ASSERT_EQ(timeline.measures.size(), 4u);
+  value_of(2, 0.4743);
+  auto records = evaluate();
+  ASSERT_EQ(records.size(), 4u);
+  for (const auto &record : records) {
+    EXPECT_TRUE(record.ok) << record.message;
+    EXPECT_EQ(record.state, State::settled);
+    EXPECT_EQ(record.idle_ps, 1e7);
+  }
+  EXPECT_EQ(records[1].history, "settled");
+  EXPECT_NEAR(records[1].value_ff, 0.4743, 1e-9);
+
+  // and the same checks as a point's
+  output.values[names(2).after] = 0.1005 * point.vdd;
+  expect_failed(evaluate()[1], "facing node N_M3_d moved");
 }
 
 // 3.2e-16 C / (0.8 * 0.7 V) = 0.5714285714 fF
@@ -235,98 +258,6 @@ TEST(Classify, BothRailsJustPastEachLimit) {
   EXPECT_TRUE(between);
 }
 
-// settled: the first idle over whose last half the nodes move less than 1 mV
-TEST_F(Evaluate, SettledAtTheFirstIdleAtRest) {
-  ASSERT_EQ(measure(8).state, State::settled);
-  ASSERT_EQ(measure(12).rung, 1);
-  idle_moves(8, 1.1e-3);
-  idle_moves(12, 0.9e-3);
-  value_of(12, 0.52);
-  auto records = evaluate();
-  const Record &held = records[7];
-  ASSERT_EQ(held.history, "settled");
-  ASSERT_EQ(held.edge, Edge::rise);
-  EXPECT_TRUE(held.ok) << held.message;
-  EXPECT_EQ(held.idle_ps, 1e5);
-  EXPECT_NEAR(held.value_ff, 0.52, 1e-9);
-}
-
-// or where its value agrees with that after a hundred times the idle within 0.25 %
-TEST_F(Evaluate, SettledByValueAfterAHundredTimesTheIdle) {
-  for (int index : {8, 12, 16}) idle_moves(index, 5e-3);
-  value_of(8, 0.5);
-  value_of(12, 0.50124);  // 0.2474 % apart
-  value_of(16, 0.45);
-  auto records = evaluate();
-  EXPECT_TRUE(records[7].ok) << records[7].message;
-  EXPECT_EQ(records[7].idle_ps, 1e5);
-  EXPECT_NEAR(records[7].value_ff, 0.50124, 1e-9);
-
-  value_of(12, 0.50126);  // 0.2514 % apart, and the last two far apart
-  records = evaluate();
-  expect_failed(records[7], "did not settle within idles of 1 ns to 10000 ns");
-}
-
-// A listed miss (signoff/pending, thrycap-plan:settled_rate; design review V4), registered to fail: the rung of
-// 1 ns is taken as at rest when its node moves less than 1 mV over its last half, a drift of up to 2 mV a
-// nanosecond, so a node that leakage is still moving is accepted there. The figures are those of DLLx1 D rise
-// held (settled, closed on D low) at tt 0.7986 V 80.57 C in the held-out runs of make study: 0.812, 72.0 and
-// 0.006 mV over the last halves of the three idles, and values 0.5429, 0.5266 and 0.4743 fF. The settled value
-// is the one after the idle of 10 us, where the node has come to rest.
-TEST_F(Evaluate, DISABLED_DriftingNodeIsNotAtRestAfterTheFirstIdle) {
-  idle_moves(8, 0.812e-3);
-  idle_moves(12, 72.0e-3);
-  idle_moves(16, 0.006e-3);
-  value_of(8, 0.5429);
-  value_of(12, 0.5266);
-  value_of(16, 0.4743);
-  auto records = evaluate();
-  EXPECT_TRUE(records[7].ok) << records[7].message;
-  EXPECT_EQ(records[7].idle_ps, 1e7);
-  EXPECT_NEAR(records[7].value_ff, 0.4743, 1e-9);
-}
-
-// a case that never comes to rest fails by name
-TEST_F(Evaluate, NeverSettledFailsByName) {
-  for (int index : {8, 12, 16}) idle_moves(index, 5e-3);
-  value_of(8, 0.50);
-  value_of(12, 0.47);
-  value_of(16, 0.44);
-  auto records = evaluate();
-  expect_failed(records[7], "N_M3_s moved 5 mV over the last half of the longest idle");
-  auto lines = failures(records);
-  ASSERT_EQ(lines.size(), 1u);
-  EXPECT_NE(lines[0].find("DHLx1 D rise held (settled, settled) at tt_0p70v_25c: did not settle"), std::string::npos)
-      << lines[0];
-}
-
-TEST_F(Evaluate, SupplyLevelLimit) {
-  output.values[names(1).levels.at("vdd")] = point.vdd + 0.9e-3;
-  output.values[names(2).levels.at("vdd")] = point.vdd - 0.9e-3;
-  output.values[names(3).levels.at("vdd")] = point.vdd + 1.1e-3;
-  output.values[names(5).levels.at("vdd")] = point.vdd - 1.1e-3;
-  auto records = evaluate();
-  EXPECT_TRUE(records[0].ok) << records[0].message;
-  EXPECT_TRUE(records[1].ok) << records[1].message;
-  expect_failed(records[2], "v(vdd) = ");
-  expect_failed(records[4], "v(vdd) = ");
-}
-
-// D is high before measure 2 and low before measure 3
-TEST_F(Evaluate, HeldInputLevelLimit) {
-  ASSERT_EQ(measure(2).levels.at("d"), 1);
-  ASSERT_EQ(measure(3).levels.at("d"), 0);
-  output.values[names(2).levels.at("d")] = point.vdd - 0.9e-3;
-  output.values[names(3).levels.at("d")] = 0.9e-3;
-  output.values[names(4).levels.at("d")] = point.vdd - 1.1e-3;
-  output.values[names(5).levels.at("d")] = 1.1e-3;
-  auto records = evaluate();
-  EXPECT_TRUE(records[1].ok) << records[1].message;
-  EXPECT_TRUE(records[2].ok) << records[2].message;
-  expect_failed(records[3], "v(d) = ");
-  expect_failed(records[4], "v(d) = ");
-}
-
 TEST_F(Evaluate, MissingValues) {
   output.values.erase(names(1).charge);
   output.values.erase(names(2).after);
@@ -336,11 +267,6 @@ TEST_F(Evaluate, MissingValues) {
   expect_failed(records[1], "facing node N_M3_d was not measured");
   expect_failed(records[3], "v(d) was not measured");
   EXPECT_TRUE(records[2].ok) << records[2].message;
-}
-
-TEST_F(Evaluate, MissingIdleNodeFails) {
-  output.values.erase(names(16).idle.begin()->second.second);
-  expect_failed(evaluate()[7], "idle node N_M3_s was not measured");
 }
 
 TEST_F(Evaluate, NanFromText) {

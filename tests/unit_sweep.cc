@@ -6,7 +6,9 @@
 
 #include "deck/walk.h"
 #include "session/sweep.h"
+#include "session/sweep_report.h"
 #include "test_support.h"
+#include "util.h"
 
 using namespace thrycap;
 using thrycap::testing::error_of;
@@ -29,61 +31,175 @@ Record record_of(const std::string &pin, Edge edge, Case kase, double value_ff, 
 }
 
 // D rise written from 0.5 to 0.6 fF, CLK rise from 0.2 to 0.3 fF
-std::vector<Record> written() {
-  return {record_of("D", Edge::rise, Case::switching, 0.6), record_of("D", Edge::rise, Case::held, 0.5),
-          record_of("CLK", Edge::rise, Case::switching, 0.3), record_of("CLK", Edge::rise, Case::held, 0.2)};
+WrittenRanges written() {
+  return written_ranges({record_of("D", Edge::rise, Case::switching, 0.6), record_of("D", Edge::rise, Case::held, 0.5),
+                         record_of("CLK", Edge::rise, Case::switching, 0.3),
+                         record_of("CLK", Edge::rise, Case::held, 0.2)});
 }
 
-Record swept(const std::string &pin, double value_ff) { return record_of(pin, Edge::rise, Case::swept, value_ff, "w"); }
+// one pin and edge of a deck from its least and greatest value
+std::vector<EdgeExtremes> extremes(double d_least, double d_greatest, double clk_least = 0.25,
+                                   double clk_greatest = 0.25) {
+  return {{"D", Edge::rise, d_least, d_greatest, "held (closed on D low)", "held (closed on D high)"},
+          {"CLK", Edge::rise, clk_least, clk_greatest, "single (a)", "single (b)"}};
+}
+
+const std::string deck = "idle_10us_tt_0p70v_25c";
+
+std::string digest_of(char digit) { return std::string(64, digit); }
+
+SweepReport two_decks() {
+  SweepReport report;
+  report.cell = "DHLx1";
+  report.decks.push_back({"walk_tt_0p70v_25c", digest_of('a'), extremes(0.51, 0.59)});
+  report.decks.push_back({deck, digest_of('b'), extremes(0.52, 0.58, 0.21, 0.29)});
+  return report;
+}
+
+SweepReportText report_text() {
+  SweepReportText text;
+  text.run = "`make sweep` in a test";
+  text.ngspice = "** ngspice-45 : Circuit level simulation program";
+  text.idle_step_ps = 3e4;
+  return text;
+}
+
+std::string with_line_replaced(std::string text, const std::string &from, const std::string &to) {
+  auto at = text.find(from);
+  if (at == std::string::npos) throw Error("test text lacks '" + from + "'");
+  return text.replace(at, from.size(), to);
+}
 
 }  // namespace
 
-// 5 % of the swept value: 0.474 lies 0.026 below 0.5 where 0.0237 is allowed, 0.477 lies 0.023 below where 0.02385 is
+TEST(WrittenRanges, LeastAndGreatestInBothOrders) {
+  std::vector<Record> cases = {record_of("D", Edge::rise, Case::held, 0.5), record_of("D", Edge::rise, Case::switching, 0.6)};
+  for (int order = 0; order < 2; ++order) {
+    auto ranges = written_ranges(cases);
+    EXPECT_DOUBLE_EQ(ranges.at({"D", Edge::rise}).first, 0.5);
+    EXPECT_DOUBLE_EQ(ranges.at({"D", Edge::rise}).second, 0.6);
+    std::reverse(cases.begin(), cases.end());
+  }
+  cases[0].ok = false;
+  cases[0].message = "failed twice";
+  EXPECT_NE(error_of([&] { written_ranges(cases); }).find("failed twice"), std::string::npos);
+}
+
+// the least and greatest of a deck, each with what came before it, whichever order the values come in
+TEST(EdgeExtremes, LeastAndGreatestInBothOrders) {
+  std::vector<Record> records = {record_of("D", Edge::rise, Case::held, 0.47, "closed on D low"),
+                                 record_of("D", Edge::rise, Case::switching, 0.55, "transparent"),
+                                 record_of("D", Edge::rise, Case::held, 0.51, "D fall while closed")};
+  for (int order = 0; order < 2; ++order) {
+    auto found = edge_extremes(records);
+    ASSERT_EQ(found.size(), 1u);
+    EXPECT_DOUBLE_EQ(found[0].least, 0.47);
+    EXPECT_EQ(found[0].least_after, "held (closed on D low)");
+    EXPECT_DOUBLE_EQ(found[0].greatest, 0.55);
+    EXPECT_EQ(found[0].greatest_after, "switching (transparent)");
+    std::reverse(records.begin(), records.end());
+  }
+
+  // a swept edge names its window alone
+  auto walk = edge_extremes({record_of("CLK", Edge::fall, Case::swept, 0.3, "CLK=1 D=0; D rise, D fall, D rise; CLK fall")});
+  EXPECT_EQ(walk[0].least_after, "CLK=1 D=0; D rise, D fall, D rise; CLK fall");
+
+  records[1].ok = false;
+  records[1].message = "the transient did not finish";
+  EXPECT_NE(error_of([&] { edge_extremes(records); }).find("did not finish"), std::string::npos);
+}
+
+// 5 % of the value: 0.474 lies 0.026 below 0.5 where 0.0237 is allowed, 0.477 lies 0.023 below where 0.02385 is
 TEST(SweepMisses, JustPastFivePercentBelowTheRange) {
-  auto misses = sweep_misses(written(), {swept("D", 0.474), swept("D", 0.477)});
+  auto misses = sweep_misses("DHLx1", deck, extremes(0.474, 0.55), written());
   ASSERT_EQ(misses.size(), 1u);
-  EXPECT_NEAR(misses[0].swept.value_ff, 0.474, 1e-12);
+  EXPECT_NEAR(misses[0].value, 0.474, 1e-12);
   EXPECT_NEAR(misses[0].ratio, 0.026 / 0.0237, 1e-9);
   EXPECT_DOUBLE_EQ(misses[0].low, 0.5);
   EXPECT_DOUBLE_EQ(misses[0].high, 0.6);
+  EXPECT_TRUE(sweep_misses("DHLx1", deck, extremes(0.477, 0.55), written()).empty());
 }
 
 TEST(SweepMisses, JustPastFivePercentAboveTheRange) {
-  auto misses = sweep_misses(written(), {swept("D", 0.632), swept("D", 0.6301)});
+  auto misses = sweep_misses("DHLx1", deck, extremes(0.55, 0.632), written());
   ASSERT_EQ(misses.size(), 1u);
   EXPECT_NEAR(misses[0].ratio, 0.032 / 0.0316, 1e-9);
+  EXPECT_TRUE(sweep_misses("DHLx1", deck, extremes(0.55, 0.6301), written()).empty());
 }
 
 // 0.02 fF where 5 % is less: 0.1795 lies 0.0205 below 0.2, 0.1805 lies 0.0195 below
 TEST(SweepMisses, JustPastTheFloor) {
-  auto misses = sweep_misses(written(), {swept("CLK", 0.1805), swept("CLK", 0.1795)});
+  auto misses = sweep_misses("DHLx1", deck, extremes(0.55, 0.55, 0.1795, 0.25), written());
   ASSERT_EQ(misses.size(), 1u);
   EXPECT_NEAR(misses[0].ratio, 1.025, 1e-9);
+  EXPECT_TRUE(sweep_misses("DHLx1", deck, extremes(0.55, 0.55, 0.1805, 0.25), written()).empty());
+}
+
+// the miss names cell, pin, edge, case and history, idle and corner
+TEST(SweepMisses, MissNamesItsCaseIdleAndCorner) {
+  auto misses = sweep_misses("DHLx1", deck, extremes(0.45, 0.55), written());
+  ASSERT_EQ(misses.size(), 1u);
+  std::string text = misses[0].describe();
+  EXPECT_NE(text.find("DHLx1 D rise held (closed on D low) after an idle of 10us at tt_0p70v_25c: 0.45 fF"),
+            std::string::npos)
+      << text;
+  misses = sweep_misses("DHLx1", "walk_ff_0p77v_0c", extremes(0.45, 0.55), written());
+  EXPECT_NE(misses[0].describe().find("in the walk at ff_0p77v_0c"), std::string::npos) << misses[0].describe();
+}
+
+// the settled D rise held of DLLx1 at tt 0.7986 V 80.57 C once read 0.5429 fF after 1 ns and 0.4743 fF after
+// 10 us; against a range of 0.49 to 0.52 fF the first lies 0.0229 above, where 0.0271 is allowed, and the second
+// 0.0157 below, where 0.0237 is
+TEST(SweepMisses, HeldOutPointValuesInsideTheirAllowance) {
+  auto ranges = written_ranges({record_of("D", Edge::rise, Case::held, 0.49), record_of("D", Edge::rise, Case::held, 0.52),
+                                record_of("CLK", Edge::rise, Case::held, 0.25)});
+  EXPECT_TRUE(sweep_misses("DLLx1", "idle_1ns_tt_0p7986v_80p57c", extremes(0.5429, 0.5429), ranges).empty());
+  EXPECT_TRUE(sweep_misses("DLLx1", "idle_10us_tt_0p7986v_80p57c", extremes(0.4743, 0.4743), ranges).empty());
+  EXPECT_NEAR(range_ratio(0.5429, 0.49, 0.52), 0.0229 / 0.027145, 1e-9);
 }
 
 TEST(SweepMisses, InsideTheRangeIsNoMiss) {
-  EXPECT_TRUE(sweep_misses(written(), {swept("D", 0.5), swept("D", 0.55), swept("D", 0.6)}).empty());
+  EXPECT_TRUE(sweep_misses("DHLx1", deck, extremes(0.5, 0.6), written()).empty());
+  EXPECT_DOUBLE_EQ(range_ratio(0.55, 0.5, 0.6), 0);
 }
 
 TEST(SweepMisses, WorstFirstInBothOrders) {
-  std::vector<Record> values = {swept("D", 0.40), swept("D", 0.70)};
-  for (int order = 0; order < 2; ++order) {
-    auto misses = sweep_misses(written(), values);
+  // 0.1 / 0.02 = 5 below against 0.1 / 0.035 = 2.86 above
+  for (auto values : {extremes(0.40, 0.70), extremes(0.40, 0.70, 0.25, 0.25)}) {
+    auto misses = sweep_misses("DHLx1", deck, values, written());
     ASSERT_EQ(misses.size(), 2u);
-    EXPECT_NEAR(misses[0].swept.value_ff, 0.40, 1e-12);  // 0.1 / 0.02 = 5 against 0.1 / 0.035 = 2.86
+    EXPECT_NEAR(misses[0].value, 0.40, 1e-12);
     EXPECT_GT(misses[0].ratio, misses[1].ratio);
-    std::reverse(values.begin(), values.end());
   }
+  auto misses = sweep_misses("DHLx1", deck, extremes(0.45, 0.90), written());
+  ASSERT_EQ(misses.size(), 2u);
+  EXPECT_NEAR(misses[0].value, 0.90, 1e-12);
 }
 
-TEST(SweepMisses, FailedOrUnwrittenFails) {
-  Record broken = swept("D", 0.5);
-  broken.ok = false;
-  broken.message = "failed twice";
-  EXPECT_NE(error_of([&] { sweep_misses(written(), {broken}); }).find("failed twice"), std::string::npos);
-  EXPECT_NE(error_of([&] { sweep_misses(written(), {record_of("D", Edge::fall, Case::swept, 0.5, "w")}); })
-                .find("no written range of D fall"),
+// an edge without a written range, and a written edge without a value, fail
+TEST(SweepMisses, UnwrittenOrMissingFails) {
+  auto values = extremes(0.5, 0.6);
+  values.push_back({"D", Edge::fall, 0.5, 0.5, "a", "b"});
+  EXPECT_NE(error_of([&] { sweep_misses("DHLx1", deck, values, written()); }).find("no written range of D fall"),
             std::string::npos);
+  values = extremes(0.5, 0.6);
+  values.pop_back();
+  EXPECT_NE(error_of([&] { sweep_misses("DHLx1", deck, values, written()); }).find("no value of CLK rise"),
+            std::string::npos);
+}
+
+TEST(SweepDecks, WalksAtTheKitCornersAndIdlesAtTenPoints) {
+  auto decks = sweep_decks();
+  ASSERT_EQ(decks.size(), 3u + 3u * 10u);
+  EXPECT_EQ(decks[0].id, "walk_tt_0p70v_25c");
+  EXPECT_EQ(decks[0].idle_ps, 0);
+  EXPECT_EQ(decks[3].id, "idle_1ns_tt_0p70v_25c");
+  EXPECT_EQ(decks.back().id, "idle_10us_tt_0p7986v_80p57c");
+  EXPECT_DOUBLE_EQ(decks.back().idle_ps, 1e7);
+  EXPECT_DOUBLE_EQ(decks.back().point.vdd, 0.7986);
+  EXPECT_DOUBLE_EQ(decks.back().point.temp, 80.57);
+  EXPECT_EQ(sweep_deck("idle_100ns_ff_0p85v_m40c").point.temp, -40);
+  EXPECT_NE(error_of([] { sweep_deck("idle_5ns_tt_0p70v_25c"); }).find("not a deck"), std::string::npos);
 }
 
 TEST(SweepPlan, WalkInPlaceOfTheSteps) {
@@ -99,30 +215,121 @@ TEST(SweepPlan, WalkInPlaceOfTheSteps) {
   }
 }
 
-TEST(SweptRecords, EveryWindowOnce) {
-  Recipe recipe = read_recipe("cells/DHLx1.toml");
-  Walk walk = history_walk(recipe.inputs, sweep_depth);
-  std::vector<Record> records;
-  for (size_t k = 0; k < walk.windows.size(); ++k)
-    records.push_back(record_of(walk.windows[k].measured, Edge::rise, Case::swept, 0.5,
-                                walk.windows[k].describe(recipe.inputs)));
-  auto source = "build/sweep/DHLx1/records.json";
-  auto thresholds = thrycap::testing::header_thresholds();
-  EXPECT_EQ(swept_records(recipe, records, "tt_0p70v_25c", thresholds, source).size(), 64u);
+// an idle deck keeps the recipe, runs at its point alone and takes the recipe's idle step in both sets
+TEST(SweepPlan, IdleDeckTakesTheRecipesStep) {
+  SessionPlan plan;
+  plan.recipe = read_recipe("cells/DHLx1.toml");
+  plan.recipe.idle_step_ps = 1e4;
+  SessionPlan idle = deck_plan(plan, sweep_deck("idle_100ns_ss_0p55v_125c"));
+  EXPECT_EQ(idle.recipe.steps.size(), plan.recipe.steps.size());
+  EXPECT_DOUBLE_EQ(idle.idle_ps, 1e5);
+  ASSERT_EQ(idle.points.size(), 1u);
+  EXPECT_EQ(idle.points[0].name, "ss_0p55v_125c");
+  EXPECT_TRUE(idle.alone);
+  EXPECT_DOUBLE_EQ(idle.first.max_step_ps, 1e4);
+  EXPECT_DOUBLE_EQ(idle.retry.max_step_ps, 5e3);
 
-  auto missing = records;
-  missing.erase(missing.begin() + 5);
-  std::string message = error_of([&] { swept_records(recipe, missing, "tt_0p70v_25c", thresholds, source); });
-  EXPECT_NE(message.find("has 0 swept records after '" + records[5].history + "'"), std::string::npos) << message;
+  SessionPlan walk = deck_plan(plan, sweep_deck("walk_ss_0p63v_100c"));
+  EXPECT_EQ(walk.recipe.steps.size(), 67u);
+  EXPECT_DOUBLE_EQ(walk.first.max_step_ps, first_options().max_step_ps);
 
-  auto repeated = records;
-  repeated.push_back(records[7]);
-  EXPECT_NE(error_of([&] { swept_records(recipe, repeated, "tt_0p70v_25c", thresholds, source); }), "");
+  plan.recipe.idle_step_ps = 0;
+  EXPECT_NE(error_of([&] { deck_plan(plan, sweep_deck("idle_1ns_tt_0p70v_25c")); }).find("idle_step_ns"),
+            std::string::npos);
+}
 
-  message = error_of([&] { swept_records(recipe, records, "ss_0p63v_100c", thresholds, source); });
-  EXPECT_NE(message.find("at ss_0p63v_100c has 0 swept records"), std::string::npos) << message;
+TEST(SweepReport, ReadsWhatItWrites) {
+  SweepReport report = two_decks();
+  std::string text = write_sweep_report(report, {}, report_text());
+  SweepReport read = read_sweep_report(text, "report.md");
+  EXPECT_EQ(read.cell, "DHLx1");
+  ASSERT_EQ(read.decks.size(), 2u);
+  EXPECT_EQ(read.decks[1].id, deck);
+  EXPECT_EQ(read.decks[1].digest, digest_of('b'));
+  ASSERT_EQ(read.decks[1].edges.size(), 2u);
+  EXPECT_DOUBLE_EQ(read.decks[1].edges[1].least, 0.21);
+  EXPECT_EQ(read.decks[1].edges[0].greatest_after, "held (closed on D high)");
+  EXPECT_TRUE(digest_differences(read, report.decks).empty());
+}
 
-  auto other = thresholds;
-  other.slew_lower_rise = 30;
-  EXPECT_NE(error_of([&] { swept_records(recipe, records, "tt_0p70v_25c", other, source); }), "");
+// a missing table, an unparsed row, a garbled value or digest, and a deck given twice fail, naming the line
+TEST(SweepReport, GarbledReportFails) {
+  std::string text = write_sweep_report(two_decks(), {}, report_text());
+  auto message = [&](const std::string &changed) { return error_of([&] { read_sweep_report(changed, "r.md"); }); };
+  EXPECT_NE(message(with_line_replaced(text, "## Extremes", "## Other")).find("no Extremes table"), std::string::npos);
+  EXPECT_NE(message(with_line_replaced(text, "## Decks", "## Other")).find("Decks table"), std::string::npos);
+  EXPECT_NE(message(with_line_replaced(text, "| 0.520000 |", "| 0.52O000 |")).find("least"), std::string::npos);
+  EXPECT_NE(message(with_line_replaced(text, "| walk_tt_0p70v_25c | D |", "walk_tt_0p70v_25c | D |")).find("r.md:"),
+            std::string::npos);
+  EXPECT_NE(message(with_line_replaced(text, digest_of('b'), digest_of('b').substr(1))).find("not a SHA-256"),
+            std::string::npos);
+  EXPECT_NE(message(with_line_replaced(text, "| " + deck + " | tt", "| walk_tt_0p70v_25c | tt")).find("given twice"),
+            std::string::npos);
+  EXPECT_NE(message(with_line_replaced(text, "| 0.210000 |", "| |")).find("least"), std::string::npos);
+  EXPECT_NE(message("").find("no title"), std::string::npos);
+}
+
+TEST(SweepReport, DigestDifferences) {
+  SweepReport report = two_decks();
+  auto built = report.decks;
+  built[1].digest = digest_of('c');
+  auto lines = digest_differences(report, built);
+  ASSERT_EQ(lines.size(), 1u);
+  EXPECT_NE(lines[0].find(deck + " was reported for digest bbbbbbbbbbbb, the deck as built is cccccccccccc"),
+            std::string::npos)
+      << lines[0];
+
+  built = report.decks;
+  built.push_back({"idle_1ns_tt_0p70v_25c", digest_of('d'), {}});
+  EXPECT_EQ(digest_differences(report, built).size(), 1u);
+  built = {report.decks[0]};
+  lines = digest_differences(report, built);
+  ASSERT_EQ(lines.size(), 1u);
+  EXPECT_NE(lines[0].find("is not a deck of the sweep as built"), std::string::npos);
+}
+
+// 0.25 %: 0.5213 against 0.52 is 0.25 % off and passes, 0.5214 fails, and a value edited by 1 % fails either way
+TEST(SweepReport, RerunWithinAQuarterPercent) {
+  DeckResult reported = two_decks().decks[1];
+  DeckResult rerun = reported;
+  rerun.edges[0].least = 0.5213;
+  EXPECT_TRUE(rerun_differences(reported, rerun, 0.0025).empty());
+  rerun.edges[0].least = 0.5214;
+  auto lines = rerun_differences(reported, rerun, 0.0025);
+  ASSERT_EQ(lines.size(), 1u);
+  EXPECT_NE(lines[0].find(deck + " D rise least: reported 0.52 fF, rerun 0.5214 fF"), std::string::npos) << lines[0];
+
+  for (double factor : {1.01, 0.99}) {
+    DeckResult edited = reported;
+    edited.edges[1].greatest *= factor;
+    EXPECT_EQ(rerun_differences(edited, reported, 0.0025).size(), 1u) << factor;
+  }
+
+  rerun = reported;
+  rerun.edges.pop_back();
+  EXPECT_EQ(rerun_differences(reported, rerun, 0.0025).size(), 2u);
+  rerun = reported;
+  rerun.digest = digest_of('e');
+  EXPECT_EQ(rerun_differences(reported, rerun, 0.0025).size(), 1u);
+}
+
+TEST(IdleSteps, ChosenStepOfATrialReport) {
+  std::string text = "# Largest step of the idles of DHLx1\n\n| 10 ns | tt_0p70v_25c | 59963 | 12600 | 14.2 | yes |\n\n"
+                     "Chosen: 10 ns, with 139849 Newton iterations at the three points.\n";
+  EXPECT_DOUBLE_EQ(chosen_idle_step_ps(text, "t.md"), 1e4);
+  EXPECT_NE(error_of([&] { chosen_idle_step_ps("Chosen: ten ns\n", "t.md"); }).find("names 0 chosen steps"),
+            std::string::npos);
+  EXPECT_NE(error_of([&] { chosen_idle_step_ps(text + text, "t.md"); }).find("names 2 chosen steps"), std::string::npos);
+  EXPECT_NE(error_of([&] { chosen_idle_step_ps("Chosen: 1x ns, with 3 Newton iterations at the three points.\n", "t.md"); })
+                .find("chosen step"),
+            std::string::npos);
+}
+
+// each library cell's recipe takes the step that its committed trials chose
+TEST(IdleSteps, RecipesTakeTheCommittedChoice) {
+  for (const std::string name : {"DFFHQNx1", "DHLx1", "DLLx1"}) {
+    std::string path = "reports/sweep/" + name + "_idle_steps.md";
+    EXPECT_DOUBLE_EQ(read_recipe("cells/" + name + ".toml").idle_step_ps, chosen_idle_step_ps(read_text(path), path))
+        << name;
+  }
 }

@@ -249,42 +249,57 @@ std::vector<PathEdge> run_timed_path(const Kit &kit, const Corner &corner, const
   std::string setup = header.empty() ? ".param vdd=" + format_number(corner.vdd, 10) + "\n.include " +
                                            kit.model(corner.process) + "\n.temp " + format_number(corner.temp, 10)
                                      : ".include " + std::filesystem::absolute(header).string();
-  auto circuit = [&](const std::string &file, const std::string &label, const std::string &instances) {
-    write_text(run_dir + "/" + file,
-               fill(read_text(template_dir + "/timed_path.sp"),
-                    {{"CORNER", corner.name},
-                     {"LOAD", label},
-                     {"SETUP", setup},
-                     {"NETLIST", cells_path},
-                     {"OPTIONS", first_options().options()},
-                     {"INSTANCES", trim(instances)},
-                     {"SUPPLY_RAMP", ps(supply_ramp_ps)},
-                     {"SOURCES", sources(netlist, thresholds, corner.vdd)}}));
+  // one ngspice run for each transient: every net into its cells, then each driver alone into a capacitor of
+  // its written load; a transient that stops is run again with the retry set, as a point of a session is
+  struct Transient {
+    std::string file, label, instances, measures;
   };
-  std::string transient = "tran 1p " + ps((edge_count + 1) * path_edge_spacing_ps) + " 0 " + ps(max_step_ps) + " uic\n";
-
-  circuit("timed_path_cells.sp", "cells", driver_lines + load_lines);
-  std::string body = "source timed_path_cells.sp\n" + transient;
+  std::vector<Transient> transients = {{"timed_path_cells", "cells", driver_lines + load_lines, ""}};
   for (const auto &net : nets)
-    body += measure("cells", net.net, Edge::rise, thresholds, corner.vdd) +
-            measure("cells", net.net, Edge::fall, thresholds, corner.vdd);
-  body += "destroy all\n";
-
+    transients[0].measures += measure("cells", net.net, Edge::rise, thresholds, corner.vdd) +
+                              measure("cells", net.net, Edge::fall, thresholds, corner.vdd);
   for (const auto &net : nets)
     for (Edge edge : {Edge::rise, Edge::fall}) {
       double load = edge == Edge::rise ? written[net.net].first : written[net.net].second;
-      std::string file = "timed_path_" + lower(net.net) + "_" + to_string(edge) + ".sp";
-      circuit(file, "plain " + net.net + " " + to_string(edge),
-              driver_of.at(net.driver) + "cload " + lower(net.net) + " 0 " + format_number(load, 10) + "f\n");
-      body += "source " + file + "\n" + transient + measure("plain", net.net, edge, thresholds, corner.vdd) +
-              "destroy all\n";
+      transients.push_back({"timed_path_" + lower(net.net) + "_" + to_string(edge), "plain " + net.net + " " + to_string(edge),
+                            driver_of.at(net.driver) + "cload " + lower(net.net) + " 0 " + format_number(load, 10) + "f\n",
+                            measure("plain", net.net, edge, thresholds, corner.vdd)});
     }
-  body += "echo " + design + " end\n";
 
-  write_text(run_dir + "/timed_path_session.sp", session_deck(template_dir, design, kit.osdi, body));
-  std::string spice_text =
-      run_tool(run_dir, "ngspice", "-b timed_path_session.sp", "timed_path_session.out", status);
-  if (status != 0) throw Error("ngspice failed (exit " + std::to_string(status) + "): " + last_lines(spice_text, 3));
+  auto run_transient = [&](const Transient &run, const OptionSet &options, std::string &trouble) {
+    std::string name = run.file + "_" + options.name;
+    write_text(run_dir + "/" + name + ".sp",
+               fill(read_text(template_dir + "/timed_path.sp"),
+                    {{"CORNER", corner.name},
+                     {"LOAD", run.label},
+                     {"SETUP", setup},
+                     {"NETLIST", cells_path},
+                     {"OPTIONS", options.options()},
+                     {"INSTANCES", trim(run.instances)},
+                     {"SUPPLY_RAMP", ps(supply_ramp_ps)},
+                     {"SOURCES", sources(netlist, thresholds, corner.vdd)}}));
+    std::string body = "source " + name + ".sp\ntran 1p " + ps((edge_count + 1) * path_edge_spacing_ps) + " 0 " +
+                       ps(max_step_ps) + " uic\n" + run.measures;
+    write_text(run_dir + "/" + name + "_session.sp", session_deck(template_dir, design, kit.osdi, body));
+    std::string text = run_tool(run_dir, "ngspice", "-b " + name + "_session.sp", name + "_session.out", status);
+    trouble = status != 0 ? "exit " + std::to_string(status) + ": " + last_lines(text, 3) : "";
+    std::istringstream in(text);
+    std::string line;
+    while (trouble.empty() && std::getline(in, line))
+      if (is_complaint(trim(line))) trouble = trim(line);
+    return text;
+  };
+
+  std::string spice_text;
+  for (const auto &run : transients) {
+    std::string trouble, again;
+    std::string text = run_transient(run, first_options(), trouble);
+    if (!trouble.empty()) text = run_transient(run, retry_options(), again);
+    if (!again.empty())
+      throw Error("ngspice failed twice on the " + run.label + " transient; first run: " + trouble + "; retry: " + again);
+    spice_text += text;
+  }
+  spice_text += design + " end\n";
   auto spice = parse_spice_output(spice_text);
   if (spice.size() != nets.size()) throw Error("ngspice timed " + std::to_string(spice.size()) + " nets of " +
                                                std::to_string(nets.size()));

@@ -4,6 +4,7 @@
 #include <chrono>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <map>
 #include <sstream>
 
@@ -40,10 +41,6 @@ double largest(const std::vector<Record> &records, const std::string &pin, Edge 
   return most;
 }
 
-std::string idle_text(double idle_ps) {
-  return idle_ps >= 1e6 ? format_number(idle_ps / 1e6) + " us" : format_number(idle_ps / 1e3) + " ns";
-}
-
 void cell_section(std::ostringstream &out, const Kit &kit, const std::string &name) {
   Recipe recipe = load_recipe(name);
   auto records = read_records(records_path(name));
@@ -53,7 +50,7 @@ void cell_section(std::ostringstream &out, const Kit &kit, const std::string &na
     at[corner.name] = cell_records(recipe, records, corner.name, thresholds, records_path(name));
 
   out << "## " << name << "\n\n";
-  out << "Each case is the largest over its histories and states.\n\n";
+  out << "Each case is the largest over its histories.\n\n";
   out << "| pin | edge | corner | switching | held | Miller part | Liberty range |\n";
   out << "|---|---|---|---:|---:|---:|---|\n";
   for (const auto &pin : recipe.inputs) {
@@ -85,56 +82,60 @@ void cell_section(std::ostringstream &out, const Kit &kit, const std::string &na
     out << single.pin << " " << to_string(single.edge) << " has one case, because " << single.reason << ".\n";
   if (!recipe.single.empty()) out << "\n";
 
-  // every case, history and state
-  out << "| pin | edge | case | history | state |";
+  // every case and history
+  out << "| pin | edge | case | history |";
   for (const auto &corner : kit_corners()) out << " " << corner.name << " |";
-  out << "\n|---|---|---|---|---|";
+  out << "\n|---|---|---|---|";
   for (size_t k = 0; k < kit_corners().size(); ++k) out << "---:|";
   out << "\n";
   for (const auto &kase : recipe.measured_cases()) {
     out << "| " << kase.pin << " | " << to_string(kase.edge) << " | " << to_string(kase.kase) << " | " << kase.history
-        << " | " << to_string(kase.state) << " |";
+        << " |";
     for (const auto &corner : kit_corners())
       for (const auto &record : at.at(corner.name))
         if (record.pin == kase.pin && record.edge == kase.edge && record.kase == kase.kase &&
             record.history == kase.history && record.state == kase.state) {
-          out << " " << fixed(value_of(record), 4);
-          if (record.state == State::settled) out << " (" << idle_text(record.idle_ps) << ")";
-          out << " |";
+          out << " " << fixed(value_of(record), 4) << " |";
         }
     out << "\n";
   }
   out << "\n";
 }
 
-// wall time of one point of the cell at TT on one core, with every case and state and with the short
-// section alone, each run twice and the faster kept, because the machine may be shared
-struct PointCost {
-  double whole_s = 0, short_s = 0;
-  size_t ramps_short = 0, ramps_settle = 0;
-};
+// wall time of one point of the cell at TT on one core, every case and history, run twice and the faster
+// kept, because the machine may be shared
+double point_seconds(const Kit &kit, const std::string &name) {
+  double best = 0;
+  for (int run = 0; run < 2; ++run) {
+    SessionPlan plan = cell_plan(kit, name, netlist_path(name), {point_of(corner_from_name("tt_0p70v_25c"))},
+                                 "build/benchmark/" + name);
+    auto start = std::chrono::steady_clock::now();
+    auto records = run_session(plan);
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    if (!failures(records).empty()) throw Error("the timed point of " + name + " failed: " + failures(records).front());
+    best = run == 0 ? seconds : std::min(best, seconds);
+  }
+  return best;
+}
 
-PointCost point_cost(const Kit &kit, const std::string &name) {
-  PointCost cost;
-  auto timed = [&](bool settle, const std::string &dir) {
-    double best = 0;
-    for (int run = 0; run < 2; ++run) {
-      SessionPlan plan = cell_plan(kit, name, netlist_path(name), {point_of(corner_from_name("tt_0p70v_25c"))}, dir);
-      if (!settle) plan.recipe.settle.clear();
-      auto start = std::chrono::steady_clock::now();
-      auto records = run_session(plan);
-      double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-      if (!failures(records).empty()) throw Error("the timed point of " + name + " failed: " + failures(records).front());
-      best = run == 0 ? seconds : std::min(best, seconds);
-    }
-    return best;
-  };
-  cost.whole_s = timed(true, "build/benchmark/" + name);
-  cost.short_s = timed(false, "build/benchmark/" + name + "_short");
-  Recipe recipe = load_recipe(name);
-  cost.ramps_short = recipe.steps.size();
-  cost.ramps_settle = recipe.settle.size() * idle_ladder_ps().size();
-  return cost;
+// the same point run by an earlier checkout's own program, recipe and deck templates, in that checkout
+double earlier_point_seconds(const std::string &checkout, const std::string &name) {
+  std::string dir = shell_quote(checkout);
+  std::string prepare = "cd " + dir + " && build/cmake/thrycap netlist " + name + " build/netlist/" + name + ".sp";
+  if (std::system(prepare.c_str()) != 0) throw Error(checkout + " did not prepare the netlist of " + name);
+  double best = 0;
+  for (int run = 0; run < 2; ++run) {
+    std::string command = "cd " + dir + " && build/cmake/thrycap session " + name + " --out build/benchmark/" + name +
+                          " --corner tt_0p70v_25c > /dev/null 2> build/benchmark_" + name + ".err";
+    auto start = std::chrono::steady_clock::now();
+    int status = std::system(command.c_str());
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    std::string failed = read_text(checkout + "/build/benchmark_" + name + ".err");
+    if (status != 0 || failed.find("failed point") != std::string::npos)
+      throw Error("the timed point of " + name + " in " + checkout + " failed: " + failed);
+    best = run == 0 ? seconds : std::min(best, seconds);
+  }
+  return best;
 }
 
 }  // namespace
@@ -147,37 +148,37 @@ std::string run_name(const std::string &target) {
   return "`make " + target + "` at commit " + commit + (changes.empty() ? "" : " with uncommitted source changes");
 }
 
-std::string capacitance_report(const Kit &kit, const std::vector<std::string> &names) {
+std::string capacitance_report(const Kit &kit, const std::vector<std::string> &names, const std::string &earlier) {
   std::ostringstream out;
   out << "# Input capacitance at the kit's corners\n\n";
   out << "Generated by " << run_name("report") << ", from the session records of `make liberty`. "
       << "Values are in fF, measured by charge over swing between the slew thresholds of the kit's header "
-      << "with a " << format_number(input_transition_ps) << " ps input transition. A short state follows events "
-      << "200 ps apart, and a settled one follows an idle before the edge, whose length is given in brackets. "
-      << "The Miller part is the largest switching case less the largest held case, and the Liberty range runs "
-      << "from the smallest to the largest value of every case, history and state.\n\n";
+      << "with a " << format_number(input_transition_ps) << " ps input transition, each after its history of "
+      << "events 200 ps apart. The Miller part is the largest switching case less the largest held case, and the "
+      << "Liberty range runs from the smallest to the largest value of every case and history. The settled state "
+      << "after an idle is checked against that range in the sweep reports (`reports/sweep/`).\n\n";
 
   for (const auto &name : names) cell_section(out, kit, name);
 
   // cost of a point, measured here because the budget is stated for one
-  const std::string timed = "DFFHQNx1";
-  if (std::find(names.begin(), names.end(), timed) != names.end()) {
-    PointCost cost = point_cost(kit, timed);
-    out << "## Cost of a point\n\n";
-    out << "One " << timed << " point at tt_0p70v_25c with every case, history and state took "
-        << fixed(cost.whole_s, 1) << " s of wall time on one core (the faster of two runs), against a goal of 10 s";
-    out << (cost.whole_s <= 10 ? ", which it meets. " : ", which it misses. ");
-    double per_ramp = cost.short_s / cost.ramps_short;
-    double settle_s = cost.whole_s - cost.short_s;
-    double idle_s = std::max(0.0, settle_s - per_ramp * cost.ramps_settle);
-    out << "The short section alone (" << cost.ramps_short << " ramps) took " << fixed(cost.short_s, 1)
-        << " s, about " << fixed(per_ramp, 2) << " s a ramp. The settled section, replayed once for each idle of "
-        << "1 ns, 100 ns and 10 us (" << cost.ramps_settle << " ramps), took the other " << fixed(settle_s, 1)
-        << " s, of which its ramps at the same rate account for " << fixed(settle_s - idle_s, 1) << " s and the idles for "
-        << fixed(idle_s, 1) << " s. The largest step is " << format_number(first_options().max_step_ps / 1e3)
-        << " ns, so an idle at rest is cheap, and the idles cost their time where the floating nodes still drift "
-        << "and the step control follows them.\n\n";
+  out << "## Cost of a point\n\n";
+  out << "Wall time of one point at tt_0p70v_25c with every case and history, on one core, the faster of two "
+      << "runs. The budget is 5 s for DFFHQNx1.";
+  std::string commit;
+  if (!earlier.empty()) {
+    commit = command_output("git -C " + shell_quote(earlier) + " rev-parse --short=12 HEAD 2>/dev/null");
+    if (commit.empty()) throw Error(earlier + " is not a git checkout");
+    out << " The earlier column is the same point run in the same way by the program, recipes and deck templates "
+        << "of commit " << commit << ", built in a checkout of its own.";
   }
+  out << "\n\n| cell | ramps |" << (earlier.empty() ? "" : " earlier (s) |") << " seconds |\n|---|---:|"
+      << (earlier.empty() ? "" : "---:|") << "---:|\n";
+  for (const auto &name : names) {
+    out << "| " << name << " | " << load_recipe(name).steps.size() << " |";
+    if (!earlier.empty()) out << " " << fixed(earlier_point_seconds(earlier, name), 1) << " |";
+    out << " " << fixed(point_seconds(kit, name), 1) << " |\n";
+  }
+  out << "\n";
 
   auto comparisons = kit_comparisons(kit, names);
   out << "## Against the kit's Liberty\n\n";

@@ -14,7 +14,8 @@ namespace thrycap {
 std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::vector<std::string> &names);
 std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::map<std::string, std::vector<Record>> &records);
 
-std::string capacitance_report(const Kit &kit, const std::vector<std::string> &names);
+// with an earlier checkout, its own program's cost of the same point beside this one's
+std::string capacitance_report(const Kit &kit, const std::vector<std::string> &names, const std::string &earlier = "");
 
 // prints kit_median_error_pct; fails on any failed point
 int run_check(const Kit &kit, const std::vector<std::string> &names, std::ostream &out, std::ostream &err);

@@ -26,11 +26,6 @@ std::string template_text(const std::string &dir, const std::string &file) {
 
 }  // namespace
 
-const std::vector<double> &idle_ladder_ps() {
-  static const std::vector<double> ladder = {1e3, 1e5, 1e7};
-  return ladder;
-}
-
 std::string OptionSet::options() const {
   return std::string(klu ? "klu " : "") + "method=" + method + " reltol=" + format_number(reltol) +
          " chgtol=" + format_number(chgtol);
@@ -74,8 +69,10 @@ Ramp ramp_of(const Thresholds &thresholds, Edge edge, double transition_ps) {
 }  // namespace
 
 Timeline make_timeline(const Recipe &recipe, const Thresholds &thresholds, double transition_ps,
-                       int ramp_segments) {
+                       int ramp_segments, double idle_ps) {
   if (ramp_segments < 1) throw Error("a ramp needs at least one segment");
+  if (!(idle_ps >= 0) || !std::isfinite(idle_ps)) throw Error("idle of " + format_number(idle_ps) + " ps is not a time");
+  if (idle_ps > 0 && recipe.settle.empty()) throw Error(recipe.name + ": an idle needs a settle section");
   if (!(transition_ps > 0) || !std::isfinite(transition_ps))
     throw Error("input transition " + format_number(transition_ps) + " ps is not a positive time");
   Timeline timeline;
@@ -87,10 +84,7 @@ Timeline make_timeline(const Recipe &recipe, const Thresholds &thresholds, doubl
 
   int measured = 0;
   double cursor = timeline.first_step_ps;
-  auto play = [&](const std::vector<Step> &steps, State state, int rung) {
-    auto edges = step_edges(recipe.inputs, steps);
-    size_t idle_step = 0;
-    double idle_start = 0;
+  auto play = [&](const std::vector<Step> &steps, bool measured_section, State state) {
     for (size_t k = 0; k < steps.size(); ++k) {
       const Step &step = steps[k];
       double from_level = level.at(step.pin);
@@ -100,14 +94,10 @@ Timeline make_timeline(const Recipe &recipe, const Thresholds &thresholds, doubl
       if (ramp.ramp >= recipe.period_ps / 2)
         throw Error(recipe.name + ": a ramp of " + format_number(ramp.ramp) + " ps does not settle within the step");
 
-      if (step.idle) {
-        idle_step = k;
-        idle_start = cursor;
-        cursor += idle_ladder_ps().at(rung);
-      }
+      if (step.idle && state == State::settled) cursor += idle_ps;
       double start = cursor;
 
-      if (step.kase) {
+      if (step.kase && measured_section) {
         Measure measure;
         measure.index = ++measured;
         measure.pin = step.pin;
@@ -115,7 +105,7 @@ Timeline make_timeline(const Recipe &recipe, const Thresholds &thresholds, doubl
         measure.kase = *step.kase;
         measure.history = step.history;
         measure.state = state;
-        measure.rung = rung;
+        if (state == State::settled) measure.idle_ps = idle_ps;
         measure.moves = step.moves;
         measure.floating_levels = step.levels;
         measure.facing = recipe.facing_node(step.pin, edge);
@@ -133,16 +123,6 @@ Timeline make_timeline(const Recipe &recipe, const Thresholds &thresholds, doubl
         measure.after_ps = start + recipe.period_ps - 1;
         measure.levels["vdd"] = 1;
         for (const auto &[pin, value] : level) measure.levels[lower(pin)] = value;
-
-        // the idle before this case is watched on its stage's floating nodes, or on its facing node where
-        // the stage conducts through the idle and none floats
-        if (state == State::settled) {
-          const Step &idle = steps[idle_step];
-          if (idle.kase != Case::switching) measure.idle_nodes = recipe.floating_nodes(idle.pin, edges[idle_step]);
-          if (measure.idle_nodes.empty()) measure.idle_nodes = {recipe.facing_node(idle.pin, edges[idle_step])};
-          measure.idle_middle_ps = idle_start + idle_ladder_ps().at(rung) / 2;
-          measure.idle_end_ps = idle_start + idle_ladder_ps().at(rung) - 1;
-        }
         for (const auto &[node, value] : measure.floating_levels) measure.rails[node] = recipe.rails.at(node);
         timeline.measures.push_back(measure);
       }
@@ -156,10 +136,11 @@ Timeline make_timeline(const Recipe &recipe, const Thresholds &thresholds, doubl
     }
   };
 
-  play(recipe.steps, State::short_spacing, 0);
-  if (!recipe.settle.empty()) {
-    timeline.rungs = static_cast<int>(idle_ladder_ps().size());
-    for (int rung = 0; rung < timeline.rungs; ++rung) play(recipe.settle, State::settled, rung);
+  if (idle_ps == 0) {
+    play(recipe.steps, true, State::short_spacing);
+  } else {
+    play(recipe.steps, false, State::short_spacing);
+    play(recipe.settle, true, State::settled);
   }
   timeline.stop_ps = cursor;
   return timeline;
@@ -199,17 +180,12 @@ std::string point_label(const Point &point) {
 
 MeasureNames names_of(const Measure &measure) {
   std::string suffix = std::to_string(measure.index);
-  MeasureNames names{"charge" + suffix, "before" + suffix, "after" + suffix, {}, {}, {}};
+  MeasureNames names{"charge" + suffix, "before" + suffix, "after" + suffix, {}, {}};
   int k = 0;
   for (const auto &entry : measure.levels) names.levels[entry.first] = "level" + suffix + "_" + std::to_string(k++);
   k = 0;
   for (const auto &entry : measure.floating_levels)
     names.floating[entry.first] = "float" + suffix + "_" + std::to_string(k++);
-  k = 0;
-  for (const auto &node : measure.idle_nodes) {
-    names.idle[node] = {"middle" + suffix + "_" + std::to_string(k), "end" + suffix + "_" + std::to_string(k)};
-    ++k;
-  }
   return names;
 }
 
@@ -227,10 +203,6 @@ std::string point_block(const std::string &template_dir, const Timeline &timelin
     measures << "meas tran " << names.after << " find " << node << " at=" << ps(measure.after_ps) << "\n";
     for (const auto &[net, name] : names.floating)
       measures << "meas tran " << name << " find v(xdut." << lower(net) << ") at=" << ps(measure.before_ps) << "\n";
-    for (const auto &[net, pair] : names.idle) {
-      measures << "meas tran " << pair.first << " find v(xdut." << lower(net) << ") at=" << ps(measure.idle_middle_ps) << "\n";
-      measures << "meas tran " << pair.second << " find v(xdut." << lower(net) << ") at=" << ps(measure.idle_end_ps) << "\n";
-    }
   }
 
   std::string setup;

@@ -25,13 +25,6 @@ struct OptionSet {
   std::string options() const;
 };
 
-// idles of the settled section, one replay of the section each; a case has settled at the first
-// length where its floating nodes move less than settle_move over the idle's last half, or where
-// its value agrees with that of the next length within settle_share
-const std::vector<double> &idle_ladder_ps();
-constexpr double settle_move = 1e-3;  // V
-constexpr double settle_share = 0.0025;
-
 OptionSet first_options();
 OptionSet retry_options();
 
@@ -43,12 +36,10 @@ struct Measure {
   Case kase = Case::switching;
   std::string history;
   State state = State::short_spacing;
-  int rung = 0;                          // settled: the idle length of the replay, as an index of the ladder
+  double idle_ps = 0;                    // settled: the idle before the edge
   std::optional<Edge> moves;             // switching: the way the facing node must go
   std::map<std::string, Level> floating_levels;  // held or single: node -> level just before the ramp
   std::map<std::string, std::string> rails;      // node -> vss or vdd, for the nodes above and below
-  std::vector<std::string> idle_nodes;   // settled: nodes that must be still over the idle's last half
-  double idle_middle_ps = 0, idle_end_ps = 0;
   std::string facing;
   double start_ps = 0;           // ramp begins
   double from_ps = 0, to_ps = 0;  // threshold crossings, in time order
@@ -59,7 +50,6 @@ struct Measure {
 };
 
 struct Timeline {
-  int rungs = 0;  // replays of the settled section
   double supply_ramp_ps = 50;
   double first_step_ps = 200;
   double stop_ps = 0;
@@ -67,8 +57,10 @@ struct Timeline {
   std::vector<Measure> measures;
 };
 
+// the short section, measured; with an idle, the short section unmeasured, to set the cell's state, and then
+// the settle section with that idle before each of its steps marked idle, measured as settled
 Timeline make_timeline(const Recipe &recipe, const Thresholds &thresholds, double transition_ps,
-                       int ramp_segments);
+                       int ramp_segments, double idle_ps = 0);
 
 struct CircuitDeck {
   std::string corner;  // label in the title line
@@ -84,7 +76,6 @@ struct MeasureNames {
   std::string charge, before, after;
   std::map<std::string, std::string> levels;    // net -> name
   std::map<std::string, std::string> floating;  // floating node -> name, before the ramp
-  std::map<std::string, std::pair<std::string, std::string>> idle;  // node -> names at the idle's middle and end
 };
 MeasureNames names_of(const Measure &measure);
 

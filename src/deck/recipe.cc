@@ -234,16 +234,22 @@ const std::string &Recipe::facing_node(const std::string &pin, Edge edge) const 
   return edge_entry->second;
 }
 
-std::vector<MeasuredCase> Recipe::measured_cases() const {
+namespace {
+
+std::vector<MeasuredCase> cases_of(const std::vector<std::string> &inputs, const std::vector<Step> &section,
+                                   State state) {
   std::vector<MeasuredCase> cases;
-  for (State state : {State::short_spacing, State::settled}) {
-    const auto &section = state == State::short_spacing ? steps : settle;
-    auto edges = step_edges(inputs, section);
-    for (size_t k = 0; k < section.size(); ++k)
-      if (section[k].kase) cases.push_back({section[k].pin, edges[k], *section[k].kase, section[k].history, state});
-  }
+  auto edges = step_edges(inputs, section);
+  for (size_t k = 0; k < section.size(); ++k)
+    if (section[k].kase) cases.push_back({section[k].pin, edges[k], *section[k].kase, section[k].history, state});
   return cases;
 }
+
+}  // namespace
+
+std::vector<MeasuredCase> Recipe::measured_cases() const { return cases_of(inputs, steps, State::short_spacing); }
+
+std::vector<MeasuredCase> Recipe::settled_cases() const { return cases_of(inputs, settle, State::settled); }
 
 Recipe read_recipe(const std::string &path) {
   toml::table table;
@@ -264,6 +270,11 @@ Recipe read_recipe(const std::string &path) {
   auto period = root["period_ps"].value<double>();
   if (!period || *period <= 0) throw Error(path + ": period_ps is missing or not positive");
   recipe.period_ps = *period;
+  if (root["idle_step_ns"]) {
+    auto step = root["idle_step_ns"].value<double>();
+    if (!step || !(*step > 0)) throw Error(path + ": idle_step_ns is not a positive number");
+    recipe.idle_step_ps = *step * 1e3;
+  }
 
   // a test circuit of the method has no Liberty view
   if (root["liberty"]) {

@@ -76,12 +76,14 @@ struct Recipe {
   std::vector<SingleEdge> single;
   std::vector<Unreachable> unreachable;
   std::vector<Step> steps;   // short section
-  std::vector<Step> settle;  // settled section, replayed once for each idle length
+  std::vector<Step> settle;  // settled cases, each after an idle, measured by the sweep alone
+  double idle_step_ps = 0;   // largest step of the sweep's idles, 0 where the recipe gives none
 
   bool is_single(const std::string &pin, Edge edge) const;
   const std::string &facing_node(const std::string &pin, Edge edge) const;
   const std::vector<std::string> &floating_nodes(const std::string &pin, Edge edge) const;
-  std::vector<MeasuredCase> measured_cases() const;  // short section first, in the order of the steps
+  std::vector<MeasuredCase> measured_cases() const;  // the cases of a point: the short section, in order
+  std::vector<MeasuredCase> settled_cases() const;   // the settle section, in order
 };
 
 Recipe read_recipe(const std::string &path);

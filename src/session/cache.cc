@@ -16,7 +16,7 @@ namespace thrycap {
 namespace {
 
 // raise it when the code turns the same ngspice output into other records, so that older entries miss
-constexpr int entry_format = 1;
+constexpr int entry_format = 2;
 
 std::string exact(double value) { return format_number(value, 17); }
 
@@ -127,12 +127,10 @@ std::string evaluation_text(const SessionPlan &plan, const Timeline &timeline) {
   for (const auto &measure : timeline.measures) {
     text << measure.index << " | " << measure.pin << " | " << to_string(measure.edge) << " | "
          << to_string(measure.kase) << " | " << measure.history << " | " << to_string(measure.state) << " | "
-         << measure.rung << " | " << (measure.moves ? to_string(*measure.moves) : "-") << " | " << measure.facing
+         << exact(measure.idle_ps) << " | " << (measure.moves ? to_string(*measure.moves) : "-") << " | " << measure.facing
          << " | " << exact(measure.swing_share) << " |";
     for (const auto &[node, level] : measure.floating_levels)
       text << " " << node << "=" << to_string(level) << "@" << measure.rails.at(node);
-    text << " |";
-    for (const auto &node : measure.idle_nodes) text << " " << node;
     text << " |";
     for (const auto &[net, share] : measure.levels) text << " " << net << "=" << exact(share);
     text << "\n";
@@ -178,7 +176,7 @@ PointKey make_key(const SessionPlan &plan, const Timeline &timeline, const Point
 }
 
 Timeline first_timeline(const SessionPlan &plan) {
-  return make_timeline(plan.recipe, plan.thresholds, plan.transition_ps, plan.first.ramp_segments);
+  return make_timeline(plan.recipe, plan.thresholds, plan.transition_ps, plan.first.ramp_segments, plan.idle_ps);
 }
 
 bool same_point(const Point &a, const Point &b) {
@@ -239,15 +237,16 @@ std::string ngspice_version(const std::string &dir) {
 
 std::vector<Record> read_cache_entry(const std::string &path, const SessionPlan &plan, const Point &point) {
   std::vector<Record> records = records_from_json(read_text(path), path);
-  auto cases = plan.recipe.measured_cases();
+  const auto cases = first_timeline(plan).measures;
   if (records.size() != cases.size())
     throw Error(path + ": " + std::to_string(records.size()) + " records where " + plan.recipe.name + " measures " +
                 std::to_string(cases.size()) + " cases at a point");
   for (size_t k = 0; k < records.size(); ++k) {
     const Record &record = records[k];
-    const MeasuredCase &kase = cases[k];
+    const Measure &kase = cases[k];
     if (record.cell != plan.recipe.name || record.pin != kase.pin || record.edge != kase.edge ||
-        record.kase != kase.kase || record.history != kase.history || record.state != kase.state)
+        record.kase != kase.kase || record.history != kase.history || record.state != kase.state ||
+        record.idle_ps != kase.idle_ps)
       throw Error(path + ": record " + std::to_string(k + 1) + " is " + describe(record) + ", not " + plan.recipe.name +
                   " " + kase.pin + " " + to_string(kase.edge) + " " + to_string(kase.kase) + " (" + kase.history +
                   ", " + to_string(kase.state) + ")");

@@ -42,6 +42,7 @@ std::map<int, PointOutput> parse_output(const std::string &text) {
   static const std::regex begin(R"(^thrycap point (\d+)\s*(.*?)\s*$)");
   static const std::regex end(R"(^thrycap end (\d+)\s*$)");
   static const std::regex value(R"(^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+))");
+  static const std::regex usage(R"(^Transient (iterations|timepoints) = (\d+)\s*$)");
 
   std::map<int, PointOutput> points;
   std::istringstream in(text);
@@ -60,6 +61,10 @@ std::map<int, PointOutput> parse_output(const std::string &text) {
       continue;
     }
     if (current < 0) continue;
+    if (std::regex_match(line, match, usage)) {
+      (match[1] == "iterations" ? points[current].iterations : points[current].timepoints) = std::stol(match[2]);
+      continue;
+    }
     if (std::regex_search(line, match, value)) {
       char *stop = nullptr;
       std::string number = match[2];
@@ -90,17 +95,9 @@ Level classify(double volts, const std::string &rail, double vdd, bool &between)
 
 namespace {
 
-// one measure's record and what the settled ladder needs of it
-struct Evaluated {
+Record evaluate_measure(const SessionPlan &plan, const Measure &measure, const Point &point,
+                        const PointOutput &output, const std::string &ngspice_words) {
   Record record;
-  double idle_move = 0;  // V, largest move of the idle nodes over the idle's last half
-  std::string idle_node;
-};
-
-Evaluated evaluate_measure(const SessionPlan &plan, const Measure &measure, const Point &point,
-                           const PointOutput &output, const std::string &ngspice_words) {
-  Evaluated evaluated;
-  Record &record = evaluated.record;
   record.cell = plan.recipe.name;
   record.pin = measure.pin;
   record.edge = measure.edge;
@@ -110,7 +107,7 @@ Evaluated evaluate_measure(const SessionPlan &plan, const Measure &measure, cons
   record.point = point;
   record.transients = 1;
   record.thresholds = plan.thresholds;
-  if (measure.state == State::settled) record.idle_ps = idle_ladder_ps().at(measure.rung);
+  record.idle_ps = measure.idle_ps;
 
   MeasureNames names = names_of(measure);
   auto value = [&](const std::string &name, double &into) {
@@ -161,19 +158,6 @@ Evaluated evaluate_measure(const SessionPlan &plan, const Measure &measure, cons
     record.floating[node] = volts;
   }
 
-  // idle nodes over the idle's last half
-  for (const auto &[node, pair] : names.idle) {
-    double middle = 0, end = 0;
-    if (!value(pair.first, middle) || !value(pair.second, end)) {
-      problems.push_back("idle node " + node + " was not measured");
-      continue;
-    }
-    if (std::fabs(end - middle) >= evaluated.idle_move) {
-      evaluated.idle_move = std::fabs(end - middle);
-      evaluated.idle_node = node;
-    }
-  }
-
   // charge over swing
   double charge = 0;
   if (!value(names.charge, charge)) {
@@ -189,29 +173,6 @@ Evaluated evaluate_measure(const SessionPlan &plan, const Measure &measure, cons
     record.message = first_lines(problems, problems.size());
     if (!ngspice_words.empty()) record.message += "; ngspice: " + ngspice_words;
   }
-  return evaluated;
-}
-
-// the first idle of the ladder after which the case had come to rest
-Record settled_record(const std::vector<Evaluated> &rungs) {
-  for (const auto &rung : rungs)
-    if (!rung.record.ok) return rung.record;
-  for (size_t k = 0; k < rungs.size(); ++k) {
-    if (rungs[k].idle_move < settle_move) return rungs[k].record;
-    if (k + 1 < rungs.size() &&
-        std::fabs(rungs[k].record.value_ff - rungs[k + 1].record.value_ff) <= settle_share * rungs[k + 1].record.value_ff)
-      return rungs[k + 1].record;
-  }
-
-  const Evaluated &last = rungs.back();
-  Record record = last.record;
-  record.ok = false;
-  record.value_ff = 0;
-  record.message = "did not settle within idles of " + format_number(idle_ladder_ps().front() / 1e3) + " ns to " +
-                   format_number(idle_ladder_ps().back() / 1e3) + " ns: " + last.idle_node + " moved " +
-                   format_number(last.idle_move * 1e3, 3) + " mV over the last half of the longest idle, and its value " +
-                   "changed by " + format_number(100 * std::fabs(rungs.front().record.value_ff / last.record.value_ff - 1), 3) +
-                   " % from the shortest";
   return record;
 }
 
@@ -221,25 +182,8 @@ std::vector<Record> evaluate_point(const SessionPlan &plan, const Timeline &time
                                    const PointOutput &output, const std::vector<std::string> &global_messages) {
   std::vector<Record> records;
   std::string ngspice_words = first_lines(output.messages.empty() ? global_messages : output.messages, 3);
-
-  // a settled case appears once in every replay of the settled section, in the same order
-  std::vector<std::vector<Evaluated>> settled;
-  std::map<std::tuple<std::string, Edge, Case, std::string>, size_t> slot;
-  for (const auto &measure : timeline.measures) {
-    Evaluated evaluated = evaluate_measure(plan, measure, point, output, ngspice_words);
-    if (measure.state == State::short_spacing) {
-      records.push_back(evaluated.record);
-      continue;
-    }
-    auto key = std::make_tuple(measure.pin, measure.edge, measure.kase, measure.history);
-    auto found = slot.find(key);
-    if (found == slot.end()) {
-      found = slot.insert({key, settled.size()}).first;
-      settled.emplace_back();
-    }
-    settled[found->second].push_back(evaluated);
-  }
-  for (const auto &rungs : settled) records.push_back(settled_record(rungs));
+  for (const auto &measure : timeline.measures)
+    records.push_back(evaluate_measure(plan, measure, point, output, ngspice_words));
   return records;
 }
 
@@ -281,8 +225,9 @@ namespace {
 
 // one deck for the given points: a circuit per process loaded once with source, or one circuit a point
 std::vector<std::vector<Record>> run_pass(const SessionPlan &plan, const OptionSet &options,
-                                          const std::vector<size_t> &which) {
-  Timeline timeline = make_timeline(plan.recipe, plan.thresholds, plan.transition_ps, options.ramp_segments);
+                                          const std::vector<size_t> &which, SessionTally &tally) {
+  Timeline timeline =
+      make_timeline(plan.recipe, plan.thresholds, plan.transition_ps, options.ramp_segments, plan.idle_ps);
   std::ostringstream body;
   std::map<int, size_t> index_of;
   int index = 0;
@@ -342,8 +287,11 @@ std::vector<std::vector<Record>> run_pass(const SessionPlan &plan, const OptionS
   check_point_labels(outputs, written, plan.run_dir + "/" + deck);
 
   std::vector<std::vector<Record>> results(plan.points.size());
-  for (const auto &[number, k] : index_of)
+  for (const auto &[number, k] : index_of) {
     results[k] = evaluate_point(plan, timeline, plan.points[k], outputs[number], global);
+    tally.iterations += std::max(0L, outputs[number].iterations);
+    tally.timepoints += std::max(0L, outputs[number].timepoints);
+  }
   return results;
 }
 
@@ -376,10 +324,10 @@ std::vector<Record> run_session(const SessionPlan &plan, SessionTally *tally) {
     else
       missed.push_back(k);
   }
-  if (tally) *tally = {plan.points.size(), plan.points.size() - missed.size()};
+  SessionTally counted{plan.points.size(), plan.points.size() - missed.size()};
 
   if (!missed.empty()) {
-    auto ran = run_pass(plan, plan.first, missed);
+    auto ran = run_pass(plan, plan.first, missed, counted);
     for (size_t k : missed) results[k] = ran[k];
   }
 
@@ -388,7 +336,7 @@ std::vector<Record> run_session(const SessionPlan &plan, SessionTally *tally) {
     if (!point_ok(results[k])) failed.push_back(k);
 
   if (!failed.empty()) {
-    auto retried = run_pass(plan, plan.retry, failed);
+    auto retried = run_pass(plan, plan.retry, failed, counted);
     for (size_t k : failed) {
       std::string first_message;
       for (const auto &record : results[k])
@@ -408,6 +356,8 @@ std::vector<Record> run_session(const SessionPlan &plan, SessionTally *tally) {
           }
     }
   }
+
+  if (tally) *tally = counted;
 
   // a failed point is not stored, so that it runs again
   if (!entries.empty())

@@ -20,6 +20,7 @@ struct SessionPlan {
   std::map<std::string, std::string> models;  // process -> model file
   std::string header;  // a deck header with model, .temp and vdd; used instead of models when set
   std::vector<Point> points;
+  double idle_ps = 0;  // 0: a point of short histories; otherwise the settled cases after this idle
   bool alone = false;  // every point in a deck of its own, with .temp and .param vdd
   std::string run_dir;
   std::string cache_dir;  // records of each point by the digest of its deck run alone; empty for none
@@ -32,6 +33,8 @@ struct SessionPlan {
 struct SessionTally {
   size_t points = 0;
   size_t cached = 0;
+  long iterations = 0;  // Newton iterations of the transients that ran, retries included
+  long timepoints = 0;
 };
 
 // every point of the plan, retried once with the second option set where it fails;
@@ -47,6 +50,7 @@ struct PointOutput {
   std::map<std::string, double> values;
   std::vector<std::string> messages;
   bool ended = false;
+  long iterations = -1, timepoints = -1;  // as ngspice's rusage gives them
 };
 std::map<int, PointOutput> parse_output(const std::string &text);
 

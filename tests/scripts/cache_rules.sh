@@ -8,7 +8,7 @@ ngspice=$(command -v ngspice) || { echo "FAIL: ngspice is not installed"; exit 1
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 
-cp -r "$root/Makefile" "$root/CMakeLists.txt" "$root/cells" "$root/decks" "$root/src" "$scratch"
+cp -r "$root/Makefile" "$root/CMakeLists.txt" "$root/cells" "$root/decks" "$root/src" "$root/reports" "$scratch"
 mkdir -p "$scratch/tests" "$scratch/build/cmake" "$scratch/bin"
 cp "$root/tests/CMakeLists.txt" "$scratch/tests"
 cp "$program" "$scratch/build/cmake/thrycap"
@@ -39,21 +39,21 @@ expect() {
 }
 
 liberty
-expect "ngspice decks of the first run" 2 "$(transients)"
-expect "points stored by the first run" 2 "$(ls build/cache | wc -l)"
+expect "ngspice decks of the first run" 1 "$(transients)"
+expect "points stored by the first run" 1 "$(ls build/cache | wc -l)"
 cp build/runs/DHLx1/records.json first_records.json
 
 sleep 1
 liberty
 expect "ngspice starts with nothing changed" "" "$(cat ngspice.log 2>/dev/null)"
 
-# a rebuilt program that writes the same decks: Make runs both sessions, and neither simulates
+# a rebuilt program that writes the same decks: Make runs the session again, and it does not simulate
 sleep 1
 touch build/cmake/thrycap
 liberty
 expect "ngspice decks after the rebuild" 0 "$(transients)"
 expect "session rerun after the rebuild" yes "$([ build/runs/DHLx1/records.json -nt first_records.json ] && echo yes)"
-expect "points from the cache" 2 "$(grep -c '1 of 1 points from build/cache' make.log)"
+expect "points from the cache" 1 "$(grep -c '1 of 1 points from build/cache' make.log)"
 cmp -s first_records.json build/runs/DHLx1/records.json || { echo "FAIL: the stored records differ"; failures=$((failures + 1)); }
 grep -q 'cell (DHLx1_ASAP7_75t_R)' build/liberty/thrycap_tt_0p70v_25c.lib \
   || { echo "FAIL: the library lacks DHLx1"; failures=$((failures + 1)); }

@@ -18,8 +18,6 @@ program=build/cmake/thrycap
 $program netlist DHLx1 build/netlist/DHLx1.sp || exit 1
 $program session DHLx1 --out build/runs/DHLx1 --corner tt_0p70v_25c --point ss:0.55:-40 > session.log 2>&1 \
   || { echo "FAIL: the session ended with an error:"; cat session.log; exit 1; }
-mkdir -p build/sweep/DHLx1
-echo '[]' > build/sweep/DHLx1/records.json
 
 $program check DHLx1 > check.out 2> check.err
 status=$?

@@ -7,7 +7,7 @@ trap 'rm -rf "$scratch"' EXIT
 failures=0
 
 cp -r "$root/Makefile" "$root/CMakeLists.txt" "$root/cells" "$root/decks" "$root/src" "$scratch"
-mkdir -p "$scratch/tests" "$scratch/kit" "$scratch/build/cmake"
+mkdir -p "$scratch/tests" "$scratch/kit" "$scratch/build/cmake" "$scratch/reports/sweep"
 cp "$root/tests/CMakeLists.txt" "$scratch/tests"
 touch "$scratch/tests/unit_example.cc"
 for file in netlist.sp model.pm header.lib cells.lef; do echo "$file" > "$scratch/kit/$file"; done
@@ -22,7 +22,9 @@ case \$1 in
        echo "KIT_SESSION := $scratch/kit/model.pm $scratch/kit/header.lib"
        echo "KIT_LIBERTY := $scratch/kit/header.lib $scratch/kit/cells.lef" ;;
   netlist) mkdir -p "\$(dirname "\$3")"; echo netlist > "\$3" ;;
-  session|sweep|train) echo "\$1 \$2" >> "$scratch/sessions.log"
+  sweep-decks) echo "SWEEP_DECKS := walk_a idle_b" ;;
+  idle-steps|sweep-report) echo "\$1 \$2" >> "$scratch/sessions.log"; echo report > "\$3" ;;
+  session|sweep|train|heldout) echo "\$1 \$2" >> "$scratch/sessions.log"
            out=; previous=; for word in "\$@"; do if [ "\$previous" = --out ]; then out=\$word; fi; previous=\$word; done
            mkdir -p "\$out"; echo '[]' > "\$out/records.json"
            if [ "\${STUB_FAIL:-}" = "\$2" ]; then echo failed > "\$out/failed"; else rm -f "\$out/failed"; fi ;;
@@ -32,10 +34,12 @@ esac
 STUB
 chmod +x "$program"
 
-# sessions of one make run, sorted
+# sessions of one make run of the goal (liberty unless given), sorted
 sessions_of() {
+  local goal=liberty
+  if [ "${1:-}" = --goal ]; then goal=$2; shift 2; fi
   rm -f "$scratch/sessions.log"
-  (cd "$scratch" && make -s "$@" liberty > "$scratch/make.log" 2>&1) || { echo "make failed:"; cat "$scratch/make.log"; }
+  (cd "$scratch" && make -s "$@" "$goal" > "$scratch/make.log" 2>&1) || { echo "make failed:"; cat "$scratch/make.log"; }
   sort "$scratch/sessions.log" 2>/dev/null | tr '\n' ' ' | sed 's/ $//'
 }
 
@@ -47,13 +51,14 @@ expect() {
   fi
 }
 
-# every cell of the Makefile, and all of their sessions and sweeps
+# every cell of the Makefile and its session, with its committed sweep report
 cells=$(sed -n 's/^CELLS := //p' "$scratch/Makefile")
 [ -n "$cells" ] || { echo "FAIL: the Makefile names no CELLS"; exit 1; }
+for cell in $cells; do echo report > "$scratch/reports/sweep/$cell.md"; done
 # the Latin hypercube training of each predicted cell, which make liberty runs for the predicted corners
 predicted=$(sed -n 's/^PREDICTED_CELLS := //p' "$scratch/Makefile")
 [ -n "$predicted" ] || { echo "FAIL: the Makefile names no PREDICTED_CELLS"; exit 1; }
-every=$({ for cell in $cells; do echo "session $cell"; echo "sweep $cell"; done
+every=$({ for cell in $cells; do echo "session $cell"; done
           for cell in $predicted; do echo "train $cell"; done; } | sort | tr '\n' ' ' | sed 's/ $//')
 
 sleep 1
@@ -62,19 +67,39 @@ expect "nothing changed" "" "$(sessions_of)"
 
 rm "$scratch/build/runs/DHLx1/records.json"
 expect "records deleted" "session DHLx1" "$(sessions_of)"
-rm "$scratch/build/sweep/DFFHQNx1/records.json"
-expect "sweep deleted" "sweep DFFHQNx1" "$(sessions_of)"
+# a sweep report changed by make sweep remakes the cell's libraries and runs no session
+sleep 1
+echo changed > "$scratch/reports/sweep/DFFHQNx1.md"
+expect "a sweep report changed" "" "$(sessions_of)"
+if [ "$scratch/reports/sweep/DFFHQNx1.md" -nt "$scratch/build/liberty/tt_0p70v_25c/DFFHQNx1.lib" ]; then
+  echo "FAIL: a changed sweep report did not remake the cell's libraries"
+  failures=$((failures + 1))
+fi
 
 touch "$scratch/cells/DFFHQNx1.toml"
-expect "a session with a failed point" "session DFFHQNx1 sweep DFFHQNx1 train DFFHQNx1" "$(sessions_of STUB_FAIL=DFFHQNx1)"
-expect "after a failed point" "session DFFHQNx1 sweep DFFHQNx1 train DFFHQNx1" "$(sessions_of)"
+expect "a session with a failed point" "session DFFHQNx1 train DFFHQNx1" "$(sessions_of STUB_FAIL=DFFHQNx1)"
+expect "after a failed point" "session DFFHQNx1 train DFFHQNx1" "$(sessions_of)"
 expect "after the rerun passed" "" "$(sessions_of)"
 rm "$scratch/build/study/DFFHQNx1/lhs/records.json"
 expect "training deleted" "train DFFHQNx1" "$(sessions_of)"
-if [ ! -e "$scratch/build/liberty/ss_0p55v_125c/DFFHQNx1.lib" ] || [ -e "$scratch/build/liberty/ss_0p55v_125c/DHLx1.lib" ]; then
-  echo "FAIL: a predicted corner does not hold the predicted cells alone"
-  failures=$((failures + 1))
-fi
+for cell in $cells; do
+  listed=no
+  for one in $predicted; do [ "$one" = "$cell" ] && listed=yes; done
+  if { [ $listed = yes ] && [ ! -e "$scratch/build/liberty/ss_0p55v_125c/$cell.lib" ]; } ||
+     { [ $listed = no ] && [ -e "$scratch/build/liberty/ss_0p55v_125c/$cell.lib" ]; }; then
+    echo "FAIL: the predicted corner ss_0p55v_125c does not hold exactly the predicted cells ($cell)"
+    failures=$((failures + 1))
+  fi
+done
+
+# make sweep runs every deck of every cell, the idle trials and the reports, and liberty runs none of them
+sweeps=$({ for cell in $cells; do echo "sweep $cell"; echo "sweep $cell"; echo "idle-steps $cell"
+                                  echo "sweep-report $cell"; done
+           for cell in $cells; do grep -qw "$cell" <<< "$predicted" || echo "train $cell"; done; } |
+         sort | tr '\n' ' ' | sed 's/ $//')
+expect "make sweep" "$sweeps" "$(sessions_of --goal sweep)"
+expect "make sweep again" "" "$(sessions_of --goal sweep)"
+expect "make liberty after make sweep" "" "$(sessions_of)"
 
 sleep 1
 touch "$scratch/tests/unit_example.cc"

@@ -1,0 +1,144 @@
+#include "library.h"
+
+#include <algorithm>
+#include <filesystem>
+
+#include "project.h"
+#include "session/cache.h"
+#include "session/records.h"
+#include "surrogate/study.h"
+#include "surrogate/study_report.h"
+#include "util.h"
+
+namespace thrycap {
+
+std::string sweep_report_path(const std::string &name) { return "reports/sweep/" + name + ".md"; }
+std::string idle_steps_path(const std::string &name) { return "reports/sweep/" + name + "_idle_steps.md"; }
+std::string sweep_deck_path(const std::string &name, const std::string &deck) {
+  return "build/sweep/" + name + "/" + deck + "/records.json";
+}
+
+std::vector<DeckResult> built_decks(const SessionPlan &cell, const std::string &ngspice) {
+  std::vector<DeckResult> decks;
+  for (const auto &deck : sweep_decks()) {
+    SessionPlan one = deck_plan(cell, deck);
+    decks.push_back({deck.id, cache_digest(point_key(one, deck.point, ngspice)), {}});
+  }
+  return decks;
+}
+
+std::vector<Record> deck_records(const Kit &kit, const std::string &name, const SweepDeck &deck) {
+  std::string path = sweep_deck_path(name, deck.id);
+  auto records = read_records(path);
+  auto failed = failures(records);
+  if (!failed.empty()) throw Error(path + ": " + std::to_string(failed.size()) + " failed edge(s), first: " + failed.front());
+
+  SessionPlan plan = deck_plan(cell_plan(kit, name, netlist_path(name), {}, "build/sweep/" + name), deck);
+  auto measures = make_timeline(plan.recipe, plan.thresholds, plan.transition_ps, plan.first.ramp_segments,
+                                plan.idle_ps).measures;
+  if (records.size() != measures.size())
+    throw Error(path + ": " + std::to_string(records.size()) + " records where the deck measures " +
+                std::to_string(measures.size()) + " edges");
+  for (size_t k = 0; k < records.size(); ++k) {
+    const Record &record = records[k];
+    const Measure &measure = measures[k];
+    if (record.cell != name || record.pin != measure.pin || record.edge != measure.edge ||
+        record.kase != measure.kase || record.history != measure.history || record.idle_ps != measure.idle_ps ||
+        record.point.name != deck.point.name)
+      throw Error(path + ": record " + std::to_string(k + 1) + " is " + describe(record) + ", not an edge of deck " +
+                  deck.id);
+    if (record.thresholds != plan.thresholds)
+      throw Error(path + ": " + describe(record) + " was measured at other thresholds than the kit's header gives");
+  }
+  return records;
+}
+
+PointRange range_at(const Kit &kit, const std::string &name, const Point &point) {
+  Recipe recipe = load_recipe(name);
+  Thresholds thresholds = kit_thresholds(kit);
+  auto kit_list = kit_corners();
+  bool measured = std::any_of(kit_list.begin(), kit_list.end(),
+                              [&](const Corner &corner) { return corner.name == point.name; });
+  if (measured)
+    return {written_ranges(cell_records(recipe, read_records(records_path(name)), point.name, thresholds,
+                                        records_path(name))),
+            true};
+  std::string training = study_records_path(name, "lhs");
+  return {written_ranges(cell_records(recipe, predicted_records(read_records(training), point, training), point.name,
+                                      thresholds, training)),
+          false};
+}
+
+std::vector<SweepVerdict> sweep_verdicts(const Kit &kit, const std::string &name, const SweepReport &report,
+                                         bool predicted, bool every_point) {
+  if (report.cell != name) throw Error("the sweep report is of " + report.cell + ", not of " + name);
+
+  // the kit corners that the session ran, which a build of fewer corners narrows
+  auto session = read_records(records_path(name));
+  auto ran = [&](const Point &point) {
+    return std::any_of(session.begin(), session.end(),
+                       [&](const Record &record) { return record.point.name == point.name; });
+  };
+  auto kit_list = kit_corners();
+  auto is_kit = [&](const Point &point) {
+    return std::any_of(kit_list.begin(), kit_list.end(), [&](const Corner &corner) { return corner.name == point.name; });
+  };
+
+  std::vector<SweepVerdict> verdicts;
+  for (const auto &deck : report.decks) {
+    const Point &point = sweep_deck(deck.id).point;
+    bool judged = is_kit(point) ? ran(point) : predicted;
+    if (!judged && !every_point) continue;
+    if (is_kit(point) && !ran(point))
+      throw Error(name + " has no session records at " + point.name + " to judge deck " + deck.id + " against");
+    PointRange range = range_at(kit, name, point);
+    for (const auto &edge : deck.edges) {
+      auto found = range.ranges.find({edge.pin, edge.edge});
+      if (found == range.ranges.end())
+        throw Error(deck.id + ": " + name + " has no written range of " + edge.pin + " " + to_string(edge.edge));
+      SweepVerdict verdict;
+      verdict.deck = deck.id;
+      verdict.pin = edge.pin;
+      verdict.edge = edge.edge;
+      verdict.source = range.measured ? "measured" : predicted ? "model" : "model, not written";
+      verdict.judged = judged;
+      verdict.low = found->second.first;
+      verdict.high = found->second.second;
+      verdict.least = edge.least;
+      verdict.greatest = edge.greatest;
+      verdicts.push_back(verdict);
+    }
+  }
+  return verdicts;
+}
+
+std::vector<std::string> sweep_problems(const Kit &kit, const std::string &name, bool predicted) {
+  std::string path = sweep_report_path(name);
+  SweepReport report = read_sweep_report(read_text(path), path);
+  std::vector<std::string> problems;
+
+  std::string run_dir = "build/sweep/" + name;
+  std::filesystem::create_directories(run_dir);
+  auto built = built_decks(cell_plan(kit, name, netlist_path(name), {}, run_dir), ngspice_version(run_dir));
+  auto differences = digest_differences(report, built);
+  if (!differences.empty())
+    problems.push_back(std::to_string(differences.size()) + " deck(s) of " + path +
+                       " differ from the decks as built, first: " + differences.front());
+
+  std::vector<SweepMiss> misses;
+  for (const auto &deck : report.decks) {
+    std::vector<SweepVerdict> verdicts = sweep_verdicts(kit, name, {report.cell, {deck}}, predicted, false);
+    WrittenRanges ranges;
+    for (const auto &verdict : verdicts) ranges[{verdict.pin, verdict.edge}] = {verdict.low, verdict.high};
+    if (verdicts.empty()) continue;
+    auto found = sweep_misses(name, deck.id, deck.edges, ranges);
+    misses.insert(misses.end(), found.begin(), found.end());
+  }
+  std::sort(misses.begin(), misses.end(), [](const SweepMiss &a, const SweepMiss &b) { return a.ratio > b.ratio; });
+  if (!misses.empty())
+    problems.push_back(path + " holds " + std::to_string(misses.size()) +
+                       " value(s) outside the written range, worst " + misses.front().describe());
+  return problems;
+}
+
+}  // namespace thrycap

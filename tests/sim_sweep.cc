@@ -1,0 +1,121 @@
+#include <gtest/gtest.h>
+
+#include <string>
+#include <tuple>
+#include <vector>
+
+#include "library.h"
+#include "session/cache.h"
+#include "session/sweep.h"
+#include "session/sweep_report.h"
+#include "sim_support.h"
+
+using namespace thrycap;
+using namespace thrycap::testing;
+
+namespace {
+
+const std::vector<std::string> library_cells = {"DFFHQNx1", "DHLx1", "DLLx1"};
+
+SweepReport committed_report(const std::string &name) {
+  std::string path = sweep_report_path(name);
+  return read_sweep_report(read_text(path), path);
+}
+
+// the decks that CI runs again: the walk at each kit corner and every idle deck at tt_0p70v_25c
+std::vector<std::string> sample_decks() {
+  std::vector<std::string> ids;
+  for (const auto &deck : sweep_decks())
+    if (deck.idle_ps == 0 || deck.point.name == "tt_0p70v_25c") ids.push_back(deck.id);
+  return ids;
+}
+
+std::string text_with(const std::string &path, const std::string &from, const std::string &to) {
+  std::string text = read_text(path);
+  auto at = text.find(from);
+  if (at == std::string::npos) throw Error(path + " lacks '" + from + "'");
+  return text.replace(at, from.size(), to);
+}
+
+}  // namespace
+
+class SweepReportDigests : public ::testing::TestWithParam<std::string> {};
+
+// every digest of the committed report recomputed from the recipe, netlist, models, deck templates and ngspice
+TEST_P(SweepReportDigests, EqualTheDecksAsBuilt) {
+  std::string name = GetParam();
+  Kit kit = asap7_kit();
+  std::string dir = run_folder("sweep_digests_" + name);
+  auto plan = cell_session(kit, name, {}, dir);
+  for (const auto &line : digest_differences(committed_report(name), built_decks(plan, ngspice_version(dir))))
+    ADD_FAILURE() << sweep_report_path(name) << ": " << line;
+}
+
+INSTANTIATE_TEST_SUITE_P(Cells, SweepReportDigests, ::testing::ValuesIn(library_cells),
+                         [](const auto &info) { return info.param; });
+
+class SweepReportSample : public ::testing::TestWithParam<std::tuple<std::string, std::string>> {};
+
+// a deck of the sample run afresh, with no cache, against the report's extremes within 0.25 %
+TEST_P(SweepReportSample, RerunAgreesWithTheReport) {
+  auto [name, id] = GetParam();
+  Kit kit = asap7_kit();
+  std::string dir = run_folder("sweep_sample_" + name + "_" + id);
+  auto plan = deck_plan(cell_session(kit, name, {}, dir), sweep_deck(id));
+  auto records = run_session(plan);
+  for (const auto &line : failures(records)) ADD_FAILURE() << line;
+  if (!failures(records).empty()) return;
+
+  SweepReport report = committed_report(name);
+  auto reported = std::find_if(report.decks.begin(), report.decks.end(), [&](const DeckResult &deck) { return deck.id == id; });
+  ASSERT_NE(reported, report.decks.end()) << id << " is not in " << sweep_report_path(name);
+  DeckResult rerun{id, cache_digest(point_key(plan, plan.points[0], ngspice_version(dir))), edge_extremes(records)};
+  for (const auto &line : rerun_differences(*reported, rerun, 0.0025)) ADD_FAILURE() << line;
+}
+
+INSTANTIATE_TEST_SUITE_P(Cells, SweepReportSample,
+                         ::testing::Combine(::testing::ValuesIn(library_cells), ::testing::ValuesIn(sample_decks())),
+                         [](const auto &info) { return std::get<0>(info.param) + "_" + std::get<1>(info.param); });
+
+// one changed line of the recipe, the netlist or a deck template, each in a copy, and another ngspice version
+// line each change the digests of the decks
+TEST(SweepDigests, ChangedInputsChangeTheDigests) {
+  Kit kit = asap7_kit();
+  std::string dir = run_folder("sweep_digest_changes");
+  auto plan = cell_session(kit, "DHLx1", {}, dir);
+  std::string version = ngspice_version(dir);
+  SweepReport base{"DHLx1", built_decks(plan, version)};
+  ASSERT_TRUE(digest_differences(base, built_decks(plan, version)).empty());
+
+  auto changed = [&](const SessionPlan &other, const std::string &line) {
+    auto differences = digest_differences(base, built_decks(other, line));
+    EXPECT_FALSE(differences.empty());
+    return differences.size();
+  };
+
+  SessionPlan recipe = plan;
+  write_text(dir + "/DHLx1.toml", text_with(recipe_path("DHLx1"), "history = \"settled, closed on D low\"",
+                                            "history = \"settled, closed on D low, once more\""));
+  recipe.recipe = read_recipe(dir + "/DHLx1.toml");
+  EXPECT_EQ(changed(recipe, version), 30u) << "a settled history changes every idle deck and no walk";
+
+  SessionPlan netlist = plan;
+  std::string text = read_text(plan.netlist);
+  auto at = text.find("\nc");
+  ASSERT_NE(at, std::string::npos);
+  auto end = text.find('\n', at + 1);
+  std::string line = text.substr(at + 1, end - at - 1);
+  write_text(dir + "/changed.sp", text.replace(at + 1, line.size(), line.substr(0, line.rfind(' ')) + " 1e-18"));
+  netlist.netlist = dir + "/changed.sp";
+  EXPECT_EQ(changed(netlist, version), sweep_decks().size());
+
+  SessionPlan templates = plan;
+  std::filesystem::create_directories(dir + "/decks");
+  for (const auto &file : {"circuit.sp", "point.sp", "session.sp"})
+    std::filesystem::copy_file(std::string("decks/") + file, dir + "/decks/" + file);
+  write_text(dir + "/decks/point.sp", text_with("decks/point.sp", "rusage traniter tranpoints", "rusage traniter"));
+  templates.template_dir = dir + "/decks";
+  EXPECT_EQ(changed(templates, version), sweep_decks().size());
+
+  EXPECT_EQ(changed(plan, version + " (another build)"), sweep_decks().size());
+}
