@@ -103,8 +103,7 @@ sweep: $(foreach cell,$(CELLS),reports/sweep/$(cell).md)
 # the trials that choose each recipe's idle_step_ns, committed beside the sweep reports; their decks do not
 # change with the step, so only a change of the cell's netlist or stimulus calls for them again
 idle-steps: $(foreach cell,$(CELLS),idle-steps-$(cell))
-idle-steps-%: build/netlist/%.sp $(PROGRAM)
-	$(PROGRAM) idle-steps $* reports/sweep/$*_idle_steps.md
+$(foreach cell,$(CELLS),$(eval idle-steps-$(cell): build/netlist/$(cell).sp $(PROGRAM) ; $(PROGRAM) idle-steps $(cell) reports/sweep/$(cell)_idle_steps.md))
 
 # the surrogate study: each plan's training session and the held-out points; a set with a failed point runs again
 STUDY_CELLS ?= $(CELLS)
