@@ -14,10 +14,24 @@ BUILD_CELLS ?= $(CELLS)
 # budget) and written at the predicted corners
 PREDICTED_CELLS := DFFHQNx1
 # the corners that the kit lacks, predicted from the models; a fault build may leave them out
-PREDICTED_CORNERS ?= ss_0p55v_125c ss_0p60v_m40c tt_0p60v_85c tt_0p80v_25c ff_0p85v_m40c ff_0p85v_125c
+MODEL_CORNERS := ss_0p55v_125c ss_0p60v_m40c tt_0p60v_85c tt_0p80v_25c ff_0p85v_m40c ff_0p85v_125c
+PREDICTED_CORNERS ?= $(MODEL_CORNERS)
 SAMPLE_CORNER := tt_0p70v_25c
 PREDICTED_SAMPLE_CORNER := tt_0p80v_25c
 JOBS ?= $(shell nproc)
+
+# a corner that has no rules here is refused by name before anything runs
+ifneq ($(filter-out $(KIT_CORNERS),$(CORNERS)),)
+$(error CORNERS names $(filter-out $(KIT_CORNERS),$(CORNERS)), which is not a corner of the kit ($(KIT_CORNERS)))
+endif
+ifneq ($(filter-out $(MODEL_CORNERS),$(PREDICTED_CORNERS)),)
+$(error PREDICTED_CORNERS names $(filter-out $(MODEL_CORNERS),$(PREDICTED_CORNERS)), which is not a predicted corner ($(MODEL_CORNERS)))
+endif
+
+# the output of a command (1), written to a file of this run's own beside the target and moved into place whole,
+# so that a killed run leaves no target and two runs never write one file; a failed run removes its own file only
+# and, the target being precious, never one that another run moved into place
+write_aside = partial=$@.partial.$$$$; trap 'rm -f "$$partial"' EXIT; $(1) > "$$partial"; mv "$$partial" $@
 
 PROGRAM := build/cmake/thrycap
 SOURCES := $(shell find src -name '*.cc' -o -name '*.h') CMakeLists.txt
@@ -35,13 +49,23 @@ $(PROGRAM): $(SOURCES)
 	cmake --build build/cmake -j $(JOBS) --target thrycap
 	touch $@
 
-# the kit files that each stage reads, as the program finds them
+# the kit files that each stage reads, as the program finds them under $PDK_ROOT and $FLOW_HOME; a stage follows
+# the stamp of those roots as well, because the files of another kit may be older than what this one made
 ifneq ($(filter-out clean pending,$(or $(MAKECMDGOALS),program)),)
 include build/kit.mk
+KIT_NETLIST += build/kit.roots
+KIT_SESSION += build/kit.roots
+KIT_LIBERTY += build/kit.roots
 endif
-build/kit.mk: $(PROGRAM)
-	$(PROGRAM) kit > $@.partial
-	mv $@.partial $@
+.PRECIOUS: build/kit.mk
+build/kit.mk: $(PROGRAM) build/kit.roots
+	$(call write_aside,$(PROGRAM) kit)
+
+# the kit's roots as named and as resolved, rewritten only when they change
+KIT_ROOTS := PDK_ROOT=$(PDK_ROOT) ($(realpath $(PDK_ROOT))) FLOW_HOME=$(FLOW_HOME) ($(realpath $(FLOW_HOME)))
+build/kit.roots: FORCE
+	@mkdir -p $(@D)
+	@echo '$(KIT_ROOTS)' | cmp -s - $@ || echo '$(KIT_ROOTS)' > $@
 
 build/netlist/%.sp: cells/%.toml $(PROGRAM) $(KIT_NETLIST)
 	$(PROGRAM) netlist $* $@
@@ -68,10 +92,10 @@ build/liberty/%.lib: $(PROGRAM) $(KIT_LIBERTY) $(KIT_SESSION) $(DECKS)
 define corner_rules
 $(foreach cell,$(2),build/liberty/$(1)/$(cell).lib: build/runs/$(cell)/records.json reports/sweep/$(cell).md build/netlist/$(cell).sp cells/$(cell).toml $(if $(filter $(cell),$(PREDICTED_CELLS)),build/study/$(cell)/lhs/records.json)
 )
-# merged aside and moved, so that a killed merge leaves no library behind
+# merged aside and moved, so that a killed merge leaves no library behind and two runs never share a partial file
+.PRECIOUS: build/liberty/thrycap_$(1).lib
 build/liberty/thrycap_$(1).lib: $(foreach cell,$(2),build/liberty/$(1)/$(cell).lib) src/liberty/merge.awk
-	awk -f src/liberty/merge.awk $(foreach cell,$(2),build/liberty/$(1)/$(cell).lib) > $$@.partial
-	mv $$@.partial $$@
+	$$(call write_aside,awk -f src/liberty/merge.awk $(foreach cell,$(2),build/liberty/$(1)/$(cell).lib))
 endef
 $(foreach corner,$(KIT_CORNERS),$(eval $(call corner_rules,$(corner),$(CELLS))))
 $(foreach corner,$(PREDICTED_CORNERS),$(eval $(call corner_rules,$(corner),$(PREDICTED_CELLS))))
@@ -80,9 +104,9 @@ liberty: $(foreach corner,$(CORNERS) $(PREDICTED_CORNERS),build/liberty/thrycap_
 
 # the history walks and settled idles of every cell, each deck a run of its own, into the committed reports;
 # the walks and idles cost more than CI can carry, so CI checks the reports' digests and reruns a sample
+.PRECIOUS: build/sweep.mk
 build/sweep.mk: $(PROGRAM)
-	$(PROGRAM) sweep-decks > $@.partial
-	mv $@.partial $@
+	$(call write_aside,$(PROGRAM) sweep-decks)
 
 define sweep_rules
 $(foreach deck,$(SWEEP_DECKS),build/sweep/$(1)/$(deck)/records.json: build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/sweep/$(1)/$(deck)/failed),FORCE)
@@ -91,6 +115,10 @@ $(foreach deck,$(SWEEP_DECKS),build/sweep/$(1)/$(deck)/records.json: build/netli
 reports/sweep/$(1).md: $(foreach deck,$(SWEEP_DECKS),build/sweep/$(1)/$(deck)/records.json) reports/sweep/$(1)_idle_steps.md build/runs/$(1)/records.json build/study/$(1)/lhs/records.json
 	@mkdir -p $$(@D)
 	$(PROGRAM) sweep-report $(1) $$@ $(if $(filter $(1),$(PREDICTED_CELLS)),--predicted)
+# a cell without its idle trials has them run; make idle-steps-CELL runs them again
+reports/sweep/$(1)_idle_steps.md: | build/netlist/$(1).sp $(PROGRAM)
+	@mkdir -p $$(@D)
+	$(PROGRAM) idle-steps $(1) $$@
 endef
 # the reports are sources to every other target, so their rules stand only for make sweep
 ifneq ($(filter sweep reports/sweep/%,$(MAKECMDGOALS)),)
@@ -157,19 +185,21 @@ test: $(TESTS)
 test-miller: build/cmake/tests/sim_tests
 	build/cmake/tests/sim_tests --gtest_filter='MillerPart.*'
 
-# the libraries, the held-out runs and the direct sessions at the predicted corners, in one make so that both
-# cores take sessions
-models: liberty surrogate $(foreach cell,$(PREDICTED_CELLS),build/corners/$(cell)/records.json)
+# the libraries and the held-out runs, in one make so that both cores take sessions
+models: liberty surrogate
 
+# the kit corners and the predicted corners are two configurations, because signoff judges every cell of a
+# configuration at every corner of it; both run, and either failing fails the stage
+SIGNOFF_CONFIGS := signoff/thrycap.toml signoff/thrycap_predicted.toml
 signoff: models
-	signoff run signoff/thrycap.toml
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # an accuracy gate (a spec row or the kit reference) may never stand on the list
 PENDING ?= signoff/pending
 pending:
 	@echo '--- $(PENDING)'
 	@cat $(PENDING)
-	@if grep -vE '^[[:space:]]*(#|$$)' $(PENDING) | awk '{print $$1}' | grep -E '^thrycap(-[a-z]+)?:(spec|reference)(:|$$)'; then \
+	@if grep -vE '^[[:space:]]*(#|$$)' $(PENDING) | awk '{print $$1}' | grep -E '^thrycap([-_][a-z]+)?:(spec|reference)(:|$$)'; then \
 	  echo 'pending: an accuracy gate stands on $(PENDING)' >&2; exit 1; fi
 
 # each stage with its time, as CI prints it

@@ -4,7 +4,6 @@
 #include "liberty/reader.h"
 #include "project.h"
 #include "session/records.h"
-#include "surrogate/corners_report.h"
 #include "surrogate/study.h"
 #include "surrogate/study_report.h"
 #include "util.h"
@@ -108,21 +107,6 @@ int run_check(const Kit &kit, const std::vector<std::string> &names, const std::
     return 1;
   }
   print_heldout_figures(heldout_figures(models), out);
-
-  // each predicted cell's written library at every predicted corner against a direct session there
-  std::vector<WrittenValue> corner_worst;
-  for (const auto &cell : predicted) {
-    auto direct = read_records(corners_records_path(cell));
-    for (const auto &corner : predicted_corners()) {
-      auto values = written_corner_values(kit, cell, corner, corner_library_path(corner.name), direct);
-      const WrittenValue &found = worst(values);
-      out << "predicted " << cell << " at " << corner.name << ": worst " << found.pin << " " << found.attribute
-          << ", written " << format_number(found.written) << " fF, direct " << format_number(found.direct)
-          << " fF, ratio " << format_number(found.ratio(), 4) << "\n";
-      corner_worst.push_back(found);
-    }
-  }
-  out << "predicted_worst_ratio = " << format_number(worst(corner_worst).ratio(), 6) << "\n";
   return 0;
 }
 

@@ -11,6 +11,8 @@ mkdir -p "$scratch/tests" "$scratch/kit" "$scratch/build/cmake" "$scratch/report
 cp "$root/tests/CMakeLists.txt" "$scratch/tests"
 touch "$scratch/tests/unit_example.cc"
 for file in netlist.sp model.pm header.lib cells.lef; do echo "$file" > "$scratch/kit/$file"; done
+# the kit's roots, whatever the calling environment names
+export PDK_ROOT="$scratch/kit" FLOW_HOME="$scratch/kit"
 
 # stand-in: logs each session and writes what each step makes
 program="$scratch/build/cmake/thrycap"
@@ -18,9 +20,9 @@ cat > "$program" <<STUB
 #!/usr/bin/env bash
 set -eu
 case \$1 in
-  kit) echo "KIT_NETLIST := $scratch/kit/netlist.sp"
-       echo "KIT_SESSION := $scratch/kit/model.pm $scratch/kit/header.lib"
-       echo "KIT_LIBERTY := $scratch/kit/header.lib $scratch/kit/cells.lef" ;;
+  kit) echo "KIT_NETLIST := \$PDK_ROOT/netlist.sp"
+       echo "KIT_SESSION := \$PDK_ROOT/model.pm \$FLOW_HOME/header.lib"
+       echo "KIT_LIBERTY := \$FLOW_HOME/header.lib \$FLOW_HOME/cells.lef" ;;
   netlist) mkdir -p "\$(dirname "\$3")"; echo netlist > "\$3" ;;
   sweep-decks) echo "SWEEP_DECKS := walk_a idle_b" ;;
   idle-steps|sweep-report) echo "\$1 \$2" >> "$scratch/sessions.log"; echo report > "\$3" ;;
@@ -116,19 +118,110 @@ if [ "$scratch/kit/cells.lef" -nt "$scratch/build/liberty/tt_0p70v_25c/DHLx1.lib
   failures=$((failures + 1))
 fi
 
+# another kit, whose files are older than what the first one made: each root that names another place remakes
+# build/kit.mk and runs every session again, and the same roots again run none
+cp -rp "$scratch/kit" "$scratch/kit2"
+expect "another PDK_ROOT" "$every" "$(PDK_ROOT="$scratch/kit2" sessions_of)"
+if ! grep -q "$scratch/kit2/netlist.sp" "$scratch/build/kit.mk"; then
+  echo "FAIL: another PDK_ROOT did not remake build/kit.mk"
+  failures=$((failures + 1))
+fi
+expect "the same PDK_ROOT again" "" "$(PDK_ROOT="$scratch/kit2" sessions_of)"
+expect "another FLOW_HOME" "$every" "$(PDK_ROOT="$scratch/kit2" FLOW_HOME="$scratch/kit2" sessions_of)"
+expect "the same FLOW_HOME again" "" "$(PDK_ROOT="$scratch/kit2" FLOW_HOME="$scratch/kit2" sessions_of)"
+expect "the first kit again" "$every" "$(sessions_of)"
+if ! grep -q "$scratch/kit/cells.lef" "$scratch/build/kit.mk"; then
+  echo "FAIL: the first kit again did not remake build/kit.mk"
+  failures=$((failures + 1))
+fi
+
+# a corner that has no rules is refused by its name before any session
+for refused in "CORNERS=tt_0p75v_50c" "PREDICTED_CORNERS=tt_0p85v_25c"; do
+  rm -f "$scratch/sessions.log"
+  if (cd "$scratch" && make -s liberty "$refused" > "$scratch/make.log" 2>&1); then
+    echo "FAIL: make liberty $refused ended 0"
+    failures=$((failures + 1))
+  fi
+  if ! grep -q "${refused#*=}" "$scratch/make.log"; then
+    echo "FAIL: make liberty $refused does not name ${refused#*=}: $(cat "$scratch/make.log")"
+    failures=$((failures + 1))
+  fi
+  if [ -s "$scratch/sessions.log" ]; then
+    echo "FAIL: make liberty $refused started $(tr '\n' ' ' < "$scratch/sessions.log")"
+    failures=$((failures + 1))
+  fi
+done
+
 # a merge killed part way leaves no library for the next run to keep
-rm "$scratch/build/liberty/thrycap_tt_0p70v_25c.lib"
+library="$scratch/build/liberty/thrycap_tt_0p70v_25c.lib"
+rm "$library"
 printf 'BEGIN { system("sleep 30") }\n' > "$scratch/src/liberty/merge.awk"
 (cd "$scratch" && exec setsid make -s build/liberty/thrycap_tt_0p70v_25c.lib > /dev/null 2>&1) &
 group=$!
-for _ in $(seq 50); do [ -e "$scratch/build/liberty/thrycap_tt_0p70v_25c.lib.partial" ] && break; sleep 0.1; done
+for _ in $(seq 50); do compgen -G "$library.partial*" > /dev/null && break; sleep 0.1; done
 sleep 0.5
 kill -KILL -- "-$group"
 wait
-if [ -e "$scratch/build/liberty/thrycap_tt_0p70v_25c.lib" ]; then
+if [ -e "$library" ]; then
   echo "FAIL: a killed merge left build/liberty/thrycap_tt_0p70v_25c.lib"
   failures=$((failures + 1))
 fi
+# the killed merge could not remove its own file
+rm -f "$library".partial*
+
+# merges that take two seconds, and fail when MERGE_FAIL is set; the whole library is the merge of the cells' own
+whole=$(cd "$scratch" && awk -f "$root/src/liberty/merge.awk" $(for cell in $cells; do echo "build/liberty/tt_0p70v_25c/$cell.lib"; done))
+{ printf 'BEGIN { system("sleep 2"); if (ENVIRON["MERGE_FAIL"] != "") exit 1 }\n'; cat "$root/src/liberty/merge.awk"; } \
+  > "$scratch/src/liberty/merge.awk"
+merge() { cd "$scratch" && make -s build/liberty/thrycap_tt_0p70v_25c.lib > "$scratch/merge_$1.log" 2>&1; }
+partials() {
+  if compgen -G "$library.partial*" > /dev/null; then
+    echo "FAIL: $1 left $(cd "$scratch/build/liberty" && echo thrycap_tt_0p70v_25c.lib.partial*)"
+    failures=$((failures + 1))
+  fi
+}
+
+# two runs that merge one corner at once both end, and leave the whole library
+merge first & first=$!
+merge second & second=$!
+together=no
+for _ in $(seq 50); do [ "$(compgen -G "$library.partial*" | wc -l)" -ge 2 ] && together=yes && break; sleep 0.1; done
+if [ $together = no ]; then
+  echo "FAIL: two merges at once were not seen writing a file each"
+  failures=$((failures + 1))
+fi
+for run in first second; do
+  if ! wait "${!run}"; then
+    echo "FAIL: the $run of two merges at once failed: $(cat "$scratch/merge_$run.log")"
+    failures=$((failures + 1))
+  fi
+done
+if [ "$(cat "$library" 2>/dev/null)" != "$whole" ]; then
+  echo "FAIL: two merges at once left $([ -e "$library" ] && echo 'a library that is not whole' || echo 'no library')"
+  failures=$((failures + 1))
+fi
+partials "two merges at once"
+
+# a merge that fails while another run moves its library into place leaves that library in place
+rm -f "$library"
+MERGE_FAIL=1 merge failing & failing=$!
+started=no
+for _ in $(seq 50); do compgen -G "$library.partial*" > /dev/null && started=yes && break; sleep 0.1; done
+if [ $started = no ]; then
+  echo "FAIL: the merge with MERGE_FAIL set did not start: $(cat "$scratch/merge_failing.log")"
+  failures=$((failures + 1))
+fi
+printf '%s\n' "$whole" > "$scratch/other_run.lib"
+mv "$scratch/other_run.lib" "$library"
+if wait "$failing"; then
+  echo "FAIL: a merge with MERGE_FAIL set ended 0"
+  failures=$((failures + 1))
+fi
+if [ "$(cat "$library" 2>/dev/null)" != "$whole" ]; then
+  echo "FAIL: a failed merge did not leave the library that another run moved into place"
+  failures=$((failures + 1))
+fi
+partials "a failed merge"
 
 [ "$failures" -eq 0 ] || { echo "$failures case(s) failed"; exit 1; }
 echo "every rule case passed"
