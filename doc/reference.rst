@@ -47,7 +47,7 @@ step, settle      pin; where measured, ``case`` (switching, held or single) and 
                   (the class of each floating node before the edge); ``idle`` in the settle section
 ================  ==================================================================================
 
-Every pin and edge must have a switching and a held case, or single cases only, in both sections. A switching case must be measured with the facing node going each way, and a held or single case with each floating node of its pin and edge low and high, unless the recipe declares the history unreachable with a reason. The recipe reader refuses a gap that is not declared, a history named twice, a level of a node that does not float on that edge, a settled case before any idle and a section that leaves an input high. The session plan refuses a facing or floating node that is not a net of the cell before any deck is written.
+Every pin and edge must have a switching and a held case, or single cases only, in both sections. A switching case must be measured with the facing node going each way, and a held or single case with each floating node of its pin and edge low and high, unless the recipe declares the history unreachable with a reason. The recipe reader refuses a key that it does not know in any table, naming the file and the key (``cells/DHLx1.toml: unknown key liberty.cell_atributes``), a function for a pin that is not an output, a rail for a node that floats on no edge, a gap that is not declared, a history named twice, a level of a node that does not float on that edge, a settled case before any idle and a section that leaves an input high. The session plan refuses a facing or floating node that is not a net of the cell before any deck is written.
 
 ===========  ============  ===================  ==================================  ========================================
 cell         pin, edge     facing node          floating nodes                      histories
@@ -136,7 +136,7 @@ The level of each floating node before the edge is kept with the record. It is c
 Cache
 -----
 
-Every point that passes is stored in ``build/cache/`` in a file of its own, named by the SHA-256 of the deck that would run the point alone (``DIGEST.json``, in the format of ``records.json``). A session looks up each of its points before it writes its deck, and the deck holds only the points that the cache lacks. A stored point returns its records as they were measured, with the count of transients that fed them. Each session under Make prints how many of its points came from the cache. ``make liberty`` passes ``--cache build/cache`` to every session and sweep. The direct benches, the timings of ``make report`` and the tests use no cache unless a test names one. The history sweep test names ``build/cache``, so the points that it runs at the kit corners are the ones that ``make liberty`` finds there next. CI starts from an empty ``build/``, so every landing simulates afresh.
+Every point that passes is stored in ``build/cache/`` in a file of its own, named by the SHA-256 of the deck that would run the point alone (``DIGEST.json``, a JSON object that holds the point's records under ``records``, in the format of ``records.json``, and under ``sha256`` the SHA-256 of those records written as compact JSON, keys in order and numbers in their shortest form, taken when the entry is stored). A session looks up each of its points before it writes its deck, and the deck holds only the points that the cache lacks. A stored point returns its records as they were measured, with the count of transients that fed them. Each session under Make prints how many of its points came from the cache. ``make liberty`` passes ``--cache build/cache`` to every session and sweep. The direct benches, the timings of ``make report`` and the tests use no cache unless a test names one. The history sweep test names ``build/cache``, so the points that it runs at the kit corners are the ones that ``make liberty`` finds there next. CI starts from an empty ``build/``, so every landing simulates afresh.
 
 ==============  ====================================================================================
 part of digest  contents
@@ -154,7 +154,7 @@ ngspice         the line of ``ngspice -v`` that names the version, read once per
 
 Each file enters the deck by its place in that list and never by its path, so neither the run folder nor the checkout changes the digest. A change of a recipe, a template, the kit's model or netlist, the point, an option set or ngspice misses. A change of the program that leaves every deck as it was hits, and a rebuilt ``thrycap`` reruns the sessions under Make without starting a transient. The code that turns ngspice's output into records is not part of the digest. A change there must raise ``entry_format`` in ``src/session/cache.cc``, or ``build/cache/`` must be removed.
 
-A point that fails is not stored, so that it runs again the next time. An entry is written beside its final name and then renamed, so a killed session leaves no partial entry. An entry that cannot be read, is not a list of records, or holds other cases, another point, a failed case or other thresholds stops the session with an error that names the file. It is never taken as a miss or as a value. ``make clean`` removes the cache with the rest of ``build/``.
+A point that fails is not stored, so that it runs again the next time. An entry is written beside its final name and then renamed, so a killed session leaves no partial entry. An entry that cannot be read, carries no digest or one that its records do not match (a value edited by hand), is not a list of records, or holds other cases, another point, a failed case or other thresholds stops the session with an error that names the file. It is never taken as a miss or as a value. ``make clean`` removes the cache with the rest of ``build/``.
 
 Response models
 ---------------

@@ -3,8 +3,12 @@
 #include <cstdlib>
 #include <filesystem>
 #include <functional>
+#include <iomanip>
+#include <sstream>
 #include <string>
 #include <vector>
+
+#include <nlohmann/json.hpp>
 
 #include "deck/recipe.h"
 #include "session/cache.h"
@@ -282,22 +286,32 @@ TEST(NgspiceVersion, LineThatNamesTheVersion) {
   EXPECT_NE(message.find("v.out names no ngspice version and is empty"), std::string::npos) << message;
 }
 
+// an entry is JSON: the records and the SHA-256 of their compact text
 TEST_F(CacheKey, HitReturnsTheStoredRecords) {
   auto records = stored_records(plan, point);
   std::string path = cache_files(plan, version).front();
-  write_records(path, records);
+  write_cache_entry(path, records);
   auto found = read_cache_entry(path, plan, point);
   EXPECT_EQ(records_to_json(found), records_to_json(records));
   ASSERT_EQ(found.size(), 5u);
   EXPECT_EQ(found[0].transients, 2);
-  EXPECT_DOUBLE_EQ(found[3].value_ff, records[3].value_ff);
+  EXPECT_EQ(found[3].value_ff, records[3].value_ff);
+
+  auto entry = nlohmann::json::parse(read_text(path));
+  ASSERT_TRUE(entry.is_object());
+  EXPECT_EQ(entry.size(), 2u);
+  EXPECT_EQ(entry.at("records"), nlohmann::json::parse(records_to_json(records)));
+  EXPECT_EQ(entry.at("sha256"), sha256_hex(entry.at("records").dump()));
+  EXPECT_EQ(read_text(path), cache_entry_text(records));
+  for (const auto &file : std::filesystem::directory_iterator(plan.cache_dir))
+    EXPECT_EQ(file.path().string(), path) << "a file left beside the entry";
 }
 
 // a garbled or unreadable entry is an error naming its file, never a miss or a zero
 TEST_F(CacheKey, GarbledEntryIsAnError) {
   auto records = stored_records(plan, point);
   std::string path = cache_files(plan, version).front();
-  std::string good = records_to_json(records);
+  std::string good = cache_entry_text(records);
 
   auto garbled = [&](const std::string &text, const std::string &words) {
     write_text(path, text);
@@ -308,13 +322,19 @@ TEST_F(CacheKey, GarbledEntryIsAnError) {
   auto with = [&](const std::function<void(std::vector<Record> &)> &change) {
     auto changed = records;
     change(changed);
-    return records_to_json(changed);
+    return cache_entry_text(changed);
+  };
+  // records text with its own digest, as a session would store it if it wrote such records
+  auto signed_entry = [](const std::string &records_text) {
+    auto list = nlohmann::json::parse(records_text);
+    return nlohmann::json{{"records", list}, {"sha256", sha256_hex(list.dump())}}.dump(1);
   };
 
   garbled("", "parse error");
   garbled(good.substr(0, good.size() / 2), "parse error");
-  garbled("{}", "not a list of records");
-  garbled("[]", "0 records where DHLx1 measures 5 cases");
+  garbled(records_to_json(records), "not a cache entry");
+  garbled(signed_entry("{}"), "not a list of records");
+  garbled(signed_entry("[]"), "0 records where DHLx1 measures 5 cases");
   garbled(with([](auto &r) { r.pop_back(); }), "4 records where DHLx1 measures 5 cases");
   garbled(with([](auto &r) { std::swap(r[0], r[1]); }), "record 1 is DHLx1 D fall");
   garbled(with([](auto &r) { r[2].point.vdd = 0.71; }), "is not of the point tt 0.7 25 (tt_0p70v_25c)");
@@ -325,13 +345,110 @@ TEST_F(CacheKey, GarbledEntryIsAnError) {
   garbled(with([](auto &r) { r[1].transients = 0; }), "names no transient");
   garbled(with([](auto &r) { r[2].idle_ps = 1e3; }), "record 3 is");
 
-  std::string unset = good;
+  std::string unset = records_to_json(records);
   unset.replace(unset.find("\"value_ff\""), 10, "\"value_fF\"");
-  garbled(unset, "value_ff");
+  garbled(signed_entry(unset), "value_ff");
 
   std::filesystem::remove(path);
   std::filesystem::create_directories(path);
   EXPECT_NE(error_of([&] { read_cache_entry(path, plan, point); }).find(path), std::string::npos);
+}
+
+namespace {
+
+// the entry's text with the n-th value_ff (from 0) moved by the given fF, as an edit by hand would leave it
+std::string with_value_moved(const std::string &text, size_t n, double by) {
+  size_t at = 0;
+  for (size_t k = 0; k <= n; ++k) {
+    at = text.find("\"value_ff\": ", at);
+    if (at == std::string::npos) return "";
+    at += 12;
+  }
+  size_t end = text.find_first_of(",\n}", at);
+  std::ostringstream value;
+  value << std::setprecision(15) << std::stod(text.substr(at, end - at)) + by;
+  return text.substr(0, at) + value.str() + text.substr(end);
+}
+
+}  // namespace
+
+// an entry is taken only when its records match the digest stored with them
+TEST_F(CacheKey, EntryMustMatchItsDigest) {
+  auto records = stored_records(plan, point);
+  std::string path = cache_files(plan, version).front();
+  write_cache_entry(path, records);
+  std::string good = read_text(path);
+  EXPECT_EQ(records_to_json(read_cache_entry(path, plan, point)), records_to_json(records));
+
+  auto refused = [&](const std::string &text, const std::string &words) {
+    write_text(path, text);
+    std::string message = error_of([&] { read_cache_entry(path, plan, point); });
+    EXPECT_EQ(message.rfind(path + ": ", 0), 0u) << "'" << words << "': " << message;
+    EXPECT_NE(message.find(words), std::string::npos) << message;
+  };
+
+  // one value edited by 1e-6 fF, in the text as a hand would do it
+  std::string edited = with_value_moved(good, 3, 1e-6);
+  ASSERT_NE(edited, good);
+  ASSERT_NE(edited, "");
+  auto parsed = nlohmann::json::parse(edited);
+  ASSERT_NEAR(parsed.at("records").at(3).at("value_ff").get<double>(), records[3].value_ff + 1e-6, 1e-12);
+  refused(edited, "its content does not match its digest");
+
+  // the digest removed, garbled or of other content
+  auto entry = nlohmann::json::parse(good);
+  auto without = entry;
+  without.erase("sha256");
+  refused(without.dump(1), "carries no digest");
+  auto garbled = entry;
+  garbled["sha256"] = "not a digest";
+  refused(garbled.dump(1), "is not 64 lowercase hexadecimal digits");
+  garbled["sha256"] = 42;
+  refused(garbled.dump(1), "is not 64 lowercase hexadecimal digits");
+  std::string digest = entry.at("sha256");
+  garbled["sha256"] = std::string(digest.rbegin(), digest.rend());
+  refused(garbled.dump(1), "its content does not match its digest");
+  garbled["sha256"] = sha256_hex(records_to_json(records));
+  refused(garbled.dump(1), "its content does not match its digest");
+
+  // the records taken away or a key added beside them
+  auto bare = entry;
+  bare.erase("records");
+  refused(bare.dump(1), "holds no records");
+  auto more = entry;
+  more["note"] = "edited";
+  refused(more.dump(1), "unknown key note");
+
+  // the digest is of the records, not of their layout
+  write_text(path, entry.dump());
+  EXPECT_EQ(records_to_json(read_cache_entry(path, plan, point)), records_to_json(records));
+}
+
+// a session stops at an edited entry rather than taking its value or simulating the point again; ngspice here
+// is a stand-in that gives the version line and fails for a deck
+TEST_F(CacheKey, SessionStopsAtAnEditedEntry) {
+  std::string path_variable = environment("PATH");
+  write_text(dir + "/bin/ngspice", "#!/bin/sh\n[ \"$1\" = -v ] || exit 3\necho '" + version + "'\n");
+  std::filesystem::permissions(dir + "/bin/ngspice", std::filesystem::perms::owner_all);
+  auto session = [&](SessionTally &tally) {
+    setenv("PATH", (dir + "/bin:" + path_variable).c_str(), 1);
+    std::string message = error_of([&] {
+      auto found = run_session(plan, &tally);
+      EXPECT_EQ(records_to_json(found), records_to_json(stored_records(plan, point)));
+    });
+    setenv("PATH", path_variable.c_str(), 1);
+    return message;
+  };
+
+  std::string path = cache_files(plan, version).front();
+  write_cache_entry(path, stored_records(plan, point));
+  SessionTally tally;
+  EXPECT_EQ(session(tally), "");
+  EXPECT_EQ(tally.cached, 1u);
+
+  write_text(path, with_value_moved(read_text(path), 0, 1e-6));
+  std::string message = session(tally);
+  EXPECT_EQ(message.rfind(path + ": its content does not match its digest", 0), 0u) << message;
 }
 
 // ngspice that cannot be run, that fails or that names no version stops the session

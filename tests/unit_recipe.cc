@@ -213,3 +213,97 @@ TEST(Recipe, IdleStep) {
     EXPECT_NE(message.find("idle_step_ns is not a positive number"), std::string::npos) << value << ": " << message;
   }
 }
+
+// a key that the reader does not know is refused with the file and the key, never dropped
+TEST(Recipe, MisspeltLibertyKey) {
+  std::string message = broken("recipe_unknown_liberty_key");
+  EXPECT_NE(message.find("tests/cases/unit/recipe_unknown_liberty_key.toml: unknown key liberty.cell_atributes"),
+            std::string::npos)
+      << message;
+}
+
+TEST(Recipe, UnknownTopLevelKey) {
+  std::string message = broken("recipe_unknown_top_key");
+  EXPECT_NE(message.find("tests/cases/unit/recipe_unknown_top_key.toml: unknown key period_sp"), std::string::npos)
+      << message;
+}
+
+TEST(Recipe, UnknownStepKey) {
+  std::string message = broken("recipe_unknown_step_key");
+  EXPECT_NE(message.find("tests/cases/unit/recipe_unknown_step_key.toml: unknown key step.level, in step 3"),
+            std::string::npos)
+      << message;
+}
+
+// idel for idle would run the step without its idle
+TEST(Recipe, UnknownSettleKey) {
+  std::string message = broken("recipe_unknown_settle_key");
+  EXPECT_NE(message.find("tests/cases/unit/recipe_unknown_settle_key.toml: unknown key settle.idel, in settle step 2"),
+            std::string::npos)
+      << message;
+}
+
+TEST(Recipe, UnknownUnreachableKey) {
+  std::string message = broken("recipe_unknown_unreachable_key");
+  EXPECT_NE(message.find("tests/cases/unit/recipe_unknown_unreachable_key.toml: "
+                         "unknown key unreachable.state, in unreachable 3"),
+            std::string::npos)
+      << message;
+}
+
+// the other tables: a changed copy of the small recipe or of a cell's fails naming the file and the key
+TEST(Recipe, UnknownKeyInEveryOtherTable) {
+  std::string dir = ::testing::TempDir() + "recipe_unknown_keys";
+  std::filesystem::create_directories(dir);
+  auto refused = [&](const std::string &source, const std::string &from, const std::string &to,
+                     const std::string &words) {
+    std::string text = read_text(source);
+    auto at = text.find(from);
+    ASSERT_NE(at, std::string::npos) << from;
+    text.replace(at, from.size(), to);
+    std::string path = dir + "/recipe.toml";
+    write_text(path, text);
+    std::string message = error_of([&] { read_recipe(path); });
+    EXPECT_NE(message.find(path + ": " + words), std::string::npos) << words << ": " << message;
+  };
+  const std::string good = "tests/cases/unit/recipe_good.toml";
+  refused("cells/DHLx1.toml", "[liberty]\n", "[liberty]\ncell_atributes = { dont_use = \"true\" }\n",
+          "unknown key liberty.cell_atributes");
+  refused(good, "[facing]\nD = { rise = \"N_M3_d\", fall = \"N_M3_d\" }",
+          "[facing]\nD = { rise = \"N_M3_d\", fall = \"N_M3_d\", fal = \"N_M3_s\" }", "unknown key facing.D.fal");
+  refused(good, "D = { rise = [\"N_M3_s\"], fall = [\"N_M11_s\"] }",
+          "D = { rise = [\"N_M3_s\"], fall = [\"N_M11_s\"], rize = [] }", "unknown key floating.D.rize");
+  refused(good, "N_M11_s = \"vdd\"\n", "N_M11_s = \"vdd\"\nN_M12_s = \"vdd\"\n", "unknown key rails.N_M12_s");
+  refused(good, "functions = { Q = \"IQ\" }", "functions = { Q = \"IQ\", QN = \"IQN\" }",
+          "unknown key liberty.functions.QN");
+  refused("cells/ICGx1.toml", "state_functions = { GCLK = \"CLK & IQ\" }",
+          "state_functions = { GCLK = \"CLK & IQ\", IQ = \"ENA\" }", "unknown key liberty.state_functions.IQ");
+  refused("cells/DHLx1.toml", "[[single]]\npin = \"CLK\"\n", "[[single]]\npin = \"CLK\"\ncase = \"single\"\n",
+          "unknown key single.case, in single 1");
+  refused("cells/ICGx1.toml", "pin_attributes = {", "pin_attribute = {", "unknown key liberty.pin_attribute");
+}
+
+// a list of tables given as a value or as one table is refused, not passed over
+TEST(Recipe, ListOfTablesGivenOtherwise) {
+  std::string dir = ::testing::TempDir() + "recipe_list_of_tables";
+  std::filesystem::create_directories(dir);
+  std::string path = dir + "/recipe.toml";
+  std::string text = read_text("tests/cases/unit/recipe_good.toml");
+  for (std::string single : {"single = \"D fall\"\n", "[single]\npin = \"D\"\n"}) {
+    std::string changed = text;
+    changed.replace(changed.find("[liberty]"), 0, single);
+    write_text(path, changed);
+    std::string message = error_of([&] { read_recipe(path); });
+    EXPECT_NE(message.find(path + ": single is not a list of tables ([[single]])"), std::string::npos) << message;
+  }
+}
+
+// every recipe of the project and of the tests reads with the stricter reader
+TEST(Recipe, EveryRecipeReads) {
+  for (std::string folder : {"cells", "tests/cases/method"})
+    for (const auto &entry : std::filesystem::directory_iterator(folder)) {
+      if (entry.path().extension() != ".toml") continue;
+      EXPECT_EQ(error_of([&] { read_recipe(entry.path().string()); }), "") << entry.path();
+    }
+  EXPECT_EQ(error_of([] { read_recipe("tests/cases/unit/recipe_good.toml"); }), "");
+}

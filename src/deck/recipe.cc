@@ -47,6 +47,32 @@ bool contains(const std::vector<std::string> &items, const std::string &item) {
   return std::find(items.begin(), items.end(), item) != items.end();
 }
 
+// a table of the recipe holds only the keys that its reader knows; where is the table's dotted name (empty at
+// the top) and entry the place of an entry of a list of tables, so that a misspelt key is never dropped
+void only_keys(const toml::node_view<const toml::node> &node, const std::set<std::string> &known,
+               const std::string &path, const std::string &where, const std::string &entry = "") {
+  const toml::table *table = node.as_table();
+  if (!table) return;  // a table that is missing or of another kind is refused by its reader
+  for (const auto &[key, value] : *table) {
+    std::string name(key.str());
+    if (!known.count(name))
+      throw Error(path + ": unknown key " + (where.empty() ? "" : where + ".") + name +
+                  (entry.empty() ? "" : ", in " + entry));
+  }
+}
+
+// a list of tables ([[name]]), or none where the recipe does not give it
+const toml::array *tables_of(const toml::node_view<const toml::node> &root, const std::string &name,
+                             const std::string &path) {
+  if (!root[name]) return nullptr;
+  const toml::array *array = root[name].as_array();
+  if (!array || (!array->empty() && !array->is_array_of_tables()))
+    throw Error(path + ": " + name + " is not a list of tables ([[" + name + "]])");
+  return array;
+}
+
+const std::set<std::string> step_keys = {"pin", "case", "history", "moves", "levels", "idle"};
+
 Step read_step(const toml::node_view<const toml::node> &item, const std::string &where) {
   Step step;
   step.pin = text_of(item["pin"], where + ".pin");
@@ -260,6 +286,11 @@ Recipe read_recipe(const std::string &path) {
   }
   const toml::node_view<const toml::node> root{static_cast<const toml::node &>(table)};
 
+  only_keys(root,
+            {"name", "cell", "inputs", "outputs", "clocks", "period_ps", "idle_step_ns", "liberty", "facing", "single",
+             "floating", "rails", "unreachable", "step", "settle"},
+            path, "");
+
   Recipe recipe;
   recipe.source = path;
   recipe.name = text_of(root["name"], path + ": name");
@@ -278,6 +309,11 @@ Recipe read_recipe(const std::string &path) {
 
   // a test circuit of the method has no Liberty view
   if (root["liberty"]) {
+    if (!root["liberty"].is_table()) throw Error(path + ": liberty is not a table");
+    only_keys(root["liberty"],
+              {"group", "variables", "attributes", "functions", "state_functions", "internal", "cell_attributes",
+               "pin_attributes"},
+              path, "liberty");
     recipe.group = text_of(root["liberty"]["group"], path + ": liberty.group");
     recipe.variables = list_of(root["liberty"]["variables"], path + ": liberty.variables");
     if (recipe.variables.size() != 2) throw Error(path + ": liberty.variables must name two variables");
@@ -289,6 +325,8 @@ Recipe read_recipe(const std::string &path) {
     if (root["liberty"]["internal"]) recipe.internal = list_of(root["liberty"]["internal"], path + ": liberty.internal");
     if (root["liberty"]["cell_attributes"])
       recipe.cell_attributes = strings_of(root["liberty"]["cell_attributes"], path + ": liberty.cell_attributes");
+    if (root["liberty"]["pin_attributes"] && !root["liberty"]["pin_attributes"].is_table())
+      throw Error(path + ": liberty.pin_attributes is not a table");
     if (const toml::table *pins = root["liberty"]["pin_attributes"].as_table())
       for (const auto &[pin, attributes] : *pins) {
         std::string name(pin.str());
@@ -297,6 +335,10 @@ Recipe read_recipe(const std::string &path) {
         recipe.pin_attributes[name] =
             strings_of(root["liberty"]["pin_attributes"][pin.str()], path + ": liberty.pin_attributes." + name);
       }
+    // a function is written for an output pin only
+    std::set<std::string> outputs(recipe.outputs.begin(), recipe.outputs.end());
+    only_keys(root["liberty"]["functions"], outputs, path, "liberty.functions");
+    only_keys(root["liberty"]["state_functions"], outputs, path, "liberty.state_functions");
     for (const auto &output : recipe.outputs)
       if (recipe.functions.count(output) + recipe.state_functions.count(output) != 1)
         throw Error(path + ": output " + output + " needs exactly one of function and state_function");
@@ -307,13 +349,15 @@ Recipe read_recipe(const std::string &path) {
   for (const auto &[pin, edges] : *facing) {
     std::string pin_name(pin.str());
     if (!contains(recipe.inputs, pin_name)) throw Error(path + ": facing node for " + pin_name + ", which is not an input");
+    only_keys(root["facing"][pin.str()], {"rise", "fall"}, path, "facing." + pin_name);
     for (const auto &[edge, node] : strings_of(root["facing"][pin.str()], path + ": facing." + pin_name))
       recipe.facing[pin_name][edge_from(edge)] = node;
   }
 
-  if (const toml::array *singles = root["single"].as_array()) {
-    for (const auto &entry : *singles) {
-      const toml::node_view<const toml::node> item{entry};
+  if (const toml::array *singles = tables_of(root, "single", path)) {
+    for (size_t k = 0; k < singles->size(); ++k) {
+      const toml::node_view<const toml::node> item{(*singles)[k]};
+      only_keys(item, {"pin", "edge", "reason"}, path, "single", "single " + std::to_string(k + 1));
       SingleEdge single;
       single.pin = text_of(item["pin"], path + ": single.pin");
       single.edge = edge_from(text_of(item["edge"], path + ": single.edge"));
@@ -330,20 +374,28 @@ Recipe read_recipe(const std::string &path) {
       if (!contains(recipe.inputs, pin_name)) throw Error(path + ": floating nodes for " + pin_name + ", which is not an input");
       const toml::table *by_edge = edges.as_table();
       if (!by_edge) throw Error(path + ": floating." + pin_name + " is not a table");
+      only_keys(root["floating"][pin.str()], {"rise", "fall"}, path, "floating." + pin_name);
       for (const auto &[edge, nodes] : *by_edge)
         recipe.floating[pin_name][edge_from(std::string(edge.str()))] =
             list_of(root["floating"][pin.str()][edge.str()], path + ": floating." + pin_name + "." + std::string(edge.str()));
     }
   }
+  // a rail is given for a floating node only
+  std::set<std::string> floating_nodes;
+  for (const auto &[pin, edges] : recipe.floating)
+    for (const auto &[edge, nodes] : edges) floating_nodes.insert(nodes.begin(), nodes.end());
+  only_keys(root["rails"], floating_nodes, path, "rails");
   if (root["rails"])
     for (const auto &[node, rail] : strings_of(root["rails"], path + ": rails")) {
       if (rail != "vss" && rail != "vdd") throw Error(path + ": rail of " + node + " is '" + rail + "', not vss or vdd");
       recipe.rails[node] = rail;
     }
 
-  if (const toml::array *entries = root["unreachable"].as_array()) {
-    for (const auto &entry : *entries) {
-      const toml::node_view<const toml::node> item{entry};
+  if (const toml::array *entries = tables_of(root, "unreachable", path)) {
+    for (size_t k = 0; k < entries->size(); ++k) {
+      const toml::node_view<const toml::node> item{(*entries)[k]};
+      only_keys(item, {"pin", "edge", "case", "moves", "node", "level", "reason"}, path, "unreachable",
+                "unreachable " + std::to_string(k + 1));
       std::string where = path + ": unreachable";
       Unreachable unreachable;
       unreachable.pin = text_of(item["pin"], where + ".pin");
@@ -359,12 +411,19 @@ Recipe read_recipe(const std::string &path) {
     }
   }
 
-  const toml::array *steps = root["step"].as_array();
+  const toml::array *steps = tables_of(root, "step", path);
   if (!steps || steps->empty()) throw Error(path + ": no step");
-  for (const auto &entry : *steps) recipe.steps.push_back(read_step(toml::node_view<const toml::node>{entry}, path + ": step"));
-  if (const toml::array *settle = root["settle"].as_array())
-    for (const auto &entry : *settle)
-      recipe.settle.push_back(read_step(toml::node_view<const toml::node>{entry}, path + ": settle"));
+  for (size_t k = 0; k < steps->size(); ++k) {
+    const toml::node_view<const toml::node> item{(*steps)[k]};
+    only_keys(item, step_keys, path, "step", "step " + std::to_string(k + 1));
+    recipe.steps.push_back(read_step(item, path + ": step"));
+  }
+  if (const toml::array *settle = tables_of(root, "settle", path))
+    for (size_t k = 0; k < settle->size(); ++k) {
+      const toml::node_view<const toml::node> item{(*settle)[k]};
+      only_keys(item, step_keys, path, "settle", "settle step " + std::to_string(k + 1));
+      recipe.settle.push_back(read_step(item, path + ": settle"));
+    }
 
   for (const auto &clock : recipe.clocks)
     if (!contains(recipe.inputs, clock)) throw Error(path + ": clock " + clock + " is not an input");

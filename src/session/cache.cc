@@ -5,6 +5,7 @@
 #include <regex>
 #include <sstream>
 
+#include <nlohmann/json.hpp>
 #include <openssl/evp.h>
 
 #include "deck/deck.h"
@@ -15,8 +16,11 @@ namespace thrycap {
 
 namespace {
 
-// raise it when the code turns the same ngspice output into other records, so that older entries miss
-constexpr int entry_format = 2;
+using nlohmann::json;
+
+// raise it when the code turns the same ngspice output into other records, or when the entry is written
+// otherwise, so that older entries miss; 3: each entry carries the SHA-256 of its records
+constexpr int entry_format = 3;
 
 std::string exact(double value) { return format_number(value, 17); }
 
@@ -179,6 +183,35 @@ Timeline first_timeline(const SessionPlan &plan) {
   return make_timeline(plan.recipe, plan.thresholds, plan.transition_ps, plan.first.ramp_segments, plan.idle_ps);
 }
 
+// the content whose digest an entry carries: its records as compact JSON, which a parse and a dump reproduce
+std::string entry_content(const json &records) { return records.dump(); }
+
+bool is_sha256(const std::string &text) {
+  return text.size() == 64 && text.find_first_not_of("0123456789abcdef") == std::string::npos;
+}
+
+// the records of an entry as records.json gives them, once its digest is checked
+std::string checked_records(const std::string &text, const std::string &path) {
+  json entry;
+  try {
+    entry = json::parse(text);
+  } catch (const json::exception &error) {
+    throw Error(path + ": " + error.what());
+  }
+  if (!entry.is_object()) throw Error(path + ": not a cache entry, which is an object of records and their sha256");
+  for (const auto &item : entry.items())
+    if (item.key() != "records" && item.key() != "sha256")
+      throw Error(path + ": unknown key " + item.key() + " in a cache entry");
+  if (!entry.contains("sha256")) throw Error(path + ": the entry carries no digest (sha256) of its content");
+  const json &digest = entry.at("sha256");
+  if (!digest.is_string() || !is_sha256(digest.get<std::string>()))
+    throw Error(path + ": its digest (sha256) is not 64 lowercase hexadecimal digits");
+  if (!entry.contains("records")) throw Error(path + ": the entry holds no records");
+  if (sha256_hex(entry_content(entry.at("records"))) != digest.get<std::string>())
+    throw Error(path + ": its content does not match its digest (sha256)");
+  return entry.at("records").dump();
+}
+
 bool same_point(const Point &a, const Point &b) {
   return a.process == b.process && a.vdd == b.vdd && a.temp == b.temp && a.name == b.name;
 }
@@ -235,8 +268,20 @@ std::string ngspice_version(const std::string &dir) {
   return version_line(output, dir + "/ngspice_version.out");
 }
 
+std::string cache_entry_text(const std::vector<Record> &records) {
+  json list = json::parse(records_to_json(records));
+  json entry = json::object();
+  entry["records"] = list;
+  entry["sha256"] = sha256_hex(entry_content(list));
+  return entry.dump(1) + "\n";
+}
+
+void write_cache_entry(const std::string &path, const std::vector<Record> &records) {
+  write_text(path, cache_entry_text(records));
+}
+
 std::vector<Record> read_cache_entry(const std::string &path, const SessionPlan &plan, const Point &point) {
-  std::vector<Record> records = records_from_json(read_text(path), path);
+  std::vector<Record> records = records_from_json(checked_records(read_text(path), path), path);
   const auto cases = first_timeline(plan).measures;
   if (records.size() != cases.size())
     throw Error(path + ": " + std::to_string(records.size()) + " records where " + plan.recipe.name + " measures " +

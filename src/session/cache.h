@@ -31,8 +31,15 @@ std::vector<std::string> cache_files(const SessionPlan &plan, const std::string 
 std::string ngspice_version(const std::string &dir);
 std::string version_line(const std::string &output, const std::string &source);
 
-// the stored records of a point, one for each case of the plan's recipe; a file that cannot be read,
-// is not a list of records or holds other cases, another point or a failure is an error naming it
+// a cache entry: a JSON object of the point's records and the SHA-256 of their content, written when the
+// entry is stored; the content is the records list as compact JSON (keys in order, numbers in shortest form)
+std::string cache_entry_text(const std::vector<Record> &records);
+// written beside the final name, then renamed
+void write_cache_entry(const std::string &path, const std::vector<Record> &records);
+
+// the stored records of a point, one for each case of the plan's recipe; a file that cannot be read, carries
+// no digest or one that its records do not match, is not a list of records or holds other cases, another
+// point or a failure is an error naming it
 std::vector<Record> read_cache_entry(const std::string &path, const SessionPlan &plan, const Point &point);
 
 }  // namespace thrycap

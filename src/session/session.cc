@@ -362,7 +362,7 @@ std::vector<Record> run_session(const SessionPlan &plan, SessionTally *tally) {
   // a failed point is not stored, so that it runs again
   if (!entries.empty())
     for (size_t k : missed)
-      if (point_ok(results[k])) write_records(entries[k], results[k]);
+      if (point_ok(results[k])) write_cache_entry(entries[k], results[k]);
 
   std::vector<Record> records;
   for (auto &point : results) records.insert(records.end(), point.begin(), point.end());
