@@ -184,13 +184,13 @@ An independent testbench at ten points and a change of ``period_ps`` showed that
    * - V2
      - A longer event spacing moved SS 0.55 V 125 C D rise held from 0.4648 fF (200 ps) to 0.4168 fF (100 ns), and the idle cost 33 s a microsecond because the 20 ps print step of ``tran`` also capped the largest step.
      - high
-     - Two named states. Short cases keep the 200 ps spacing, and the settled section measures every case after an idle. The transient's largest step is set explicitly (30 ns since the held-out runs entered CI, 10 ns before; 1 ns in the retry set).
-     - ``Timeline.SettledReplays``, ``Timeline.IdleLadder``, ``Cells/CellSession.ConvergenceAtTheExtremes`` (half the largest step too).
+     - Two named states. Short cases keep the 200 ps spacing and make up a point. The settled cases are measured after idles in the sweep's idle decks alone (G1, G2), with a largest step chosen per cell by Newton iterations.
+     - ``Timeline.SettledAfterOneIdle``, ``Timeline.IdleKeepsTheShortStimulus``, ``SweepPlan.IdleDeckTakesTheRecipesStep``, ``Cells/CellSession.ConvergenceAtTheExtremes`` (half the largest step too).
    * - H1
      - One converged spacing for every event would erase the histories, so the sweep could not fail and the short values that a clocked pin sees would be measured nowhere.
      - high
-     - Idles go only before measured edges of the settle section, and the histories and the sweep run at 200 ps.
-     - ``Histories.LatchDataHeldDiffersShortAndAgreesSettled``: at SS 0.55 V 125 C the two DHLx1 D rise held histories differ by more than 5 % at 200 ps and agree within 0.25 % after the idle.
+     - Idles go only before measured edges of the settle section, and the histories and the walk run at 200 ps.
+     - ``Histories.LatchDataHeldDiffersShortAndAgreesSettled``: at SS 0.55 V 125 C the two DHLx1 D rise held histories differ by more than 5 % at 200 ps and agree within 0.25 % after an idle of 10 us.
    * - H2
      - Some histories cannot be set up (every CLK rise of DHLx1 opens the latch, the storage node is the inverse of D while transparent), so a recipe written to the letter would fail every point.
      - medium
@@ -199,29 +199,29 @@ An independent testbench at ten points and a change of ``period_ps`` showed that
    * - H3
      - A doubling test passes while values still drift, and a case that never converges would keep its last value.
      - high
-     - The ladder of idles is 1 ns, 100 ns and 10 us. A case has settled when its watched nodes move less than 1 mV over the idle's last half or its value agrees within 0.25 % with the idle a hundred times longer, and a case that has not settled after the last idle fails the point by name.
-     - ``Evaluate.SettledAtTheFirstIdleAtRest``, ``Evaluate.SettledByValueAfterAHundredTimesTheIdle`` (0.2474 % and 0.2514 %), ``Evaluate.NeverSettledFailsByName``, and the four extreme points of the two session tests, where every settled case must settle.
+     - Replaced by G1. No idle is taken as the settled one: every settled case is measured after each of 1 ns, 100 ns and 10 us at nine corners and one held-out point, and each value is held against the written range.
+     - ``SweepMisses.*``, ``Evaluate.SettledCasesCarryTheirIdle`` and the committed sweep reports. The rules of rest and their tests were removed with the settling section.
    * - H4
      - A swept value below the written range could stand on the pending list while the wrong range ships.
      - high
-     - ``thrycap liberty`` compares the sweep with the written range at every kit corner that the session ran and leaves the cell out of every library on a miss, naming the worst. The direct benches run the same walk.
-     - ``Histories.MissingHistoryLeavesTheLatchOut`` applies ``tests/faults/dhlx1_no_toggle_history.patch`` to a copy and requires DHLx1 left out with the miss named (0.4272 fF against 0.5046 to 0.5249 fF at tt_0p70v_25c), and ``SweepMisses.*`` tests the limit in both regimes.
+     - ``thrycap liberty`` judges the committed sweep report against the written range at every kit corner that the session ran, and at the predicted points for a predicted cell, and leaves the cell out of every library on a miss, naming the worst. The direct benches run the same walk.
+     - ``Histories.MissingHistoryLeavesTheLatchOut`` applies ``tests/faults/dhlx1_no_toggle_history.patch`` to a copy and requires DHLx1 left out with the miss named (the walk's 0.4272 fF against 0.5067 to 0.5188 fF at tt_0p70v_25c), and ``SweepMisses.*`` tests the limit in both regimes.
    * - H5
      - With the print step as the largest step, eight idles of 0.1 us cost about 53 s a point.
      - high
-     - An explicit largest step of 10 ns, since raised to 30 ns (the reference manual, Sessions, gives the measurement), one idle for each static state, every case in one transient per point, and no operating-point start.
-     - The cost of a DFFHQNx1 point is measured by ``make report`` and given in the report "Input capacitance at the kit's corners", section Cost of a point.
+     - An explicit largest step, one idle for each static state, every case in one transient per point, and no operating-point start. The idles have since left the points (G2).
+     - The cost of a point of every cell is measured by ``make report`` and given in the report "Input capacitance at the kit's corners", section Cost of a point.
    * - V3
      - Both settling tests pass at the first idle wherever leakage cannot move a node measurably within it. A probe of DHLx1 D rise held found the value still 2 to 15 % from its end point at 25 C and -40 C (the nodes settle in about 10 us at 25 C and well over 100 us at -40 C), and a node that charges in subthreshold through a conducting device drifts by about the same voltage in every decade, so it never passes.
      - medium
-     - still open. A switching case after an idle in a transparent state is watched by its facing node, so its settled value is taken after 1 ns. The value after a long transparent phase is higher (DFFHQNx1 D rise 0.5645 fF after 10 us at tt_0p70v_25c against the written 0.5519 fF, 2.3 %) and is not in the written maximum. The histories that leave a stack node coupled above vdd are measured short only, because that node drifts for microseconds at -40 C.
-     - Not covered by a gate. The figures are from ``thrycap session`` probes of this release.
+     - Closed by G1. No rule of rest is applied: every settled case, switching ones after a transparent phase included, is measured after each idle and held against the written range. The histories that leave a stack node coupled above vdd are still measured short only, because that node drifts for microseconds at -40 C.
+     - The committed sweep reports. DFFHQNx1 D rise after 10 us at tt_0p70v_25c lies within its written range there (``reports/sweep/DFFHQNx1.md``).
 
    * - V4
      - An idle of 1 ns is taken as at rest when its watched nodes move less than 1 mV over its last half, which is a drift of up to 2 mV a nanosecond, so a node that leakage is still moving passes there. The settled value then jumps where the accepted idle changes from 1 ns to 10 us. In the held-out runs of ``make study`` at commit 1542fbf, DLLx1 D rise held (settled, closed on D low) at tt 0.7986 V 80.57 C moved its n-stack node by 0.812 mV, 72.0 mV and 0.006 mV over the last halves of the three idles and read 0.5429, 0.5266 and 0.4743 fF; the first was taken. The quadratic model cannot follow such a step, and both latches miss at the held-out points on that case: DHLx1 by 5.56 % (ratio 1.112) and DLLx1 by 6.14 % (ratio 1.228).
      - medium
      - still open. Taking the node test at the last idle only, and the agreement of the values at T and 100 T below it, removes the step: the ngspice output of the same runs, evaluated again under that rule outside the program, gives the latches' worst ratios 0.855 (DLLx1) and 0.784 (DHLx1). But 19, 28 and 41 settled values of DLLx1, DHLx1 and DFFHQNx1 in their Latin hypercube and held-out runs then do not settle within 10 us (nodes still moving by up to 130 mV over its last half, at points from -37 C to 40 C), and each would fail its point. The fix needs longer idles, which cost what the budget cannot carry today (H5). Both latches are left out of the predicted corners and the held-out row judges DFFHQNx1 only.
-     - ``Miss.SettledRate`` runs ``Evaluate.DISABLED_DriftingNodeIsNotAtRestAfterTheFirstIdle`` with the figures above and is registered to fail, as the listed miss ``thrycap-plan:settled_rate``.
+     - Closed by G1, which writes no settled value. The idle decks of ``make sweep`` at tt 0.7986 V 80.57 C read DLLx1 D rise held (settled, closed on D low) at 0.5429, 0.5265 and 0.4743 fF after 1 ns, 100 ns and 10 us, all within the range of 0.4623 to 0.5661 fF that its model gives there (``reports/sweep/DLLx1.md``), and the latches' models meet the held-out bound (G1). ``Miss.SettledRate`` and the rows ``thrycap-plan:settled_rate`` and ``thrycap-plan:settled_transparent`` went with the rule.
 
 The clock gate and the timed nets
 ---------------------------------
@@ -252,3 +252,58 @@ ICGx1 was built with its histories and failed the timed-path gate in CI. The cas
      - high
      - still open. SDFHx1 and DFFASRHQNx1 are left out of the library, because a cell ships only with its sweep at the kit corners (H4), and their rows in ``signoff/pending`` give the cost.
      - Not covered by a gate. The figures are from ngspice runs of the sweep deck that ``thrycap sweep`` wrote.
+
+The settled state and the sweep's cost
+--------------------------------------
+
+Two reviewers worked the settling design through, the first by reading and by ngspice runs of the prepared DFFHQNx1 netlist (D1 to D5), the second against a fixed idle (G1 to G3). Settled values became a check on the written range rather than written figures, and the whole sweep left CI for committed reports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - An operating point with nodesets on the storage nodes converged to the other stored state of DFFHQNx1 at TT 0.70 V 25 C and FF 0.77 V, and found no solution at FF 0.85 V -40 C and SS 0.55 V -40 C, with ``.ic``, gmin stepping or rshunt too.
+     - high
+     - No operating-point start. Every transient keeps its supply ramp with ``uic``, and the settled values are measured after idles in ``make sweep``.
+     - The committed sweep reports, whose idle decks run at -40 C at ss_0p60v_m40c and ff_0p85v_m40c for every cell, and ``SweepReportSample.*``, which reruns the walks and the idle decks at tt_0p70v_25c in CI.
+   * - D2
+     - Copies of the cell in one circuit, one a settled state, multiplied the cost of a point (3.7 s with one copy of DFFHQNx1, 61.5 s with twelve).
+     - high
+     - No copies and no idle in a point. A point is one transient of the short section.
+     - The report "Input capacitance at the kit's corners", Cost of a point: one point at tt_0p70v_25c on one core took 3.5 s for DFFHQNx1 (budget 5 s), 2.8 s for DHLx1 and 2.1 s for DLLx1, against 19.3, 23.7 and 49.9 s for the program of commit f6b483327111, timed in the same run.
+   * - D3
+     - The four-input walk (4096 windows) costs 15 to 17.5 CPU minutes a corner even without measure statements, which CI on two cores cannot carry.
+     - high
+     - ``make sweep`` runs every walk and idle and commits ``reports/sweep/CELL.md`` with the digest of every deck. CI recomputes the digests and reruns a fixed sample. The random and Sobol plans left CI for ``make study``.
+     - ``SweepReportDigests.*``, ``SweepReportSample.*``, ``SweepDigests.ChangedInputsChangeTheDigests`` (a changed line of the recipe, the netlist and a deck template, each in a copy, and another ngspice version line), ``SweepReport.RerunWithinAQuarterPercent`` (a value edited by 1 % fails), and the stage times in the report "CI on two cores".
+   * - D4
+     - CI ran only the kit-corner configuration, so a value written 10 % off at a predicted corner would pass.
+     - high
+     - not built yet. The predicted configuration, its direct rows and its fault come with the issue "Predicted corners under signoff". Until then the spec row ``predicted`` compares every predicted figure with a direct session, and the row ``thrycap-plan:corners:predicted`` of ``signoff/pending`` stands.
+     - The spec row ``predicted`` (bench ``accuracy``).
+   * - D5
+     - A supply ramp from 0 V contradicts an operating-point start, with every node set high on the wrong side at t = 0.
+     - medium
+     - No operating point is solved (D1).
+     - No test of its own. D1's cover the start.
+   * - G1
+     - A fixed idle of 1 us does not make the settled value smooth. DLLx1 D rise held drops about 7 % across a knee in temperature, and a quadratic fitted to 27 Latin hypercube points of it missed held-out points by up to 6.69 %.
+     - high
+     - Settled values are neither written nor fitted. The written range comes from the short histories, and ``make sweep`` holds every settled case after 1 ns, 100 ns and 10 us at nine corners and one held-out point against it. A miss at a point where the cell is written leaves it out of every library. Where a cell would be written only from its model, a value outside the model's range keeps the cell out of the predicted corners.
+     - ``make study`` at this release: the Latin hypercube quadratic models' worst held-out ratios are 0.258 (DFFHQNx1), 0.375 (DHLx1) and 0.370 (DLLx1) (``reports/surrogate.md``). The committed sweep reports find no miss where a cell is written. At ss_0p60v_m40c the latches' settled D rise held after a long transparent phase lies above their models' ranges (ratios 1.010 and 1.065), so both are left out of the predicted corners and stand in ``signoff/pending`` with those errors.
+   * - G2
+     - Idles broke the point budget: one DLLx1 point took 67 s and one DFFHQNx1 point 17.4 s, each with an 80.8 us transient, and ngspice cut its step by eight after failed solves through a 10 us idle even with the node at rest.
+     - high
+     - No idle in a point or a direct bench. The idles run only in ``make sweep``, each deck with the largest step of fewest Newton iterations over the 10 us idle deck at three points, given in the recipe as ``idle_step_ns``: 10 ns for DFFHQNx1 and DHLx1, 3 ns for DLLx1.
+     - The committed trials ``reports/sweep/CELL_idle_steps.md`` of ``make idle-steps``, which ``make sweep`` and ``IdleSteps.RecipesTakeTheCommittedChoice`` check against the recipe, and the Cost of a point (D2).
+   * - G3
+     - From the measured 3350 s, CI would pass 60 minutes once the new cells' sessions, their sweeps and the second signoff configuration entered.
+     - high
+     - Every walk and idle runs in ``make sweep``, and CI reruns the walks at the kit corners and the idle decks at tt_0p70v_25c. The window count is every window of three earlier events before each measured edge, stated once in the reference manual. Each CI stage's time on two cores is kept in the report "CI on two cores".
+     - ``.ci/budget`` under ``taskset -c 0,1`` from an empty cache (``reports/ci_budget.md``).

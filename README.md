@@ -1,6 +1,6 @@
 # Thrycap
 
-Thrycap characterises the input pin capacitance of the ASAP7 sequential cells with ngspice and writes Liberty for them. Each input is driven by a straight ramp, and the charge that its source delivers between the slew thresholds of the kit's Liberty header is divided by the voltage between those thresholds. Every pin is measured on both edges, with the node that the pin faces moving (the switching case) and with it held, each after every history that leaves the facing stage in a different state and once more after an idle, so the Liberty figures carry the Miller part and the histories as a range. A sweep of every sequence of three earlier input events checks that range at the kit's corners. The method and its checks are described in `doc/reference.rst`.
+Thrycap characterises the input pin capacitance of the ASAP7 sequential cells with ngspice and writes Liberty for them. Each input is driven by a straight ramp, and the charge that its source delivers between the slew thresholds of the kit's Liberty header is divided by the voltage between those thresholds. Every pin is measured on both edges, with the node that the pin faces moving (the switching case) and with it held, each after every history of events 200 ps apart that leaves the facing stage in a different state, so the Liberty figures carry the Miller part and the histories as a range. A committed sweep checks that range: every sequence of three earlier input events at the kit's corners, and every settled state after idles of 1 ns, 100 ns and 10 us at nine corners. The method and its checks are described in `doc/reference.rst`.
 
 This release measures DFFHQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R and DLLx1_ASAP7_75t_R (R flavour) at the three corners that the kit ships.
 
@@ -23,23 +23,23 @@ DFFHQNx1 is also written at the six corners that the kit lacks, from the quadrat
 | ff_0p85v_m40c | FF | 0.85 | -40 |
 | ff_0p85v_125c | FF | 0.85 | 125 |
 
-Every CI run judges that model at 20 held-out points (spec rows `heldout` and `budget`) and each predicted corner against a direct session there (spec row `predicted`). Both latches miss at the held-out points on one settled case and are left out of the predicted corners. CI runs the three plans and the held-out points on a fixed sample of two cells, DFFHQNx1 and DHLx1 (`make plans`, report in `build/surrogate.md`), because all of them on every cell would take CI on two cores past its limit; `make study` runs them on every library cell and writes `reports/surrogate.md`, and `make corners` compares every cell's predictions with direct runs in `reports/corners.md`.
+Every CI run judges that model at 20 held-out points (spec rows `heldout` and `budget`), and signs off each predicted corner with the direct bench of DFFHQNx1 there. Both latches' models meet the held-out bound, but after a long transparent phase at ss_0p60v_m40c their settled D rise held lies above the range that their models would write there, so they are left out of the predicted corners. `make study` runs the random, Latin hypercube and Sobol plans and the held-out points on every library cell and writes `reports/surrogate.md`, and `make corners` compares every cell's predictions with direct runs in `reports/corners.md`.
 
 ## Commands
 
-    make liberty     # builds the program, runs one ngspice session and one history sweep per cell and the training of the predicted cells, writes build/liberty/thrycap_CORNER.lib
-    make check       # the tests: ctest, make liberty, signoff, then prints signoff/pending
+    make liberty     # builds the program, runs one ngspice session per cell and the training of the predicted cells, writes build/liberty/thrycap_CORNER.lib
+    make check       # the tests: ctest, make models, signoff, then prints signoff/pending
     make models      # make liberty, the held-out points and the direct sessions at the predicted corners, for thrycap check
+    make sweep       # every history walk and settled idle of every cell, reports/sweep/CELL.md
     make study       # the response models: three training plans and the held-out points per cell, reports/surrogate.md
-    make plans       # the same on the two cells that CI runs, build/surrogate.md
 
-Both commands set themselves up from a clean checkout. Every point that passes is kept in `build/cache/` under the digest of its deck, so a later `make liberty` simulates only the points whose deck, kit files or ngspice changed. `make report` regenerates `reports/capacitance.md`, and `make samples` copies the typical corner's library to `liberty/`, where it is committed and compared with every rebuild.
+Both commands set themselves up from a clean checkout. Every point that passes is kept in `build/cache/` under the digest of its deck, so a later `make liberty` simulates only the points whose deck, kit files or ngspice changed. `make liberty` reads the committed sweep reports and leaves out a cell whose report misses its written range or whose deck digests differ from the decks as built, so a change of a recipe, a netlist, a deck template or ngspice needs `make sweep`. CI checks every digest of the reports and runs the walks and the idle decks at tt_0p70v_25c again. `make report` regenerates `reports/capacitance.md`, and `make samples` copies the typical corner's library to `liberty/`, where it is committed and compared with every rebuild.
 
 The machine must have cmake, g++, Eigen, GoogleTest, Boost, nlohmann-json, toml++ and OpenSSL's libcrypto (`.ci/run` installs them with apt-get), ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT/asap7` and OpenROAD-flow-scripts in `$FLOW_HOME`, whose ASAP7 platform holds the kit's Liberty and LEF.
 
 ## Sign-off
 
-The project needs the `signoff` tool. `make check` runs `signoff run signoff/thrycap.toml`, which reads and simulates the written libraries again, runs the project's direct benches at every corner and plants the faults under `tests/faults/`. Only a last line of SIGNOFF PASS means signed off. `signoff/thrycap.limits.toml` is the locked specification and is copied unchanged from the project's shared lock.
+The project needs the `signoff` tool. `make check` runs `signoff run` on two configurations, `signoff/thrycap.toml` for the kit corners and `signoff/thrycap_predicted.toml` for the predicted corners, and fails when either fails. Each reads and simulates the written libraries of its corners again, runs the project's direct benches at every corner and plants the faults under `tests/faults/`. Only a last line of SIGNOFF PASS means signed off. `signoff/thrycap.limits.toml` and `signoff/thrycap_predicted.limits.toml` are the locked specification and are copied unchanged from the project's shared lock.
 
 ## The asynchronous flip-flop
 
