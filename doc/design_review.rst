@@ -79,8 +79,8 @@ Second review
      - what stands
    * - S1
      - The six predicted corners are never compared with SPICE, because the direct benches run only at the signoff corners and all three of those are measured.
-     - partly fixed
-     - The predicted corners hold DFFHQNx1 only, because both latches miss at the held-out points (V4). With the six corners as ``[[corner]]`` entries of ``signoff/thrycap.toml``, signoff ran the benches of both latches there and they ended with an error, the cell being absent, while ``direct_dffhqnx1`` passed at all six (worst 0.353 at ss_0p55v_125c). So the corners are not in the signoff configuration. The spec row ``predicted`` compares every written figure of each predicted corner with a direct session there, within 5 % or 0.02 fF; it runs on Thrycap's own netlist preparation and without the history sweep. The row ``thrycap-plan:corners:predicted`` of ``signoff/pending`` gives the signoff run.
+     - fixed
+     - The predicted corners are a signoff configuration of their own, ``signoff/thrycap_predicted.toml``, with the direct bench of every predicted cell at all six corners (D4). They hold DFFHQNx1 only, because the latches' settled values lie outside their models' ranges at ss_0p60v_m40c (G1). Signoff's logic and arcs checks cannot run DFFHQNx1 at the two corners of -40 C (W9).
    * - S2
      - The held-out and budget limits have no row in the locked table, so a model past them still signs off.
      - fixed
@@ -154,7 +154,7 @@ The first landing was tried as a new user would try it: a clean clone, ``.ci/run
    * - U8
      - A hard kill during the merge left a 0-byte library that the next ``make liberty`` kept.
      - medium
-     - The merge writes ``thrycap_CORNER.lib.partial`` and moves it into place only when complete.
+     - The merge writes a file of its own run beside the library (``thrycap_CORNER.lib.partial.PID``) and moves it into place only when complete (W4).
      - The killed-merge case of ``MakeRules.RemakeWhatIsMissingOrFailed``, which kills make's process group during the merge.
    * - U9
      - Editing a test file ran every ngspice session again, because the Makefile counted ``tests/`` among the program's sources.
@@ -285,8 +285,8 @@ Two reviewers worked the settling design through, the first by reading and by ng
    * - D4
      - CI ran only the kit-corner configuration, so a value written 10 % off at a predicted corner would pass.
      - high
-     - not built yet. The predicted configuration, its direct rows and its fault come with the issue "Predicted corners under signoff". Until then the spec row ``predicted`` compares every predicted figure with a direct session, and the row ``thrycap-plan:corners:predicted`` of ``signoff/pending`` stands.
-     - The spec row ``predicted`` (bench ``accuracy``).
+     - ``make check`` runs ``signoff run`` on ``signoff/thrycap.toml`` and on ``signoff/thrycap_predicted.toml``, which includes the locked limits of the six predicted corners and the direct bench of each predicted cell, and fails when either fails. The spec row ``predicted``, which compared the same figures with a session on Thrycap's own netlist preparation, went.
+     - The fault ``predicted_value_scaled`` of the predicted configuration (``tests/faults/dffhqnx1_predicted_scaled.patch``: DFFHQNx1 D written 10 % high at ff_0p85v_125c) must fail ``spec:direct_dffhqnx1``.
    * - D5
      - A supply ramp from 0 V contradicts an operating-point start, with every node set high on the wrong side at t = 0.
      - medium
@@ -307,3 +307,68 @@ Two reviewers worked the settling design through, the first by reading and by ng
      - high
      - Every walk and idle runs in ``make sweep``, and CI reruns the walks at the kit corners and the idle decks at tt_0p70v_25c. The window count is every window of three earlier events before each measured edge, stated once in the reference manual. Each CI stage's time on two cores is kept in the report "CI on two cores".
      - ``.ci/budget`` under ``taskset -c 0,1`` from an empty cache (``reports/ci_budget.md``).
+
+Results that could still be silently wrong
+------------------------------------------
+
+A probe of the program at commit f6b4833 found four results that a user could take as good with exit status 0, and three smaller faults. Bringing the predicted corners under signoff found two more. Each row plants its case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - A ``value_ff`` edited by hand in ``build/cache/DIGEST.json`` went into the Liberty with exit status 0 (``rise_capacitance_range (0.43522, 1.32975)``).
+     - high
+     - Each entry stores the SHA-256 of its records, as compact JSON, when it is written. An entry with no digest, a malformed one, or one that its records do not match stops the session with an error naming the file. The entry format is 3, so older entries miss.
+     - ``CacheKey.EntryMustMatchItsDigest`` (a value edited by 1e-6 fF, the digest removed or garbled), ``CacheKey.SessionStopsAtAnEditedEntry`` (through ``run_session``), ``CacheKey.GarbledEntryIsAnError``.
+   * - W2
+     - A misspelt recipe key (``cell_atributes`` under ``[liberty]``) was dropped, and the library came out unchanged with exit status 0.
+     - high
+     - Every table of a recipe accepts only the keys that its reader knows (edges, floating nodes and outputs where a table is keyed by name) and refuses any other, naming the file and the key. A list of tables given as a value or a single table is refused. Liberty attribute tables are written as given and hold no fixed list.
+     - ``Recipe.MisspeltLibertyKey``, ``Recipe.UnknownTopLevelKey``, ``Recipe.UnknownStepKey``, ``Recipe.UnknownSettleKey``, ``Recipe.UnknownUnreachableKey``, ``Recipe.UnknownKeyInEveryOtherTable``, ``Recipe.ListOfTablesGivenOtherwise``, ``Recipe.EveryRecipeReads``.
+   * - W3
+     - After PDK_ROOT or FLOW_HOME changed, ``make liberty`` rebuilt nothing and ended 0, because ``build/kit.mk`` still listed the old kit's files, and another kit's files can be older than the outputs anyway. The library kept the old header's thresholds.
+     - high
+     - ``build/kit.roots`` holds each root as named and as resolved, rewritten only when either changes. ``build/kit.mk`` depends on it, and it joins the kit files that every stage depends on.
+     - The kit cases of ``MakeRules.RemakeWhatIsMissingOrFailed``: another PDK_ROOT, then another FLOW_HOME, then the first kit again, each with its old file times, remake ``build/kit.mk`` and rerun every session; the same roots again run none.
+   * - W4
+     - Two ``make liberty`` runs that both reached a corner's merge shared ``thrycap_CORNER.lib.partial``. The second run's move failed, and ``.DELETE_ON_ERROR`` deleted the library that the first run had reported as made.
+     - medium
+     - Each merge writes a file of its own run (``.partial.PID``) beside the library and moves it into place. A failed merge removes only its own file, and the merged libraries are precious, so Make never deletes one that another run moved into place. ``build/kit.mk`` and ``build/sweep.mk`` are written the same way.
+     - The merge cases of ``MakeRules.RemakeWhatIsMissingOrFailed``: two merges started together both end 0 with the library whole, a merge that fails while another run's library stands leaves it in place, and the killed merge still leaves no library.
+   * - W5
+     - ``make liberty CORNERS=tt_0p75v_50c`` handed the program ``.`` as the corner and failed with "corner name '.' is not of the form".
+     - low
+     - The Makefile refuses a CORNERS entry that is not a kit corner, and a PREDICTED_CORNERS entry that is not a predicted corner, naming it, before anything runs.
+     - The refused-corner cases of ``MakeRules.RemakeWhatIsMissingOrFailed`` (``CORNERS=tt_0p75v_50c`` and ``PREDICTED_CORNERS=tt_0p85v_25c``: non-zero exit, the name in the message, no session started).
+   * - W6
+     - A ``thrycap session`` killed with SIGKILL left its ngspice running in the run folder. A later session in that folder ran beside it, and its output gained the orphan's tail (an extra ``thrycap end 1``).
+     - medium
+     - ngspice runs as thrycap's own child (fork and exec, the shell replaced by ``exec``). It is killed by ``PR_SET_PDEATHSIG`` when thrycap dies, and it keeps the folder lock's descriptor, so the lock holds until it has ended. ``run_tool`` keeps its output file, exit status and "could not be run" error for OpenSTA, Yosys and ``ngspice -v``.
+     - ``Session.KilledSessionLeavesNoNgspice`` (``tests/scripts/killed_session.sh``: thrycap killed during a transient, ngspice gone within 20 polls, and the next session's output holds its own blocks alone), ``FolderLock.ToolKeepsTheLock``, ``RunTool.*``.
+   * - W7
+     - A netlist whose ``.include`` names a missing file, or a model that does not parse, failed every point, and ``thrycap session`` ended 0. With a garbled SS model beside a good TT one, ngspice ran the SS point on the TT circuit, and it passed with TT values under its own label.
+     - high
+     - A complaint outside the point blocks, before a point's block, fails that point whatever its values. If the retry shows it again, the session writes ``records.json`` and ``failed`` and ends non-zero, quoting ngspice. A point that fails twice for ordinary reasons still ends 0, so Make reruns it and ``thrycap check`` fails on it.
+     - ``Evaluate.MissingIncludeDidNotLoad``, ``Evaluate.UnparsedModelDidNotLoad``, ``Evaluate.PointOnTheLastCircuitThatLoadedFails``, ``ComplaintsBefore.*``, ``Session.UnloadedCircuitFails`` (``tests/scripts/unloaded_circuit.sh``), ``CircuitLoad.PointOnAnotherCircuitFailsTheSession``, and ``Failures.AbortedPointFailsTheCheck`` for the ordinary case.
+   * - W8
+     - With the libraries of the short histories, the timed path at ff_0p77v_0c stopped: the transient of DLLx1's driver alone into a capacitor of its written fall load ended with "Timestep too small" at 0.558 ns on the first option set, and the whole bench gave no figure.
+     - high
+     - Every transient of the timed path is an ngspice run of its own, and one that stops or complains is run again on the retry set (Gear), as a point of a session is. One that stops twice fails the bench with both runs' words.
+     - ``TimedPath.StoppedTransientRunsAgainOnTheRetrySet`` (a stand-in ngspice stops DHLx1's driver-alone transient on the first set: it is run again on the retry set and no other transient is) and ``TimedPath.TransientThatStopsTwiceFails``.
+   * - W9
+     - In the predicted configuration, signoff's logic and arcs checks solve a DC operating point before their transients, and ngspice finds none for DFFHQNx1 at ss_0p60v_m40c and ff_0p85v_m40c (gmin and source stepping fail, then "Transient op failed, timestep too small"), the cold-corner failure of D1. ``start = {QN = "vdd"}`` puts ``.ic v(qn)`` in signoff's deck and the operating point still fails.
+     - medium
+     - still open, a limit of the signoff tool. The four items stand in ``signoff/pending`` as 'tool:' rows. The direct bench of DFFHQNx1 at those corners stands in: it runs every case from a supply ramp with ``uic`` on signoff's netlist, holds every written figure within 5 % or 0.02 fF, and each switching case requires the stored state to follow D through the clock edge.
+     - The locked row ``direct_dffhqnx1`` of ``signoff/thrycap_predicted.toml`` at ss_0p60v_m40c and ff_0p85v_m40c.
+   * - W10
+     - The gate that keeps an accuracy row off ``signoff/pending`` matched ``thrycap:`` and ``thrycap-plan:`` keys only, so a row of the predicted configuration (``thrycap_predicted:spec:direct_dffhqnx1``) could have stood there.
+     - high
+     - ``make pending`` refuses a spec or reference row of either configuration.
+     - ``PendingList.PredictedGateRefused`` and ``PendingList.GateRefused``.

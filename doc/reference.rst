@@ -13,11 +13,12 @@ step              input                                       output
 ================  ==========================================  ================================================================
 netlist           the kit's ``.sp`` netlist of the flavour    ``build/netlist/CELL.sp``
 session           recipe ``cells/CELL.toml``, deck templates  ``build/runs/CELL/records.json``, ``build/cache/``
-liberty           records of one corner                       ``build/liberty/CORNER/CELL.lib``
+liberty           records of one corner, the committed sweep  ``build/liberty/CORNER/CELL.lib``
+                  report ``reports/sweep/CELL.md``
 merge             every cell of one corner                    ``build/liberty/thrycap_CORNER.lib``
 ================  ==========================================  ================================================================
 
-``make report`` writes ``reports/capacitance.md`` from the records, and ``make samples`` copies the typical corner's library to ``liberty/``.
+``make report`` writes ``reports/capacitance.md`` from the records, and ``make samples`` copies the typical corner's library to ``liberty/``. ``make sweep`` runs the history walks and the settled idles of every cell and writes the committed reports under ``reports/sweep/`` (History sweep and settled state).
 
 Netlist preparation
 -------------------
@@ -27,7 +28,7 @@ A cell is taken from the kit's netlist with every ``PM_CELL%NET`` subcircuit tha
 Recipes
 -------
 
-A recipe in ``cells/`` gives the stimulus that sets every state it measures in, because the state after the supply ramp is not assumed. It has two sections of steps. Each step ramps one input to its other level, every input starts and ends each section low, and a step with a case is measured. The short section runs its steps 200 ps apart, the spacing that a clocked pin sees. The settle section is run three times after it, with an idle of 1 ns, 100 ns and 10 us inserted before every step marked ``idle``.
+A recipe in ``cells/`` gives the stimulus that sets every state it measures in, because the state after the supply ramp is not assumed. It has two sections of steps. Each step ramps one input to its other level, every input starts and ends each section low, and a step with a case is measured. The short section runs its steps 200 ps apart, the spacing that a clocked pin sees, and is what a point measures. The settle section lists the settled cases, one for each static state from which an edge is measured, each entered by a step marked ``idle``. Only the sweep runs it, after the short section has set the cell's state, with one idle before every step so marked.
 
 ================  ==================================================================================
 key               meaning
@@ -36,6 +37,8 @@ name, cell        brief name and netlist name
 inputs, outputs   pins, as the ``.subckt`` line of the kit's ``.sp`` netlist names them
 clocks            inputs marked ``clock : true`` in Liberty
 period_ps         time from one step to the next in the short section
+idle_step_ns      largest step of the transient in the sweep's idles, the candidate of fewest Newton
+                  iterations (History sweep and settled state)
 liberty           state group (``ff`` or ``latch``), its two variables, its attributes and the functions
 facing            node inside the cell that faces each pin on each edge (extracted netlist names)
 floating          stack nodes of the facing stage that float before each pin and edge
@@ -47,7 +50,7 @@ step, settle      pin; where measured, ``case`` (switching, held or single) and 
                   (the class of each floating node before the edge); ``idle`` in the settle section
 ================  ==================================================================================
 
-Every pin and edge must have a switching and a held case, or single cases only, in both sections. A switching case must be measured with the facing node going each way, and a held or single case with each floating node of its pin and edge low and high, unless the recipe declares the history unreachable with a reason. The recipe reader refuses a key that it does not know in any table, naming the file and the key (``cells/DHLx1.toml: unknown key liberty.cell_atributes``), a function for a pin that is not an output, a rail for a node that floats on no edge, a gap that is not declared, a history named twice, a level of a node that does not float on that edge, a settled case before any idle and a section that leaves an input high. The session plan refuses a facing or floating node that is not a net of the cell before any deck is written.
+Every pin and edge must have a switching and a held case, or single cases only, in both sections, so every pin and edge has a settled value for the sweep to check. A switching case must be measured with the facing node going each way, and a held or single case with each floating node of its pin and edge low and high, unless the recipe declares the history unreachable with a reason. The recipe reader refuses a key that it does not know in any table, naming the file and the key (``cells/DHLx1.toml: unknown key liberty.cell_atributes``), a function for a pin that is not an output, a rail for a node that floats on no edge, a gap that is not declared, a history named twice, a level of a node that does not float on that edge, a settled case before any idle and a section that leaves an input high. The session plan refuses a facing or floating node that is not a net of the cell before any deck is written.
 
 ===========  ============  ===================  ==================================  ========================================
 cell         pin, edge     facing node          floating nodes                      histories
@@ -101,19 +104,22 @@ first       trap      1e-4      1e-18     10          30 ns
 retry       gear      1e-4      1e-18     40          1 ns
 ==========  ========  ========  ========  ==========  ============
 
-The measured charge is about 3e-16 C, far below ngspice's default ``chgtol`` of 1e-14 C, so ``chgtol`` is set explicitly. The largest step is the fourth argument of ``tran``. Without it the print step (20 ps) also caps the step, and a microsecond of idle costs about 30 s. The ramp knots keep the step fine inside every ramp whatever the largest step. The first set was chosen by the convergence test (``Cells/CellSession.ConvergenceAtTheExtremes``): at SS 0.55 V 125 C and FF 0.85 V -40 C, half the ramp step, half the largest step and half ``reltol`` must move no value by more than 0.25 %. The largest step was 10 ns until the held-out runs made the cost of a point count in CI. ngspice on the session deck of one DFFHQNx1 point at tt_0p70v_25c (written by ``thrycap session`` at commit 4313f93, one core, with only the largest step changed) took 25.5 s at 10 ns, 20.1 s at 20 ns and 18.9 s at 30 ns, and moved no charge by more than 0.027 % between 10 and 30 ns. Two thirds of the transient at 10 ns was the idles of 10 us. A still larger step costs more Newton iterations than it saves time points (at 100 ns the same transient took 80645 iterations against 58196). The convergence test passed for the three library cells with 30 ns. With the halved set KLU stops with a timestep too small in the long idles of ICGx1 at FF 0.85 V -40 C, in the retry set too, so the test's halved run retries with ngspice's default solver. A retry without KLU took over 12 minutes for one DHLx1 point, against 48 s with it, which is why the product's retry set keeps KLU.
+The measured charge is about 3e-16 C, far below ngspice's default ``chgtol`` of 1e-14 C, so ``chgtol`` is set explicitly. The largest step is the fourth argument of ``tran``. Without it the print step (20 ps) also caps the step. The ramp knots keep the step fine inside every ramp whatever the largest step. The first set was chosen by the convergence test (``Cells/CellSession.ConvergenceAtTheExtremes``): at SS 0.55 V 125 C and FF 0.85 V -40 C, half the ramp step, half the largest step and half ``reltol`` must move no value by more than 0.25 %. The halved run of that test retries with ngspice's default solver, because KLU stopped with a timestep too small in ICGx1's idles at FF 0.85 V -40 C under the halved set. The product's retry set keeps KLU, which is several times faster on these netlists. A point holds no idle, so its cost is that of its ramps (the report "Input capacitance at the kit's corners", Cost of a point). The sweep's idle decks take the recipe's ``idle_step_ns`` in place of the first set's largest step, and half of it in the retry set. Every transient reports its Newton iterations and time points through ``rusage``.
 
-Settled state
--------------
+History sweep and settled state
+-------------------------------
 
-Every case is also measured after an idle before its edge, in the settle section, once for each static state of the cell. Leakage moves a floating stack node during the idle, so the value after it can differ from every short history. The section is replayed with idles of 1 ns, 100 ns and 10 us, and a case has settled at the first idle over whose last half the watched nodes move less than 1 mV, or whose value agrees within 0.25 % with the value after the idle a hundred times longer. The watched nodes are the floating nodes of the stage that faces the step after the idle. A stage that conducts through the idle (the switching cases) has none, so its facing node is watched. A case that has not settled after 10 us fails the point, naming cell, pin, case, history and corner.
+A point is one transient of short histories, and the written range comes from those alone. Two things that the short histories do not hold are checked against that range instead of being written. The first is the order of events: a history walk runs every window of three earlier input events before each measured edge (64 windows for a cell of two inputs), 200 ps apart, from every combination of input levels, and measures every event after the first three with the same charge integration, classified by its facing node. The second is the settled state: leakage moves a floating stack node while a cell is idle, so an edge after an idle can differ from every short history. Each idle deck runs the short section unmeasured to set the cell's state and then the settle section, with an idle of its length before every step marked ``idle``, and measures every settled case.
 
-Both tests pass at the first idle wherever leakage is too slow to move a node measurably within it, which is the case at 25 C and below. The settled value there is close to the short one. At 125 C the nodes settle within a microsecond and the value is the settled one. The records keep the idle after which each case settled, and the report gives it.
+``make sweep`` runs, for every library cell, the walk at the three kit corners and the idle decks of 1 ns, 100 ns and 10 us at the three kit corners, the six predicted corners and tt 0.7986 V 80.57 C, a held-out point where a latch's settled value once jumped between idles. Each deck is one ngspice run in a folder of its own under ``build/sweep/CELL/``, so ``make -j`` spreads them over the cores, and each passes through the cache. ``thrycap sweep-report`` then writes ``reports/sweep/CELL.md``, which is committed. It gives the digest of every deck (the cache digest of the deck run alone, from the recipe, the netlist, the models, the deck templates and the ngspice version), the least and greatest value of every pin and edge in each deck with the window or the case and history that it came after, and the verdict of each against the range at its point.
 
-History sweep
--------------
+The range at a kit corner is the one measured by the session there. At the other points it is the one that the cell's quadratic Latin hypercube model gives, and it is judged only for a cell that is written from its model (``PREDICTED_CELLS``); for the others the report gives the ratio and marks it not written. A value outside the range by more than 5 % or 0.02 fF, the larger, is a miss. ``thrycap liberty`` reads the report's Decks and Extremes tables, recomputes every digest from the decks as it would build them, judges the extremes afresh against the range that it has just written, and leaves the cell out of the library, naming the worst miss or the first deck whose digest differs, when either is found. A retrained model or a changed recipe is thereby held to the same swept values, and a changed cell cannot ship on an old sweep.
 
-``thrycap sweep`` runs one walk per point in which every input toggles 200 ps apart, ordered so that every window of three earlier events and one measured event occurs exactly once, from every combination of input levels (64 windows for a cell of two inputs). Every event after the first three is measured with the same charge integration and classified by its facing node. ``make liberty`` runs the sweep at the kit's corners, and ``thrycap liberty`` compares every swept value with the range that the cell's cases span at that corner. A value outside that range by more than 5 % or 0.02 fF, the larger, is a miss. A cell with a miss is left out of every corner's library, with the worst miss named in the file, and stands in ``signoff/pending`` by name with its measured error until its recipe holds the history. The direct benches run the same walk on signoff's netlist, so the swept extremes are compared with the written range there too.
+The idles' largest step is chosen per cell by ``make idle-steps``, which runs the 10 us idle deck at tt_0p70v_25c, ss_0p55v_125c and ff_0p85v_m40c under steps of 3, 10, 30 and 100 ns and writes the committed trials ``reports/sweep/CELL_idle_steps.md``, whose candidate of fewest Newton iterations in all is the recipe's ``idle_step_ns``. ``make sweep`` refuses a recipe that gives another step than its trials chose, and so does ``IdleSteps.RecipesTakeTheCommittedChoice`` in CI. The trials run apart from ``make sweep`` because their choice holds until the cell's netlist or stimulus changes. A larger step saves time points but costs Newton iterations where ngspice cuts its step after failed solves, which it does all through an idle even with the node at rest.
+
+CI does not run the whole sweep. ``SweepReportDigests.*`` recomputes every digest of each committed report and fails on any difference, and ``SweepReportSample.*`` runs the walk at each kit corner and every idle deck at tt_0p70v_25c again with no cache and fails where a least or greatest value differs from the report's by more than 0.25 %. The direct benches run the walk too (Verification).
+
+The settled values are not written because they are neither smooth nor cheap. At TT 0.70 V the floating node of DLLx1 sits at 0.44 V after a 1 us idle at -40 C and at its leakage balance from 59 C up, and a quadratic model fitted to such values missed held-out points by up to 6.69 %. A long transparent phase at -40 C charges a latch's n-stack node through subthreshold conduction well past the level that 200 ps leave (0.544 V of a 0.6 V supply against 0.388 V for DHLx1), and no history of events 200 ps apart can reach it.
 
 Checks of every point
 ---------------------
@@ -127,16 +133,15 @@ levels                    v(VDD) and every input 1 ps before the ramp           
 facing node, switching    the facing node 1 ps before the ramp and 1 ps before the next   moves by more than 90 % of vdd
 facing node, held         the same                                                        moves by less than 10 % of vdd
 facing node, direction    the same, for a switching case                                  goes the way the recipe says
-settled                   the watched nodes at the middle and end of the idle             see Settled state
 capacitance               charge over swing                                               a positive number
 ========================  ==============================================================  ================================
 
-The level of each floating node before the edge is kept with the record. It is checked against the recipe's class at TT (``Recipes/FacingNode.EveryCaseAtTypical``) and not at every point, because the level that a history leaves depends on the point: at SS 0.55 V -40 C the p-stack node of DHLx1 stays at 0.90 of vdd after the latch closes on D high, where it is at 0.70 at TT. A node on the vss rail is low below 10 % of vdd and high above 20 %, one on the vdd rail high above 90 % and low below 80 %. The facing node is judged by its settled level after the step, so a short feedthrough bump of a clocked node (up to 22 % of the supply on the master node of DFFHQNx1 at CLK fall) does not fail a held case. A point that fails a check, or whose transient aborts or leaves a value missing, is run again with the retry set. A point that fails twice is recorded as failed with ngspice's words and never gets a value. Its cell is left out of that corner's library, whose file says so, and ``thrycap check`` fails, naming cell, pin, edge, case and corner.
+The level of each floating node before the edge is kept with the record. It is checked against the recipe's class at TT (``Recipes/FacingNode.EveryCaseAtTypical``) and not at every point, because the level that a history leaves depends on the point: at SS 0.55 V -40 C the p-stack node of DHLx1 stays at 0.90 of vdd after the latch closes on D high, where it is at 0.70 at TT. A node on the vss rail is low below 10 % of vdd and high above 20 %, one on the vdd rail high above 90 % and low below 80 %. The facing node is judged by its settled level after the step, so a short feedthrough bump of a clocked node (up to 22 % of the supply on the master node of DFFHQNx1 at CLK fall) does not fail a held case. A point that fails a check, or whose transient aborts or leaves a value missing, is run again with the retry set. A point that fails twice is recorded as failed with ngspice's words and never gets a value. Its cell is left out of that corner's library, whose file says so, and ``thrycap check`` fails, naming cell, pin, edge, case and corner. A circuit that did not load is not such a point. ngspice shows it as complaints outside every point block, before the block of the point whose circuit it was (or where that block should have begun). Such a point fails whatever values it has, because after a circuit fails to parse ngspice runs the next points on the last circuit that loaded. If it fails the same way on the retry, the session writes ``records.json`` and ``failed`` and ends non-zero, quoting ngspice's words. ngspice runs as thrycap's own child. It is killed when thrycap dies, and it keeps the descriptor of the folder's lock until it ends.
 
 Cache
 -----
 
-Every point that passes is stored in ``build/cache/`` in a file of its own, named by the SHA-256 of the deck that would run the point alone (``DIGEST.json``, a JSON object that holds the point's records under ``records``, in the format of ``records.json``, and under ``sha256`` the SHA-256 of those records written as compact JSON, keys in order and numbers in their shortest form, taken when the entry is stored). A session looks up each of its points before it writes its deck, and the deck holds only the points that the cache lacks. A stored point returns its records as they were measured, with the count of transients that fed them. Each session under Make prints how many of its points came from the cache. ``make liberty`` passes ``--cache build/cache`` to every session and sweep. The direct benches, the timings of ``make report`` and the tests use no cache unless a test names one. The history sweep test names ``build/cache``, so the points that it runs at the kit corners are the ones that ``make liberty`` finds there next. CI starts from an empty ``build/``, so every landing simulates afresh.
+Every point that passes is stored in ``build/cache/`` in a file of its own, named by the SHA-256 of the deck that would run the point alone (``DIGEST.json``, a JSON object that holds the point's records under ``records``, in the format of ``records.json``, and under ``sha256`` the SHA-256 of those records written as compact JSON, keys in order and numbers in their shortest form, taken when the entry is stored). A session looks up each of its points before it writes its deck, and the deck holds only the points that the cache lacks. A stored point returns its records as they were measured, with the count of transients that fed them. Each session under Make prints how many of its points came from the cache. ``make liberty`` passes ``--cache build/cache`` to every session, and ``make sweep`` to every deck of the sweep. The direct benches, the timings of ``make report``, the held-out points and the tests use no cache. CI starts from an empty ``build/``, so every landing simulates afresh.
 
 ==============  ====================================================================================
 part of digest  contents
@@ -147,8 +152,8 @@ files           contents of the OSDI file, the model file (or signoff's header),
                 every file that they include by a path that exists
 point           process, supply, temperature and corner name
 option sets     the first and the retry set
-cases           pin, edge, case, history, state and checked nodes of every measure, and the header's
-                slew and delay thresholds
+cases           pin, edge, case, history, state, idle and checked nodes of every measure, and the
+                header's slew and delay thresholds
 ngspice         the line of ``ngspice -v`` that names the version, read once per session
 ==============  ====================================================================================
 
@@ -161,23 +166,23 @@ Response models
 
 ``make study`` runs, for each cell, one training session at the 27 points of each plan and the 20 held-out points, and writes ``reports/surrogate.md``. Points are drawn in the unit cube and mapped onto 0.55 to 0.85 V, -40 to 125 C and the model corners by thirds of the third axis (SS, TT, FF). Random draws take the top 53 bits of each output of ``std::mt19937_64``, whose sequence the C++ standard fixes. The Latin hypercube puts one point in each of the 27 strata of every axis and pairs the strata by random permutation, so each corner gets nine points. The Sobol points are those of ``boost::random::sobol`` (Joe and Kuo direction numbers), which starts after the origin. The training seed is 20261219 and the held-out seed 7031, both set in the Makefile. The held-out points are drawn uniformly, run one deck each and never taken from the cache.
 
-Every case of a cell (pin, edge, Miller case, history and state) is fitted on its own by least squares with Eigen's column-pivoting QR over the coded variables x1 = (vdd - 0.70) / 0.15, x2 = (temp - 42.5) / 82.5 and x3 = -1, 0, +1 for SS, TT and FF. The linear model is Eq. 1 and the quadratic model Eq. 2 of "Timing Analysis Techniques Review for sub-30 nm Circuit Designs", section III, with 4 and 10 terms. The residual term's scale is sqrt(RSS / (n - p)), and a prediction takes the residual term at zero. A design of lower rank than the model, a training point that failed and a case missing at a point are errors. Each prediction is compared with the held-out run as a share of the larger of 5 % and 0.02 fF. The budget figure counts the transients that fed each pin's training records, retries included.
+Every case of a cell (pin, edge, Miller case and history) is fitted on its own by least squares with Eigen's column-pivoting QR over the coded variables x1 = (vdd - 0.70) / 0.15, x2 = (temp - 42.5) / 82.5 and x3 = -1, 0, +1 for SS, TT and FF. The linear model is Eq. 1 and the quadratic model Eq. 2 of "Timing Analysis Techniques Review for sub-30 nm Circuit Designs", section III, with 4 and 10 terms. The residual term's scale is sqrt(RSS / (n - p)), and a prediction takes the residual term at zero. A design of lower rank than the model, a training point that failed and a case missing at a point are errors. Each prediction is compared with the held-out run as a share of the larger of 5 % and 0.02 fF. The budget figure counts the transients that fed each pin's training records, retries included.
 
-``make surrogate`` runs the Latin hypercube session and the held-out points of each predicted cell (``PREDICTED_CELLS`` in the Makefile), and ``make check`` runs it before signoff. ``thrycap check CELL... --predicted CELL`` then fits the quadratic model of every case of each predicted cell over its Latin hypercube records, compares it with every held-out run, and prints each cell's worst case and point, the transients of each pin, ``heldout_worst_ratio`` (the worst share of the larger of 5 % and 0.02 fF over every predicted cell, case and point) and ``max_transients_per_pin``, for the spec rows ``heldout`` (at most 1.0) and ``budget`` (at most 30) of the bench ``accuracy``. A failed training or held-out point fails the check with no figure. The predicted cell of this release is DFFHQNx1. Both latches miss at the held-out points on one settled case each (design review V4), so they are left out of the list and of every predicted corner, and ``signoff/pending`` gives their errors. The fault ``swapped_columns`` swaps the supply and temperature columns of DFFHQNx1's training rows in a copy (``tests/faults/dffhqnx1_swapped_columns.patch``), and signoff must see the row ``heldout`` fail there.
+``make surrogate`` runs the Latin hypercube session and the held-out points of each predicted cell (``PREDICTED_CELLS`` in the Makefile), and ``make check`` runs it before signoff. ``thrycap check CELL... --predicted CELL`` then fits the quadratic model of every case of each predicted cell over its Latin hypercube records, compares it with every held-out run, and prints each cell's worst case and point, the transients of each pin, ``heldout_worst_ratio`` (the worst share of the larger of 5 % and 0.02 fF over every predicted cell, case and point) and ``max_transients_per_pin``, for the spec rows ``heldout`` (at most 1.0) and ``budget`` (at most 30) of the bench ``accuracy``. A failed training or held-out point fails the check with no figure. The predicted cell of this release is DFFHQNx1. Both latches meet the held-out bound, but their settled D rise held after a long transparent phase lies above the range that their models would write at ss_0p60v_m40c (History sweep and settled state), so they are left out of the list and of every predicted corner, and ``signoff/pending`` gives their errors. The fault ``swapped_columns`` swaps the supply and temperature columns of DFFHQNx1's training rows in a copy (``tests/faults/dffhqnx1_swapped_columns.patch``), and signoff must see the row ``heldout`` fail there.
 
-CI runs every plan and the held-out points on a fixed sample of two cells, DFFHQNx1 and DHLx1 (``make plans``, ``CI_STUDY_CELLS`` in the Makefile), and writes the report to ``build/surrogate.md``; all of them on every cell would take CI on two cores past its limit. ``make study`` runs them on every library cell and writes the committed report.
+CI runs the Latin hypercube plan and the held-out points of every predicted cell and none of the random and Sobol plans. ``make study`` runs every plan on every library cell and writes the committed report "Response models over supply, temperature and corner" (``reports/surrogate.md``).
 
 Predicted corners
 -----------------
 
-``make liberty`` also writes the six corners that the kit lacks (ss_0p55v_125c, ss_0p60v_m40c, tt_0p60v_85c, tt_0p80v_25c, ff_0p85v_m40c and ff_0p85v_125c) for each predicted cell. ``thrycap liberty CELL CORNER OUT`` at such a corner fits the quadratic model of every case over the cell's Latin hypercube records and writes the case at the corner's supply, temperature and model corner, with the residual term at zero. The Liberty figures are then taken over the predicted cases as over measured ones, and the file's opening comment says that they are predicted. A failed training point fails the command, and a case predicted at zero or below is an error. The history sweep at the kit corners must pass as for a measured corner, or the cell is left out. ``liberty/thrycap_tt_0p80v_25c.lib`` is the committed sample of a predicted corner.
+``make liberty`` also writes the six corners that the kit lacks (ss_0p55v_125c, ss_0p60v_m40c, tt_0p60v_85c, tt_0p80v_25c, ff_0p85v_m40c and ff_0p85v_125c) for each predicted cell. ``thrycap liberty CELL CORNER OUT`` at such a corner fits the quadratic model of every case over the cell's Latin hypercube records and writes the case at the corner's supply, temperature and model corner, with the residual term at zero. The Liberty figures are then taken over the predicted cases as over measured ones, and the file's opening comment says that they are predicted. A failed training point fails the command, and a case predicted at zero or below is an error. The committed sweep report must pass at the kit corners and at the predicted points, or the cell is left out of every library. ``liberty/thrycap_tt_0p80v_25c.lib`` is the committed sample of a predicted corner.
 
-``make models`` runs a direct session of each predicted cell at the six corners (``build/corners/CELL/``), and ``thrycap check --predicted`` compares every figure of the written library of each predicted corner with it, as a share of the larger of 5 % and 0.02 fF, and prints ``predicted_worst_ratio`` for the spec row ``predicted`` (at most 1.0). The six corners are not corners of the signoff configuration, because signoff runs the benches of both latches there, which the predicted corners leave out; ``signoff/pending`` says what was run and seen. ``make corners`` runs the same direct sessions for every cell and writes the report "Predicted corners against direct runs" (``reports/corners.md``).
+The predicted corners have a signoff configuration of their own, ``signoff/thrycap_predicted.toml``, which includes the locked limits of those corners and names the cells of ``PREDICTED_CELLS`` in ``[library]``. Signoff reads and simulates every predicted library as it does a measured one, and the direct bench of each predicted cell runs at every predicted corner on signoff's netlist, with its spec row in the locked form (``direct_dffhqnx1``). A cell that a corner leaves out cannot stand in a configuration that judges every cell at every corner, which is why the latches are in the kit configuration only. The timed path stays at the kit corners, the only ones with the kit's driver table. ``make check`` runs both configurations whole and fails when either fails. ``make corners`` runs a direct session of every cell at the six corners and writes the report "Predicted corners against direct runs" (``reports/corners.md``).
 
 Liberty
 -------
 
-For each edge the largest value over every case, history and state is ``rise_capacitance`` (or ``fall_capacitance``), and ``rise_capacitance_range`` runs from the smallest to the largest. ``capacitance`` is the larger of rise and fall. The Miller part is the largest switching case less the largest held case, and is reported beside the totals with every case, history and state. Each library holds its corner's ``operating_conditions``, ``nom_voltage``, ``nom_temperature``, ``voltage_map``, the ``pg_pin`` groups, the slew and delay thresholds of the kit's SEQ RVT TT header, the area from the kit's LEF, and the state group with the function of each output. No timing arc is written.
+For each edge the largest value over every case and history is ``rise_capacitance`` (or ``fall_capacitance``), and ``rise_capacitance_range`` runs from the smallest to the largest. ``capacitance`` is the larger of rise and fall. The Miller part is the largest switching case less the largest held case, and is reported beside the totals with every case and history. Each library holds its corner's ``operating_conditions``, ``nom_voltage``, ``nom_temperature``, ``voltage_map``, the ``pg_pin`` groups, the slew and delay thresholds of the kit's SEQ RVT TT header, the area from the kit's LEF, and the state group with the function of each output. No timing arc is written.
 
 Verification
 ------------
@@ -214,23 +219,23 @@ Verification
      - a hand-written DHLx1 testbench, 0.02 fF
      - ``MillerPart.*``
    * - session against single runs
-     - two extreme points (SS 0.55 V -40 C, FF 0.85 V 125 C), 0.1 %, every settled case settled
+     - two extreme points (SS 0.55 V -40 C, FF 0.85 V 125 C), 0.1 %
      - ``Cells/CellSession.ExtremePointsAgainstEachAlone``
    * - numerical settings
-     - half the ramp step, half the largest step and half ``reltol`` at SS 0.55 V 125 C and FF 0.85 V -40 C, 0.25 %, every settled case settled
+     - half the ramp step, half the largest step and half ``reltol`` at SS 0.55 V 125 C and FF 0.85 V -40 C, 0.25 %
      - ``Cells/CellSession.ConvergenceAtTheExtremes``
    * - recipe cases
      - every case of every cell at TT, its facing node and its floating nodes' classes
      - ``Recipes.*``
-   * - case histories
-     - every window of three earlier events before each edge at the three kit corners, within the written range by 5 % or 0.02 fF
-     - ``KitCorners/HistorySweep.*``, and ``make liberty`` leaves a cell out on a miss
+   * - case histories and settled state
+     - every window of three earlier events before each edge at the three kit corners, and every settled case after idles of 1 ns, 100 ns and 10 us at nine corners and one held-out point, within the written range by 5 % or 0.02 fF (``make sweep``, ``reports/sweep/CELL.md``); ``thrycap liberty`` leaves a cell out on a miss or a digest that differs
+     - ``SweepMisses.*`` (each limit just past, both orders, a missing value), ``SweepReport.*``
+   * - committed sweep
+     - every digest of each committed report against the decks as built; the walks and the idle decks at tt_0p70v_25c run again within 0.25 %; a changed recipe, netlist, template or ngspice version changes the digests
+     - ``SweepReportDigests.*``, ``SweepReportSample.*``, ``SweepDigests.ChangedInputsChangeTheDigests``
    * - histories and settling
-     - the two D rise held histories of DHLx1 differ by more than 5 % at 200 ps and agree within 0.25 % once settled (SS 0.55 V 125 C); a direction declared unreachable fails when forced; a recipe without the history of a D fall while closed leaves DHLx1 out
+     - the two D rise held histories of DHLx1 differ by more than 5 % at 200 ps and agree within 0.25 % after an idle of 10 us (SS 0.55 V 125 C); a direction declared unreachable fails when forced; a recipe without the history of a D fall while closed leaves DHLx1 out
      - ``Histories.*``
-   * - settling rule
-     - the first idle at rest or agreeing with a hundred times its length, each just past its limit, and a case that never settles failing by name
-     - ``Evaluate.Settled*``, ``Evaluate.NeverSettledFailsByName``
    * - timed path
      - a kit BUFx2 into four of every input pin of each library cell on a net of its own, OpenSTA against ngspice for both edges, worst error at most 10 % of the ngspice delay; a pin doubled in a copy of the sample misses on its cell's net
      - bench ``timed_path`` (``thrycap paths``), spec row ``timed_path``, stretch row ``timed_path_point``, ``TimedPath.DoubledPinMissesOnItsCellsNet``
@@ -244,16 +249,16 @@ Verification
      - the quadratic Latin hypercube model of each predicted cell against 20 held-out runs, worst ratio at most 1.0; transients per pin at most 30
      - spec rows ``heldout`` and ``budget`` (bench ``accuracy``), ``HeldoutFigures.*``, ``Surrogate.SwappedColumnsMissTheHeldOutBound``
    * - predicted corners
-     - each figure of a predicted corner's written library against a direct session there, worst ratio at most 1.0; the model's prediction at two corners and the comparison against hand calculations
-     - spec row ``predicted`` (bench ``accuracy``), ``PredictedRecords.*``, ``CornerValues.*``, ``WrittenCornerValues.*``
+     - each figure of a predicted corner's written library against a direct run on signoff's netlist there, worst ratio at most 1.0; the model's prediction at two corners and the comparison against hand calculations
+     - locked row ``direct_dffhqnx1`` of ``signoff/thrycap_predicted.toml``, ``PredictedRecords.*``, ``CornerValues.*``, ``WrittenCornerValues.*``
    * - cache
-     - a stored point returns its records, a changed model, netlist, recipe, template, point, option set or ngspice version misses, a garbled entry fails by name, and a rebuilt program under ``make liberty`` starts no transient
+     - a stored point returns its records, a changed model, netlist, recipe, template, point, option set or ngspice version misses, a garbled entry or one whose records do not match its digest fails by name, and a rebuilt program under ``make liberty`` starts no transient
      - ``CacheKey.*``, ``Cache.*``
    * - pending list
-     - no accuracy gate stands on it
+     - no accuracy gate of either configuration stands on it
      - ``PendingList.*``, ``make pending``
 
-The direct bench (``thrycap direct CELL``) runs at every signoff corner. It writes its own deck that includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so it does not depend on Thrycap's netlist preparation, measures every pin, edge, case, history and state and the whole history sweep, and prints ``worst_ratio``, the worst error of the seven capacitance figures of each pin in the written library as a share of the larger of 5 % and 0.02 fF.
+The direct bench (``thrycap direct CELL``) runs at every signoff corner. It writes its own deck that includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so it does not depend on Thrycap's netlist preparation, measures every pin, edge, case and history and the whole history walk, and prints ``worst_ratio``, the worst error of the seven capacitance figures of each pin in the written library as a share of the larger of 5 % and 0.02 fF.
 
 Timed path
 ----------
@@ -305,8 +310,11 @@ Each fault is a patch under ``tests/faults/`` that signoff applies to a copy of 
    * - ``swapped_columns``
      - supply and temperature swapped in DFFHQNx1's training rows, not in the rows of the predictions
      - ``spec:heldout``
+   * - ``predicted_value_scaled``
+     - the rise capacitance of DFFHQNx1 D written 10 % high at ff_0p85v_125c alone (predicted configuration)
+     - ``spec:direct_dffhqnx1``
 
-Each fault's build remakes only the faulted cell, and only at the typical corner where its check reads no other, and none of the predicted corners; the swapped columns change the fit alone, so their build remakes only the program.
+Each fault's build remakes only the faulted cell, and only at the corners that its check reads. The changed netlist of the fin-count fault changes every deck of the cell's sweep, so ``fins_direct`` makes the cell's sweep report again in the copy, where the cell would otherwise be left out of the library for digests that differ, and ``fins_rebuilt`` catches that omission. The swapped columns change the fit alone, so their build remakes only the program, and the scaled value changes one predicted corner's library.
 
 Figures
 -------

@@ -149,16 +149,9 @@ std::string at_most_one(const Arguments &arguments, const std::string &name, con
   return arguments.all(name).empty() ? "" : arguments.all(name).front();
 }
 
-// a session of one cell at the given points into a run folder of its own, named by its caller
-int run_plan(const SessionPlan &plan, const std::string &what, const std::string &out) {
-  SessionTally tally;
-  auto records = run_session(plan, &tally);
+// the records of a session and the file of its failed cases, which makes Make run the session again while it is there
+void write_session(const std::string &out, const std::vector<Record> &records) {
   write_records(out + "/records.json", records);
-  if (!plan.cache_dir.empty())
-    std::cerr << "thrycap " << what << ": " << tally.cached << " of " << tally.points << " points from "
-              << plan.cache_dir << "\n";
-
-  // Make runs a session again while this file is there
   std::string failed_path = out + "/failed";
   auto failed = failures(records);
   if (failed.empty()) {
@@ -168,6 +161,24 @@ int run_plan(const SessionPlan &plan, const std::string &what, const std::string
     for (const auto &line : failed) text += line + "\n";
     write_text(failed_path, text);
   }
+}
+
+// a session of one cell at the given points into a run folder of its own, named by its caller; a point that failed
+// twice is written as failed records and the session ends 0, but a circuit that did not load ends it with an error,
+// after its records and failed file are written
+int run_plan(const SessionPlan &plan, const std::string &what, const std::string &out) {
+  SessionTally tally;
+  std::vector<Record> records;
+  try {
+    records = run_session(plan, &tally);
+  } catch (const CircuitNotLoaded &error) {
+    write_session(out, error.records);
+    throw Error(std::string(error.what()) + "; the failed cases are in " + out + "/failed");
+  }
+  write_session(out, records);
+  if (!plan.cache_dir.empty())
+    std::cerr << "thrycap " << what << ": " << tally.cached << " of " << tally.points << " points from "
+              << plan.cache_dir << "\n";
   print_failures(records);
   return 0;
 }

@@ -7,11 +7,20 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iterator>
 #include <regex>
 #include <sstream>
 
+#include <cerrno>
+#include <csignal>
+#include <cstring>
+
+#include <fcntl.h>
 #include <sys/wait.h>
 #include <unistd.h>
+#ifdef __linux__
+#include <sys/prctl.h>
+#endif
 
 #include "types.h"
 
@@ -129,13 +138,71 @@ std::string shell_quote(const std::string &text) {
   return quoted + "'";
 }
 
+namespace {
+
+// what the child of run_tool could not do before the tool started
+const char *const start_steps[] = {"cannot tie it to this process", "cannot enter the folder", "cannot open its output",
+                                   "cannot keep the folder's lock", "cannot start a shell"};
+
+}  // namespace
+
 std::string run_tool(const std::string &dir, const std::string &tool, const std::string &arguments,
-                     const std::string &output, int &status) {
-  std::string command = "cd " + shell_quote(dir) + " && " + tool + " " + arguments + " > " + shell_quote(output) +
-                        " 2>&1";
-  int raw = std::system(command.c_str());
-  if (raw == -1 || !WIFEXITED(raw) || WEXITSTATUS(raw) == 127) throw Error(tool + " could not be run in " + dir);
-  status = WEXITSTATUS(raw);
+                     const std::string &output, int &status, int keep_descriptor) {
+  // the shell only splits the arguments; exec puts the tool in its place, so that the tool is this process's own
+  // child, which the parent-death signal reaches
+  std::string command = "exec " + tool + " " + arguments;
+  int report[2];
+  if (::pipe2(report, O_CLOEXEC) != 0) throw Error(tool + " could not be run in " + dir + ": " + std::strerror(errno));
+  [[maybe_unused]] pid_t parent = ::getpid();
+  pid_t child = ::fork();
+  if (child < 0) {
+    int error = errno;
+    ::close(report[0]);
+    ::close(report[1]);
+    throw Error(tool + " could not be run in " + dir + ": " + std::strerror(error));
+  }
+
+  if (child == 0) {
+    // only calls that are safe after fork from here on
+    auto fail = [&](int step) {
+      int words[2] = {step, errno};
+      ssize_t written = ::write(report[1], words, sizeof words);
+      (void)written;
+      ::_exit(127);
+    };
+#ifdef __linux__
+    // killed with thrycap, however thrycap ends; a parent that ended before this line is seen by getppid
+    if (::prctl(PR_SET_PDEATHSIG, SIGKILL) != 0) fail(0);
+    if (::getppid() != parent) ::_exit(127);
+#endif
+    if (::chdir(dir.c_str()) != 0) fail(1);
+    int out = ::open(output.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    if (out < 0) fail(2);
+    if (::dup2(out, STDOUT_FILENO) < 0 || ::dup2(out, STDERR_FILENO) < 0) fail(2);
+    if (out > STDERR_FILENO) ::close(out);
+    // the tool holds this descriptor, as the lock of its run folder, for as long as it lives
+    if (keep_descriptor >= 0 && ::fcntl(keep_descriptor, F_SETFD, 0) != 0) fail(3);
+    ::execl("/bin/sh", "sh", "-c", command.c_str(), static_cast<char *>(nullptr));
+    fail(4);
+  }
+
+  // the report pipe closes unread when the shell starts
+  ::close(report[1]);
+  int words[2] = {0, 0};
+  ssize_t got = 0;
+  while ((got = ::read(report[0], words, sizeof words)) < 0 && errno == EINTR) {
+  }
+  ::close(report[0]);
+  int raw = 0;
+  while (::waitpid(child, &raw, 0) < 0)
+    if (errno != EINTR) throw Error("cannot wait for " + tool + " in " + dir + ": " + std::strerror(errno));
+  if (got == static_cast<ssize_t>(sizeof words) && words[0] >= 0 &&
+      words[0] < static_cast<int>(std::size(start_steps)))
+    throw Error(tool + " could not be run in " + dir + ": " + start_steps[words[0]] + ": " + std::strerror(words[1]));
+
+  // a tool ended by a signal has the status that a shell would give it
+  status = WIFSIGNALED(raw) ? 128 + WTERMSIG(raw) : WEXITSTATUS(raw);
+  if (WIFEXITED(raw) && status == 127) throw Error(tool + " could not be run in " + dir);
   return read_text(dir + "/" + output);
 }
 

@@ -21,9 +21,12 @@ std::string fixed(double value, int decimals);
 
 std::string shell_quote(const std::string &text);
 
-// runs the tool in dir with its output in dir/output; a tool that cannot be started is an Error
+// runs the tool in dir, arguments split as a shell splits them, with standard output and error in dir/output;
+// status is its exit status, or 128 plus the signal that ended it, and a tool that cannot be started is an Error.
+// On Linux the tool is killed when the calling thread ends, however it ends. keep_descriptor, when given, stays
+// open in the tool, so that a lock on it holds until the tool has ended too.
 std::string run_tool(const std::string &dir, const std::string &tool, const std::string &arguments,
-                     const std::string &output, int &status);
+                     const std::string &output, int &status, int keep_descriptor = -1);
 
 // a line in which ngspice or OpenSTA reports a failure
 bool is_complaint(const std::string &line);

@@ -331,3 +331,126 @@ TEST(FolderLock, SecondSessionInTheFolderFails) {
   }
   FolderLock again(dir);
 }
+
+// the output of ngspice when the netlist's .include names a missing file: no block at all
+const char *missing_include_text = R"(Error: Could not find include file /nowhere/models.sp
+    While reading /runs/DHLx1.sp
+
+ERROR: fatal error in ngspice, exit(1)
+
+Note: No compatibility mode selected!
+)";
+
+// a point of the fixture's values written as ngspice prints them, its charge of measure 1 left out when failing
+std::string block_text(const PointOutput &output, int number, const Point &point, const std::string &inside_first,
+                       const std::string &left_out = "") {
+  std::ostringstream text;
+  text << "thrycap point " << number << " " << point_label(point) << "\n" << inside_first;
+  for (const auto &[name, value] : output.values)
+    if (name != left_out) text << name << " = " << format_number(value, 10) << "\n";
+  text << "thrycap end " << number << "\n";
+  return text.str();
+}
+
+// each complaint outside the blocks belongs to the block after it, with the indented lines that follow it
+TEST(ComplaintsBefore, EachBelongsToTheNextBlock) {
+  auto before = complaints_before(std::string(missing_include_text) +
+                                  "thrycap point 1 tt 0.7 25\nError: measure charge1 out of interval\n"
+                                  "thrycap end 1\nError on line 3 or its substitute:\n  m1 d g s b nmos_bad\n"
+                                  "  could not find a valid modelname\n\nthrycap point 2 ss 0.7 25\nthrycap end 2\n"
+                                  "Error: cannot quit\n");
+  ASSERT_EQ(before.size(), 3u);
+  ASSERT_EQ(before.at(1).size(), 2u);
+  EXPECT_EQ(before.at(1)[0], "Error: Could not find include file /nowhere/models.sp While reading /runs/DHLx1.sp");
+  EXPECT_EQ(before.at(1)[1], "ERROR: fatal error in ngspice, exit(1)");
+  ASSERT_EQ(before.at(2).size(), 1u);
+  EXPECT_EQ(before.at(2)[0], "Error on line 3 or its substitute: m1 d g s b nmos_bad could not find a valid modelname");
+  EXPECT_EQ(before.at(3), std::vector<std::string>{"Error: cannot quit"});
+}
+
+// a netlist whose .include names a missing file: ngspice stops before any block, and the point did not load
+TEST_F(Evaluate, MissingIncludeDidNotLoad) {
+  plan.points = {point};
+  auto pass = read_pass(plan, timeline, {{1, 0}}, missing_include_text, "run/session_retry.sp");
+  ASSERT_EQ(pass.records.at(0).size(), 5u);
+  for (const auto &record : pass.records.at(0))
+    expect_failed(record, "its circuit did not load; ngspice, before the point began: Error: Could not find include "
+                          "file /nowhere/models.sp While reading /runs/DHLx1.sp | ERROR: fatal error in ngspice");
+  EXPECT_NE(pass.not_loaded.find("run/session_retry.sp: the circuit of point 'tt 0.7 25' did not load; ngspice, "
+                                 "before the point began: Error: Could not find include file /nowhere/models.sp"),
+            std::string::npos)
+      << pass.not_loaded;
+}
+
+// a model file that does not parse: the block runs on no circuit, and every value is missing
+TEST_F(Evaluate, UnparsedModelDidNotLoad) {
+  plan.points = {point};
+  std::string text = "Error on line 1 or its substitute:\n  this is not a spice line\n  unknown parameter (line)\n"
+                     "Error: No internal deck available\n    Command 'alterparam' ignored\n"
+                     "thrycap point 1 tt 0.7 25\nError: no such vector as v(clk).\nthrycap end 1\n";
+  auto pass = read_pass(plan, timeline, {{1, 0}}, text, "run/session_first.sp");
+  for (const auto &record : pass.records.at(0)) expect_failed(record, "this is not a spice line");
+  EXPECT_NE(pass.not_loaded.find("ngspice, before the point began: Error on line 1 or its substitute: this is not a "
+                                 "spice line unknown parameter (line) | Error: No internal deck available"),
+            std::string::npos)
+      << pass.not_loaded;
+}
+
+// an ordinary failed point complains inside its block only: its records fail, the circuit loaded, and a complaint
+// after the last block belongs to no point
+TEST_F(Evaluate, FailedPointLoaded) {
+  plan.points = {point};
+  std::string text = "Circuit: * thrycap session dhlx1\n" +
+                     block_text(output, 1, point, "doAnalyses: TRAN:  Timestep too small; time = 4e-10\n",
+                                names(1).charge) +
+                     "Error: after the last block\n";
+  auto pass = read_pass(plan, timeline, {{1, 0}}, text, "run/session_retry.sp");
+  expect_failed(pass.records.at(0)[0], "Timestep too small");
+  for (size_t i = 1; i < pass.records.at(0).size(); ++i) EXPECT_TRUE(pass.records.at(0)[i].ok);
+  EXPECT_EQ(pass.not_loaded, "");
+}
+
+// the second of two circuits names a missing file: ngspice stops after the first point, which passes, and the
+// second point did not load
+TEST_F(Evaluate, SecondCircuitDidNotLoad) {
+  Point slow{"ss", 0.7, 25, ""};
+  plan.points = {point, slow};
+  std::string text = block_text(output, 1, point, "") + missing_include_text;
+  auto pass = read_pass(plan, timeline, {{1, 0}, {2, 1}}, text, "run/session_first.sp");
+  for (const auto &record : pass.records.at(0)) EXPECT_TRUE(record.ok) << record.message;
+  for (const auto &record : pass.records.at(1)) expect_failed(record, "its circuit did not load");
+  EXPECT_NE(pass.not_loaded.find("the circuit of point 'ss 0.7 25' did not load"), std::string::npos)
+      << pass.not_loaded;
+}
+
+// the second circuit does not parse: ngspice keeps the first circuit and runs the second point on it, so the point
+// has every value, and still fails
+TEST_F(Evaluate, PointOnTheLastCircuitThatLoadedFails) {
+  Point slow{"ss", 0.7, 25, ""};
+  plan.points = {point, slow};
+  std::string text = block_text(output, 1, point, "") +
+                     "Error on line 1 or its substitute:\n  this is not a spice line\n  unknown parameter (line)\n"
+                     "    Simulation interrupted due to error!\nReset re-loads circuit * thrycap dhlx1 tt first\n" +
+                     block_text(output, 2, slow, "");
+  auto pass = read_pass(plan, timeline, {{1, 0}, {2, 1}}, text, "run/session_first.sp");
+  for (const auto &record : pass.records.at(0)) EXPECT_TRUE(record.ok) << record.message;
+  for (const auto &record : pass.records.at(1)) expect_failed(record, "this is not a spice line");
+  EXPECT_NE(pass.not_loaded.find("the circuit of point 'ss 0.7 25' did not load"), std::string::npos)
+      << pass.not_loaded;
+}
+
+// the session's ngspice keeps the lock's descriptor, so that the lock holds until ngspice has ended too
+TEST(FolderLock, ToolKeepsTheLock) {
+  std::string dir = ::testing::TempDir() + "folder_lock_tool";
+  std::filesystem::create_directories(dir);
+  FolderLock lock(dir);
+  std::string fd = "/proc/self/fd/" + std::to_string(lock.descriptor());
+  int status = -1;
+  std::string kept = run_tool(dir, "readlink", fd, "kept.out", status, lock.descriptor());
+  EXPECT_EQ(status, 0);
+  EXPECT_EQ(trim(kept), std::filesystem::canonical(dir + "/session.lock").string());
+
+  // any other descriptor of thrycap is closed in the tool
+  run_tool(dir, "readlink", fd, "closed.out", status);
+  EXPECT_NE(status, 0);
+}

@@ -1,5 +1,7 @@
 #include "session/session.h"
 
+#include <algorithm>
+#include <cctype>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
@@ -25,9 +27,15 @@ constexpr double level_tolerance = 1e-3;  // V
 constexpr double switching_share = 0.9;
 constexpr double held_share = 0.1;
 
-std::string run_ngspice(const std::string &dir, const std::string &deck) {
+// ngspice holds the folder's lock as long as it lives, and dies with thrycap
+std::string run_ngspice(const std::string &dir, const std::string &deck, const FolderLock &lock) {
   int status = 0;
-  return run_tool(dir, "ngspice", "-b " + shell_quote(deck), deck.substr(0, deck.rfind('.')) + ".out", status);
+  return run_tool(dir, "ngspice", "-b " + shell_quote(deck), deck.substr(0, deck.rfind('.')) + ".out", status,
+                  lock.descriptor());
+}
+
+bool point_ok(const std::vector<Record> &records) {
+  return std::all_of(records.begin(), records.end(), [](const Record &record) { return record.ok; });
 }
 
 std::string first_lines(const std::vector<std::string> &lines, size_t count) {
@@ -187,6 +195,79 @@ std::vector<Record> evaluate_point(const SessionPlan &plan, const Timeline &time
   return records;
 }
 
+std::map<int, std::vector<std::string>> complaints_before(const std::string &text) {
+  static const std::regex begin(R"(^thrycap point (\d+))");
+  std::map<int, std::vector<std::string>> complaints;
+  std::istringstream in(text);
+  std::string line;
+  std::smatch match;
+  int last = 0;  // the last block that began
+  bool inside = false, follows = false;
+  size_t continued = 0;
+  while (std::getline(in, line)) {
+    if (std::regex_search(line, match, begin)) {
+      inside = true;
+      last = std::stoi(match[1]);
+    } else if (starts_with(line, "thrycap end ")) {
+      inside = false;
+    } else if (!inside && is_complaint(line)) {
+      complaints[last + 1].push_back(trim(line));
+      follows = true;
+      continued = 0;
+      continue;
+    } else if (!inside && follows && !trim(line).empty() && std::isspace(static_cast<unsigned char>(line[0])) &&
+               continued < 3) {
+      // ngspice gives the file, line or reason of a complaint on indented lines after it
+      complaints[last + 1].back() += " " + trim(line);
+      ++continued;
+      continue;
+    }
+    follows = false;
+  }
+  return complaints;
+}
+
+PassOutput read_pass(const SessionPlan &plan, const Timeline &timeline, const std::map<int, size_t> &written,
+                     const std::string &text, const std::string &source) {
+  PassOutput pass;
+  auto before = complaints_before(text);
+  for (const auto &[number, lines] : before) pass.outside.insert(pass.outside.end(), lines.begin(), lines.end());
+
+  auto outputs = parse_output(text);
+  std::map<int, Point> points;
+  for (const auto &[number, k] : written) points[number] = plan.points.at(k);
+  check_point_labels(outputs, points, source);
+
+  size_t unloaded = 0;
+  for (const auto &[number, k] : written) {
+    const Point &point = plan.points[k];
+    const PointOutput &output = outputs[number];
+    auto &records = pass.records[k] = evaluate_point(plan, timeline, point, output, pass.outside);
+    pass.iterations += std::max(0L, output.iterations);
+    pass.timepoints += std::max(0L, output.timepoints);
+
+    // a complaint before the point began came from loading its circuit or setting its supply and temperature;
+    // whatever values it has came from another circuit or another point, as ngspice keeps the last circuit that
+    // loaded
+    auto complained = before.find(number);
+    if (complained == before.end()) continue;
+    std::string words = first_lines(complained->second, 3);
+    for (auto &record : records) {
+      record.ok = false;
+      record.value_ff = 0;
+      record.message = "its circuit did not load; ngspice, before the point began: " + words;
+    }
+    if (unloaded++ == 0)
+      pass.not_loaded = source + ": the circuit of point '" + point_label(point) +
+                        "' did not load; ngspice, before the point began: " + words;
+  }
+  if (unloaded > 1) pass.not_loaded += " (and " + std::to_string(unloaded - 1) + " more point(s) the same)";
+  return pass;
+}
+
+CircuitNotLoaded::CircuitNotLoaded(const std::string &message, std::vector<Record> records)
+    : Error(message), records(std::move(records)) {}
+
 FolderLock::FolderLock(const std::string &dir) {
   std::string path = dir + "/session.lock";
   descriptor_ = ::open(path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
@@ -224,8 +305,8 @@ std::vector<std::string> circuit_includes(const SessionPlan &plan, const Point &
 namespace {
 
 // one deck for the given points: a circuit per process loaded once with source, or one circuit a point
-std::vector<std::vector<Record>> run_pass(const SessionPlan &plan, const OptionSet &options,
-                                          const std::vector<size_t> &which, SessionTally &tally) {
+PassOutput run_pass(const SessionPlan &plan, const OptionSet &options, const std::vector<size_t> &which,
+                    const FolderLock &lock, SessionTally &tally) {
   Timeline timeline =
       make_timeline(plan.recipe, plan.thresholds, plan.transition_ps, options.ramp_segments, plan.idle_ps);
   std::ostringstream body;
@@ -266,37 +347,12 @@ std::vector<std::vector<Record>> run_pass(const SessionPlan &plan, const OptionS
 
   std::string deck = "session_" + options.name + ".sp";
   write_text(plan.run_dir + "/" + deck, session_deck(plan.template_dir, plan.recipe.name, plan.osdi, body.str()));
-  std::string text = run_ngspice(plan.run_dir, deck);
+  std::string text = run_ngspice(plan.run_dir, deck, lock);
 
-  // complaints outside every point block, such as a circuit that did not load
-  std::vector<std::string> global;
-  {
-    std::istringstream in(text);
-    std::string line;
-    bool inside = false;
-    while (std::getline(in, line)) {
-      if (starts_with(line, "thrycap point ")) inside = true;
-      else if (starts_with(line, "thrycap end ")) inside = false;
-      else if (!inside && is_complaint(line)) global.push_back(trim(line));
-    }
-  }
-
-  auto outputs = parse_output(text);
-  std::map<int, Point> written;
-  for (const auto &[number, k] : index_of) written[number] = plan.points[k];
-  check_point_labels(outputs, written, plan.run_dir + "/" + deck);
-
-  std::vector<std::vector<Record>> results(plan.points.size());
-  for (const auto &[number, k] : index_of) {
-    results[k] = evaluate_point(plan, timeline, plan.points[k], outputs[number], global);
-    tally.iterations += std::max(0L, outputs[number].iterations);
-    tally.timepoints += std::max(0L, outputs[number].timepoints);
-  }
-  return results;
-}
-
-bool point_ok(const std::vector<Record> &records) {
-  return std::all_of(records.begin(), records.end(), [](const Record &record) { return record.ok; });
+  PassOutput pass = read_pass(plan, timeline, index_of, text, plan.run_dir + "/" + deck);
+  tally.iterations += pass.iterations;
+  tally.timepoints += pass.timepoints;
+  return pass;
 }
 
 }  // namespace
@@ -327,21 +383,23 @@ std::vector<Record> run_session(const SessionPlan &plan, SessionTally *tally) {
   SessionTally counted{plan.points.size(), plan.points.size() - missed.size()};
 
   if (!missed.empty()) {
-    auto ran = run_pass(plan, plan.first, missed, counted);
-    for (size_t k : missed) results[k] = ran[k];
+    auto ran = run_pass(plan, plan.first, missed, lock, counted);
+    for (size_t k : missed) results[k] = ran.records.at(k);
   }
 
   std::vector<size_t> failed;
   for (size_t k : missed)
     if (!point_ok(results[k])) failed.push_back(k);
 
+  std::string not_loaded;
   if (!failed.empty()) {
-    auto retried = run_pass(plan, plan.retry, failed, counted);
+    auto retried = run_pass(plan, plan.retry, failed, lock, counted);
+    not_loaded = retried.not_loaded;
     for (size_t k : failed) {
       std::string first_message;
       for (const auto &record : results[k])
         if (!record.ok && first_message.empty()) first_message = record.message;
-      results[k] = retried[k];
+      results[k] = retried.records.at(k);
       for (auto &record : results[k]) {
         record.transients = 2;
         if (!record.ok) record.message = "failed twice; first run: " + first_message + "; retry: " + record.message;
@@ -366,6 +424,14 @@ std::vector<Record> run_session(const SessionPlan &plan, SessionTally *tally) {
 
   std::vector<Record> records;
   for (auto &point : results) records.insert(records.end(), point.begin(), point.end());
+
+  // a circuit that did not load fails its points on both option sets
+  if (!not_loaded.empty()) {
+    size_t failed_twice = std::count_if(failed.begin(), failed.end(), [&](size_t k) { return !point_ok(results[k]); });
+    throw CircuitNotLoaded(plan.recipe.name + ": " + not_loaded + "; " + std::to_string(failed_twice) + " of " +
+                               std::to_string(plan.points.size()) + " points failed",
+                           std::move(records));
+  }
   return records;
 }
 
