@@ -120,10 +120,12 @@ reports/sweep/$(1)_idle_steps.md: | build/netlist/$(1).sp $(PROGRAM)
 	@mkdir -p $$(@D)
 	$(PROGRAM) idle-steps $(1) $$@
 endef
-# the reports are sources to every other target, so their rules stand only for make sweep
-ifneq ($(filter sweep reports/sweep/%,$(MAKECMDGOALS)),)
+# the reports are sources to every other target, so their rules stand only for make sweep, or for the reports
+# that a goal names
+SWEEP_CELLS := $(if $(filter sweep,$(MAKECMDGOALS)),$(CELLS),$(patsubst reports/sweep/%.md,%,$(filter $(foreach cell,$(CELLS),reports/sweep/$(cell).md),$(MAKECMDGOALS))))
+ifneq ($(SWEEP_CELLS),)
 include build/sweep.mk
-$(foreach cell,$(CELLS),$(eval $(call sweep_rules,$(cell))))
+$(foreach cell,$(SWEEP_CELLS),$(eval $(call sweep_rules,$(cell))))
 endif
 
 sweep: $(foreach cell,$(CELLS),reports/sweep/$(cell).md)
