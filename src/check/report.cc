@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <functional>
 #include <map>
 #include <sstream>
 
@@ -102,20 +103,27 @@ void cell_section(std::ostringstream &out, const Kit &kit, const std::string &na
   out << "\n";
 }
 
-// wall time of one point of the cell at TT on one core, every case and history, run twice and the faster
-// kept, because the machine may be shared
+// wall time of one point of the cell at TT on one core, every case and history: the median of five runs, so
+// that one slow or one lucky run does not move it
+constexpr int timed_runs = 5;
+
+double median_seconds(const std::function<double()> &run) {
+  std::vector<double> seconds;
+  for (int k = 0; k < timed_runs; ++k) seconds.push_back(run());
+  std::sort(seconds.begin(), seconds.end());
+  return seconds[timed_runs / 2];
+}
+
 double point_seconds(const Kit &kit, const std::string &name) {
-  double best = 0;
-  for (int run = 0; run < 2; ++run) {
+  return median_seconds([&] {
     SessionPlan plan = cell_plan(kit, name, netlist_path(name), {point_of(corner_from_name("tt_0p70v_25c"))},
                                  "build/benchmark/" + name);
     auto start = std::chrono::steady_clock::now();
     auto records = run_session(plan);
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     if (!failures(records).empty()) throw Error("the timed point of " + name + " failed: " + failures(records).front());
-    best = run == 0 ? seconds : std::min(best, seconds);
-  }
-  return best;
+    return seconds;
+  });
 }
 
 // the same point run by an earlier checkout's own program, recipe and deck templates, in that checkout
@@ -123,8 +131,7 @@ double earlier_point_seconds(const std::string &checkout, const std::string &nam
   std::string dir = shell_quote(checkout);
   std::string prepare = "cd " + dir + " && build/cmake/thrycap netlist " + name + " build/netlist/" + name + ".sp";
   if (std::system(prepare.c_str()) != 0) throw Error(checkout + " did not prepare the netlist of " + name);
-  double best = 0;
-  for (int run = 0; run < 2; ++run) {
+  return median_seconds([&] {
     std::string command = "cd " + dir + " && build/cmake/thrycap session " + name + " --out build/benchmark/" + name +
                           " --corner tt_0p70v_25c > /dev/null 2> build/benchmark_" + name + ".err";
     auto start = std::chrono::steady_clock::now();
@@ -133,9 +140,8 @@ double earlier_point_seconds(const std::string &checkout, const std::string &nam
     std::string failed = read_text(checkout + "/build/benchmark_" + name + ".err");
     if (status != 0 || failed.find("failed point") != std::string::npos)
       throw Error("the timed point of " + name + " in " + checkout + " failed: " + failed);
-    best = run == 0 ? seconds : std::min(best, seconds);
-  }
-  return best;
+    return seconds;
+  });
 }
 
 }  // namespace
@@ -162,8 +168,8 @@ std::string capacitance_report(const Kit &kit, const std::vector<std::string> &n
 
   // cost of a point, measured here because the budget is stated for one
   out << "## Cost of a point\n\n";
-  out << "Wall time of one point at tt_0p70v_25c with every case and history, on one core, the faster of two "
-      << "runs. The budget is 5 s for DFFHQNx1.";
+  out << "Wall time of one point at tt_0p70v_25c with every case and history, on one core, the median of "
+      << timed_runs << " runs. The budget is 5 s for DFFHQNx1.";
   std::string commit;
   if (!earlier.empty()) {
     commit = command_output("git -C " + shell_quote(earlier) + " rev-parse --short=12 HEAD 2>/dev/null");
