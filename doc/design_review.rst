@@ -276,7 +276,7 @@ Two reviewers worked the settling design through, the first by reading and by ng
      - Copies of the cell in one circuit, one a settled state, multiplied the cost of a point (3.7 s with one copy of DFFHQNx1, 61.5 s with twelve).
      - high
      - No copies and no idle in a point. A point is one transient of the short section.
-     - The report "Input capacitance at the kit's corners", Cost of a point: one point at tt_0p70v_25c on one core took 3.5 s for DFFHQNx1 (budget 5 s), 2.8 s for DHLx1 and 2.1 s for DLLx1, against 19.3, 23.7 and 49.9 s for the program of commit f6b483327111, timed in the same run.
+     - The report "Input capacitance at the kit's corners", Cost of a point (``make report`` at commit 84483051d4ff, median of five runs on one core): one point at tt_0p70v_25c took 4.9 s for DFFHQNx1 (budget 5 s), 2.6 s for DHLx1 and 2.4 s for DLLx1, against 23.8, 22.3 and 59.7 s for the program of commit f6b483327111, timed in the same run.
    * - D3
      - The four-input walk (4096 windows) costs 15 to 17.5 CPU minutes a corner even without measure statements, which CI on two cores cannot carry.
      - high
