@@ -253,8 +253,9 @@ int command_sweep(const Arguments &arguments) {
   std::string name = arguments.words[0];
   const SweepDeck &deck = sweep_deck(single(arguments, "--deck", "deck"));
   std::string out = single(arguments, "--out", "run folder");
+  std::string cache = at_most_one(arguments, "--cache", "folder");
   SessionPlan plan = deck_plan(cell_plan(asap7_kit(), name, netlist_path(name), {}, out), deck);
-  plan.cache_dir = at_most_one(arguments, "--cache", "folder");
+  plan.cache_dir = cache;
   return run_plan(plan, "sweep " + name + " " + deck.id, out);
 }
 
