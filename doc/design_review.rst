@@ -44,7 +44,7 @@ First review
      - The CI budget left out signoff, the benches and the fault copies.
      - high
      - Fault builds remake only the faulted cell at the corners their check reads, sessions are short, and CI prints each stage's time.
-     - ``make check`` prints the time of each stage, and ``.ci/budget`` runs ``.ci/run`` on a fresh clone on two cores from an empty cache into the report "CI on two cores". At commit 54f5a53 it took 3350 s (test 1019, models 395, plans 1080, signoff 766), past the 45-minute budget and within the 60-minute limit, so CI runs the random and Sobol plans on two cells only.
+     - ``make check`` prints the time of each stage, and ``.ci/budget`` runs ``.ci/run`` on a fresh clone on two cores from an empty cache into the report "CI on two cores". At commit 54f5a53 it took 3350 s (test 1019, models 395, plans 1080, signoff 766), past the 45-minute budget. With points of short histories alone, the sweep out of CI, no random or Sobol plan and both signoff configurations, it took 2383 s at commit 28129b2 (test 756, models 139, signoff 1391).
    * - R7
      - The budget figure counted training points, so a retried point could never fail it.
      - medium

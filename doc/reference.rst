@@ -319,4 +319,4 @@ Each fault's build remakes only the faulted cell, and only at the corners that i
 Figures
 -------
 
-The figures below were made by ``make report`` at commit 3047d12dbdd4 and by ``signoff run signoff/thrycap.toml`` on the same libraries. The kit median error is 5.90 % over 24 figures, and the worst direct ratio is 0.0095 (ff_0p77v_0c), where the direct bench runs every case, history and state and the whole sweep on signoff's netlist. Per-pin values are in the report "Input capacitance at the kit's corners".
+``signoff run signoff/thrycap.toml`` on the libraries of ``make models`` at commit 28129b2 gave a kit median error of 6.72 % (at most 25 %), worst direct ratios of 0.148 (DFFHQNx1, ss_0p63v_100c), 0.138 (DHLx1, tt_0p70v_25c) and 0.147 (DLLx1, ss_0p63v_100c), and a worst timed-path error of 5.46 % (tt_0p70v_25c), and ended SIGNOFF PASS. The direct bench measures the history walk as well as the cases, and the walk's extremes lie up to 0.14 of the tolerance outside the written range, which the cases alone span. ``signoff run signoff/thrycap_predicted.toml`` on the same build gave a worst direct ratio of 0.352 (DFFHQNx1, ss_0p55v_125c) and ended SIGNOFF OPEN on the four items of design review W9. Per-pin values are in the report "Input capacitance at the kit's corners".
