@@ -1,5 +1,7 @@
 #include "kit.h"
 
+#include <algorithm>
+
 #include <cctype>
 #include <filesystem>
 #include <regex>
@@ -94,6 +96,11 @@ Corner corner_from_name(const std::string &name) {
 
 std::vector<Corner> kit_corners() {
   return {corner_from_name("tt_0p70v_25c"), corner_from_name("ff_0p77v_0c"), corner_from_name("ss_0p63v_100c")};
+}
+
+bool is_kit_corner(const std::string &name) {
+  auto corners = kit_corners();
+  return std::any_of(corners.begin(), corners.end(), [&](const Corner &corner) { return corner.name == name; });
 }
 
 std::vector<Corner> predicted_corners() {

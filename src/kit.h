@@ -35,6 +35,7 @@ Point point_of(const Corner &corner);
 
 // the corners that the kit's Liberty ships, measured directly
 std::vector<Corner> kit_corners();
+bool is_kit_corner(const std::string &name);
 // the corners that the kit lacks, which the response models predict (architecture, Corners)
 std::vector<Corner> predicted_corners();
 

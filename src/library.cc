@@ -56,10 +56,7 @@ std::vector<Record> deck_records(const Kit &kit, const std::string &name, const 
 PointRange range_at(const Kit &kit, const std::string &name, const Point &point) {
   Recipe recipe = load_recipe(name);
   Thresholds thresholds = kit_thresholds(kit);
-  auto kit_list = kit_corners();
-  bool measured = std::any_of(kit_list.begin(), kit_list.end(),
-                              [&](const Corner &corner) { return corner.name == point.name; });
-  if (measured)
+  if (is_kit_corner(point.name))
     return {written_ranges(cell_records(recipe, read_records(records_path(name)), point.name, thresholds,
                                         records_path(name))),
             true};
@@ -79,17 +76,13 @@ std::vector<SweepVerdict> sweep_verdicts(const Kit &kit, const std::string &name
     return std::any_of(session.begin(), session.end(),
                        [&](const Record &record) { return record.point.name == point.name; });
   };
-  auto kit_list = kit_corners();
-  auto is_kit = [&](const Point &point) {
-    return std::any_of(kit_list.begin(), kit_list.end(), [&](const Corner &corner) { return corner.name == point.name; });
-  };
 
   std::vector<SweepVerdict> verdicts;
   for (const auto &deck : report.decks) {
     const Point &point = sweep_deck(deck.id).point;
-    bool judged = is_kit(point) ? ran(point) : predicted;
+    bool judged = is_kit_corner(point.name) ? ran(point) : predicted;
     if (!judged && !every_point) continue;
-    if (is_kit(point) && !ran(point))
+    if (is_kit_corner(point.name) && !ran(point))
       throw Error(name + " has no session records at " + point.name + " to judge deck " + deck.id + " against");
     PointRange range = range_at(kit, name, point);
     for (const auto &edge : deck.edges) {
@@ -125,12 +118,13 @@ std::vector<std::string> sweep_problems(const Kit &kit, const std::string &name,
     problems.push_back(std::to_string(differences.size()) + " deck(s) of " + path +
                        " differ from the decks as built, first: " + differences.front());
 
+  auto verdicts = sweep_verdicts(kit, name, report, predicted, false);
   std::vector<SweepMiss> misses;
   for (const auto &deck : report.decks) {
-    std::vector<SweepVerdict> verdicts = sweep_verdicts(kit, name, {report.cell, {deck}}, predicted, false);
     WrittenRanges ranges;
-    for (const auto &verdict : verdicts) ranges[{verdict.pin, verdict.edge}] = {verdict.low, verdict.high};
-    if (verdicts.empty()) continue;
+    for (const auto &verdict : verdicts)
+      if (verdict.deck == deck.id) ranges[{verdict.pin, verdict.edge}] = {verdict.low, verdict.high};
+    if (ranges.empty()) continue;
     auto found = sweep_misses(name, deck.id, deck.edges, ranges);
     misses.insert(misses.end(), found.begin(), found.end());
   }

@@ -358,9 +358,7 @@ int command_liberty(const Arguments &arguments) {
   auto all = read_records(records_path(name));
 
   // a kit corner is measured; any other is predicted by the cell's quadratic Latin hypercube model
-  auto measured_corners = kit_corners();
-  bool measured = std::any_of(measured_corners.begin(), measured_corners.end(),
-                              [&](const Corner &kit_corner) { return kit_corner.name == corner.name; });
+  bool measured = is_kit_corner(corner.name);
   std::string training = study_records_path(name, "lhs");
   auto records = measured ? cell_records(recipe, all, corner.name, thresholds, records_path(name))
                           : cell_records(recipe, predicted_records(read_records(training), point_of(corner), training),
