@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <filesystem>
+#include <map>
 
 #include "project.h"
 #include "session/cache.h"
@@ -19,21 +20,23 @@ std::string sweep_deck_path(const std::string &name, const std::string &deck) {
 }
 
 std::vector<DeckResult> built_decks(const SessionPlan &cell, const std::string &ngspice) {
+  auto known = sweep_decks();
+  std::vector<SessionPlan> plans;
+  for (const auto &deck : known) plans.push_back(deck_plan(cell, deck));
+  auto digests = point_digests(plans, ngspice);
   std::vector<DeckResult> decks;
-  for (const auto &deck : sweep_decks()) {
-    SessionPlan one = deck_plan(cell, deck);
-    decks.push_back({deck.id, cache_digest(point_key(one, deck.point, ngspice)), {}});
-  }
+  for (size_t k = 0; k < known.size(); ++k) decks.push_back({known[k].id, digests[k], {}});
   return decks;
 }
 
-std::vector<Record> deck_records(const Kit &kit, const std::string &name, const SweepDeck &deck) {
+std::vector<Record> deck_records(const SessionPlan &cell, const SweepDeck &deck) {
+  const std::string &name = cell.recipe.name;
   std::string path = sweep_deck_path(name, deck.id);
   auto records = read_records(path);
   auto failed = failures(records);
   if (!failed.empty()) throw Error(path + ": " + std::to_string(failed.size()) + " failed edge(s), first: " + failed.front());
 
-  SessionPlan plan = deck_plan(cell_plan(kit, name, netlist_path(name), {}, "build/sweep/" + name), deck);
+  SessionPlan plan = deck_plan(cell, deck);
   auto measures = make_timeline(plan.recipe, plan.thresholds, plan.transition_ps, plan.first.ramp_segments,
                                 plan.idle_ps).measures;
   if (records.size() != measures.size())
@@ -53,28 +56,33 @@ std::vector<Record> deck_records(const Kit &kit, const std::string &name, const 
   return records;
 }
 
-PointRange range_at(const Kit &kit, const std::string &name, const Point &point) {
-  Recipe recipe = load_recipe(name);
-  Thresholds thresholds = kit_thresholds(kit);
-  if (is_kit_corner(point.name))
-    return {written_ranges(cell_records(recipe, read_records(records_path(name)), point.name, thresholds,
-                                        records_path(name))),
-            true};
-  std::string training = study_records_path(name, "lhs");
-  return {written_ranges(cell_records(recipe, predicted_records(read_records(training), point, training), point.name,
-                                      thresholds, training)),
-          false};
-}
-
 std::vector<SweepVerdict> sweep_verdicts(const Kit &kit, const std::string &name, const SweepReport &report,
                                          bool predicted, bool every_point) {
   if (report.cell != name) throw Error("the sweep report is of " + report.cell + ", not of " + name);
+
+  Recipe recipe = load_recipe(name);
+  Thresholds thresholds = kit_thresholds(kit);
 
   // the kit corners that the session ran, which a build of fewer corners narrows
   auto session = read_records(records_path(name));
   auto ran = [&](const Point &point) {
     return std::any_of(session.begin(), session.end(),
                        [&](const Record &record) { return record.point.name == point.name; });
+  };
+
+  // the range at each point, measured at a kit corner and from the model elsewhere, each taken once
+  std::string training_path = study_records_path(name, "lhs");
+  std::vector<Record> training;
+  std::map<std::string, WrittenRanges> ranges_at;
+  auto range_at = [&](const Point &point) -> const WrittenRanges & {
+    auto found = ranges_at.find(point.name);
+    if (found != ranges_at.end()) return found->second;
+    if (is_kit_corner(point.name))
+      return ranges_at[point.name] =
+                 written_ranges(cell_records(recipe, session, point.name, thresholds, records_path(name)));
+    if (training.empty()) training = read_records(training_path);
+    return ranges_at[point.name] = written_ranges(cell_records(
+               recipe, predicted_records(training, point, training_path), point.name, thresholds, training_path));
   };
 
   std::vector<SweepVerdict> verdicts;
@@ -84,16 +92,17 @@ std::vector<SweepVerdict> sweep_verdicts(const Kit &kit, const std::string &name
     if (!judged && !every_point) continue;
     if (is_kit_corner(point.name) && !ran(point))
       throw Error(name + " has no session records at " + point.name + " to judge deck " + deck.id + " against");
-    PointRange range = range_at(kit, name, point);
+    bool measured = is_kit_corner(point.name);
+    const WrittenRanges &ranges = range_at(point);
     for (const auto &edge : deck.edges) {
-      auto found = range.ranges.find({edge.pin, edge.edge});
-      if (found == range.ranges.end())
+      auto found = ranges.find({edge.pin, edge.edge});
+      if (found == ranges.end())
         throw Error(deck.id + ": " + name + " has no written range of " + edge.pin + " " + to_string(edge.edge));
       SweepVerdict verdict;
       verdict.deck = deck.id;
       verdict.pin = edge.pin;
       verdict.edge = edge.edge;
-      verdict.source = range.measured ? "measured" : predicted ? "model" : "model, not written";
+      verdict.source = measured ? "measured" : predicted ? "model" : "model, not written";
       verdict.judged = judged;
       verdict.low = found->second.first;
       verdict.high = found->second.second;

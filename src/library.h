@@ -19,15 +19,7 @@ std::string idle_steps_path(const std::string &name);
 std::vector<DeckResult> built_decks(const SessionPlan &cell, const std::string &ngspice);
 
 // one deck's records as make sweep left them: one for each measure of the deck, none failed
-std::vector<Record> deck_records(const Kit &kit, const std::string &name, const SweepDeck &deck);
-
-// the range that a cell's library takes at a point: measured at a kit corner from the session records,
-// elsewhere from the quadratic Latin hypercube model of its training records
-struct PointRange {
-  WrittenRanges ranges;
-  bool measured = false;
-};
-PointRange range_at(const Kit &kit, const std::string &name, const Point &point);
+std::vector<Record> deck_records(const SessionPlan &cell, const SweepDeck &deck);
 
 // every deck's extremes against the range at its point: at each kit corner that the session ran, and at the
 // other points for a cell written from its model; with every_point the other points of a cell that is not

@@ -324,9 +324,10 @@ int command_sweep_report(const Arguments &arguments) {
   SweepReport report;
   report.cell = name;
   std::string run_dir = "build/sweep/" + name;
-  auto built = built_decks(cell_plan(kit, name, netlist_path(name), {}, run_dir), ngspice_version(run_dir));
+  SessionPlan cell = cell_plan(kit, name, netlist_path(name), {}, run_dir);
+  auto built = built_decks(cell, ngspice_version(run_dir));
   for (const auto &deck : built)
-    report.decks.push_back({deck.id, deck.digest, edge_extremes(deck_records(kit, name, sweep_deck(deck.id)))});
+    report.decks.push_back({deck.id, deck.digest, edge_extremes(deck_records(cell, sweep_deck(deck.id)))});
 
   SweepReportText text;
   text.run = run_name("sweep");

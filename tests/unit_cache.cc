@@ -259,6 +259,25 @@ TEST_F(CacheKey, ChangedNgspiceMisses) {
 }
 
 // each point has a file of its own in the cache folder, the same wherever it stands in the plan
+// digests of several plans that share their files are each the digest of its own key, in either order
+TEST_F(CacheKey, DigestsOfPlansSharingTheirFiles) {
+  SessionPlan slow = plan;
+  slow.points = {{"ss", 0.55, 125, ""}};
+  slow.idle_ps = 1e5;
+  std::vector<SessionPlan> plans = {plan, slow};
+  for (int order = 0; order < 2; ++order) {
+    auto digests = point_digests(plans, version);
+    ASSERT_EQ(digests.size(), 2u);
+    for (size_t k = 0; k < plans.size(); ++k)
+      EXPECT_EQ(digests[k], cache_digest(point_key(plans[k], plans[k].points.front(), version))) << k;
+    EXPECT_NE(digests[0], digests[1]);
+    std::swap(plans[0], plans[1]);
+  }
+  SessionPlan none = plan;
+  none.points.clear();
+  EXPECT_NE(error_of([&] { point_digests({plan, none}, version); }).find("has no point"), std::string::npos);
+}
+
 TEST_F(CacheKey, FileOfEachPoint) {
   Point slow{"ss", 0.55, 125, ""};
   plan.points = {point, slow};

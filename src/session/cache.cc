@@ -83,7 +83,7 @@ std::vector<std::string> included_paths(const std::string &text, const std::stri
   return paths;
 }
 
-// each file read once for every point of a session
+// each file read and scanned for includes once for every point of a session
 class Files {
  public:
   const std::string &text(const std::string &path) {
@@ -101,18 +101,24 @@ class Files {
     auto found = places.find(canonical);
     if (found != places.end()) return found->second;
 
-    const std::string &content = text(path);
-    contents.push_back(content);
+    contents.push_back(text(path));
     size_t place = contents.size();
     places[canonical] = place;
-    std::string folder = std::filesystem::path(path).parent_path().string();
-    for (const auto &nested : included_paths(content, folder))
+    for (const auto &nested : includes(path))
       if (std::filesystem::is_regular_file(nested)) gather(nested, contents, places);
     return place;
   }
 
  private:
+  const std::vector<std::string> &includes(const std::string &path) {
+    auto found = includes_.find(path);
+    if (found == includes_.end())
+      found = includes_.insert({path, included_paths(text(path), std::filesystem::path(path).parent_path().string())}).first;
+    return found->second;
+  }
+
   std::map<std::string, std::string> texts_;
+  std::map<std::string, std::vector<std::string>> includes_;
 };
 
 std::string options_text(const OptionSet &options) {
@@ -239,6 +245,16 @@ std::string cache_digest(const PointKey &key) {
 PointKey point_key(const SessionPlan &plan, const Point &point, const std::string &ngspice) {
   Files files;
   return make_key(plan, first_timeline(plan), point, ngspice, files);
+}
+
+std::vector<std::string> point_digests(const std::vector<SessionPlan> &plans, const std::string &ngspice) {
+  Files files;
+  std::vector<std::string> digests;
+  for (const auto &plan : plans) {
+    if (plan.points.empty()) throw Error(plan.recipe.name + ": a plan to digest has no point");
+    digests.push_back(cache_digest(make_key(plan, first_timeline(plan), plan.points.front(), ngspice, files)));
+  }
+  return digests;
 }
 
 std::vector<std::string> cache_files(const SessionPlan &plan, const std::string &ngspice) {

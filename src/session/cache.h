@@ -24,6 +24,9 @@ std::string cache_digest(const PointKey &key);
 
 PointKey point_key(const SessionPlan &plan, const Point &point, const std::string &ngspice);
 
+// the digest of the first point of each plan, as point_key gives it, with each file read once for them all
+std::vector<std::string> point_digests(const std::vector<SessionPlan> &plans, const std::string &ngspice);
+
 // the cache file of every point of the plan, in plan order
 std::vector<std::string> cache_files(const SessionPlan &plan, const std::string &ngspice);
 
