@@ -192,10 +192,6 @@ Timeline first_timeline(const SessionPlan &plan) {
 // the content whose digest an entry carries: its records as compact JSON, which a parse and a dump reproduce
 std::string entry_content(const json &records) { return records.dump(); }
 
-bool is_sha256(const std::string &text) {
-  return text.size() == 64 && text.find_first_not_of("0123456789abcdef") == std::string::npos;
-}
-
 // the records of an entry as records.json gives them, once its digest is checked
 std::string checked_records(const std::string &text, const std::string &path) {
   json entry;
@@ -223,6 +219,10 @@ bool same_point(const Point &a, const Point &b) {
 }
 
 }  // namespace
+
+bool is_sha256(const std::string &text) {
+  return text.size() == 64 && text.find_first_not_of("0123456789abcdef") == std::string::npos;
+}
 
 std::string sha256_hex(const std::string &text) {
   Digest digest;

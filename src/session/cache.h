@@ -20,6 +20,7 @@ struct PointKey {
 };
 
 std::string sha256_hex(const std::string &text);
+bool is_sha256(const std::string &text);  // 64 lowercase hexadecimal digits
 std::string cache_digest(const PointKey &key);
 
 PointKey point_key(const SessionPlan &plan, const Point &point, const std::string &ngspice);

@@ -6,6 +6,7 @@
 #include <regex>
 #include <sstream>
 
+#include "session/cache.h"
 #include "util.h"
 
 namespace thrycap {
@@ -131,7 +132,7 @@ SweepReport read_sweep_report(const std::string &text, const std::string &source
       if (cells.size() != 4) throw Error(at + ": a row of the Decks table has four cells");
       sweep_deck(cells[0]);
       if (place.count(cells[0])) throw Error(at + ": deck " + cells[0] + " is given twice");
-      if (cells[3].size() != 64 || cells[3].find_first_not_of("0123456789abcdef") != std::string::npos)
+      if (!is_sha256(cells[3]))
         throw Error(at + ": '" + cells[3] + "' is not a SHA-256 digest");
       place[cells[0]] = report.decks.size();
       report.decks.push_back({cells[0], cells[3], {}});
