@@ -114,12 +114,17 @@ std::vector<SweepVerdict> sweep_verdicts(const Kit &kit, const std::string &name
   return verdicts;
 }
 
-std::vector<std::string> sweep_problems(const Kit &kit, const std::string &name, bool predicted) {
+std::string liberty_run_dir(const std::string &name, const std::string &corner) {
+  return "build/sweep/" + name + "/liberty_" + corner;
+}
+
+std::vector<std::string> sweep_problems(const Kit &kit, const std::string &name, const std::string &corner,
+                                        bool predicted) {
   std::string path = sweep_report_path(name);
   SweepReport report = read_sweep_report(read_text(path), path);
   std::vector<std::string> problems;
 
-  std::string run_dir = "build/sweep/" + name;
+  std::string run_dir = liberty_run_dir(name, corner);
   std::filesystem::create_directories(run_dir);
   auto built = built_decks(cell_plan(kit, name, netlist_path(name), {}, run_dir), ngspice_version(run_dir));
   auto differences = digest_differences(report, built);

@@ -27,8 +27,13 @@ std::vector<Record> deck_records(const SessionPlan &cell, const SweepDeck &deck)
 std::vector<SweepVerdict> sweep_verdicts(const Kit &kit, const std::string &name, const SweepReport &report,
                                          bool predicted, bool every_point);
 
+// the folder in which thrycap liberty builds a cell's sweep decks at one corner; make runs the corners of one
+// cell side by side, so each has its own
+std::string liberty_run_dir(const std::string &name, const std::string &corner);
+
 // why a cell must be left out of every library for its committed sweep report: digests that differ
 // from the decks as built, and extremes outside the written range; empty when it may be written
-std::vector<std::string> sweep_problems(const Kit &kit, const std::string &name, bool predicted);
+std::vector<std::string> sweep_problems(const Kit &kit, const std::string &name, const std::string &corner,
+                                        bool predicted);
 
 }  // namespace thrycap

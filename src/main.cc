@@ -323,7 +323,8 @@ int command_sweep_report(const Arguments &arguments) {
   Recipe recipe = load_recipe(name);
   SweepReport report;
   report.cell = name;
-  std::string run_dir = "build/sweep/" + name;
+  std::string run_dir = "build/sweep/" + name + "/report";
+  std::filesystem::create_directories(run_dir);
   SessionPlan cell = cell_plan(kit, name, netlist_path(name), {}, run_dir);
   auto built = built_decks(cell, ngspice_version(run_dir));
   for (const auto &deck : built)
@@ -376,7 +377,7 @@ int command_liberty(const Arguments &arguments) {
   }
 
   // the committed sweep report against the decks as built and the ranges just written
-  auto problems = sweep_problems(kit, name, arguments.flag("--predicted"));
+  auto problems = sweep_problems(kit, name, corner.name, arguments.flag("--predicted"));
   if (!problems.empty()) {
     for (const auto &problem : problems) std::cerr << "thrycap liberty: " << name << ": " << problem << "\n";
     std::string why;

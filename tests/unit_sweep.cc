@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "deck/walk.h"
+#include "library.h"
 #include "session/sweep.h"
 #include "session/sweep_report.h"
 #include "test_support.h"
@@ -332,4 +333,14 @@ TEST(IdleSteps, RecipesTakeTheCommittedChoice) {
     EXPECT_DOUBLE_EQ(read_recipe("cells/" + name + ".toml").idle_step_ps, chosen_idle_step_ps(read_text(path), path))
         << name;
   }
+}
+
+// make runs thrycap liberty for the corners of one cell side by side; each builds its decks and asks ngspice its
+// version in a folder of its own (one shared folder let one job read another's half-written version file)
+TEST(SweepFolders, LibertyJobsOfOneCellHaveTheirOwn) {
+  std::string tt = liberty_run_dir("DHLx1", "tt_0p70v_25c");
+  std::string ff = liberty_run_dir("DHLx1", "ff_0p77v_0c");
+  EXPECT_NE(tt, ff);
+  EXPECT_NE(liberty_run_dir("DLLx1", "tt_0p70v_25c"), tt);
+  EXPECT_NE(tt, "build/sweep/DHLx1");
 }
