@@ -221,7 +221,7 @@ An independent testbench at ten points and a change of ``period_ps`` showed that
      - An idle of 1 ns is taken as at rest when its watched nodes move less than 1 mV over its last half, which is a drift of up to 2 mV a nanosecond, so a node that leakage is still moving passes there. The settled value then jumps where the accepted idle changes from 1 ns to 10 us. In the held-out runs of ``make study`` at commit 1542fbf, DLLx1 D rise held (settled, closed on D low) at tt 0.7986 V 80.57 C moved its n-stack node by 0.812 mV, 72.0 mV and 0.006 mV over the last halves of the three idles and read 0.5429, 0.5266 and 0.4743 fF; the first was taken. The quadratic model cannot follow such a step, and both latches miss at the held-out points on that case: DHLx1 by 5.56 % (ratio 1.112) and DLLx1 by 6.14 % (ratio 1.228).
      - medium
      - still open. Taking the node test at the last idle only, and the agreement of the values at T and 100 T below it, removes the step: the ngspice output of the same runs, evaluated again under that rule outside the program, gives the latches' worst ratios 0.855 (DLLx1) and 0.784 (DHLx1). But 19, 28 and 41 settled values of DLLx1, DHLx1 and DFFHQNx1 in their Latin hypercube and held-out runs then do not settle within 10 us (nodes still moving by up to 130 mV over its last half, at points from -37 C to 40 C), and each would fail its point. The fix needs longer idles, which cost what the budget cannot carry today (H5). Both latches are left out of the predicted corners and the held-out row judges DFFHQNx1 only.
-     - Closed by G1, which writes no settled value. The idle decks of ``make sweep`` at tt 0.7986 V 80.57 C read DLLx1 D rise held (settled, closed on D low) at 0.5429, 0.5265 and 0.4743 fF after 1 ns, 100 ns and 10 us, all within the range of 0.4623 to 0.5661 fF that its model gives there (``reports/sweep/DLLx1.md``), and the latches' models meet the held-out bound (G1). ``Miss.SettledRate`` and the rows ``thrycap-plan:settled_rate`` and ``thrycap-plan:settled_transparent`` went with the rule.
+     - Closed by G1, which writes no settled value. ``make sweep`` runs its idle decks at tt 0.7986 V 80.57 C, the held-out point where the settled value jumped between idles, and they read DLLx1 D rise held (settled, closed on D low) at 0.5429, 0.5265 and 0.4743 fF after 1 ns, 100 ns and 10 us, all within the range of 0.4623 to 0.5661 fF that its model gives there (``reports/sweep/DLLx1.md``), and the latches' models meet the held-out bound (G1). ``Miss.SettledRate`` and the rows ``thrycap-plan:settled_rate`` and ``thrycap-plan:settled_transparent`` went with the rule.
 
 The clock gate and the timed nets
 ---------------------------------
@@ -252,6 +252,21 @@ ICGx1 was built with its histories and failed the timed-path gate in CI. The cas
      - high
      - still open. SDFHx1 and DFFASRHQNx1 are left out of the library, because a cell ships only with its sweep at the kit corners (H4), and their rows in ``signoff/pending`` give the cost.
      - Not covered by a gate. The figures are from ngspice runs of the sweep deck that ``thrycap sweep`` wrote.
+
+Timed-path figures by commit
+----------------------------
+
+``thrycap paths`` at commit 2dba048, on the libraries of that commit's ``make liberty``, with a net of its own for each library cell (T1), gave these figures for the worst net and edge of each corner.
+
+==============  ===============  ============  ============  ===============  ===========
+corner          net, edge        OpenSTA (ps)  ngspice (ps)  worst error (%)  worst ratio
+==============  ===============  ============  ============  ===============  ===========
+tt_0p70v_25c    DLLx1, fall      35.15         33.30         5.56             0.93
+ff_0p77v_0c     DFFHQNx1, fall   27.39         26.14         4.81             0.63
+ss_0p63v_100c   DLLx1, rise      44.07         42.15         4.57             0.91
+==============  ===============  ============  ============  ===============  ===========
+
+Before the nets were split, one net carried every pin. The libraries with every history and settled state gave 7.68 %, 6.77 % and 6.07 % on it with two cells (``signoff run`` at commit 3047d12dbdd4), and 9.55 % at tt_0p70v_25c with DLLx1 added (commit 82ddcfa). The first landing's libraries, without the histories (commit 421c87c8423e), gave 7.42 %, 6.55 % and 5.71 %. On those libraries the held case of the DHLx1 D and CLK loads at SS was larger than the switching case in which the timed net makes them rise, by 0.0024 fF and 0.0001 fF.
 
 The settled state and the sweep's cost
 --------------------------------------
@@ -293,7 +308,7 @@ Two reviewers worked the settling design through, the first by reading and by ng
      - No operating point is solved (D1).
      - No test of its own. D1's cover the start.
    * - G1
-     - A fixed idle of 1 us does not make the settled value smooth. DLLx1 D rise held drops about 7 % across a knee in temperature, and a quadratic fitted to 27 Latin hypercube points of it missed held-out points by up to 6.69 %.
+     - A fixed idle of 1 us does not make the settled value smooth. At TT 0.70 V the floating node of DLLx1 sits at 0.44 V after a 1 us idle at -40 C and at its leakage balance from 59 C up. DLLx1 D rise held drops about 7 % across a knee in temperature, and a quadratic fitted to 27 Latin hypercube points of it missed held-out points by up to 6.69 %.
      - high
      - Settled values are neither written nor fitted. The written range comes from the short histories, and ``make sweep`` holds every settled case after 1 ns, 100 ns and 10 us at nine corners and one held-out point against it. A miss at a point where the cell is written leaves it out of every library. Where a cell would be written only from its model, a value outside the model's range keeps the cell out of the predicted corners.
      - ``make study`` at this release: the Latin hypercube quadratic models' worst held-out ratios are 0.258 (DFFHQNx1), 0.375 (DHLx1) and 0.370 (DLLx1) (``reports/surrogate.md``). The committed sweep reports find no miss where a cell is written. At ss_0p60v_m40c the latches' settled D rise held after a long transparent phase lies above their models' ranges (ratios 1.010 and 1.065), so both are left out of the predicted corners and stand in ``signoff/pending`` with those errors.
@@ -372,3 +387,8 @@ A probe of the program at commit f6b4833 found four results that a user could ta
      - high
      - ``make pending`` refuses a spec or reference row of either configuration.
      - ``PendingList.PredictedGateRefused`` and ``PendingList.GateRefused``.
+
+Runs behind the reference manual's figures
+------------------------------------------
+
+The section Figures of the reference manual gives the figures of ``make models`` followed by ``signoff run signoff/thrycap.toml``, and of ``signoff run signoff/thrycap_predicted.toml`` on the same build, at commit 28129b2. The kit configuration gave a kit median error of 6.72 % (at most 25 %), worst direct ratios of 0.148 (DFFHQNx1, ss_0p63v_100c), 0.138 (DHLx1, tt_0p70v_25c) and 0.147 (DLLx1, ss_0p63v_100c), and a worst timed-path error of 5.46 % (tt_0p70v_25c), and ended SIGNOFF PASS. Its direct benches, which measure the history walk as well as the cases, found the walk's extremes up to 0.14 of the tolerance outside the written range. The predicted configuration gave a worst direct ratio of 0.352 (DFFHQNx1, ss_0p55v_125c) and ended SIGNOFF OPEN on the four items of W9.

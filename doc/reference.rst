@@ -111,7 +111,7 @@ History sweep and settled state
 
 A point is one transient of short histories, and the written range comes from those alone. Two things that the short histories do not hold are checked against that range instead of being written. The first is the order of events: a history walk runs every window of three earlier input events before each measured edge (64 windows for a cell of two inputs), 200 ps apart, from every combination of input levels, and measures every event after the first three with the same charge integration, classified by its facing node. The second is the settled state: leakage moves a floating stack node while a cell is idle, so an edge after an idle can differ from every short history. Each idle deck runs the short section unmeasured to set the cell's state and then the settle section, with an idle of its length before every step marked ``idle``, and measures every settled case.
 
-``make sweep`` runs, for every library cell, the walk at the three kit corners and the idle decks of 1 ns, 100 ns and 10 us at the three kit corners, the six predicted corners and tt 0.7986 V 80.57 C, a held-out point where a latch's settled value once jumped between idles. Each deck is one ngspice run in a folder of its own under ``build/sweep/CELL/``, so ``make -j`` spreads them over the cores, and each passes through the cache. ``thrycap sweep-report`` then writes ``reports/sweep/CELL.md``, which is committed. It gives the digest of every deck (the cache digest of the deck run alone, from the recipe, the netlist, the models, the deck templates and the ngspice version), the least and greatest value of every pin and edge in each deck with the window or the case and history that it came after, and the verdict of each against the range at its point.
+``make sweep`` runs, for every library cell, the walk at the three kit corners and the idle decks of 1 ns, 100 ns and 10 us at the three kit corners, the six predicted corners and tt 0.7986 V 80.57 C, one of the held-out points of the response models. Each deck is one ngspice run in a folder of its own under ``build/sweep/CELL/``, so ``make -j`` spreads them over the cores, and each passes through the cache. ``thrycap sweep-report`` then writes ``reports/sweep/CELL.md``, which is committed. It gives the digest of every deck (the cache digest of the deck run alone, from the recipe, the netlist, the models, the deck templates and the ngspice version), the least and greatest value of every pin and edge in each deck with the window or the case and history that it came after, and the verdict of each against the range at its point.
 
 The range at a kit corner is the one measured by the session there. At the other points it is the one that the cell's quadratic Latin hypercube model gives, and it is judged only for a cell that is written from its model (``PREDICTED_CELLS``); for the others the report gives the ratio and marks it not written. A value outside the range by more than 5 % or 0.02 fF, the larger, is a miss. ``thrycap liberty`` reads the report's Decks and Extremes tables, recomputes every digest from the decks as it would build them, judges the extremes afresh against the range that it has just written, and leaves the cell out of the library, naming the worst miss or the first deck whose digest differs, when either is found. A retrained model or a changed recipe is thereby held to the same swept values, and a changed cell cannot ship on an old sweep.
 
@@ -119,7 +119,7 @@ The idles' largest step is chosen per cell by ``make idle-steps``, which runs th
 
 CI does not run the whole sweep. ``SweepReportDigests.*`` recomputes every digest of each committed report and fails on any difference, and ``SweepReportSample.*`` runs the walk at each kit corner and every idle deck at tt_0p70v_25c again with no cache and fails where a least or greatest value differs from the report's by more than 0.25 %. The direct benches run the walk too (Verification).
 
-The settled values are not written because they are neither smooth nor cheap. At TT 0.70 V the floating node of DLLx1 sits at 0.44 V after a 1 us idle at -40 C and at its leakage balance from 59 C up, and a quadratic model fitted to such values missed held-out points by up to 6.69 %. A long transparent phase at -40 C charges a latch's n-stack node through subthreshold conduction well past the level that 200 ps leave (0.544 V of a 0.6 V supply against 0.388 V for DHLx1), and no history of events 200 ps apart can reach it.
+The settled values are not written because they are neither smooth nor cheap (the design review gives the runs that showed it). A long transparent phase at -40 C charges a latch's n-stack node through subthreshold conduction well past the level that 200 ps leave (0.544 V of a 0.6 V supply against 0.388 V for DHLx1), and no history of events 200 ps apart can reach it.
 
 Checks of every point
 ---------------------
@@ -178,6 +178,8 @@ Predicted corners
 ``make liberty`` also writes the six corners that the kit lacks (ss_0p55v_125c, ss_0p60v_m40c, tt_0p60v_85c, tt_0p80v_25c, ff_0p85v_m40c and ff_0p85v_125c) for each predicted cell. ``thrycap liberty CELL CORNER OUT`` at such a corner fits the quadratic model of every case over the cell's Latin hypercube records and writes the case at the corner's supply, temperature and model corner, with the residual term at zero. The Liberty figures are then taken over the predicted cases as over measured ones, and the file's opening comment says that they are predicted. A failed training point fails the command, and a case predicted at zero or below is an error. The committed sweep report must pass at the kit corners and at the predicted points, or the cell is left out of every library. ``liberty/thrycap_tt_0p80v_25c.lib`` is the committed sample of a predicted corner.
 
 The predicted corners have a signoff configuration of their own, ``signoff/thrycap_predicted.toml``, which includes the locked limits of those corners and names the cells of ``PREDICTED_CELLS`` in ``[library]``. Signoff reads and simulates every predicted library as it does a measured one, and the direct bench of each predicted cell runs at every predicted corner on signoff's netlist, with its spec row in the locked form (``direct_dffhqnx1``). A cell that a corner leaves out cannot stand in a configuration that judges every cell at every corner, which is why the latches are in the kit configuration only. The timed path stays at the kit corners, the only ones with the kit's driver table. ``make check`` runs both configurations whole and fails when either fails. ``make corners`` runs a direct session of every cell at the six corners and writes the report "Predicted corners against direct runs" (``reports/corners.md``).
+
+Signoff's logic and arcs checks solve a DC operating point before their transients, and ngspice finds none for DFFHQNx1 at ss_0p60v_m40c and ff_0p85v_m40c. These four items, logic and arcs at each of the two corners, stand in ``signoff/pending`` as 'tool:' rows, a limit of the signoff tool. The direct bench of DFFHQNx1 at those corners stands in: it runs every case from a supply ramp with ``uic`` on signoff's netlist, holds every written figure within 5 % or 0.02 fF, and each switching case requires the stored state to follow D through the clock edge.
 
 Liberty
 -------
@@ -265,23 +267,11 @@ Timed path
 
 The timed path (``thrycap paths CORNER``) times one net for each library cell. A kit BUFx2 drives each net from the common input, and the net's loads are four of each input pin of its cell. Both edges of every net are timed in OpenSTA, from the kit's driver table into the written pin capacitance, and in ngspice, with every driver and load as transistor netlists in one transient. Each driver is also run alone into a capacitor of its net's written load, which separates the kit's table from the pin figures. The library cells are those that ``[library] cells`` of ``signoff/thrycap.toml`` lists, and their input pins are those of the written library at the corner. A run fails before OpenSTA starts when a pin is not a load on its cell's net in ``tests/cases/timed_path.v``, when a net holds pins of two cells, or when a library cell has no net, and the message names the cell and pin.
 
-A net of its own for each cell keeps one cell's figure free of the others. The written figure is charge over swing, which runs about a fifth above the charge that the delay sees (Design review, second review, S4), so a net shared by every pin sums that excess over the whole library. On one shared net of 24 loads the three cells of this release gave 9.55 % at tt_0p70v_25c, and the same net with ICGx1's twelve loads added gave 13.41 % (``thrycap paths`` of commits 82ddcfa and ff8268d). On its own net a cell's figure depends on its own pins, and a wrong pin weighs more than on the shared net because the net is lighter. ``TimedPath.DoubledPinMissesOnItsCellsNet`` doubles DHLx1 D in a copy of the committed sample, and DHLx1's net must miss the gate while the other nets stay within it.
+A net of its own for each cell keeps one cell's figure free of the others. The written figure is charge over swing between the slew thresholds, while the delay sees the charge up to the 50 % point, which is about a fifth smaller because the pins' gate capacitance is lower in the first half of the swing. A net shared by every pin would sum that excess over the whole library. On its own net a cell's figure depends on its own pins, and a wrong pin weighs more than on the shared net because the net is lighter. ``TimedPath.DoubledPinMissesOnItsCellsNet`` doubles DHLx1 D in a copy of the committed sample, and DHLx1's net must miss the gate while the other nets stay within it.
 
-Each load is placed in the case that its written capacitance takes, which is the larger case of its pin and edge in the report "Input capacitance at the kit's corners". A second input (``data``) rises while the net is low, so the DHLx1 CLK loads open on a new D and their rise is the switching case. One netlist serves every corner, so at SS the DHLx1 D and CLK loads rise in the switching case although the held case is larger there, by 0.0024 fF and 0.0001 fF.
+Each load is placed in the case that its written capacitance takes, which is the larger case of its pin and edge in the report "Input capacitance at the kit's corners". A second input (``data``) rises while the net is low, so the DHLx1 CLK loads open on a new D and their rise is the switching case. One netlist serves every corner, so at SS the DHLx1 D and CLK loads rise in the switching case although the held case is larger there (the report "Input capacitance at the kit's corners" gives both cases).
 
-The gate is the locked row ``timed_path``. The worst edge's error against the ngspice delay, printed as ``worst_error_pct``, must be at most 10 % at every signoff corner. The project's own goal is an error within the larger of 5 % and 2 ps (``worst_ratio`` at most 1). It is the stretch row ``timed_path_point``, printed and not gating, because no single NLDM pin capacitance was found that meets it and the kit median together (Design review, second review, S4).
-
-``thrycap paths`` at commit 2dba048, on the libraries of that commit's ``make liberty``, gave these figures for the worst net and edge of each corner.
-
-==============  ===============  ============  ============  ===============  ===========
-corner          net, edge        OpenSTA (ps)  ngspice (ps)  worst error (%)  worst ratio
-==============  ===============  ============  ============  ===============  ===========
-tt_0p70v_25c    DLLx1, fall      35.15         33.30         5.56             0.93
-ff_0p77v_0c     DFFHQNx1, fall   27.39         26.14         4.81             0.63
-ss_0p63v_100c   DLLx1, rise      44.07         42.15         4.57             0.91
-==============  ===============  ============  ============  ===============  ===========
-
-Before the nets were split, one net carried every pin. The libraries with every history and settled state gave 7.68 %, 6.77 % and 6.07 % on it with two cells (``signoff run`` at commit 3047d12dbdd4), and 9.55 % at tt_0p70v_25c with DLLx1 added (commit 82ddcfa). The first landing's libraries, without the histories (commit 421c87c8423e), gave 7.42 %, 6.55 % and 5.71 %.
+The gate is the locked row ``timed_path``. The worst edge's error against the ngspice delay, printed as ``worst_error_pct``, must be at most 10 % at every signoff corner. The project's own goal is an error within the larger of 5 % and 2 ps (``worst_ratio`` at most 1). It is the stretch row ``timed_path_point``, printed and not gating, because no single NLDM pin capacitance was found that meets it and the kit median together. The section Figures gives the worst error of the current run.
 
 Deliberate faults
 -----------------
@@ -319,4 +309,4 @@ Each fault's build remakes only the faulted cell, and only at the corners that i
 Figures
 -------
 
-``signoff run signoff/thrycap.toml`` on the libraries of ``make models`` at commit 28129b2 gave a kit median error of 6.72 % (at most 25 %), worst direct ratios of 0.148 (DFFHQNx1, ss_0p63v_100c), 0.138 (DHLx1, tt_0p70v_25c) and 0.147 (DLLx1, ss_0p63v_100c), and a worst timed-path error of 5.46 % (tt_0p70v_25c), and ended SIGNOFF PASS. The direct bench measures the history walk as well as the cases, and the walk's extremes lie up to 0.14 of the tolerance outside the written range, which the cases alone span. ``signoff run signoff/thrycap_predicted.toml`` on the same build gave a worst direct ratio of 0.352 (DFFHQNx1, ss_0p55v_125c) and ended SIGNOFF OPEN on the four items of design review W9. Per-pin values are in the report "Input capacitance at the kit's corners".
+``make models``, then ``signoff run signoff/thrycap.toml``, gave a kit median error of 6.72 % (at most 25 %), worst direct ratios of 0.148 (DFFHQNx1, ss_0p63v_100c), 0.138 (DHLx1, tt_0p70v_25c) and 0.147 (DLLx1, ss_0p63v_100c), and a worst timed-path error of 5.46 % (tt_0p70v_25c), and ended SIGNOFF PASS. The direct bench measures the history walk as well as the cases, and the walk's extremes lie up to 0.14 of the tolerance outside the written range, which the cases alone span. ``signoff run signoff/thrycap_predicted.toml`` on the same build gave a worst direct ratio of 0.352 (DFFHQNx1, ss_0p55v_125c) and ended SIGNOFF OPEN on the four 'tool:' items of DFFHQNx1 at ss_0p60v_m40c and ff_0p85v_m40c (Predicted corners). The design review gives the commit of both runs. Per-pin values are in the report "Input capacitance at the kit's corners".
