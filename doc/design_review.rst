@@ -33,8 +33,8 @@ First review
    * - R4
      - A training point that aborts twice dropped its cell from every library and ended CI open.
      - high
-     - A failed point is recorded without a value, fails ``thrycap check`` and every figure that it feeds, and is never a pending omission.
-     - The records and check code are covered by ``unit_records.cc``. ``Failures.AbortedPointFailsTheCheck`` applies ``tests/faults/session_abort_ss_m40.patch`` to a copy, whose transients at SS and -40 C stop after 1 ps, runs DHLx1 at tt_0p70v_25c and SS 0.55 V -40 C, and requires ``thrycap check`` to fail naming the cell, pin, edge, case and point of every failed case and no other, with no figure.
+     - A failed point is recorded without a value, fails ``thrycap accuracy`` and every figure that it feeds, and is never a pending omission.
+     - The records and check code are covered by ``unit_records.cc``. ``Failures.AbortedPointFailsTheCheck`` applies ``tests/faults/session_abort_ss_m40.patch`` to a copy, whose transients at SS and -40 C stop after 1 ps, runs DHLx1 at tt_0p70v_25c and SS 0.55 V -40 C, and requires ``thrycap accuracy`` to fail naming the cell, pin, edge, case and point of every failed case and no other, with no figure.
    * - R5
      - With the default ``chgtol`` of 1e-14 C the step control accepts charge errors of the size of the result (about 3e-16 C).
      - high
@@ -49,7 +49,7 @@ First review
      - The budget figure counted training points, so a retried point could never fail it.
      - medium
      - Every record counts the transients that fed it, retries included.
-     - ``thrycap check --predicted`` prints ``max_transients_per_pin`` from the training records of the predicted cells for the spec row ``budget`` (at most 30). ``HeldoutFigures.MostTransientsInEitherOrder``: three retries on one cell's D read 30, four on the other's read 31, in both orders of the cells, and ``Budget.*`` on the count itself.
+     - ``thrycap accuracy --predicted`` prints ``max_transients_per_pin`` from the training records of the predicted cells for the spec row ``budget`` (at most 30). ``HeldoutFigures.MostTransientsInEitherOrder``: three retries on one cell's D read 30, four on the other's read 31, in both orders of the cells, and ``Budget.*`` on the count itself.
    * - R8
      - A swap of supply and temperature planted in a shared row builder changes no prediction.
      - medium
@@ -84,7 +84,7 @@ Second review
    * - S2
      - The held-out and budget limits have no row in the locked table, so a model past them still signs off.
      - fixed
-     - ``signoff/thrycap.toml`` holds the rows ``heldout`` (at most 1.0) and ``budget`` (at most 30) on the bench ``accuracy``, which runs ``thrycap check`` with the predicted cells (Makefile, ``PREDICTED_CELLS``). A cell whose model misses at a held-out point is left out of that list and of every predicted corner, and stands in ``signoff/pending`` by name with its error; in this release that is both latches (V4).
+     - ``signoff/thrycap.toml`` holds the rows ``heldout`` (at most 1.0) and ``budget`` (at most 30) on the bench ``accuracy``, which runs ``thrycap accuracy`` with the predicted cells (Makefile, ``PREDICTED_CELLS``). A cell whose model misses at a held-out point is left out of that list and of every predicted corner, and stands in ``signoff/pending`` by name with its error; in this release that is both latches (V4).
    * - S3
      - DLLx1, ICGx1, SDFHx1 and DFFASRHQNx1 have no direct row, so a wrong netlist or recipe on them could ship.
      - partly fixed
@@ -221,7 +221,7 @@ An independent testbench at ten points and a change of ``period_ps`` showed that
      - An idle of 1 ns is taken as at rest when its watched nodes move less than 1 mV over its last half, which is a drift of up to 2 mV a nanosecond, so a node that leakage is still moving passes there. The settled value then jumps where the accepted idle changes from 1 ns to 10 us. In the held-out runs of ``make study`` at commit 1542fbf, DLLx1 D rise held (settled, closed on D low) at tt 0.7986 V 80.57 C moved its n-stack node by 0.812 mV, 72.0 mV and 0.006 mV over the last halves of the three idles and read 0.5429, 0.5266 and 0.4743 fF; the first was taken. The quadratic model cannot follow such a step, and both latches miss at the held-out points on that case: DHLx1 by 5.56 % (ratio 1.112) and DLLx1 by 6.14 % (ratio 1.228).
      - medium
      - still open. Taking the node test at the last idle only, and the agreement of the values at T and 100 T below it, removes the step: the ngspice output of the same runs, evaluated again under that rule outside the program, gives the latches' worst ratios 0.855 (DLLx1) and 0.784 (DHLx1). But 19, 28 and 41 settled values of DLLx1, DHLx1 and DFFHQNx1 in their Latin hypercube and held-out runs then do not settle within 10 us (nodes still moving by up to 130 mV over its last half, at points from -37 C to 40 C), and each would fail its point. The fix needs longer idles, which cost what the budget cannot carry today (H5). Both latches are left out of the predicted corners and the held-out row judges DFFHQNx1 only.
-     - Closed by G1, which writes no settled value. ``make sweep`` runs its idle decks at tt 0.7986 V 80.57 C, the held-out point where the settled value jumped between idles, and they read DLLx1 D rise held (settled, closed on D low) at 0.5429, 0.5265 and 0.4743 fF after 1 ns, 100 ns and 10 us, all within the range of 0.4623 to 0.5661 fF that its model gives there (``reports/sweep/DLLx1.md``), and the latches' models meet the held-out bound (G1). ``Miss.SettledRate`` and the rows ``thrycap-plan:settled_rate`` and ``thrycap-plan:settled_transparent`` went with the rule.
+     - Closed by G1, which writes no settled value. ``make sweep`` runs its idle decks at tt 0.7986 V 80.57 C, the held-out point where the settled value jumped between idles, and they read DLLx1 D rise held (settled, closed on D low) at 0.5429, 0.5265 and 0.4743 fF after 1 ns, 100 ns and 10 us, all within the range of 0.4623 to 0.5661 fF that its model gives there (``reports/sweep/DLLx1.md``), and the latches' models meet the held-out bound (G1). ``Miss.SettledRate`` and the rows ``thrycap-scope:settled_rate`` and ``thrycap-scope:settled_transparent`` went with the rule.
 
 The clock gate and the timed nets
 ---------------------------------
@@ -370,7 +370,7 @@ A probe of the program at commit f6b4833 found four results that a user could ta
    * - W7
      - A netlist whose ``.include`` names a missing file, or a model that does not parse, failed every point, and ``thrycap session`` ended 0. With a garbled SS model beside a good TT one, ngspice ran the SS point on the TT circuit, and it passed with TT values under its own label.
      - high
-     - A complaint outside the point blocks, before a point's block, fails that point whatever its values. If the retry shows it again, the session writes ``records.json`` and ``failed`` and ends non-zero, quoting ngspice. A point that fails twice for ordinary reasons still ends 0, so Make reruns it and ``thrycap check`` fails on it.
+     - A complaint outside the point blocks, before a point's block, fails that point whatever its values. If the retry shows it again, the session writes ``records.json`` and ``failed`` and ends non-zero, quoting ngspice. A point that fails twice for ordinary reasons still ends 0, so Make reruns it and ``thrycap accuracy`` fails on it.
      - ``Evaluate.MissingIncludeDidNotLoad``, ``Evaluate.UnparsedModelDidNotLoad``, ``Evaluate.PointOnTheLastCircuitThatLoadedFails``, ``ComplaintsBefore.*``, ``Session.UnloadedCircuitFails`` (``tests/scripts/unloaded_circuit.sh``), ``CircuitLoad.PointOnAnotherCircuitFailsTheSession``, and ``Failures.AbortedPointFailsTheCheck`` for the ordinary case.
    * - W8
      - With the libraries of the short histories, the timed path at ff_0p77v_0c stopped: the transient of DLLx1's driver alone into a capacitor of its written fall load ended with "Timestep too small" at 0.558 ns on the first option set, and the whole bench gave no figure.
@@ -383,7 +383,7 @@ A probe of the program at commit f6b4833 found four results that a user could ta
      - still open, a limit of the signoff tool. The four items stand in ``signoff/pending`` as 'tool:' rows. The direct bench of DFFHQNx1 at those corners stands in: it runs every case from a supply ramp with ``uic`` on signoff's netlist, holds every written figure within 5 % or 0.02 fF, and each switching case requires the stored state to follow D through the clock edge.
      - The locked row ``direct_dffhqnx1`` of ``signoff/thrycap_predicted.toml`` at ss_0p60v_m40c and ff_0p85v_m40c.
    * - W10
-     - The gate that keeps an accuracy row off ``signoff/pending`` matched ``thrycap:`` and ``thrycap-plan:`` keys only, so a row of the predicted configuration (``thrycap_predicted:spec:direct_dffhqnx1``) could have stood there.
+     - The gate that keeps an accuracy row off ``signoff/pending`` matched ``thrycap:`` and ``thrycap-scope:`` keys only, so a row of the predicted configuration (``thrycap_predicted:spec:direct_dffhqnx1``) could have stood there.
      - high
      - ``make pending`` refuses a spec or reference row of either configuration.
      - ``PendingList.PredictedGateRefused`` and ``PendingList.GateRefused``.

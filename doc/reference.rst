@@ -39,7 +39,7 @@ clocks            inputs marked ``clock : true`` in Liberty
 period_ps         time from one step to the next in the short section
 idle_step_ns      largest step of the transient in the sweep's idles, the candidate of fewest Newton
                   iterations (History sweep and settled state)
-liberty           state group (``ff`` or ``latch``), its two variables, its attributes and the functions
+liberty           sequential group (``ff`` or ``latch``), its two variables, its attributes and the functions
 facing            node inside the cell that faces each pin on each edge (extracted netlist names)
 floating          stack nodes of the facing stage that float before each pin and edge
 rails             the rail that each floating node sits near when its stage last conducted from that side
@@ -136,7 +136,7 @@ facing node, direction    the same, for a switching case                        
 capacitance               charge over swing                                               a positive number
 ========================  ==============================================================  ================================
 
-The level of each floating node before the edge is kept with the record. It is checked against the recipe's class at TT (``Recipes/FacingNode.EveryCaseAtTypical``) and not at every point, because the level that a history leaves depends on the point: at SS 0.55 V -40 C the p-stack node of DHLx1 stays at 0.90 of vdd after the latch closes on D high, where it is at 0.70 at TT. A node on the vss rail is low below 10 % of vdd and high above 20 %, one on the vdd rail high above 90 % and low below 80 %. The facing node is judged by its settled level after the step, so a short feedthrough bump of a clocked node (up to 22 % of the supply on the master node of DFFHQNx1 at CLK fall) does not fail a held case. A point that fails a check, or whose transient aborts or leaves a value missing, is run again with the retry set. A point that fails twice is recorded as failed with ngspice's words and never gets a value. Its cell is left out of that corner's library, whose file says so, and ``thrycap check`` fails, naming cell, pin, edge, case and corner. A circuit that did not load is not such a point. ngspice shows it as complaints outside every point block, before the block of the point whose circuit it was (or where that block should have begun). Such a point fails whatever values it has, because after a circuit fails to parse ngspice runs the next points on the last circuit that loaded. If it fails the same way on the retry, the session writes ``records.json`` and ``failed`` and ends non-zero, quoting ngspice's words. ngspice runs as thrycap's own child. It is killed when thrycap dies, and it keeps the descriptor of the folder's lock until it ends.
+The level of each floating node before the edge is kept with the record. It is checked against the recipe's class at TT (``Recipes/FacingNode.EveryCaseAtTypical``) and not at every point, because the level that a history leaves depends on the point: at SS 0.55 V -40 C the p-stack node of DHLx1 stays at 0.90 of vdd after the latch closes on D high, where it is at 0.70 at TT. A node on the vss rail is low below 10 % of vdd and high above 20 %, one on the vdd rail high above 90 % and low below 80 %. The facing node is judged by its settled level after the step, so a short feedthrough bump of a clocked node (up to 22 % of the supply on the master node of DFFHQNx1 at CLK fall) does not fail a held case. A point that fails a check, or whose transient aborts or leaves a value missing, is run again with the retry set. A point that fails twice is recorded as failed with ngspice's words and never gets a value. Its cell is left out of that corner's library, whose file says so, and ``thrycap accuracy`` fails, naming cell, pin, edge, case and corner. A circuit that did not load is not such a point. ngspice shows it as complaints outside every point block, before the block of the point whose circuit it was (or where that block should have begun). Such a point fails whatever values it has, because after a circuit fails to parse ngspice runs the next points on the last circuit that loaded. If it fails the same way on the retry, the session writes ``records.json`` and ``failed`` and ends non-zero, quoting ngspice's words. ngspice runs as thrycap's own child. It is killed when thrycap dies, and it keeps the descriptor of the folder's lock until it ends.
 
 Cache
 -----
@@ -168,7 +168,7 @@ Response models
 
 Every case of a cell (pin, edge, Miller case and history) is fitted on its own by least squares with Eigen's column-pivoting QR over the coded variables x1 = (vdd - 0.70) / 0.15, x2 = (temp - 42.5) / 82.5 and x3 = -1, 0, +1 for SS, TT and FF. The linear model is Eq. 1 and the quadratic model Eq. 2 of "Timing Analysis Techniques Review for sub-30 nm Circuit Designs", section III, with 4 and 10 terms. The residual term's scale is sqrt(RSS / (n - p)), and a prediction takes the residual term at zero. A design of lower rank than the model, a training point that failed and a case missing at a point are errors. Each prediction is compared with the held-out run as a share of the larger of 5 % and 0.02 fF. The budget figure counts the transients that fed each pin's training records, retries included.
 
-``make surrogate`` runs the Latin hypercube session and the held-out points of each predicted cell (``PREDICTED_CELLS`` in the Makefile), and ``make check`` runs it before signoff. ``thrycap check CELL... --predicted CELL`` then fits the quadratic model of every case of each predicted cell over its Latin hypercube records, compares it with every held-out run, and prints each cell's worst case and point, the transients of each pin, ``heldout_worst_ratio`` (the worst share of the larger of 5 % and 0.02 fF over every predicted cell, case and point) and ``max_transients_per_pin``, for the spec rows ``heldout`` (at most 1.0) and ``budget`` (at most 30) of the bench ``accuracy``. A failed training or held-out point fails the check with no figure. The predicted cell of this release is DFFHQNx1. Both latches meet the held-out bound, but their settled D rise held after a long transparent phase lies above the range that their models would write at ss_0p60v_m40c (History sweep and settled state), so they are left out of the list and of every predicted corner, and ``signoff/pending`` gives their errors. The fault ``swapped_columns`` swaps the supply and temperature columns of DFFHQNx1's training rows in a copy (``tests/faults/dffhqnx1_swapped_columns.patch``), and signoff must see the row ``heldout`` fail there.
+``make surrogate`` runs the Latin hypercube session and the held-out points of each predicted cell (``PREDICTED_CELLS`` in the Makefile), and ``make check`` runs it before signoff. ``thrycap accuracy CELL... --predicted CELL`` then fits the quadratic model of every case of each predicted cell over its Latin hypercube records, compares it with every held-out run, and prints each cell's worst case and point, the transients of each pin, ``heldout_worst_ratio`` (the worst share of the larger of 5 % and 0.02 fF over every predicted cell, case and point) and ``max_transients_per_pin``, for the spec rows ``heldout`` (at most 1.0) and ``budget`` (at most 30) of the bench ``accuracy``. A failed training or held-out point fails the check with no figure. The predicted cell of this release is DFFHQNx1. Both latches meet the held-out bound, but their settled D rise held after a long transparent phase lies above the range that their models would write at ss_0p60v_m40c (History sweep and settled state), so they are left out of the list and of every predicted corner, and ``signoff/pending`` gives their errors. The fault ``swapped_columns`` swaps the supply and temperature columns of DFFHQNx1's training rows in a copy (``tests/faults/dffhqnx1_swapped_columns.patch``), and signoff must see the row ``heldout`` fail there.
 
 CI runs the Latin hypercube plan and the held-out points of every predicted cell and none of the random and Sobol plans. ``make study`` runs every plan on every library cell and writes the committed report "Response models over supply, temperature and corner" (``reports/surrogate.md``).
 
@@ -184,7 +184,7 @@ Signoff's logic and arcs checks solve a DC operating point before their transien
 Liberty
 -------
 
-For each edge the largest value over every case and history is ``rise_capacitance`` (or ``fall_capacitance``), and ``rise_capacitance_range`` runs from the smallest to the largest. ``capacitance`` is the larger of rise and fall. The Miller part is the largest switching case less the largest held case, and is reported beside the totals with every case and history. Each library holds its corner's ``operating_conditions``, ``nom_voltage``, ``nom_temperature``, ``voltage_map``, the ``pg_pin`` groups, the slew and delay thresholds of the kit's SEQ RVT TT header, the area from the kit's LEF, and the state group with the function of each output. No timing arc is written.
+For each edge the largest value over every case and history is ``rise_capacitance`` (or ``fall_capacitance``), and ``rise_capacitance_range`` runs from the smallest to the largest. ``capacitance`` is the larger of rise and fall. The Miller part is the largest switching case less the largest held case, and is reported beside the totals with every case and history. Each library holds its corner's ``operating_conditions``, ``nom_voltage``, ``nom_temperature``, ``voltage_map``, the ``pg_pin`` groups, the slew and delay thresholds of the kit's SEQ RVT TT header, the area from the kit's LEF, and the sequential group with the function of each output. No timing arc is written.
 
 Verification
 ------------
@@ -198,7 +198,7 @@ Verification
      - where
    * - kit median
      - the kit's rise and fall capacitance per pin at its three corners, median error at most 25 %
-     - ``thrycap check``, bench ``accuracy``
+     - ``thrycap accuracy``, bench ``accuracy``
    * - direct runs
      - a fresh run on signoff's header and netlist, every value within 5 % or 0.02 fF
      - bench ``direct_CELL`` at every corner

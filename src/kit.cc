@@ -61,7 +61,7 @@ std::string Kit::liberty(const std::string &process) const {
                   "_" + upper_process(process) + "_nldm_220123.lib");
 }
 
-void check_point(const Point &point) {
+void validate_point(const Point &point) {
   std::string name = point.name.empty() ? point.process + ":" + format_number(point.vdd) + ":" +
                                               format_number(point.temp)
                                         : point.name;
@@ -80,38 +80,34 @@ double parse_temperature(const std::string &text, const std::string &what) {
   return parse_number(text, what);
 }
 
-Corner corner_from_name(const std::string &name) {
+Point corner_from_name(const std::string &name) {
   static const std::regex pattern(R"(^(tt|ff|ss)_(\d+)p(\d+)v_(m?\d+)(?:p(\d+))?c$)");
   std::smatch match;
   if (!std::regex_match(name, match, pattern)) throw Error("corner name '" + name + "' is not of the form tt_0p70v_25c");
 
-  Corner corner;
+  Point corner;
   corner.name = name;
   corner.process = match[1];
   corner.vdd = parse_number(match[2].str() + "." + match[3].str(), "supply of " + name);
   corner.temp = parse_temperature(match[4].str() + (match[5].matched ? "." + match[5].str() : ""), "temperature of " + name);
-  check_point(point_of(corner));
+  validate_point(corner);
   return corner;
 }
 
-std::vector<Corner> kit_corners() {
+std::vector<Point> kit_corners() {
   return {corner_from_name("tt_0p70v_25c"), corner_from_name("ff_0p77v_0c"), corner_from_name("ss_0p63v_100c")};
 }
 
 bool is_kit_corner(const std::string &name) {
   auto corners = kit_corners();
-  return std::any_of(corners.begin(), corners.end(), [&](const Corner &corner) { return corner.name == name; });
+  return std::any_of(corners.begin(), corners.end(), [&](const Point &corner) { return corner.name == name; });
 }
 
-std::vector<Corner> predicted_corners() {
-  std::vector<Corner> corners;
+std::vector<Point> predicted_corners() {
+  std::vector<Point> corners;
   for (const char *name : {"ss_0p55v_125c", "ss_0p60v_m40c", "tt_0p60v_85c", "tt_0p80v_25c", "ff_0p85v_m40c", "ff_0p85v_125c"})
     corners.push_back(corner_from_name(name));
   return corners;
-}
-
-Point point_of(const Corner &corner) {
-  return Point{corner.process, corner.vdd, corner.temp, corner.name};
 }
 
 }  // namespace thrycap

@@ -24,19 +24,18 @@ constexpr double lowest_supply = 0.55, highest_supply = 0.85;  // V
 constexpr double lowest_temperature = -40, highest_temperature = 125;  // C
 
 // a point outside the sampling space or of an unknown process is an Error naming it
-void check_point(const Point &point);
+void validate_point(const Point &point);
 
 // 25, -40 or m40
 double parse_temperature(const std::string &text, const std::string &what);
 
 // tt_0p70v_25c -> process tt, 0.70 V, 25 C; m40c is -40 C
-Corner corner_from_name(const std::string &name);
-Point point_of(const Corner &corner);
+Point corner_from_name(const std::string &name);
 
 // the corners that the kit's Liberty ships, measured directly
-std::vector<Corner> kit_corners();
+std::vector<Point> kit_corners();
 bool is_kit_corner(const std::string &name);
-// the corners that the kit lacks, which the response models predict (architecture, Corners)
-std::vector<Corner> predicted_corners();
+// the corners that the kit lacks, which the response models predict
+std::vector<Point> predicted_corners();
 
 }  // namespace thrycap

@@ -4,11 +4,12 @@
 #include <filesystem>
 #include <map>
 
+#include "lef.h"
+#include "liberty/writer.h"
 #include "project.h"
 #include "session/cache.h"
 #include "session/records.h"
 #include "surrogate/study.h"
-#include "surrogate/study_report.h"
 #include "util.h"
 
 namespace thrycap {
@@ -147,6 +148,42 @@ std::vector<std::string> sweep_problems(const Kit &kit, const std::string &name,
     problems.push_back(path + " holds " + std::to_string(misses.size()) +
                        " value(s) outside the written range, worst " + misses.front().describe());
   return problems;
+}
+
+std::string cell_library(const Kit &kit, const std::string &name, const Point &corner, bool predicted,
+                         std::ostream &err) {
+  Recipe recipe = load_recipe(name);
+  Thresholds thresholds = kit_thresholds(kit);
+  auto all = read_records(records_path(name));
+
+  // a kit corner is measured; any other is predicted by the cell's quadratic Latin hypercube model
+  bool measured = is_kit_corner(corner.name);
+  std::string training = study_records_path(name, "lhs");
+  auto records = measured ? cell_records(recipe, all, corner.name, thresholds, records_path(name))
+                          : cell_records(recipe, predicted_records(read_records(training), corner, training),
+                                         corner.name, thresholds, training);
+
+  auto left_out = [&](const std::string &why) {
+    return "/* " + name + " is left out at " + corner.name + ": " + why + " */\n";
+  };
+  auto failed = failures(records);
+  if (!failed.empty()) {
+    for (const auto &line : failed) err << "thrycap: failed point: " << line << "\n";
+    return left_out(std::to_string(failed.size()) + " failed case(s), first: " + failed.front());
+  }
+
+  // the committed sweep report against the decks as built and the ranges just written
+  auto problems = sweep_problems(kit, name, corner.name, predicted);
+  if (!problems.empty()) {
+    for (const auto &problem : problems) err << "thrycap liberty: " << name << ": " << problem << "\n";
+    std::string why;
+    for (const auto &problem : problems) why += (why.empty() ? "" : "; ") + problem;
+    return left_out(why);
+  }
+
+  LibraryCell cell{&recipe, lef_area(kit.lef, recipe.cell), pin_figures(records, recipe.inputs)};
+  return write_library("thrycap_" + corner.name, corner, thresholds, {cell},
+                       measured ? "" : "predicted by the quadratic model of the Latin hypercube plan");
 }
 
 }  // namespace thrycap

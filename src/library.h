@@ -1,5 +1,6 @@
 #pragma once
 
+#include <ostream>
 #include <string>
 #include <vector>
 
@@ -35,5 +36,11 @@ std::string liberty_run_dir(const std::string &name, const std::string &corner);
 // from the decks as built, and extremes outside the written range; empty when it may be written
 std::vector<std::string> sweep_problems(const Kit &kit, const std::string &name, const std::string &corner,
                                         bool predicted);
+
+// the Liberty text of one cell at one corner: measured at a kit corner and predicted by the cell's model
+// elsewhere; a cell with a failed point, or one that its sweep report leaves out, becomes a comment that says why,
+// and each reason is printed to err
+std::string cell_library(const Kit &kit, const std::string &name, const Point &corner, bool predicted,
+                         std::ostream &err);
 
 }  // namespace thrycap

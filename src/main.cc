@@ -1,31 +1,34 @@
 #include <algorithm>
 #include <chrono>
-#include <sstream>
 #include <filesystem>
 #include <iostream>
 #include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
-#include "check/direct.h"
-#include "check/figures.h"
-#include "check/paths.h"
-#include "check/report.h"
+#include "bench/accuracy.h"
+#include "bench/direct.h"
+#include "bench/timed_path.h"
+#include "figures.h"
 #include "kit.h"
-#include "library.h"
+#include "lef.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "library.h"
 #include "netlist/prepare.h"
 #include "project.h"
-#include "session/records.h"
-#include "session/session.h"
+#include "report/capacitance.h"
+#include "report/corners.h"
+#include "report/surrogate.h"
+#include "run_name.h"
 #include "sampling/sampling.h"
 #include "session/cache.h"
+#include "session/records.h"
+#include "session/session.h"
 #include "session/sweep.h"
 #include "session/sweep_report.h"
-#include "surrogate/corners_report.h"
 #include "surrogate/study.h"
-#include "surrogate/study_report.h"
 #include "util.h"
 
 using namespace thrycap;
@@ -46,7 +49,7 @@ const char *usage =
     "       thrycap corners OUT CELL...\n"
     "       thrycap liberty CELL CORNER OUT [--predicted]\n"
     "       thrycap report OUT CELL... [--earlier CHECKOUT]\n"
-    "       thrycap check [CELL...] [--predicted CELL]...\n"
+    "       thrycap accuracy [CELL...] [--predicted CELL]...\n"
     "       thrycap direct CELL\n"
     "       thrycap paths [CORNER]\n"
     "       thrycap kit\n";
@@ -84,7 +87,7 @@ const std::map<std::string, Command> commands = {
     {"corners", {}},
     {"liberty", {{}, {"--predicted"}}},
     {"report", {{"--earlier"}, {}}},
-    {"check", {{"--predicted"}, {}}},
+    {"accuracy", {{"--predicted"}, {}}},
     {"direct", {}},
     {"paths", {}},
     {"kit", {}},
@@ -121,7 +124,7 @@ Point point_from_text(const std::string &text) {
   point.process = text.substr(0, first);
   point.vdd = parse_number(text.substr(first + 1, second - first - 1), "supply of point " + text);
   point.temp = parse_temperature(text.substr(second + 1), "temperature of point " + text);
-  check_point(point);
+  validate_point(point);
   return point;
 }
 
@@ -195,7 +198,7 @@ int run_points(const std::string &name, const std::vector<Point> &points, const 
 int command_session(const Arguments &arguments) {
   if (arguments.words.size() != 1) throw Error(usage);
   std::vector<Point> points;
-  for (const auto &corner : arguments.all("--corner")) points.push_back(point_of(corner_from_name(corner)));
+  for (const auto &corner : arguments.all("--corner")) points.push_back(corner_from_name(corner));
   for (const auto &text : arguments.all("--point")) points.push_back(point_from_text(text));
   std::string out = single(arguments, "--out", "run folder");
   std::string netlist = at_most_one(arguments, "--netlist", "file");
@@ -212,15 +215,15 @@ std::uint64_t seed_of(const Arguments &arguments) {
 
 std::vector<Point> sampled(const std::vector<UnitPoint> &units) {
   std::vector<Point> points;
-  for (const auto &unit : units) points.push_back(point_of(unit));
+  for (const auto &unit : units) points.push_back(sampled_point(unit));
   return points;
 }
 
 // the training points of one plan, in one session
 int command_train(const Arguments &arguments) {
   if (arguments.words.size() != 2) throw Error(usage);
-  Plan plan = plan_from(arguments.words[1]);
-  auto points = sampled(plan_points(plan, training_count, seed_of(arguments)));
+  Sampling sampling = sampling_from(arguments.words[1]);
+  auto points = sampled(sampling_points(sampling, training_count, seed_of(arguments)));
   std::string out = single(arguments, "--out", "run folder");
   std::string cache = at_most_one(arguments, "--cache", "folder");
   return run_points(arguments.words[0], points, out, "", cache, false);
@@ -348,47 +351,11 @@ int command_sweep_report(const Arguments &arguments) {
   return 0;
 }
 
-// a cell with a failed point is left out of the file, which says so, and thrycap check fails on it;
-// a cell whose history sweep finds a value outside its written range is left out of every corner's file
 int command_liberty(const Arguments &arguments) {
   if (arguments.words.size() != 3) throw Error(usage);
-  std::string name = arguments.words[0];
-  Corner corner = corner_from_name(arguments.words[1]);
-  Kit kit = asap7_kit();
-  Recipe recipe = load_recipe(name);
-  Thresholds thresholds = kit_thresholds(kit);
-  auto all = read_records(records_path(name));
-
-  // a kit corner is measured; any other is predicted by the cell's quadratic Latin hypercube model
-  bool measured = is_kit_corner(corner.name);
-  std::string training = study_records_path(name, "lhs");
-  auto records = measured ? cell_records(recipe, all, corner.name, thresholds, records_path(name))
-                          : cell_records(recipe, predicted_records(read_records(training), point_of(corner), training),
-                                         corner.name, thresholds, training);
-
-  auto left_out = [&](const std::string &why) {
-    write_text(arguments.words[2], "/* " + name + " is left out at " + corner.name + ": " + why + " */\n");
-    return 0;
-  };
-  auto failed = failures(records);
-  if (!failed.empty()) {
-    print_failures(records);
-    return left_out(std::to_string(failed.size()) + " failed case(s), first: " + failed.front());
-  }
-
-  // the committed sweep report against the decks as built and the ranges just written
-  auto problems = sweep_problems(kit, name, corner.name, arguments.flag("--predicted"));
-  if (!problems.empty()) {
-    for (const auto &problem : problems) std::cerr << "thrycap liberty: " << name << ": " << problem << "\n";
-    std::string why;
-    for (const auto &problem : problems) why += (why.empty() ? "" : "; ") + problem;
-    return left_out(why);
-  }
-
-  LibraryCell cell{&recipe, lef_area(kit.lef, recipe.cell), pin_figures(records, recipe.inputs)};
+  Point corner = corner_from_name(arguments.words[1]);
   write_text(arguments.words[2],
-             write_library("thrycap_" + corner.name, corner, thresholds, {cell},
-                           measured ? "" : "predicted by the quadratic model of the Latin hypercube plan"));
+             cell_library(asap7_kit(), arguments.words[0], corner, arguments.flag("--predicted"), std::cerr));
   return 0;
 }
 
@@ -399,8 +366,8 @@ int command_report(const Arguments &arguments) {
   return 0;
 }
 
-int command_check(const Arguments &arguments) {
-  return run_check(asap7_kit(), arguments.words, arguments.all("--predicted"), std::cout, std::cerr);
+int command_accuracy(const Arguments &arguments) {
+  return run_accuracy(asap7_kit(), arguments.words, arguments.all("--predicted"), std::cout, std::cerr);
 }
 
 int command_direct(const Arguments &arguments) {
@@ -451,7 +418,7 @@ int main(int argc, char **argv) {
     if (command == "corners") return command_corners(arguments);
     if (command == "liberty") return command_liberty(arguments);
     if (command == "report") return command_report(arguments);
-    if (command == "check") return command_check(arguments);
+    if (command == "accuracy") return command_accuracy(arguments);
     if (command == "direct") return command_direct(arguments);
     if (command == "paths") return command_paths(arguments);
     if (command == "kit") return command_kit(arguments);

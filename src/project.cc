@@ -12,6 +12,12 @@ namespace thrycap {
 std::string recipe_path(const std::string &name) { return "cells/" + name + ".toml"; }
 std::string netlist_path(const std::string &name) { return "build/netlist/" + name + ".sp"; }
 std::string records_path(const std::string &name) { return "build/runs/" + name + "/records.json"; }
+std::string study_records_path(const std::string &cell, const std::string &set) {
+  return "build/study/" + cell + "/" + set + "/records.json";
+}
+
+std::string corners_records_path(const std::string &cell) { return "build/corners/" + cell + "/records.json"; }
+
 std::string corner_library_path(const std::string &corner) { return "build/liberty/thrycap_" + corner + ".lib"; }
 
 Recipe load_recipe(const std::string &name) {

@@ -15,6 +15,10 @@ std::string recipe_path(const std::string &name);
 std::string netlist_path(const std::string &name);
 std::string records_path(const std::string &name);
 std::string corner_library_path(const std::string &corner);
+// set: a sampling plan's name, or heldout
+std::string study_records_path(const std::string &cell, const std::string &set);
+// the direct session of a cell at the predicted corners, kept apart from make liberty
+std::string corners_records_path(const std::string &cell);
 
 Recipe load_recipe(const std::string &name);
 Thresholds kit_thresholds(const Kit &kit);

@@ -29,19 +29,12 @@ const char *to_string(Case kase);
 Edge edge_from(const std::string &text);
 Case case_from(const std::string &text);
 
-// one supply, temperature and model corner; name is set for a named corner
+// one supply, temperature and model corner; a named corner (tt_0p70v_25c) has its name, and a sampled point none
 struct Point {
   std::string process;  // tt, ff or ss
   double vdd = 0;
   double temp = 0;
   std::string name;
-};
-
-struct Corner {
-  std::string name;
-  std::string process;
-  double vdd = 0;
-  double temp = 0;
 };
 
 // slew and delay thresholds of a Liberty header, in percent of the supply

@@ -1,8 +1,8 @@
 #include <gtest/gtest.h>
 
 #include <cstdlib>
-#include <sstream>
 #include <regex>
+#include <sstream>
 
 #include "sim_support.h"
 
@@ -35,7 +35,7 @@ std::map<std::string, double> hand_testbench(const Kit &kit, const std::string &
 // the Miller part that the report gives for DHLx1 D against a second simulation
 TEST(MillerPart, DHLx1DataAgainstHandWrittenTestbench) {
   Kit kit = asap7_kit();
-  auto plan = cell_session(kit, "DHLx1", {point_of(corner_from_name("tt_0p70v_25c"))}, run_folder("miller_session"));
+  auto plan = cell_session(kit, "DHLx1", {corner_from_name("tt_0p70v_25c")}, run_folder("miller_session"));
   auto cases = by_case(run_session(plan));
   auto reference = hand_testbench(kit, plan.netlist);
 

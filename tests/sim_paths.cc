@@ -5,7 +5,7 @@
 
 #include <regex>
 
-#include "check/paths.h"
+#include "bench/timed_path.h"
 
 using namespace thrycap;
 using namespace thrycap::testing;
@@ -46,7 +46,7 @@ std::string scale_pin(const std::string &text, const std::string &cell, const st
 // the committed sample with DHLx1 D doubled times DHLx1's own net past the gate, the other nets within it
 TEST(TimedPath, DoubledPinMissesOnItsCellsNet) {
   Kit kit = asap7_kit();
-  Corner corner = corner_from_name("tt_0p70v_25c");
+  Point corner = corner_from_name("tt_0p70v_25c");
   std::string dir = run_folder("timed_path_doubled");
   std::string library = dir + "/doubled.lib";
   write_text(library, scale_pin(read_text(sample), "DHLx1_ASAP7_75t_R", "D", 2));

@@ -13,8 +13,8 @@ using namespace thrycap::testing;
 TEST(CircuitLoad, PointOnAnotherCircuitFailsTheSession) {
   Kit kit = asap7_kit();
   std::string dir = run_folder("circuit_load_ss");
-  Point typical = point_of(corner_from_name("tt_0p70v_25c"));
-  Point slow = point_of(corner_from_name("ss_0p63v_100c"));
+  Point typical = corner_from_name("tt_0p70v_25c");
+  Point slow = corner_from_name("ss_0p63v_100c");
   SessionPlan plan = cell_session(kit, "DHLx1", {typical, slow}, dir);
   plan.recipe.settle.clear();
   plan.models["ss"] = dir + "/garbled_ss.pm";

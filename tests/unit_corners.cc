@@ -6,13 +6,13 @@
 
 #include "kit.h"
 #include "liberty/writer.h"
-#include "session/records.h"
-#include "util.h"
 #include "project.h"
+#include "report/corners.h"
 #include "sampling/sampling.h"
-#include "surrogate/corners_report.h"
+#include "session/records.h"
 #include "surrogate/surrogate.h"
 #include "test_support.h"
+#include "util.h"
 
 using namespace thrycap;
 using thrycap::testing::error_of;
@@ -47,7 +47,7 @@ std::vector<Record> flop_records(const std::vector<Point> &points, double shift_
 
 std::vector<Point> training_points() {
   std::vector<Point> points;
-  for (const auto &unit : latin_hypercube_points(27, 20261219)) points.push_back(point_of(unit));
+  for (const auto &unit : latin_hypercube_points(27, 20261219)) points.push_back(sampled_point(unit));
   return points;
 }
 
@@ -62,9 +62,9 @@ const WrittenValue &find(const std::vector<WrittenValue> &values, const std::str
 // the direct session 0.03 fF above the model on every D rise case: each D rise figure is off by 0.03 fF; the
 // hand calculation is 0.03 / max(0.05 (P + 0.03), 0.02) with P the largest or least scaled response at tt 0.8 V 25 C
 TEST(CornerValues, ShiftedDirectRunAgainstHandCalculation) {
-  Corner corner = corner_from_name("tt_0p80v_25c");
+  Point corner = corner_from_name("tt_0p80v_25c");
   auto values = corner_values(asap7_kit(), "DFFHQNx1", corner, flop_records(training_points()),
-                              flop_records({point_of(corner)}, 0.03));
+                              flop_records({corner}, 0.03));
   ASSERT_EQ(values.size(), 14u);  // seven figures of two pins
 
   // the scales of D rise among the recipe's cases
@@ -94,9 +94,9 @@ TEST(CornerValues, ShiftedDirectRunAgainstHandCalculation) {
 }
 
 TEST(CornerValues, FailedOrMissingDirectCaseFails) {
-  Corner corner = corner_from_name("ss_0p60v_m40c");
+  Point corner = corner_from_name("ss_0p60v_m40c");
   auto training = flop_records(training_points());
-  auto direct = flop_records({point_of(corner)});
+  auto direct = flop_records({corner});
 
   auto failed = direct;
   failed[2].ok = false;
@@ -109,14 +109,14 @@ TEST(CornerValues, FailedOrMissingDirectCaseFails) {
   EXPECT_NE(error_of([&] { corner_values(asap7_kit(), "DFFHQNx1", corner, training, missing); }), "");
 
   // a direct session at another corner holds none of this one's cases
-  auto elsewhere = flop_records({point_of(corner_from_name("tt_0p80v_25c"))});
+  auto elsewhere = flop_records({corner_from_name("tt_0p80v_25c")});
   EXPECT_NE(error_of([&] { corner_values(asap7_kit(), "DFFHQNx1", corner, training, elsewhere); }), "");
 }
 
 namespace {
 
 // a library of DFFHQNx1 at the corner, written from the records, in a folder of the test's own
-std::string written_library(const Corner &corner, const std::vector<Record> &records, const std::string &name) {
+std::string written_library(const Point &corner, const std::vector<Record> &records, const std::string &name) {
   std::string dir = "build/tests/" + name;
   std::filesystem::create_directories(dir);
   Recipe recipe = load_recipe("DFFHQNx1");
@@ -131,9 +131,9 @@ std::string written_library(const Corner &corner, const std::vector<Record> &rec
 // the written library against a direct session 0.03 fF above it on every D rise case; the hand calculation is
 // 0.03 / max(0.05 (P + 0.03), 0.02) on rise_capacitance, with P the written value; every other figure agrees
 TEST(WrittenCornerValues, ShiftedDirectRunAgainstHandCalculation) {
-  Corner corner = corner_from_name("ff_0p85v_125c");
-  std::string library = written_library(corner, flop_records({point_of(corner)}), "written_corner");
-  auto values = written_corner_values(asap7_kit(), "DFFHQNx1", corner, library, flop_records({point_of(corner)}, 0.03));
+  Point corner = corner_from_name("ff_0p85v_125c");
+  std::string library = written_library(corner, flop_records({corner}), "written_corner");
+  auto values = written_corner_values(asap7_kit(), "DFFHQNx1", corner, library, flop_records({corner}, 0.03));
   ASSERT_EQ(values.size(), 14u);
   const auto &rise = find(values, "D", "rise_capacitance");
   EXPECT_NEAR(rise.direct - rise.written, 0.03, 2e-6);  // the library keeps six digits
@@ -147,8 +147,8 @@ TEST(WrittenCornerValues, ShiftedDirectRunAgainstHandCalculation) {
 }
 
 TEST(WrittenCornerValues, LibraryWithoutTheCellOrFailedDirectRunFails) {
-  Corner corner = corner_from_name("ff_0p85v_125c");
-  auto direct = flop_records({point_of(corner)});
+  Point corner = corner_from_name("ff_0p85v_125c");
+  auto direct = flop_records({corner});
   std::string library = written_library(corner, direct, "written_corner_failed");
 
   auto failed = direct;

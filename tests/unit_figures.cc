@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-#include "check/figures.h"
+#include "figures.h"
 #include "types.h"
 
 using namespace thrycap;

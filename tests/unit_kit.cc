@@ -9,7 +9,7 @@ using namespace thrycap;
 using thrycap::testing::error_of;
 
 TEST(CornerName, ReadsProcessSupplyAndTemperature) {
-  Corner corner = corner_from_name("ss_0p60v_m40c");
+  Point corner = corner_from_name("ss_0p60v_m40c");
   EXPECT_EQ(corner.process, "ss");
   EXPECT_DOUBLE_EQ(corner.vdd, 0.6);
   EXPECT_DOUBLE_EQ(corner.temp, -40);
@@ -32,28 +32,28 @@ TEST(Temperature, MinusSpeltEitherWay) {
 }
 
 TEST(CheckPoint, SupplyLimits) {
-  check_point(Point{"tt", 0.55, 25, ""});
-  check_point(Point{"tt", 0.85, 25, ""});
-  std::string message = error_of([] { check_point(Point{"tt", 0.5499, 25, ""}); });
+  validate_point(Point{"tt", 0.55, 25, ""});
+  validate_point(Point{"tt", 0.85, 25, ""});
+  std::string message = error_of([] { validate_point(Point{"tt", 0.5499, 25, ""}); });
   EXPECT_NE(message.find("supply 0.5499 V is outside 0.55 to 0.85 V"), std::string::npos) << message;
-  EXPECT_NE(error_of([] { check_point(Point{"tt", 0.8501, 25, ""}); }), "");
-  EXPECT_NE(error_of([] { check_point(Point{"tt", 0, 25, ""}); }), "");
-  EXPECT_NE(error_of([] { check_point(Point{"tt", -0.7, 25, ""}); }), "");
+  EXPECT_NE(error_of([] { validate_point(Point{"tt", 0.8501, 25, ""}); }), "");
+  EXPECT_NE(error_of([] { validate_point(Point{"tt", 0, 25, ""}); }), "");
+  EXPECT_NE(error_of([] { validate_point(Point{"tt", -0.7, 25, ""}); }), "");
 }
 
 TEST(CheckPoint, TemperatureLimits) {
-  check_point(Point{"ss", 0.7, -40, ""});
-  check_point(Point{"ff", 0.7, 125, ""});
-  std::string message = error_of([] { check_point(Point{"tt", 0.7, 125.01, ""}); });
+  validate_point(Point{"ss", 0.7, -40, ""});
+  validate_point(Point{"ff", 0.7, 125, ""});
+  std::string message = error_of([] { validate_point(Point{"tt", 0.7, 125.01, ""}); });
   EXPECT_NE(message.find("temperature 125.01 C is outside -40 to 125 C"), std::string::npos) << message;
-  EXPECT_NE(error_of([] { check_point(Point{"tt", 0.7, -40.01, ""}); }), "");
-  EXPECT_NE(error_of([] { check_point(Point{"tt", 0.7, 500, ""}); }), "");
+  EXPECT_NE(error_of([] { validate_point(Point{"tt", 0.7, -40.01, ""}); }), "");
+  EXPECT_NE(error_of([] { validate_point(Point{"tt", 0.7, 500, ""}); }), "");
 }
 
 TEST(CheckPoint, UnknownProcessOrNanFails) {
-  EXPECT_NE(error_of([] { check_point(Point{"nokit", 0.7, 25, ""}); }), "");
-  EXPECT_NE(error_of([] { check_point(Point{"tt", std::nan(""), 25, ""}); }), "");
-  EXPECT_NE(error_of([] { check_point(Point{"tt", 0.7, std::nan(""), ""}); }), "");
+  EXPECT_NE(error_of([] { validate_point(Point{"nokit", 0.7, 25, ""}); }), "");
+  EXPECT_NE(error_of([] { validate_point(Point{"tt", std::nan(""), 25, ""}); }), "");
+  EXPECT_NE(error_of([] { validate_point(Point{"tt", 0.7, std::nan(""), ""}); }), "");
 }
 
 TEST(CheckPoint, CornerOutsideTheSpaceFails) {

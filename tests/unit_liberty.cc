@@ -8,6 +8,7 @@
 #include <limits>
 #include <sstream>
 
+#include "lef.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "project.h"
@@ -87,8 +88,8 @@ Recipe latch_recipe() {
   return recipe;
 }
 
-Corner tt_corner() {
-  Corner corner;
+Point tt_corner() {
+  Point corner;
   corner.name = "tt_0p70v_25c";
   corner.process = "tt";
   corner.vdd = 0.7;

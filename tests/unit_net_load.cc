@@ -2,7 +2,7 @@
 
 #include "test_support.h"
 
-#include "check/net_load.h"
+#include "bench/net_load.h"
 
 using namespace thrycap;
 using thrycap::testing::error_of;

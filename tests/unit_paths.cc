@@ -9,10 +9,10 @@
 #include <string>
 #include <vector>
 
-#include "check/path_figures.h"
-#include "check/path_loads.h"
-#include "check/path_netlist.h"
-#include "check/path_outputs.h"
+#include "bench/path_figures.h"
+#include "bench/path_loads.h"
+#include "bench/path_netlist.h"
+#include "bench/path_outputs.h"
 #include "liberty/reader.h"
 #include "util.h"
 

@@ -9,8 +9,8 @@
 #include <filesystem>
 
 #include "deck/recipe.h"
-#include "util.h"
 #include "types.h"
+#include "util.h"
 
 using namespace thrycap;
 using thrycap::testing::error_of;
@@ -203,7 +203,7 @@ TEST(Recipe, IdleStep) {
   std::string text = read_text("cells/DHLx1.toml");
   std::string dir = ::testing::TempDir() + "recipe_idle_step";
   std::filesystem::create_directories(dir);
-  for (const std::string &value : {"0", "-3", "\"ten\""}) {
+  for (const char *value : {"0", "-3", "\"ten\""}) {
     std::string changed = text;
     auto at = changed.find("idle_step_ns = 10");
     ASSERT_NE(at, std::string::npos);

@@ -172,7 +172,7 @@ std::vector<Record> latch_records(const std::string &corner = "tt_0p70v_25c") {
     records.push_back(measured(kase.pin, kase.edge, kase.kase, 0.5));
     records.back().history = kase.history;
     records.back().state = kase.state;
-    records.back().point = point_of(corner_from_name(corner));
+    records.back().point = corner_from_name(corner);
   }
   return records;
 }

@@ -54,7 +54,7 @@ TEST(LatinHypercube, EveryStratumOfEveryAxisOnce) {
 TEST(LatinHypercube, NinePointsForEachCorner) {
   auto points = latin_hypercube_points(27, 20261219);
   std::map<std::string, int> corners;
-  for (const auto &point : points) ++corners[point_of(point).process];
+  for (const auto &point : points) ++corners[sampled_point(point).process];
   EXPECT_EQ(corners, (std::map<std::string, int>{{"ff", 9}, {"ss", 9}, {"tt", 9}}));
 }
 
@@ -75,30 +75,30 @@ TEST(Sobol, FirstPointsAgainstPublishedValues) {
 }
 
 TEST(PlanNames, EachWayRound) {
-  for (Plan plan : {Plan::random, Plan::lhs, Plan::sobol}) EXPECT_EQ(plan_from(to_string(plan)), plan);
-  EXPECT_NE(error_of([] { plan_from("halton"); }), "");
+  for (Sampling sampling : {Sampling::random, Sampling::lhs, Sampling::sobol}) EXPECT_EQ(sampling_from(to_string(sampling)), sampling);
+  EXPECT_NE(error_of([] { sampling_from("halton"); }), "");
 }
 
 TEST(PointOf, AxesMappedOntoTheSamplingSpace) {
-  Point low = point_of({0, 0, 0});
+  Point low = sampled_point({0, 0, 0});
   EXPECT_DOUBLE_EQ(low.vdd, 0.55);
   EXPECT_DOUBLE_EQ(low.temp, -40);
   EXPECT_EQ(low.process, "ss");
-  Point middle = point_of({0.5, 0.5, 0.5});
+  Point middle = sampled_point({0.5, 0.5, 0.5});
   EXPECT_DOUBLE_EQ(middle.vdd, 0.70);
   EXPECT_DOUBLE_EQ(middle.temp, 42.5);
   EXPECT_EQ(middle.process, "tt");
-  EXPECT_EQ(point_of({0, 0, 1.0 / 3}).process, "tt");
-  EXPECT_EQ(point_of({0, 0, std::nextafter(1.0 / 3, 0.0)}).process, "ss");
-  EXPECT_EQ(point_of({0, 0, 2.0 / 3}).process, "ff");
-  EXPECT_EQ(point_of({0, 0, std::nextafter(2.0 / 3, 0.0)}).process, "tt");
-  Point high = point_of({std::nextafter(1.0, 0.0), std::nextafter(1.0, 0.0), 0.99});
+  EXPECT_EQ(sampled_point({0, 0, 1.0 / 3}).process, "tt");
+  EXPECT_EQ(sampled_point({0, 0, std::nextafter(1.0 / 3, 0.0)}).process, "ss");
+  EXPECT_EQ(sampled_point({0, 0, 2.0 / 3}).process, "ff");
+  EXPECT_EQ(sampled_point({0, 0, std::nextafter(2.0 / 3, 0.0)}).process, "tt");
+  Point high = sampled_point({std::nextafter(1.0, 0.0), std::nextafter(1.0, 0.0), 0.99});
   EXPECT_NEAR(high.vdd, 0.85, 1e-12);
   EXPECT_NEAR(high.temp, 125, 1e-12);
 }
 
 TEST(PointOf, OutsideTheCubeFails) {
-  EXPECT_NE(error_of([] { point_of({1.0, 0.5, 0.5}); }), "");
-  EXPECT_NE(error_of([] { point_of({0.5, -0.01, 0.5}); }), "");
-  EXPECT_NE(error_of([] { point_of({0.5, 0.5, std::nan("")}); }), "");
+  EXPECT_NE(error_of([] { sampled_point({1.0, 0.5, 0.5}); }), "");
+  EXPECT_NE(error_of([] { sampled_point({0.5, -0.01, 0.5}); }), "");
+  EXPECT_NE(error_of([] { sampled_point({0.5, 0.5, std::nan("")}); }), "");
 }

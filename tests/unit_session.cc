@@ -299,11 +299,11 @@ TEST(PointLabels, EachBlockNamesItsPoint) {
   outputs[1].label = "tt 0.7 -40";
   outputs[2].label = "tt 0.7 125";
   std::map<int, Point> written = {{1, Point{"tt", 0.7, -40, ""}}, {2, Point{"tt", 0.7, 125, ""}}};
-  check_point_labels(outputs, written, "session_first.sp");
+  validate_point_labels(outputs, written, "session_first.sp");
 
   // another session's deck in the same folder: the blocks name the other points
   std::swap(written[1], written[2]);
-  std::string message = error_of([&] { check_point_labels(outputs, written, "session_first.sp"); });
+  std::string message = error_of([&] { validate_point_labels(outputs, written, "session_first.sp"); });
   EXPECT_NE(message.find("block 1 of the output names point 'tt 0.7 -40', the session wrote it for 'tt 0.7 125'"),
             std::string::npos)
       << message;
@@ -313,7 +313,7 @@ TEST(PointLabels, BlockOfNoPointFails) {
   std::map<int, PointOutput> outputs;
   outputs[3].label = "tt 0.7 25";
   std::map<int, Point> written = {{1, Point{"tt", 0.7, 25, ""}}};
-  EXPECT_NE(error_of([&] { check_point_labels(outputs, written, "session_first.sp"); }), "");
+  EXPECT_NE(error_of([&] { validate_point_labels(outputs, written, "session_first.sp"); }), "");
 }
 
 TEST(ParseOutput, BlockLabel) {

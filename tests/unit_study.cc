@@ -18,7 +18,7 @@ namespace {
 std::vector<Record> records_at(const std::vector<UnitPoint> &units, double offset = 0) {
   std::vector<Record> records;
   for (const auto &unit : units) {
-    Point point = point_of(unit);
+    Point point = sampled_point(unit);
     for (const char *pin : {"D", "CLK"})
       for (Case kase : {Case::switching, Case::held}) {
         Record record;
@@ -81,13 +81,13 @@ TEST(CaseSeries, FailedMissingRepeatedOrForeignRecordFails) {
 TEST(EvaluatePlan, QuadraticResponsePredictedAtTheHeldOutPoints) {
   auto training = records_at(latin_hypercube_points(27, 20261219));
   auto heldout = records_at(random_points(20, 7031));
-  PlanResult quadratic = evaluate_plan(Plan::lhs, Model::quadratic, training, heldout, "lhs");
+  SamplingResult quadratic = evaluate_sampling(Sampling::lhs, Model::quadratic, training, heldout, "lhs");
   EXPECT_EQ(quadratic.fits.size(), 4u);
   EXPECT_EQ(quadratic.errors.size(), 80u);
   EXPECT_LT(worst_error(quadratic.errors).ratio(), 1e-6);
 
   // the linear model misses the small curvature, so its worst ratio is above zero and within the limit
-  PlanResult linear = evaluate_plan(Plan::lhs, Model::linear, training, heldout, "lhs");
+  SamplingResult linear = evaluate_sampling(Sampling::lhs, Model::linear, training, heldout, "lhs");
   double worst = worst_error(linear.errors).ratio();
   EXPECT_GT(worst, 1e-4);
   EXPECT_LT(worst, 1.0);
@@ -97,7 +97,7 @@ TEST(EvaluatePlan, ShiftedHeldOutRunsShowTheirShift) {
   // every direct value 0.04 fF above the response: an error of 0.04 fF on about 0.5 fF, ratio 0.04 / 0.025 or more
   auto training = records_at(latin_hypercube_points(27, 20261219));
   auto heldout = records_at(random_points(20, 7031), 0.04);
-  PlanResult result = evaluate_plan(Plan::lhs, Model::quadratic, training, heldout, "lhs");
+  SamplingResult result = evaluate_sampling(Sampling::lhs, Model::quadratic, training, heldout, "lhs");
   const HeldoutError &worst = worst_error(result.errors);
   EXPECT_NEAR(worst.direct_ff - worst.predicted_ff, 0.04, 1e-9);
   EXPECT_NEAR(worst.ratio(), 0.04 / std::max(0.05 * worst.direct_ff, 0.02), 1e-9);
@@ -109,7 +109,7 @@ TEST(EvaluatePlan, HeldOutCaseNotTrainedFails) {
   auto heldout = records_at(random_points(20, 4));
   for (auto &record : heldout)
     if (record.pin == "CLK") record.history = "closed on D high";
-  EXPECT_NE(error_of([&] { evaluate_plan(Plan::lhs, Model::quadratic, training, heldout, "lhs"); }), "");
+  EXPECT_NE(error_of([&] { evaluate_sampling(Sampling::lhs, Model::quadratic, training, heldout, "lhs"); }), "");
 }
 
 TEST(WorstError, LargerRatioInEitherOrder) {
@@ -144,7 +144,7 @@ CellModels models_of(const std::string &cell, double shift_ff, int retries = 0) 
 TEST(HeldoutFigures, HandCalculationAtOnePoint) {
   CellModels models = models_of("DFFHQNx1", 0.03);
   ASSERT_EQ(models.heldout.size(), 4u);
-  EXPECT_EQ(point_of({0.5, 0.5, 0.5}).process, "tt");
+  EXPECT_EQ(sampled_point({0.5, 0.5, 0.5}).process, "tt");
   auto figures = heldout_figures({models});
   const auto &[cell, worst] = figures.worst_of_all();
   EXPECT_EQ(cell, "DFFHQNx1");
@@ -203,7 +203,7 @@ TEST(HeldoutFigures, ForeignFailedOrRepeatedRecordsFail) {
 // switching (1.1): 0.033 and -0.011, a difference of 0.044; the map of fits is read in both orders of its keys
 TEST(SlopeDifference, HandCalculationOnAnExactQuadratic) {
   auto training = records_at(latin_hypercube_points(27, 20261219));
-  PlanResult result = evaluate_plan(Plan::lhs, Model::quadratic, training, records_at({{0.5, 0.5, 0.5}}), "lhs");
+  SamplingResult result = evaluate_sampling(Sampling::lhs, Model::quadratic, training, records_at({{0.5, 0.5, 0.5}}), "lhs");
   SlopeDifference slopes = largest_slope_difference(result);
   EXPECT_EQ(slopes.key, "D rise switching (closed on D low, short)");
   EXPECT_NEAR(slopes.supply, 0.033, 1e-9);
@@ -212,7 +212,7 @@ TEST(SlopeDifference, HandCalculationOnAnExactQuadratic) {
 
   // the same fits under keys that put D switching first instead of after D held (0.040)
   ASSERT_EQ(result.fits.begin()->first.substr(0, 10), "CLK rise h");
-  PlanResult renamed = result;
+  SamplingResult renamed = result;
   renamed.fits.clear();
   for (const auto &[key, fit] : result.fits)
     renamed.fits.insert({(key == slopes.key ? "a " : "b ") + key, fit});
@@ -220,7 +220,7 @@ TEST(SlopeDifference, HandCalculationOnAnExactQuadratic) {
   EXPECT_EQ(largest_slope_difference(renamed).key, "a D rise switching (closed on D low, short)");
   EXPECT_NEAR(largest_slope_difference(renamed).difference(), 0.044, 1e-9);
 
-  PlanResult none;
+  SamplingResult none;
   EXPECT_NE(error_of([&] { largest_slope_difference(none); }), "");
 }
 
@@ -229,7 +229,7 @@ TEST(SlopeDifference, HandCalculationOnAnExactQuadratic) {
 // = 0.583
 TEST(PredictedRecords, HandCalculationAtTwoCorners) {
   auto training = records_at(latin_hypercube_points(27, 20261219));
-  auto slow = predicted_records(training, point_of(corner_from_name("ss_0p55v_125c")), "lhs");
+  auto slow = predicted_records(training, corner_from_name("ss_0p55v_125c"), "lhs");
   ASSERT_EQ(slow.size(), 4u);
   for (const auto &record : slow) {
     EXPECT_EQ(record.point.name, "ss_0p55v_125c");
@@ -241,7 +241,7 @@ TEST(PredictedRecords, HandCalculationAtTwoCorners) {
   EXPECT_NEAR(slow[0].value_ff, 1.1 * 0.423, 1e-9);
   EXPECT_NEAR(slow[3].value_ff, 0.8 * 0.423, 1e-9);  // CLK held
 
-  auto fast = predicted_records(training, point_of(corner_from_name("ff_0p85v_m40c")), "lhs");
+  auto fast = predicted_records(training, corner_from_name("ff_0p85v_m40c"), "lhs");
   EXPECT_NEAR(fast[0].value_ff, 1.1 * 0.583, 1e-9);
 }
 
@@ -250,7 +250,7 @@ TEST(PredictedRecords, FailedTrainingOrNegativePredictionFails) {
   auto failed = training;
   failed[7].ok = false;
   failed[7].message = "timestep too small";
-  Point corner = point_of(corner_from_name("tt_0p80v_25c"));
+  Point corner = corner_from_name("tt_0p80v_25c");
   EXPECT_NE(error_of([&] { predicted_records(failed, corner, "lhs"); }).find("timestep too small"), std::string::npos);
 
   // 0.3 + 0.35 x1 x2 is positive at every training point and -0.05 fF at 0.85 V -40 C
@@ -259,7 +259,7 @@ TEST(PredictedRecords, FailedTrainingOrNegativePredictionFails) {
     record.value_ff = 0.3 + 0.35 * coded(record.point).supply * coded(record.point).temperature;
     ASSERT_GT(record.value_ff, 0);
   }
-  EXPECT_NE(error_of([&] { predicted_records(saddle, point_of(corner_from_name("ff_0p85v_m40c")), "lhs"); })
+  EXPECT_NE(error_of([&] { predicted_records(saddle, corner_from_name("ff_0p85v_m40c"), "lhs"); })
                 .find("is predicted at -0.05 fF"),
             std::string::npos);
   EXPECT_NE(error_of([&] { predicted_records({}, corner, "lhs"); }), "");

@@ -14,7 +14,7 @@ namespace {
 
 std::vector<Coded> lhs_coded(std::uint64_t seed) {
   std::vector<Coded> x;
-  for (const auto &unit : latin_hypercube_points(27, seed)) x.push_back(coded(point_of(unit)));
+  for (const auto &unit : latin_hypercube_points(27, seed)) x.push_back(coded(sampled_point(unit)));
   return x;
 }
 
@@ -136,7 +136,7 @@ std::vector<Record> training_records(int retried) {
         record.cell = "DHLx1";
         record.pin = pin;
         record.kase = kase;
-        record.point = point_of(units[k]);
+        record.point = sampled_point(units[k]);
         record.ok = true;
         record.value_ff = 0.5;
         record.transients = static_cast<int>(k) < retried ? 2 : 1;

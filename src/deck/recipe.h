@@ -58,7 +58,7 @@ struct Recipe {
   std::vector<std::string> clocks;
   double period_ps = 200;
 
-  // Liberty state group: ff, latch or statetable, its two variables and its
+  // Liberty sequential group: ff, latch or statetable, its two variables and its
   // attributes (clocked_on, next_state, enable, data_in, ...) as Liberty strings
   std::string group;
   std::vector<std::string> variables;

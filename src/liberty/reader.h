@@ -41,7 +41,4 @@ Thresholds read_thresholds(const LibertyGroup &library);
 std::map<std::string, PinCapacitance> pin_capacitances(const LibertyGroup &library,
                                                        const std::string &cell);
 
-// width times height of a MACRO's SIZE, in square microns
-double lef_area(const std::string &lef_path, const std::string &cell);
-
 }  // namespace thrycap

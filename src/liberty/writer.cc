@@ -3,8 +3,8 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
-#include <set>
 #include <regex>
+#include <set>
 #include <sstream>
 
 #include "util.h"
@@ -99,7 +99,7 @@ void check_cell(const LibraryCell &cell) {
       throw Error(where + " pin " + figures.pin + ": figures given for a pin that is not an input");
 
   if (recipe.group != "ff" && recipe.group != "latch" && recipe.group != "statetable")
-    throw Error(where + ": state group '" + recipe.group + "' is not ff, latch or statetable");
+    throw Error(where + ": sequential group '" + recipe.group + "' is not ff, latch or statetable");
   if (recipe.variables.size() != 2)
     throw Error(where + ": " + recipe.group + " needs two variables, has " +
                 std::to_string(recipe.variables.size()));
@@ -135,7 +135,7 @@ void write_pg_pins(std::ostringstream &out) {
       << "    }\n";
 }
 
-void write_state_group(std::ostringstream &out, const Recipe &recipe) {
+void write_sequential_group(std::ostringstream &out, const Recipe &recipe) {
   // statetable takes its node lists as strings, ff and latch take bare names
   const std::string quote = recipe.group == "statetable" ? "\"" : "";
   out << "    " << recipe.group << " (" << quote << recipe.variables[0] << quote << ","
@@ -152,7 +152,7 @@ void write_cell(std::ostringstream &out, const LibraryCell &cell) {
   out << "    area : " << number(cell.area) << ";\n";
   for (const auto &[key, value] : recipe.cell_attributes) out << "    " << key << " : " << attribute_value(value) << ";\n";
   write_pg_pins(out);
-  write_state_group(out, recipe);
+  write_sequential_group(out, recipe);
 
   for (const auto &pin : recipe.internal)
     out << "    pin (" << pin << ") {\n"
@@ -196,7 +196,7 @@ void write_cell(std::ostringstream &out, const LibraryCell &cell) {
 
 }  // namespace
 
-std::string write_library(const std::string &name, const Corner &corner,
+std::string write_library(const std::string &name, const Point &corner,
                           const Thresholds &thresholds, const std::vector<LibraryCell> &cells, const std::string &origin) {
   check_name(name, "library name");
   check_name(corner.name, "corner name");

@@ -22,18 +22,18 @@ size_t draw_index(std::mt19937_64 &generator, size_t count) {
 
 }  // namespace
 
-const char *to_string(Plan plan) {
-  switch (plan) {
-    case Plan::random: return "random";
-    case Plan::lhs: return "lhs";
-    case Plan::sobol: return "sobol";
+const char *to_string(Sampling sampling) {
+  switch (sampling) {
+    case Sampling::random: return "random";
+    case Sampling::lhs: return "lhs";
+    case Sampling::sobol: return "sobol";
   }
   return "?";
 }
 
-Plan plan_from(const std::string &text) {
-  for (Plan plan : {Plan::random, Plan::lhs, Plan::sobol})
-    if (text == to_string(plan)) return plan;
+Sampling sampling_from(const std::string &text) {
+  for (Sampling sampling : {Sampling::random, Sampling::lhs, Sampling::sobol})
+    if (text == to_string(sampling)) return sampling;
   throw Error("no sampling plan '" + text + "' (random, lhs or sobol)");
 }
 
@@ -75,16 +75,16 @@ std::vector<UnitPoint> sobol_points(size_t count) {
   return points;
 }
 
-std::vector<UnitPoint> plan_points(Plan plan, size_t count, std::uint64_t seed) {
-  switch (plan) {
-    case Plan::random: return random_points(count, seed);
-    case Plan::lhs: return latin_hypercube_points(count, seed);
-    case Plan::sobol: return sobol_points(count);
+std::vector<UnitPoint> sampling_points(Sampling sampling, size_t count, std::uint64_t seed) {
+  switch (sampling) {
+    case Sampling::random: return random_points(count, seed);
+    case Sampling::lhs: return latin_hypercube_points(count, seed);
+    case Sampling::sobol: return sobol_points(count);
   }
   throw Error("no sampling plan");
 }
 
-Point point_of(const UnitPoint &unit) {
+Point sampled_point(const UnitPoint &unit) {
   for (double value : unit)
     if (!(value >= 0 && value < 1)) throw Error("unit point coordinate " + format_number(value) + " is outside [0, 1)");
   Point point;

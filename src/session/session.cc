@@ -8,8 +8,8 @@
 #include <cstring>
 #include <filesystem>
 #include <regex>
-#include <tuple>
 #include <sstream>
+#include <tuple>
 
 #include <fcntl.h>
 #include <sys/file.h>
@@ -236,7 +236,7 @@ PassOutput read_pass(const SessionPlan &plan, const Timeline &timeline, const st
   auto outputs = parse_output(text);
   std::map<int, Point> points;
   for (const auto &[number, k] : written) points[number] = plan.points.at(k);
-  check_point_labels(outputs, points, source);
+  validate_point_labels(outputs, points, source);
 
   size_t unloaded = 0;
   for (const auto &[number, k] : written) {
@@ -280,7 +280,7 @@ FolderLock::FolderLock(const std::string &dir) {
 
 FolderLock::~FolderLock() { ::close(descriptor_); }
 
-void check_point_labels(const std::map<int, PointOutput> &outputs, const std::map<int, Point> &written,
+void validate_point_labels(const std::map<int, PointOutput> &outputs, const std::map<int, Point> &written,
                         const std::string &source) {
   for (const auto &[number, output] : outputs) {
     auto point = written.find(number);

@@ -86,7 +86,7 @@ PassOutput read_pass(const SessionPlan &plan, const Timeline &timeline, const st
 
 // a block that names another point than the one written at its place means that the folder's
 // files were not this session's own
-void check_point_labels(const std::map<int, PointOutput> &outputs, const std::map<int, Point> &written,
+void validate_point_labels(const std::map<int, PointOutput> &outputs, const std::map<int, Point> &written,
                         const std::string &source);
 
 // one session a folder: a second session into the same folder would overwrite the decks that the

@@ -3,9 +3,9 @@
 #include <algorithm>
 #include <cmath>
 
-#include "check/figures.h"
 #include "deck/recipe.h"
 #include "deck/walk.h"
+#include "figures.h"
 #include "kit.h"
 #include "session/records.h"
 #include "util.h"
@@ -24,15 +24,15 @@ std::string idle_text(double idle_ps) {
 
 std::vector<SweepDeck> sweep_decks() {
   std::vector<Point> idle_points;
-  for (const auto &corner : kit_corners()) idle_points.push_back(point_of(corner));
-  for (const auto &corner : predicted_corners()) idle_points.push_back(point_of(corner));
+  for (const auto &corner : kit_corners()) idle_points.push_back(corner);
+  for (const auto &corner : predicted_corners()) idle_points.push_back(corner);
 
   // the held-out point at which a latch's settled D rise held once read 0.5429 fF after 1 ns and 0.4743 fF
   // after 10 us, where its node had come to rest
-  idle_points.push_back(point_of(corner_from_name("tt_0p7986v_80p57c")));
+  idle_points.push_back(corner_from_name("tt_0p7986v_80p57c"));
 
   std::vector<SweepDeck> decks;
-  for (const auto &corner : kit_corners()) decks.push_back({"walk_" + corner.name, point_of(corner), 0});
+  for (const auto &corner : kit_corners()) decks.push_back({"walk_" + corner.name, corner, 0});
   for (double idle : sweep_idles_ps())
     for (const auto &point : idle_points) decks.push_back({"idle_" + idle_text(idle) + "_" + point.name, point, idle});
   return decks;

@@ -64,10 +64,10 @@ std::vector<CaseSeries> case_series(const std::vector<Record> &records, const st
   return series;
 }
 
-PlanResult evaluate_plan(Plan plan, Model model, const std::vector<Record> &training,
+SamplingResult evaluate_sampling(Sampling sampling, Model model, const std::vector<Record> &training,
                          const std::vector<Record> &heldout, const std::string &source) {
-  PlanResult result;
-  result.plan = plan;
+  SamplingResult result;
+  result.sampling = sampling;
   result.model = model;
 
   // one fit for each case
@@ -142,7 +142,7 @@ std::vector<Record> predicted_records(const std::vector<Record> &training, const
 
 double SlopeDifference::difference() const { return std::fabs(supply - temperature); }
 
-SlopeDifference largest_slope_difference(const PlanResult &result) {
+SlopeDifference largest_slope_difference(const SamplingResult &result) {
   if (result.fits.empty()) throw Error("no fit to take slopes from");
   SlopeDifference largest;
   bool first = true;
@@ -177,7 +177,7 @@ HeldoutFigures heldout_figures(const std::vector<CellModels> &cells) {
       for (const auto &record : *set)
         if (record.cell != models.cell)
           throw Error("the records of " + models.cell + " hold a record of " + record.cell);
-    PlanResult result = evaluate_plan(Plan::lhs, Model::quadratic, models.training, models.heldout, models.cell);
+    SamplingResult result = evaluate_sampling(Sampling::lhs, Model::quadratic, models.training, models.heldout, models.cell);
     figures.worst.push_back({models.cell, worst_error(result.errors)});
     for (const auto &entry : transients_per_pin(models.training)) figures.transients.push_back(entry);
   }

@@ -30,14 +30,14 @@ struct HeldoutError {
   double error_pct() const;
 };
 
-// one plan and model of one cell: the fit of every case and its errors at the held-out points
-struct PlanResult {
-  Plan plan = Plan::lhs;
+// one sampling and model of one cell: the fit of every case and its errors at the held-out points
+struct SamplingResult {
+  Sampling sampling = Sampling::lhs;
   Model model = Model::quadratic;
   std::map<std::string, Fit> fits;
   std::vector<HeldoutError> errors;
 };
-PlanResult evaluate_plan(Plan plan, Model model, const std::vector<Record> &training,
+SamplingResult evaluate_sampling(Sampling sampling, Model model, const std::vector<Record> &training,
                          const std::vector<Record> &heldout, const std::string &source);
 
 const HeldoutError &worst_error(const std::vector<HeldoutError> &errors);
@@ -54,7 +54,7 @@ struct SlopeDifference {
   double supply = 0, temperature = 0;
   double difference() const;
 };
-SlopeDifference largest_slope_difference(const PlanResult &result);
+SlopeDifference largest_slope_difference(const SamplingResult &result);
 
 // the figures of the bench accuracy at the held-out points and for the budget (Verification): the quadratic
 // model of the Latin hypercube plan of each predicted cell against its held-out runs, and the transients that

@@ -21,10 +21,10 @@ refuses() {
 out="$scratch/run"
 refuses "unknown option --corners" session DHLx1 --out "$out" --corners tt_0p70v_25c
 refuses "unknown option --alone" liberty DHLx1 tt_0p70v_25c "$scratch/x.lib" --alone
-refuses "unknown option -v" check DHLx1 -v
-refuses "name a cell or a predicted cell" check
-refuses "predicted cell DLLx1 is not among the cells checked" check DHLx1 --predicted DLLx1
-refuses "--predicted needs a value" check DHLx1 --predicted
+refuses "unknown option -v" accuracy DHLx1 -v
+refuses "name a cell or a predicted cell" accuracy
+refuses "predicted cell DLLx1 is not among the cells checked" accuracy DHLx1 --predicted DLLx1
+refuses "--predicted needs a value" accuracy DHLx1 --predicted
 refuses "give the run folder once with --out" session DHLx1 --corner tt_0p70v_25c
 refuses "give the run folder once with --out" session DHLx1 --corner tt_0p70v_25c --out "$out" --out "$out.2"
 refuses "no point" session DHLx1 --out "$out"

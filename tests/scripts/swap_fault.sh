@@ -54,8 +54,8 @@ for side in clean patched; do
 done
 # the check prints the held-out figures first; the scratch folders hold no predicted corner, so it then stops
 # there with an error, after the figure that this test reads
-(cd "$scratch/clean" && "$program" check --predicted DFFHQNx1) > "$scratch/clean.out" 2>&1
-(cd "$scratch/patched" && "$scratch/build/cmake/thrycap" check --predicted DFFHQNx1) > "$scratch/patched.out" 2>&1
+(cd "$scratch/clean" && "$program" accuracy --predicted DFFHQNx1) > "$scratch/clean.out" 2>&1
+(cd "$scratch/patched" && "$scratch/build/cmake/thrycap" accuracy --predicted DFFHQNx1) > "$scratch/patched.out" 2>&1
 
 figure() { sed -n 's/^heldout_worst_ratio = //p' "$1"; }
 clean=$(figure "$scratch/clean.out")
@@ -74,8 +74,8 @@ mkdir -p "$scratch/failed/build/study"
 cp -r "$scratch/clean/build/study/DFFHQNx1" "$scratch/failed/build/study/"
 sed -i '5s/"ok": true, \(.*\)"message": ""/"ok": false, \1"message": "timestep too small"/' \
   "$scratch/failed/build/study/DFFHQNx1/heldout/records.json"
-if (cd "$scratch/failed" && "$program" check --predicted DFFHQNx1) > "$scratch/failed.out" 2>&1; then
-  echo "FAIL: thrycap check ended 0 on a failed held-out point:"; cat "$scratch/failed.out"
+if (cd "$scratch/failed" && "$program" accuracy --predicted DFFHQNx1) > "$scratch/failed.out" 2>&1; then
+  echo "FAIL: thrycap accuracy ended 0 on a failed held-out point:"; cat "$scratch/failed.out"
   failures=$((failures + 1))
 fi
 if ! grep -q "^failed point: DFFHQNx1 CLK rise held (h, short) at tt 0.58 V 10 C: timestep too small" "$scratch/failed.out" \

@@ -1,4 +1,4 @@
-#include "check/path_outputs.h"
+#include "bench/path_outputs.h"
 
 #include <regex>
 #include <set>

@@ -1,11 +1,10 @@
 #include <algorithm>
 
-#include "check/report.h"
+#include "bench/accuracy.h"
 #include "liberty/reader.h"
 #include "project.h"
 #include "session/records.h"
 #include "surrogate/study.h"
-#include "surrogate/study_report.h"
 #include "util.h"
 
 namespace thrycap {
@@ -53,8 +52,8 @@ std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::vector<std
   return kit_comparisons(kit, records_of(names));
 }
 
-int run_check(const Kit &kit, const std::map<std::string, std::vector<Record>> &records, std::ostream &out,
-              std::ostream &err) {
+int run_accuracy(const Kit &kit, const std::map<std::string, std::vector<Record>> &records, std::ostream &out,
+                 std::ostream &err) {
   size_t failed = 0;
   for (const auto &[name, cell_records] : records)
     for (const auto &line : failures(cell_records)) {
@@ -62,7 +61,7 @@ int run_check(const Kit &kit, const std::map<std::string, std::vector<Record>> &
       ++failed;
     }
   if (failed) {
-    err << "thrycap check: " << failed << " failed case(s); no figure is given\n";
+    err << "thrycap accuracy: " << failed << " failed case(s); no figure is given\n";
     return 1;
   }
 
@@ -75,19 +74,19 @@ int run_check(const Kit &kit, const std::map<std::string, std::vector<Record>> &
   return 0;
 }
 
-int run_check(const Kit &kit, const std::vector<std::string> &names, std::ostream &out, std::ostream &err) {
-  return run_check(kit, records_of(names), out, err);
+int run_accuracy(const Kit &kit, const std::vector<std::string> &names, std::ostream &out, std::ostream &err) {
+  return run_accuracy(kit, records_of(names), out, err);
 }
 
 // the kit median of the cells' session records, then the held-out and budget figures of the predicted cells
-int run_check(const Kit &kit, const std::vector<std::string> &names, const std::vector<std::string> &predicted,
-              std::ostream &out, std::ostream &err) {
+int run_accuracy(const Kit &kit, const std::vector<std::string> &names, const std::vector<std::string> &predicted,
+                 std::ostream &out, std::ostream &err) {
   if (names.empty() && predicted.empty()) throw Error("name a cell or a predicted cell");
   for (const auto &cell : predicted)
     if (!names.empty() && std::find(names.begin(), names.end(), cell) == names.end())
       throw Error("predicted cell " + cell + " is not among the cells checked");
   if (!names.empty()) {
-    int status = run_check(kit, names, out, err);
+    int status = run_accuracy(kit, names, out, err);
     if (status != 0 || predicted.empty()) return status;
   }
 
@@ -103,7 +102,7 @@ int run_check(const Kit &kit, const std::vector<std::string> &names, const std::
     models.push_back(std::move(one));
   }
   if (failed) {
-    err << "thrycap check: " << failed << " failed case(s) of the training or held-out runs; no figure is given\n";
+    err << "thrycap accuracy: " << failed << " failed case(s) of the training or held-out runs; no figure is given\n";
     return 1;
   }
   print_heldout_figures(heldout_figures(models), out);

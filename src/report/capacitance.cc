@@ -1,32 +1,21 @@
-#include "check/report.h"
+#include "report/capacitance.h"
 
 #include <algorithm>
-#include <chrono>
 #include <cmath>
-#include <cstdio>
-#include <cstdlib>
-#include <functional>
 #include <map>
 #include <sstream>
 
+#include "bench/accuracy.h"
 #include "deck/recipe.h"
 #include "project.h"
+#include "report/point_cost.h"
+#include "run_name.h"
 #include "session/records.h"
 #include "util.h"
 
 namespace thrycap {
 
 namespace {
-
-std::string command_output(const std::string &command) {
-  std::string text;
-  FILE *pipe = popen(command.c_str(), "r");
-  if (!pipe) return text;
-  char buffer[256];
-  while (fgets(buffer, sizeof buffer, pipe)) text += buffer;
-  pclose(pipe);
-  return trim(text);
-}
 
 double value_of(const Record &record) {
   if (!record.ok) throw Error(describe(record) + " failed: " + record.message);
@@ -103,56 +92,7 @@ void cell_section(std::ostringstream &out, const Kit &kit, const std::string &na
   out << "\n";
 }
 
-// wall time of one point of the cell at TT on one core, every case and history: the median of five runs, so
-// that one slow or one lucky run does not move it
-constexpr int timed_runs = 5;
-
-double median_seconds(const std::function<double()> &run) {
-  std::vector<double> seconds;
-  for (int k = 0; k < timed_runs; ++k) seconds.push_back(run());
-  std::sort(seconds.begin(), seconds.end());
-  return seconds[timed_runs / 2];
-}
-
-double point_seconds(const Kit &kit, const std::string &name) {
-  return median_seconds([&] {
-    SessionPlan plan = cell_plan(kit, name, netlist_path(name), {point_of(corner_from_name("tt_0p70v_25c"))},
-                                 "build/benchmark/" + name);
-    auto start = std::chrono::steady_clock::now();
-    auto records = run_session(plan);
-    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    if (!failures(records).empty()) throw Error("the timed point of " + name + " failed: " + failures(records).front());
-    return seconds;
-  });
-}
-
-// the same point run by an earlier checkout's own program, recipe and deck templates, in that checkout
-double earlier_point_seconds(const std::string &checkout, const std::string &name) {
-  std::string dir = shell_quote(checkout);
-  std::string prepare = "cd " + dir + " && build/cmake/thrycap netlist " + name + " build/netlist/" + name + ".sp";
-  if (std::system(prepare.c_str()) != 0) throw Error(checkout + " did not prepare the netlist of " + name);
-  return median_seconds([&] {
-    std::string command = "cd " + dir + " && build/cmake/thrycap session " + name + " --out build/benchmark/" + name +
-                          " --corner tt_0p70v_25c > /dev/null 2> build/benchmark_" + name + ".err";
-    auto start = std::chrono::steady_clock::now();
-    int status = std::system(command.c_str());
-    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-    std::string failed = read_text(checkout + "/build/benchmark_" + name + ".err");
-    if (status != 0 || failed.find("failed point") != std::string::npos)
-      throw Error("the timed point of " + name + " in " + checkout + " failed: " + failed);
-    return seconds;
-  });
-}
-
 }  // namespace
-
-std::string run_name(const std::string &target) {
-  std::string commit = command_output("git rev-parse --short=12 HEAD 2>/dev/null");
-  if (commit.empty()) return "`make " + target + "` outside a git checkout";
-  std::string changes =
-      command_output("git status --porcelain -- src cells decks Makefile CMakeLists.txt 2>/dev/null");
-  return "`make " + target + "` at commit " + commit + (changes.empty() ? "" : " with uncommitted source changes");
-}
 
 std::string capacitance_report(const Kit &kit, const std::vector<std::string> &names, const std::string &earlier) {
   std::ostringstream out;
@@ -169,10 +109,10 @@ std::string capacitance_report(const Kit &kit, const std::vector<std::string> &n
   // cost of a point, measured here because the budget is stated for one
   out << "## Cost of a point\n\n";
   out << "Wall time of one point at tt_0p70v_25c with every case and history, on one core, the median of "
-      << timed_runs << " runs. The budget is 5 s for DFFHQNx1.";
+      << timed_runs << " runs. The budget is " << format_number(point_budget_s) << " s for " << budget_cell << ".";
   std::string commit;
   if (!earlier.empty()) {
-    commit = command_output("git -C " + shell_quote(earlier) + " rev-parse --short=12 HEAD 2>/dev/null");
+    commit = commit_of(earlier);
     if (commit.empty()) throw Error(earlier + " is not a git checkout");
     out << " The earlier column is the same point run in the same way by the program, recipes and deck templates "
         << "of commit " << commit << ", built in a checkout of its own.";

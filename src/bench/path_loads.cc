@@ -1,4 +1,4 @@
-#include "check/path_loads.h"
+#include "bench/path_loads.h"
 
 #include <algorithm>
 #include <set>

@@ -1,14 +1,15 @@
-#include "surrogate/corners_report.h"
+#include "report/corners.h"
 
 #include <sstream>
 
-#include "check/direct.h"
-#include "check/report.h"
+#include "bench/direct.h"
 #include "liberty/reader.h"
 #include "project.h"
+#include "report/capacitance.h"
+#include "report/surrogate.h"
+#include "run_name.h"
 #include "session/records.h"
 #include "surrogate/study.h"
-#include "surrogate/study_report.h"
 #include "util.h"
 
 namespace thrycap {
@@ -29,7 +30,7 @@ WrittenPin as_written(const PinCapacitance &figure) {
 }
 
 // the cases of the direct session at the corner, every one of them passed
-std::vector<Record> direct_cases(const Kit &kit, const Recipe &recipe, const Corner &corner,
+std::vector<Record> direct_cases(const Kit &kit, const Recipe &recipe, const Point &corner,
                                  const std::vector<Record> &direct, const std::string &source) {
   auto measured = cell_records(recipe, direct, corner.name, kit_thresholds(kit), source + ", direct session");
   auto failed = failures(measured);
@@ -39,13 +40,12 @@ std::vector<Record> direct_cases(const Kit &kit, const Recipe &recipe, const Cor
 
 }  // namespace
 
-std::string corners_records_path(const std::string &cell) { return "build/corners/" + cell + "/records.json"; }
 
-std::vector<WrittenValue> corner_values(const Kit &kit, const std::string &cell, const Corner &corner,
+std::vector<WrittenValue> corner_values(const Kit &kit, const std::string &cell, const Point &corner,
                                         const std::vector<Record> &training, const std::vector<Record> &direct) {
   Recipe recipe = load_recipe(cell);
   std::string source = cell + " at " + corner.name;
-  auto predicted = cell_records(recipe, predicted_records(training, point_of(corner), source + ", training"),
+  auto predicted = cell_records(recipe, predicted_records(training, corner, source + ", training"),
                                 corner.name, kit_thresholds(kit), source + ", prediction");
   auto measured = direct_cases(kit, recipe, corner, direct, source);
 
@@ -60,7 +60,7 @@ std::vector<WrittenValue> corner_values(const Kit &kit, const std::string &cell,
   return values;
 }
 
-std::vector<WrittenValue> written_corner_values(const Kit &kit, const std::string &cell, const Corner &corner,
+std::vector<WrittenValue> written_corner_values(const Kit &kit, const std::string &cell, const Point &corner,
                                                 const std::string &library_path, const std::vector<Record> &direct) {
   Recipe recipe = load_recipe(cell);
   std::string source = cell + " at " + corner.name;

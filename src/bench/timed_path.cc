@@ -1,4 +1,4 @@
-#include "check/paths.h"
+#include "bench/timed_path.h"
 
 #include <algorithm>
 #include <filesystem>
@@ -47,7 +47,7 @@ std::string last_lines(const std::string &text, size_t count) {
 }
 
 // the written library must be the corner it is timed at
-LibertyGroup corner_library(const Corner &corner, const std::string &path) {
+LibertyGroup corner_library(const Point &corner, const std::string &path) {
   LibertyGroup library = read_liberty(path);
   const std::string *voltage = library.attribute("nom_voltage");
   const std::string *temperature = library.attribute("nom_temperature");
@@ -172,7 +172,7 @@ std::string driver_liberty(const Kit &kit, const std::string &process) {
   return path;
 }
 
-std::vector<PathEdge> run_timed_path(const Kit &kit, const Corner &corner, const std::string &run_dir,
+std::vector<PathEdge> run_timed_path(const Kit &kit, const Point &corner, const std::string &run_dir,
                                      const std::string &header, const std::string &library_file) {
   std::filesystem::create_directories(run_dir);
   std::string verilog = std::filesystem::absolute(verilog_path).string();
@@ -324,7 +324,7 @@ int run_paths(const Kit &kit, const std::string &corner_name, std::ostream &out,
   if (name.empty()) throw Error("no corner: name one or set SIGNOFF_CORNER");
   if (!signoff_corner.empty() && signoff_corner != name)
     throw Error("corner " + name + " is not SIGNOFF_CORNER " + signoff_corner);
-  Corner corner = corner_from_name(name);
+  Point corner = corner_from_name(name);
 
   // signoff's own figures for the corner must be the ones its name gives
   std::string process = environment("SIGNOFF_PROCESS");

@@ -1,8 +1,8 @@
-#include "check/direct.h"
+#include "bench/direct.h"
 
 #include <algorithm>
 
-#include "check/figures.h"
+#include "figures.h"
 #include "liberty/reader.h"
 #include "netlist/prepare.h"
 #include "project.h"

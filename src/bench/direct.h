@@ -3,7 +3,7 @@
 #include <ostream>
 #include <string>
 
-#include "check/figures.h"
+#include "figures.h"
 #include "kit.h"
 #include "liberty/reader.h"
 

@@ -1,4 +1,4 @@
-#include "check/net_load.h"
+#include "bench/net_load.h"
 
 #include <algorithm>
 #include <cmath>
@@ -6,7 +6,7 @@
 #include <regex>
 #include <sstream>
 
-#include "check/paths.h"
+#include "bench/timed_path.h"
 #include "deck/deck.h"
 #include "liberty/reader.h"
 #include "util.h"

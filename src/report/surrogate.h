@@ -8,6 +8,4 @@ namespace thrycap {
 // reports/surrogate.md from the training and held-out records under build/study/CELL/
 std::string surrogate_report(const std::vector<std::string> &cells);
 
-std::string study_records_path(const std::string &cell, const std::string &set);
-
 }  // namespace thrycap

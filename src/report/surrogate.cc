@@ -1,11 +1,12 @@
-#include "surrogate/study_report.h"
+#include "report/surrogate.h"
 
 #include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <sstream>
 
-#include "check/report.h"
+#include "project.h"
+#include "run_name.h"
 #include "session/records.h"
 #include "surrogate/study.h"
 #include "util.h"
@@ -38,10 +39,6 @@ double median(std::vector<double> values) {
 
 }  // namespace
 
-std::string study_records_path(const std::string &cell, const std::string &set) {
-  return "build/study/" + cell + "/" + set + "/records.json";
-}
-
 std::string surrogate_report(const std::vector<std::string> &cells) {
   std::ostringstream out;
   out << "# Response models over supply, temperature and corner\n\n";
@@ -57,14 +54,14 @@ std::string surrogate_report(const std::vector<std::string> &cells) {
 
   for (const auto &cell : cells) {
     auto heldout = read_records(study_records_path(cell, "heldout"));
-    std::vector<PlanResult> results;
+    std::vector<SamplingResult> results;
     std::map<std::string, std::pair<std::string, int>> budget;
-    for (Plan plan : {Plan::random, Plan::lhs, Plan::sobol}) {
-      std::string path = study_records_path(cell, to_string(plan));
+    for (Sampling sampling : {Sampling::random, Sampling::lhs, Sampling::sobol}) {
+      std::string path = study_records_path(cell, to_string(sampling));
       auto training = read_records(path);
-      budget[to_string(plan)] = most_transients(transients_per_pin(training));
+      budget[to_string(sampling)] = most_transients(transients_per_pin(training));
       for (Model model : {Model::linear, Model::quadratic})
-        results.push_back(evaluate_plan(plan, model, training, heldout, path));
+        results.push_back(evaluate_sampling(sampling, model, training, heldout, path));
     }
 
     out << "\n## " << cell << "\n\n";
@@ -77,7 +74,7 @@ std::string surrogate_report(const std::vector<std::string> &cells) {
       const HeldoutError &worst = worst_error(result.errors);
       size_t within = std::count_if(result.errors.begin(), result.errors.end(),
                                     [](const HeldoutError &error) { return error.ratio() <= 1; });
-      out << "| " << to_string(result.plan) << " | " << to_string(result.model) << " | " << result.fits.size()
+      out << "| " << to_string(result.sampling) << " | " << to_string(result.model) << " | " << result.fits.size()
           << " | " << fixed(median(sigmas), 5) << " | " << fixed(*std::max_element(sigmas.begin(), sigmas.end()), 5)
           << " | " << fixed(worst.ratio(), 3) << " | " << fixed(worst.error_pct(), 2) << " | " << within << " of "
           << result.errors.size() << " |\n";
@@ -92,14 +89,14 @@ std::string surrogate_report(const std::vector<std::string> &cells) {
     for (const auto &result : results) {
       std::vector<size_t> counts(bin_edges.size() + 1, 0);
       for (const auto &error : result.errors) ++counts[bin_of(error.error_pct())];
-      out << "| " << to_string(result.plan) << " | " << to_string(result.model) << " |";
+      out << "| " << to_string(result.sampling) << " | " << to_string(result.model) << " |";
       for (size_t count : counts) out << " " << count << " |";
       out << "\n";
     }
 
     // the Latin hypercube quadratic model is the one that the written Liberty is to use
-    const PlanResult &chosen = *std::find_if(results.begin(), results.end(), [](const PlanResult &result) {
-      return result.plan == Plan::lhs && result.model == Model::quadratic;
+    const SamplingResult &chosen = *std::find_if(results.begin(), results.end(), [](const SamplingResult &result) {
+      return result.sampling == Sampling::lhs && result.model == Model::quadratic;
     });
     const HeldoutError &worst = worst_error(chosen.errors);
     out << "\nWorst held-out error of the Latin hypercube quadratic model: " << worst.key << " at "
@@ -112,11 +109,11 @@ std::string surrogate_report(const std::vector<std::string> &cells) {
         << fixed(slopes.supply, 5) << " against " << fixed(slopes.temperature, 5) << ", a difference of "
         << fixed(slopes.difference(), 5) << ".\n";
 
-    const PlanResult *best = nullptr;
+    const SamplingResult *best = nullptr;
     for (const auto &result : results)
       if (result.model == Model::quadratic && (!best || worst_error(result.errors).ratio() < worst_error(best->errors).ratio()))
         best = &result;
-    out << "Of the quadratic models, the " << to_string(best->plan) << " plan had the smallest worst ratio ("
+    out << "Of the quadratic models, the " << to_string(best->sampling) << " plan had the smallest worst ratio ("
         << fixed(worst_error(best->errors).ratio(), 3) << ").\n";
 
     out << "\nTransients that fed one pin's model, retries included, the largest of each plan:";

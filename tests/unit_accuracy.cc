@@ -2,15 +2,15 @@
 
 #include <sstream>
 
-#include "check/direct.h"
-#include "check/report.h"
+#include "bench/accuracy.h"
+#include "bench/direct.h"
 #include "kit.h"
 #include "liberty/reader.h"
 #include "project.h"
 
+#include "test_support.h"
 #include <map>
 #include <tuple>
-#include "test_support.h"
 
 using namespace thrycap;
 
@@ -22,7 +22,7 @@ Record make_record(const std::string &pin, Edge edge, Case kase, const std::stri
   record.pin = pin;
   record.edge = edge;
   record.kase = kase;
-  record.point = point_of(corner_from_name(corner));
+  record.point = corner_from_name(corner);
   record.ok = true;
   record.value_ff = value;
   record.transients = 1;
@@ -130,7 +130,7 @@ TEST(WrittenPin, MissingRangeOrPinRefused) {
 
 TEST(Check, PrintsTheMedianOfCleanRecords) {
   std::ostringstream out, err;
-  EXPECT_EQ(run_check(asap7_kit(), {{"DFFHQNx1", flop_records()}}, out, err), 0);
+  EXPECT_EQ(run_accuracy(asap7_kit(), {{"DFFHQNx1", flop_records()}}, out, err), 0);
   EXPECT_NE(out.str().find("kit_median_error_pct = "), std::string::npos);
   EXPECT_EQ(err.str(), "");
 }
@@ -141,7 +141,7 @@ TEST(Check, FailedPointFailsWithoutFigure) {
   records[3].ok = false;
   records[3].message = "failed twice";
   std::ostringstream out, err;
-  EXPECT_EQ(run_check(asap7_kit(), {{"DFFHQNx1", records}}, out, err), 1);
+  EXPECT_EQ(run_accuracy(asap7_kit(), {{"DFFHQNx1", records}}, out, err), 1);
   EXPECT_EQ(out.str().find("kit_median_error_pct"), std::string::npos);
   std::string name = "DFFHQNx1 " + records[3].pin + " " + to_string(records[3].edge) + " " +
                      to_string(records[3].kase) + " (" + records[3].history + ", short) at tt_0p70v_25c: failed twice";

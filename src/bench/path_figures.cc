@@ -1,4 +1,4 @@
-#include "check/path_figures.h"
+#include "bench/path_figures.h"
 
 #include <algorithm>
 #include <cmath>

@@ -1,4 +1,4 @@
-#include "check/figures.h"
+#include "figures.h"
 
 #include <algorithm>
 #include <cmath>

@@ -5,7 +5,7 @@
 #include <utility>
 #include <vector>
 
-#include "check/path_netlist.h"
+#include "bench/path_netlist.h"
 
 namespace thrycap {
 

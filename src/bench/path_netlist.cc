@@ -1,4 +1,4 @@
-#include "check/path_netlist.h"
+#include "bench/path_netlist.h"
 
 #include <algorithm>
 #include <regex>

@@ -1,0 +1,57 @@
+#include "report/point_cost.h"
+
+#include <algorithm>
+#include <chrono>
+#include <cstdlib>
+#include <functional>
+#include <vector>
+
+#include "project.h"
+#include "session/records.h"
+#include "util.h"
+
+namespace thrycap {
+
+namespace {
+
+// the median, so that one slow or one lucky run does not move the figure
+double median_seconds(const std::function<double()> &run) {
+  std::vector<double> seconds;
+  for (int k = 0; k < timed_runs; ++k) seconds.push_back(run());
+  std::sort(seconds.begin(), seconds.end());
+  return seconds[timed_runs / 2];
+}
+
+}  // namespace
+
+double point_seconds(const Kit &kit, const std::string &name) {
+  return median_seconds([&] {
+    SessionPlan plan = cell_plan(kit, name, netlist_path(name), {corner_from_name("tt_0p70v_25c")},
+                                 "build/benchmark/" + name);
+    auto start = std::chrono::steady_clock::now();
+    auto records = run_session(plan);
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    if (!failures(records).empty()) throw Error("the timed point of " + name + " failed: " + failures(records).front());
+    return seconds;
+  });
+}
+
+double earlier_point_seconds(const std::string &checkout, const std::string &name) {
+  std::string dir = shell_quote(checkout);
+  std::string prepare = "cd " + dir + " && build/cmake/thrycap netlist " + name + " build/netlist/" + name + ".sp";
+  if (std::system(prepare.c_str()) != 0) throw Error(checkout + " did not prepare the netlist of " + name);
+  return median_seconds([&] {
+    std::string command = "cd " + dir + " && build/cmake/thrycap session " + name + " --out build/benchmark/" + name +
+                          " --corner tt_0p70v_25c > /dev/null 2> build/benchmark_" + name + ".err";
+    auto start = std::chrono::steady_clock::now();
+    int status = std::system(command.c_str());
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    std::string failed = read_text(checkout + "/build/benchmark_" + name + ".err");
+    if (status != 0 || failed.find("failed point") != std::string::npos)
+      throw Error("the timed point of " + name + " in " + checkout + " failed: " + failed);
+    return seconds;
+  });
+}
+
+
+}  // namespace thrycap

@@ -29,7 +29,7 @@ Every CI run judges that model at 20 held-out points (spec rows `heldout` and `b
 
     make liberty     # builds the program, runs one ngspice session per cell and the training of the predicted cells, writes build/liberty/thrycap_CORNER.lib
     make check       # the tests: ctest, make models, signoff, then prints signoff/pending
-    make models      # make liberty, the held-out points and the direct sessions at the predicted corners, for thrycap check
+    make models      # make liberty, the held-out points and the direct sessions at the predicted corners, for thrycap accuracy
     make sweep       # every history walk and settled idle of every cell, reports/sweep/CELL.md
     make study       # the response models: three training plans and the held-out points per cell, reports/surrogate.md
 
