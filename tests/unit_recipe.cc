@@ -207,7 +207,7 @@ TEST(Recipe, IdleStep) {
     std::string changed = text;
     auto at = changed.find("idle_step_ns = 10");
     ASSERT_NE(at, std::string::npos);
-    changed.replace(at, 17, "idle_step_ns = " + value);
+    changed.replace(at, 17, std::string("idle_step_ns = ") + value);
     write_text(dir + "/DHLx1.toml", changed);
     std::string message = error_of([&] { read_recipe(dir + "/DHLx1.toml"); });
     EXPECT_NE(message.find("idle_step_ns is not a positive number"), std::string::npos) << value << ": " << message;
