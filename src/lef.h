@@ -4,7 +4,7 @@
 
 namespace thrycap {
 
-// width times height of a MACRO's SIZE, in square microns
+// SIZE area, square microns
 double lef_area(const std::string &lef_path, const std::string &cell);
 
 }  // namespace thrycap

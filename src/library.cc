@@ -43,6 +43,8 @@ std::vector<Record> deck_records(const SessionPlan &cell, const SweepDeck &deck)
   if (records.size() != measures.size())
     throw Error(path + ": " + std::to_string(records.size()) + " records where the deck measures " +
                 std::to_string(measures.size()) + " edges");
+
+  // one record for each measure
   for (size_t k = 0; k < records.size(); ++k) {
     const Record &record = records[k];
     const Measure &measure = measures[k];
@@ -64,14 +66,14 @@ std::vector<SweepVerdict> sweep_verdicts(const Kit &kit, const std::string &name
   Recipe recipe = load_recipe(name);
   Thresholds thresholds = kit_thresholds(kit);
 
-  // the kit corners that the session ran, which a build of fewer corners narrows
+  // kit corners the session ran
   auto session = read_records(records_path(name));
   auto ran = [&](const Point &point) {
     return std::any_of(session.begin(), session.end(),
                        [&](const Record &record) { return record.point.name == point.name; });
   };
 
-  // the range at each point, measured at a kit corner and from the model elsewhere, each taken once
+  // written range at each point
   std::string training_path = study_records_path(name, "lhs");
   std::vector<Record> training;
   std::map<std::string, WrittenRanges> ranges_at;
@@ -86,6 +88,7 @@ std::vector<SweepVerdict> sweep_verdicts(const Kit &kit, const std::string &name
                recipe, predicted_records(training, point, training_path), point.name, thresholds, training_path));
   };
 
+  // a verdict for each edge
   std::vector<SweepVerdict> verdicts;
   for (const auto &deck : report.decks) {
     const Point &point = sweep_deck(deck.id).point;
@@ -125,6 +128,7 @@ std::vector<std::string> sweep_problems(const Kit &kit, const std::string &name,
   SweepReport report = read_sweep_report(read_text(path), path);
   std::vector<std::string> problems;
 
+  // digests
   std::string run_dir = liberty_run_dir(name, corner);
   std::filesystem::create_directories(run_dir);
   auto built = built_decks(cell_plan(kit, name, netlist_path(name), {}, run_dir), ngspice_version(run_dir));
@@ -133,6 +137,7 @@ std::vector<std::string> sweep_problems(const Kit &kit, const std::string &name,
     problems.push_back(std::to_string(differences.size()) + " deck(s) of " + path +
                        " differ from the decks as built, first: " + differences.front());
 
+  // extremes
   auto verdicts = sweep_verdicts(kit, name, report, predicted, false);
   std::vector<SweepMiss> misses;
   for (const auto &deck : report.decks) {
@@ -156,7 +161,7 @@ std::string cell_library(const Kit &kit, const std::string &name, const Point &c
   Thresholds thresholds = kit_thresholds(kit);
   auto all = read_records(records_path(name));
 
-  // a kit corner is measured; any other is predicted by the cell's quadratic Latin hypercube model
+  // measured or predicted
   bool measured = is_kit_corner(corner.name);
   std::string training = study_records_path(name, "lhs");
   auto records = measured ? cell_records(recipe, all, corner.name, thresholds, records_path(name))
@@ -166,13 +171,14 @@ std::string cell_library(const Kit &kit, const std::string &name, const Point &c
   auto left_out = [&](const std::string &why) {
     return "/* " + name + " is left out at " + corner.name + ": " + why + " */\n";
   };
+  // failed points
   auto failed = failures(records);
   if (!failed.empty()) {
     for (const auto &line : failed) err << "thrycap: failed point: " << line << "\n";
     return left_out(std::to_string(failed.size()) + " failed case(s), first: " + failed.front());
   }
 
-  // the committed sweep report against the decks as built and the ranges just written
+  // committed sweep report
   auto problems = sweep_problems(kit, name, corner.name, predicted);
   if (!problems.empty()) {
     for (const auto &problem : problems) err << "thrycap liberty: " << name << ": " << problem << "\n";
@@ -181,6 +187,7 @@ std::string cell_library(const Kit &kit, const std::string &name, const Point &c
     return left_out(why);
   }
 
+  // Liberty text
   LibraryCell cell{&recipe, lef_area(kit.lef, recipe.cell), pin_figures(records, recipe.inputs)};
   return write_library("thrycap_" + corner.name, corner, thresholds, {cell},
                        measured ? "" : "predicted by the quadratic model of the Latin hypercube plan");

@@ -140,7 +140,7 @@ std::string shell_quote(const std::string &text) {
 
 namespace {
 
-// what the child of run_tool could not do before the tool started
+// failures before the tool starts
 const char *const start_steps[] = {"cannot tie it to this process", "cannot enter the folder", "cannot open its output",
                                    "cannot keep the folder's lock", "cannot start a shell"};
 
@@ -148,8 +148,8 @@ const char *const start_steps[] = {"cannot tie it to this process", "cannot ente
 
 std::string run_tool(const std::string &dir, const std::string &tool, const std::string &arguments,
                      const std::string &output, int &status, int keep_descriptor) {
-  // the shell only splits the arguments; exec puts the tool in its place, so that the tool is this process's own
-  // child, which the parent-death signal reaches
+  // the shell only splits the arguments and then execs the tool, so that the parent-death signal reaches the tool
+  // itself
   std::string command = "exec " + tool + " " + arguments;
   int report[2];
   if (::pipe2(report, O_CLOEXEC) != 0) throw Error(tool + " could not be run in " + dir + ": " + std::strerror(errno));
@@ -163,7 +163,7 @@ std::string run_tool(const std::string &dir, const std::string &tool, const std:
   }
 
   if (child == 0) {
-    // only calls that are safe after fork from here on
+    // only fork-safe calls below
     auto fail = [&](int step) {
       int words[2] = {step, errno};
       ssize_t written = ::write(report[1], words, sizeof words);
@@ -171,7 +171,7 @@ std::string run_tool(const std::string &dir, const std::string &tool, const std:
       ::_exit(127);
     };
 #ifdef __linux__
-    // killed with thrycap, however thrycap ends; a parent that ended before this line is seen by getppid
+    // the tool is killed when thrycap ends, however it ends. A parent that ended before prctl is caught by getppid.
     if (::prctl(PR_SET_PDEATHSIG, SIGKILL) != 0) fail(0);
     if (::getppid() != parent) ::_exit(127);
 #endif
@@ -180,13 +180,13 @@ std::string run_tool(const std::string &dir, const std::string &tool, const std:
     if (out < 0) fail(2);
     if (::dup2(out, STDOUT_FILENO) < 0 || ::dup2(out, STDERR_FILENO) < 0) fail(2);
     if (out > STDERR_FILENO) ::close(out);
-    // the tool holds this descriptor, as the lock of its run folder, for as long as it lives
+    // kept open across exec, because the descriptor holds the run folder's lock while the tool lives
     if (keep_descriptor >= 0 && ::fcntl(keep_descriptor, F_SETFD, 0) != 0) fail(3);
     ::execl("/bin/sh", "sh", "-c", command.c_str(), static_cast<char *>(nullptr));
     fail(4);
   }
 
-  // the report pipe closes unread when the shell starts
+  // start failures
   ::close(report[1]);
   int words[2] = {0, 0};
   ssize_t got = 0;
@@ -200,7 +200,7 @@ std::string run_tool(const std::string &dir, const std::string &tool, const std:
       words[0] < static_cast<int>(std::size(start_steps)))
     throw Error(tool + " could not be run in " + dir + ": " + start_steps[words[0]] + ": " + std::strerror(words[1]));
 
-  // a tool ended by a signal has the status that a shell would give it
+  // shell-style exit status
   status = WIFSIGNALED(raw) ? 128 + WTERMSIG(raw) : WEXITSTATUS(raw);
   if (WIFEXITED(raw) && status == 127) throw Error(tool + " could not be run in " + dir);
   return read_text(dir + "/" + output);

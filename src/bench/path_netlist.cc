@@ -46,6 +46,7 @@ PathNetlist read_path_netlist(const std::string &text, const std::string &source
     if (clean.empty()) continue;
     if (closed) throw Error(where + ": text after endmodule");
 
+    // module line
     if (!opened) {
       if (!std::regex_match(clean, match, module) || match[1] != design)
         throw Error(where + ": expected 'module " + design + " (...);'");
@@ -59,6 +60,8 @@ PathNetlist read_path_netlist(const std::string &text, const std::string &source
       closed = true;
       continue;
     }
+
+    // input and wire declarations
     if (std::regex_match(clean, match, declaration)) {
       std::string list = match[2];
       std::replace(list.begin(), list.end(), ',', ' ');
@@ -68,6 +71,8 @@ PathNetlist read_path_netlist(const std::string &text, const std::string &source
       }
       continue;
     }
+
+    // cell instance
     if (!std::regex_match(clean, match, instance)) throw Error(where + ": line does not parse: " + clean);
 
     PathInstance cell;
@@ -87,6 +92,7 @@ PathNetlist read_path_netlist(const std::string &text, const std::string &source
     netlist.instances.push_back(cell);
   }
 
+  // ports and nets
   if (!opened || !closed) throw Error(source + ": no whole module " + design);
   std::vector<std::string> sorted_ports = ports, sorted_inputs = netlist.inputs;
   std::sort(sorted_ports.begin(), sorted_ports.end());

@@ -6,7 +6,7 @@
 
 namespace thrycap {
 
-// one cell of the timed path netlist; an open pin has an empty net
+// open pins have empty nets
 struct PathInstance {
   std::string cell, name;
   std::vector<std::pair<std::string, std::string>> pins;  // pin, net or 1'b0 or 1'b1

@@ -54,6 +54,7 @@ std::map<std::string, StaDelays> parse_sta_output(const std::string &text) {
     if (!seen.insert(key).second) throw Error("OpenSTA printed the " + key + " line twice");
   }
 
+  // every line present
   if (!ended) throw Error("OpenSTA printed no end line");
   if (nets.empty()) throw Error("OpenSTA printed no timed net");
   for (const auto &[net, delays] : nets) {
@@ -98,6 +99,7 @@ std::map<std::string, SpiceDelays> parse_spice_output(const std::string &text) {
     if (!seen.insert(key).second) throw Error("ngspice printed the " + key + " line twice");
   }
 
+  // every line present
   if (!ended) throw Error("ngspice printed no end line");
   if (nets.empty()) throw Error("ngspice printed no timed net");
   for (const auto &entry : nets)

@@ -8,15 +8,14 @@ namespace thrycap {
 // the input's edges are this far apart, so no delay of the path can be longer
 constexpr double path_edge_spacing_ps = 200;
 
-// what tcl/timed_path.tcl prints for one timed net
+// from tcl/timed_path.tcl
 struct StaDelays {
   int loads = 0;
   double rise_ps = 0, fall_ps = 0;
 };
-// each net's loads, rise and fall, then the end line
 std::map<std::string, StaDelays> parse_sta_output(const std::string &text);
 
-// what the timed path session prints for one timed net, converted to ps
+// from the timed path session
 struct SpiceDelays {
   double cells_rise_ps = 0, cells_fall_ps = 0;
   double plain_rise_ps = 0, plain_fall_ps = 0;

@@ -31,7 +31,7 @@ std::string OptionSet::options() const {
          " chgtol=" + format_number(chgtol);
 }
 
-// chosen by the convergence test: half the ramp step, half the largest step and half reltol move no value by 0.25 %
+// halving the ramp step, the largest step or reltol moves no value by 0.25 %, as the convergence test checks
 OptionSet first_options() { return {"first", "trap", 1e-4, 1e-18, 10, 3e4}; }
 
 OptionSet retry_options() { return {"retry", "gear", 1e-4, 1e-18, 40, 1e3}; }
@@ -76,6 +76,8 @@ Timeline make_timeline(const Recipe &recipe, const Thresholds &thresholds, doubl
   if (!(transition_ps > 0) || !std::isfinite(transition_ps))
     throw Error("input transition " + format_number(transition_ps) + " ps is not a positive time");
   Timeline timeline;
+
+  // every input starts low
   std::map<std::string, double> level;
   for (const auto &pin : recipe.inputs) {
     level[pin] = 0;
@@ -97,6 +99,7 @@ Timeline make_timeline(const Recipe &recipe, const Thresholds &thresholds, doubl
       if (step.idle && state == State::settled) cursor += idle_ps;
       double start = cursor;
 
+      // measured ramp
       if (step.kase && measured_section) {
         Measure measure;
         measure.index = ++measured;
@@ -127,6 +130,7 @@ Timeline make_timeline(const Recipe &recipe, const Thresholds &thresholds, doubl
         timeline.measures.push_back(measure);
       }
 
+      // input wave
       auto &wave = timeline.waves[step.pin];
       wave.push_back({start, from_level});
       for (int j = 1; j <= ramp_segments; ++j)
@@ -210,7 +214,7 @@ std::string point_block(const std::string &template_dir, const Timeline &timelin
     setup = "alterparam vdd=" + format_number(point.vdd, 10) + "\nreset\noption temp=" +
             format_number(point.temp, 10);
 
-  // the ramp knots keep the step fine inside a ramp, and the largest step lets an idle pass cheaply
+  // the largest step lets an idle pass cheaply, while the ramp knots keep the step fine inside each ramp
   return fill(template_text(template_dir, "point.sp"), {{"SETUP", setup},
                                                         {"INDEX", std::to_string(index)},
                                                         {"LABEL", point_label(point)},

@@ -47,12 +47,12 @@ bool contains(const std::vector<std::string> &items, const std::string &item) {
   return std::find(items.begin(), items.end(), item) != items.end();
 }
 
-// a table of the recipe holds only the keys that its reader knows; where is the table's dotted name (empty at
-// the top) and entry the place of an entry of a list of tables, so that a misspelt key is never dropped
+// unknown keys are refused so that a misspelt key is never dropped. The where argument is the table's dotted name
+// (empty at the top) and entry is the place in a list of tables.
 void only_keys(const toml::node_view<const toml::node> &node, const std::set<std::string> &known,
                const std::string &path, const std::string &where, const std::string &entry = "") {
   const toml::table *table = node.as_table();
-  if (!table) return;  // a table that is missing or of another kind is refused by its reader
+  if (!table) return;  // left to its reader
   for (const auto &[key, value] : *table) {
     std::string name(key.str());
     if (!known.count(name))
@@ -61,7 +61,7 @@ void only_keys(const toml::node_view<const toml::node> &node, const std::set<std
   }
 }
 
-// a list of tables ([[name]]), or none where the recipe does not give it
+// [[name]] tables, null when absent
 const toml::array *tables_of(const toml::node_view<const toml::node> &root, const std::string &name,
                              const std::string &path) {
   if (!root[name]) return nullptr;
@@ -121,7 +121,7 @@ void check_section(const Recipe &recipe, const std::vector<Step> &steps, const s
     if (section == "settle" && !after_idle) throw Error(at + " is measured before any idle");
     measured[{step.pin, edge}].insert(*step.kase);
 
-    // a switching case names the way its facing node goes, a held case the levels of its floating nodes
+    // moves or floating levels
     if (*step.kase == Case::switching) {
       if (!step.moves) throw Error(at + " switching does not say which way the facing node moves");
       if (!step.levels.empty()) throw Error(at + " switching gives floating levels, which only held cases check");
@@ -138,7 +138,7 @@ void check_section(const Recipe &recipe, const std::vector<Step> &steps, const s
     if (level) throw Error(where + ": the " + section + " section leaves " + pin + " high");
 }
 
-// each switching direction and each level of every floating node is measured or declared unreachable
+// measured or declared unreachable
 void check_histories(const Recipe &recipe, const std::string &where) {
   auto declared = [&](const std::string &pin, Edge edge, Case kase, const std::function<bool(const Unreachable &)> &what) {
     return std::any_of(recipe.unreachable.begin(), recipe.unreachable.end(), [&](const Unreachable &entry) {
@@ -189,7 +189,7 @@ void check_cases(const Recipe &recipe, const std::string &where) {
   check_section(recipe, recipe.steps, "step", where, short_cases);
   check_section(recipe, recipe.settle, "settle", where, settled_cases);
 
-  // a cell is measured in both states; a test circuit of the method may leave out the settled one
+  // settle section, which only a test circuit may leave out
   bool cell = !recipe.group.empty();
   if (cell && recipe.settle.empty()) throw Error(where + ": no settle section");
   if (!recipe.settle.empty() && !recipe.settle.front().idle) throw Error(where + ": the settle section must begin with an idle");
@@ -307,7 +307,7 @@ Recipe read_recipe(const std::string &path) {
     recipe.idle_step_ps = *step * 1e3;
   }
 
-  // a test circuit of the method has no Liberty view
+  // Liberty view, cells only
   if (root["liberty"]) {
     if (!root["liberty"].is_table()) throw Error(path + ": liberty is not a table");
     only_keys(root["liberty"],
@@ -335,7 +335,7 @@ Recipe read_recipe(const std::string &path) {
         recipe.pin_attributes[name] =
             strings_of(root["liberty"]["pin_attributes"][pin.str()], path + ": liberty.pin_attributes." + name);
       }
-    // a function is written for an output pin only
+    // functions of outputs only
     std::set<std::string> outputs(recipe.outputs.begin(), recipe.outputs.end());
     only_keys(root["liberty"]["functions"], outputs, path, "liberty.functions");
     only_keys(root["liberty"]["state_functions"], outputs, path, "liberty.state_functions");
@@ -344,6 +344,7 @@ Recipe read_recipe(const std::string &path) {
         throw Error(path + ": output " + output + " needs exactly one of function and state_function");
   }
 
+  // facing nodes
   const toml::table *facing = root["facing"].as_table();
   if (!facing) throw Error(path + ": facing is missing");
   for (const auto &[pin, edges] : *facing) {
@@ -354,6 +355,7 @@ Recipe read_recipe(const std::string &path) {
       recipe.facing[pin_name][edge_from(edge)] = node;
   }
 
+  // single edges
   if (const toml::array *singles = tables_of(root, "single", path)) {
     for (size_t k = 0; k < singles->size(); ++k) {
       const toml::node_view<const toml::node> item{(*singles)[k]};
@@ -366,6 +368,7 @@ Recipe read_recipe(const std::string &path) {
     }
   }
 
+  // floating nodes
   if (root["floating"]) {
     const toml::table *floating = root["floating"].as_table();
     if (!floating) throw Error(path + ": floating is not a table");
@@ -380,7 +383,8 @@ Recipe read_recipe(const std::string &path) {
             list_of(root["floating"][pin.str()][edge.str()], path + ": floating." + pin_name + "." + std::string(edge.str()));
     }
   }
-  // a rail is given for a floating node only
+
+  // rails of floating nodes only
   std::set<std::string> floating_nodes;
   for (const auto &[pin, edges] : recipe.floating)
     for (const auto &[edge, nodes] : edges) floating_nodes.insert(nodes.begin(), nodes.end());
@@ -391,6 +395,7 @@ Recipe read_recipe(const std::string &path) {
       recipe.rails[node] = rail;
     }
 
+  // unreachable histories
   if (const toml::array *entries = tables_of(root, "unreachable", path)) {
     for (size_t k = 0; k < entries->size(); ++k) {
       const toml::node_view<const toml::node> item{(*entries)[k]};
@@ -411,6 +416,7 @@ Recipe read_recipe(const std::string &path) {
     }
   }
 
+  // step and settle sections
   const toml::array *steps = tables_of(root, "step", path);
   if (!steps || steps->empty()) throw Error(path + ": no step");
   for (size_t k = 0; k < steps->size(); ++k) {

@@ -23,14 +23,14 @@ std::string Window::describe(const std::vector<std::string> &inputs) const {
   return text;
 }
 
-// Hierholzer's circuit on the graph whose nodes are (levels before the window, its earlier events) and whose
-// edges are the measured events; every node has as many edges in as out, so the circuit takes each edge once
+// the walk is Hierholzer's Euler circuit of a graph whose nodes are a window's levels and earlier events and whose
+// edges are its measured events. Every node has as many edges in as out, which lets the circuit take each edge once.
 Walk history_walk(const std::vector<std::string> &inputs, int depth) {
   if (inputs.empty() || inputs.size() > 8) throw Error("a history walk needs one to eight inputs");
   if (depth < 1) throw Error("a history walk needs at least one earlier event");
   const int pins = static_cast<int>(inputs.size());
 
-  // a node packs the levels into the low bits and the events above them, oldest lowest
+  // node: levels in the low bits, then 4-bit pins, oldest lowest
   auto pin_of = [&](long node, int k) { return static_cast<int>((node >> (pins + 4 * k)) & 15); };
   auto next_of = [&](long node, int measured) {
     long levels = (node & ((1L << pins) - 1)) ^ (1L << pin_of(node, 0));
@@ -39,7 +39,8 @@ Walk history_walk(const std::vector<std::string> &inputs, int depth) {
     return levels | (events << pins);
   };
 
-  std::map<long, int> used;  // edges taken from each node, taken in pin order
+  // Euler circuit
+  std::map<long, int> used;  // edges taken, in pin order
   std::vector<long> stack = {0};
   std::vector<std::pair<long, int>> route;  // (node, measured pin), in reverse
   std::vector<int> arriving = {-1};
@@ -58,6 +59,7 @@ Walk history_walk(const std::vector<std::string> &inputs, int depth) {
     }
   }
 
+  // events and windows
   Walk walk;
   walk.depth = depth;
   for (int k = 0; k < depth; ++k) walk.events.push_back(inputs[0]);

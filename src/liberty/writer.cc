@@ -112,7 +112,7 @@ void check_cell(const LibraryCell &cell) {
   }
 }
 
-// a bare word or number as it stands, anything else as a string
+// quoted unless a bare word
 std::string attribute_value(const std::string &value) {
   static const std::regex bare(R"(^[A-Za-z0-9_.]+$)");
   return std::regex_match(value, bare) ? value : "\"" + value + "\"";
@@ -154,6 +154,7 @@ void write_cell(std::ostringstream &out, const LibraryCell &cell) {
   write_pg_pins(out);
   write_sequential_group(out, recipe);
 
+  // internal, output and input pins
   for (const auto &pin : recipe.internal)
     out << "    pin (" << pin << ") {\n"
         << "      direction : internal;\n"
@@ -198,6 +199,7 @@ void write_cell(std::ostringstream &out, const LibraryCell &cell) {
 
 std::string write_library(const std::string &name, const Point &corner,
                           const Thresholds &thresholds, const std::vector<LibraryCell> &cells, const std::string &origin) {
+  // library, corner and thresholds
   check_name(name, "library name");
   check_name(corner.name, "corner name");
   if (!std::isfinite(corner.vdd) || corner.vdd <= 0)
@@ -221,6 +223,7 @@ std::string write_library(const std::string &name, const Point &corner,
   if (thresholds.slew_lower_fall >= thresholds.slew_upper_fall)
     throw Error("threshold slew_lower_threshold_pct_fall is not below the upper one");
 
+  // cells, each once
   std::set<std::string> names;
   for (const auto &cell : cells) {
     check_cell(cell);

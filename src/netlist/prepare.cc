@@ -34,7 +34,7 @@ std::string prepare_netlist(const std::string &kit_text, const std::string &cell
   const std::string parasitic_prefix = "PM_" + cell + "%";
   bool inside = false;
   bool found = false;
-  bool device = false;  // continuation lines belong to a MOSFET line
+  bool device = false;  // + lines continue a MOSFET
   std::string line;
 
   while (std::getline(in, line)) {
@@ -74,7 +74,7 @@ std::vector<std::string> subckt_ports(const std::string &netlist_text, const std
     auto words = split(line);
     if (words.size() < 2 || words[1] != cell) continue;
 
-    // the port list may continue on + lines
+    // ports, continued on + lines
     std::vector<std::string> ports(words.begin() + 2, words.end());
     while (std::getline(in, line) && starts_with(line, "+"))
       for (auto &word : split(line.substr(1))) ports.push_back(word);
@@ -87,7 +87,7 @@ std::set<std::string> subckt_nets(const std::string &netlist_text, const std::st
   std::set<std::string> nets;
   for (const auto &port : subckt_ports(netlist_text, cell)) nets.insert(lower(port));
 
-  // joined element lines of the cell's own subcircuit, not of its PM_ subcircuits
+  // elements of the cell alone
   std::vector<std::string> elements;
   std::istringstream in(netlist_text);
   std::string line;
@@ -105,6 +105,7 @@ std::set<std::string> subckt_nets(const std::string &netlist_text, const std::st
     else if (!low.empty() && low[0] != '*') elements.push_back(low);
   }
 
+  // nodes of each element
   for (const auto &element : elements) {
     auto words = split(element);
     size_t nodes = 0;

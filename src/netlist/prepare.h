@@ -6,14 +6,14 @@
 
 namespace thrycap {
 
-// the cell's subcircuit with all of its PM_ parasitic subcircuits, made ready
-// for ngspice's OSDI BSIM-CMG: devices renamed to N..., W= dropped, $ notes removed
+// the cell and its PM_ parasitic subcircuits for BSIM-CMG through OSDI, with devices renamed to N..., W= dropped
+// and $ notes removed
 std::string prepare_netlist(const std::string &kit_text, const std::string &cell);
 
-// port names of a subcircuit as its .subckt line gives them
+// ports in .subckt order
 std::vector<std::string> subckt_ports(const std::string &netlist_text, const std::string &cell);
 
-// nets of the cell's own subcircuit in lower case, as v(xdut.NET) can name them
+// lower case, as in v(xdut.NET)
 std::set<std::string> subckt_nets(const std::string &netlist_text, const std::string &cell);
 
 }  // namespace thrycap

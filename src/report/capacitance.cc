@@ -22,7 +22,7 @@ double value_of(const Record &record) {
   return record.value_ff;
 }
 
-// the largest value of one case over its histories and states, or NaN if the edge has no such case
+// NaN when the edge lacks the case
 double largest(const std::vector<Record> &records, const std::string &pin, Edge edge, Case kase) {
   double most = std::nan("");
   for (const auto &record : records)
@@ -32,6 +32,7 @@ double largest(const std::vector<Record> &records, const std::string &pin, Edge 
 }
 
 void cell_section(std::ostringstream &out, const Kit &kit, const std::string &name) {
+  // records at each kit corner
   Recipe recipe = load_recipe(name);
   auto records = read_records(records_path(name));
   Thresholds thresholds = kit_thresholds(kit);
@@ -39,6 +40,7 @@ void cell_section(std::ostringstream &out, const Kit &kit, const std::string &na
   for (const auto &corner : kit_corners())
     at[corner.name] = cell_records(recipe, records, corner.name, thresholds, records_path(name));
 
+  // largest case at each corner
   out << "## " << name << "\n\n";
   out << "Each case is the largest over its histories.\n\n";
   out << "| pin | edge | corner | switching | held | Miller part | Liberty range |\n";
@@ -106,7 +108,7 @@ std::string capacitance_report(const Kit &kit, const std::vector<std::string> &n
 
   for (const auto &name : names) cell_section(out, kit, name);
 
-  // cost of a point, measured here because the budget is stated for one
+  // cost of a point
   out << "## Cost of a point\n\n";
   out << "Wall time of one point at tt_0p70v_25c with every case and history, on one core, the median of "
       << timed_runs << " runs. The budget is " << format_number(point_budget_s) << " s for " << budget_cell << ".";
@@ -126,6 +128,7 @@ std::string capacitance_report(const Kit &kit, const std::vector<std::string> &n
   }
   out << "\n";
 
+  // against the kit's Liberty
   auto comparisons = kit_comparisons(kit, names);
   out << "## Against the kit's Liberty\n\n";
   out << "Each rise and fall figure is compared with the kit's `rise_capacitance` and `fall_capacitance` of the "

@@ -14,7 +14,7 @@ namespace thrycap {
 
 namespace {
 
-// the median, so that one slow or one lucky run does not move the figure
+// the median keeps one slow or lucky run from moving the figure
 double median_seconds(const std::function<double()> &run) {
   std::vector<double> seconds;
   for (int k = 0; k < timed_runs; ++k) seconds.push_back(run());
@@ -52,6 +52,5 @@ double earlier_point_seconds(const std::string &checkout, const std::string &nam
     return seconds;
   });
 }
-
 
 }  // namespace thrycap

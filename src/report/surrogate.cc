@@ -15,7 +15,7 @@ namespace thrycap {
 
 namespace {
 
-// bins of the held-out error in percent of the direct value
+// held-out error bins, percent
 const std::vector<double> bin_edges = {1, 2, 5, 10};
 
 std::string bin_name(size_t k) {
@@ -53,6 +53,7 @@ std::string surrogate_report(const std::vector<std::string> &cells) {
       << "heldout and budget judge, and none of the random and Sobol plans.\n";
 
   for (const auto &cell : cells) {
+    // fit every plan and model
     auto heldout = read_records(study_records_path(cell, "heldout"));
     std::vector<SamplingResult> results;
     std::map<std::string, std::pair<std::string, int>> budget;
@@ -80,6 +81,7 @@ std::string surrogate_report(const std::vector<std::string> &cells) {
           << result.errors.size() << " |\n";
     }
 
+    // error histogram
     out << "\nHeld-out errors by size, every case at every held-out point:\n\n";
     out << "| plan | model |";
     for (size_t k = 0; k <= bin_edges.size(); ++k) out << " " << bin_name(k) << " |";
@@ -94,7 +96,7 @@ std::string surrogate_report(const std::vector<std::string> &cells) {
       out << "\n";
     }
 
-    // the Latin hypercube quadratic model is the one that the written Liberty is to use
+    // model the Liberty uses
     const SamplingResult &chosen = *std::find_if(results.begin(), results.end(), [](const SamplingResult &result) {
       return result.sampling == Sampling::lhs && result.model == Model::quadratic;
     });
@@ -116,6 +118,7 @@ std::string surrogate_report(const std::vector<std::string> &cells) {
     out << "Of the quadratic models, the " << to_string(best->sampling) << " plan had the smallest worst ratio ("
         << fixed(worst_error(best->errors).ratio(), 3) << ").\n";
 
+    // transients of each plan
     out << "\nTransients that fed one pin's model, retries included, the largest of each plan:";
     for (const auto &[plan, most] : budget) out << " " << plan << " " << most.second << " (" << most.first << ")";
     out << ".\n";

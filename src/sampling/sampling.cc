@@ -15,7 +15,7 @@ namespace {
 constexpr double vdd_low = 0.55, vdd_high = 0.85;
 constexpr double temp_low = -40, temp_high = 125;
 
-// an index below count, drawn from the generator alone
+// index below count
 size_t draw_index(std::mt19937_64 &generator, size_t count) {
   return static_cast<size_t>(unit_draw(generator()) * static_cast<double>(count));
 }
@@ -52,11 +52,12 @@ std::vector<UnitPoint> latin_hypercube_points(size_t count, std::uint64_t seed) 
   std::mt19937_64 generator(seed);
   std::vector<UnitPoint> points(count);
   for (size_t axis = 0; axis < 3; ++axis) {
-    // Fisher-Yates on the strata, then a uniform place inside each
+    // shuffle the strata
     std::vector<size_t> strata(count);
     for (size_t k = 0; k < count; ++k) strata[k] = k;
     for (size_t k = count - 1; k > 0; --k) std::swap(strata[k], strata[draw_index(generator, k + 1)]);
-    // a draw next to 1 can round onto the stratum's upper edge, so it is kept below it
+
+    // a draw next to 1 can round onto the stratum's upper edge, so the value is kept below it
     for (size_t k = 0; k < count; ++k) {
       double edge = static_cast<double>(strata[k] + 1) / static_cast<double>(count);
       double value = (static_cast<double>(strata[k]) + unit_draw(generator())) / static_cast<double>(count);
@@ -66,7 +67,7 @@ std::vector<UnitPoint> latin_hypercube_points(size_t count, std::uint64_t seed) 
   return points;
 }
 
-// Boost's engine starts at the point after the origin, which is the point that the plan skips
+// Boost skips the origin itself
 std::vector<UnitPoint> sobol_points(size_t count) {
   boost::random::sobol engine(3);
   std::vector<UnitPoint> points(count);

@@ -18,8 +18,8 @@ namespace {
 
 using nlohmann::json;
 
-// raise it when the code turns the same ngspice output into other records, or when the entry is written
-// otherwise, so that older entries miss; 3: each entry carries the SHA-256 of its records
+// raise this when the same ngspice output would give other records or the entry is written differently, so that
+// older entries miss (format 3 carries the SHA-256 of the records)
 constexpr int entry_format = 3;
 
 std::string exact(double value) { return format_number(value, 17); }
@@ -40,7 +40,7 @@ class Digest {
     if (EVP_DigestUpdate(context_, text.data(), text.size()) != 1) throw Error("SHA-256 update failed");
   }
 
-  // each field with its name and length, so that no two keys run together into the same bytes
+  // name and length before each field, so that no two keys run together into the same bytes
   void field(const std::string &name, const std::string &text) {
     add(name + " " + std::to_string(text.size()) + "\n");
     add(text);
@@ -64,7 +64,7 @@ class Digest {
   EVP_MD_CTX *context_;
 };
 
-// paths that a SPICE file includes, as written, with the folder they are relative to
+// included paths, resolved against folder
 std::vector<std::string> included_paths(const std::string &text, const std::string &folder) {
   static const std::regex include(R"(^\s*\.(include|inc|lib)\s+(\S+))", std::regex::icase);
   std::vector<std::string> paths;
@@ -83,7 +83,7 @@ std::vector<std::string> included_paths(const std::string &text, const std::stri
   return paths;
 }
 
-// each file read and scanned for includes once for every point of a session
+// files read once per session
 class Files {
  public:
   const std::string &text(const std::string &path) {
@@ -92,8 +92,7 @@ class Files {
     return found->second;
   }
 
-  // the file and every file that it includes by a path that exists, depth first, each once;
-  // returns the file's place among the contents, counted from 1
+  // depth first, place counted from 1
   size_t gather(const std::string &path, std::vector<std::string> &contents, std::map<std::string, size_t> &places) {
     std::error_code error;
     std::string canonical = std::filesystem::weakly_canonical(path, error).string();
@@ -157,7 +156,7 @@ PointKey make_key(const SessionPlan &plan, const Timeline &timeline, const Point
     return "file" + std::to_string(files.gather(path, key.files, places));
   };
 
-  // the plan with its files named by place; the order is that of the deck
+  // files named by place
   SessionPlan keyed = plan;
   keyed.osdi = place(plan.osdi);
   if (!plan.header.empty()) {
@@ -169,7 +168,7 @@ PointKey make_key(const SessionPlan &plan, const Timeline &timeline, const Point
   }
   keyed.netlist = place(plan.netlist);
 
-  // the decks that a session of this point alone would write
+  // decks of the point alone
   std::string circuit_file = "circuit_" + plan.first.name + "_0.sp";
   CircuitDeck circuit{point.name.empty() ? point.process : point.name, circuit_includes(keyed, point, true),
                       plan.ports};
@@ -178,6 +177,7 @@ PointKey make_key(const SessionPlan &plan, const Timeline &timeline, const Point
   key.deck = session_deck(plan.template_dir, plan.recipe.name, keyed.osdi, body) + "\n" + circuit_file + "\n" +
              circuit_deck(plan.template_dir, plan.recipe, timeline, plan.first, circuit);
 
+  // point, options and evaluation
   key.point = point.process + " " + exact(point.vdd) + " " + exact(point.temp) + " " + point.name;
   key.options = options_text(plan.first) + options_text(plan.retry);
   key.evaluation = evaluation_text(plan, timeline);
@@ -189,10 +189,10 @@ Timeline first_timeline(const SessionPlan &plan) {
   return make_timeline(plan.recipe, plan.thresholds, plan.transition_ps, plan.first.ramp_segments, plan.idle_ps);
 }
 
-// the content whose digest an entry carries: its records as compact JSON, which a parse and a dump reproduce
+// compact JSON, which a parse and a dump reproduce
 std::string entry_content(const json &records) { return records.dump(); }
 
-// the records of an entry as records.json gives them, once its digest is checked
+// records after the digest check
 std::string checked_records(const std::string &text, const std::string &path) {
   json entry;
   try {
@@ -302,6 +302,8 @@ std::vector<Record> read_cache_entry(const std::string &path, const SessionPlan 
   if (records.size() != cases.size())
     throw Error(path + ": " + std::to_string(records.size()) + " records where " + plan.recipe.name + " measures " +
                 std::to_string(cases.size()) + " cases at a point");
+
+  // each record against its case
   for (size_t k = 0; k < records.size(); ++k) {
     const Record &record = records[k];
     const Measure &kase = cases[k];

@@ -113,6 +113,7 @@ void write_records(const std::string &path, const std::vector<Record> &records) 
 
 std::vector<Record> cell_records(const Recipe &recipe, const std::vector<Record> &records, const std::string &corner,
                                  const Thresholds &thresholds, const std::string &source) {
+  // records at the corner
   std::vector<Record> found;
   for (const auto &record : records) {
     if (record.point.name != corner) continue;
@@ -124,6 +125,7 @@ std::vector<Record> cell_records(const Recipe &recipe, const std::vector<Record>
     found.push_back(record);
   }
 
+  // one record for each case
   for (const auto &kase : recipe.measured_cases()) {
     auto count = std::count_if(found.begin(), found.end(), [&](const Record &record) {
       return record.pin == kase.pin && record.edge == kase.edge && record.kase == kase.kase &&

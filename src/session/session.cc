@@ -27,7 +27,7 @@ constexpr double level_tolerance = 1e-3;  // V
 constexpr double switching_share = 0.9;
 constexpr double held_share = 0.1;
 
-// ngspice holds the folder's lock as long as it lives, and dies with thrycap
+// ngspice holds the folder's lock while it lives and dies with thrycap
 std::string run_ngspice(const std::string &dir, const std::string &deck, const FolderLock &lock) {
   int status = 0;
   return run_tool(dir, "ngspice", "-b " + shell_quote(deck), deck.substr(0, deck.rfind('.')) + ".out", status,
@@ -139,7 +139,7 @@ Record evaluate_measure(const SessionPlan &plan, const Measure &measure, const P
                          " V was meant");
   }
 
-  // facing node, settled level after the step against the level before it
+  // facing node move
   double before = 0, after = 0;
   if (value(names.before, before) && value(names.after, after)) {
     record.facing_move = std::fabs(after - before) / point.vdd;
@@ -155,8 +155,8 @@ Record evaluate_measure(const SessionPlan &plan, const Measure &measure, const P
     problems.push_back("facing node " + measure.facing + " was not measured");
   }
 
-  // floating nodes of the facing stage just before the ramp, kept for the report; their class is checked
-  // at TT by the recipe test, because the level that a history leaves depends on the point
+  // floating nodes are only recorded here, because the level that a history leaves depends on the point (the
+  // recipe test checks their class at TT)
   for (const auto &[node, name] : names.floating) {
     double volts = 0;
     if (!value(name, volts)) {
@@ -201,7 +201,7 @@ std::map<int, std::vector<std::string>> complaints_before(const std::string &tex
   std::istringstream in(text);
   std::string line;
   std::smatch match;
-  int last = 0;  // the last block that began
+  int last = 0;  // last block that began
   bool inside = false, follows = false;
   size_t continued = 0;
   while (std::getline(in, line)) {
@@ -217,7 +217,7 @@ std::map<int, std::vector<std::string>> complaints_before(const std::string &tex
       continue;
     } else if (!inside && follows && !trim(line).empty() && std::isspace(static_cast<unsigned char>(line[0])) &&
                continued < 3) {
-      // ngspice gives the file, line or reason of a complaint on indented lines after it
+      // ngspice names the file, line or reason on indented lines after a complaint
       complaints[last + 1].back() += " " + trim(line);
       ++continued;
       continue;
@@ -246,9 +246,8 @@ PassOutput read_pass(const SessionPlan &plan, const Timeline &timeline, const st
     pass.iterations += std::max(0L, output.iterations);
     pass.timepoints += std::max(0L, output.timepoints);
 
-    // a complaint before the point began came from loading its circuit or setting its supply and temperature;
-    // whatever values it has came from another circuit or another point, as ngspice keeps the last circuit that
-    // loaded
+    // a complaint before the block means that its circuit, supply or temperature did not load, and ngspice then
+    // runs the point on the last circuit that did
     auto complained = before.find(number);
     if (complained == before.end()) continue;
     std::string words = first_lines(complained->second, 3);
@@ -304,7 +303,7 @@ std::vector<std::string> circuit_includes(const SessionPlan &plan, const Point &
 
 namespace {
 
-// one deck for the given points: a circuit per process loaded once with source, or one circuit a point
+// one deck of points
 PassOutput run_pass(const SessionPlan &plan, const OptionSet &options, const std::vector<size_t> &which,
                     const FolderLock &lock, SessionTally &tally) {
   Timeline timeline =
@@ -345,6 +344,7 @@ PassOutput run_pass(const SessionPlan &plan, const OptionSet &options, const std
     }
   }
 
+  // session deck
   std::string deck = "session_" + options.name + ".sp";
   write_text(plan.run_dir + "/" + deck, session_deck(plan.template_dir, plan.recipe.name, plan.osdi, body.str()));
   std::string text = run_ngspice(plan.run_dir, deck, lock);
@@ -362,7 +362,7 @@ std::vector<Record> run_session(const SessionPlan &plan, SessionTally *tally) {
   std::filesystem::create_directories(plan.run_dir);
   FolderLock lock(plan.run_dir);
 
-  // stored points
+  // cached points
   std::vector<std::vector<Record>> results(plan.points.size());
   std::vector<std::string> entries;
   if (!plan.cache_dir.empty()) entries = cache_files(plan, ngspice_version(plan.run_dir));
@@ -382,11 +382,13 @@ std::vector<Record> run_session(const SessionPlan &plan, SessionTally *tally) {
   }
   SessionTally counted{plan.points.size(), plan.points.size() - missed.size()};
 
+  // first pass
   if (!missed.empty()) {
     auto ran = run_pass(plan, plan.first, missed, lock, counted);
     for (size_t k : missed) results[k] = ran.records.at(k);
   }
 
+  // retry of failed points
   std::vector<size_t> failed;
   for (size_t k : missed)
     if (!point_ok(results[k])) failed.push_back(k);
@@ -425,7 +427,7 @@ std::vector<Record> run_session(const SessionPlan &plan, SessionTally *tally) {
   std::vector<Record> records;
   for (auto &point : results) records.insert(records.end(), point.begin(), point.end());
 
-  // a circuit that did not load fails its points on both option sets
+  // circuit that did not load
   if (!not_loaded.empty()) {
     size_t failed_twice = std::count_if(failed.begin(), failed.end(), [&](size_t k) { return !point_ok(results[k]); });
     throw CircuitNotLoaded(plan.recipe.name + ": " + not_loaded + "; " + std::to_string(failed_twice) + " of " +

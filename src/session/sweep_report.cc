@@ -128,6 +128,7 @@ SweepReport read_sweep_report(const std::string &text, const std::string &source
     if (cells.empty()) throw Error(at + ": '" + line + "' is not a row of the " + section + " table");
     if (is_rule(cells) || cells.front() == "deck") continue;
 
+    // Decks row
     if (section == "Decks") {
       if (cells.size() != 4) throw Error(at + ": a row of the Decks table has four cells");
       sweep_deck(cells[0]);
@@ -139,6 +140,7 @@ SweepReport read_sweep_report(const std::string &text, const std::string &source
       continue;
     }
 
+    // Extremes row
     if (cells.size() != 7) throw Error(at + ": a row of the Extremes table has seven cells");
     auto deck = place.find(cells[0]);
     if (deck == place.end()) throw Error(at + ": deck " + cells[0] + " is not in the Decks table");

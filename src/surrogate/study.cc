@@ -32,12 +32,13 @@ std::vector<CaseSeries> case_series(const std::vector<Record> &records, const st
   auto failed = failures(records);
   if (!failed.empty()) throw Error(source + ": " + failed.front());
 
-  // the points, in the order of the records
+  // points in record order
   std::vector<Point> points;
   std::set<std::string> seen_points;
   for (const auto &record : records)
     if (seen_points.insert(point_label(record.point)).second) points.push_back(record.point);
 
+  // values by case and point
   std::map<std::string, std::map<std::string, double>> values;
   std::vector<std::string> order;
   for (const auto &record : records) {
@@ -49,6 +50,7 @@ std::vector<CaseSeries> case_series(const std::vector<Record> &records, const st
       throw Error(source + ": " + key + " is given twice at " + point_label(record.point));
   }
 
+  // one series for each case
   std::vector<CaseSeries> series;
   for (const auto &key : order) {
     CaseSeries one;
@@ -81,7 +83,7 @@ SamplingResult evaluate_sampling(Sampling sampling, Model model, const std::vect
     }
   }
 
-  // every held-out value against its prediction
+  // held-out values against predictions
   auto direct = case_series(heldout, source + " held-out");
   if (direct.size() != result.fits.size())
     throw Error(source + ": the held-out runs hold " + std::to_string(direct.size()) + " cases, the training " +
@@ -122,7 +124,8 @@ std::vector<Record> predicted_records(const std::vector<Record> &training, const
     } catch (const Error &error) {
       throw Error(source + ": " + one.key + ": " + error.what());
     }
-    // the series' first record gives the case, the thresholds and the cell
+
+    // first record of the case
     auto first = std::find_if(training.begin(), training.end(),
                               [&](const Record &record) { return case_key(record) == one.key; });
     Record record = *first;
