@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# design review R8: the supply and temperature columns swapped in the training records only. The clean
+# the swapped-columns fault: the supply and temperature columns swapped in the training records only. The clean
 # program and a copy built with tests/faults/dffhqnx1_swapped_columns.patch fit the same records of DFFHQNx1,
 # whose supply slope (0.03 fF a coded unit) and temperature slope (-0.01) differ. The clean figure must be within
 # the bound and the patched one past it. A failed held-out point fails the clean check, which then gives no figure.
