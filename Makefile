@@ -4,8 +4,14 @@ SHELL := bash
 # every file that a rule makes is a target in its own right, so one that is deleted is made again
 .NOTINTERMEDIATE:
 
-# longest session first, so that make -j starts it first
-CELLS := DLLx1 DFFHQNx1 DHLx1
+# the library's cells, in the order of [library] cells of the signoff configuration
+LIBRARY_CONFIG := signoff/thrycap.toml
+LIBRARY_CELLS := $(shell awk -f src/library_cells.awk $(LIBRARY_CONFIG))
+ifneq ($(.SHELLSTATUS),0)
+$(error the library's cells could not be read from [library] cells of $(LIBRARY_CONFIG))
+endif
+CELLS := $(LIBRARY_CELLS)
+
 KIT_CORNERS := tt_0p70v_25c ff_0p77v_0c ss_0p63v_100c
 CORNERS ?= $(KIT_CORNERS)
 # a fault build remakes only these

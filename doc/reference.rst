@@ -20,6 +20,8 @@ merge             every cell of one corner                    ``build/liberty/th
 
 ``make report`` writes ``reports/capacitance.md`` from the records, and ``make samples`` copies the typical corner's library to ``liberty/``. ``make sweep`` runs the history walks and the settled idles of every cell and writes the committed reports under ``reports/sweep/`` (History sweep and settled state).
 
+The cells are those of ``[library] cells`` in ``signoff/thrycap.toml``, in the order in which ``make -j`` starts their sessions and ``reports/capacitance.md`` gives them. The Makefile reads that one line with ``src/library_cells.awk``, and ``thrycap accuracy``, the timed path and the tests read it through ``library_cells()``. Both refuse a missing or empty list, a name given twice and a name without the kit's suffix ``_ASAP7_75t_R``, and make stops before any rule runs. A new cell needs its recipe ``cells/CELL.toml``, its name in that list, four loads of each of its input pins on a net of its own in ``tests/cases/timed_path.v``, and a bench ``direct_CELL`` with its spec row in ``signoff/thrycap.toml``. Its committed idle-step trials and sweep report then come from ``make sweep``.
+
 Netlist preparation
 -------------------
 
@@ -168,7 +170,7 @@ Response models
 
 Every case of a cell (pin, edge, Miller case and history) is fitted on its own by least squares with Eigen's column-pivoting QR over the coded variables x1 = (vdd - 0.70) / 0.15, x2 = (temp - 42.5) / 82.5 and x3 = -1, 0, +1 for SS, TT and FF. The linear model is Eq. 1 and the quadratic model Eq. 2 of "Timing Analysis Techniques Review for sub-30 nm Circuit Designs", section III, with 4 and 10 terms. The residual term's scale is sqrt(RSS / (n - p)), and a prediction takes the residual term at zero. A design of lower rank than the model, a training point that failed and a case missing at a point are errors. Each prediction is compared with the held-out run as a share of the larger of 5 % and 0.02 fF. The budget figure counts the transients that fed each pin's training records, retries included.
 
-``make surrogate`` runs the Latin hypercube session and the held-out points of each predicted cell (``PREDICTED_CELLS`` in the Makefile), and ``make check`` runs it before signoff. ``thrycap accuracy CELL... --predicted CELL`` then fits the quadratic model of every case of each predicted cell over its Latin hypercube records, compares it with every held-out run, and prints each cell's worst case and point, the transients of each pin, ``heldout_worst_ratio`` (the worst share of the larger of 5 % and 0.02 fF over every predicted cell, case and point) and ``max_transients_per_pin``, for the spec rows ``heldout`` (at most 1.0) and ``budget`` (at most 30) of the bench ``accuracy``. A failed training or held-out point fails the check with no figure. The predicted cell of this release is DFFHQNx1. Both latches meet the held-out bound, but their settled D rise held after a long transparent phase lies above the range that their models would write at ss_0p60v_m40c (History sweep and settled state), so they are left out of the list and of every predicted corner, and ``signoff/pending`` gives their errors. The fault ``swapped_columns`` swaps the supply and temperature columns of DFFHQNx1's training rows in a copy (``tests/faults/dffhqnx1_swapped_columns.patch``), and signoff must see the row ``heldout`` fail there.
+``make surrogate`` runs the Latin hypercube session and the held-out points of each predicted cell (``PREDICTED_CELLS`` in the Makefile), and ``make check`` runs it before signoff. ``thrycap accuracy --predicted CELL`` then fits the quadratic model of every case of each predicted cell over its Latin hypercube records, compares it with every held-out run, and prints each cell's worst case and point, the transients of each pin, ``heldout_worst_ratio`` (the worst share of the larger of 5 % and 0.02 fF over every predicted cell, case and point) and ``max_transients_per_pin``, for the spec rows ``heldout`` (at most 1.0) and ``budget`` (at most 30) of the bench ``accuracy``, and then the kit median of every library cell. A failed training or held-out point fails the check with no figure. Cells named on the command line take the place of the library's cells. The predicted cell of this release is DFFHQNx1. Both latches meet the held-out bound, but their settled D rise held after a long transparent phase lies above the range that their models would write at ss_0p60v_m40c (History sweep and settled state), so they are left out of the list and of every predicted corner, and ``signoff/pending`` gives their errors. The fault ``swapped_columns`` swaps the supply and temperature columns of DFFHQNx1's training rows in a copy (``tests/faults/dffhqnx1_swapped_columns.patch``), and signoff must see the row ``heldout`` fail there.
 
 CI runs the Latin hypercube plan and the held-out points of every predicted cell and none of the random and Sobol plans. ``make study`` runs every plan on every library cell and writes the committed report "Response models over supply, temperature and corner" (``reports/surrogate.md``).
 

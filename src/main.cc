@@ -366,8 +366,10 @@ int command_report(const Arguments &arguments) {
   return 0;
 }
 
+// the library's cells unless cells are named
 int command_accuracy(const Arguments &arguments) {
-  return run_accuracy(asap7_kit(), arguments.words, arguments.all("--predicted"), std::cout, std::cerr);
+  std::vector<std::string> names = arguments.words.empty() ? library_cells() : arguments.words;
+  return run_accuracy(asap7_kit(), names, arguments.all("--predicted"), std::cout, std::cerr);
 }
 
 int command_direct(const Arguments &arguments) {

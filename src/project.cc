@@ -2,12 +2,22 @@
 
 #include <algorithm>
 #include <filesystem>
+#include <sstream>
+
+#include <toml++/toml.hpp>
 
 #include "liberty/reader.h"
 #include "netlist/prepare.h"
 #include "util.h"
 
 namespace thrycap {
+
+namespace {
+
+const std::string library_config = "signoff/thrycap.toml";
+const std::string kit_suffix = "_ASAP7_75t_R";
+
+}  // namespace
 
 std::string recipe_path(const std::string &name) { return "cells/" + name + ".toml"; }
 std::string netlist_path(const std::string &name) { return "build/netlist/" + name + ".sp"; }
@@ -19,6 +29,36 @@ std::string study_records_path(const std::string &cell, const std::string &set) 
 std::string corners_records_path(const std::string &cell) { return "build/corners/" + cell + "/records.json"; }
 
 std::string corner_library_path(const std::string &corner) { return "build/liberty/thrycap_" + corner + ".lib"; }
+
+std::vector<std::string> library_cells(const std::string &text, const std::string &source) {
+  toml::table table;
+  try {
+    table = toml::parse(text, source);
+  } catch (const toml::parse_error &error) {
+    std::ostringstream message;
+    message << source << ":" << error.source().begin.line << ": " << error.description();
+    throw Error(message.str());
+  }
+
+  const toml::array *list = table["library"]["cells"].as_array();
+  if (!list) throw Error(source + ": [library] cells is missing or not a list");
+  if (list->empty()) throw Error(source + ": [library] cells names no cell");
+  std::vector<std::string> names;
+  for (const auto &item : *list) {
+    auto cell = item.value<std::string>();
+    if (!cell) throw Error(source + ": [library] cells holds an entry that is not a cell name");
+    size_t stem = cell->size() > kit_suffix.size() ? cell->size() - kit_suffix.size() : 0;
+    if (stem == 0 || cell->compare(stem, kit_suffix.size(), kit_suffix) != 0)
+      throw Error(source + ": [library] cells names " + *cell + ", which lacks the kit's suffix " + kit_suffix);
+    std::string name = cell->substr(0, stem);
+    if (std::find(names.begin(), names.end(), name) != names.end())
+      throw Error(source + ": [library] cells names " + *cell + " twice");
+    names.push_back(name);
+  }
+  return names;
+}
+
+std::vector<std::string> library_cells() { return library_cells(read_text(library_config), library_config); }
 
 Recipe load_recipe(const std::string &name) {
   Recipe recipe = read_recipe(recipe_path(name));

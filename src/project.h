@@ -20,6 +20,11 @@ std::string study_records_path(const std::string &cell, const std::string &set);
 // the direct session of a cell at the predicted corners, kept apart from make liberty
 std::string corners_records_path(const std::string &cell);
 
+// the cells that the library writes, by brief name (DHLx1), in the order of [library] cells of
+// signoff/thrycap.toml, whose names carry the kit's suffix _ASAP7_75t_R
+std::vector<std::string> library_cells();
+std::vector<std::string> library_cells(const std::string &text, const std::string &source);
+
 Recipe load_recipe(const std::string &name);
 Thresholds kit_thresholds(const Kit &kit);
 

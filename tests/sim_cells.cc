@@ -1,6 +1,8 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
+#include <filesystem>
 
 #include "sim_support.h"
 
@@ -9,10 +11,15 @@ using namespace thrycap::testing;
 
 namespace {
 
-// every recipe is checked case by case at TT; the session tests at the extreme points, which cost
-// minutes a cell, run on the cells that the library writes
-const std::vector<std::string> recipes = {"DFFHQNx1", "DHLx1", "DLLx1", "ICGx1", "DFFASRHQNx1"};
-const std::vector<std::string> library_cells = {"DFFHQNx1", "DHLx1", "DLLx1"};
+// every recipe under cells/ is checked case by case at TT; the session tests at the extreme points, which
+// cost minutes a cell, run on the cells that the library writes
+std::vector<std::string> recipes() {
+  std::vector<std::string> names;
+  for (const auto &entry : std::filesystem::directory_iterator("cells"))
+    if (entry.path().extension() == ".toml") names.push_back(entry.path().stem().string());
+  std::sort(names.begin(), names.end());
+  return names;
+}
 
 void expect_all_agree(const std::vector<Record> &records, const std::vector<Record> &other, double share,
                       const std::string &what) {
@@ -65,7 +72,7 @@ TEST_P(FacingNode, EveryCaseAtTypical) {
   }
 }
 
-INSTANTIATE_TEST_SUITE_P(Recipes, FacingNode, ::testing::ValuesIn(recipes),
+INSTANTIATE_TEST_SUITE_P(Recipes, FacingNode, ::testing::ValuesIn(recipes()),
                          [](const auto &info) { return info.param; });
 
 // the clock's other edge has both cases where a latch opens, and one where it only closes
@@ -122,5 +129,5 @@ TEST_P(CellSession, ConvergenceAtTheExtremes) {
   expect_all_agree(chosen, halved, 0.0025, name + " against half step and reltol");
 }
 
-INSTANTIATE_TEST_SUITE_P(Cells, CellSession, ::testing::ValuesIn(library_cells),
+INSTANTIATE_TEST_SUITE_P(Cells, CellSession, ::testing::ValuesIn(library_cells()),
                          [](const auto &info) { return info.param; });

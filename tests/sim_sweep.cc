@@ -15,8 +15,6 @@ using namespace thrycap::testing;
 
 namespace {
 
-const std::vector<std::string> library_cells = {"DFFHQNx1", "DHLx1", "DLLx1"};
-
 SweepReport committed_report(const std::string &name) {
   std::string path = sweep_report_path(name);
   return read_sweep_report(read_text(path), path);
@@ -51,7 +49,7 @@ TEST_P(SweepReportDigests, EqualTheDecksAsBuilt) {
     ADD_FAILURE() << sweep_report_path(name) << ": " << line;
 }
 
-INSTANTIATE_TEST_SUITE_P(Cells, SweepReportDigests, ::testing::ValuesIn(library_cells),
+INSTANTIATE_TEST_SUITE_P(Cells, SweepReportDigests, ::testing::ValuesIn(library_cells()),
                          [](const auto &info) { return info.param; });
 
 class SweepReportSample : public ::testing::TestWithParam<std::tuple<std::string, std::string>> {};
@@ -74,7 +72,7 @@ TEST_P(SweepReportSample, RerunAgreesWithTheReport) {
 }
 
 INSTANTIATE_TEST_SUITE_P(Cells, SweepReportSample,
-                         ::testing::Combine(::testing::ValuesIn(library_cells), ::testing::ValuesIn(sample_decks())),
+                         ::testing::Combine(::testing::ValuesIn(library_cells()), ::testing::ValuesIn(sample_decks())),
                          [](const auto &info) { return std::get<0>(info.param) + "_" + std::get<1>(info.param); });
 
 // one changed line of the recipe, the netlist or a deck template, each in a copy, and another ngspice version

@@ -14,6 +14,7 @@
 #include "bench/path_netlist.h"
 #include "bench/path_outputs.h"
 #include "liberty/reader.h"
+#include "project.h"
 #include "util.h"
 
 using namespace thrycap;
@@ -77,8 +78,15 @@ std::string without(const std::string &text, const std::string &instance) {
   return kept;
 }
 
-const std::map<std::string, std::vector<std::string>> library_pins = {
-    {"DFFHQNx1_ASAP7_75t_R", {"CLK", "D"}}, {"DHLx1_ASAP7_75t_R", {"CLK", "D"}}, {"DLLx1_ASAP7_75t_R", {"CLK", "D"}}};
+// the input pins of every library cell, as its recipe lists them
+std::map<std::string, std::vector<std::string>> library_pins() {
+  std::map<std::string, std::vector<std::string>> pins;
+  for (const auto &name : library_cells()) {
+    Recipe recipe = load_recipe(name);
+    pins[recipe.cell] = recipe.inputs;
+  }
+  return pins;
+}
 
 const std::map<std::string, std::vector<std::string>> small_pins = {{"DFFHQNx1_ASAP7_75t_R", {"CLK", "D"}},
                                                                      {"DHLx1_ASAP7_75t_R", {"CLK", "D"}}};
@@ -287,13 +295,14 @@ TEST(PathNetlist, ReadsInstancesAndOpenPins) {
 
 TEST(PathNetlist, CommittedCaseHasFourLoadsOfEveryPin) {
   PathNetlist netlist = read_path_netlist(read_text(committed_path), committed_path);
-  auto nets = timed_nets(netlist, "in", library_pins, committed_path);
-  ASSERT_EQ(nets.size(), library_pins.size());
+  auto pins = library_pins();
+  auto nets = timed_nets(netlist, "in", pins, committed_path);
+  ASSERT_EQ(nets.size(), pins.size());
   for (const auto &net : nets) {
     std::map<std::string, int> count;
     for (const auto &load : net.loads) ++count[load.second];
-    for (const auto &pin : library_pins.at(net.cell)) EXPECT_EQ(count[pin], 4) << net.cell << " " << pin;
-    EXPECT_EQ(net.loads.size(), 4 * library_pins.at(net.cell).size()) << net.cell;
+    for (const auto &pin : pins.at(net.cell)) EXPECT_EQ(count[pin], 4) << net.cell << " " << pin;
+    EXPECT_EQ(net.loads.size(), 4 * pins.at(net.cell).size()) << net.cell;
   }
 }
 
@@ -312,29 +321,14 @@ TEST(PathNetlist, GarbledOrIncompleteFails) {
 
 // library cells and their pins on the net
 
-TEST(LibraryCells, ReadsTheSignoffConfiguration) {
-  EXPECT_EQ(library_cells(read_text("signoff/thrycap.toml"), "signoff/thrycap.toml"),
-            (std::vector<std::string>{"DFFHQNx1_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"}));
-}
-
-TEST(LibraryCells, MissingOrGarbledListFails) {
-  const std::string good = "[library]\ncells = [\"DFFHQNx1_ASAP7_75t_R\", \"DHLx1_ASAP7_75t_R\"]\n";
-  EXPECT_EQ(library_cells(good, "small.toml").size(), 2u);
-  EXPECT_NE(error_of([&] { library_cells(replace(good, "[library]", "[libary]"), "small.toml"); }), "");
-  EXPECT_NE(error_of([&] { library_cells(replace(good, "cells =", "cell ="), "small.toml"); }), "");
-  EXPECT_NE(error_of([&] { library_cells(replace(good, "]\n", "\n"), "small.toml"); }), "");
-  EXPECT_NE(error_of([&] { library_cells(replace(good, "\"DHLx1_ASAP7_75t_R\"", "7"), "small.toml"); }), "");
-  EXPECT_NE(error_of([&] { library_cells(replace(good, "DHLx1", "DFFHQNx1"), "small.toml"); }), "");
-  EXPECT_NE(error_of([] { library_cells("[library]\ncells = []\n", "small.toml"); }), "");
-  EXPECT_NE(error_of([] { library_cells("", "small.toml"); }), "");
-}
-
 TEST(PathLoads, CommittedNetlistCoversTheCommittedLibrary) {
   LibertyGroup library = read_liberty("liberty/thrycap_tt_0p70v_25c.lib");
   std::map<std::string, std::vector<std::string>> pins;
-  for (const auto &cell : library_cells(read_text("signoff/thrycap.toml"), "signoff/thrycap.toml"))
+  for (const auto &name : library_cells()) {
+    std::string cell = load_recipe(name).cell;
     for (const auto &entry : pin_capacitances(library, cell)) pins[cell].push_back(entry.first);
-  ASSERT_EQ(pins, library_pins);
+  }
+  ASSERT_EQ(pins, library_pins());
   PathNetlist netlist = read_path_netlist(read_text(committed_path), committed_path);
   EXPECT_EQ(error_of([&] { timed_nets(netlist, "in", pins, "timed_path.v"); }), "");
 }
@@ -352,7 +346,7 @@ TEST(PathLoads, OneNetForEachCell) {
 
 TEST(PathLoads, MissingPinFailsNamingCellAndPin) {
   PathNetlist netlist = read_path_netlist(without(read_text(committed_path), "latch_clk"), "timed_path.v");
-  std::string message = error_of([&] { timed_nets(netlist, "in", library_pins, "timed_path.v"); });
+  std::string message = error_of([&] { timed_nets(netlist, "in", library_pins(), "timed_path.v"); });
   EXPECT_NE(message.find("DHLx1_ASAP7_75t_R pin CLK"), std::string::npos) << message;
   EXPECT_EQ(message.find("DHLx1_ASAP7_75t_R pin D"), std::string::npos) << message;
   EXPECT_EQ(message.find("DFFHQNx1"), std::string::npos) << message;
@@ -363,12 +357,12 @@ TEST(PathLoads, PinTiedOffIsNotALoad) {
   for (const char *instance : {"flop_d1", "flop_d2", "flop_d3"}) text = without(text, instance);
   PathNetlist netlist = read_path_netlist(
       replace(text, "flop_d0 (.CLK(1'b0), .D(net_dffhqnx1)", "flop_d0 (.CLK(net_dffhqnx1), .D(1'b0)"), "timed_path.v");
-  std::string message = error_of([&] { timed_nets(netlist, "in", library_pins, "timed_path.v"); });
+  std::string message = error_of([&] { timed_nets(netlist, "in", library_pins(), "timed_path.v"); });
   EXPECT_NE(message.find("DFFHQNx1_ASAP7_75t_R pin D"), std::string::npos) << message;
 }
 
 TEST(PathLoads, CellMissingFromTheNetlistFails) {
-  auto pins = library_pins;
+  auto pins = library_pins();
   pins["SDFHx1_ASAP7_75t_R"] = {"CLK", "D", "SE", "SI"};
   PathNetlist netlist = read_path_netlist(read_text(committed_path), "timed_path.v");
   std::string message = error_of([&] { timed_nets(netlist, "in", pins, "timed_path.v"); });

@@ -6,6 +6,7 @@
 
 #include "deck/walk.h"
 #include "library.h"
+#include "project.h"
 #include "session/sweep.h"
 #include "session/sweep_report.h"
 #include "test_support.h"
@@ -328,7 +329,7 @@ TEST(IdleSteps, ChosenStepOfATrialReport) {
 
 // each library cell's recipe takes the step that its committed trials chose
 TEST(IdleSteps, RecipesTakeTheCommittedChoice) {
-  for (const std::string name : {"DFFHQNx1", "DHLx1", "DLLx1"}) {
+  for (const auto &name : library_cells()) {
     std::string path = "reports/sweep/" + name + "_idle_steps.md";
     EXPECT_DOUBLE_EQ(read_recipe("cells/" + name + ".toml").idle_step_ps, chosen_idle_step_ps(read_text(path), path))
         << name;

@@ -78,18 +78,10 @@ int run_accuracy(const Kit &kit, const std::vector<std::string> &names, std::ost
   return run_accuracy(kit, records_of(names), out, err);
 }
 
-// the kit median of the cells' session records, then the held-out and budget figures of the predicted cells
-int run_accuracy(const Kit &kit, const std::vector<std::string> &names, const std::vector<std::string> &predicted,
-                 std::ostream &out, std::ostream &err) {
-  if (names.empty() && predicted.empty()) throw Error("name a cell or a predicted cell");
-  for (const auto &cell : predicted)
-    if (!names.empty() && std::find(names.begin(), names.end(), cell) == names.end())
-      throw Error("predicted cell " + cell + " is not among the cells checked");
-  if (!names.empty()) {
-    int status = run_accuracy(kit, names, out, err);
-    if (status != 0 || predicted.empty()) return status;
-  }
+namespace {
 
+// a failed training or held-out point gives no figure
+int run_heldout(const std::vector<std::string> &predicted, std::ostream &out, std::ostream &err) {
   std::vector<CellModels> models;
   size_t failed = 0;
   for (const auto &cell : predicted) {
@@ -107,6 +99,22 @@ int run_accuracy(const Kit &kit, const std::vector<std::string> &names, const st
   }
   print_heldout_figures(heldout_figures(models), out);
   return 0;
+}
+
+}  // namespace
+
+// the held-out and budget figures of the predicted cells, then the kit median of the cells' session records
+int run_accuracy(const Kit &kit, const std::vector<std::string> &names, const std::vector<std::string> &predicted,
+                 std::ostream &out, std::ostream &err) {
+  if (names.empty() && predicted.empty()) throw Error("name a cell or a predicted cell");
+  for (const auto &cell : predicted)
+    if (!names.empty() && std::find(names.begin(), names.end(), cell) == names.end())
+      throw Error("predicted cell " + cell + " is not among the cells checked");
+  if (!predicted.empty()) {
+    int status = run_heldout(predicted, out, err);
+    if (status != 0 || names.empty()) return status;
+  }
+  return run_accuracy(kit, names, out, err);
 }
 
 }  // namespace thrycap

@@ -19,8 +19,8 @@ int run_accuracy(const Kit &kit, const std::vector<std::string> &names, std::ost
 int run_accuracy(const Kit &kit, const std::map<std::string, std::vector<Record>> &records, std::ostream &out,
                  std::ostream &err);
 
-// as above when names is not empty, then heldout_worst_ratio and max_transients_per_pin from the Latin
-// hypercube training and held-out records of the predicted cells
+// heldout_worst_ratio and max_transients_per_pin from the Latin hypercube training and held-out records of
+// the predicted cells, then as above when names is not empty
 int run_accuracy(const Kit &kit, const std::vector<std::string> &names, const std::vector<std::string> &predicted,
                  std::ostream &out, std::ostream &err);
 

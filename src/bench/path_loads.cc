@@ -2,9 +2,6 @@
 
 #include <algorithm>
 #include <set>
-#include <sstream>
-
-#include <toml++/toml.hpp>
 
 #include "types.h"
 #include "util.h"
@@ -16,30 +13,6 @@ namespace {
 const std::string driver_prefix = "driver_";
 
 }  // namespace
-
-std::vector<std::string> library_cells(const std::string &text, const std::string &source) {
-  toml::table table;
-  try {
-    table = toml::parse(text, source);
-  } catch (const toml::parse_error &error) {
-    std::ostringstream message;
-    message << source << ":" << error.source().begin.line << ": " << error.description();
-    throw Error(message.str());
-  }
-
-  const toml::array *list = table["library"]["cells"].as_array();
-  if (!list) throw Error(source + ": [library] cells is missing or not a list");
-  std::vector<std::string> cells;
-  std::set<std::string> seen;
-  for (const auto &item : *list) {
-    auto cell = item.value<std::string>();
-    if (!cell || cell->empty()) throw Error(source + ": [library] cells holds an entry that is not a cell name");
-    if (!seen.insert(*cell).second) throw Error(source + ": [library] cells names " + *cell + " twice");
-    cells.push_back(*cell);
-  }
-  if (cells.empty()) throw Error(source + ": [library] cells names no cell");
-  return cells;
-}
 
 std::vector<TimedNet> timed_nets(const PathNetlist &netlist, const std::string &input,
                                  const std::map<std::string, std::vector<std::string>> &pins,

@@ -9,9 +9,6 @@
 
 namespace thrycap {
 
-// the cells of the library, as [library] cells of the signoff configuration lists them
-std::vector<std::string> library_cells(const std::string &text, const std::string &source);
-
 // a net driven from the input by its own driver and loaded by the pins of one library cell
 struct TimedNet {
   std::string net, driver, cell;

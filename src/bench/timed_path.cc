@@ -19,7 +19,6 @@ const std::string verilog_path = "tests/cases/timed_path.v";
 const std::string script_path = "tcl/timed_path.tcl";
 const std::string template_dir = "decks";
 const std::string design = "timed_path";
-const std::string config_path = "signoff/thrycap.toml";
 const std::string input_port = "in";
 const std::string data_port = "data";
 
@@ -183,8 +182,10 @@ std::vector<PathEdge> run_timed_path(const Kit &kit, const Point &corner, const 
 
   // one net for every library cell, with every input pin of it
   std::map<std::string, std::vector<std::string>> library_pins;
-  for (const auto &cell : library_cells(read_text(config_path), config_path))
+  for (const auto &name : library_cells()) {
+    std::string cell = load_recipe(name).cell;
     for (const auto &entry : pin_capacitances(library, cell)) library_pins[cell].push_back(entry.first);
+  }
   std::vector<TimedNet> nets = timed_nets(netlist, input_port, library_pins, verilog_path);
 
   // OpenSTA

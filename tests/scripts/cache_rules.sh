@@ -8,7 +8,8 @@ ngspice=$(command -v ngspice) || { echo "FAIL: ngspice is not installed"; exit 1
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 
-cp -r "$root/Makefile" "$root/CMakeLists.txt" "$root/cells" "$root/decks" "$root/src" "$root/reports" "$scratch"
+cp -r "$root/Makefile" "$root/CMakeLists.txt" "$root/cells" "$root/decks" "$root/src" "$root/reports" "$root/signoff" \
+  "$scratch"
 mkdir -p "$scratch/tests" "$scratch/build/cmake" "$scratch/bin"
 cp "$root/tests/CMakeLists.txt" "$scratch/tests"
 cp "$program" "$scratch/build/cmake/thrycap"

@@ -22,7 +22,6 @@ out="$scratch/run"
 refuses "unknown option --corners" session DHLx1 --out "$out" --corners tt_0p70v_25c
 refuses "unknown option --alone" liberty DHLx1 tt_0p70v_25c "$scratch/x.lib" --alone
 refuses "unknown option -v" accuracy DHLx1 -v
-refuses "name a cell or a predicted cell" accuracy
 refuses "predicted cell DLLx1 is not among the cells checked" accuracy DHLx1 --predicted DLLx1
 refuses "--predicted needs a value" accuracy DHLx1 --predicted
 refuses "give the run folder once with --out" session DHLx1 --corner tt_0p70v_25c
@@ -63,6 +62,16 @@ refuses "seed '1e3' is not a whole number" heldout DHLx1 --seed 1e3 --out "$out"
 refuses "give the run folder once with --out" heldout DHLx1 --seed 7031
 refuses "unknown option --cache" heldout DHLx1 --seed 7031 --out "$out" --cache "$scratch/a"
 refuses "unknown option --point" train DHLx1 lhs --seed 1 --out "$out" --point tt:0.7:25
+
+# with no cell named, accuracy takes the library's cells from signoff/thrycap.toml of the folder it runs in
+cd "$scratch"
+refuses "cannot read signoff/thrycap.toml" accuracy --predicted DFFHQNx1
+mkdir -p signoff
+printf '[library]\ncells = []\n' > signoff/thrycap.toml
+refuses "signoff/thrycap.toml: [library] cells names no cell" accuracy
+printf '[library]\ncells = ["DHLx1_ASAP7_75t_R"]\n' > signoff/thrycap.toml
+refuses "predicted cell DFFHQNx1 is not among the cells checked" accuracy --predicted DFFHQNx1
+cd - > /dev/null
 
 [ "$failures" -eq 0 ] || { echo "$failures case(s) failed"; exit 1; }
 echo "every bad command line was refused"

@@ -8,7 +8,8 @@ program=${2:?usage: history_miss.sh PROJECT_ROOT PROGRAM}
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 
-cp -r "$root/Makefile" "$root/CMakeLists.txt" "$root/cells" "$root/decks" "$root/src" "$root/reports" "$scratch"
+cp -r "$root/Makefile" "$root/CMakeLists.txt" "$root/cells" "$root/decks" "$root/src" "$root/reports" "$root/signoff" \
+  "$scratch"
 mkdir -p "$scratch/tests" "$scratch/build/cmake"
 cp "$root/tests/CMakeLists.txt" "$scratch/tests"
 (cd "$scratch" && patch -s -p1 < "$root/tests/faults/dhlx1_no_toggle_history.patch") || { echo "FAIL: the patch does not apply"; exit 1; }

@@ -6,7 +6,7 @@ scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
 failures=0
 
-cp -r "$root/Makefile" "$root/CMakeLists.txt" "$root/cells" "$root/decks" "$root/src" "$scratch"
+cp -r "$root/Makefile" "$root/CMakeLists.txt" "$root/cells" "$root/decks" "$root/src" "$root/signoff" "$scratch"
 mkdir -p "$scratch/tests" "$scratch/kit" "$scratch/build/cmake" "$scratch/reports/sweep"
 cp "$root/tests/CMakeLists.txt" "$scratch/tests"
 touch "$scratch/tests/unit_example.cc"
@@ -53,9 +53,9 @@ expect() {
   fi
 }
 
-# every cell of the Makefile and its session, with its committed sweep report
-cells=$(sed -n 's/^CELLS := //p' "$scratch/Makefile")
-[ -n "$cells" ] || { echo "FAIL: the Makefile names no CELLS"; exit 1; }
+# every library cell and its session, with its committed sweep report
+cells=$(cd "$scratch" && awk -f src/library_cells.awk signoff/thrycap.toml)
+[ -n "$cells" ] || { echo "FAIL: signoff/thrycap.toml gives make no library cell"; exit 1; }
 for cell in $cells; do echo report > "$scratch/reports/sweep/$cell.md"; done
 # the Latin hypercube training of each predicted cell, which make liberty runs for the predicted corners
 predicted=$(sed -n 's/^PREDICTED_CELLS := //p' "$scratch/Makefile")
@@ -151,6 +151,32 @@ for refused in "CORNERS=tt_0p75v_50c" "PREDICTED_CORNERS=tt_0p85v_25c"; do
     failures=$((failures + 1))
   fi
 done
+
+# a list of library cells that make cannot read stops it by the file's name before any session
+config="$scratch/signoff/thrycap.toml"
+cp "$config" "$scratch/config.toml"
+for refused in 's/^cells = .*/cells = []/' 's/^\[library\]/[libary]/' 's/_ASAP7_75t_R"\]/"]/'; do
+  sed "$refused" "$scratch/config.toml" > "$config"
+  rm -f "$scratch/sessions.log"
+  if (cd "$scratch" && make -s liberty > "$scratch/make.log" 2>&1); then
+    echo "FAIL: make liberty ended 0 on a list edited by $refused"
+    failures=$((failures + 1))
+  fi
+  if ! grep -q "could not be read from \[library\] cells of signoff/thrycap.toml" "$scratch/make.log"; then
+    echo "FAIL: make liberty on a list edited by $refused does not say so: $(cat "$scratch/make.log")"
+    failures=$((failures + 1))
+  fi
+  if [ -s "$scratch/sessions.log" ]; then
+    echo "FAIL: make liberty on a list edited by $refused started $(tr '\n' ' ' < "$scratch/sessions.log")"
+    failures=$((failures + 1))
+  fi
+done
+rm "$config"
+if (cd "$scratch" && make -s liberty > "$scratch/make.log" 2>&1) || ! grep -q "thrycap.toml" "$scratch/make.log"; then
+  echo "FAIL: make liberty without signoff/thrycap.toml did not stop naming it: $(cat "$scratch/make.log")"
+  failures=$((failures + 1))
+fi
+cp "$scratch/config.toml" "$config"
 
 # a merge killed part way leaves no library for the next run to keep
 library="$scratch/build/liberty/thrycap_tt_0p70v_25c.lib"

@@ -47,13 +47,17 @@ records() {
 }
 
 failures=0
+for side in clean patched failed; do
+  mkdir -p "$scratch/$side/signoff"
+  cp "$root/signoff/thrycap.toml" "$scratch/$side/signoff"
+done
 for side in clean patched; do
   mkdir -p "$scratch/$side/build/study/DFFHQNx1/lhs" "$scratch/$side/build/study/DFFHQNx1/heldout"
   records lhs > "$scratch/$side/build/study/DFFHQNx1/lhs/records.json"
   records heldout > "$scratch/$side/build/study/DFFHQNx1/heldout/records.json"
 done
-# the check prints the held-out figures first; the scratch folders hold no predicted corner, so it then stops
-# there with an error, after the figure that this test reads
+# the check prints the held-out figures first, which this test reads, and then stops with an error because
+# the scratch folders hold no session records of the library's cells
 (cd "$scratch/clean" && "$program" accuracy --predicted DFFHQNx1) > "$scratch/clean.out" 2>&1
 (cd "$scratch/patched" && "$scratch/build/cmake/thrycap" accuracy --predicted DFFHQNx1) > "$scratch/patched.out" 2>&1
 
