@@ -37,23 +37,37 @@ double kit_median_error_pct(const std::vector<KitComparison> &comparisons) {
   return median(errors, "kit median");
 }
 
-double error_ratio(double written_ff, double direct_ff) {
-  require_positive(written_ff, "written value");
+double error_ratio(double value_ff, double direct_ff) {
+  require_positive(value_ff, "compared value");
   require_positive(direct_ff, "direct value");
   double allowed = std::max(direct_share * direct_ff, direct_floor_ff);
-  return std::fabs(written_ff - direct_ff) / allowed;
+  return std::fabs(value_ff - direct_ff) / allowed;
 }
 
-std::vector<WrittenValue> written_values(const std::string &cell, const WrittenPin &written,
+PinCapacitance pin_from_ranges(const std::string &pin, double rise_min, double rise_max, double fall_min,
+                               double fall_max) {
+  PinCapacitance figures;
+  figures.pin = pin;
+  figures.rise_min = rise_min;
+  figures.rise_max = rise_max;
+  figures.fall_min = fall_min;
+  figures.fall_max = fall_max;
+  figures.rise = rise_max;
+  figures.fall = fall_max;
+  figures.capacitance = rise_max > fall_max ? rise_max : fall_max;
+  return figures;
+}
+
+std::vector<WrittenValue> written_values(const std::string &cell, const PinCapacitance &written,
                                          const PinCapacitance &direct) {
   return {
-      {cell, written.pin, "capacitance", written.capacitance, direct.capacitance()},
-      {cell, written.pin, "rise_capacitance", written.rise, direct.rise_max},
-      {cell, written.pin, "fall_capacitance", written.fall, direct.fall_max},
-      {cell, written.pin, "rise_capacitance_range low", written.rise_low, direct.rise_min},
-      {cell, written.pin, "rise_capacitance_range high", written.rise_high, direct.rise_max},
-      {cell, written.pin, "fall_capacitance_range low", written.fall_low, direct.fall_min},
-      {cell, written.pin, "fall_capacitance_range high", written.fall_high, direct.fall_max},
+      {cell, written.pin, "capacitance", written.capacitance, direct.capacitance},
+      {cell, written.pin, "rise_capacitance", written.rise, direct.rise},
+      {cell, written.pin, "fall_capacitance", written.fall, direct.fall},
+      {cell, written.pin, "rise_capacitance_range low", written.rise_min, direct.rise_min},
+      {cell, written.pin, "rise_capacitance_range high", written.rise_max, direct.rise_max},
+      {cell, written.pin, "fall_capacitance_range low", written.fall_min, direct.fall_min},
+      {cell, written.pin, "fall_capacitance_range high", written.fall_max, direct.fall_max},
   };
 }
 

@@ -14,13 +14,17 @@ struct Error : std::runtime_error {
 
 enum class Edge { rise, fall };
 
-// switching: the facing node moves with the pin; held: it is kept still;
-// single: no state moves the facing node on this edge, so there is one case;
-// swept: an edge of the history sweep, whose facing node is recorded and not judged
-enum class Case { switching, held, single, swept };
+enum class Case {
+  switching,  // facing node moves with the pin
+  held,       // facing node kept still
+  single,     // no state moves the facing node on this edge
+  swept,      // edge of the history sweep, facing node recorded but not judged
+};
 
-// short: events 200 ps apart, as a clocked pin sees them; settled: after an idle before the edge
-enum class State { short_spacing, settled };
+enum class State {
+  short_spacing,  // events 200 ps apart, as a clocked pin sees them
+  settled,        // after an idle before the edge
+};
 
 const char *to_string(State state);
 State state_from(const std::string &text);
@@ -29,15 +33,15 @@ const char *to_string(Case kase);
 Edge edge_from(const std::string &text);
 Case case_from(const std::string &text);
 
-// one supply, temperature and model corner; a named corner (tt_0p70v_25c) has its name, and a sampled point none
+// supply, temperature and model corner
 struct Point {
   std::string process;  // tt, ff or ss
   double vdd = 0;
   double temp = 0;
-  std::string name;
+  std::string name;  // tt_0p70v_25c, empty for a sampled point
 };
 
-// slew and delay thresholds of a Liberty header, in percent of the supply
+// header thresholds in percent of supply
 struct Thresholds {
   double slew_lower_rise = 0, slew_upper_rise = 0;
   double slew_lower_fall = 0, slew_upper_fall = 0;
@@ -47,31 +51,31 @@ struct Thresholds {
   bool operator!=(const Thresholds &other) const { return !(*this == other); }
 };
 
-// one measured capacitance of a pin, edge and case at one point
+// one measured capacitance
 struct Record {
-  std::string cell;  // brief name, e.g. DHLx1
+  std::string cell;  // short name (DHLx1)
   std::string pin;
   Edge edge = Edge::rise;
   Case kase = Case::switching;
-  std::string history;  // the events before the edge, as the recipe names them
+  std::string history;  // events before the edge
   State state = State::short_spacing;
   Point point;
   bool ok = false;
-  double value_ff = 0;     // charge over swing, in fF
-  double facing_move = 0;  // share of the supply that the facing node moved
-  int transients = 0;      // transients that fed this value, retries included
-  Thresholds thresholds;   // the slew thresholds that the charge was integrated between
-  double idle_ps = 0;      // settled: the idle after which the case had come to rest
-  std::map<std::string, double> floating;  // floating node -> volts just before the edge
-  std::string message;     // why the point failed, with ngspice's own words
+  double value_ff = 0;     // charge over swing
+  double facing_move = 0;  // facing node move, share of supply
+  int transients = 0;      // retries included
+  Thresholds thresholds;   // charge integration limits
+  double idle_ps = 0;      // idle before a settled case
+  std::map<std::string, double> floating;  // node volts just before the edge
+  std::string message;     // failure in ngspice's words
 };
 
-// the Liberty figures of one input pin, in fF
+// capacitance figures of one input pin, in fF
 struct PinCapacitance {
   std::string pin;
+  double capacitance = 0, rise = 0, fall = 0;
   double rise_min = 0, rise_max = 0;
   double fall_min = 0, fall_max = 0;
-  double capacitance() const { return rise_max > fall_max ? rise_max : fall_max; }
 };
 
 }  // namespace thrycap

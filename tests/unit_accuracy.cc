@@ -3,7 +3,6 @@
 #include <sstream>
 
 #include "bench/accuracy.h"
-#include "bench/direct.h"
 #include "kit.h"
 #include "liberty/reader.h"
 #include "project.h"
@@ -84,48 +83,6 @@ TEST(KitComparison, MissingCornerRefused) {
   auto records = flop_records();
   records.resize(8);
   EXPECT_THROW(kit_comparisons(asap7_kit(), {{"DFFHQNx1", records}}), Error);
-}
-
-namespace {
-
-const char *written_cell = R"(library (x) {
-  cell (C) {
-    pin (D) {
-      direction : input;
-      capacitance : 0.9;
-      rise_capacitance : 0.8;
-      fall_capacitance : 0.7;
-      rise_capacitance_range (0.6, 0.8);
-      fall_capacitance_range (0.5, 0.7);
-    }
-    pin (E) {
-      direction : input;
-      capacitance : 0.9;
-      rise_capacitance : 0.8;
-      fall_capacitance : 0.7;
-      rise_capacitance_range (0.6, 0.8);
-    }
-  }
-})";
-
-}  // namespace
-
-TEST(WrittenPin, EachFigureFromItsOwnAttribute) {
-  LibertyGroup library = parse_liberty(written_cell, "written");
-  WrittenPin pin = written_pin(*library.child("cell", "C"), "D", "written C");
-  EXPECT_DOUBLE_EQ(pin.capacitance, 0.9);
-  EXPECT_DOUBLE_EQ(pin.rise, 0.8);
-  EXPECT_DOUBLE_EQ(pin.fall, 0.7);
-  EXPECT_DOUBLE_EQ(pin.rise_low, 0.6);
-  EXPECT_DOUBLE_EQ(pin.rise_high, 0.8);
-  EXPECT_DOUBLE_EQ(pin.fall_low, 0.5);
-  EXPECT_DOUBLE_EQ(pin.fall_high, 0.7);
-}
-
-TEST(WrittenPin, MissingRangeOrPinRefused) {
-  LibertyGroup library = parse_liberty(written_cell, "written");
-  EXPECT_THROW(written_pin(*library.child("cell", "C"), "E", "written C"), Error);
-  EXPECT_THROW(written_pin(*library.child("cell", "C"), "nokit", "written C"), Error);
 }
 
 TEST(Check, PrintsTheMedianOfCleanRecords) {

@@ -97,8 +97,8 @@ TEST(Worst, LargerRatioInBothOrders) {
 TEST(Worst, EmptyListFails) { EXPECT_THROW(worst({}), Error); }
 
 TEST(WrittenValues, SevenFiguresOfPin) {
-  WrittenPin pin{"CLK", 0.61, 0.52, 0.61, 0.43, 0.52, 0.44, 0.61};
-  PinCapacitance direct{"CLK", 0.42, 0.53, 0.45, 0.62};
+  PinCapacitance pin{"CLK", 0.61, 0.52, 0.61, 0.43, 0.52, 0.44, 0.61};
+  PinCapacitance direct = pin_from_ranges("CLK", 0.42, 0.53, 0.45, 0.62);
   auto values = written_values("DFFHQNx1", pin, direct);
   ASSERT_EQ(values.size(), 7u);
 
@@ -123,7 +123,17 @@ TEST(WrittenValues, SevenFiguresOfPin) {
   EXPECT_DOUBLE_EQ(values[6].direct, 0.62);
 }
 
-TEST(PinCapacitance, LargerEdgeInBothOrders) {
-  EXPECT_DOUBLE_EQ((PinCapacitance{"D", 0.4, 0.55, 0.4, 0.5}).capacitance(), 0.55);
-  EXPECT_DOUBLE_EQ((PinCapacitance{"D", 0.4, 0.5, 0.4, 0.55}).capacitance(), 0.55);
+TEST(PinFromRanges, LargerEdgeInBothOrders) {
+  PinCapacitance rise = pin_from_ranges("D", 0.4, 0.55, 0.41, 0.5);
+  EXPECT_EQ(rise.pin, "D");
+  EXPECT_DOUBLE_EQ(rise.capacitance, 0.55);
+  EXPECT_DOUBLE_EQ(rise.rise, 0.55);
+  EXPECT_DOUBLE_EQ(rise.fall, 0.5);
+  EXPECT_DOUBLE_EQ(rise.rise_min, 0.4);
+  EXPECT_DOUBLE_EQ(rise.fall_min, 0.41);
+
+  PinCapacitance fall = pin_from_ranges("D", 0.4, 0.5, 0.41, 0.55);
+  EXPECT_DOUBLE_EQ(fall.capacitance, 0.55);
+  EXPECT_DOUBLE_EQ(fall.rise, 0.5);
+  EXPECT_DOUBLE_EQ(fall.fall, 0.55);
 }

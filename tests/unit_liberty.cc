@@ -8,6 +8,7 @@
 #include <limits>
 #include <sstream>
 
+#include "figures.h"
 #include "lef.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
@@ -57,8 +58,11 @@ const char *cell_text = R"(library (small) {
     }
     pin (D) {
       direction : input;
+      capacitance : 0.557;
       rise_capacitance : 0.557;
+      rise_capacitance_range ("0.5, 0.557");
       fall_capacitance : 0.551006;
+      fall_capacitance_range ("0.49, 0.551006");
     }
   }
 }
@@ -108,13 +112,7 @@ Thresholds kit_thresholds() {
 
 PinCapacitance figures(const std::string &pin, double rise_min, double rise_max, double fall_min,
                        double fall_max) {
-  PinCapacitance result;
-  result.pin = pin;
-  result.rise_min = rise_min;
-  result.rise_max = rise_max;
-  result.fall_min = fall_min;
-  result.fall_max = fall_max;
-  return result;
+  return pin_from_ranges(pin, rise_min, rise_max, fall_min, fall_max);
 }
 
 double number_of(const LibertyGroup &group, const std::string &name) {
@@ -267,22 +265,25 @@ TEST(LibertyThresholds, GarbledThrows) {
 
 // pin capacitance
 
-TEST(LibertyPins, RangesAndSingleFigures) {
+TEST(LibertyPins, RangesAsFiguresOrAsOneString) {
   auto pins = pin_capacitances(parse_liberty(cell_text, "cell.lib"), "DHLx1_ASAP7_75t_R");
   ASSERT_EQ(pins.size(), 2u);
   EXPECT_EQ(pins.count("Q"), 0u);
 
   const PinCapacitance &clock = pins.at("CLK");
   EXPECT_EQ(clock.pin, "CLK");
+  EXPECT_DOUBLE_EQ(clock.capacitance, 0.474632);
+  EXPECT_DOUBLE_EQ(clock.rise, 0.474168);
+  EXPECT_DOUBLE_EQ(clock.fall, 0.474632);
   EXPECT_DOUBLE_EQ(clock.rise_min, 0.35);
   EXPECT_DOUBLE_EQ(clock.rise_max, 0.474168);
   EXPECT_DOUBLE_EQ(clock.fall_min, 0.36);
   EXPECT_DOUBLE_EQ(clock.fall_max, 0.474632);
 
   const PinCapacitance &data = pins.at("D");
-  EXPECT_DOUBLE_EQ(data.rise_min, 0.557);
+  EXPECT_DOUBLE_EQ(data.rise_min, 0.5);
   EXPECT_DOUBLE_EQ(data.rise_max, 0.557);
-  EXPECT_DOUBLE_EQ(data.fall_min, 0.551006);
+  EXPECT_DOUBLE_EQ(data.fall_min, 0.49);
   EXPECT_DOUBLE_EQ(data.fall_max, 0.551006);
 }
 
@@ -290,7 +291,7 @@ TEST(LibertyPins, MissingFigureThrows) {
   std::string text = replace(cell_text, "      fall_capacitance : 0.551006;\n", "");
   LibertyGroup library = parse_liberty(text, "cell.lib");
   std::string message = error_of([&] { pin_capacitances(library, "DHLx1_ASAP7_75t_R"); });
-  EXPECT_NE(message.find("pin (D)"), std::string::npos) << message;
+  EXPECT_NE(message.find("pin D of cell DHLx1_ASAP7_75t_R"), std::string::npos) << message;
   EXPECT_NE(message.find("fall_capacitance"), std::string::npos) << message;
 }
 
@@ -319,6 +320,9 @@ TEST(LibertyKit, SeqLibraryDffD) {
   auto pins = pin_capacitances(library, "DFFHQNx1_ASAP7_75t_R");
   ASSERT_EQ(pins.size(), 2u);
   const PinCapacitance &data = pins.at("D");
+  EXPECT_DOUBLE_EQ(data.capacitance, 0.558822);
+  EXPECT_DOUBLE_EQ(data.rise, 0.558822);
+  EXPECT_DOUBLE_EQ(data.fall, 0.555706);
   EXPECT_DOUBLE_EQ(data.rise_min, 0.498638);
   EXPECT_DOUBLE_EQ(data.rise_max, 0.558822);
   EXPECT_DOUBLE_EQ(data.fall_min, 0.485077);
@@ -380,8 +384,17 @@ TEST(LibertyWriter, CapacitanceIsTheLargerEdge) {
   EXPECT_EQ(*data->complex_attribute("fall_capacitance_range"),
             (std::vector<std::string>{"0.48", "0.61"}));
 
+  // read back as written
   auto pins = pin_capacitances(library, "DHLx1_ASAP7_75t_R");
-  EXPECT_DOUBLE_EQ(pins.at("D").fall_min, 0.48);
+  const PinCapacitance &read = pins.at("D");
+  PinCapacitance given = figures("D", 0.45, 0.50, 0.48, 0.61);
+  EXPECT_DOUBLE_EQ(read.capacitance, given.capacitance);
+  EXPECT_DOUBLE_EQ(read.rise, given.rise);
+  EXPECT_DOUBLE_EQ(read.fall, given.fall);
+  EXPECT_DOUBLE_EQ(read.rise_min, given.rise_min);
+  EXPECT_DOUBLE_EQ(read.rise_max, given.rise_max);
+  EXPECT_DOUBLE_EQ(read.fall_min, given.fall_min);
+  EXPECT_DOUBLE_EQ(read.fall_max, given.fall_max);
 }
 
 TEST(LibertyWriter, LayoutForMerging) {
@@ -468,6 +481,24 @@ TEST(LibertyWriter, ZeroAndMissingFunctionThrow) {
   std::string message =
       error_of([&] { write_library("thrycap_tt", tt_corner(), kit_thresholds(), {bare}); });
   EXPECT_NE(message.find("pin Q"), std::string::npos) << message;
+}
+
+TEST(LibertyWriter, WrittenFigureAtZeroThrows) {
+  Recipe recipe = latch_recipe();
+  for (auto [name, field] : {std::make_pair("capacitance", &PinCapacitance::capacitance),
+                             std::make_pair("rise_capacitance", &PinCapacitance::rise),
+                             std::make_pair("fall_capacitance", &PinCapacitance::fall)}) {
+    SCOPED_TRACE(name);
+    PinCapacitance data = figures("D", 0.5, 0.6, 0.5, 0.6);
+    data.*field = 0.000001;
+    LibraryCell small{&recipe, 0.2187, {figures("CLK", 0.4, 0.5, 0.4, 0.5), data}};
+    EXPECT_EQ(error_of([&] { write_library("thrycap_tt", tt_corner(), kit_thresholds(), {small}); }), "");
+
+    data.*field = 0;
+    LibraryCell zero{&recipe, 0.2187, {figures("CLK", 0.4, 0.5, 0.4, 0.5), data}};
+    EXPECT_EQ(error_of([&] { write_library("thrycap_tt", tt_corner(), kit_thresholds(), {zero}); }),
+              std::string("cell DHLx1_ASAP7_75t_R pin D: ") + name + " is 0, not a positive capacitance");
+  }
 }
 
 // the clock gate: a statetable, an internal state pin, a state_function output and the clock-gating attributes

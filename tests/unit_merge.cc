@@ -3,6 +3,7 @@
 #include <cstdlib>
 #include <filesystem>
 
+#include "figures.h"
 #include "kit.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
@@ -25,7 +26,7 @@ std::string cell_library(const std::string &name, double value) {
   static Recipe recipe;
   recipe = load_recipe(name);
   std::vector<PinCapacitance> pins;
-  for (const auto &pin : recipe.inputs) pins.push_back({pin, value, value + 0.1, value, value + 0.05});
+  for (const auto &pin : recipe.inputs) pins.push_back(pin_from_ranges(pin, value, value + 0.1, value, value + 0.05));
   Thresholds thresholds{10, 90, 10, 90, 50, 50, 50, 50};
   return write_library("thrycap_tt_0p70v_25c", corner_from_name("tt_0p70v_25c"), thresholds,
                        {{&recipe, 0.25, pins}});

@@ -339,6 +339,25 @@ TEST(PathLoads, CommittedNetlistCoversTheCommittedLibrary) {
   EXPECT_EQ(error_of([&] { timed_nets(netlist, "in", pins, "timed_path.v"); }), "");
 }
 
+TEST(PathLoads, WrittenLoadAboveZero) {
+  const std::string path = "tests/cases/unit/reader.lib";
+  const std::string cell = "DHLx1_ASAP7_75t_R";
+  std::string text = read_text(path);
+  auto load = pin_load(parse_liberty(text, path), cell, "CLK");
+  EXPECT_DOUBLE_EQ(load.first, 0.52);
+  EXPECT_DOUBLE_EQ(load.second, 0.47);
+
+  auto with = [&](const std::string &from, const std::string &to) { return parse_liberty(replace(text, from, to), path); };
+  EXPECT_DOUBLE_EQ(pin_load(with("rise_capacitance : 0.52;", "rise_capacitance : 0.000001;"), cell, "CLK").first,
+                   0.000001);
+  EXPECT_EQ(error_of([&] { pin_load(with("rise_capacitance : 0.52;", "rise_capacitance : 0;"), cell, "CLK"); }),
+            path + ": rise_capacitance of pin CLK of cell " + cell + " is 0, not above zero");
+  EXPECT_EQ(error_of([&] { pin_load(with("fall_capacitance : 0.47;", "fall_capacitance : 0;"), cell, "CLK"); }),
+            path + ": fall_capacitance of pin CLK of cell " + cell + " is 0, not above zero");
+  EXPECT_NE(error_of([&] { pin_load(parse_liberty(text, path), cell, "nokit"); }).find("has no pin nokit"),
+            std::string::npos);
+}
+
 TEST(PathLoads, OneNetForEachCell) {
   PathNetlist netlist = read_path_netlist(verilog_text, "small.v");
   auto nets = timed_nets(netlist, "in", small_pins, "small.v");

@@ -133,7 +133,9 @@ TEST(PinFigures, LeastAndGreatestInBothOrders) {
     EXPECT_DOUBLE_EQ(pins[0].rise_max, 0.61);
     EXPECT_DOUBLE_EQ(pins[0].fall_min, 0.47);
     EXPECT_DOUBLE_EQ(pins[0].fall_max, 0.58);
-    EXPECT_DOUBLE_EQ(pins[0].capacitance(), 0.61);
+    EXPECT_DOUBLE_EQ(pins[0].capacitance, 0.61);
+    EXPECT_DOUBLE_EQ(pins[0].rise, 0.61);
+    EXPECT_DOUBLE_EQ(pins[0].fall, 0.58);
     std::reverse(records.begin(), records.end());
   }
 }

@@ -5,6 +5,7 @@
 #include <cmath>
 
 #include "sampling/sampling.h"
+#include "surrogate/study.h"
 #include "surrogate/surrogate.h"
 
 using namespace thrycap;
@@ -105,6 +106,17 @@ TEST(Fit, TooFewOrMismatchedOrBadValuesFail) {
   EXPECT_NE(error_of([&] { fit_model(Model::linear, x, values); }), "");
 }
 
+namespace {
+
+double heldout_ratio(double predicted_ff, double direct_ff) {
+  HeldoutError error;
+  error.predicted_ff = predicted_ff;
+  error.direct_ff = direct_ff;
+  return error.ratio();
+}
+
+}  // namespace
+
 TEST(HeldoutRatio, JustPastTheLimitInBothRegimes) {
   // 5 % of 1 fF is 0.05 fF, above the 0.02 fF floor
   EXPECT_LT(heldout_ratio(1.0499, 1.0), 1);
@@ -121,6 +133,7 @@ TEST(HeldoutRatio, BadFiguresFail) {
   EXPECT_NE(error_of([] { heldout_ratio(0.5, 0); }), "");
   EXPECT_NE(error_of([] { heldout_ratio(std::nan(""), 0.5); }), "");
   EXPECT_NE(error_of([] { heldout_ratio(0.5, -0.5); }), "");
+  EXPECT_NE(error_of([] { heldout_ratio(-0.5, 0.5); }), "");
 }
 
 namespace {

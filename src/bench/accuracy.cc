@@ -25,13 +25,10 @@ std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::map<std::s
     for (const auto &[name, all] : records) {
       Recipe recipe = load_recipe(name);
       auto at = cell_records(recipe, all, corner.name, thresholds, records_path(name));
-      auto ours = pin_figures(at, recipe.inputs);
-      auto shipped = pin_capacitances(library, recipe.cell);
-      for (const auto &figure : ours) {
-        auto found = shipped.find(figure.pin);
-        if (found == shipped.end()) throw Error("the kit's " + recipe.cell + " has no pin " + figure.pin);
-        comparisons.push_back({name, figure.pin, corner.name, Edge::rise, figure.rise_max, found->second.rise_max});
-        comparisons.push_back({name, figure.pin, corner.name, Edge::fall, figure.fall_max, found->second.fall_max});
+      for (const auto &figure : pin_figures(at, recipe.inputs)) {
+        PinCapacitance kit_pin = pin_capacitance(library, recipe.cell, figure.pin);
+        comparisons.push_back({name, figure.pin, corner.name, Edge::rise, figure.rise_max, kit_pin.rise_max});
+        comparisons.push_back({name, figure.pin, corner.name, Edge::fall, figure.fall_max, kit_pin.fall_max});
       }
     }
   }
@@ -78,7 +75,7 @@ int run_accuracy(const Kit &kit, const std::vector<std::string> &names, std::ost
   return run_accuracy(kit, records_of(names), out, err);
 }
 
-// the kit median of the cells' session records, then the held-out and budget figures of the predicted cells
+// kit median, then the held-out and budget figures
 int run_accuracy(const Kit &kit, const std::vector<std::string> &names, const std::vector<std::string> &predicted,
                  std::ostream &out, std::ostream &err) {
   if (names.empty() && predicted.empty()) throw Error("name a cell or a predicted cell");

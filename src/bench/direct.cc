@@ -1,10 +1,7 @@
 #include "bench/direct.h"
 
-#include <algorithm>
-
 #include "figures.h"
 #include "liberty/reader.h"
-#include "netlist/prepare.h"
 #include "project.h"
 #include "session/records.h"
 #include "session/session.h"
@@ -21,33 +18,7 @@ std::string required(const std::string &name) {
   return value;
 }
 
-double attribute_number(const LibertyGroup &pin, const std::string &name, const std::string &where) {
-  const std::string *text = pin.attribute(name);
-  if (!text) throw Error(where + " has no " + name);
-  return parse_number(*text, where + " " + name);
-}
-
-std::pair<double, double> range_of(const LibertyGroup &pin, const std::string &name, const std::string &where) {
-  const auto *values = pin.complex_attribute(name);
-  if (!values || values->size() != 2) throw Error(where + " has no two-value " + name);
-  return {parse_number((*values)[0], where + " " + name), parse_number((*values)[1], where + " " + name)};
-}
-
 }  // namespace
-
-WrittenPin written_pin(const LibertyGroup &cell, const std::string &pin, const std::string &where) {
-  const LibertyGroup *group = cell.child("pin", pin);
-  if (!group) throw Error(where + " has no pin " + pin);
-  std::string at = where + " pin " + pin;
-  WrittenPin written;
-  written.pin = pin;
-  written.capacitance = attribute_number(*group, "capacitance", at);
-  written.rise = attribute_number(*group, "rise_capacitance", at);
-  written.fall = attribute_number(*group, "fall_capacitance", at);
-  std::tie(written.rise_low, written.rise_high) = range_of(*group, "rise_capacitance_range", at);
-  std::tie(written.fall_low, written.fall_high) = range_of(*group, "fall_capacitance_range", at);
-  return written;
-}
 
 int run_direct(const Kit &kit, const std::string &name, std::ostream &out, std::ostream &err) {
   Point point;
@@ -58,12 +29,12 @@ int run_direct(const Kit &kit, const std::string &name, std::ostream &out, std::
   std::string header = required("SIGNOFF_HEADER");
   std::string netlist = required("SIGNOFF_NETLIST");
 
-  // signoff's header brings model, temperature and vdd in place of the kit's model file
+  // signoff header in place of the kit model file
   SessionPlan plan = cell_plan(kit, name, netlist, {point}, required("SIGNOFF_DIR") + "/thrycap");
   plan.header = header;
   plan.alone = true;
 
-  // the cases of the recipe and every window of the history sweep, each in a run folder of its own
+  // recipe cases, then the history sweep
   auto records = run_session(plan);
   SessionPlan sweep = sweep_plan(plan);
   sweep.run_dir = plan.run_dir + "/sweep";
@@ -76,14 +47,10 @@ int run_direct(const Kit &kit, const std::string &name, std::ostream &out, std::
   }
   auto direct = pin_figures(records, plan.recipe.inputs);
 
-  std::string library = corner_library_path(point.name);
-  LibertyGroup written = read_liberty(library);
-  const LibertyGroup *cell = written.child("cell", plan.recipe.cell);
-  if (!cell) throw Error(library + " lacks " + plan.recipe.cell);
-
+  LibertyGroup written = read_liberty(corner_library_path(point.name));
   std::vector<WrittenValue> values;
   for (const auto &figure : direct) {
-    auto pin_values = written_values(name, written_pin(*cell, figure.pin, library + " " + plan.recipe.cell), figure);
+    auto pin_values = written_values(name, pin_capacitance(written, plan.recipe.cell, figure.pin), figure);
     values.insert(values.end(), pin_values.begin(), pin_values.end());
   }
 

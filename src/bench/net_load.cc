@@ -73,29 +73,23 @@ NetLoadResult compare_net_load(const ReportedNet &reported, const std::string &l
   NetLoadResult result;
   result.reported = reported;
 
-  // each load as the library writes it; the net's figures are the sums of one edge, the lower the least of the
-  // two edges' sums of range minima and the upper the greater of their sums of maxima, as OpenSTA adds them
+  // OpenSTA sums each edge apart, then takes the least sum of range minima and the greatest sum of maxima
   double rise_low = 0, fall_low = 0, rise_high = 0, fall_high = 0;
   for (const auto &load : reported.loads) {
-    std::string pin = load.pin.substr(load.pin.find('/') + 1);
-    auto pins = pin_capacitances(library, load.cell);
-    const LibertyGroup *group = library.child("cell", load.cell)->child("pin", pin);
-    if (!group || !pins.count(pin)) throw Error(library_path + ": " + load.cell + " has no input " + pin);
-    const std::string *capacitance = group->attribute("capacitance");
-    if (!capacitance) throw Error(library_path + ": " + load.cell + " pin " + pin + " has no capacitance");
+    PinCapacitance pin = pin_capacitance(library, load.cell, load.pin.substr(load.pin.find('/') + 1));
     LoadFigure figure = load;
-    figure.upper = parse_number(*capacitance, load.cell + " " + pin + " capacitance");
-    figure.lower = std::min(pins.at(pin).rise_min, pins.at(pin).fall_min);
+    figure.upper = pin.capacitance;
+    figure.lower = std::min(pin.rise_min, pin.fall_min);
     result.expected.loads.push_back(figure);
-    rise_low += pins.at(pin).rise_min;
-    fall_low += pins.at(pin).fall_min;
-    rise_high += pins.at(pin).rise_max;
-    fall_high += pins.at(pin).fall_max;
+    rise_low += pin.rise_min;
+    fall_low += pin.fall_min;
+    rise_high += pin.rise_max;
+    fall_high += pin.fall_max;
   }
   result.expected.lower = std::min(rise_low, fall_low);
   result.expected.upper = std::max(rise_high, fall_high);
 
-  // every figure of every load and the totals, the worst as the result
+  // worst of every load and total
   auto consider = [&](double got, double want, const std::string &what) {
     double pct = share_pct(got, want);
     if (result.worst.empty() || pct > result.worst_pct) {

@@ -101,4 +101,14 @@ std::vector<TimedNet> timed_nets(const PathNetlist &netlist, const std::string &
   return nets;
 }
 
+std::pair<double, double> pin_load(const LibertyGroup &library, const std::string &cell, const std::string &pin) {
+  PinCapacitance figures = pin_capacitance(library, cell, pin);
+  for (auto [name, value] : {std::make_pair("rise_capacitance", figures.rise),
+                             std::make_pair("fall_capacitance", figures.fall)})
+    if (!(value > 0))
+      throw Error(library.source + ": " + name + " of pin " + pin + " of cell " + cell + " is " + format_number(value) +
+                  ", not above zero");
+  return {figures.rise, figures.fall};
+}
+
 }  // namespace thrycap

@@ -6,22 +6,26 @@
 #include <vector>
 
 #include "bench/path_netlist.h"
+#include "liberty/reader.h"
 
 namespace thrycap {
 
-// the cells of the library, as [library] cells of the signoff configuration lists them
+// [library] cells of the signoff configuration
 std::vector<std::string> library_cells(const std::string &text, const std::string &source);
 
-// a net driven from the input by its own driver and loaded by the pins of one library cell
+// net of one driver, loaded by the pins of one library cell
 struct TimedNet {
   std::string net, driver, cell;
   std::vector<std::pair<const PathInstance *, std::string>> loads;  // instance, pin
 };
 
-// every instance named driver_* takes A from the input and drives Y onto a timed net; every input
-// pin of every library cell (cell to pins) must be a load on that cell's one net, which holds no other cell
+// every driver_* instance takes A from the input and drives a timed net from Y, and every input pin of a
+// library cell (cell to pins) must load that cell's one net, which holds no other cell
 std::vector<TimedNet> timed_nets(const PathNetlist &netlist, const std::string &input,
                                  const std::map<std::string, std::vector<std::string>> &pins,
                                  const std::string &source);
+
+// written rise and fall capacitance of one load pin, each above zero
+std::pair<double, double> pin_load(const LibertyGroup &library, const std::string &cell, const std::string &pin);
 
 }  // namespace thrycap

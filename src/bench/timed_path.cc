@@ -57,20 +57,6 @@ LibertyGroup corner_library(const Point &corner, const std::string &path) {
   return library;
 }
 
-double written_capacitance(const LibertyGroup &library, const std::string &cell, const std::string &pin,
-                           Edge edge) {
-  const LibertyGroup *cell_group = library.child("cell", cell);
-  if (!cell_group) throw Error(library.where() + ": no cell " + cell);
-  const LibertyGroup *pin_group = cell_group->child("pin", pin);
-  if (!pin_group) throw Error(cell_group->where() + ": " + cell + " has no pin " + pin);
-  std::string name = std::string(to_string(edge)) + "_capacitance";
-  const std::string *text = pin_group->attribute(name);
-  if (!text) throw Error(pin_group->where() + ": " + cell + " pin " + pin + " has no " + name);
-  double value = parse_number(*text, pin_group->where(name) + ": " + name);
-  if (!(value > 0)) throw Error(pin_group->where(name) + ": " + name + " is not positive");
-  return value;
-}
-
 std::string spice_net(const PathInstance &instance, const std::string &pin, const std::string &net) {
   if (net == "1'b0") return "vss";
   if (net == "1'b1") return "vdd";
@@ -138,7 +124,7 @@ std::string sources(const PathNetlist &netlist, const Thresholds &thresholds, do
   return trim(lines);
 }
 
-// the drivers are buffers, so each net takes the input's edge; with an inverter no crossing fits and the run fails
+// the drivers must be buffers, because with an inverter no crossing fits and the run fails
 std::string measure(const std::string &label, const std::string &timed_net, Edge edge,
                     const Thresholds &thresholds, double vdd) {
   std::string net = lower(timed_net);
@@ -181,7 +167,7 @@ std::vector<PathEdge> run_timed_path(const Kit &kit, const Point &corner, const 
       std::filesystem::absolute(library_file.empty() ? corner_library_path(corner.name) : library_file).string();
   LibertyGroup library = corner_library(corner, library_path);
 
-  // one net for every library cell, with every input pin of it
+  // one net per library cell
   std::map<std::string, std::vector<std::string>> library_pins;
   for (const auto &cell : library_cells(read_text(config_path), config_path))
     for (const auto &entry : pin_capacitances(library, cell)) library_pins[cell].push_back(entry.first);
@@ -215,8 +201,9 @@ std::vector<PathEdge> run_timed_path(const Kit &kit, const Point &corner, const 
   std::map<std::string, std::pair<double, double>> written;
   for (const auto &net : nets)
     for (const auto &[instance, pin] : net.loads) {
-      written[net.net].first += written_capacitance(library, instance->cell, pin, Edge::rise);
-      written[net.net].second += written_capacitance(library, instance->cell, pin, Edge::fall);
+      auto [rise, fall] = pin_load(library, instance->cell, pin);
+      written[net.net].first += rise;
+      written[net.net].second += fall;
     }
 
   // transistor netlist of every cell on the path
@@ -232,7 +219,7 @@ std::vector<PathEdge> run_timed_path(const Kit &kit, const Point &corner, const 
   std::string cells_path = std::filesystem::absolute(run_dir + "/timed_path_netlist.sp").string();
   write_text(cells_path, cells_text);
 
-  // ngspice: every net into its cells, then each driver alone into capacitors of its written rise and fall loads
+  // ngspice instances
   Thresholds thresholds = kit_thresholds(kit);
   std::string driver_lines, load_lines;
   std::map<std::string, std::string> driver_of;
@@ -249,8 +236,7 @@ std::vector<PathEdge> run_timed_path(const Kit &kit, const Point &corner, const 
   std::string setup = header.empty() ? ".param vdd=" + format_number(corner.vdd, 10) + "\n.include " +
                                            kit.model(corner.process) + "\n.temp " + format_number(corner.temp, 10)
                                      : ".include " + std::filesystem::absolute(header).string();
-  // one ngspice run for each transient: every net into its cells, then each driver alone into a capacitor of
-  // its written load; a transient that stops is run again with the retry set, as a point of a session is
+  // every net into its cells, then each driver alone into its written load
   struct Transient {
     std::string file, label, instances, measures;
   };
@@ -326,7 +312,7 @@ int run_paths(const Kit &kit, const std::string &corner_name, std::ostream &out,
     throw Error("corner " + name + " is not SIGNOFF_CORNER " + signoff_corner);
   Point corner = corner_from_name(name);
 
-  // signoff's own figures for the corner must be the ones its name gives
+  // signoff corner must match its name
   std::string process = environment("SIGNOFF_PROCESS");
   std::string vdd = environment("SIGNOFF_VDD");
   std::string temp = environment("SIGNOFF_TEMP");
@@ -349,7 +335,7 @@ int run_paths(const Kit &kit, const std::string &corner_name, std::ostream &out,
   out << "table_worst_ratio = " << format_number(worst_edge(edges, &PathEdge::table_ratio).table_ratio(), 6) << "\n";
   out << "worst_ratio = " << format_number(worst_edge(edges).ratio(), 6) << "\n";
 
-  // the gate and the project's own goal
+  // gate and goal
   double worst_pct = worst_edge(edges, &PathEdge::error_pct).error_pct();
   out << "worst_error_pct = " << format_number(worst_pct, 6) << "\n";
   out << "gate of " << format_number(timed_path_limit_pct) << " % on the worst error: "

@@ -2,6 +2,7 @@
 
 #include <cstring>
 #include <sstream>
+#include <tuple>
 
 #include "util.h"
 
@@ -338,35 +339,48 @@ void check_slew_pair(const LibertyGroup &library, const std::string &lower_name,
                 ") is not below " + upper_name + " (" + format_number(upper) + ")");
 }
 
-// the two ends of a *_capacitance_range, or both ends from the single figure
-bool capacitance_range(const LibertyGroup &pin, const std::string &edge, double &low,
-                       double &high) {
-  std::string range_name = edge + "_capacitance_range";
-  std::string single_name = edge + "_capacitance";
+double pin_figure(const LibertyGroup &pin, const std::string &name, const std::string &what) {
+  const std::string *text = pin.attribute(name);
+  if (!text) throw Error(pin.where() + ": " + what + " has no " + name);
+  double value = parse_number(*text, pin.where(name) + ": " + name + " of " + what);
+  if (value < 0)
+    throw Error(pin.where(name) + ": " + name + " of " + what + " is negative (" + format_number(value) + ")");
+  return value;
+}
 
-  if (const auto *range = pin.complex_attribute(range_name)) {
-    std::vector<std::string> ends = *range;
-    if (ends.size() == 1) {
-      std::string flat = ends.front();
-      for (char &c : flat)
-        if (c == ',') c = ' ';
-      ends = split(flat);
-    }
-    std::string what = pin.where(range_name) + ": " + range_name;
-    if (ends.size() != 2) throw Error(what + " needs two values");
-    low = parse_number(ends[0], what);
-    high = parse_number(ends[1], what);
-    if (low > high)
-      throw Error(what + ": lower end " + format_number(low) + " is above upper end " +
-                  format_number(high));
-    return true;
+// two figures, or one string "low, high"
+std::pair<double, double> pin_range(const LibertyGroup &pin, const std::string &name, const std::string &what) {
+  const auto *range = pin.complex_attribute(name);
+  if (!range) throw Error(pin.where() + ": " + what + " has no " + name);
+  std::vector<std::string> ends = *range;
+  if (ends.size() == 1) {
+    std::string flat = ends.front();
+    for (char &c : flat)
+      if (c == ',') c = ' ';
+    ends = split(flat);
   }
 
-  if (const auto *single = pin.attribute(single_name)) {
-    low = high = parse_number(*single, pin.where(single_name) + ": " + single_name);
-    return true;
-  }
-  return false;
+  std::string at = pin.where(name) + ": " + name + " of " + what;
+  if (ends.size() != 2) throw Error(at + " needs two values");
+  double low = parse_number(ends[0], at);
+  double high = parse_number(ends[1], at);
+  if (low < 0 || high < 0)
+    throw Error(at + " is negative (" + format_number(low) + ", " + format_number(high) + ")");
+  if (low > high)
+    throw Error(at + ": low end " + format_number(low) + " is above high end " + format_number(high));
+  return {low, high};
+}
+
+PinCapacitance input_pin(const LibertyGroup &pin, const std::string &name, const std::string &cell) {
+  std::string what = "pin " + name + " of cell " + cell;
+  PinCapacitance figures;
+  figures.pin = name;
+  figures.capacitance = pin_figure(pin, "capacitance", what);
+  figures.rise = pin_figure(pin, "rise_capacitance", what);
+  figures.fall = pin_figure(pin, "fall_capacitance", what);
+  std::tie(figures.rise_min, figures.rise_max) = pin_range(pin, "rise_capacitance_range", what);
+  std::tie(figures.fall_min, figures.fall_max) = pin_range(pin, "fall_capacitance_range", what);
+  return figures;
 }
 
 }  // namespace
@@ -414,20 +428,23 @@ std::map<std::string, PinCapacitance> pin_capacitances(const LibertyGroup &libra
                   " has no direction");
     if (*direction != "input") continue;
 
-    PinCapacitance figures;
-    bool rise = capacitance_range(*pin, "rise", figures.rise_min, figures.rise_max);
-    bool fall = capacitance_range(*pin, "fall", figures.fall_min, figures.fall_max);
-    if (!rise || !fall)
-      throw Error(pin->where() + ": " + group_name(*pin) + " of cell " + cell + " has no " +
-                  (rise ? "fall" : "rise") + "_capacitance or range");
-
-    for (const std::string &name : pin->args) {
-      figures.pin = name;
-      if (!pins.emplace(name, figures).second)
+    for (const std::string &name : pin->args)
+      if (!pins.emplace(name, input_pin(*pin, name, cell)).second)
         throw Error(pin->where() + ": pin " + name + " of cell " + cell + " is given twice");
-    }
   }
   return pins;
+}
+
+PinCapacitance pin_capacitance(const LibertyGroup &library, const std::string &cell,
+                               const std::string &pin) {
+  auto pins = pin_capacitances(library, cell);
+  auto found = pins.find(pin);
+  if (found != pins.end()) return found->second;
+
+  const LibertyGroup *group = library.child("cell", cell);
+  if (const LibertyGroup *other = group->child("pin", pin))
+    throw Error(other->where() + ": pin " + pin + " of cell " + cell + " is not an input");
+  throw Error(group->where() + ": cell " + cell + " has no pin " + pin);
 }
 
 }  // namespace thrycap

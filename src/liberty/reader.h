@@ -9,7 +9,7 @@
 
 namespace thrycap {
 
-// one Liberty group, with quoted values stored without their quotes
+// quoted values are stored without their quotes
 struct LibertyGroup {
   std::string type;
   std::vector<std::string> args;
@@ -18,7 +18,7 @@ struct LibertyGroup {
   std::vector<LibertyGroup> groups;
   int line = 0;
 
-  // where the group and each attribute were read, for messages
+  // source lines for messages
   std::string source;
   std::vector<int> simple_lines;
   std::vector<int> complex_lines;
@@ -28,7 +28,7 @@ struct LibertyGroup {
   std::vector<const LibertyGroup *> children(const std::string &type) const;
   const LibertyGroup *child(const std::string &type, const std::string &arg) const;
 
-  // "file:line" of an attribute, or of the group when the attribute is absent
+  // file:line of an attribute, or of the group if it is absent
   std::string where(const std::string &name = "") const;
 };
 
@@ -37,8 +37,11 @@ LibertyGroup read_liberty(const std::string &path);
 
 Thresholds read_thresholds(const LibertyGroup &library);
 
-// input pins of one cell, keyed by pin name
+// an input pin must give capacitance, rise_capacitance, fall_capacitance and both ranges, as this tool and
+// the kit write them, none negative and each range as two figures or one string "low, high" with low <= high
 std::map<std::string, PinCapacitance> pin_capacitances(const LibertyGroup &library,
                                                        const std::string &cell);
+PinCapacitance pin_capacitance(const LibertyGroup &library, const std::string &cell,
+                               const std::string &pin);
 
 }  // namespace thrycap

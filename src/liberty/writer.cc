@@ -55,6 +55,9 @@ const PinCapacitance &pin_figures(const LibraryCell &cell, const std::string &pi
   check_figure(found->rise_max, where, "rise_max");
   check_figure(found->fall_min, where, "fall_min");
   check_figure(found->fall_max, where, "fall_max");
+  check_figure(found->capacitance, where, "capacitance");
+  check_figure(found->rise, where, "rise_capacitance");
+  check_figure(found->fall, where, "fall_capacitance");
   if (found->rise_min > found->rise_max)
     throw Error(where + ": rise_min " + number(found->rise_min) + " is above rise_max " +
                 number(found->rise_max));
@@ -181,9 +184,9 @@ void write_cell(std::ostringstream &out, const LibraryCell &cell) {
     write_pin_attributes(out, recipe, pin);
     out << "      related_power_pin : VDD;\n"
         << "      related_ground_pin : VSS;\n"
-        << "      capacitance : " << number(figures.capacitance()) << ";\n"
-        << "      rise_capacitance : " << number(figures.rise_max) << ";\n"
-        << "      fall_capacitance : " << number(figures.fall_max) << ";\n"
+        << "      capacitance : " << number(figures.capacitance) << ";\n"
+        << "      rise_capacitance : " << number(figures.rise) << ";\n"
+        << "      fall_capacitance : " << number(figures.fall) << ";\n"
         << "      rise_capacitance_range (" << number(figures.rise_min) << ", "
         << number(figures.rise_max) << ");\n"
         << "      fall_capacitance_range (" << number(figures.fall_min) << ", "

@@ -2,7 +2,6 @@
 
 #include <sstream>
 
-#include "bench/direct.h"
 #include "liberty/reader.h"
 #include "project.h"
 #include "report/capacitance.h"
@@ -16,20 +15,7 @@ namespace thrycap {
 
 namespace {
 
-WrittenPin as_written(const PinCapacitance &figure) {
-  WrittenPin pin;
-  pin.pin = figure.pin;
-  pin.capacitance = figure.capacitance();
-  pin.rise = figure.rise_max;
-  pin.fall = figure.fall_max;
-  pin.rise_low = figure.rise_min;
-  pin.rise_high = figure.rise_max;
-  pin.fall_low = figure.fall_min;
-  pin.fall_high = figure.fall_max;
-  return pin;
-}
-
-// the cases of the direct session at the corner, every one of them passed
+// direct cases at the corner, none failed
 std::vector<Record> direct_cases(const Kit &kit, const Recipe &recipe, const Point &corner,
                                  const std::vector<Record> &direct, const std::string &source) {
   auto measured = cell_records(recipe, direct, corner.name, kit_thresholds(kit), source + ", direct session");
@@ -39,7 +25,6 @@ std::vector<Record> direct_cases(const Kit &kit, const Recipe &recipe, const Poi
 }
 
 }  // namespace
-
 
 std::vector<WrittenValue> corner_values(const Kit &kit, const std::string &cell, const Point &corner,
                                         const std::vector<Record> &training, const std::vector<Record> &direct) {
@@ -54,7 +39,7 @@ std::vector<WrittenValue> corner_values(const Kit &kit, const std::string &cell,
   std::vector<WrittenValue> values;
   for (size_t k = 0; k < predicted_pins.size(); ++k) {
     if (measured_pins.at(k).pin != predicted_pins[k].pin) throw Error(source + ": the pins differ in order");
-    auto pin = written_values(cell, as_written(predicted_pins[k]), measured_pins[k]);
+    auto pin = written_values(cell, predicted_pins[k], measured_pins[k]);
     values.insert(values.end(), pin.begin(), pin.end());
   }
   return values;
@@ -67,11 +52,9 @@ std::vector<WrittenValue> written_corner_values(const Kit &kit, const std::strin
   auto measured = direct_cases(kit, recipe, corner, direct, source);
 
   LibertyGroup library = read_liberty(library_path);
-  const LibertyGroup *group = library.child("cell", recipe.cell);
-  if (!group) throw Error(library_path + " lacks " + recipe.cell);
   std::vector<WrittenValue> values;
   for (const auto &figure : pin_figures(measured, recipe.inputs)) {
-    auto pin = written_values(cell, written_pin(*group, figure.pin, library_path + " " + recipe.cell), figure);
+    auto pin = written_values(cell, pin_capacitance(library, recipe.cell, figure.pin), figure);
     values.insert(values.end(), pin.begin(), pin.end());
   }
   return values;
@@ -91,7 +74,7 @@ std::string corners_report(const Kit &kit, const std::vector<std::string> &cells
     out << "\n## " << cell << "\n\n";
     out << "| corner | pin | figure | predicted | direct | error (%) | ratio |\n";
     out << "|---|---|---|---:|---:|---:|---:|\n";
-    // the worst of each corner, then the worst of those
+    // worst of each corner, then of all
     std::vector<WrittenValue> worst_of_corner;
     std::vector<std::string> corner_names;
     for (const auto &corner : predicted_corners()) {

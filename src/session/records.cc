@@ -6,6 +6,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include "figures.h"
 #include "util.h"
 
 namespace thrycap {
@@ -159,8 +160,7 @@ std::vector<std::string> failures(const std::vector<Record> &records) {
 std::vector<PinCapacitance> pin_figures(const std::vector<Record> &records, const std::vector<std::string> &inputs) {
   std::vector<PinCapacitance> pins;
   for (const auto &pin : inputs) {
-    PinCapacitance figure;
-    figure.pin = pin;
+    std::map<Edge, std::pair<double, double>> ranges;
     for (Edge edge : {Edge::rise, Edge::fall}) {
       std::vector<double> values;
       for (const auto &record : records) {
@@ -170,10 +170,10 @@ std::vector<PinCapacitance> pin_figures(const std::vector<Record> &records, cons
       }
       if (values.empty()) throw Error("no measured case of " + pin + " " + to_string(edge));
       auto [least, most] = std::minmax_element(values.begin(), values.end());
-      (edge == Edge::rise ? figure.rise_min : figure.fall_min) = *least;
-      (edge == Edge::rise ? figure.rise_max : figure.fall_max) = *most;
+      ranges[edge] = {*least, *most};
     }
-    pins.push_back(figure);
+    pins.push_back(pin_from_ranges(pin, ranges[Edge::rise].first, ranges[Edge::rise].second,
+                                   ranges[Edge::fall].first, ranges[Edge::fall].second));
   }
   return pins;
 }

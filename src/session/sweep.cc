@@ -1,7 +1,6 @@
 #include "session/sweep.h"
 
 #include <algorithm>
-#include <cmath>
 
 #include "deck/recipe.h"
 #include "deck/walk.h"

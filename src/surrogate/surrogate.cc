@@ -77,13 +77,6 @@ Fit fit_model(Model model, const std::vector<Coded> &x, const std::vector<double
   return fit;
 }
 
-double heldout_ratio(double predicted_ff, double direct_ff) {
-  if (!std::isfinite(predicted_ff) || !std::isfinite(direct_ff) || direct_ff <= 0)
-    throw Error("held-out comparison of " + format_number(predicted_ff) + " fF against " + format_number(direct_ff) +
-                " fF is not a figure");
-  return std::fabs(predicted_ff - direct_ff) / std::max(heldout_share * direct_ff, heldout_floor_ff);
-}
-
 std::map<std::string, int> transients_per_pin(const std::vector<Record> &records) {
   // one run per pin and point, whatever its cases
   std::map<std::string, std::map<std::string, int>> runs;

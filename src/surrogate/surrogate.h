@@ -16,31 +16,27 @@ struct Coded {
 };
 Coded coded(const Point &point);
 
-// linear: Eq. 1, 4 terms; quadratic: Eq. 2, 10 terms
-enum class Model { linear, quadratic };
+enum class Model {
+  linear,     // Eq. 1, 4 terms
+  quadratic,  // Eq. 2, 10 terms
+};
 const char *to_string(Model model);
 std::vector<double> model_terms(Model model, const Coded &x);
 
-// least squares by column-pivoting QR; sigma is the residual term's scale, sqrt(RSS / (n - p))
+// least squares by column-pivoting QR
 struct Fit {
   Model model = Model::linear;
   std::vector<double> coefficients;
-  double sigma = 0;
+  double sigma = 0;  // residual scale, sqrt(RSS / (n - p))
   size_t points = 0;
   double predict(const Coded &x) const;  // with the residual term at zero
 };
 Fit fit_model(Model model, const std::vector<Coded> &x, const std::vector<double> &values);
 
-// error of a prediction against a direct run, as a share of the larger of 5 % and 0.02 fF
-constexpr double heldout_share = 0.05;
-constexpr double heldout_floor_ff = 0.02;
-double heldout_ratio(double predicted_ff, double direct_ff);
-
-// transients that fed each pin's records ("CELL PIN"), retries included: each point counts once, with the
-// transients of its run
+// transients per pin ("CELL PIN"), retries included, each point counted once with the transients of its run
 constexpr int transient_budget = 30;
 std::map<std::string, int> transients_per_pin(const std::vector<Record> &records);
-// the largest count with its pin; no pin is an error
+// largest count and its pin
 std::pair<std::string, int> most_transients(const std::map<std::string, int> &counts);
 bool within_transient_budget(int count);
 
