@@ -25,13 +25,10 @@ std::vector<KitComparison> kit_comparisons(const Kit &kit, const std::map<std::s
     for (const auto &[name, all] : records) {
       Recipe recipe = load_recipe(name);
       auto at = cell_records(recipe, all, corner.name, thresholds, records_path(name));
-      auto ours = pin_figures(at, recipe.inputs);
-      auto shipped = pin_capacitances(library, recipe.cell);
-      for (const auto &figure : ours) {
-        auto found = shipped.find(figure.pin);
-        if (found == shipped.end()) throw Error("the kit's " + recipe.cell + " has no pin " + figure.pin);
-        comparisons.push_back({name, figure.pin, corner.name, Edge::rise, figure.rise_max, found->second.rise_max});
-        comparisons.push_back({name, figure.pin, corner.name, Edge::fall, figure.fall_max, found->second.fall_max});
+      for (const auto &figure : pin_figures(at, recipe.inputs)) {
+        PinCapacitance kit_pin = pin_capacitance(library, recipe.cell, figure.pin);
+        comparisons.push_back({name, figure.pin, corner.name, Edge::rise, figure.rise_max, kit_pin.rise_max});
+        comparisons.push_back({name, figure.pin, corner.name, Edge::fall, figure.fall_max, kit_pin.fall_max});
       }
     }
   }
