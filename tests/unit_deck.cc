@@ -199,7 +199,13 @@ TEST(Fill, DeckTemplatesAreFilled) {
   EXPECT_EQ(block.find('@'), std::string::npos) << block;
   EXPECT_NE(block.find("echo thrycap point 3 tt 0.7 25"), std::string::npos) << block;
   EXPECT_NE(block.find(" 0 30000p uic"), std::string::npos) << block;
-  EXPECT_NE(block.find("meas tran charge1 integ i(vd) from=205p to=245p"), std::string::npos) << block;
+  EXPECT_NE(block.find("let thrycap_point = 0 * time + 3\nwrite point_3.raw v(d) i(vd) "), std::string::npos) << block;
+  EXPECT_EQ(block.find("meas tran"), std::string::npos) << block;
+
+  // ngspice's own statements, to hold the raw reading against
+  std::string both = point_block("decks", timeline, first_options(), point, 3, false, true);
+  EXPECT_NE(both.find("meas tran charge1 integ i(vd) from=205p to=245p"), std::string::npos) << both;
+  EXPECT_NE(both.find("write point_3.raw"), std::string::npos) << both;
 
   std::string session = session_deck("decks", "DHLx1", "bsimcmg.osdi", block);
   EXPECT_EQ(session.find('@'), std::string::npos) << session;

@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <map>
@@ -8,6 +9,7 @@
 
 #include "deck/deck.h"
 #include "deck/recipe.h"
+#include "session/raw.h"
 #include "session/records.h"
 #include "session/session.h"
 #include "test_support.h"
@@ -453,4 +455,99 @@ TEST(FolderLock, ToolKeepsTheLock) {
   // any other descriptor of thrycap is closed in the tool
   run_tool(dir, "readlink", fd, "closed.out", status);
   EXPECT_NE(status, 0);
+}
+
+namespace {
+
+// a binary raw file as ngspice's write gives it, one row of doubles a time point
+std::string raw_bytes(const std::vector<std::string> &names, const std::vector<std::vector<double>> &rows) {
+  std::string text = "Title: * thrycap test\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: " +
+                     std::to_string(names.size()) + "\nNo. Points: " + std::to_string(rows.size()) + "\nVariables:\n";
+  for (size_t k = 0; k < names.size(); ++k) text += "\t" + std::to_string(k) + "\t" + names[k] + "\tvoltage\n";
+  text += "Binary:\n";
+  for (const auto &row : rows)
+    for (double value : row) text.append(reinterpret_cast<const char *>(&value), sizeof value);
+  return text;
+}
+
+// the wave of a source at a time, as its PWL gives it
+double wave_at(const std::vector<std::pair<double, double>> &wave, double ps) {
+  if (ps <= wave.front().first) return wave.front().second;
+  for (size_t k = 1; k < wave.size(); ++k)
+    if (ps <= wave[k].first)
+      return wave[k - 1].second +
+             (wave[k].second - wave[k - 1].second) * (ps - wave[k - 1].first) / (wave[k].first - wave[k - 1].first);
+  return wave.back().second;
+}
+
+}  // namespace
+
+// the small latch's timeline played into a raw file: each source at its wave, a constant source current of -1 uA,
+// facing and floating nodes at 0.35 V; each charge is then -1 uA times the time between the pin's own crossings
+TEST_F(Evaluate, RawValuesByHand) {
+  std::vector<std::string> names = {"time"};
+  for (const auto &name : raw_vectors(timeline)) names.push_back(name);
+
+  std::vector<double> times = {0};
+  for (const auto &[pin, wave] : timeline.waves)
+    for (const auto &knot : wave) times.push_back(knot.first);
+  times.push_back(timeline.stop_ps);
+  std::sort(times.begin(), times.end());
+  times.erase(std::unique(times.begin(), times.end()), times.end());
+
+  std::vector<std::vector<double>> rows;
+  for (double ps : times) {
+    std::vector<double> row = {ps * 1e-12};
+    for (size_t k = 1; k < names.size(); ++k) {
+      const std::string &name = names[k];
+      double value = 0.35;
+      if (name == point_vector) value = 4;
+      else if (starts_with(name, "i(")) value = -1e-6;
+      else if (name == "v(vdd)") value = point.vdd;
+      else
+        for (const auto &[pin, wave] : timeline.waves)
+          if (name == pin_vector(pin)) value = wave_at(wave, ps) * point.vdd;
+      row.push_back(value);
+    }
+    rows.push_back(row);
+  }
+  RawPlot plot = parse_raw(raw_bytes(names, rows), "point_4.raw");
+
+  std::vector<std::string> problems;
+  auto values = raw_values(timeline, point, 4, plot, problems);
+  EXPECT_TRUE(problems.empty()) << problems.front();
+  for (const auto &measure : timeline.measures) {
+    MeasureNames names = names_of(measure);
+    EXPECT_NEAR(values.at(names.charge), -1e-6 * (measure.to_ps - measure.from_ps) * 1e-12, 1e-24) << names.charge;
+    EXPECT_NEAR(values.at(names.before), 0.35, 1e-12);
+    for (const auto &[net, name] : names.levels) EXPECT_NEAR(values.at(name), measure.levels.at(net) * 0.7, 1e-12);
+  }
+
+  // the same file read as block 5 is another block's
+  std::string message = error_of([&] { raw_values(timeline, point, 5, plot, problems); });
+  EXPECT_NE(message.find("point_4.raw holds block 4, not block 5"), std::string::npos) << message;
+}
+
+// a block whose raw file is missing fails every case of its point, naming the file
+TEST_F(Evaluate, MissingRawFileFailsThePoint) {
+  std::string dir = ::testing::TempDir() + "raw_missing";
+  std::filesystem::create_directories(dir);
+  std::filesystem::remove(dir + "/point_1.raw");
+  plan.points = {point};
+  std::string text = "thrycap point 1 " + point_label(point) + "\nthrycap end 1\n";
+  PassOutput pass = read_pass(plan, timeline, {{1, 0}}, text, "session_first.sp", dir);
+  ASSERT_EQ(pass.records.at(0).size(), timeline.measures.size());
+  for (const auto &record : pass.records.at(0)) expect_failed(record, "cannot read the raw file " + dir + "/point_1.raw");
+}
+
+// a raw file that lacks a vector fails the point, naming the vector, and is deleted once read
+TEST_F(Evaluate, RawFileWithoutAVectorFailsThePoint) {
+  std::string dir = ::testing::TempDir() + "raw_short";
+  std::filesystem::create_directories(dir);
+  write_text(dir + "/point_1.raw", raw_bytes({"time", "thrycap_point"}, {{0, 1}, {1e-9, 1}}));
+  plan.points = {point};
+  std::string text = "thrycap point 1 " + point_label(point) + "\nthrycap end 1\n";
+  PassOutput pass = read_pass(plan, timeline, {{1, 0}}, text, "session_first.sp", dir);
+  for (const auto &record : pass.records.at(0)) expect_failed(record, "has no vector v(");
+  EXPECT_FALSE(std::filesystem::exists(dir + "/point_1.raw"));
 }

@@ -1,5 +1,6 @@
 #include "deck/deck.h"
 
+#include <algorithm>
 #include <cmath>
 #include <regex>
 #include <sstream>
@@ -116,10 +117,14 @@ Timeline make_timeline(const Recipe &recipe, const Thresholds &thresholds, doubl
         if (edge == Edge::rise) {
           measure.from_ps = start + ramp.ramp * ramp.low_pct / 100;
           measure.to_ps = start + ramp.ramp * ramp.high_pct / 100;
+          measure.from_share = ramp.low_pct / 100;
+          measure.to_share = ramp.high_pct / 100;
           measure.swing_share = (ramp.high_pct - ramp.low_pct) / 100;
         } else {
           measure.from_ps = start + ramp.ramp * (1 - ramp.high_pct / 100);
           measure.to_ps = start + ramp.ramp * (1 - ramp.low_pct / 100);
+          measure.from_share = ramp.high_pct / 100;
+          measure.to_share = ramp.low_pct / 100;
           measure.swing_share = -(ramp.high_pct - ramp.low_pct) / 100;
         }
         measure.before_ps = start - 1;
@@ -193,21 +198,47 @@ MeasureNames names_of(const Measure &measure) {
   return names;
 }
 
+std::string raw_file_name(int index) { return "point_" + std::to_string(index) + ".raw"; }
+
+std::string pin_vector(const std::string &pin) { return "v(" + lower(pin) + ")"; }
+std::string current_vector(const std::string &pin) { return "i(" + source_name(pin) + ")"; }
+std::string node_vector(const std::string &node) { return "v(xdut." + lower(node) + ")"; }
+
+std::vector<std::string> raw_vectors(const Timeline &timeline) {
+  std::vector<std::string> vectors;
+  auto add = [&](const std::string &name) {
+    if (std::find(vectors.begin(), vectors.end(), name) == vectors.end()) vectors.push_back(name);
+  };
+  for (const auto &measure : timeline.measures) {
+    add(pin_vector(measure.pin));
+    add(current_vector(measure.pin));
+    for (const auto &entry : measure.levels) add(pin_vector(entry.first));
+    add(node_vector(measure.facing));
+    for (const auto &entry : measure.floating_levels) add(node_vector(entry.first));
+  }
+  add(point_vector);
+  return vectors;
+}
+
 std::string point_block(const std::string &template_dir, const Timeline &timeline, const OptionSet &options,
-                        const Point &point, int index, bool alone) {
+                        const Point &point, int index, bool alone, bool statements) {
   std::ostringstream measures;
   for (const auto &measure : timeline.measures) {
+    if (!statements) break;
     MeasureNames names = names_of(measure);
-    std::string node = "v(xdut." + lower(measure.facing) + ")";
-    measures << "meas tran " << names.charge << " integ i(" << source_name(measure.pin) << ") from=" << ps(measure.from_ps)
+    std::string node = node_vector(measure.facing);
+    measures << "meas tran " << names.charge << " integ " << current_vector(measure.pin) << " from=" << ps(measure.from_ps)
              << " to=" << ps(measure.to_ps) << "\n";
     for (const auto &[net, name] : names.levels)
-      measures << "meas tran " << name << " find v(" << net << ") at=" << ps(measure.before_ps) << "\n";
+      measures << "meas tran " << name << " find " << pin_vector(net) << " at=" << ps(measure.before_ps) << "\n";
     measures << "meas tran " << names.before << " find " << node << " at=" << ps(measure.before_ps) << "\n";
     measures << "meas tran " << names.after << " find " << node << " at=" << ps(measure.after_ps) << "\n";
     for (const auto &[net, name] : names.floating)
-      measures << "meas tran " << name << " find v(xdut." << lower(net) << ") at=" << ps(measure.before_ps) << "\n";
+      measures << "meas tran " << name << " find " << node_vector(net) << " at=" << ps(measure.before_ps) << "\n";
   }
+
+  std::string vectors;
+  for (const auto &name : raw_vectors(timeline)) vectors += (vectors.empty() ? "" : " ") + name;
 
   std::string setup;
   if (!alone)
@@ -221,6 +252,9 @@ std::string point_block(const std::string &template_dir, const Timeline &timelin
                                                         {"TSTEP", ps(20)},
                                                         {"TSTOP", ps(timeline.stop_ps)},
                                                         {"TMAX", ps(options.max_step_ps)},
+                                                        {"POINT_VECTOR", point_vector},
+                                                        {"RAW", raw_file_name(index)},
+                                                        {"VECTORS", vectors},
                                                         {"MEASURES", trim(measures.str())}});
 }
 

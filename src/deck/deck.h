@@ -42,6 +42,7 @@ struct Measure {
   std::string facing;
   double start_ps = 0;           // ramp begins
   double from_ps = 0, to_ps = 0;  // threshold crossings, in time order
+  double from_share = 0, to_share = 0;  // the pin's level at the two crossings, as a share of the supply
   double swing_share = 0;         // input swing, share of the supply
   double before_ps = 0;           // sample time before the ramp
   double after_ps = 0;            // facing node settled here
@@ -80,9 +81,19 @@ MeasureNames names_of(const Measure &measure);
 // process, supply and temperature
 std::string point_label(const Point &point);
 
-// alone: the circuit already sets supply and temperature
+// alone: the circuit already sets supply and temperature; statements: ngspice's own meas statements too, which
+// give the same figures as the raw file, to hold one against the other
 std::string point_block(const std::string &template_dir, const Timeline &timeline, const OptionSet &options,
-                        const Point &point, int index, bool alone);
+                        const Point &point, int index, bool alone, bool statements = false);
+
+// the raw file of a point block, in the session's folder, and the vectors it holds: each measured pin's level and
+// source current, every held net, each facing and floating node, and the block's number as a vector of its own
+std::string raw_file_name(int index);
+std::vector<std::string> raw_vectors(const Timeline &timeline);
+std::string pin_vector(const std::string &pin);
+std::string current_vector(const std::string &pin);
+std::string node_vector(const std::string &node);
+constexpr const char *point_vector = "thrycap_point";
 
 std::string session_deck(const std::string &template_dir, const std::string &name, const std::string &osdi,
                          const std::string &body);

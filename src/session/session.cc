@@ -16,6 +16,7 @@
 #include <unistd.h>
 
 #include "session/cache.h"
+#include "session/raw.h"
 #include "session/records.h"
 #include "util.h"
 
@@ -227,8 +228,38 @@ std::map<int, std::vector<std::string>> complaints_before(const std::string &tex
   return complaints;
 }
 
+std::map<std::string, double> raw_values(const Timeline &timeline, const Point &point, int index,
+                                         const RawPlot &plot, std::vector<std::string> &problems) {
+  for (double number : plot.vector(point_vector))
+    if (number != index)
+      throw Error(plot.source + " holds block " + format_number(number) + ", not block " + std::to_string(index));
+
+  std::map<std::string, double> values;
+  for (const auto &measure : timeline.measures) {
+    MeasureNames names = names_of(measure);
+    try {
+      // charge between the pin's own threshold crossings
+      double start = measure.start_ps * 1e-12, stop = measure.after_ps * 1e-12;
+      std::string pin = pin_vector(measure.pin);
+      double from = crossing_time(plot, pin, measure.from_share * point.vdd, measure.edge, start, stop);
+      double to = crossing_time(plot, pin, measure.to_share * point.vdd, measure.edge, start, stop);
+      values[names.charge] = integral(plot, current_vector(measure.pin), from, to);
+
+      // levels and nodes
+      double before = measure.before_ps * 1e-12;
+      for (const auto &[net, name] : names.levels) values[name] = value_at(plot, pin_vector(net), before);
+      values[names.before] = value_at(plot, node_vector(measure.facing), before);
+      values[names.after] = value_at(plot, node_vector(measure.facing), measure.after_ps * 1e-12);
+      for (const auto &[node, name] : names.floating) values[name] = value_at(plot, node_vector(node), before);
+    } catch (const Error &error) {
+      problems.push_back(error.what());
+    }
+  }
+  return values;
+}
+
 PassOutput read_pass(const SessionPlan &plan, const Timeline &timeline, const std::map<int, size_t> &written,
-                     const std::string &text, const std::string &source) {
+                     const std::string &text, const std::string &source, const std::string &raw_dir) {
   PassOutput pass;
   auto before = complaints_before(text);
   for (const auto &[number, lines] : before) pass.outside.insert(pass.outside.end(), lines.begin(), lines.end());
@@ -237,6 +268,24 @@ PassOutput read_pass(const SessionPlan &plan, const Timeline &timeline, const st
   std::map<int, Point> points;
   for (const auto &[number, k] : written) points[number] = plan.points.at(k);
   validate_point_labels(outputs, points, source);
+
+  // figures from each block's raw file, which goes once read
+  if (!raw_dir.empty())
+    for (const auto &[number, k] : written) {
+      auto output = outputs.find(number);
+      if (output == outputs.end()) continue;
+      std::string path = raw_dir + "/" + raw_file_name(number);
+      std::vector<std::string> problems;
+      try {
+        auto values = raw_values(timeline, plan.points[k], number, read_raw(path), problems);
+        output->second.values.insert(values.begin(), values.end());
+      } catch (const Error &error) {
+        problems.push_back(error.what());
+      }
+      for (const auto &problem : problems) output->second.messages.push_back("raw file: " + problem);
+      std::error_code ignored;
+      std::filesystem::remove(path, ignored);
+    }
 
   size_t unloaded = 0;
   for (const auto &[number, k] : written) {
@@ -347,9 +396,10 @@ PassOutput run_pass(const SessionPlan &plan, const OptionSet &options, const std
   // session deck
   std::string deck = "session_" + options.name + ".sp";
   write_text(plan.run_dir + "/" + deck, session_deck(plan.template_dir, plan.recipe.name, plan.osdi, body.str()));
+  for (const auto &[number, k] : index_of) std::filesystem::remove(plan.run_dir + "/" + raw_file_name(number));
   std::string text = run_ngspice(plan.run_dir, deck, lock);
 
-  PassOutput pass = read_pass(plan, timeline, index_of, text, plan.run_dir + "/" + deck);
+  PassOutput pass = read_pass(plan, timeline, index_of, text, plan.run_dir + "/" + deck, plan.run_dir);
   tally.iterations += pass.iterations;
   tally.timepoints += pass.timepoints;
   return pass;

@@ -6,6 +6,7 @@
 
 #include "deck/deck.h"
 #include "deck/recipe.h"
+#include "session/raw.h"
 #include "types.h"
 
 namespace thrycap {
@@ -71,9 +72,17 @@ struct PassOutput {
 };
 
 // written gives the plan's point at each block number. A point with a complaint before its block fails whatever
-// values it has, because ngspice runs it on the last circuit that loaded, and the pass is then not_loaded.
+// values it has, because ngspice runs it on the last circuit that loaded, and the pass is then not_loaded. With
+// raw_dir, each block's figures come from its raw file there; a file that is missing, truncated, of another block or
+// short of a vector fails that point, naming the file.
 PassOutput read_pass(const SessionPlan &plan, const Timeline &timeline, const std::map<int, size_t> &written,
-                     const std::string &text, const std::string &source);
+                     const std::string &text, const std::string &source, const std::string &raw_dir = "");
+
+// one point block's figures from its raw file, under the names that its meas statements would give them; the
+// charge is integrated between the pin's own crossings of its thresholds. A raw file of another block is an Error,
+// and a measure whose vectors do not serve leaves its figures out and says why in problems.
+std::map<std::string, double> raw_values(const Timeline &timeline, const Point &point, int index,
+                                         const RawPlot &plot, std::vector<std::string> &problems);
 
 // a block naming another point than the one written there means the folder held another session's files
 void validate_point_labels(const std::map<int, PointOutput> &outputs, const std::map<int, Point> &written,
