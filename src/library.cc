@@ -21,7 +21,7 @@ std::string sweep_deck_path(const std::string &name, const std::string &deck) {
 }
 
 std::vector<DeckResult> built_decks(const SessionPlan &cell, const std::string &ngspice) {
-  auto known = sweep_decks();
+  auto known = sweep_decks(cell.recipe);
   std::vector<SessionPlan> plans;
   for (const auto &deck : known) plans.push_back(deck_plan(cell, deck));
   auto digests = point_digests(plans, ngspice);
@@ -91,7 +91,7 @@ std::vector<SweepVerdict> sweep_verdicts(const Kit &kit, const std::string &name
   // a verdict for each edge
   std::vector<SweepVerdict> verdicts;
   for (const auto &deck : report.decks) {
-    const Point &point = sweep_deck(deck.id).point;
+    Point point = parse_deck_id(deck.id).point;
     bool judged = is_kit_corner(point.name) ? ran(point) : predicted;
     if (!judged && !every_point) continue;
     if (is_kit_corner(point.name) && !ran(point))

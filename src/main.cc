@@ -40,7 +40,7 @@ const char *usage =
     "       thrycap session CELL --out DIR [--corner NAME]... [--point PROCESS:VDD:TEMP]... [--alone] [--netlist FILE]\n"
     "                       [--cache DIR]\n"
     "       thrycap sweep CELL --deck ID --out DIR [--cache DIR]\n"
-    "       thrycap sweep-decks\n"
+    "       thrycap sweep-decks CELL...\n"
     "       thrycap idle-steps CELL OUT\n"
     "       thrycap sweep-report CELL OUT [--predicted]\n"
     "       thrycap train CELL PLAN --seed N --out DIR [--cache DIR]\n"
@@ -254,7 +254,7 @@ int command_corners(const Arguments &arguments) {
 int command_sweep(const Arguments &arguments) {
   if (arguments.words.size() != 1) throw Error(usage);
   std::string name = arguments.words[0];
-  const SweepDeck &deck = sweep_deck(single(arguments, "--deck", "deck"));
+  SweepDeck deck = sweep_deck(load_recipe(name), single(arguments, "--deck", "deck"));
   std::string out = single(arguments, "--out", "run folder");
   std::string cache = at_most_one(arguments, "--cache", "folder");
   SessionPlan plan = deck_plan(cell_plan(asap7_kit(), name, netlist_path(name), {}, out), deck);
@@ -262,12 +262,14 @@ int command_sweep(const Arguments &arguments) {
   return run_plan(plan, "sweep " + name + " " + deck.id, out);
 }
 
-// the decks of every cell's sweep, as a Make variable
+// the decks of each cell's sweep, as Make variables
 int command_sweep_decks(const Arguments &arguments) {
-  if (!arguments.words.empty()) throw Error(usage);
-  std::cout << "SWEEP_DECKS :=";
-  for (const auto &deck : sweep_decks()) std::cout << " " << deck.id;
-  std::cout << "\n";
+  if (arguments.words.empty()) throw Error(usage);
+  for (const auto &name : arguments.words) {
+    std::cout << "SWEEP_DECKS_" << name << " :=";
+    for (const auto &deck : sweep_decks(load_recipe(name))) std::cout << " " << deck.id;
+    std::cout << "\n";
+  }
   return 0;
 }
 
@@ -297,7 +299,7 @@ int command_idle_steps(const Arguments &arguments) {
       std::string dir = "build/sweep/" + name + "/steps/" + format_number(step) + "ns_" + corner;
       SessionPlan plan = cell_plan(kit, name, netlist_path(name), {}, dir);
       plan.recipe.idle_step_ps = step * 1e3;
-      plan = deck_plan(plan, sweep_deck("idle_" + idle_text(longest) + "_" + corner));
+      plan = deck_plan(plan, sweep_deck(plan.recipe, "idle_" + idle_text(longest) + "_" + corner));
       SessionTally tally;
       auto start = std::chrono::steady_clock::now();
       auto records = run_session(plan, &tally);
@@ -331,7 +333,7 @@ int command_sweep_report(const Arguments &arguments) {
   SessionPlan cell = cell_plan(kit, name, netlist_path(name), {}, run_dir);
   auto built = built_decks(cell, ngspice_version(run_dir));
   for (const auto &deck : built)
-    report.decks.push_back({deck.id, deck.digest, edge_extremes(deck_records(cell, sweep_deck(deck.id)))});
+    report.decks.push_back({deck.id, deck.digest, edge_extremes(deck_records(cell, sweep_deck(recipe, deck.id)))});
 
   SweepReportText text;
   text.run = run_name("sweep");

@@ -20,12 +20,15 @@ SweepReport committed_report(const std::string &name) {
   return read_sweep_report(read_text(path), path);
 }
 
-// the decks that CI runs again: the walk at each kit corner and every idle deck at tt_0p70v_25c
-std::vector<std::string> sample_decks() {
-  std::vector<std::string> ids;
-  for (const auto &deck : sweep_decks())
-    if (deck.idle_ps == 0 || deck.point.name == "tt_0p70v_25c") ids.push_back(deck.id);
-  return ids;
+// the decks that CI runs again: the first piece of each walk and every eighth after it, and every idle deck at
+// tt_0p70v_25c
+std::vector<std::tuple<std::string, std::string>> sample_decks() {
+  std::vector<std::tuple<std::string, std::string>> decks;
+  for (const auto &name : library_cells())
+    for (const auto &deck : sweep_decks(load_recipe(name)))
+      if (deck.idle_ps == 0 ? deck.piece % sample_piece_stride == 0 : deck.point.name == "tt_0p70v_25c")
+        decks.push_back({name, deck.id});
+  return decks;
 }
 
 std::string text_with(const std::string &path, const std::string &from, const std::string &to) {
@@ -59,7 +62,7 @@ TEST_P(SweepReportSample, RerunAgreesWithTheReport) {
   auto [name, id] = GetParam();
   Kit kit = asap7_kit();
   std::string dir = run_folder("sweep_sample_" + name + "_" + id);
-  auto plan = deck_plan(cell_session(kit, name, {}, dir), sweep_deck(id));
+  auto plan = deck_plan(cell_session(kit, name, {}, dir), sweep_deck(load_recipe(name), id));
   auto records = run_session(plan);
   for (const auto &line : failures(records)) ADD_FAILURE() << line;
   if (!failures(records).empty()) return;
@@ -72,7 +75,7 @@ TEST_P(SweepReportSample, RerunAgreesWithTheReport) {
 }
 
 INSTANTIATE_TEST_SUITE_P(Cells, SweepReportSample,
-                         ::testing::Combine(::testing::ValuesIn(library_cells()), ::testing::ValuesIn(sample_decks())),
+                         ::testing::ValuesIn(sample_decks()),
                          [](const auto &info) { return std::get<0>(info.param) + "_" + std::get<1>(info.param); });
 
 // one changed line of the recipe, the netlist or a deck template, each in a copy, and another ngspice version
@@ -95,7 +98,7 @@ TEST(SweepDigests, ChangedInputsChangeTheDigests) {
   write_text(dir + "/DHLx1.toml", text_with(recipe_path("DHLx1"), "history = \"settled, closed on D low\"",
                                             "history = \"settled, closed on D low, once more\""));
   recipe.recipe = read_recipe(dir + "/DHLx1.toml");
-  EXPECT_EQ(changed(recipe, version), 30u) << "a settled history changes every idle deck and no walk";
+  EXPECT_EQ(changed(recipe, version), 30u) << "a settled history changes every idle deck and no piece of the walk";
 
   SessionPlan netlist = plan;
   std::string text = read_text(plan.netlist);
@@ -105,7 +108,7 @@ TEST(SweepDigests, ChangedInputsChangeTheDigests) {
   std::string line = text.substr(at + 1, end - at - 1);
   write_text(dir + "/changed.sp", text.replace(at + 1, line.size(), line.substr(0, line.rfind(' ')) + " 1e-18"));
   netlist.netlist = dir + "/changed.sp";
-  EXPECT_EQ(changed(netlist, version), sweep_decks().size());
+  EXPECT_EQ(changed(netlist, version), sweep_decks(plan.recipe).size());
 
   SessionPlan templates = plan;
   std::filesystem::create_directories(dir + "/decks");
@@ -113,7 +116,7 @@ TEST(SweepDigests, ChangedInputsChangeTheDigests) {
     std::filesystem::copy_file(std::string("decks/") + file, dir + "/decks/" + file);
   write_text(dir + "/decks/point.sp", text_with("decks/point.sp", "rusage traniter tranpoints", "rusage traniter"));
   templates.template_dir = dir + "/decks";
-  EXPECT_EQ(changed(templates, version), sweep_decks().size());
+  EXPECT_EQ(changed(templates, version), sweep_decks(plan.recipe).size());
 
-  EXPECT_EQ(changed(plan, version + " (another build)"), sweep_decks().size());
+  EXPECT_EQ(changed(plan, version + " (another build)"), sweep_decks(plan.recipe).size());
 }

@@ -53,7 +53,7 @@ std::string digest_of(char digit) { return std::string(64, digit); }
 SweepReport two_decks() {
   SweepReport report;
   report.cell = "DHLx1";
-  report.decks.push_back({"walk_tt_0p70v_25c", digest_of('a'), extremes(0.51, 0.59)});
+  report.decks.push_back({"walk_tt_0p70v_25c_00", digest_of('a'), extremes(0.51, 0.59)});
   report.decks.push_back({deck, digest_of('b'), extremes(0.52, 0.58, 0.21, 0.29)});
   return report;
 }
@@ -145,8 +145,8 @@ TEST(SweepMisses, MissNamesItsCaseIdleAndCorner) {
   EXPECT_NE(text.find("DHLx1 D rise held (closed on D low) after an idle of 10us at tt_0p70v_25c: 0.45 fF"),
             std::string::npos)
       << text;
-  misses = sweep_misses("DHLx1", "walk_ff_0p77v_0c", extremes(0.45, 0.55), written());
-  EXPECT_NE(misses[0].describe().find("in the walk at ff_0p77v_0c"), std::string::npos) << misses[0].describe();
+  misses = sweep_misses("DHLx1", "walk_ff_0p77v_0c_03", extremes(0.45, 0.55), written());
+  EXPECT_NE(misses[0].describe().find("in piece 3 of the walk at ff_0p77v_0c"), std::string::npos) << misses[0].describe();
 }
 
 // the settled D rise held of DLLx1 at tt 0.7986 V 80.57 C once read 0.5429 fF after 1 ns and 0.4743 fF after
@@ -190,21 +190,46 @@ TEST(SweepMisses, UnwrittenOrMissingFails) {
             std::string::npos);
 }
 
-TEST(SweepDecks, WalksAtTheKitCornersAndIdlesAtTenPoints) {
-  auto decks = sweep_decks();
-  ASSERT_EQ(decks.size(), 3u + 3u * 10u);
-  EXPECT_EQ(decks[0].id, "walk_tt_0p70v_25c");
+// DHLx1's walk has 64 windows, 8 to a piece
+TEST(SweepDecks, PiecesAtTheKitCornersAndIdlesAtTenPoints) {
+  Recipe recipe = read_recipe("cells/DHLx1.toml");
+  recipe.walk_piece_windows = 8;
+  EXPECT_EQ(walk_pieces(recipe), 8);
+  auto decks = sweep_decks(recipe);
+  ASSERT_EQ(decks.size(), 3u * 8u + 3u * 10u);
+  EXPECT_EQ(decks[0].id, "walk_tt_0p70v_25c_00");
+  EXPECT_EQ(decks[0].piece, 0);
   EXPECT_EQ(decks[0].idle_ps, 0);
-  EXPECT_EQ(decks[3].id, "idle_1ns_tt_0p70v_25c");
+  EXPECT_EQ(decks[23].id, "walk_ss_0p63v_100c_07");
+  EXPECT_EQ(decks[24].id, "idle_1ns_tt_0p70v_25c");
+  EXPECT_EQ(decks[24].piece, -1);
   EXPECT_EQ(decks.back().id, "idle_10us_tt_0p7986v_80p57c");
   EXPECT_DOUBLE_EQ(decks.back().idle_ps, 1e7);
   EXPECT_DOUBLE_EQ(decks.back().point.vdd, 0.7986);
   EXPECT_DOUBLE_EQ(decks.back().point.temp, 80.57);
-  EXPECT_EQ(sweep_deck("idle_100ns_ff_0p85v_m40c").point.temp, -40);
-  EXPECT_NE(error_of([] { sweep_deck("idle_5ns_tt_0p70v_25c"); }).find("not a deck"), std::string::npos);
+  EXPECT_EQ(sweep_deck(recipe, "idle_100ns_ff_0p85v_m40c").point.temp, -40);
+  EXPECT_NE(error_of([&] { sweep_deck(recipe, "idle_5ns_tt_0p70v_25c"); }).find("not a deck"), std::string::npos);
+  EXPECT_NE(error_of([&] { sweep_deck(recipe, "walk_tt_0p70v_25c_08"); }).find("not a deck"), std::string::npos);
+
+  // a last piece that takes what is left
+  recipe.walk_piece_windows = 24;
+  EXPECT_EQ(walk_pieces(recipe), 3);
+  recipe.walk_piece_windows = 0;
+  EXPECT_NE(error_of([&] { walk_pieces(recipe); }).find("walk_piece_windows"), std::string::npos);
 }
 
-TEST(SweepPlan, WalkInPlaceOfTheSteps) {
+TEST(SweepDecks, IdsNameTheirPointIdleAndPiece) {
+  SweepDeck walk = parse_deck_id("walk_ff_0p77v_0c_12");
+  EXPECT_EQ(walk.point.name, "ff_0p77v_0c");
+  EXPECT_EQ(walk.piece, 12);
+  SweepDeck idle = parse_deck_id("idle_100ns_ss_0p55v_125c");
+  EXPECT_DOUBLE_EQ(idle.idle_ps, 1e5);
+  EXPECT_EQ(idle.piece, -1);
+  for (const char *id : {"walk_ss_0p55v_125c_00", "walk_tt_0p70v_25c_3", "idle_2ns_tt_0p70v_25c", "sweep_tt_0p70v_25c"})
+    EXPECT_NE(error_of([&] { parse_deck_id(id); }), "") << id;
+}
+
+TEST(SweepPlan, WholeWalkInPlaceOfTheSteps) {
   SessionPlan plan;
   plan.recipe = read_recipe("cells/DHLx1.toml");
   SessionPlan sweep = sweep_plan(plan);
@@ -217,12 +242,43 @@ TEST(SweepPlan, WalkInPlaceOfTheSteps) {
   }
 }
 
-// an idle deck keeps the recipe, runs at its point alone and takes the recipe's idle step in both sets
+// each piece sets the levels before its first window from every input low, plays that window's three leading
+// events unmeasured and measures its own windows, which together are the whole walk's, in order
+TEST(SweepPlan, PiecesJoinIntoTheWalk) {
+  SessionPlan plan;
+  plan.recipe = read_recipe("cells/DHLx1.toml");
+  plan.recipe.walk_piece_windows = 24;
+  std::vector<std::string> whole;
+  for (const auto &step : sweep_plan(plan).recipe.steps)
+    if (step.kase) whole.push_back(step.history);
+
+  std::vector<std::string> joined;
+  for (int piece = 0; piece < walk_pieces(plan.recipe); ++piece) {
+    auto steps = sweep_plan(plan, piece).recipe.steps;
+    std::vector<bool> high(plan.recipe.inputs.size(), false);
+    size_t k = 0;
+    for (; k < steps.size() && !steps[k].kase; ++k) {
+      auto at = std::find(plan.recipe.inputs.begin(), plan.recipe.inputs.end(), steps[k].pin);
+      high[at - plan.recipe.inputs.begin()] = !high[at - plan.recipe.inputs.begin()];
+    }
+    ASSERT_LT(k, steps.size());
+    EXPECT_GE(k, 3u) << "piece " << piece << " has its three leading events";
+    for (; k < steps.size(); ++k) {
+      ASSERT_TRUE(steps[k].kase) << "piece " << piece << " step " << k;
+      joined.push_back(steps[k].history);
+    }
+  }
+  EXPECT_EQ(joined, whole);
+  EXPECT_NE(error_of([&] { sweep_plan(plan, 3); }).find("no piece 3"), std::string::npos);
+}
+
+// an idle deck keeps the recipe, runs at its point alone and takes the recipe's idle step in both sets; a piece
+// of the walk takes the sweep's own set
 TEST(SweepPlan, IdleDeckTakesTheRecipesStep) {
   SessionPlan plan;
   plan.recipe = read_recipe("cells/DHLx1.toml");
   plan.recipe.idle_step_ps = 1e4;
-  SessionPlan idle = deck_plan(plan, sweep_deck("idle_100ns_ss_0p55v_125c"));
+  SessionPlan idle = deck_plan(plan, sweep_deck(plan.recipe, "idle_100ns_ss_0p55v_125c"));
   EXPECT_EQ(idle.recipe.steps.size(), plan.recipe.steps.size());
   EXPECT_DOUBLE_EQ(idle.idle_ps, 1e5);
   ASSERT_EQ(idle.points.size(), 1u);
@@ -230,13 +286,14 @@ TEST(SweepPlan, IdleDeckTakesTheRecipesStep) {
   EXPECT_TRUE(idle.alone);
   EXPECT_DOUBLE_EQ(idle.first.max_step_ps, 1e4);
   EXPECT_DOUBLE_EQ(idle.retry.max_step_ps, 5e3);
+  EXPECT_EQ(idle.first.name, sweep_options().name);
 
-  SessionPlan walk = deck_plan(plan, sweep_deck("walk_ss_0p63v_100c"));
-  EXPECT_EQ(walk.recipe.steps.size(), 67u);
-  EXPECT_DOUBLE_EQ(walk.first.max_step_ps, first_options().max_step_ps);
+  SessionPlan walk = deck_plan(plan, sweep_deck(plan.recipe, "walk_ss_0p63v_100c_00"));
+  EXPECT_EQ(walk.first.name, sweep_options().name);
+  EXPECT_DOUBLE_EQ(walk.first.max_step_ps, sweep_options().max_step_ps);
 
   plan.recipe.idle_step_ps = 0;
-  EXPECT_NE(error_of([&] { deck_plan(plan, sweep_deck("idle_1ns_tt_0p70v_25c")); }).find("idle_step_ns"),
+  EXPECT_NE(error_of([&] { deck_plan(plan, sweep_deck(plan.recipe, "idle_1ns_tt_0p70v_25c")); }).find("idle_step_ns"),
             std::string::npos);
 }
 
@@ -261,11 +318,11 @@ TEST(SweepReport, GarbledReportFails) {
   EXPECT_NE(message(with_line_replaced(text, "## Extremes", "## Other")).find("no Extremes table"), std::string::npos);
   EXPECT_NE(message(with_line_replaced(text, "## Decks", "## Other")).find("Decks table"), std::string::npos);
   EXPECT_NE(message(with_line_replaced(text, "| 0.520000 |", "| 0.52O000 |")).find("least"), std::string::npos);
-  EXPECT_NE(message(with_line_replaced(text, "| walk_tt_0p70v_25c | D |", "walk_tt_0p70v_25c | D |")).find("r.md:"),
+  EXPECT_NE(message(with_line_replaced(text, "| walk_tt_0p70v_25c_00 | D |", "walk_tt_0p70v_25c_00 | D |")).find("r.md:"),
             std::string::npos);
   EXPECT_NE(message(with_line_replaced(text, digest_of('b'), digest_of('b').substr(1))).find("not a SHA-256"),
             std::string::npos);
-  EXPECT_NE(message(with_line_replaced(text, "| " + deck + " | tt", "| walk_tt_0p70v_25c | tt")).find("given twice"),
+  EXPECT_NE(message(with_line_replaced(text, "| " + deck + " | tt", "| walk_tt_0p70v_25c_00 | tt")).find("given twice"),
             std::string::npos);
   EXPECT_NE(message(with_line_replaced(text, "| 0.210000 |", "| |")).find("least"), std::string::npos);
   EXPECT_NE(message("").find("no title"), std::string::npos);

@@ -287,8 +287,8 @@ Recipe read_recipe(const std::string &path) {
   const toml::node_view<const toml::node> root{static_cast<const toml::node &>(table)};
 
   only_keys(root,
-            {"name", "cell", "inputs", "outputs", "clocks", "period_ps", "idle_step_ns", "liberty", "facing", "single",
-             "floating", "rails", "unreachable", "step", "settle"},
+            {"name", "cell", "inputs", "outputs", "clocks", "period_ps", "idle_step_ns", "walk_piece_windows", "liberty",
+             "facing", "single", "floating", "rails", "unreachable", "step", "settle"},
             path, "");
 
   Recipe recipe;
@@ -305,6 +305,12 @@ Recipe read_recipe(const std::string &path) {
     auto step = root["idle_step_ns"].value<double>();
     if (!step || !(*step > 0)) throw Error(path + ": idle_step_ns is not a positive number");
     recipe.idle_step_ps = *step * 1e3;
+  }
+  if (root["walk_piece_windows"]) {
+    auto windows = root["walk_piece_windows"].value<int64_t>();
+    if (!windows || *windows < 1 || *windows > 1 << 20)
+      throw Error(path + ": walk_piece_windows is not a positive whole number");
+    recipe.walk_piece_windows = static_cast<int>(*windows);
   }
 
   // Liberty view, cells only

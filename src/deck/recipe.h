@@ -77,6 +77,7 @@ struct Recipe {
   std::vector<Step> steps;   // short section
   std::vector<Step> settle;  // settle section, sweep only
   double idle_step_ps = 0;   // 0 when not given
+  int walk_piece_windows = 0;  // windows of the history walk in one sweep deck; 0 when not given
 
   bool is_single(const std::string &pin, Edge edge) const;
   const std::string &facing_node(const std::string &pin, Edge edge) const;

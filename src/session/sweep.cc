@@ -1,6 +1,7 @@
 #include "session/sweep.h"
 
 #include <algorithm>
+#include <regex>
 
 #include "deck/recipe.h"
 #include "deck/walk.h"
@@ -21,7 +22,14 @@ std::string idle_text(double idle_ps) {
   return format_number(idle_ps / 1e3) + "ns";
 }
 
-std::vector<SweepDeck> sweep_decks() {
+int walk_pieces(const Recipe &recipe) {
+  if (recipe.walk_piece_windows < 1) throw Error(recipe.source + " gives no walk_piece_windows for the sweep's walk");
+  size_t windows = history_walk(recipe.inputs, sweep_depth).windows.size();
+  size_t per = static_cast<size_t>(recipe.walk_piece_windows);
+  return static_cast<int>((windows + per - 1) / per);
+}
+
+std::vector<SweepDeck> sweep_decks(const Recipe &recipe) {
   std::vector<Point> idle_points;
   for (const auto &corner : kit_corners()) idle_points.push_back(corner);
   for (const auto &corner : predicted_corners()) idle_points.push_back(corner);
@@ -30,32 +38,84 @@ std::vector<SweepDeck> sweep_decks() {
   // after 10 us, where its node had come to rest
   idle_points.push_back(corner_from_name("tt_0p7986v_80p57c"));
 
+  int pieces = walk_pieces(recipe);
+  size_t width = std::max<size_t>(2, std::to_string(pieces - 1).size());
   std::vector<SweepDeck> decks;
-  for (const auto &corner : kit_corners()) decks.push_back({"walk_" + corner.name, corner, 0});
+  for (const auto &corner : kit_corners())
+    for (int piece = 0; piece < pieces; ++piece) {
+      std::string number = std::to_string(piece);
+      number.insert(0, width - number.size(), '0');
+      decks.push_back({"walk_" + corner.name + "_" + number, corner, 0, piece});
+    }
   for (double idle : sweep_idles_ps())
-    for (const auto &point : idle_points) decks.push_back({"idle_" + idle_text(idle) + "_" + point.name, point, idle});
+    for (const auto &point : idle_points)
+      decks.push_back({"idle_" + idle_text(idle) + "_" + point.name, point, idle, -1});
   return decks;
 }
 
-const SweepDeck &sweep_deck(const std::string &id) {
-  static const std::vector<SweepDeck> decks = sweep_decks();
-  auto found = std::find_if(decks.begin(), decks.end(), [&](const SweepDeck &deck) { return deck.id == id; });
-  if (found == decks.end()) throw Error("'" + id + "' is not a deck of the sweep");
-  return *found;
+SweepDeck parse_deck_id(const std::string &id) {
+  static const std::regex walk(R"(^walk_(.+)_(\d{2,})$)");
+  static const std::regex idle(R"(^idle_(\d+(?:ns|us))_(.+)$)");
+  std::smatch match;
+  SweepDeck deck;
+  deck.id = id;
+  if (std::regex_match(id, match, walk)) {
+    deck.point = corner_from_name(match[1]);
+    if (!is_kit_corner(deck.point.name)) throw Error("deck " + id + ": a walk runs at a kit corner only");
+    deck.piece = std::stoi(match[2]);
+    return deck;
+  }
+  if (std::regex_match(id, match, idle)) {
+    deck.point = corner_from_name(match[2]);
+    for (double length : sweep_idles_ps())
+      if (idle_text(length) == match[1].str()) deck.idle_ps = length;
+    if (deck.idle_ps == 0) throw Error("deck " + id + ": " + match[1].str() + " is not an idle of the sweep");
+    return deck;
+  }
+  throw Error("'" + id + "' is not a deck of the sweep");
 }
 
-SessionPlan sweep_plan(const SessionPlan &plan) {
+SweepDeck sweep_deck(const Recipe &recipe, const std::string &id) {
+  for (const auto &deck : sweep_decks(recipe))
+    if (deck.id == id) return deck;
+  throw Error("'" + id + "' is not a deck of the sweep of " + recipe.name);
+}
+
+SessionPlan sweep_plan(const SessionPlan &plan, int piece) {
   SessionPlan sweep = plan;
-  Walk walk = history_walk(plan.recipe.inputs, sweep_depth);
+  const auto &inputs = plan.recipe.inputs;
+  Walk walk = history_walk(inputs, sweep_depth);
   sweep.recipe.steps.clear();
   sweep.recipe.settle.clear();
   sweep.idle_ps = 0;
-  for (size_t k = 0; k < walk.events.size(); ++k) {
+
+  // windows of the piece
+  size_t first = 0, count = walk.windows.size();
+  if (piece >= 0) {
+    if (piece >= walk_pieces(plan.recipe))
+      throw Error(plan.recipe.name + ": the walk has no piece " + std::to_string(piece));
+    size_t per = static_cast<size_t>(plan.recipe.walk_piece_windows);
+    first = static_cast<size_t>(piece) * per;
+    count = std::min(per, walk.windows.size() - first);
+  }
+
+  // from every input low to the levels before the first window
+  const Window &opening = walk.windows[first];
+  for (size_t i = 0; i < inputs.size(); ++i)
+    if (opening.levels[i]) {
+      Step step;
+      step.pin = inputs[i];
+      sweep.recipe.steps.push_back(step);
+    }
+
+  // leading events, then the measured ones
+  size_t depth = static_cast<size_t>(walk.depth);
+  for (size_t k = first; k < first + depth + count; ++k) {
     Step step;
     step.pin = walk.events[k];
-    if (k >= static_cast<size_t>(walk.depth)) {
+    if (k >= first + depth) {
       step.kase = Case::swept;
-      step.history = walk.windows[k - walk.depth].describe(plan.recipe.inputs);
+      step.history = walk.windows[k - depth].describe(inputs);
     }
     sweep.recipe.steps.push_back(step);
   }
@@ -64,10 +124,13 @@ SessionPlan sweep_plan(const SessionPlan &plan) {
   return sweep;
 }
 
+OptionSet sweep_options() { return {"sweep", "trap", 1e-4, 1e-18, 10, 3e4}; }
+
 SessionPlan deck_plan(const SessionPlan &plan, const SweepDeck &deck) {
-  SessionPlan sweep = deck.idle_ps == 0 ? sweep_plan(plan) : plan;
+  SessionPlan sweep = deck.idle_ps == 0 ? sweep_plan(plan, deck.piece) : plan;
   sweep.points = {deck.point};
   sweep.alone = true;
+  sweep.first = sweep_options();
   if (deck.idle_ps == 0) return sweep;
 
   if (plan.recipe.settle.empty()) throw Error(plan.recipe.name + " lists no settled case");
@@ -125,8 +188,8 @@ double range_ratio(double value, double low, double high) {
 }
 
 std::string SweepMiss::describe() const {
-  const SweepDeck &known = sweep_deck(deck);
-  std::string where = known.idle_ps == 0 ? "in the walk at " + known.point.name
+  SweepDeck known = parse_deck_id(deck);
+  std::string where = known.idle_ps == 0 ? "in piece " + std::to_string(known.piece) + " of the walk at " + known.point.name
                                          : "after an idle of " + idle_text(known.idle_ps) + " at " + known.point.name;
   return cell + " " + pin + " " + to_string(edge) + " " + after + " " + where + ": " + format_number(value, 4) +
          " fF against the written range " + format_number(low, 4) + " to " + format_number(high, 4) + " fF, " +

@@ -17,21 +17,40 @@ constexpr int sweep_depth = 3;
 const std::vector<double> &sweep_idles_ps();
 std::string idle_text(double idle_ps);  // 1ns, 100ns, 10us
 
-// one ngspice run of a sweep, a walk at a kit corner or the settled cases after one idle
+// one ngspice run of a cell's sweep: a piece of the history walk at a kit corner, or every settled case after one
+// idle
 struct SweepDeck {
-  std::string id;  // walk_tt_0p70v_25c or idle_10us_ss_0p55v_125c
+  std::string id;  // walk_tt_0p70v_25c_03 or idle_10us_ss_0p55v_125c
   Point point;
-  double idle_ps = 0;  // 0 for the walk
+  double idle_ps = 0;  // 0 for a piece of the walk
+  int piece = -1;      // the walk's piece, from 0; -1 for an idle deck
 };
 
-// walks at the kit corners, then each idle at the kit corners, the predicted corners and one held-out point
-std::vector<SweepDeck> sweep_decks();
-const SweepDeck &sweep_deck(const std::string &id);
+// the recipe's walk_piece_windows windows a piece, the last piece taking what is left; the cut depends on the
+// recipe alone, so that the decks and their digests are the same on every machine
+int walk_pieces(const Recipe &recipe);
 
-// history walk in place of the recipe steps
-SessionPlan sweep_plan(const SessionPlan &plan);
+// the pieces of the walk at each kit corner, then each idle at the kit corners, the predicted corners and the
+// held-out point where a latch's settled value once jumped, in that order
+std::vector<SweepDeck> sweep_decks(const Recipe &recipe);
+SweepDeck sweep_deck(const Recipe &recipe, const std::string &id);
 
-// one deck at its point alone, an idle deck with the recipe's idle step
+// the point, idle and piece that a deck's id names, whatever the recipe; an id of another form is an Error
+SweepDeck parse_deck_id(const std::string &id);
+
+// CI reruns the first piece of each walk and every eighth after it
+constexpr int sample_piece_stride = 8;
+
+// the plan of a cell's session made into its history walk, every edge after the leading three measured and
+// classified by its facing node: with a piece, its windows alone, after toggles from every input low to the levels
+// before the piece's first window and that window's three leading events; without, the whole walk
+SessionPlan sweep_plan(const SessionPlan &plan, int piece = -1);
+
+// the sweep's own option set, chosen by its convergence test, and its retry
+OptionSet sweep_options();
+
+// the plan of a cell's session made into one deck of its sweep, at the deck's point alone, under the sweep's
+// option set; an idle deck takes the recipe's largest idle step, and half of it in the retry
 SessionPlan deck_plan(const SessionPlan &plan, const SweepDeck &deck);
 
 // least and greatest value of a pin and edge over a deck, with what came before each

@@ -84,7 +84,7 @@ std::string write_sweep_report(const SweepReport &report, const std::vector<Swee
   out << "## Decks\n\n";
   out << "| deck | point | idle | digest |\n|---|---|---|---|\n";
   for (const auto &deck : report.decks) {
-    const SweepDeck &known = sweep_deck(deck.id);
+    SweepDeck known = parse_deck_id(deck.id);
     out << "| " << deck.id << " | " << point_label(known.point) << " | "
         << (known.idle_ps == 0 ? "walk" : idle_text(known.idle_ps)) << " | " << deck.digest << " |\n";
   }
@@ -131,7 +131,7 @@ SweepReport read_sweep_report(const std::string &text, const std::string &source
     // Decks row
     if (section == "Decks") {
       if (cells.size() != 4) throw Error(at + ": a row of the Decks table has four cells");
-      sweep_deck(cells[0]);
+      parse_deck_id(cells[0]);
       if (place.count(cells[0])) throw Error(at + ": deck " + cells[0] + " is given twice");
       if (!is_sha256(cells[3]))
         throw Error(at + ": '" + cells[3] + "' is not a SHA-256 digest");
