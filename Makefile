@@ -11,6 +11,9 @@ ifneq ($(.SHELLSTATUS),0)
 $(error the library's cells could not be read from [library] cells of $(LIBRARY_CONFIG))
 endif
 CELLS := $(LIBRARY_CELLS)
+# cells with their recipe, sessions and committed sweep report that the library does not write yet
+CANDIDATE_CELLS := SDFHx1
+SWEPT_CELLS := $(CELLS) $(CANDIDATE_CELLS)
 
 KIT_CORNERS := tt_0p70v_25c ff_0p77v_0c ss_0p63v_100c
 CORNERS ?= $(KIT_CORNERS)
@@ -44,7 +47,7 @@ SOURCES := $(shell find src -name '*.cc' -o -name '*.h') CMakeLists.txt
 TEST_SOURCES := $(shell find tests -name '*.cc' -o -name '*.h') tests/CMakeLists.txt
 DECKS := $(wildcard decks/*.sp)
 
-.PHONY: program liberty sweep idle-steps $(foreach cell,$(CELLS),idle-steps-$(cell)) surrogate models corners report study samples test test-miller check signoff pending clean
+.PHONY: program liberty sweep idle-steps $(foreach cell,$(SWEPT_CELLS),idle-steps-$(cell)) surrogate models corners report study samples test test-miller check signoff pending clean
 
 program: $(PROGRAM)
 
@@ -87,7 +90,7 @@ define cell_rules
 build/runs/$(1)/records.json: $(if $(filter $(1),$(BUILD_CELLS)),build/runs/$(1)/corners build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/runs/$(1)/failed),FORCE),| build/netlist/$(1).sp $(PROGRAM))
 	$(PROGRAM) session $(1) --out build/runs/$(1) --cache build/cache $(addprefix --corner ,$(CORNERS))
 endef
-$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
+$(foreach cell,$(SWEPT_CELLS),$(eval $(call cell_rules,$(cell))))
 
 # a predicted cell is judged against its committed sweep report at the predicted points too
 build/liberty/%.lib: $(PROGRAM) $(KIT_LIBERTY) $(KIT_SESSION) $(DECKS)
@@ -112,13 +115,13 @@ liberty: $(foreach corner,$(CORNERS) $(PREDICTED_CORNERS),build/liberty/thrycap_
 # the walks and idles cost more than CI can carry, so CI checks the reports' digests and reruns a sample
 .PRECIOUS: build/sweep.mk
 build/sweep.mk: $(PROGRAM)
-	$(call write_aside,$(PROGRAM) sweep-decks)
+	$(call write_aside,$(PROGRAM) sweep-decks $(SWEPT_CELLS))
 
 define sweep_rules
-$(foreach deck,$(SWEEP_DECKS),build/sweep/$(1)/$(deck)/records.json: build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/sweep/$(1)/$(deck)/failed),FORCE)
+$(foreach deck,$(SWEEP_DECKS_$(1)),build/sweep/$(1)/$(deck)/records.json: build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/sweep/$(1)/$(deck)/failed),FORCE)
 	$(PROGRAM) sweep $(1) --deck $(deck) --out build/sweep/$(1)/$(deck) --cache build/cache
 )
-reports/sweep/$(1).md: $(foreach deck,$(SWEEP_DECKS),build/sweep/$(1)/$(deck)/records.json) reports/sweep/$(1)_idle_steps.md build/runs/$(1)/records.json build/study/$(1)/lhs/records.json
+reports/sweep/$(1).md: $(foreach deck,$(SWEEP_DECKS_$(1)),build/sweep/$(1)/$(deck)/records.json) reports/sweep/$(1)_idle_steps.md build/runs/$(1)/records.json build/study/$(1)/lhs/records.json
 	@mkdir -p $$(@D)
 	$(PROGRAM) sweep-report $(1) $$@ $(if $(filter $(1),$(PREDICTED_CELLS)),--predicted)
 # a cell without its idle trials has them run; make idle-steps-CELL runs them again
@@ -128,18 +131,18 @@ reports/sweep/$(1)_idle_steps.md: | build/netlist/$(1).sp $(PROGRAM)
 endef
 # the reports are sources to every other target, so their rules stand only for make sweep, or for the reports
 # that a goal names
-SWEEP_CELLS := $(if $(filter sweep,$(MAKECMDGOALS)),$(CELLS),$(patsubst reports/sweep/%.md,%,$(filter $(foreach cell,$(CELLS),reports/sweep/$(cell).md),$(MAKECMDGOALS))))
+SWEEP_CELLS := $(if $(filter sweep,$(MAKECMDGOALS)),$(SWEPT_CELLS),$(patsubst reports/sweep/%.md,%,$(filter $(foreach cell,$(SWEPT_CELLS),reports/sweep/$(cell).md),$(MAKECMDGOALS))))
 ifneq ($(SWEEP_CELLS),)
 include build/sweep.mk
 $(foreach cell,$(SWEEP_CELLS),$(eval $(call sweep_rules,$(cell))))
 endif
 
-sweep: $(foreach cell,$(CELLS),reports/sweep/$(cell).md)
+sweep: $(foreach cell,$(SWEPT_CELLS),reports/sweep/$(cell).md)
 
 # the trials that choose each recipe's idle_step_ns, committed beside the sweep reports; their decks do not
 # change with the step, so only a change of the cell's netlist or stimulus calls for them again
-idle-steps: $(foreach cell,$(CELLS),idle-steps-$(cell))
-$(foreach cell,$(CELLS),$(eval idle-steps-$(cell): build/netlist/$(cell).sp $(PROGRAM) ; $(PROGRAM) idle-steps $(cell) reports/sweep/$(cell)_idle_steps.md))
+idle-steps: $(foreach cell,$(SWEPT_CELLS),idle-steps-$(cell))
+$(foreach cell,$(SWEPT_CELLS),$(eval idle-steps-$(cell): build/netlist/$(cell).sp $(PROGRAM) ; $(PROGRAM) idle-steps $(cell) reports/sweep/$(cell)_idle_steps.md))
 
 # the surrogate study: each plan's training session and the held-out points; a set with a failed point runs again
 STUDY_CELLS ?= $(CELLS)
@@ -154,7 +157,7 @@ $(foreach plan,$(PLANS),build/study/$(1)/$(plan)/records.json: build/netlist/$(1
 build/study/$(1)/heldout/records.json: build/netlist/$(1).sp cells/$(1).toml $(DECKS) $(PROGRAM) $(KIT_SESSION) $(if $(wildcard build/study/$(1)/heldout/failed),FORCE)
 	$(PROGRAM) heldout $(1) --seed $(HELDOUT_SEED) --out build/study/$(1)/heldout
 endef
-$(foreach cell,$(CELLS),$(eval $(call study_rules,$(cell))))
+$(foreach cell,$(SWEPT_CELLS),$(eval $(call study_rules,$(cell))))
 
 surrogate: $(foreach cell,$(PREDICTED_CELLS),build/study/$(cell)/lhs/records.json build/study/$(cell)/heldout/records.json)
 

@@ -1,5 +1,8 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <cmath>
+#include <iostream>
 #include <string>
 #include <tuple>
 #include <vector>
@@ -120,3 +123,36 @@ TEST(SweepDigests, ChangedInputsChangeTheDigests) {
 
   EXPECT_EQ(changed(plan, version + " (another build)"), sweep_decks(plan.recipe).size());
 }
+
+// the sweep's own set against half its largest step, ramp step and reltol: the first piece of the walk at the two
+// kit corners furthest apart and the longest idle at TT, every swept value within 0.5 %
+class SweepConvergence : public ::testing::TestWithParam<std::string> {};
+
+TEST_P(SweepConvergence, HalfTheStepAndReltol) {
+  std::string name = GetParam();
+  Kit kit = asap7_kit();
+  for (const std::string id : {"walk_ss_0p63v_100c_00", "walk_ff_0p77v_0c_00", "idle_10us_tt_0p70v_25c"}) {
+    std::string dir = run_folder("sweep_converge_" + name + "_" + id);
+    auto plan = deck_plan(cell_session(kit, name, {}, dir), sweep_deck(load_recipe(name), id));
+    auto chosen = run_session(plan);
+
+    plan.first.reltol /= 2;
+    plan.first.max_step_ps /= 2;
+    plan.first.ramp_segments *= 2;
+    plan.run_dir = run_folder("sweep_converge_half_" + name + "_" + id);
+    auto halved = run_session(plan);
+
+    ASSERT_EQ(chosen.size(), halved.size()) << id;
+    double worst = 0;
+    for (size_t k = 0; k < chosen.size(); ++k) {
+      ASSERT_TRUE(chosen[k].ok && halved[k].ok) << id << ": " << chosen[k].message << halved[k].message;
+      double move = std::fabs(chosen[k].value_ff - halved[k].value_ff) / halved[k].value_ff;
+      worst = std::max(worst, move);
+      EXPECT_LT(move, 0.005) << id << ": " << describe(chosen[k]);
+    }
+    std::cout << name << " " << id << ": largest move " << worst * 100 << " %\n";
+  }
+}
+
+INSTANTIATE_TEST_SUITE_P(Cells, SweepConvergence, ::testing::ValuesIn(library_cells()),
+                         [](const auto &info) { return info.param; });

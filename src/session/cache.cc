@@ -20,7 +20,7 @@ using nlohmann::json;
 
 // raise this when the same ngspice output would give other records or the entry is written differently, so that
 // older entries miss (format 3 carries the SHA-256 of the records)
-constexpr int entry_format = 3;
+constexpr int entry_format = 4;
 
 std::string exact(double value) { return format_number(value, 17); }
 

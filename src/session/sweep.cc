@@ -124,7 +124,7 @@ SessionPlan sweep_plan(const SessionPlan &plan, int piece) {
   return sweep;
 }
 
-OptionSet sweep_options() { return {"sweep", "trap", 1e-4, 1e-18, 10, 3e4}; }
+OptionSet sweep_options() { return {"sweep", "trap", 2e-4, 1e-18, 5, 3e4}; }
 
 SessionPlan deck_plan(const SessionPlan &plan, const SweepDeck &deck) {
   SessionPlan sweep = deck.idle_ps == 0 ? sweep_plan(plan, deck.piece) : plan;
