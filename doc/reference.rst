@@ -23,7 +23,7 @@ merge             every cell of one corner                    ``build/liberty/th
 Netlist preparation
 -------------------
 
-A cell is taken from the kit's netlist with every ``PM_CELL%NET`` subcircuit that holds its extracted resistors and capacitors. Each MOSFET line is renamed to start with ``N`` so that ngspice binds it to the OSDI BSIM-CMG model, its ``W=`` is dropped because BSIM-CMG takes ``nfin``, and every ``$`` annotation is removed. Nothing else is changed. A cell that the netlist lacks is an error that names it.
+A cell is taken from the kit's netlist with every ``PM_CELL%NET`` subcircuit that holds its extracted resistors and capacitors. Each MOSFET line is renamed to start with ``N`` so that ngspice binds it to the OSDI BSIM-CMG model, its ``W=`` is dropped because BSIM-CMG takes ``nfin``, and every ``$`` annotation is removed. Every resistor below 1 milliohm is raised to exactly 1 milliohm. The extraction joins nets by 1e-5 ohm resistors (251 in the R netlist, 3 in DFFHQNx1 and 4 in SDFHx1), and on SDFHx1 such a join inside a floating p-stack net stops both option sets with a timestep too small at TT. ngspice has no minimum resistance option, where other simulators apply one by default. The value is read with the SPICE scale suffixes (``t``, ``g``, ``meg``, ``k``, ``m``, ``u``, ``n``, ``p``, ``f``, in either case), the parameters after it are kept, and a value that cannot be read is an error that quotes the line. Nothing else is changed. A cell that the netlist lacks is an error that names it.
 
 Recipes
 -------
@@ -220,6 +220,9 @@ Verification
    * - Miller part
      - a hand-written DHLx1 testbench, 0.02 fF
      - ``MillerPart.*``
+   * - resistor floor
+     - DFFHQNx1 on its prepared netlist with and without the floor, one point at each kit corner, 0.01 %; each scale suffix just below, at and just above 1 milliohm, and a garbled value
+     - ``ResistorFloor.*``
    * - session against single runs
      - two extreme points (SS 0.55 V -40 C, FF 0.85 V 125 C), 0.1 %
      - ``Cells/CellSession.ExtremePointsAgainstEachAlone``
@@ -260,7 +263,7 @@ Verification
      - no accuracy gate of either configuration stands on it
      - ``PendingList.*``, ``make pending``
 
-The direct bench (``thrycap direct CELL``) runs at every signoff corner. It writes its own deck that includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, so it does not depend on Thrycap's netlist preparation, measures every pin, edge, case and history and the whole history walk, and prints ``worst_ratio``, the worst error of the seven capacitance figures of each pin in the written library as a share of the larger of 5 % and 0.02 fF.
+The direct bench (``thrycap direct CELL``) runs at every signoff corner. It writes its own deck that includes ``$SIGNOFF_HEADER`` and a copy of ``$SIGNOFF_NETLIST`` with the resistor floor of netlist preparation applied and no other change, so it does not depend on the rest of Thrycap's netlist preparation, measures every pin, edge, case and history and the whole history walk, and prints ``worst_ratio``, the worst error of the seven capacitance figures of each pin in the written library as a share of the larger of 5 % and 0.02 fF.
 
 Timed path
 ----------

@@ -88,6 +88,80 @@ TEST(PrepareNetlist, EmptyTextFails) {
   EXPECT_THROW(prepare_netlist("", "INVx1_ASAP7_75t_R"), Error);
 }
 
+// resistor floor of 1 milliohm
+TEST(ResistorFloor, JustBelowIsRaised) {
+  int raised = 0;
+  EXPECT_EQ(floor_resistors("r1 1 2 0.00099999\n", &raised), "r1 1 2 0.001\n");
+  EXPECT_EQ(raised, 1);
+  EXPECT_EQ(floor_resistors("R7 a b 1e-05\n"), "R7 a b 0.001\n");
+  EXPECT_EQ(floor_resistors("r2 1 2 0\n"), "r2 1 2 0.001\n");
+}
+
+TEST(ResistorFloor, AtAndJustAboveAreKept) {
+  int raised = 1;
+  const std::string text = "r1 1 2 0.001\nr2 1 2 1m\nr3 1 2 1000u\nr4 1 2 0.00100001\nr5 1 2 3.48349\n";
+  EXPECT_EQ(floor_resistors(text, &raised), text);
+  EXPECT_EQ(raised, 0);
+}
+
+TEST(ResistorFloor, KeepsTrailingParametersAndOtherLines) {
+  const std::string text = "* r1 1 2 1e-05\n.subckt PM_X%A vss 1 2\nc1 1 vss 1e-05f\n"
+                           "r1 1 2 1e-05 $l=2e-09 $X=0.054\nr2 3 4 1e-05 tc1=0.002\r\n+ $Y=0.2\n.ends\n";
+  int raised = 0;
+  EXPECT_EQ(floor_resistors(text, &raised), "* r1 1 2 1e-05\n.subckt PM_X%A vss 1 2\nc1 1 vss 1e-05f\n"
+                                             "r1 1 2 0.001 $l=2e-09 $X=0.054\nr2 3 4 0.001 tc1=0.002\r\n+ $Y=0.2\n"
+                                             ".ends\n");
+  EXPECT_EQ(raised, 2);
+}
+
+TEST(ResistorFloor, EverySuffixForm) {
+  // just below and just above 1 milliohm in each form
+  const std::vector<std::pair<std::string, std::string>> forms = {
+      {"9.9999e-4", "1.0001e-3"}, {"0.99999m", "1.00001M"},   {"999.99u", "1000.01U"},  {"999990n", "1000010n"},
+      {"999990000p", "1000010000p"}, {"999990000000f", "1000010000000F"}, {"9.9999e-7k", "1.0001E-6K"},
+      {"9.9999e-10meg", "1.0001e-9MEG"}, {"9.9999e-13g", "1.0001e-12g"}, {".00099999", "+.0010001"}};
+  for (const auto &[below, above] : forms) {
+    EXPECT_EQ(floor_resistors("r1 1 2 " + below + "\n"), "r1 1 2 0.001\n") << below;
+    EXPECT_EQ(floor_resistors("r1 1 2 " + above + "\n"), "r1 1 2 " + above + "\n") << above;
+  }
+}
+
+TEST(ResistorFloor, SuffixesScaleExactly) {
+  EXPECT_EQ(parse_spice_number("1e-05", "r"), 1e-5);
+  EXPECT_EQ(parse_spice_number("0.01m", "r"), 1e-5);
+  EXPECT_EQ(parse_spice_number("10u", "r"), 1e-5);
+  EXPECT_EQ(parse_spice_number("1000u", "r"), 1e-3);
+  EXPECT_EQ(parse_spice_number("2.2k", "r"), 2200);
+  EXPECT_EQ(parse_spice_number("1.5meg", "r"), 1.5e6);
+  EXPECT_EQ(parse_spice_number("1e-2m", "r"), 1e-5);
+  EXPECT_EQ(parse_spice_number("-3p", "r"), -3e-12);
+}
+
+TEST(ResistorFloor, GarbledValueNamesTheLine) {
+  for (const char *line : {"r9 1 2 1e-5x", "r9 1 2 abc", "r9 1 2 1e", "r9 1 2 1..0", "r9 1 2 {rval}",
+                           "r9 1 2 1e99999", "r9 1 2 m"}) {
+    std::string message = error_of([&] { floor_resistors(std::string("* cell\n") + line + "\n"); });
+    EXPECT_NE(message.find(line), std::string::npos) << line << ": " << message;
+  }
+  std::string message = error_of([] { floor_resistors("r9 1 2\n"); });
+  EXPECT_NE(message.find("r9 1 2"), std::string::npos) << message;
+}
+
+TEST(ResistorFloor, PreparedNetlistIsFloored) {
+  std::string kit = std::string(small_kit) + ".subckt PM_NOKITx1%A vss 1 2\nr1 1 2 1e-05 $l=2e-09\n.ends\n"
+                                             ".subckt NOKITx1 VSS VDD A\nr1 A 3 10u\nr2 3 4 2.5\n.ends\n";
+  int raised = 0;
+  std::string text = prepare_netlist(kit, "NOKITx1", &raised);
+  EXPECT_EQ(raised, 2);
+  EXPECT_NE(text.find("r1 1 2 0.001\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("r1 A 3 0.001\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("r2 3 4 2.5\n"), std::string::npos) << text;
+
+  text = prepare_netlist(small_kit, "INVx1_ASAP7_75t_R", &raised);
+  EXPECT_EQ(raised, 0);
+  EXPECT_NE(text.find("r1 1 2 3.48349\n"), std::string::npos) << text;
+}
+
 TEST(SubcktPorts, ReadsContinuedPortList) {
   EXPECT_EQ(subckt_ports(small_kit, "INVx1_ASAP7_75t_R"), (std::vector<std::string>{"VSS", "VDD", "A", "Y"}));
   EXPECT_EQ(subckt_ports(small_kit, "BUFx2_ASAP7_75t_R"), (std::vector<std::string>{"VSS", "VDD", "A", "Y"}));
@@ -112,6 +186,17 @@ TEST(KitNetlist, FlipFlopIsPrepared) {
   EXPECT_EQ(text.find("W="), std::string::npos);
   EXPECT_EQ(text.find('$'), std::string::npos);
   EXPECT_NE(text.find(".subckt PM_DFFHQNx1_ASAP7_75t_R%D "), std::string::npos);
+}
+
+// measured on asap7sc7p5t_28_R.sp: every join below 1 milliohm in the cell is 1e-05 ohm
+TEST(KitNetlist, FlipFlopResistorsRaised) {
+  int raised = 0;
+  std::string text = prepare_netlist(kit_netlist(), "DFFHQNx1_ASAP7_75t_R", &raised);
+  EXPECT_EQ(raised, 3);
+  EXPECT_EQ(text.find(" 1e-05"), std::string::npos);
+  int again = -1;
+  EXPECT_EQ(floor_resistors(text, &again), text);
+  EXPECT_EQ(again, 0);
 }
 
 TEST(KitNetlist, FlipFlopPorts) {

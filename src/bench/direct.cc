@@ -56,10 +56,14 @@ int run_direct(const Kit &kit, const std::string &name, std::ostream &out, std::
   point.vdd = parse_number(required("SIGNOFF_VDD"), "SIGNOFF_VDD");
   point.temp = parse_number(required("SIGNOFF_TEMP"), "SIGNOFF_TEMP");
   std::string header = required("SIGNOFF_HEADER");
-  std::string netlist = required("SIGNOFF_NETLIST");
+  std::string dir = required("SIGNOFF_DIR");
+
+  // signoff's netlist with the resistor floor and no other change
+  std::string netlist = dir + "/thrycap_netlist.sp";
+  write_text(netlist, floor_resistors(read_text(required("SIGNOFF_NETLIST"))));
 
   // signoff's header brings model, temperature and vdd in place of the kit's model file
-  SessionPlan plan = cell_plan(kit, name, netlist, {point}, required("SIGNOFF_DIR") + "/thrycap");
+  SessionPlan plan = cell_plan(kit, name, netlist, {point}, dir + "/thrycap");
   plan.header = header;
   plan.alone = true;
 

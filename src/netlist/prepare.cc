@@ -1,5 +1,7 @@
 #include "netlist/prepare.h"
 
+#include <cmath>
+#include <map>
 #include <regex>
 #include <set>
 #include <sstream>
@@ -26,9 +28,52 @@ std::string prepare_device(const std::string &line) {
   return "N" + std::regex_replace(line, width, "");
 }
 
+// 1 milliohm
+const char *floor_text = "0.001";
+
 }  // namespace
 
-std::string prepare_netlist(const std::string &kit_text, const std::string &cell) {
+double parse_spice_number(const std::string &text, const std::string &what) {
+  static const std::regex form(R"(([+-]?(?:\d+\.?\d*|\.\d+))(?:e([+-]?\d{1,4}))?(meg|[tgkmunpf])?)");
+  static const std::map<std::string, int> scale = {{"t", 12}, {"g", 9},   {"meg", 6}, {"k", 3}, {"", 0},
+                                                   {"m", -3}, {"u", -6}, {"n", -9},   {"p", -12}, {"f", -15}};
+  std::string clean = lower(trim(text));
+  std::smatch parts;
+  if (!std::regex_match(clean, parts, form)) throw Error(what + ": '" + trim(text) + "' is not a SPICE number");
+
+  // the suffix joins the exponent, so 1000u is exactly 1e-3
+  long exponent = parts[2].matched ? std::stol(parts[2].str()) : 0;
+  exponent += scale.at(parts[3].str());
+  double value = std::strtod((parts[1].str() + "e" + std::to_string(exponent)).c_str(), nullptr);
+  if (!std::isfinite(value)) throw Error(what + ": '" + trim(text) + "' is out of range");
+  return value;
+}
+
+std::string floor_resistors(const std::string &netlist_text, int *raised) {
+  static const std::regex element(R"((\S+\s+\S+\s+\S+\s+)(\S+)([\s\S]*))");
+  const double floor = std::strtod(floor_text, nullptr);
+  std::istringstream in(netlist_text);
+  std::ostringstream out;
+  int count = 0;
+  std::string line;
+
+  while (std::getline(in, line)) {
+    std::smatch parts;
+    if (!line.empty() && (line[0] == 'R' || line[0] == 'r')) {
+      if (!std::regex_match(line, parts, element)) throw Error("resistor without a value: " + line);
+      if (parse_spice_number(parts[2].str(), "resistor value in '" + line + "'") < floor) {
+        line = parts[1].str() + floor_text + parts[3].str();
+        ++count;
+      }
+    }
+    out << line << "\n";
+  }
+
+  if (raised) *raised = count;
+  return out.str();
+}
+
+std::string prepare_netlist(const std::string &kit_text, const std::string &cell, int *raised) {
   std::istringstream in(kit_text);
   std::ostringstream out;
   const std::string parasitic_prefix = "PM_" + cell + "%";
@@ -63,7 +108,7 @@ std::string prepare_netlist(const std::string &kit_text, const std::string &cell
   }
 
   if (!found) throw Error("cell " + cell + " is not in the kit netlist");
-  return out.str();
+  return floor_resistors(out.str(), raised);
 }
 
 std::vector<std::string> subckt_ports(const std::string &netlist_text, const std::string &cell) {
