@@ -23,7 +23,7 @@ merge             every cell of one corner                    ``build/liberty/th
 Netlist preparation
 -------------------
 
-A cell is taken from the kit's netlist with every ``PM_CELL%NET`` subcircuit that holds its extracted resistors and capacitors. Each MOSFET line is renamed to start with ``N`` so that ngspice binds it to the OSDI BSIM-CMG model, its ``W=`` is dropped because BSIM-CMG takes ``nfin``, and every ``$`` annotation is removed. Every resistor below 1 milliohm is raised to exactly 1 milliohm. The extraction joins nets by 1e-5 ohm resistors (251 in the R netlist, 3 in DFFHQNx1 and 4 in SDFHx1), and on SDFHx1 such a join inside a floating p-stack net stops both option sets with a timestep too small at TT. ngspice has no minimum resistance option, where other simulators apply one by default. The value is read with the SPICE scale suffixes (``t``, ``g``, ``meg``, ``k``, ``m``, ``u``, ``n``, ``p``, ``f``, in either case), the parameters after it are kept, and a value that cannot be read is an error that quotes the line. Nothing else is changed. A cell that the netlist lacks is an error that names it.
+A cell is taken from the kit's netlist with every ``PM_CELL%NET`` subcircuit that holds its extracted resistors and capacitors. Each MOSFET line is renamed to start with ``N`` so that ngspice binds it to the OSDI BSIM-CMG model, its ``W=`` is dropped because BSIM-CMG takes ``nfin``, and every ``$`` annotation is removed. Every resistor below 1 milliohm is raised to exactly 1 milliohm. The extraction joins nets by 1e-5 ohm resistors (251 in the R netlist, 3 in DFFHQNx1 and 4 in SDFHx1). One of SDFHx1's lies inside the floating p-stack net 14, where it stopped both option sets of a draft recipe with a timestep too small at TT, and a TT point of the recipe of this release takes 73688 Newton iterations without the floor and 31357 with it. ngspice has no minimum resistance option, while other simulators apply one by default. The value is read with the SPICE scale suffixes (``t``, ``g``, ``meg``, ``k``, ``m``, ``u``, ``n``, ``p``, ``f``, in either case), the parameters after it are kept, and a value that cannot be read is an error that quotes the line. Nothing else is changed. A cell that the netlist lacks is an error that names it.
 
 Recipes
 -------
@@ -86,9 +86,18 @@ DFFASRHQNx1  SETN rise     NAND node (net 7)    NAND stack node (net 19)        
                                                                                     level, with RESETN high and low
 DFFASRHQNx1  SETN fall     NAND node (net 7)    none                                node 9 high, or low with RESETN high
                                                                                     and low
+SDFHx1       D             master node (11)     n-stack node noxref_17 (rise),      as DFFHQNx1 with SE low, and held with
+                                                p-stack node (net 16, fall)         SI selected
+SDFHx1       SI            master node (11)     noxref_17 and noxref_15 (rise),     as D with SE high, and held with D
+                                                p-stack node (net 14, fall)         selected, open or closed
+SDFHx1       SE            master node (11)     noxref_15 and net 14 (rise), net    switching with D and SI unequal either
+                                                14 (fall)                           way, held with D equal to SI at both
+                                                                                    levels and with the master closed
+SDFHx1       CLK rise      slave node (net 13)  master keeper nodes (nets 22, 19)   as DFFHQNx1, with D or SI selected
+SDFHx1       CLK fall      master node (11)     noxref_17 and net 14                as DFFHQNx1, with D or SI selected
 ===========  ============  ===================  ==================================  ========================================
 
-The stack node between the D-gated and the clock-gated device of a clocked inverter floats while its stage is off. It keeps the level that the stage last left on it: near vdd less a threshold when the stage closed on D low, and slightly below 0 V after a D fall while closed, which takes 15 to 19 % off D rise held. The stored value plays no part, and no history keeps a latch closed across a clock pulse, because every opening rewrites both stack nodes. The recipes declare the switching direction that the storage node cannot take while its stage is transparent (it is the inverse of D) as unreachable.
+The stack node between the D-gated and the clock-gated device of a clocked inverter floats while its stage is off. It keeps the level that the stage last left on it: near vdd less a threshold when the stage closed on D low, and slightly below 0 V after a D fall while closed, which takes 15 to 19 % off D rise held. The stored value plays no part, and no history keeps a latch closed across a clock pulse, because every opening rewrites both stack nodes. The recipes declare the switching direction that the storage node cannot take while its stage is transparent (it is the inverse of D) as unreachable. In SDFHx1 the master is a multiplexing clocked inverter, and node 11 is the inverse of the input that SE selects. Its n-stack nodes have no parasitic subcircuit and keep the extraction's names (``noxref_15`` under SI, ``noxref_17`` under the clocked device), and its p-stack nodes 16 and 14 are joined through the SE-gated device while SE is low.
 
 Sessions
 --------

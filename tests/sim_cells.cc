@@ -11,7 +11,7 @@ namespace {
 
 // every recipe is checked case by case at TT; the session tests at the extreme points, which cost
 // minutes a cell, run on the cells that the library writes
-const std::vector<std::string> recipes = {"DFFHQNx1", "DHLx1", "DLLx1", "ICGx1", "DFFASRHQNx1"};
+const std::vector<std::string> recipes = {"DFFHQNx1", "DHLx1", "DLLx1", "ICGx1", "DFFASRHQNx1", "SDFHx1"};
 const std::vector<std::string> library_cells = {"DFFHQNx1", "DHLx1", "DLLx1"};
 
 void expect_all_agree(const std::vector<Record> &records, const std::vector<Record> &other, double share,

@@ -11,7 +11,7 @@ namespace thrycap {
 std::string prepare_netlist(const std::string &kit_text, const std::string &cell, int *raised = nullptr);
 
 // every resistor below 1 milliohm raised to exactly 1 milliohm. ngspice has no minimum resistance, and the kit's
-// 1e-5 ohm joins stop the transient with a timestep too small on SDFHx1.
+// 1e-5 ohm joins inside floating nets force it into tiny steps, down to a timestep too small on SDFHx1.
 std::string floor_resistors(const std::string &netlist_text, int *raised = nullptr);
 
 // a value with an optional exponent and SPICE scale suffix (t g meg k m u n p f), case-insensitive
