@@ -2,6 +2,7 @@
 
 #include "figures.h"
 #include "liberty/reader.h"
+#include "netlist/prepare.h"
 #include "project.h"
 #include "session/records.h"
 #include "session/session.h"
