@@ -177,7 +177,7 @@ corners: $(foreach cell,$(STUDY_CELLS),build/study/$(cell)/lhs/records.json buil
 
 # EARLIER: a built checkout of an earlier commit, whose cost of a point is timed beside this one's
 report: liberty
-	$(PROGRAM) report reports/capacitance.md $(CELLS) $(if $(EARLIER),--earlier $(EARLIER))
+	$(PROGRAM) report reports/capacitance.md $(CELLS) $(addprefix --swept ,$(SWEPT_CELLS)) $(if $(EARLIER),--earlier $(EARLIER))
 
 samples: liberty
 	cp build/liberty/thrycap_$(SAMPLE_CORNER).lib liberty/thrycap_$(SAMPLE_CORNER).lib

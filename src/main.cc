@@ -48,7 +48,7 @@ const char *usage =
     "       thrycap study OUT CELL...\n"
     "       thrycap corners OUT CELL...\n"
     "       thrycap liberty CELL CORNER OUT [--predicted]\n"
-    "       thrycap report OUT CELL... [--earlier CHECKOUT]\n"
+    "       thrycap report OUT CELL... [--swept CELL]... [--earlier CHECKOUT]\n"
     "       thrycap accuracy [CELL...] [--predicted CELL]...\n"
     "       thrycap direct CELL\n"
     "       thrycap paths [CORNER]\n"
@@ -86,7 +86,7 @@ const std::map<std::string, Command> commands = {
     {"study", {}},
     {"corners", {}},
     {"liberty", {{}, {"--predicted"}}},
-    {"report", {{"--earlier"}, {}}},
+    {"report", {{"--earlier", "--swept"}, {}}},
     {"accuracy", {{"--predicted"}, {}}},
     {"direct", {}},
     {"paths", {}},
@@ -169,7 +169,7 @@ void write_session(const std::string &out, const std::vector<Record> &records) {
 // a session of one cell at the given points into a run folder of its own, named by its caller; a point that failed
 // twice is written as failed records and the session ends 0, but a circuit that did not load ends it with an error,
 // after its records and failed file are written
-int run_plan(const SessionPlan &plan, const std::string &what, const std::string &out) {
+int run_plan(const SessionPlan &plan, const std::string &what, const std::string &out, SessionTally *counted = nullptr) {
   SessionTally tally;
   std::vector<Record> records;
   try {
@@ -183,6 +183,7 @@ int run_plan(const SessionPlan &plan, const std::string &what, const std::string
     std::cerr << "thrycap " << what << ": " << tally.cached << " of " << tally.points << " points from "
               << plan.cache_dir << "\n";
   print_failures(records);
+  if (counted) *counted = tally;
   return 0;
 }
 
@@ -259,7 +260,15 @@ int command_sweep(const Arguments &arguments) {
   std::string cache = at_most_one(arguments, "--cache", "folder");
   SessionPlan plan = deck_plan(cell_plan(asap7_kit(), name, netlist_path(name), {}, out), deck);
   plan.cache_dir = cache;
-  return run_plan(plan, "sweep " + name + " " + deck.id, out);
+
+  // the deck's wall time, for the report's cost of the sweep; a deck from the cache has none
+  std::filesystem::remove(out + "/seconds");
+  SessionTally tally;
+  auto start = std::chrono::steady_clock::now();
+  int status = run_plan(plan, "sweep " + name + " " + deck.id, out, &tally);
+  double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  if (tally.cached == 0) write_text(out + "/seconds", format_number(seconds) + "\n");
+  return status;
 }
 
 // the decks of each cell's sweep, as Make variables
@@ -364,7 +373,8 @@ int command_liberty(const Arguments &arguments) {
 int command_report(const Arguments &arguments) {
   if (arguments.words.size() < 2) throw Error(usage);
   std::vector<std::string> names(arguments.words.begin() + 1, arguments.words.end());
-  write_text(arguments.words[0], capacitance_report(asap7_kit(), names, at_most_one(arguments, "--earlier", "checkout")));
+  write_text(arguments.words[0], capacitance_report(asap7_kit(), names, arguments.all("--swept"),
+                                                    at_most_one(arguments, "--earlier", "checkout")));
   return 0;
 }
 

@@ -1,11 +1,13 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <filesystem>
 #include <string>
 #include <vector>
 
 #include "deck/walk.h"
 #include "library.h"
+#include "report/point_cost.h"
 #include "project.h"
 #include "session/sweep.h"
 #include "session/sweep_report.h"
@@ -401,4 +403,27 @@ TEST(SweepFolders, LibertyJobsOfOneCellHaveTheirOwn) {
   EXPECT_NE(tt, ff);
   EXPECT_NE(liberty_run_dir("DLLx1", "tt_0p70v_25c"), tt);
   EXPECT_NE(tt, "build/sweep/DHLx1");
+}
+
+// 6, 5, 4 and 3 s on two workers, the longest first: 6 + 3 against 5 + 4, so 9 s, in either order of the decks
+TEST(SweepCost, TwoWorkersTakeTheLongestDeckFirst) {
+  EXPECT_DOUBLE_EQ(workers_seconds({6, 5, 4, 3}, 2), 9);
+  EXPECT_DOUBLE_EQ(workers_seconds({3, 4, 5, 6}, 2), 9);
+  EXPECT_DOUBLE_EQ(workers_seconds({6, 5, 4, 3}, 1), 18);
+  EXPECT_DOUBLE_EQ(workers_seconds({10, 1, 1}, 2), 10);
+  EXPECT_NE(error_of([] { workers_seconds({1}, 0); }), "");
+}
+
+// a deck without its time (from the cache, or never run) and a garbled time fail, naming the file
+TEST(SweepCost, DeckWithoutItsTimeFails) {
+  std::string dir = "build/sweep/nokit/walk_tt_0p70v_25c_00";
+  std::filesystem::create_directories(dir);
+  std::filesystem::remove(dir + "/seconds");
+  EXPECT_NE(error_of([] { deck_seconds("nokit", "walk_tt_0p70v_25c_00"); }).find("came from the cache"),
+            std::string::npos);
+  write_text(dir + "/seconds", "fast\n");
+  EXPECT_NE(error_of([] { deck_seconds("nokit", "walk_tt_0p70v_25c_00"); }).find(dir + "/seconds"), std::string::npos);
+  write_text(dir + "/seconds", "12.5\n");
+  EXPECT_DOUBLE_EQ(deck_seconds("nokit", "walk_tt_0p70v_25c_00"), 12.5);
+  std::filesystem::remove_all("build/sweep/nokit");
 }
