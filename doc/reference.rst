@@ -32,25 +32,27 @@ Recipes
 
 A recipe in ``cells/`` gives the stimulus that sets every state it measures in, because the state after the supply ramp is not assumed. It has two sections of steps. Each step ramps one input to its other level, every input starts and ends each section low, and a step with a case is measured. The short section runs its steps 200 ps apart, the spacing that a clocked pin sees, and is what a point measures. The settle section lists the settled cases, one for each static state from which an edge is measured, each entered by a step marked ``idle``. Only the sweep runs it, after the short section has set the cell's state, with one idle before every step so marked.
 
-================  ==================================================================================
-key               meaning
-================  ==================================================================================
-name, cell        brief name and netlist name
-inputs, outputs   pins, as the ``.subckt`` line of the kit's ``.sp`` netlist names them
-clocks            inputs marked ``clock : true`` in Liberty
-period_ps         time from one step to the next in the short section
-idle_step_ns      largest step of the transient in the sweep's idles, the candidate of fewest Newton
-                  iterations (History sweep and settled state)
-liberty           sequential group (``ff`` or ``latch``), its two variables, its attributes and the functions
-facing            node inside the cell that faces each pin on each edge (extracted netlist names)
-floating          stack nodes of the facing stage that float before each pin and edge
-rails             the rail that each floating node sits near when its stage last conducted from that side
-single            an edge on which no state moves the facing node, with the reason
-unreachable       a history that the cell cannot set up, with the reason
-step, settle      pin; where measured, ``case`` (switching, held or single) and ``history``, and for a
-                  switching case ``moves`` (the way the facing node goes), for a held case ``levels``
-                  (the class of each floating node before the edge); ``idle`` in the settle section
-================  ==================================================================================
+====================  ==================================================================================
+key                   meaning
+====================  ==================================================================================
+name, cell            brief name and netlist name
+inputs, outputs       pins, as the ``.subckt`` line of the kit's ``.sp`` netlist names them
+clocks                inputs marked ``clock : true`` in Liberty
+period_ps             time from one step to the next in the short section
+idle_step_ns          largest step of the transient in the sweep's idles, the candidate of fewest Newton
+                      iterations (History sweep and settled state)
+walk_piece_windows    windows of the history walk in one deck of the sweep (8 for a cell of two inputs, 256
+                      for one of four)
+liberty               sequential group (``ff`` or ``latch``), its two variables, its attributes and the functions
+facing                node inside the cell that faces each pin on each edge (extracted netlist names)
+floating              stack nodes of the facing stage that float before each pin and edge
+rails                 the rail that each floating node sits near when its stage last conducted from that side
+single                an edge on which no state moves the facing node, with the reason
+unreachable           a history that the cell cannot set up, with the reason
+step, settle          pin; where measured, ``case`` (switching, held or single) and ``history``, and for a
+                      switching case ``moves`` (the way the facing node goes), for a held case ``levels``
+                      (the class of each floating node before the edge); ``idle`` in the settle section
+====================  ==================================================================================
 
 Every pin and edge must have a switching and a held case, or single cases only, in both sections, so every pin and edge has a settled value for the sweep to check. A switching case must be measured with the facing node going each way, and a held or single case with each floating node of its pin and edge low and high, unless the recipe declares the history unreachable with a reason. The recipe reader refuses a key that it does not know in any table, naming the file and the key (``cells/DHLx1.toml: unknown key liberty.cell_atributes``), a function for a pin that is not an output, a rail for a node that floats on no edge, a gap that is not declared, a history named twice, a level of a node that does not float on that edge, a settled case before any idle and a section that leaves an input high. The session plan refuses a facing or floating node that is not a net of the cell before any deck is written.
 
@@ -113,22 +115,25 @@ option set  method    reltol    chgtol    ramp knots  largest step
 ==========  ========  ========  ========  ==========  ============
 first       trap      1e-4      1e-18     10          30 ns
 retry       gear      1e-4      1e-18     40          1 ns
+sweep       trap      2e-4      1e-18     5           30 ns
 ==========  ========  ========  ========  ==========  ============
 
-The measured charge is about 3e-16 C, far below ngspice's default ``chgtol`` of 1e-14 C, so ``chgtol`` is set explicitly. The largest step is the fourth argument of ``tran``. Without it the print step (20 ps) also caps the step. The ramp knots keep the step fine inside every ramp whatever the largest step. The first set was chosen by the convergence test (``Cells/CellSession.ConvergenceAtTheExtremes``): at SS 0.55 V 125 C and FF 0.85 V -40 C, half the ramp step, half the largest step and half ``reltol`` must move no value by more than 0.25 %. The halved run of that test retries with ngspice's default solver, because KLU stopped with a timestep too small in ICGx1's idles at FF 0.85 V -40 C under the halved set. The product's retry set keeps KLU, which is several times faster on these netlists. A point holds no idle, so its cost is that of its ramps (the report "Input capacitance at the kit's corners", Cost of a point). The sweep's idle decks take the recipe's ``idle_step_ns`` in place of the first set's largest step, and half of it in the retry set. Every transient reports its Newton iterations and time points through ``rusage``.
+The measured charge is about 3e-16 C, far below ngspice's default ``chgtol`` of 1e-14 C, so ``chgtol`` is set explicitly. The largest step is the fourth argument of ``tran``. Without it the print step (20 ps) also caps the step. The ramp knots keep the step fine inside every ramp whatever the largest step. The first set was chosen by the convergence test (``Cells/CellSession.ConvergenceAtTheExtremes``): at SS 0.55 V 125 C and FF 0.85 V -40 C, half the ramp step, half the largest step and half ``reltol`` must move no value by more than 0.25 %. The halved run of that test retries with ngspice's default solver, because KLU stopped with a timestep too small in ICGx1's idles at FF 0.85 V -40 C under the halved set. The product's retry set keeps KLU, which is several times faster on these netlists. A point holds no idle, so its cost is that of its ramps (the report "Input capacitance at the kit's corners", Cost of a point). The sweep's decks take the sweep set, which judges values against a range with a 5 % tolerance and so may be looser. Its convergence test (``Cells/SweepConvergence.HalfTheStepAndReltol``) runs the first piece of each library cell's walk at ss_0p63v_100c and ff_0p77v_0c and the 10 us idle deck at tt_0p70v_25c again with half its ramp step, largest step and ``reltol``, and no swept value may move by more than 0.5 %. The sweep's idle decks take the recipe's ``idle_step_ns`` in place of the sweep set's largest step, and half of it in the retry set. Every transient reports its Newton iterations and time points through ``rusage``.
+
+After each transient the control script writes the vectors that the point needs to a binary raw file in the run folder (``write point_N.raw``): each measured pin's level and source current, every held input and v(VDD), and each facing and floating node, with the block's number as a vector of its own. The program reads the file, integrates each source current with the trapezoidal rule on the simulator's own time points between the times at which the pin crosses its lower and upper slew thresholds, each crossing found within its step by linear interpolation, and reads levels and node voltages by interpolation at their times. The file is deleted once read. A file that is missing, truncated, garbled, of another block or short of a vector fails its point, and the message names the file. No measure statement is used, because ngspice spent about half of a four-input walk evaluating them after the transient. ``RawCharges.AgreeWithMeasStatements`` runs one point of DFFHQNx1 at tt_0p70v_25c with both the raw file and ngspice's ``meas integ`` and ``meas find`` statements in the same run, and every charge must agree within 0.01 % and every level within 1 uV.
 
 History sweep and settled state
 -------------------------------
 
-A point is one transient of short histories, and the written range comes from those alone. Two things that the short histories do not hold are checked against that range instead of being written. The first is the order of events: a history walk runs every window of three earlier input events before each measured edge (64 windows for a cell of two inputs), 200 ps apart, from every combination of input levels, and measures every event after the first three with the same charge integration, classified by its facing node. The second is the settled state: leakage moves a floating stack node while a cell is idle, so an edge after an idle can differ from every short history. Each idle deck runs the short section unmeasured to set the cell's state and then the settle section, with an idle of its length before every step marked ``idle``, and measures every settled case.
+A point is one transient of short histories, and the written range comes from those alone. Two things that the short histories do not hold are checked against that range instead of being written. The first is the order of events: a history walk runs every window of three earlier input events before each measured edge (64 windows for a cell of two inputs, 4096 for one of four), 200 ps apart, from every combination of input levels, and measures every event after the first three with the same charge integration, classified by its facing node. The walk is cut into pieces of the recipe's ``walk_piece_windows`` windows, the last taking what is left. A piece starts with every input low, toggles the inputs to the levels before its first window, plays that window's three leading events unmeasured and then measures its own windows, so the pieces joined in order measure every window of the walk once. The cut depends on the recipe alone, so the decks and their digests are the same on every machine. The second is the settled state: leakage moves a floating stack node while a cell is idle, so an edge after an idle can differ from every short history. Each idle deck runs the short section unmeasured to set the cell's state and then the settle section, with an idle of its length before every step marked ``idle``, and measures every settled case.
 
-``make sweep`` runs, for every library cell, the walk at the three kit corners and the idle decks of 1 ns, 100 ns and 10 us at the three kit corners, the six predicted corners and tt 0.7986 V 80.57 C, one of the held-out points of the response models. Each deck is one ngspice run in a folder of its own under ``build/sweep/CELL/``, so ``make -j`` spreads them over the cores, and each passes through the cache. ``thrycap sweep-report`` then writes ``reports/sweep/CELL.md``, which is committed. It gives the digest of every deck (the cache digest of the deck run alone, from the recipe, the netlist, the models, the deck templates and the ngspice version), the least and greatest value of every pin and edge in each deck with the window or the case and history that it came after, and the verdict of each against the range at its point.
+``make sweep`` runs, for every library cell and every candidate cell (``CANDIDATE_CELLS`` in the Makefile, SDFHx1 in this release, which has its sessions and sweep but is not written yet), the pieces of the walk at the three kit corners and the idle decks of 1 ns, 100 ns and 10 us at the three kit corners, the six predicted corners and tt 0.7986 V 80.57 C, one of the held-out points of the response models. Each deck is one ngspice run in a folder of its own under ``build/sweep/CELL/``, so ``make -j`` spreads them over the cores, and each passes through the cache. ``thrycap sweep-report`` then writes ``reports/sweep/CELL.md``, which is committed. It gives the digest of every deck (the cache digest of the deck run alone, from the recipe, the netlist, the models, the deck templates and the ngspice version), the least and greatest value of every pin and edge in each deck with the window or the case and history that it came after, and the verdict of each against the range at its point.
 
 The range at a kit corner is the one measured by the session there. At the other points it is the one that the cell's quadratic Latin hypercube model gives, and it is judged only for a cell that is written from its model (``PREDICTED_CELLS``); for the others the report gives the ratio and marks it not written. A value outside the range by more than 5 % or 0.02 fF, the larger, is a miss. ``thrycap liberty`` reads the report's Decks and Extremes tables, recomputes every digest from the decks as it would build them, judges the extremes afresh against the range that it has just written, and leaves the cell out of the library, naming the worst miss or the first deck whose digest differs, when either is found. A retrained model or a changed recipe is thereby held to the same swept values, and a changed cell cannot ship on an old sweep.
 
 The idles' largest step is chosen per cell by ``make idle-steps``, which runs the 10 us idle deck at tt_0p70v_25c, ss_0p55v_125c and ff_0p85v_m40c under steps of 3, 10, 30 and 100 ns and writes the committed trials ``reports/sweep/CELL_idle_steps.md``, whose candidate of fewest Newton iterations in all is the recipe's ``idle_step_ns``. ``make sweep`` refuses a recipe that gives another step than its trials chose, and so does ``IdleSteps.RecipesTakeTheCommittedChoice`` in CI. The trials run apart from ``make sweep`` because their choice holds until the cell's netlist or stimulus changes. A larger step saves time points but costs Newton iterations where ngspice cuts its step after failed solves, which it does all through an idle even with the node at rest.
 
-CI does not run the whole sweep. ``SweepReportDigests.*`` recomputes every digest of each committed report and fails on any difference, and ``SweepReportSample.*`` runs the walk at each kit corner and every idle deck at tt_0p70v_25c again with no cache and fails where a least or greatest value differs from the report's by more than 0.25 %. The direct benches run the walk too (Verification).
+Each deck records its wall time, and ``make report`` gives the cost of every walk and of CI's sample in the report "Input capacitance at the kit's corners" (Cost of the sweep). CI does not run the whole sweep. ``SweepReportDigests.*`` recomputes every digest of each committed report and fails on any difference, and ``SweepReportSample.*`` runs the first piece of each walk and every eighth after it, and every idle deck at tt_0p70v_25c, again with no cache and fails where a least or greatest value differs from the report's by more than 0.25 %. The direct benches run the walk too (Verification).
 
 The settled values are not written because they are neither smooth nor cheap (the design review gives the runs that showed it). A long transparent phase at -40 C charges a latch's n-stack node through subthreshold conduction well past the level that 200 ps leave (0.544 V of a 0.6 V supply against 0.388 V for DHLx1), and no history of events 200 ps apart can reach it.
 
