@@ -128,7 +128,7 @@ The range at a kit corner is the one measured by the session there. At the other
 
 The idles' largest step is chosen per cell by ``make idle-steps``, which runs the 10 us idle deck at tt_0p70v_25c, ss_0p55v_125c and ff_0p85v_m40c under steps of 3, 10, 30 and 100 ns and writes the committed trials ``reports/sweep/CELL_idle_steps.md``, whose candidate of fewest Newton iterations in all is the recipe's ``idle_step_ns``. ``make sweep`` refuses a recipe that gives another step than its trials chose, and so does ``IdleSteps.RecipesTakeTheCommittedChoice`` in CI. The trials run apart from ``make sweep`` because their choice holds until the cell's netlist or stimulus changes. A larger step saves time points but costs Newton iterations where ngspice cuts its step after failed solves, which it does all through an idle even with the node at rest.
 
-CI does not run the whole sweep. ``SweepReportDigests.*`` recomputes every digest of each committed report and fails on any difference, and ``SweepReportSample.*`` runs the walk at each kit corner and every idle deck at tt_0p70v_25c again with no cache and fails where a least or greatest value differs from the report's by more than 0.25 %. The direct benches run the walk too (Verification).
+CI does not run the whole sweep. ``SweepReportDigests.*`` recomputes every digest of each committed report and fails on any difference, and ``SweepReportSample.*`` runs the walk at each kit corner and every idle deck at tt_0p70v_25c again with no cache and fails where a least or greatest value differs from the report's by more than 0.25 %. The direct benches run the windows of the walk's extremes again at every signoff corner (Verification).
 
 The settled values are not written because they are neither smooth nor cheap (the design review gives the runs that showed it). A long transparent phase at -40 C charges a latch's n-stack node through subthreshold conduction well past the level that 200 ps leave (0.544 V of a 0.6 V supply against 0.388 V for DHLx1), and no history of events 200 ps apart can reach it.
 
@@ -274,7 +274,7 @@ Verification
      - no accuracy gate of either configuration stands on it
      - ``PendingList.*``, ``make pending``
 
-The direct bench (``thrycap direct CELL``) runs at every signoff corner. It writes its own deck that includes ``$SIGNOFF_HEADER`` and a copy of ``$SIGNOFF_NETLIST`` with the resistor floor of netlist preparation applied and no other change, so it does not depend on the rest of Thrycap's netlist preparation, measures every pin, edge, case and history and the whole history walk, and prints ``worst_ratio``, the worst error of the seven capacitance figures of each pin in the written library as a share of the larger of 5 % and 0.02 fF.
+The direct bench (``thrycap direct CELL``) runs at every signoff corner. It writes its own deck that includes ``$SIGNOFF_HEADER`` and a copy of ``$SIGNOFF_NETLIST`` with the resistor floor of netlist preparation applied and no other change, so it does not depend on the rest of Thrycap's netlist preparation, measures every pin, edge, case and history and the extreme windows of the history walk, and prints ``worst_ratio``, the worst error of the seven capacitance figures of each pin in the written library as a share of the larger of 5 % and 0.02 fF. The extreme windows are those that the Extremes table of the committed ``reports/sweep/CELL.md`` gives before the least and the greatest value of each pin and edge in the walk at the three kit corners, and each is played once, as in a piece of the walk, in one ngspice run. A missing or unreadable report fails the bench.
 
 Timed path
 ----------
@@ -323,4 +323,4 @@ Each fault's build remakes only the faulted cell, and only at the corners that i
 Figures
 -------
 
-``make models``, then ``signoff run signoff/thrycap.toml``, gave a kit median error of 6.72 % (at most 25 %), worst direct ratios of 0.148 (DFFHQNx1, ss_0p63v_100c), 0.138 (DHLx1, tt_0p70v_25c) and 0.147 (DLLx1, ss_0p63v_100c), and a worst timed-path error of 5.46 % (tt_0p70v_25c), and ended SIGNOFF PASS. The direct bench measures the history walk as well as the cases, and the walk's extremes lie up to 0.14 of the tolerance outside the written range, which the cases alone span. ``signoff run signoff/thrycap_predicted.toml`` on the same build gave a worst direct ratio of 0.352 (DFFHQNx1, ss_0p55v_125c) and ended SIGNOFF OPEN on the four 'tool:' items of DFFHQNx1 at ss_0p60v_m40c and ff_0p85v_m40c (Predicted corners). The design review gives the commit of both runs. Per-pin values are in the report "Input capacitance at the kit's corners".
+``make models``, then ``signoff run signoff/thrycap.toml``, gave a kit median error of 6.72 % (at most 25 %), worst direct ratios of 0.148 (DFFHQNx1, ss_0p63v_100c), 0.138 (DHLx1, tt_0p70v_25c) and 0.147 (DLLx1, ss_0p63v_100c), and a worst timed-path error of 5.46 % (tt_0p70v_25c), and ended SIGNOFF PASS. The direct bench of that run measured the whole history walk as well as the cases, and the walk's extremes lie up to 0.14 of the tolerance outside the written range, which the cases alone span. ``signoff run signoff/thrycap_predicted.toml`` on the same build gave a worst direct ratio of 0.352 (DFFHQNx1, ss_0p55v_125c) and ended SIGNOFF OPEN on the four 'tool:' items of DFFHQNx1 at ss_0p60v_m40c and ff_0p85v_m40c (Predicted corners). The design review gives the commit of both runs. Per-pin values are in the report "Input capacitance at the kit's corners".

@@ -115,6 +115,10 @@ bool starts_with(const std::string &text, const std::string &prefix) {
   return text.compare(0, prefix.size(), prefix) == 0;
 }
 
+bool ends_with(const std::string &text, const std::string &suffix) {
+  return text.size() >= suffix.size() && text.compare(text.size() - suffix.size(), suffix.size(), suffix) == 0;
+}
+
 double parse_number(const std::string &text, const std::string &what) {
   std::string clean = trim(text);
   if (clean.empty()) throw Error(what + ": no number");

@@ -11,6 +11,7 @@ std::string lower(std::string text);
 std::string trim(const std::string &text);
 std::vector<std::string> split(const std::string &text);  // on white space
 bool starts_with(const std::string &text, const std::string &prefix);
+bool ends_with(const std::string &text, const std::string &suffix);
 
 // whole text, finite, or an Error
 double parse_number(const std::string &text, const std::string &what);

@@ -74,6 +74,89 @@ std::string with_line_replaced(std::string text, const std::string &from, const 
   return text.replace(at, from.size(), to);
 }
 
+// walk decks of DHLx1 whose extremes come after windows of its own walk
+struct WalkRows {
+  Recipe recipe = read_recipe("cells/DHLx1.toml");
+  Walk walk = history_walk(recipe.inputs, sweep_depth);
+
+  // the walk's index of the n-th window that measures the pin's edge
+  size_t window(const std::string &pin, Edge edge, size_t n) const {
+    std::string ending = "; " + pin + " " + to_string(edge);
+    for (size_t k = 0; k < walk.windows.size(); ++k)
+      if (ends_with(after(k), ending) && n-- == 0) return k;
+    throw Error("the walk has too few windows of " + pin + " " + to_string(edge));
+  }
+
+  std::string after(size_t index) const { return walk.windows[index].describe(recipe.inputs); }
+
+  // both edges of the pins, least after the n-th window of the edge and greatest after the m-th
+  DeckResult deck(const std::string &id, const std::vector<std::string> &pins, size_t n, size_t m) const {
+    DeckResult result{id, digest_of('a'), {}};
+    for (const auto &pin : pins)
+      for (Edge edge : {Edge::rise, Edge::fall})
+        result.edges.push_back({pin, edge, 0.4, 0.5, after(window(pin, edge, n)), after(window(pin, edge, m))});
+    return result;
+  }
+
+  // every pin and edge at the three kit corners, ff_0p77v_0c in two pieces, and an idle deck
+  SweepReport report() const {
+    SweepReport result;
+    result.cell = "DHLx1";
+    result.decks = {deck("walk_tt_0p70v_25c_00", {"CLK", "D"}, 0, 1), deck("walk_ff_0p77v_0c_00", {"D"}, 1, 2),
+                    deck("walk_ff_0p77v_0c_01", {"CLK"}, 2, 1), deck("walk_ss_0p63v_100c_00", {"D", "CLK"}, 1, 0)};
+    DeckResult idle{"idle_10us_tt_0p70v_25c", digest_of('b'), {}};
+    idle.edges.push_back({"D", Edge::rise, 0.45, 0.52, after(window("D", Edge::rise, 5)), "held (closed on D high)"});
+    result.decks.push_back(idle);
+    return result;
+  }
+
+  // as the bench reads it
+  std::vector<size_t> chosen(const SweepReport &report) const {
+    std::string text = write_sweep_report(report, {}, report_text());
+    return extreme_windows(read_sweep_report(text, "DHLx1.md"), recipe);
+  }
+};
+
+// walks the plan's steps from every input low: each measured edge must be that of the next window of the list, its
+// three leading events those of the window, and the levels before them the window's own
+void expect_windows_played(const SessionPlan &plan, const std::vector<size_t> &windows) {
+  const auto &inputs = plan.recipe.inputs;
+  Walk walk = history_walk(inputs, sweep_depth);
+  const auto &steps = plan.recipe.steps;
+  std::vector<bool> high(inputs.size(), false);
+  std::vector<std::vector<bool>> before;  // levels before each step
+  size_t played = 0, start = 0;
+  for (size_t k = 0; k < steps.size(); ++k) {
+    before.push_back(high);
+    auto at = std::find(inputs.begin(), inputs.end(), steps[k].pin) - inputs.begin();
+    high[at] = !high[at];
+    if (!steps[k].kase) continue;
+
+    ASSERT_LT(played, windows.size()) << "step " << k;
+    const Window &window = walk.windows[windows[played]];
+    EXPECT_EQ(steps[k].kase, Case::swept);
+    EXPECT_EQ(steps[k].history, window.describe(inputs));
+    EXPECT_EQ(steps[k].pin, window.measured);
+    ASSERT_GE(k, start + 3) << "window " << windows[played];
+    for (size_t e = 0; e < 3; ++e) {
+      EXPECT_FALSE(steps[k - 3 + e].kase);
+      EXPECT_EQ(steps[k - 3 + e].pin, window.earlier[e]);
+    }
+    EXPECT_EQ(before[k - 3], window.levels) << "window " << windows[played];
+
+    // each toggle to the window's levels once
+    std::vector<std::string> toggled;
+    for (size_t t = start; t < k - 3; ++t) toggled.push_back(steps[t].pin);
+    std::vector<std::string> unique = toggled;
+    std::sort(unique.begin(), unique.end());
+    EXPECT_EQ(std::unique(unique.begin(), unique.end()), unique.end()) << "window " << windows[played];
+    ++played;
+    start = k + 1;
+  }
+  EXPECT_EQ(played, windows.size());
+  EXPECT_EQ(start, steps.size());
+}
+
 }  // namespace
 
 TEST(WrittenRanges, LeastAndGreatestInBothOrders) {
@@ -272,6 +355,102 @@ TEST(SweepPlan, PiecesJoinIntoTheWalk) {
   }
   EXPECT_EQ(joined, whole);
   EXPECT_NE(error_of([&] { sweep_plan(plan, 3); }).find("no piece 3"), std::string::npos);
+}
+
+// the least and greatest of both pins and edges at the three kit corners, with windows repeated within and across
+// corners, give each window once in walk order, whatever the order of the decks and rows; the idle deck is not read
+TEST(ExtremeWindows, UnionOfTheWalkRowsInBothOrders) {
+  WalkRows rows;
+  std::vector<size_t> expected;
+  for (const char *pin : {"CLK", "D"})
+    for (Edge edge : {Edge::rise, Edge::fall})
+      for (size_t n : {0, 1, 2}) expected.push_back(rows.window(pin, edge, n));
+  std::sort(expected.begin(), expected.end());
+  ASSERT_EQ(std::adjacent_find(expected.begin(), expected.end()), expected.end());
+
+  SweepReport report = rows.report();
+  EXPECT_EQ(rows.chosen(report), expected);
+  std::reverse(report.decks.begin(), report.decks.end());
+  for (auto &deck : report.decks) std::reverse(deck.edges.begin(), deck.edges.end());
+  EXPECT_EQ(rows.chosen(report), expected);
+
+  size_t idle_window = rows.window("D", Edge::rise, 5);
+  EXPECT_EQ(std::count(expected.begin(), expected.end(), idle_window), 0);
+}
+
+TEST(ExtremeWindows, TextOfNoWindowFails) {
+  WalkRows rows;
+  SweepReport report = rows.report();
+  report.decks[2].edges[1].greatest_after = "CLK=0 D=0; D rise, D rise, D fall; CLK fall";
+  std::string message = error_of([&] { rows.chosen(report); });
+  EXPECT_NE(message.find("deck walk_ff_0p77v_0c_01, CLK fall: 'CLK=0 D=0; D rise, D rise, D fall; CLK fall' names no "
+                         "window of the walk"),
+            std::string::npos)
+      << message;
+
+  // a window that measures another edge
+  report = rows.report();
+  report.decks[0].edges[0].least_after = rows.after(rows.window("D", Edge::fall, 0));
+  EXPECT_NE(error_of([&] { rows.chosen(report); }).find("a window of another edge"), std::string::npos);
+}
+
+// a kit corner without the walk, an edge missing from it, and the report of another cell fail
+TEST(ExtremeWindows, MissingCornerOrEdgeFails) {
+  WalkRows rows;
+  SweepReport report = rows.report();
+  report.decks.erase(report.decks.begin() + 3);
+  EXPECT_NE(error_of([&] { rows.chosen(report); }).find("no walk extreme of CLK rise at ss_0p63v_100c"),
+            std::string::npos);
+
+  report = rows.report();
+  report.decks[2].edges.pop_back();
+  EXPECT_NE(error_of([&] { rows.chosen(report); }).find("no walk extreme of CLK fall at ff_0p77v_0c"),
+            std::string::npos);
+
+  report = rows.report();
+  report.cell = "DLLx1";
+  EXPECT_NE(error_of([&] { rows.chosen(report); }).find("not that of DHLx1"), std::string::npos);
+}
+
+// each chosen window, in the order given, after toggles to its levels and its three leading events
+TEST(WindowsPlan, ChosenWindowsInTheirOrder) {
+  SessionPlan plan;
+  plan.recipe = read_recipe("cells/DHLx1.toml");
+  plan.idle_ps = 1e5;
+  std::vector<size_t> windows = {40, 3, 17, 63, 0};
+  SessionPlan played = windows_plan(plan, windows);
+  EXPECT_TRUE(played.recipe.settle.empty());
+  EXPECT_DOUBLE_EQ(played.idle_ps, 0);
+
+  std::vector<std::string> histories, expected;
+  for (const auto &step : played.recipe.steps)
+    if (step.kase) histories.push_back(step.history);
+  Walk walk = history_walk(plan.recipe.inputs, sweep_depth);
+  for (size_t number : windows) expected.push_back(walk.windows[number].describe(plan.recipe.inputs));
+  EXPECT_EQ(histories, expected);
+  expect_windows_played(played, windows);
+}
+
+// every window of a two-input and a four-input walk, backwards, starts from its own levels
+TEST(WindowsPlan, LevelsBeforeEachWindowAreItsOwn) {
+  for (const char *cell : {"DHLx1", "SDFHx1"}) {
+    SCOPED_TRACE(cell);
+    SessionPlan plan;
+    plan.recipe = read_recipe(std::string("cells/") + cell + ".toml");
+    std::vector<size_t> windows(history_walk(plan.recipe.inputs, sweep_depth).windows.size());
+    for (size_t k = 0; k < windows.size(); ++k) windows[k] = windows.size() - 1 - k;
+    expect_windows_played(windows_plan(plan, windows), windows);
+  }
+}
+
+TEST(WindowsPlan, NoWindowAWindowPastTheWalkOrOneTwiceFails) {
+  SessionPlan plan;
+  plan.recipe = read_recipe("cells/DHLx1.toml");
+  EXPECT_NE(error_of([&] { windows_plan(plan, {}); }).find("no window"), std::string::npos);
+  EXPECT_NE(error_of([&] { windows_plan(plan, {3, 64}); }).find("no window 64"), std::string::npos);
+  EXPECT_EQ(error_of([&] { windows_plan(plan, {3, 63}); }), "");
+  EXPECT_NE(error_of([&] { windows_plan(plan, {3, 5, 3}); }).find("window 3 of the walk is given twice"),
+            std::string::npos);
 }
 
 // an idle deck keeps the recipe, runs at its point alone and takes the recipe's idle step in both sets; a piece

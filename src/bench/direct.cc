@@ -2,11 +2,13 @@
 
 #include "figures.h"
 #include "liberty/reader.h"
+#include "library.h"
 #include "netlist/prepare.h"
 #include "project.h"
 #include "session/records.h"
 #include "session/session.h"
 #include "session/sweep.h"
+#include "session/sweep_report.h"
 #include "util.h"
 
 namespace thrycap {
@@ -39,9 +41,13 @@ int run_direct(const Kit &kit, const std::string &name, std::ostream &out, std::
   plan.header = header;
   plan.alone = true;
 
-  // recipe cases, then the history sweep
+  // extreme windows of the committed sweep, read before any run
+  std::string report_path = sweep_report_path(name);
+  auto windows = extreme_windows(read_sweep_report(read_text(report_path), report_path), plan.recipe);
+
+  // recipe cases, then those windows
   auto records = run_session(plan);
-  SessionPlan sweep = sweep_plan(plan);
+  SessionPlan sweep = windows_plan(plan, windows);
   sweep.run_dir = plan.run_dir + "/sweep";
   auto swept = run_session(sweep);
   records.insert(records.end(), swept.begin(), swept.end());

@@ -1,13 +1,17 @@
 #include "session/sweep.h"
 
 #include <algorithm>
+#include <optional>
 #include <regex>
+#include <set>
+#include <tuple>
 
 #include "deck/recipe.h"
 #include "deck/walk.h"
 #include "figures.h"
 #include "kit.h"
 #include "session/records.h"
+#include "session/sweep_report.h"
 #include "util.h"
 
 namespace thrycap {
@@ -121,6 +125,86 @@ SessionPlan sweep_plan(const SessionPlan &plan, int piece) {
   }
 
   // the walk may end with inputs high, which no later section follows
+  return sweep;
+}
+
+std::vector<size_t> extreme_windows(const SweepReport &report, const Recipe &recipe) {
+  if (report.cell != recipe.name)
+    throw Error("the sweep report of " + report.cell + " is not that of " + recipe.name);
+  Walk walk = history_walk(recipe.inputs, sweep_depth);
+  std::map<std::string, size_t> index;
+  for (size_t k = 0; k < walk.windows.size(); ++k) index[walk.windows[k].describe(recipe.inputs)] = k;
+
+  // windows of every walk row
+  std::set<size_t> chosen;
+  std::set<std::tuple<std::string, std::string, Edge>> seen;
+  for (const auto &deck : report.decks) {
+    SweepDeck known = parse_deck_id(deck.id);
+    if (known.idle_ps != 0) continue;
+    for (const auto &edge : deck.edges) {
+      std::string what =
+          "sweep report of " + report.cell + ", deck " + deck.id + ", " + edge.pin + " " + to_string(edge.edge);
+      for (const auto &after : {edge.least_after, edge.greatest_after}) {
+        auto found = index.find(after);
+        if (found == index.end()) throw Error(what + ": '" + after + "' names no window of the walk");
+        if (!ends_with(after, "; " + edge.pin + " " + to_string(edge.edge)))
+          throw Error(what + ": '" + after + "' is a window of another edge");
+        chosen.insert(found->second);
+      }
+      seen.insert({known.point.name, edge.pin, edge.edge});
+    }
+  }
+
+  // every pin and edge at every kit corner
+  for (const auto &corner : kit_corners())
+    for (const auto &pin : recipe.inputs)
+      for (Edge edge : {Edge::rise, Edge::fall})
+        if (!seen.count({corner.name, pin, edge}))
+          throw Error("the sweep report of " + report.cell + " gives no walk extreme of " + pin + " " +
+                      to_string(edge) + " at " + corner.name);
+  return {chosen.begin(), chosen.end()};
+}
+
+SessionPlan windows_plan(const SessionPlan &plan, const std::vector<size_t> &windows) {
+  SessionPlan sweep = plan;
+  const auto &inputs = plan.recipe.inputs;
+  Walk walk = history_walk(inputs, sweep_depth);
+  sweep.recipe.steps.clear();
+  sweep.recipe.settle.clear();
+  sweep.idle_ps = 0;
+  if (windows.empty()) throw Error(plan.recipe.name + ": no window of the walk to play");
+
+  std::vector<bool> levels(inputs.size(), false);
+  auto play = [&](size_t pin, std::optional<std::string> history) {
+    Step step;
+    step.pin = inputs[pin];
+    if (history) {
+      step.kase = Case::swept;
+      step.history = *history;
+    }
+    sweep.recipe.steps.push_back(step);
+    levels[pin] = !levels[pin];
+  };
+  auto pin_index = [&](const std::string &pin) {
+    return static_cast<size_t>(std::find(inputs.begin(), inputs.end(), pin) - inputs.begin());
+  };
+
+  std::set<size_t> played;
+  for (size_t number : windows) {
+    if (number >= walk.windows.size())
+      throw Error(plan.recipe.name + ": the walk has no window " + std::to_string(number));
+    if (!played.insert(number).second)
+      throw Error(plan.recipe.name + ": window " + std::to_string(number) + " of the walk is given twice");
+    const Window &window = walk.windows[number];
+
+    // levels before the window
+    for (size_t i = 0; i < inputs.size(); ++i)
+      if (levels[i] != window.levels[i]) play(i, std::nullopt);
+
+    // leading events, then the measured one
+    for (const auto &pin : window.earlier) play(pin_index(pin), std::nullopt);
+    play(pin_index(window.measured), window.describe(inputs));
+  }
   return sweep;
 }
 

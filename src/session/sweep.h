@@ -46,6 +46,17 @@ constexpr int sample_piece_stride = 8;
 // before the piece's first window and that window's three leading events; without, the whole walk
 SessionPlan sweep_plan(const SessionPlan &plan, int piece = -1);
 
+struct SweepReport;
+
+// indices into the walk of the windows that came before the least and the greatest value of every pin and edge in
+// the report's walk pieces at the kit corners, each window once and in walk order; idle decks are not read
+std::vector<size_t> extreme_windows(const SweepReport &report, const Recipe &recipe);
+
+// the plan of a cell's session made into the given windows of its walk, one after another in one deck: for each,
+// toggles from the levels that the one before left to the window's own, its three leading events unmeasured and
+// its measured event classified by its facing node
+SessionPlan windows_plan(const SessionPlan &plan, const std::vector<size_t> &windows);
+
 // the sweep's own option set, chosen by its convergence test, and its retry
 OptionSet sweep_options();
 
