@@ -11,7 +11,8 @@ ifneq ($(.SHELLSTATUS),0)
 $(error the library's cells could not be read from [library] cells of $(LIBRARY_CONFIG))
 endif
 CELLS := $(LIBRARY_CELLS)
-# cells with their recipe, sessions and committed sweep report that the library does not write yet
+# cells with their recipe, sessions and committed sweep report that the library does not write yet; the tests take
+# them as the cells whose sweep report is committed, and CandidateCells.* holds the two in step
 CANDIDATE_CELLS := SDFHx1
 SWEPT_CELLS := $(CELLS) $(CANDIDATE_CELLS)
 
@@ -47,7 +48,7 @@ SOURCES := $(shell find src -name '*.cc' -o -name '*.h') CMakeLists.txt
 TEST_SOURCES := $(shell find tests -name '*.cc' -o -name '*.h') tests/CMakeLists.txt
 DECKS := $(wildcard decks/*.sp)
 
-.PHONY: program liberty sweep idle-steps $(foreach cell,$(SWEPT_CELLS),idle-steps-$(cell)) surrogate models corners report study samples test test-miller check signoff pending clean
+.PHONY: program liberty sweep idle-steps $(foreach cell,$(SWEPT_CELLS),idle-steps-$(cell)) surrogate models corners report study samples test test-miller check signoff pending candidate-cells clean
 
 program: $(PROGRAM)
 
@@ -60,7 +61,7 @@ $(PROGRAM): $(SOURCES)
 
 # the kit files that each stage reads, as the program finds them under $PDK_ROOT and $FLOW_HOME; a stage follows
 # the stamp of those roots as well, because the files of another kit may be older than what this one made
-ifneq ($(filter-out clean pending,$(or $(MAKECMDGOALS),program)),)
+ifneq ($(filter-out clean pending candidate-cells,$(or $(MAKECMDGOALS),program)),)
 include build/kit.mk
 KIT_NETLIST += build/kit.roots
 KIT_SESSION += build/kit.roots
@@ -218,6 +219,9 @@ check:
 	@for stage in test models signoff pending; do \
 	  start=$$SECONDS; $(MAKE) --no-print-directory -j $(JOBS) $$stage; \
 	  echo "check: $$stage took $$((SECONDS - start)) s"; done
+
+candidate-cells:
+	@echo $(CANDIDATE_CELLS)
 
 clean:
 	rm -rf build

@@ -60,6 +60,20 @@ std::vector<std::string> library_cells(const std::string &text, const std::strin
 
 std::vector<std::string> library_cells() { return library_cells(read_text(library_config), library_config); }
 
+std::vector<std::string> swept_cells() {
+  std::vector<std::string> cells = library_cells();
+  std::vector<std::string> others;
+  for (const auto &entry : std::filesystem::directory_iterator("cells")) {
+    std::string name = entry.path().stem().string();
+    if (entry.path().extension() != ".toml") continue;
+    if (std::find(cells.begin(), cells.end(), name) != cells.end()) continue;
+    if (std::filesystem::exists("reports/sweep/" + name + ".md")) others.push_back(name);
+  }
+  std::sort(others.begin(), others.end());
+  cells.insert(cells.end(), others.begin(), others.end());
+  return cells;
+}
+
 Recipe load_recipe(const std::string &name) {
   Recipe recipe = read_recipe(recipe_path(name));
   if (recipe.name != name) throw Error(recipe_path(name) + " names the cell " + recipe.name);

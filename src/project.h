@@ -23,6 +23,10 @@ std::string corners_records_path(const std::string &cell);
 // the cells that the library writes, by brief name (DHLx1), in the order of [library] cells of
 // signoff/thrycap.toml, whose names carry the kit's suffix _ASAP7_75t_R
 std::vector<std::string> library_cells();
+
+// the library's cells, then every other cell whose sweep report is committed (reports/sweep/CELL.md), by name;
+// these are the cells whose sweeps CI checks
+std::vector<std::string> swept_cells();
 std::vector<std::string> library_cells(const std::string &text, const std::string &source);
 
 Recipe load_recipe(const std::string &name);

@@ -3,7 +3,10 @@
 #include <algorithm>
 #include <cmath>
 #include <iostream>
+#include <map>
+#include <sstream>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "deck/deck.h"
@@ -13,13 +16,42 @@
 using namespace thrycap;
 using namespace thrycap::testing;
 
-// the second simulation of the charge: one point of DFFHQNx1 at tt_0p70v_25c read from its raw file and by
-// ngspice's own meas statements in the same run, every charge within 0.01 % and every level within 1 uV
-TEST(RawCharges, AgreeWithMeasStatements) {
+namespace {
+
+// points whose raw charges are known to differ from ngspice's meas integ by more than 0.01 %, with the measured
+// worst difference in percent; each stands in signoff/pending
+std::map<std::string, double> listed_misses() {
+  std::map<std::string, double> misses;
+  std::istringstream in(read_text("tests/cases/raw_charge_misses.txt"));
+  std::string line;
+  while (std::getline(in, line)) {
+    if (trim(line).empty() || trim(line)[0] == '#') continue;
+    auto words = split(line);
+    if (words.size() != 3) throw Error("tests/cases/raw_charge_misses.txt: '" + line + "' is not 'cell corner percent'");
+    misses[words[0] + " " + words[1]] = parse_number(words[2], "tests/cases/raw_charge_misses.txt: " + line);
+  }
+  return misses;
+}
+
+std::vector<std::tuple<std::string, std::string>> points() {
+  std::vector<std::tuple<std::string, std::string>> all;
+  for (const auto &name : library_cells())
+    for (const auto &corner : kit_corners()) all.push_back({name, corner.name});
+  return all;
+}
+
+}  // namespace
+
+// the second simulation of the charge: one point read from its raw file and by ngspice's own meas statements in
+// the same run, every charge within 0.01 % and every level within 1 uV
+class RawCharges : public ::testing::TestWithParam<std::tuple<std::string, std::string>> {};
+
+TEST_P(RawCharges, AgreeWithMeasStatements) {
+  auto [name, corner] = GetParam();
   Kit kit = asap7_kit();
-  std::string dir = run_folder("raw_charges");
-  Point point = corner_from_name("tt_0p70v_25c");
-  SessionPlan plan = cell_session(kit, "DFFHQNx1", {point}, dir);
+  std::string dir = run_folder("raw_charges_" + name + "_" + corner);
+  Point point = corner_from_name(corner);
+  SessionPlan plan = cell_session(kit, name, {point}, dir);
   const OptionSet &options = plan.first;
   Timeline timeline = make_timeline(plan.recipe, plan.thresholds, plan.transition_ps, options.ramp_segments);
 
@@ -36,24 +68,39 @@ TEST(RawCharges, AgreeWithMeasStatements) {
   const auto &measured = outputs.at(1).values;
   std::vector<std::string> problems;
   auto read = raw_values(timeline, point, 1, read_raw(dir + "/" + raw_file_name(1)), problems);
-  EXPECT_TRUE(problems.empty()) << problems.front();
+  ASSERT_TRUE(problems.empty()) << problems.front();
 
-  size_t charges = 0;
+  // levels agree to the printed digits, charges are held below
   double worst = 0;
+  std::string worst_case;
   for (const auto &measure : timeline.measures) {
     MeasureNames names = names_of(measure);
     ASSERT_EQ(measured.count(names.charge), 1u) << names.charge;
     ASSERT_EQ(read.count(names.charge), 1u) << names.charge;
     double statement = measured.at(names.charge), vectors = read.at(names.charge);
-    EXPECT_LT(std::fabs(vectors - statement), 1e-4 * std::fabs(statement))
-        << measure.pin << " " << to_string(measure.edge) << " " << measure.history << ": meas " << statement
-        << ", raw " << vectors;
-    worst = std::max(worst, std::fabs(vectors - statement) / std::fabs(statement));
-    ++charges;
+    double difference = std::fabs(vectors - statement) / std::fabs(statement);
+    if (difference > worst) {
+      worst = difference;
+      worst_case = measure.pin + " " + to_string(measure.edge) + " " + to_string(measure.kase) + " (" +
+                   measure.history + "): meas " + format_number(statement) + ", raw " + format_number(vectors);
+    }
     for (const auto &name : {names.before, names.after}) EXPECT_NEAR(read.at(name), measured.at(name), 1e-6) << name;
     for (const auto &[net, name] : names.levels) EXPECT_NEAR(read.at(name), measured.at(name), 1e-6) << name;
     for (const auto &[node, name] : names.floating) EXPECT_NEAR(read.at(name), measured.at(name), 1e-6) << name;
   }
-  EXPECT_EQ(charges, timeline.measures.size());
-  std::cout << "largest charge difference, raw against meas: " << worst * 100 << " %\n";
+  std::cout << name << " " << corner << ": largest charge difference " << worst * 100 << " %, " << worst_case << "\n";
+
+  // a listed miss is printed, and the list holds no point that meets the bar
+  auto misses = listed_misses();
+  auto listed = misses.find(name + " " + corner);
+  if (listed == misses.end()) {
+    EXPECT_LT(worst, 1e-4) << worst_case;
+  } else {
+    std::cout << "listed miss: " << name << " " << corner << " at " << worst * 100 << " % (listed "
+              << listed->second << " %)\n";
+    EXPECT_GT(worst, 1e-4) << name << " " << corner << " meets 0.01 % and must leave the list";
+  }
 }
+
+INSTANTIATE_TEST_SUITE_P(Cells, RawCharges, ::testing::ValuesIn(points()),
+                         [](const auto &info) { return std::get<0>(info.param) + "_" + std::get<1>(info.param); });

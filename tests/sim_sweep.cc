@@ -27,7 +27,7 @@ SweepReport committed_report(const std::string &name) {
 // tt_0p70v_25c
 std::vector<std::tuple<std::string, std::string>> sample_decks() {
   std::vector<std::tuple<std::string, std::string>> decks;
-  for (const auto &name : library_cells())
+  for (const auto &name : swept_cells())
     for (const auto &deck : sweep_decks(load_recipe(name)))
       if (deck.idle_ps == 0 ? deck.piece % sample_piece_stride == 0 : deck.point.name == "tt_0p70v_25c")
         decks.push_back({name, deck.id});
@@ -55,7 +55,7 @@ TEST_P(SweepReportDigests, EqualTheDecksAsBuilt) {
     ADD_FAILURE() << sweep_report_path(name) << ": " << line;
 }
 
-INSTANTIATE_TEST_SUITE_P(Cells, SweepReportDigests, ::testing::ValuesIn(library_cells()),
+INSTANTIATE_TEST_SUITE_P(Cells, SweepReportDigests, ::testing::ValuesIn(swept_cells()),
                          [](const auto &info) { return info.param; });
 
 class SweepReportSample : public ::testing::TestWithParam<std::tuple<std::string, std::string>> {};
@@ -154,5 +154,5 @@ TEST_P(SweepConvergence, HalfTheStepAndReltol) {
   }
 }
 
-INSTANTIATE_TEST_SUITE_P(Cells, SweepConvergence, ::testing::ValuesIn(library_cells()),
+INSTANTIATE_TEST_SUITE_P(Cells, SweepConvergence, ::testing::ValuesIn(swept_cells()),
                          [](const auto &info) { return info.param; });

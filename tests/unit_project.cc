@@ -1,5 +1,8 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <cstdio>
+
 #include <cstdlib>
 #include <filesystem>
 #include <string>
@@ -118,4 +121,22 @@ TEST(SessionPlan, MisspeltFacingNodeRefused) {
             std::string::npos)
       << message;
   EXPECT_FALSE(std::filesystem::exists(dir));
+}
+
+// the Makefile's candidate cells are exactly the cells outside the library whose sweep report is committed
+TEST(CandidateCells, MakefileAndReportsAgree) {
+  FILE *pipe = popen("make -s --no-print-directory candidate-cells 2>&1", "r");
+  ASSERT_NE(pipe, nullptr);
+  std::string text;
+  char buffer[256];
+  while (fgets(buffer, sizeof buffer, pipe)) text += buffer;
+  ASSERT_EQ(pclose(pipe), 0) << text;
+  std::vector<std::string> made = split(text);
+  std::sort(made.begin(), made.end());
+
+  std::vector<std::string> library = library_cells();
+  std::vector<std::string> reported;
+  for (const auto &name : swept_cells())
+    if (std::find(library.begin(), library.end(), name) == library.end()) reported.push_back(name);
+  EXPECT_EQ(made, reported);
 }

@@ -567,7 +567,7 @@ TEST(IdleSteps, ChosenStepOfATrialReport) {
 
 // each library cell's recipe takes the step that its committed trials chose
 TEST(IdleSteps, RecipesTakeTheCommittedChoice) {
-  for (const auto &name : library_cells()) {
+  for (const auto &name : swept_cells()) {
     std::string path = "reports/sweep/" + name + "_idle_steps.md";
     EXPECT_DOUBLE_EQ(read_recipe("cells/" + name + ".toml").idle_step_ps, chosen_idle_step_ps(read_text(path), path))
         << name;
