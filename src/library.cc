@@ -14,11 +14,6 @@
 
 namespace thrycap {
 
-std::string sweep_report_path(const std::string &name) { return "reports/sweep/" + name + ".md"; }
-std::string idle_steps_path(const std::string &name) { return "reports/sweep/" + name + "_idle_steps.md"; }
-std::string sweep_deck_path(const std::string &name, const std::string &deck) {
-  return "build/sweep/" + name + "/" + deck + "/records.json";
-}
 
 std::vector<DeckResult> built_decks(const SessionPlan &cell, const std::string &ngspice) {
   auto known = sweep_decks(cell.recipe);

@@ -11,9 +11,6 @@
 
 namespace thrycap {
 
-std::string sweep_report_path(const std::string &name);
-std::string sweep_deck_path(const std::string &name, const std::string &deck);
-std::string idle_steps_path(const std::string &name);
 
 // sweep decks as built now
 std::vector<DeckResult> built_decks(const SessionPlan &cell, const std::string &ngspice);

@@ -261,13 +261,15 @@ int command_sweep(const Arguments &arguments) {
   SessionPlan plan = deck_plan(cell_plan(asap7_kit(), name, netlist_path(name), {}, out), deck);
   plan.cache_dir = cache;
 
-  // the deck's wall time, for the report's cost of the sweep; a deck from the cache has none
-  std::filesystem::remove(out + "/seconds");
+  // the deck's wall time and digest, for the report's cost of the sweep; a deck from the cache keeps the time of
+  // the run that stored it, if that run left one
   SessionTally tally;
   auto start = std::chrono::steady_clock::now();
   int status = run_plan(plan, "sweep " + name + " " + deck.id, out, &tally);
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-  if (tally.cached == 0) write_text(out + "/seconds", format_number(seconds) + "\n");
+  if (tally.cached == 0)
+    write_text(out + "/seconds",
+               format_number(seconds) + " " + cache_digest(point_key(plan, plan.points[0], ngspice_version(out))) + "\n");
   return status;
 }
 

@@ -28,6 +28,12 @@ std::string study_records_path(const std::string &cell, const std::string &set) 
 
 std::string corners_records_path(const std::string &cell) { return "build/corners/" + cell + "/records.json"; }
 
+std::string sweep_report_path(const std::string &name) { return "reports/sweep/" + name + ".md"; }
+std::string idle_steps_path(const std::string &name) { return "reports/sweep/" + name + "_idle_steps.md"; }
+std::string sweep_deck_path(const std::string &name, const std::string &deck) {
+  return "build/sweep/" + name + "/" + deck + "/records.json";
+}
+
 std::string corner_library_path(const std::string &corner) { return "build/liberty/thrycap_" + corner + ".lib"; }
 
 std::vector<std::string> library_cells(const std::string &text, const std::string &source) {
@@ -67,7 +73,7 @@ std::vector<std::string> swept_cells() {
     std::string name = entry.path().stem().string();
     if (entry.path().extension() != ".toml") continue;
     if (std::find(cells.begin(), cells.end(), name) != cells.end()) continue;
-    if (std::filesystem::exists("reports/sweep/" + name + ".md")) others.push_back(name);
+    if (std::filesystem::exists(sweep_report_path(name))) others.push_back(name);
   }
   std::sort(others.begin(), others.end());
   cells.insert(cells.end(), others.begin(), others.end());

@@ -15,6 +15,9 @@ std::string recipe_path(const std::string &name);
 std::string netlist_path(const std::string &name);
 std::string records_path(const std::string &name);
 std::string corner_library_path(const std::string &corner);
+std::string sweep_report_path(const std::string &name);
+std::string idle_steps_path(const std::string &name);
+std::string sweep_deck_path(const std::string &name, const std::string &deck);
 // set: a sampling plan's name, or heldout
 std::string study_records_path(const std::string &cell, const std::string &set);
 // the direct session of a cell at the predicted corners, kept apart from make liberty

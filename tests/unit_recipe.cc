@@ -199,18 +199,36 @@ TEST(Recipe, CellWithoutSettleSection) {
 
 // the sweep's idle step is read in ns; one that is not a positive number fails, naming the key
 TEST(Recipe, IdleStep) {
-  EXPECT_DOUBLE_EQ(read_recipe("cells/DHLx1.toml").idle_step_ps, 1e4);
+  EXPECT_DOUBLE_EQ(read_recipe("cells/DHLx1.toml").idle_step_ps, 1e5);
   std::string text = read_text("cells/DHLx1.toml");
   std::string dir = ::testing::TempDir() + "recipe_idle_step";
   std::filesystem::create_directories(dir);
   for (const char *value : {"0", "-3", "\"ten\""}) {
     std::string changed = text;
-    auto at = changed.find("idle_step_ns = 10");
+    auto at = changed.find("idle_step_ns = 100 ");
     ASSERT_NE(at, std::string::npos);
-    changed.replace(at, 17, std::string("idle_step_ns = ") + value);
+    changed.replace(at, 18, std::string("idle_step_ns = ") + value);
     write_text(dir + "/DHLx1.toml", changed);
     std::string message = error_of([&] { read_recipe(dir + "/DHLx1.toml"); });
     EXPECT_NE(message.find("idle_step_ns is not a positive number"), std::string::npos) << value << ": " << message;
+  }
+}
+
+// the walk's piece size is a positive whole number of windows
+TEST(Recipe, WalkPieceWindows) {
+  EXPECT_EQ(read_recipe("cells/DHLx1.toml").walk_piece_windows, 8);
+  std::string text = read_text("cells/DHLx1.toml");
+  std::string dir = ::testing::TempDir() + "recipe_walk_pieces";
+  std::filesystem::create_directories(dir);
+  for (const char *value : {"0", "-8", "8.5", "\"eight\""}) {
+    std::string changed = text;
+    auto at = changed.find("walk_piece_windows = 8 ");
+    ASSERT_NE(at, std::string::npos);
+    changed.replace(at, 22, std::string("walk_piece_windows = ") + value);
+    write_text(dir + "/DHLx1.toml", changed);
+    std::string message = error_of([&] { read_recipe(dir + "/DHLx1.toml"); });
+    EXPECT_NE(message.find("walk_piece_windows is not a positive whole number"), std::string::npos)
+        << value << ": " << message;
   }
 }
 

@@ -593,16 +593,21 @@ TEST(SweepCost, TwoWorkersTakeTheLongestDeckFirst) {
   EXPECT_NE(error_of([] { workers_seconds({1}, 0); }), "");
 }
 
-// a deck without its time (from the cache, or never run) and a garbled time fail, naming the file
+// a deck without its time, a garbled time and a time of another deck digest fail, naming the file
 TEST(SweepCost, DeckWithoutItsTimeFails) {
   std::string dir = "build/sweep/nokit/walk_tt_0p70v_25c_00";
+  std::string digest = std::string(64, 'a');
   std::filesystem::create_directories(dir);
   std::filesystem::remove(dir + "/seconds");
-  EXPECT_NE(error_of([] { deck_seconds("nokit", "walk_tt_0p70v_25c_00"); }).find("came from the cache"),
-            std::string::npos);
-  write_text(dir + "/seconds", "fast\n");
-  EXPECT_NE(error_of([] { deck_seconds("nokit", "walk_tt_0p70v_25c_00"); }).find(dir + "/seconds"), std::string::npos);
+  auto message = [&] { return error_of([&] { deck_seconds("nokit", "walk_tt_0p70v_25c_00", digest); }); };
+  EXPECT_NE(message().find("has no recorded run"), std::string::npos);
+  write_text(dir + "/seconds", "fast " + digest + "\n");
+  EXPECT_NE(message().find(dir + "/seconds"), std::string::npos);
   write_text(dir + "/seconds", "12.5\n");
-  EXPECT_DOUBLE_EQ(deck_seconds("nokit", "walk_tt_0p70v_25c_00"), 12.5);
+  EXPECT_NE(message().find("is not 'seconds digest'"), std::string::npos);
+  write_text(dir + "/seconds", "12.5 " + std::string(64, 'b') + "\n");
+  EXPECT_NE(message().find("was recorded for deck digest bbbbbbbbbbbb"), std::string::npos);
+  write_text(dir + "/seconds", "12.5 " + digest + "\n");
+  EXPECT_DOUBLE_EQ(deck_seconds("nokit", "walk_tt_0p70v_25c_00", digest), 12.5);
   std::filesystem::remove_all("build/sweep/nokit");
 }

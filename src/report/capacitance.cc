@@ -12,6 +12,7 @@
 #include "report/point_cost.h"
 #include "run_name.h"
 #include "session/sweep.h"
+#include "session/sweep_report.h"
 #include "session/records.h"
 #include "util.h"
 
@@ -118,12 +119,19 @@ void sweep_cost_section(std::ostringstream &out, const std::vector<std::string> 
   for (const auto &name : cells) {
     Recipe recipe = load_recipe(name);
     auto decks = sweep_decks(recipe);
+    std::string path = sweep_report_path(name);
+    SweepReport report = read_sweep_report(read_text(path), path);
+    auto digest = [&](const std::string &id) {
+      for (const auto &deck : report.decks)
+        if (deck.id == id) return deck.digest;
+      throw Error(path + " has no deck " + id);
+    };
     size_t windows = history_walk(recipe.inputs, sweep_depth).windows.size();
     double cell_sample = 0;
     for (const auto &corner : kit_corners()) {
       double walk = 0;
       for (const auto &deck : decks)
-        if (deck.idle_ps == 0 && deck.point.name == corner.name) walk += deck_seconds(name, deck.id);
+        if (deck.idle_ps == 0 && deck.point.name == corner.name) walk += deck_seconds(name, deck.id, digest(deck.id));
       out << "| " << name << " | " << corner.name << " | " << walk_pieces(recipe) << " | " << windows << " |";
       if (!earlier.empty()) {
         // the earlier program swept the library's cells only, each whole walk as the deck walk_CORNER
@@ -137,7 +145,7 @@ void sweep_cost_section(std::ostringstream &out, const std::vector<std::string> 
     for (const auto &deck : decks) {
       bool sampled = deck.idle_ps == 0 ? deck.piece % sample_piece_stride == 0 : deck.point.name == "tt_0p70v_25c";
       if (!sampled) continue;
-      double seconds = deck_seconds(name, deck.id);
+      double seconds = deck_seconds(name, deck.id, digest(deck.id));
       sample.push_back(seconds);
       (deck.idle_ps == 0 ? sample_walks : sample_idles) += seconds;
       cell_sample += seconds;

@@ -79,12 +79,16 @@ std::string deck_seconds_path(const std::string &name, const std::string &deck) 
   return "build/sweep/" + name + "/" + deck + "/seconds";
 }
 
-double deck_seconds(const std::string &name, const std::string &deck) {
+double deck_seconds(const std::string &name, const std::string &deck, const std::string &digest) {
   std::string path = deck_seconds_path(name, deck);
-  if (!std::filesystem::exists(path))
-    throw Error(path + " is missing: deck " + deck + " of " + name + " came from the cache or never ran");
-  double seconds = parse_number(trim(read_text(path)), path);
+  if (!std::filesystem::exists(path)) throw Error(path + " is missing: deck " + deck + " of " + name + " has no recorded run");
+  auto words = split(read_text(path));
+  if (words.size() != 2) throw Error(path + " is not 'seconds digest'");
+  double seconds = parse_number(words[0], path);
   if (!(seconds > 0)) throw Error(path + " gives no positive time");
+  if (words[1] != digest)
+    throw Error(path + " was recorded for deck digest " + words[1].substr(0, 12) + ", the deck as built is " +
+                digest.substr(0, 12));
   return seconds;
 }
 

@@ -25,9 +25,9 @@ double earlier_point_seconds(const std::string &checkout, const std::string &nam
 constexpr int timed_walk_runs = 3;
 double earlier_walk_seconds(const std::string &checkout, const std::string &name, const std::string &corner);
 
-// wall time of one deck of make sweep, as the deck's run recorded it; a deck that came from the cache, or was
-// never run, has no time and is an Error
-double deck_seconds(const std::string &name, const std::string &deck);
+// wall time of one deck of make sweep, as the run that stored it recorded it with the deck's digest; a deck that
+// was never run, or whose recorded digest is not the one given, has no time and is an Error
+double deck_seconds(const std::string &name, const std::string &deck, const std::string &digest);
 std::string deck_seconds_path(const std::string &name, const std::string &deck);
 
 // decks on a number of workers, each taking the longest deck left, as make -j does with one thread a run
