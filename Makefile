@@ -19,7 +19,7 @@ SWEPT_CELLS := $(CELLS) $(CANDIDATE_CELLS)
 KIT_CORNERS := tt_0p70v_25c ff_0p77v_0c ss_0p63v_100c
 CORNERS ?= $(KIT_CORNERS)
 # a fault build remakes only these
-BUILD_CELLS ?= $(CELLS)
+BUILD_CELLS ?= $(SWEPT_CELLS)
 # the cells whose quadratic Latin hypercube models are judged at the held-out points (spec rows heldout and
 # budget) and written at the predicted corners
 PREDICTED_CELLS := DFFHQNx1

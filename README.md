@@ -10,7 +10,7 @@ This release measures DFFHQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R and DLLx1_ASAP7_75
 | ff_0p77v_0c | FF | 0.77 | 0 |
 | ss_0p63v_100c | SS | 0.63 | 100 |
 
-ICGx1_ASAP7_75t_R has its recipe and tests but is left out of the libraries, because its pins miss the timed-path gate. It, the other cells, the response models and the predicted corners are listed in `signoff/pending` with the reason each is open.
+ICGx1_ASAP7_75t_R has its recipe and tests but is left out of the libraries, because its pins miss the timed-path gate. SDFHx1_ASAP7_75t_R has its recipe, its sessions and a committed sweep report, and is not written yet. They, the other cells, the response models and the predicted corners are listed in `signoff/pending` with the reason each is open.
 
 DFFHQNx1 is also written at the six corners that the kit lacks, from the quadratic response model of the Latin hypercube plan:
 
@@ -30,10 +30,10 @@ Every CI run judges that model at 20 held-out points (spec rows `heldout` and `b
     make liberty     # builds the program, runs one ngspice session per cell and the training of the predicted cells, writes build/liberty/thrycap_CORNER.lib
     make check       # the tests: ctest, make models, signoff, then prints signoff/pending
     make models      # make liberty, the held-out points and the direct sessions at the predicted corners, for thrycap accuracy
-    make sweep       # every history walk and settled idle of every cell, reports/sweep/CELL.md
+    make sweep       # every piece of every history walk and every settled idle of every swept cell, reports/sweep/CELL.md
     make study       # the response models: three training plans and the held-out points per cell, reports/surrogate.md
 
-Both commands set themselves up from a clean checkout. Every point that passes is kept in `build/cache/` under the digest of its deck, so a later `make liberty` simulates only the points whose deck, kit files or ngspice changed. `make liberty` reads the committed sweep reports and leaves out a cell whose report misses its written range or whose deck digests differ from the decks as built, so a change of a recipe, a netlist, a deck template or ngspice needs `make sweep`. CI checks every digest of the reports and runs the walks and the idle decks at tt_0p70v_25c again. `make report` regenerates `reports/capacitance.md`, and `make samples` copies the typical corner's library to `liberty/`, where it is committed and compared with every rebuild.
+Both commands set themselves up from a clean checkout. Every point that passes is kept in `build/cache/` under the digest of its deck, so a later `make liberty` simulates only the points whose deck, kit files or ngspice changed. `make liberty` reads the committed sweep reports and leaves out a cell whose report misses its written range or whose deck digests differ from the decks as built, so a change of a recipe, a netlist, a deck template or ngspice needs `make sweep`. CI checks every digest of the reports and runs the first piece of each walk and every eighth after it, and the idle decks at tt_0p70v_25c, again. `make report` regenerates `reports/capacitance.md`, and `make samples` copies the typical corner's library to `liberty/`, where it is committed and compared with every rebuild.
 
 The machine must have cmake, g++, Eigen, GoogleTest, Boost, nlohmann-json, toml++ and OpenSSL's libcrypto (`.ci/run` installs them with apt-get), ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT/asap7` and OpenROAD-flow-scripts in `$FLOW_HOME`, whose ASAP7 platform holds the kit's Liberty and LEF.
 
