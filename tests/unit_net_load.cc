@@ -96,24 +96,24 @@ TEST(NetLoadCompare, PinTheLibraryLacksFails) {
   EXPECT_NE(error_of([&] { compare_net_load(net, "liberty/thrycap_tt_0p70v_25c.lib"); }), "");
 }
 
-// the predicted sample's DFFHQNx1 D is least on the rise (0.462642, fall 0.46358) and CLK on the fall (0.452544,
-// rise 0.473573): OpenSTA's net lower is the fall sum 0.46358 + 0.452544 = 0.916124, not the sum of the loads'
-// least values 0.915186; the upper is the rise sum 0.578916 + 0.48153 = 1.060446. Both orders of the loads.
+// the predicted sample's DFFHQNx1 D is least on the rise (0.462642, fall 0.463575) and CLK on the fall (0.452542,
+// rise 0.473573): OpenSTA's net lower is the fall sum 0.463575 + 0.452542 = 0.916117, not the sum of the loads'
+// least values 0.915184; the upper is the rise sum 0.578916 + 0.481543 = 1.060459. Both orders of the loads.
 TEST(NetLoadCompare, NetFiguresAreSumsOfOneEdge) {
   ReportedNet net;
   net.loads.push_back({"flop_d1/D", "DFFHQNx1_ASAP7_75t_R", 0.462642, 0.578916});
-  net.loads.push_back({"flop_clk1/CLK", "DFFHQNx1_ASAP7_75t_R", 0.452544, 0.48153});
-  net.lower = 0.916124;
-  net.upper = 1.060446;
+  net.loads.push_back({"flop_clk1/CLK", "DFFHQNx1_ASAP7_75t_R", 0.452542, 0.481543});
+  net.lower = 0.916117;
+  net.upper = 1.060459;
   for (int order = 0; order < 2; ++order) {
     auto result = compare_net_load(net, "liberty/thrycap_tt_0p80v_25c.lib");
-    EXPECT_NEAR(result.expected.lower, 0.916124, 1e-9);
-    EXPECT_NEAR(result.expected.upper, 1.060446, 1e-9);
+    EXPECT_NEAR(result.expected.lower, 0.916117, 1e-9);
+    EXPECT_NEAR(result.expected.upper, 1.060459, 1e-9);
     EXPECT_LE(result.worst_pct, 1e-6) << result.worst;
     std::swap(net.loads[0], net.loads[1]);
   }
   // the sum of the loads' least values is 0.10 % below and misses
-  net.lower = 0.915186;
+  net.lower = 0.915184;
   auto summed = compare_net_load(net, "liberty/thrycap_tt_0p80v_25c.lib");
   EXPECT_GT(summed.worst_pct, net_load_limit_pct);
   EXPECT_NE(summed.worst.find("net lower"), std::string::npos) << summed.worst;

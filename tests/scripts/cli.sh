@@ -40,13 +40,13 @@ refuses "nokit.sp" session DHLx1 --out "$out" --point ss:0.6:m40 --netlist "$scr
 refuses "nokit.sp" session DHLx1 --out "$out" --point ss:0.6:-40 --netlist "$scratch/nokit.sp"
 refuses "nokit.sp" session DHLx1 --out "$out" --corner ss_0p60v_m40c --netlist "$scratch/nokit.sp"
 refuses "give --cache at most once" session DHLx1 --out "$out" --corner tt_0p70v_25c --cache "$scratch/a" --cache "$scratch/b"
-refuses "give --cache at most once" sweep DHLx1 --out "$out" --deck walk_tt_0p70v_25c --cache "$scratch/a" --cache "$scratch/b"
+refuses "give --cache at most once" sweep DHLx1 --out "$out" --deck walk_tt_0p70v_25c_00 --cache "$scratch/a" --cache "$scratch/b"
 
 # a sweep runs one deck of its own list, and its report and library take no other options
 refuses "'idle_5ns_tt_0p70v_25c' is not a deck of the sweep" sweep DHLx1 --out "$out" --deck idle_5ns_tt_0p70v_25c
 refuses "give the deck once with --deck" sweep DHLx1 --out "$out"
-refuses "unknown option --corner" sweep DHLx1 --out "$out" --deck walk_tt_0p70v_25c --corner tt_0p70v_25c
-refuses "usage" sweep-decks DHLx1
+refuses "unknown option --corner" sweep DHLx1 --out "$out" --deck walk_tt_0p70v_25c_00 --corner tt_0p70v_25c
+refuses "usage" sweep-decks
 refuses "usage" sweep-report DHLx1
 refuses "unknown option --cache" sweep-report DHLx1 "$scratch/r.md" --cache "$scratch/a"
 refuses "usage" idle-steps DHLx1

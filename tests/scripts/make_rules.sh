@@ -24,7 +24,7 @@ case \$1 in
        echo "KIT_SESSION := \$PDK_ROOT/model.pm \$FLOW_HOME/header.lib"
        echo "KIT_LIBERTY := \$FLOW_HOME/header.lib \$FLOW_HOME/cells.lef" ;;
   netlist) mkdir -p "\$(dirname "\$3")"; echo netlist > "\$3" ;;
-  sweep-decks) echo "SWEEP_DECKS := walk_a idle_b" ;;
+  sweep-decks) shift; for cell in "\$@"; do echo "SWEEP_DECKS_\$cell := walk_a idle_b"; done ;;
   idle-steps|sweep-report) echo "\$1 \$2" >> "$scratch/sessions.log"; echo report > "\$3" ;;
   session|sweep|train|heldout) echo "\$1 \$2" >> "$scratch/sessions.log"
            out=; previous=; for word in "\$@"; do if [ "\$previous" = --out ]; then out=\$word; fi; previous=\$word; done
@@ -95,9 +95,12 @@ for cell in $cells; do
 done
 
 # make sweep runs every deck of every cell, the idle trials and the reports, and liberty runs none of them
-sweeps=$({ for cell in $cells; do echo "sweep $cell"; echo "sweep $cell"; echo "idle-steps $cell"
+# a candidate cell, out of the library, has its sessions and training made for its sweep report
+candidates=$(cd "$scratch" && make -s --no-print-directory candidate-cells)
+sweeps=$({ for cell in $cells $candidates; do echo "sweep $cell"; echo "sweep $cell"; echo "idle-steps $cell"
                                   echo "sweep-report $cell"; done
-           for cell in $cells; do grep -qw "$cell" <<< "$predicted" || echo "train $cell"; done; } |
+           for cell in $cells; do grep -qw "$cell" <<< "$predicted" || echo "train $cell"; done
+           for cell in $candidates; do echo "session $cell"; echo "train $cell"; done; } |
          sort | tr '\n' ' ' | sed 's/ $//')
 expect "make sweep" "$sweeps" "$(sessions_of --goal sweep)"
 expect "make sweep again" "" "$(sessions_of --goal sweep)"
