@@ -250,7 +250,7 @@ ICGx1 was built with its histories and failed the timed-path gate in CI. The cas
    * - T3
      - The history sweep of a cell with four inputs walks 4096 windows (about 820 ns of events 200 ps apart). ``thrycap sweep`` of a draft SDFHx1 recipe at tt_0p70v_25c ran the first 20 ns of the walk in 73 s on one core (16347 time points at 4.5 ms each, seven Newton iterations a point), so one corner takes about 50 minutes and the three kit corners two and a half hours, in ``make liberty`` and again in the direct benches. With ``reltol`` at 1e-3 the same 20 ns took 17 s, still about 12 minutes a corner. The extraction of SDFHx1 holds four resistors of 1e-5 ohm, one of them inside a p-stack net that floats, and with that resistor raised to 1 milliohm in a copy of the netlist Newton took three iterations a time point and the 20 ns took 25 s. With that change the whole sweep took 29 to 35 minutes a corner on one core (branch sdfh, commit f6fb621), about half of it at tt in ngspice's evaluation of the measure statements after the transient, while the architecture changes nothing in the kit's netlist.
      - high
-     - still open. SDFHx1 and DFFASRHQNx1 are left out of the library, because a cell ships only with its sweep at the kit corners (H4), and their rows in ``signoff/pending`` give the cost.
+     - The measure statements went (X3) and the walk runs in pieces side by side (X4). SDFHx1 has its committed sweep report, and its walk costs 1065 to 1357 s a corner on one core. SDFHx1 and DFFASRHQNx1 are still left out of the library, and their rows in ``signoff/pending`` say what each lacks.
      - Not covered by a gate. The figures are from ngspice runs of the sweep deck that ``thrycap sweep`` wrote.
 
 Timed-path figures by commit
@@ -295,7 +295,7 @@ Two reviewers worked the settling design through, the first by reading and by ng
    * - D3
      - The four-input walk (4096 windows) costs 15 to 17.5 CPU minutes a corner even without measure statements, which CI on two cores cannot carry.
      - high
-     - ``make sweep`` runs every walk and idle and commits ``reports/sweep/CELL.md`` with the digest of every deck. CI recomputes the digests and reruns a fixed sample. The random and Sobol plans left CI for ``make study``.
+     - ``make sweep`` runs every walk and idle and commits ``reports/sweep/CELL.md`` with the digest of every deck. CI recomputes the digests and reruns a fixed sample. The random and Sobol plans left CI for ``make study``. Charges are read from raw vectors, and the walk runs in pieces of the recipe's ``walk_piece_windows`` under the sweep's own option set (X3, X4). SDFHx1's walk took 1065 to 1357 s a corner on one core in 16 pieces, and CI's sample of four cells 5.4 minutes on two workers (the report "Input capacitance at the kit's corners", Cost of the sweep).
      - ``SweepReportDigests.*``, ``SweepReportSample.*``, ``SweepDigests.ChangedInputsChangeTheDigests`` (a changed line of the recipe, the netlist and a deck template, each in a copy, and another ngspice version line), ``SweepReport.RerunWithinAQuarterPercent`` (a value edited by 1 % fails), and the stage times in the report "CI on two cores".
    * - D4
      - CI ran only the kit-corner configuration, so a value written 10 % off at a predicted corner would pass.
@@ -387,6 +387,56 @@ A probe of the program at commit f6b4833 found four results that a user could ta
      - high
      - ``make pending`` refuses a spec or reference row of either configuration.
      - ``PendingList.PredictedGateRefused`` and ``PendingList.GateRefused``.
+
+Raw vectors, walk pieces and the first four-input sweep
+--------------------------------------------------------
+
+Reading the charges from raw vectors, cutting the walk into pieces and sweeping SDFHx1 found the cases below. The figures are from ``make sweep``, ``make report`` and ``ctest`` at the commit that adds this section, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - ``make`` ran the three kit corners of one cell's ``thrycap liberty`` side by side in one folder, and one job read the ngspice version file that another had just truncated, so CI failed at commit 1e353eb ("names no ngspice version and is empty").
+     - high
+     - Each ``thrycap liberty`` job builds its sweep decks in a folder of its own, ``build/sweep/CELL/liberty_CORNER``, and ``thrycap sweep-report`` in ``build/sweep/CELL/report``.
+     - ``SweepFolders.LibertyJobsOfOneCellHaveTheirOwn``.
+   * - X2
+     - A charge read from the raw file by the trapezoidal rule agrees with ngspice's ``meas integ`` in the same run within 0.01 % at three of the nine kit points of the library cells, and differs by up to 0.0161 % at the other six (DHLx1 CLK fall at ss_0p63v_100c). In that DHLx1 point every other charge agrees within 0.0002 %, and the one that differs has a time point of the simulator just before the lower crossing.
+     - low
+     - The charge stays the trapezoidal integral on the simulator's own points. The six points stand in ``tests/cases/raw_charge_misses.txt`` and in ``signoff/pending`` with their figures, and five written figures at ss_0p63v_100c moved by 0.0124 to 0.0163 % from those of the measure statements.
+     - ``Cells/RawCharges.AgreeWithMeasStatements/*`` at every kit point of every library cell, which fails an unlisted point past 0.01 % and a listed point that meets it.
+   * - X3
+     - Measure statements took about half of a four-input walk.
+     - high
+     - Each point writes its vectors to a raw file that the program reads and deletes. A missing, truncated, garbled or foreign file, or one short of a vector, fails the point by name.
+     - ``RawFile.*`` (a crossing inside a step and on a time point, a ramp that never crosses, a garbled and a truncated file, a missing vector), ``Evaluate.RawValuesByHand``, ``Evaluate.MissingRawFileFailsThePoint``, ``Evaluate.RawFileWithoutAVectorFailsThePoint`` and X2's test.
+   * - X4
+     - One walk deck a corner could not spread over the cores, and its cut had to be the same on every machine for the digests to hold.
+     - high
+     - The walk runs in pieces of the recipe's ``walk_piece_windows`` (8 windows for the two-input cells, 256 for SDFHx1 and DFFASRHQNx1), each with its own three leading events, under the sweep's option set (``reltol`` 2e-4, five knots a ramp). Halving that set's steps and ``reltol`` must move no swept value by more than 0.5 %. For the two-input cells the pieces cost more in sum than one whole walk (10.1 to 21.5 s a corner against 7.0 to 14.7 s for the whole walk of the earlier program, the report "Input capacitance at the kit's corners"), because each deck starts ngspice and ramps its supply.
+     - ``SweepPlan.PiecesJoinIntoTheWalk``, ``SweepDecks.PiecesAtTheKitCornersAndIdlesAtTenPoints``, ``Cells/SweepConvergence.HalfTheStepAndReltol/*``, ``SweepReportSample.*``.
+   * - X5
+     - SDFHx1's first recipe measured D only while D was selected. Its walk found D rise at 0.3645 fF at tt_0p70v_25c with SI low selected and the master transparent, 3.9 times the allowance below the written range of 0.4434 to 0.4680 fF, and 48 of 450 judged extremes missed.
+     - high
+     - The recipe holds D on both edges while SI is selected at each level. Its sweep report then has no miss among 450 judged extremes at the kit corners.
+     - ``reports/sweep/SDFHx1.md``, ``SweepReportDigests/SDFHx1`` and ``SweepReportSample.*`` of SDFHx1, and ``Recipes/FacingNode.EveryCaseAtTypical/SDFHx1``.
+   * - X6
+     - Under the resistor floor and the sweep's option set the idle-step trials chose 100 ns for the three library cells, the largest candidate, and 30 ns for SDFHx1, where they had chosen 10, 10 and 3 ns.
+     - low
+     - The recipes take the trials' choice, and the convergence test halves it with the rest of the set.
+     - ``IdleSteps.RecipesTakeTheCommittedChoice`` and X4's convergence test.
+   * - X7
+     - The direct bench ran the whole walk, which is 4096 windows for a four-input cell.
+     - high
+     - It runs the cases and then only the windows of each edge's least and greatest value in the committed walk at the kit corners (14 to 16 windows for the two-input cells), in one deck.
+     - ``ExtremeWindows.*`` and ``WindowsPlan.*``.
 
 Runs behind the reference manual's figures
 ------------------------------------------
