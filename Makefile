@@ -13,7 +13,7 @@ endif
 CELLS := $(LIBRARY_CELLS)
 # cells with their recipe, sessions and committed sweep report that the library does not write yet; the tests take
 # them as the cells whose sweep report is committed, and CandidateCells.* holds the two in step
-CANDIDATE_CELLS := SDFHx1
+CANDIDATE_CELLS :=
 SWEPT_CELLS := $(CELLS) $(CANDIDATE_CELLS)
 
 KIT_CORNERS := tt_0p70v_25c ff_0p77v_0c ss_0p63v_100c
