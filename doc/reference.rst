@@ -91,7 +91,8 @@ DFFASRHQNx1  SETN rise     NAND node (net 7)    NAND stack node (net 19)        
 DFFASRHQNx1  SETN fall     NAND node (net 7)    none                                node 9 high, or low with RESETN high
                                                                                     and low
 SDFHx1       D             master node (11)     n-stack node noxref_17 (rise),      as DFFHQNx1 with SE low, and held with
-                                                p-stack node (net 16, fall)         SI selected
+                                                p-stack node (net 16, fall)         SI selected at both levels, open and
+                                                                                    closed
 SDFHx1       SI            master node (11)     noxref_17 and noxref_15 (rise),     as D with SE high, and held with D
                                                 p-stack node (net 14, fall)         selected, open or closed
 SDFHx1       SE            master node (11)     noxref_15 and net 14 (rise), net    switching with D and SI unequal either
@@ -127,7 +128,7 @@ History sweep and settled state
 
 A point is one transient of short histories, and the written range comes from those alone. Two things that the short histories do not hold are checked against that range instead of being written. The first is the order of events: a history walk runs every window of three earlier input events before each measured edge (64 windows for a cell of two inputs, 4096 for one of four), 200 ps apart, from every combination of input levels, and measures every event after the first three with the same charge integration, classified by its facing node. The walk is cut into pieces of the recipe's ``walk_piece_windows`` windows, the last taking what is left. A piece starts with every input low, toggles the inputs to the levels before its first window, plays that window's three leading events unmeasured and then measures its own windows, so the pieces joined in order measure every window of the walk once. The cut depends on the recipe alone, so the decks and their digests are the same on every machine. The second is the settled state: leakage moves a floating stack node while a cell is idle, so an edge after an idle can differ from every short history. Each idle deck runs the short section unmeasured to set the cell's state and then the settle section, with an idle of its length before every step marked ``idle``, and measures every settled case.
 
-``make sweep`` runs, for every library cell and every candidate cell (``CANDIDATE_CELLS`` in the Makefile, SDFHx1 in this release, which has its sessions and sweep but is not written yet), the pieces of the walk at the three kit corners and the idle decks of 1 ns, 100 ns and 10 us at the three kit corners, the six predicted corners and tt 0.7986 V 80.57 C, one of the held-out points of the response models. Each deck is one ngspice run in a folder of its own under ``build/sweep/CELL/``, so ``make -j`` spreads them over the cores, and each passes through the cache. ``thrycap sweep-report`` then writes ``reports/sweep/CELL.md``, which is committed. It gives the digest of every deck (the cache digest of the deck run alone, from the recipe, the netlist, the models, the deck templates and the ngspice version), the least and greatest value of every pin and edge in each deck with the window or the case and history that it came after, and the verdict of each against the range at its point.
+``make sweep`` runs, for every library cell and every candidate cell (``CANDIDATE_CELLS`` in the Makefile, a cell that has its recipe, sessions and sweep but is not written yet), the pieces of the walk at the three kit corners and the idle decks of 1 ns, 100 ns and 10 us at the three kit corners, the six predicted corners and tt 0.7986 V 80.57 C, one of the held-out points of the response models. Each deck is one ngspice run in a folder of its own under ``build/sweep/CELL/``, so ``make -j`` spreads them over the cores, and each passes through the cache. ``thrycap sweep-report`` then writes ``reports/sweep/CELL.md``, which is committed. It gives the digest of every deck (the cache digest of the deck run alone, from the recipe, the netlist, the models, the deck templates and the ngspice version), the least and greatest value of every pin and edge in each deck with the window or the case and history that it came after, and the verdict of each against the range at its point.
 
 The range at a kit corner is the one measured by the session there. At the other points it is the one that the cell's quadratic Latin hypercube model gives, and it is judged only for a cell that is written from its model (``PREDICTED_CELLS``); for the others the report gives the ratio and marks it not written. A value outside the range by more than 5 % or 0.02 fF, the larger, is a miss. ``thrycap liberty`` reads the report's Decks and Extremes tables, recomputes every digest from the decks as it would build them, judges the extremes afresh against the range that it has just written, and leaves the cell out of the library, naming the worst miss or the first deck whose digest differs, when either is found. A retrained model or a changed recipe is thereby held to the same swept values, and a changed cell cannot ship on an old sweep.
 

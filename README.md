@@ -2,7 +2,7 @@
 
 Thrycap characterises the input pin capacitance of the ASAP7 sequential cells with ngspice and writes Liberty for them. Each input is driven by a straight ramp, and the charge that its source delivers between the slew thresholds of the kit's Liberty header is divided by the voltage between those thresholds. Every pin is measured on both edges, with the node that the pin faces moving (the switching case) and with it held, each after every history of events 200 ps apart that leaves the facing stage in a different state, so the Liberty figures carry the Miller part and the histories as a range. A committed sweep checks that range: every sequence of three earlier input events at the kit's corners, and every settled state after idles of 1 ns, 100 ns and 10 us at nine corners. The method and its checks are described in `doc/reference.rst`.
 
-This release measures DFFHQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R and DLLx1_ASAP7_75t_R (R flavour) at the three corners that the kit ships.
+This release measures DFFHQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, DLLx1_ASAP7_75t_R and the scan flip-flop SDFHx1_ASAP7_75t_R (R flavour) at the three corners that the kit ships.
 
 | corner | process | vdd (V) | temperature (C) |
 |---|---|---|---|
@@ -10,7 +10,7 @@ This release measures DFFHQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R and DLLx1_ASAP7_75
 | ff_0p77v_0c | FF | 0.77 | 0 |
 | ss_0p63v_100c | SS | 0.63 | 100 |
 
-ICGx1_ASAP7_75t_R has its recipe and tests but is left out of the libraries, because its pins miss the timed-path gate. SDFHx1_ASAP7_75t_R has its recipe, its sessions and a committed sweep report, and is not written yet. They, the other cells, the response models and the predicted corners are listed in `signoff/pending` with the reason each is open.
+ICGx1_ASAP7_75t_R has its recipe and tests but is left out of the libraries, because its pins miss the timed-path gate. It, the other cells, the response models and the predicted corners are listed in `signoff/pending` with the reason each is open.
 
 DFFHQNx1 is also written at the six corners that the kit lacks, from the quadratic response model of the Latin hypercube plan:
 
