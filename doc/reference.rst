@@ -54,7 +54,7 @@ step, settle          pin; where measured, ``case`` (switching, held or single) 
                       (the class of each floating node before the edge); ``idle`` in the settle section
 ====================  ==================================================================================
 
-Every pin and edge must have a switching and a held case, or single cases only, in both sections, so every pin and edge has a settled value for the sweep to check. A switching case must be measured with the facing node going each way, and a held or single case with each floating node of its pin and edge low and high, unless the recipe declares the history unreachable with a reason. The recipe reader refuses a key that it does not know in any table, naming the file and the key (``cells/DHLx1.toml: unknown key liberty.cell_atributes``), a function for a pin that is not an output, a rail for a node that floats on no edge, a gap that is not declared, a history named twice, a level of a node that does not float on that edge, a settled case before any idle and a section that leaves an input high. The session plan refuses a facing or floating node that is not a net of the cell before any deck is written.
+Every pin and edge must have a switching and a held case, or single cases only, in both sections, so every pin and edge has a settled value for the sweep to check. A switching case must be measured with the facing node going each way, and a held or single case with each floating node of its pin and edge low and high, unless the recipe declares the history unreachable with a reason. The recipe reader refuses a key that it does not know in any table, naming the file and the key (``cells/DHLx1.toml: unknown key liberty.cell_atributes``), a function for a pin that is not an output, a rail for a node that floats on no edge, a gap that is not declared, a history that is declared unreachable and also measured in either section, a history named twice, a level of a node that does not float on that edge, a settled case before any idle and a section that leaves an input high. The session plan refuses a facing or floating node that is not a net of the cell before any deck is written.
 
 ===========  ============  ===================  ==================================  ========================================
 cell         pin, edge     facing node          floating nodes                      histories
@@ -234,8 +234,8 @@ Verification
      - 1 fF and 2 fF from a hand calculation, and a NAND2 against a 0.25 ps reference, 0.5 %
      - ``Method.*``
    * - Miller part
-     - a hand-written DHLx1 testbench, 0.02 fF
-     - ``MillerPart.*``
+     - hand-written testbenches of DHLx1 D and of SDFHx1 SE rise (``tests/cases/*_miller.sp``), each with its own stimulus, charge measurement and facing-node check, 0.02 fF; the SDFHx1 testbench sets up the largest switching and held case, so it checks the Miller part as written
+     - ``MillerPart.*``, ``MillerTestbench.*`` (the limit just past, both orders, a missing or garbled value)
    * - resistor floor
      - DFFHQNx1 on its prepared netlist with and without the floor, one point at each kit corner, 0.01 %; each scale suffix just below, at and just above 1 milliohm, and a garbled value
      - ``ResistorFloor.*``
@@ -255,8 +255,8 @@ Verification
      - every digest of each committed report against the decks as built; the walks and the idle decks at tt_0p70v_25c run again within 0.25 %; a changed recipe, netlist, template or ngspice version changes the digests
      - ``SweepReportDigests.*``, ``SweepReportSample.*``, ``SweepDigests.ChangedInputsChangeTheDigests``
    * - histories and settling
-     - the two D rise held histories of DHLx1 differ by more than 5 % at 200 ps and agree within 0.25 % after an idle of 10 us (SS 0.55 V 125 C); a direction declared unreachable fails when forced; a recipe without the history of a D fall while closed leaves DHLx1 out
-     - ``Histories.*``
+     - the two D rise held histories of DHLx1 differ by more than 5 % at 200 ps and agree within 0.25 % after an idle of 10 us (SS 0.55 V 125 C); a direction declared unreachable fails when forced, in DHLx1 and in a copy of SDFHx1's recipe that measures D fall with node 11 falling while the master is transparent on D; a recipe without the history of a D fall while closed leaves DHLx1 out
+     - ``Histories.*``, ``Recipes.ScanFlopForcedUnreachableDirectionFails``
    * - timed path
      - a kit BUFx2 into four of every input pin of each library cell on a net of its own, OpenSTA against ngspice for both edges, worst error at most 10 % of the ngspice delay; a pin doubled in a copy of the sample misses on its cell's net
      - bench ``timed_path`` (``thrycap paths``), spec row ``timed_path``, stretch row ``timed_path_point``, ``TimedPath.DoubledPinMissesOnItsCellsNet``

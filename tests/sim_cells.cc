@@ -5,6 +5,7 @@
 #include <filesystem>
 
 #include "sim_support.h"
+#include "test_support.h"
 
 using namespace thrycap;
 using namespace thrycap::testing;
@@ -85,6 +86,53 @@ TEST(Recipes, ClockFallCases) {
   Recipe low = load_recipe("DLLx1");
   EXPECT_TRUE(low.is_single("CLK", Edge::rise));
   EXPECT_FALSE(low.is_single("CLK", Edge::fall));
+}
+
+// SDFHx1 D fall measured as a fall of node 11 after the recipe's own steps leave the master transparent on D,
+// where node 11 is the inverse of D and so rises
+TEST(Recipes, ScanFlopForcedUnreachableDirectionFails) {
+  std::string text = read_text("cells/SDFHx1.toml");
+  const std::string declaration =
+      "[[unreachable]]\npin = \"D\"\nedge = \"fall\"\ncase = \"switching\"\nmoves = \"fall\"\n"
+      "reason = \"node 11 is the inverse of D while the master is transparent on D\"\n\n";
+  auto settle = text.find("# settled state\n");
+  ASSERT_NE(settle, std::string::npos);
+  text.insert(settle, "[[step]]\npin = \"D\"\n\n[[step]]\npin = \"D\"\ncase = \"switching\"\n"
+                      "history = \"forced, transparent on D high\"\nmoves = \"fall\"\n\n");
+  std::string dir = run_folder("forced_sdfhx1");
+
+  // the reader refuses the step while the declaration stands
+  std::string declared = dir + "/declared.toml";
+  write_text(declared, text);
+  std::string message = error_of([&] { read_recipe(declared); });
+  EXPECT_NE(message.find(declared + ": D fall switching with the facing node going fall is declared unreachable but "
+                                    "measured, history 'forced, transparent on D high'"),
+            std::string::npos)
+      << message;
+
+  auto at = text.find(declaration);
+  ASSERT_NE(at, std::string::npos);
+  text.erase(at, declaration.size());
+  std::string forced = dir + "/SDFHx1.toml";
+  write_text(forced, text);
+  Kit kit = asap7_kit();
+  auto plan = plan_for(kit, forced, kit_netlist(kit, "SDFHx1_ASAP7_75t_R", dir), {corner_from_name("tt_0p70v_25c")},
+                       dir);
+  auto records = run_session(plan);
+
+  // every other case of the transient fails with it
+  const std::string forced_case = "SDFHx1 D fall switching (forced, transparent on D high, short) at tt_0p70v_25c: ";
+  auto failed = failures(records);
+  EXPECT_EQ(failed.size(), records.size());
+  auto forced_line = std::find_if(failed.begin(), failed.end(),
+                                  [&](const std::string &line) { return line.find(forced_case) == 0; });
+  ASSERT_NE(forced_line, failed.end());
+  RecordProperty("forced_case", *forced_line);
+  EXPECT_NE(forced_line->find("facing node N_M6_d went up, not down"), std::string::npos) << *forced_line;
+  for (const auto &line : failed) {
+    if (line == *forced_line) continue;
+    EXPECT_NE(line.find("another case of this transient failed twice"), std::string::npos) << line;
+  }
 }
 
 // each cell's session tests apart, so that ctest can run them side by side

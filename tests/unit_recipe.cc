@@ -162,6 +162,36 @@ TEST(Recipe, DirectionGap) {
       << message;
 }
 
+// a history both measured and declared unreachable: one of the two is wrong
+TEST(Recipe, UnreachableDirectionMeasured) {
+  std::string message = broken("recipe_unreachable_measured");
+  EXPECT_NE(message.find("D fall switching with the facing node going fall is declared unreachable but measured, "
+                         "history 'forced fall'"),
+            std::string::npos)
+      << message;
+}
+
+TEST(Recipe, UnreachableLevelMeasured) {
+  std::string message = broken("recipe_unreachable_level_measured");
+  EXPECT_NE(message.find("D fall held with N_M11_s high is declared unreachable but measured, history 'forced high'"),
+            std::string::npos)
+      << message;
+}
+
+TEST(Recipe, UnreachableMeasuredInSettleSection) {
+  std::string dir = ::testing::TempDir() + "recipe_unreachable_settled";
+  std::filesystem::create_directories(dir);
+  std::string path = dir + "/recipe.toml";
+  write_text(path, read_text("tests/cases/unit/recipe_good.toml") +
+                       "\n[[settle]]\npin = \"D\"\n\n[[settle]]\npin = \"D\"\nidle = true\ncase = \"switching\"\n"
+                       "history = \"settled again\"\nmoves = \"fall\"\n");
+  std::string message = error_of([&] { read_recipe(path); });
+  EXPECT_NE(message.find("D fall switching with the facing node going fall is declared unreachable but measured, "
+                         "history 'settled again'"),
+            std::string::npos)
+      << message;
+}
+
 TEST(Recipe, UnreachableWithoutReason) {
   std::string message = broken("recipe_no_reason");
   EXPECT_NE(message.find("gives no reason"), std::string::npos) << message;

@@ -184,6 +184,28 @@ void check_histories(const Recipe &recipe, const std::string &where) {
   }
 }
 
+// a history declared unreachable is never measured, in either section
+void check_unreachable_unmeasured(const Recipe &recipe, const std::vector<Step> &steps, const std::string &where) {
+  auto edges = step_edges(recipe.inputs, steps);
+  for (const auto &entry : recipe.unreachable) {
+    for (size_t k = 0; k < steps.size(); ++k) {
+      const Step &step = steps[k];
+      if (step.pin != entry.pin || edges[k] != entry.edge || step.kase != entry.kase) continue;
+      std::string what;
+      if (entry.moves && step.moves == entry.moves) {
+        what = "with the facing node going " + std::string(to_string(*entry.moves));
+      } else if (!entry.node.empty()) {
+        auto found = step.levels.find(entry.node);
+        if (found != step.levels.end() && found->second == entry.level)
+          what = "with " + entry.node + " " + to_string(entry.level);
+      }
+      if (!what.empty())
+        throw Error(where + ": " + entry.pin + " " + to_string(entry.edge) + " " + to_string(entry.kase) + " " + what +
+                    " is declared unreachable but measured, history '" + step.history + "'");
+    }
+  }
+}
+
 void check_cases(const Recipe &recipe, const std::string &where) {
   std::map<std::pair<std::string, Edge>, std::set<Case>> short_cases, settled_cases;
   check_section(recipe, recipe.steps, "step", where, short_cases);
@@ -215,6 +237,8 @@ void check_cases(const Recipe &recipe, const std::string &where) {
   for (const auto &entry : recipe.unreachable)
     if (entry.reason.empty()) throw Error(where + ": an unreachable " + entry.pin + " history gives no reason");
   check_histories(recipe, where);
+  check_unreachable_unmeasured(recipe, recipe.steps, where);
+  check_unreachable_unmeasured(recipe, recipe.settle, where);
 }
 
 }  // namespace
