@@ -261,11 +261,11 @@ Verification
      - a kit BUFx2 into four of every input pin of each library cell on a net of its own, OpenSTA against ngspice for both edges, worst error at most 10 % of the ngspice delay; a pin doubled in a copy of the sample misses on its cell's net
      - bench ``timed_path`` (``thrycap paths``), spec row ``timed_path``, stretch row ``timed_path_point``, ``TimedPath.DoubledPinMissesOnItsCellsNet``
    * - net load
-     - OpenSTA's ``report_net -digits 6`` on a net of six input pins of the three cells (``tests/cases/net_load.v``) in the committed measured sample, and on a net of six DFFHQNx1 pins on six flip-flops (``tests/cases/net_load_predicted.v``) in the committed predicted sample: each load's upper figure against its ``capacitance`` and its lower against its least range value, the net's lower against the lesser of the rise and fall sums of range minima and its upper against the greater of their sums of maxima (OpenSTA adds one edge at a time), within 0.1 %; a ``capacitance`` 0.2 % off its ranges, and a library that OpenSTA warns about, fail
+     - OpenSTA's ``report_net -digits 6`` on a net of ten input pins of the four cells (``tests/cases/net_load.v``) in the committed measured sample, and on a net of six DFFHQNx1 pins on six flip-flops (``tests/cases/net_load_predicted.v``) in the committed predicted sample: each load's upper figure against its ``capacitance`` and its lower against its least range value, the net's lower against the lesser of the rise and fall sums of range minima and its upper against the greater of their sums of maxima (OpenSTA adds one edge at a time), within 0.1 %; a ``capacitance`` 0.2 % off its ranges, and a library that OpenSTA warns about, fail
      - ``tcl/report_net_check.tcl``, ``NetLoad.*``, ``ReportNet.*``, ``NetLoadCompare.*``
    * - mapping
-     - Yosys ``dfflibmap`` of a 4-bit counter (``tests/cases/counter.v``) onto each committed sample, measured and predicted, maps all four flip-flops onto DFFHQNx1 and leaves none generic; without the flip-flop dfflibmap stops (it cannot legalize one), and with it under another name the count fails
-     - ``yosys/counter_map.ys``, ``CounterMap.*``
+     - Yosys ``dfflibmap`` of a 4-bit counter (``tests/cases/counter.v``) onto each committed sample, measured and predicted, maps all four flip-flops onto DFFHQNx1 and leaves none generic, also beside SDFHx1; without the flip-flop dfflibmap stops (it cannot legalize one, and SDFHx1 does not stand in), and with it under another name the count fails
+     - ``yosys/counter_map.ys``, ``CounterMap.*``, ``CounterMapBesideTheScanFlop.*``
    * - held-out points and budget
      - the quadratic Latin hypercube model of each predicted cell against 20 held-out runs, worst ratio at most 1.0; transients per pin at most 30
      - spec rows ``heldout`` and ``budget`` (bench ``accuracy``), ``HeldoutFigures.*``, ``Surrogate.SwappedColumnsMissTheHeldOutBound``
@@ -281,6 +281,8 @@ Verification
 
 The direct bench (``thrycap direct CELL``) runs at every signoff corner. It writes its own deck that includes ``$SIGNOFF_HEADER`` and a copy of ``$SIGNOFF_NETLIST`` with the resistor floor of netlist preparation applied and no other change, so it does not depend on the rest of Thrycap's netlist preparation, measures every pin, edge, case and history and the extreme windows of the history walk, and prints ``worst_ratio``, the worst error of the seven capacitance figures of each pin in the written library as a share of the larger of 5 % and 0.02 fF. The extreme windows are those that the Extremes table of the committed ``reports/sweep/CELL.md`` gives before the least and the greatest value of each pin and edge in the walk at the three kit corners, and each is played once, as in a piece of the walk, in one ngspice run. A missing or unreadable report fails the bench.
 
+Yosys 0.69 maps no flip-flop onto SDFHx1. Its ``dfflibmap`` takes a ``next_state`` that is one pin, the inverse of one pin or a flip-flop with enable, and skips SDFHx1 with the debug message "Inference failed on expression '(!D * !SE) + (!D * !SI) + (SE * !SI)' in next_state attribute of cell 'SDFHx1_ASAP7_75t_R' because it does not contain ff output 'IQN' - skipping." A scan flip-flop (``tests/cases/scan_flop.v``) is therefore mapped onto DFFHQNx1, with its multiplexer left to ``abc``.
+
 Timed path
 ----------
 
@@ -288,7 +290,7 @@ The timed path (``thrycap paths CORNER``) times one net for each library cell. A
 
 A net of its own for each cell keeps one cell's figure free of the others. The written figure is charge over swing between the slew thresholds, while the delay sees the charge up to the 50 % point, which is about a fifth smaller because the pins' gate capacitance is lower in the first half of the swing. A net shared by every pin would sum that excess over the whole library. On its own net a cell's figure depends on its own pins, and a wrong pin weighs more than on the shared net because the net is lighter. ``TimedPath.DoubledPinMissesOnItsCellsNet`` doubles DHLx1 D in a copy of the committed sample, and DHLx1's net must miss the gate while the other nets stay within it.
 
-Each load is placed in the case that its written capacitance takes, which is the larger case of its pin and edge in the report "Input capacitance at the kit's corners". A second input (``data``) rises while the net is low, so the DHLx1 CLK loads open on a new D and their rise is the switching case. One netlist serves every corner, so at SS the DHLx1 D and CLK loads rise in the switching case although the held case is larger there (the report "Input capacitance at the kit's corners" gives both cases).
+Each load is placed in the case that its written capacitance takes, which is the larger case of its pin and edge in the report "Input capacitance at the kit's corners". A second input (``data``) rises while the net is low, so the DHLx1 CLK loads open on a new D and their rise is the switching case. One netlist serves every corner, so at SS the DHLx1 D and CLK loads rise in the switching case although the held case is larger there (the report "Input capacitance at the kit's corners" gives both cases). The SDFHx1 loads have every other input tied to a constant, with CLK low under the D, SE and SI loads. Because no constant lets the slave change, its CLK loads rise in the held case, up to 0.6 % below the written switching case. The written D rise (TT and SS) and SI fall (TT and SS) are held cases after the master has closed, which the transparent loads cannot reach, so those loads switch and lie up to 1.1 % (D) and 3.1 % (SI) below the written value.
 
 The gate is the locked row ``timed_path``. The worst edge's error against the ngspice delay, printed as ``worst_error_pct``, must be at most 10 % at every signoff corner. The project's own goal is an error within the larger of 5 % and 2 ps (``worst_ratio`` at most 1). It is the stretch row ``timed_path_point``, printed and not gating, because no single NLDM pin capacitance was found that meets it and the kit median together. The section Figures gives the worst error of the current run.
 

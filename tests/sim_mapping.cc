@@ -66,3 +66,26 @@ TEST_P(CounterMap, FlipFlopUnderAnotherNameFailsTheAssertion) {
 }
 
 INSTANTIATE_TEST_SUITE_P(Samples, CounterMap, ::testing::Values("tt_0p70v_25c", "tt_0p80v_25c"));
+
+// dfflibmap of this Yosys skips SDFHx1, whose next_state is a mux of D and SI, so the counter stays on DFFHQNx1
+// with the scan flip-flop in the sample, and a library that keeps SDFHx1 without DFFHQNx1 cannot take the counter
+TEST(CounterMapBesideTheScanFlop, EveryFlipFlopOnDFFHQNx1) {
+  const std::string sample = "liberty/thrycap_tt_0p70v_25c.lib";
+  ASSERT_NE(read_text(sample).find("  cell (SDFHx1_ASAP7_75t_R)"), std::string::npos);
+  std::string log;
+  EXPECT_EQ(map_counter(sample, run_folder("counter_map_scan"), log), 0) << log;
+}
+
+TEST(CounterMapBesideTheScanFlop, ScanFlopAloneCannotTakeTheCounter) {
+  std::string text = read_text("liberty/thrycap_tt_0p70v_25c.lib");
+  size_t start = text.find("  cell (DFFHQNx1_ASAP7_75t_R)");
+  ASSERT_NE(start, std::string::npos);
+  size_t end = text.find("\n  cell (", start + 1);
+  ASSERT_NE(end, std::string::npos);
+  std::string dir = run_folder("counter_map_scan_only");
+  write_text(dir + "/scan_only.lib", text.substr(0, start) + text.substr(end + 1));
+  ASSERT_NE(read_text(dir + "/scan_only.lib").find("  cell (SDFHx1_ASAP7_75t_R)"), std::string::npos);
+  std::string log;
+  EXPECT_NE(map_counter(dir + "/scan_only.lib", dir, log), 0) << log;
+  EXPECT_NE(log.find("cannot be legalized"), std::string::npos) << log;
+}

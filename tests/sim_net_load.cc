@@ -25,10 +25,10 @@ std::string with_line(const std::string &cell, const std::string &pin, const std
 
 }  // namespace
 
-// the six loads of the net, as OpenSTA reads the committed sample, against its own figures
+// the ten loads of the net, as OpenSTA reads the committed sample, against its own figures
 TEST(NetLoad, SampleAgreesPinByPin) {
   auto result = run_net_load(asap7_kit(), sample, run_folder("net_load"));
-  EXPECT_EQ(result.reported.loads.size(), 6u);
+  EXPECT_EQ(result.reported.loads.size(), 10u);
   EXPECT_LE(result.worst_pct, net_load_limit_pct) << result.worst;
   EXPECT_NEAR(result.reported.upper, result.expected.upper, 1e-5);
 }

@@ -381,10 +381,9 @@ TEST(PathLoads, PinTiedOffIsNotALoad) {
 }
 
 TEST(PathLoads, CellMissingFromTheNetlistFails) {
-  auto pins = library_pins();
-  pins["SDFHx1_ASAP7_75t_R"] = {"CLK", "D", "SE", "SI"};
-  PathNetlist netlist = read_path_netlist(read_text(committed_path), "timed_path.v");
-  std::string message = error_of([&] { timed_nets(netlist, "in", pins, "timed_path.v"); });
+  PathNetlist netlist =
+      read_path_netlist(without(without(read_text(committed_path), "driver_sdfhx1"), "scan_"), "timed_path.v");
+  std::string message = error_of([&] { timed_nets(netlist, "in", library_pins(), "timed_path.v"); });
   EXPECT_NE(message.find("SDFHx1_ASAP7_75t_R (no net)"), std::string::npos) << message;
 }
 

@@ -4,11 +4,15 @@ module net_load (a, clk, data);
 
   BUFx2_ASAP7_75t_R driver (.A(a), .Y(n));
 
-  // six input pins of the three library cells on one net
+  // ten input pins of the four library cells on one net
   DFFHQNx1_ASAP7_75t_R flop_d (.CLK(clk), .D(n), .QN());
   DFFHQNx1_ASAP7_75t_R flop_clk (.CLK(n), .D(data), .QN());
   DHLx1_ASAP7_75t_R latch_d (.CLK(clk), .D(n), .Q());
   DHLx1_ASAP7_75t_R latch_clk (.CLK(n), .D(data), .Q());
   DLLx1_ASAP7_75t_R low_d (.CLK(clk), .D(n), .Q());
   DLLx1_ASAP7_75t_R low_clk (.CLK(n), .D(data), .Q());
+  SDFHx1_ASAP7_75t_R scan_clk (.CLK(n), .D(data), .SE(1'b0), .SI(data), .QN());
+  SDFHx1_ASAP7_75t_R scan_d (.CLK(clk), .D(n), .SE(1'b0), .SI(data), .QN());
+  SDFHx1_ASAP7_75t_R scan_se (.CLK(clk), .D(data), .SE(n), .SI(data), .QN());
+  SDFHx1_ASAP7_75t_R scan_si (.CLK(clk), .D(data), .SE(1'b1), .SI(n), .QN());
 endmodule

@@ -1,11 +1,12 @@
 module timed_path (in, data);
   input in, data;
-  wire net_dffhqnx1, net_dhlx1, net_dllx1;
+  wire net_dffhqnx1, net_dhlx1, net_dllx1, net_sdfhx1;
 
   // one kit buffer for each library cell, so that each cell's pins are timed on a net of their own
   BUFx2_ASAP7_75t_R driver_dffhqnx1 (.A(in), .Y(net_dffhqnx1));
   BUFx2_ASAP7_75t_R driver_dhlx1 (.A(in), .Y(net_dhlx1));
   BUFx2_ASAP7_75t_R driver_dllx1 (.A(in), .Y(net_dllx1));
+  BUFx2_ASAP7_75t_R driver_sdfhx1 (.A(in), .Y(net_sdfhx1));
 
   // every input pin of every library cell is a load, four of each, each in the case that its
   // written capacitance takes, which is the larger of the two cases that the
@@ -53,4 +54,36 @@ module timed_path (in, data);
   DLLx1_ASAP7_75t_R low_d1 (.CLK(1'b0), .D(net_dllx1), .Q());
   DLLx1_ASAP7_75t_R low_d2 (.CLK(1'b0), .D(net_dllx1), .Q());
   DLLx1_ASAP7_75t_R low_d3 (.CLK(1'b0), .D(net_dllx1), .Q());
+
+  // scan flop clock, held on both edges at every corner: SE low selects D, which stays low, so the
+  // slave takes the 0 it holds on each rise and the master opens on its own 0 on each fall. No static
+  // tie lets the slave change on the rise, where the written switching case lies above the held case
+  // by 0.0026 fF at tt, 0.0014 fF at ff and 0.0020 fF at ss. The fall is written up to 0.0004 fF above it.
+  SDFHx1_ASAP7_75t_R scan_clk0 (.CLK(net_sdfhx1), .D(1'b0), .SE(1'b0), .SI(1'b0), .QN());
+  SDFHx1_ASAP7_75t_R scan_clk1 (.CLK(net_sdfhx1), .D(1'b0), .SE(1'b0), .SI(1'b0), .QN());
+  SDFHx1_ASAP7_75t_R scan_clk2 (.CLK(net_sdfhx1), .D(1'b0), .SE(1'b0), .SI(1'b0), .QN());
+  SDFHx1_ASAP7_75t_R scan_clk3 (.CLK(net_sdfhx1), .D(1'b0), .SE(1'b0), .SI(1'b0), .QN());
+
+  // scan flop data, switching on both edges at every corner: CLK low keeps the master transparent and
+  // SE low selects D. The rise at tt and ss is written from the held case after the master closed on
+  // D low, 0.0006 fF and 0.0048 fF above the switching case.
+  SDFHx1_ASAP7_75t_R scan_d0 (.CLK(1'b0), .D(net_sdfhx1), .SE(1'b0), .SI(1'b0), .QN());
+  SDFHx1_ASAP7_75t_R scan_d1 (.CLK(1'b0), .D(net_sdfhx1), .SE(1'b0), .SI(1'b0), .QN());
+  SDFHx1_ASAP7_75t_R scan_d2 (.CLK(1'b0), .D(net_sdfhx1), .SE(1'b0), .SI(1'b0), .QN());
+  SDFHx1_ASAP7_75t_R scan_d3 (.CLK(1'b0), .D(net_sdfhx1), .SE(1'b0), .SI(1'b0), .QN());
+
+  // scan enable, switching on both edges at every corner, the written case: with CLK low, D low and
+  // SI high, each edge of SE turns the transparent master to the other input
+  SDFHx1_ASAP7_75t_R scan_se0 (.CLK(1'b0), .D(1'b0), .SE(net_sdfhx1), .SI(1'b1), .QN());
+  SDFHx1_ASAP7_75t_R scan_se1 (.CLK(1'b0), .D(1'b0), .SE(net_sdfhx1), .SI(1'b1), .QN());
+  SDFHx1_ASAP7_75t_R scan_se2 (.CLK(1'b0), .D(1'b0), .SE(net_sdfhx1), .SI(1'b1), .QN());
+  SDFHx1_ASAP7_75t_R scan_se3 (.CLK(1'b0), .D(1'b0), .SE(net_sdfhx1), .SI(1'b1), .QN());
+
+  // scan input, switching on both edges at every corner: CLK low keeps the master transparent and
+  // SE high selects SI. The fall at tt and ss is written from the held case after the master closed on
+  // SI high, 0.011 fF and 0.015 fF above the switching case.
+  SDFHx1_ASAP7_75t_R scan_si0 (.CLK(1'b0), .D(1'b0), .SE(1'b1), .SI(net_sdfhx1), .QN());
+  SDFHx1_ASAP7_75t_R scan_si1 (.CLK(1'b0), .D(1'b0), .SE(1'b1), .SI(net_sdfhx1), .QN());
+  SDFHx1_ASAP7_75t_R scan_si2 (.CLK(1'b0), .D(1'b0), .SE(1'b1), .SI(net_sdfhx1), .QN());
+  SDFHx1_ASAP7_75t_R scan_si3 (.CLK(1'b0), .D(1'b0), .SE(1'b1), .SI(net_sdfhx1), .QN());
 endmodule
