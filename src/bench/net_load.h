@@ -30,7 +30,7 @@ struct NetLoadResult {
 constexpr double net_load_limit_pct = 0.1;
 NetLoadResult compare_net_load(const ReportedNet &reported, const std::string &library_path);
 
-// OpenSTA on a netlist of one net (tests/cases/net_load.v: six pins of the three measured cells) with the kit's
+// OpenSTA on a netlist of one net (tests/cases/net_load.v: ten pins of the four library cells) with the kit's
 // driver and the given library
 NetLoadResult run_net_load(const Kit &kit, const std::string &library_path, const std::string &run_dir,
                            const std::string &verilog_path = "tests/cases/net_load.v");

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <filesystem>
 #include <map>
 #include <sstream>
 
@@ -101,8 +102,8 @@ void cell_section(std::ostringstream &out, const Kit &kit, const std::string &na
 
 // the sweep's cost from the decks' own times; the walk at a corner is the sum of its pieces, and the CI sample is
 // laid out on two workers as make -j 2 would run it
-void sweep_cost_section(std::ostringstream &out, const std::vector<std::string> &cells,
-                        const std::vector<std::string> &library, const std::string &commit, const std::string &earlier) {
+void sweep_cost_section(std::ostringstream &out, const std::vector<std::string> &cells, const std::string &commit,
+                        const std::string &earlier) {
   out << "## Cost of the sweep\n\n";
   out << "Wall time of each deck of `make sweep`, one ngspice thread a deck, as the deck's own run recorded it. The "
       << "walk at a corner is the sum of its pieces, which make runs side by side.";
@@ -134,8 +135,8 @@ void sweep_cost_section(std::ostringstream &out, const std::vector<std::string> 
         if (deck.idle_ps == 0 && deck.point.name == corner.name) walk += deck_seconds(name, deck.id, digest(deck.id));
       out << "| " << name << " | " << corner.name << " | " << walk_pieces(recipe) << " | " << windows << " |";
       if (!earlier.empty()) {
-        // the earlier program swept the library's cells only, each whole walk as the deck walk_CORNER
-        if (std::find(library.begin(), library.end(), name) == library.end())
+        // the earlier program ran each whole walk as the deck walk_CORNER, for the cells whose sweep it reported
+        if (!std::filesystem::exists(earlier + "/" + sweep_report_path(name)))
           out << " not swept |";
         else
           out << " " << fixed(earlier_walk_seconds(earlier, name, corner.name), 1) << " |";
@@ -203,7 +204,7 @@ std::string capacitance_report(const Kit &kit, const std::vector<std::string> &n
   }
   out << "\n";
 
-  if (!swept.empty()) sweep_cost_section(out, swept, names, commit, earlier);
+  if (!swept.empty()) sweep_cost_section(out, swept, commit, earlier);
 
   // against the kit's Liberty
   auto comparisons = kit_comparisons(kit, names);
