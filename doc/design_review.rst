@@ -438,6 +438,46 @@ Reading the charges from raw vectors, cutting the walk into pieces and sweeping 
      - It runs the cases and then only the windows of each edge's least and greatest value in the committed walk at the kit corners (14 to 16 windows for the two-input cells), in one deck.
      - ``ExtremeWindows.*`` and ``WindowsPlan.*``.
 
+The scan flip-flop in the library
+---------------------------------
+
+SDFHx1 entered the library at the kit corners. The cases below were found on the way, each on the run named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Y1
+     - The recipe reader accepted a history that a recipe both declared unreachable and measured, so a forced case could stand beside its own declaration.
+     - medium
+     - The reader refuses such a recipe, in the short and the settle section, naming the pin, edge, case and history. With the declaration dropped, SDFHx1's D fall switching forced against node 11 fails its direction check at tt_0p70v_25c ("facing node N_M6_d went up, not down").
+     - ``Recipe`` tests of ``tests/cases/unit/recipe_unreachable_measured.toml`` and ``recipe_unreachable_level_measured.toml``, and ``Recipes.ScanFlopForcedUnreachableDirectionFails``.
+   * - Y2
+     - SE rise has SDFHx1's largest Miller part at tt_0p70v_25c (0.04726 fF from the session records), and no testbench outside the recipe had measured it.
+     - medium
+     - A hand-written testbench in ``tests/cases/sdfhx1_miller.sp`` sets the state with its own stimulus and gives 0.049656 fF, 0.0024 fF from the recipe's.
+     - ``MillerPart.SDFHx1ScanEnableAgainstHandWrittenTestbench``, within 0.02 fF.
+   * - Y3
+     - Yosys 0.69 ``dfflibmap`` skips SDFHx1 because its ``next_state`` is a multiplexer, and maps a scan flip-flop onto DFFHQNx1 with a ``$_MUX_``.
+     - low
+     - still open. The counter still maps onto DFFHQNx1 with SDFHx1 in the library, and the mapping part of SDFHx1 stands in ``signoff/pending`` with Yosys's words.
+     - The two ``CounterMap`` tests of the sample with SDFHx1.
+   * - Y4
+     - SDFHx1's quadratic Latin hypercube model meets the held-out bound (worst ratio 0.233), but its settled D fall after a 10 us idle at ss_0p60v_m40c reads 0.4280 to 0.4416 fF, above the range that the model would write there by 1.150 of the allowance.
+     - high
+     - SDFHx1 is left out of the predicted corners, as the latches are, and stands in ``signoff/pending`` with both figures.
+     - ``reports/sweep/SDFHx1.md`` and ``thrycap liberty``'s judgement of it.
+   * - Y5
+     - Static ties cannot give every SDFHx1 pin its written case on the timed net: SI fall sees its switching case, while the written value is the held case "closed on SI high", 3.1 % higher at ss_0p63v_100c.
+     - low
+     - The loads take the case closest to the written one, and the file gives each shortfall. SDFHx1's timed-path error is at most 5.37 % (fall at ff_0p77v_0c, ``thrycap paths`` outside signoff on the kit's models).
+     - ``TimedPath.*`` and the locked row ``timed_path`` (at most 10 %).
+
 Runs behind the reference manual's figures
 ------------------------------------------
 
