@@ -199,7 +199,11 @@ std::string capacitance_report(const Kit &kit, const std::vector<std::string> &n
       << (earlier.empty() ? "" : "---:|") << "---:|\n";
   for (const auto &name : names) {
     out << "| " << name << " | " << load_recipe(name).steps.size() << " |";
-    if (!earlier.empty()) out << " " << fixed(earlier_point_seconds(earlier, name), 1) << " |";
+    // a cell that the earlier checkout has no recipe for has no earlier cost
+    if (!earlier.empty())
+      out << " " << (std::filesystem::exists(earlier + "/" + recipe_path(name)) ? fixed(earlier_point_seconds(earlier, name), 1)
+                                                                             : std::string("no recipe"))
+          << " |";
     out << " " << fixed(point_seconds(kit, name), 1) << " |\n";
   }
   out << "\n";
