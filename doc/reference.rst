@@ -119,7 +119,7 @@ retry       gear      1e-4      1e-18     40          1 ns
 sweep       trap      2e-4      1e-18     5           30 ns
 ==========  ========  ========  ========  ==========  ============
 
-The measured charge is about 3e-16 C, far below ngspice's default ``chgtol`` of 1e-14 C, so ``chgtol`` is set explicitly. The largest step is the fourth argument of ``tran``. Without it the print step (20 ps) also caps the step. The ramp knots keep the step fine inside every ramp whatever the largest step. The first set was chosen by the convergence test (``Cells/CellSession.ConvergenceAtTheExtremes``): at SS 0.55 V 125 C and FF 0.85 V -40 C, half the ramp step, half the largest step and half ``reltol`` must move no value by more than 0.25 %. The halved run of that test retries with ngspice's default solver, because KLU stopped with a timestep too small in ICGx1's idles at FF 0.85 V -40 C under the halved set. The product's retry set keeps KLU, which is several times faster on these netlists. A point holds no idle, so its cost is that of its ramps (the report "Input capacitance at the kit's corners", Cost of a point). The sweep's decks take the sweep set, which judges values against a range with a 5 % tolerance and so may be looser. Its convergence test (``Cells/SweepConvergence.HalfTheStepAndReltol``) runs the first piece of each library cell's walk at ss_0p63v_100c and ff_0p77v_0c and the 10 us idle deck at tt_0p70v_25c again with half its ramp step, largest step and ``reltol``, and no swept value may move by more than 0.5 %. The sweep's idle decks take the recipe's ``idle_step_ns`` in place of the sweep set's largest step, and half of it in the retry set. Every transient reports its Newton iterations and time points through ``rusage``.
+The measured charge is about 3e-16 C, far below ngspice's default ``chgtol`` of 1e-14 C, so ``chgtol`` is set explicitly. The largest step is the fourth argument of ``tran``. Without it the print step (20 ps) also caps the step. The ramp knots keep the step fine inside every ramp whatever the largest step. The first set was chosen by the convergence test (``Cells/CellSession.ConvergenceAtTheExtremes``): at SS 0.55 V 125 C and FF 0.85 V -40 C, half the ramp step, half the largest step and half ``reltol`` must move no value by more than 0.25 %. The halved run of that test retries with ngspice's default solver, because KLU stopped with a timestep too small in ICGx1's idles at FF 0.85 V -40 C under the halved set. The product's retry set keeps KLU, which is several times faster on these netlists. A point holds no idle, so its cost is that of its ramps (the report "Input capacitance at the kit's corners", Cost of a point). The sweep's decks take the sweep set, which judges values against a range with a 5 % tolerance and so may be looser. Its convergence test (``Cells/SweepConvergence.HalfTheStepAndReltol``) runs the first 16 windows of each swept cell's walk at ss_0p63v_100c and ff_0p77v_0c and the 10 us idle deck at tt_0p70v_25c again with half its ramp step, largest step and ``reltol``, and no swept value may move by more than 0.5 %. The sweep's idle decks take the recipe's ``idle_step_ns`` in place of the sweep set's largest step, and half of it in the retry set. Every transient reports its Newton iterations and time points through ``rusage``.
 
 After each transient the control script writes the vectors that the point needs to a binary raw file in the run folder (``write point_N.raw``): each measured pin's level and source current, every held input and v(VDD), and each facing and floating node, with the block's number as a vector of its own. The program reads the file, integrates each source current with the trapezoidal rule on the simulator's own time points between the times at which the pin crosses its lower and upper slew thresholds, each crossing found within its step by linear interpolation, and reads levels and node voltages by interpolation at their times. The file is deleted once read. A file that is missing, truncated, garbled, of another block or short of a vector fails its point, and the message names the file. No measure statement is used, because ngspice spent about half of a four-input walk evaluating them after the transient. ``RawCharges.AgreeWithMeasStatements`` runs one point of DFFHQNx1 at tt_0p70v_25c with both the raw file and ngspice's ``meas integ`` and ``meas find`` statements in the same run, and every charge must agree within 0.01 % and every level within 1 uV.
 

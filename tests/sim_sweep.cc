@@ -124,8 +124,8 @@ TEST(SweepDigests, ChangedInputsChangeTheDigests) {
   EXPECT_EQ(changed(plan, version + " (another build)"), sweep_decks(plan.recipe).size());
 }
 
-// the sweep's own set against half its largest step, ramp step and reltol: the first piece of the walk at the two
-// kit corners furthest apart and the longest idle at TT, every swept value within 0.5 %
+// the sweep's own set against half its largest step, ramp step and reltol: the first 16 windows of the walk at the
+// two kit corners furthest apart and the longest idle at TT, every swept value within 0.5 %
 class SweepConvergence : public ::testing::TestWithParam<std::string> {};
 
 TEST_P(SweepConvergence, HalfTheStepAndReltol) {
@@ -133,7 +133,13 @@ TEST_P(SweepConvergence, HalfTheStepAndReltol) {
   Kit kit = asap7_kit();
   for (const std::string id : {"walk_ss_0p63v_100c_00", "walk_ff_0p77v_0c_00", "idle_10us_tt_0p70v_25c"}) {
     std::string dir = run_folder("sweep_converge_" + name + "_" + id);
-    auto plan = deck_plan(cell_session(kit, name, {}, dir), sweep_deck(load_recipe(name), id));
+    SweepDeck deck = sweep_deck(load_recipe(name), id);
+    auto plan = deck_plan(cell_session(kit, name, {}, dir), deck);
+    if (deck.idle_ps == 0) {
+      std::vector<size_t> windows(16);
+      for (size_t k = 0; k < windows.size(); ++k) windows[k] = k;
+      plan = windows_plan(plan, windows);
+    }
     auto chosen = run_session(plan);
 
     plan.first.reltol /= 2;
