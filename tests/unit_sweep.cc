@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <filesystem>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -376,6 +377,38 @@ TEST(ExtremeWindows, UnionOfTheWalkRowsInBothOrders) {
 
   size_t idle_window = rows.window("D", Edge::rise, 5);
   EXPECT_EQ(std::count(expected.begin(), expected.end(), idle_window), 0);
+}
+
+// two pieces of one corner give the same pin and edge: only the corner's least and greatest windows are played,
+// in either order of the pieces
+TEST(ExtremeWindows, CornersExtremesOverItsPieces) {
+  WalkRows rows;
+  SweepReport report;
+  report.cell = "DHLx1";
+  for (const auto &corner : kit_corners()) report.decks.push_back(rows.deck("walk_" + corner.name + "_00", {"CLK", "D"}, 0, 1));
+  DeckResult second = rows.deck("walk_tt_0p70v_25c_01", {"CLK", "D"}, 2, 3);
+  for (auto &edge : second.edges) {
+    edge.least = 0.39;     // below the first piece's 0.4
+    edge.greatest = 0.49;  // below the first piece's 0.5
+  }
+  report.decks.push_back(second);
+
+  std::set<size_t> expected;
+  for (const char *pin : {"CLK", "D"})
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+      expected.insert(rows.window(pin, edge, 0));
+      expected.insert(rows.window(pin, edge, 1));
+      expected.insert(rows.window(pin, edge, 2));
+    }
+  auto chosen = rows.chosen(report);
+  EXPECT_EQ(std::set<size_t>(chosen.begin(), chosen.end()), expected);
+  for (const char *pin : {"CLK", "D"})
+    for (Edge edge : {Edge::rise, Edge::fall})
+      EXPECT_EQ(std::count(chosen.begin(), chosen.end(), rows.window(pin, edge, 3)), 0) << pin;
+
+  std::swap(report.decks[0], report.decks[3]);
+  chosen = rows.chosen(report);
+  EXPECT_EQ(std::set<size_t>(chosen.begin(), chosen.end()), expected);
 }
 
 TEST(ExtremeWindows, TextOfNoWindowFails) {

@@ -1,6 +1,7 @@
 #include "session/sweep.h"
 
 #include <algorithm>
+#include <map>
 #include <optional>
 #include <regex>
 #include <set>
@@ -135,9 +136,12 @@ std::vector<size_t> extreme_windows(const SweepReport &report, const Recipe &rec
   std::map<std::string, size_t> index;
   for (size_t k = 0; k < walk.windows.size(); ++k) index[walk.windows[k].describe(recipe.inputs)] = k;
 
-  // windows of every walk row
-  std::set<size_t> chosen;
-  std::set<std::tuple<std::string, std::string, Edge>> seen;
+  // each corner's least and greatest over all its pieces, for every pin and edge
+  struct Extreme {
+    double least = 0, greatest = 0;
+    std::string least_after, greatest_after;
+  };
+  std::map<std::tuple<std::string, std::string, Edge>, Extreme> extremes;
   for (const auto &deck : report.decks) {
     SweepDeck known = parse_deck_id(deck.id);
     if (known.idle_ps != 0) continue;
@@ -145,14 +149,32 @@ std::vector<size_t> extreme_windows(const SweepReport &report, const Recipe &rec
       std::string what =
           "sweep report of " + report.cell + ", deck " + deck.id + ", " + edge.pin + " " + to_string(edge.edge);
       for (const auto &after : {edge.least_after, edge.greatest_after}) {
-        auto found = index.find(after);
-        if (found == index.end()) throw Error(what + ": '" + after + "' names no window of the walk");
+        if (!index.count(after)) throw Error(what + ": '" + after + "' names no window of the walk");
         if (!ends_with(after, "; " + edge.pin + " " + to_string(edge.edge)))
           throw Error(what + ": '" + after + "' is a window of another edge");
-        chosen.insert(found->second);
       }
-      seen.insert({known.point.name, edge.pin, edge.edge});
+      auto key = std::make_tuple(known.point.name, edge.pin, edge.edge);
+      auto found = extremes.find(key);
+      if (found == extremes.end()) {
+        extremes[key] = {edge.least, edge.greatest, edge.least_after, edge.greatest_after};
+        continue;
+      }
+      if (edge.least < found->second.least) {
+        found->second.least = edge.least;
+        found->second.least_after = edge.least_after;
+      }
+      if (edge.greatest > found->second.greatest) {
+        found->second.greatest = edge.greatest;
+        found->second.greatest_after = edge.greatest_after;
+      }
     }
+  }
+  std::set<size_t> chosen;
+  std::set<std::tuple<std::string, std::string, Edge>> seen;
+  for (const auto &[key, extreme] : extremes) {
+    chosen.insert(index.at(extreme.least_after));
+    chosen.insert(index.at(extreme.greatest_after));
+    seen.insert(key);
   }
 
   // every pin and edge at every kit corner
