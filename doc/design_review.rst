@@ -416,7 +416,7 @@ Reading the charges from raw vectors, cutting the walk into pieces and sweeping 
      - Measure statements took about half of a four-input walk.
      - high
      - Each point writes its vectors to a raw file that the program reads and deletes. A missing, truncated, garbled or foreign file, or one short of a vector, fails the point by name.
-     - ``RawFile.*`` (a crossing inside a step and on a time point, a ramp that never crosses, a garbled and a truncated file, a missing vector), ``Evaluate.RawValuesByHand``, ``Evaluate.MissingRawFileFailsThePoint``, ``Evaluate.RawFileWithoutAVectorFailsThePoint`` and X2's test.
+     - ``RawFile.*`` (a crossing inside a step and on a time point, a ramp that never crosses, a garbled and a truncated file, a missing vector), ``Evaluate.RawValuesWorkedOut``, ``Evaluate.MissingRawFileFailsThePoint``, ``Evaluate.RawFileWithoutAVectorFailsThePoint`` and X2's test.
    * - X4
      - One walk deck a corner could not spread over the cores, and its cut had to be the same on every machine for the digests to hold.
      - high

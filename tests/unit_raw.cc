@@ -66,7 +66,7 @@ TEST(RawFile, RampThatNeverCrossesFails) {
   EXPECT_NE(error_of([&] { crossing_time(plot, "v(d)", 0.21, Edge::rise, 30e-12, 100e-12); }), "");
 }
 
-// by hand: 12 to 25 ps, i from 2.2667 to 4 uA, then 25 to 40 ps, 4 to 1 uA, then 40 to 70 ps, 1 to 0.5 uA
+// worked out: 12 to 25 ps, i from 2.2667 to 4 uA, then 25 to 40 ps, 4 to 1 uA, then 40 to 70 ps, 1 to 0.5 uA
 TEST(RawFile, TrapezoidalIntegralWithInterpolatedEnds) {
   RawPlot plot = parse_raw(ramp(), "ramp.raw");
   double start = 2e-6 + (4e-6 - 2e-6) * (12e-12 - 10e-12) / 15e-12;

@@ -484,7 +484,7 @@ double wave_at(const std::vector<std::pair<double, double>> &wave, double ps) {
 
 // the small latch's timeline played into a raw file: each source at its wave, a constant source current of -1 uA,
 // facing and floating nodes at 0.35 V; each charge is then -1 uA times the time between the pin's own crossings
-TEST_F(Evaluate, RawValuesByHand) {
+TEST_F(Evaluate, RawValuesWorkedOut) {
   std::vector<std::string> names = {"time"};
   for (const auto &name : raw_vectors(timeline)) names.push_back(name);
 

@@ -20,7 +20,7 @@ enum class Sampling { random, lhs, sobol };
 const char *to_string(Sampling sampling);
 Sampling sampling_from(const std::string &text);
 
-// the top 53 bits are mapped by hand, because the standard distributions differ between libraries
+// the top 53 bits are mapped here, because the standard distributions differ between libraries
 double unit_draw(std::uint64_t bits);
 
 // independent uniform draws
