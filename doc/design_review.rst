@@ -408,9 +408,9 @@ Reading the charges from raw vectors, cutting the walk into pieces and sweeping 
      - Each ``thrycap liberty`` job builds its sweep decks in a folder of its own, ``build/sweep/CELL/liberty_CORNER``, and ``thrycap sweep-report`` in ``build/sweep/CELL/report``.
      - ``SweepFolders.LibertyJobsOfOneCellHaveTheirOwn``.
    * - X2
-     - A charge read from the raw file by the trapezoidal rule agrees with ngspice's ``meas integ`` in the same run within 0.01 % at three of the nine kit points of the library cells, and differs by up to 0.0161 % at the other six (DHLx1 CLK fall at ss_0p63v_100c). In that DHLx1 point every other charge agrees within 0.0002 %, and the one that differs has a time point of the simulator just before the lower crossing.
+     - A charge read from the raw file by the trapezoidal rule agrees with ngspice's ``meas integ`` in the same run within 0.01 % at three of the twelve kit points of the four library cells, and differs by up to 0.0178 % at the other nine (SDFHx1 CLK fall held at ss_0p63v_100c, and 0.0161 % for DHLx1 CLK fall there). In that DHLx1 point every other charge agrees within 0.0002 %, and the one that differs has a time point of the simulator just before the lower crossing.
      - low
-     - The charge stays the trapezoidal integral on the simulator's own points. The six points stand in ``tests/cases/raw_charge_misses.txt`` and in ``signoff/pending`` with their figures, and five written figures at ss_0p63v_100c moved by 0.0124 to 0.0163 % from those of the measure statements.
+     - The charge stays the trapezoidal integral on the simulator's own points. The nine points stand in ``tests/cases/raw_charge_misses.txt`` and in ``signoff/pending`` with their figures, and five written figures at ss_0p63v_100c moved by 0.0124 to 0.0163 % from those of the measure statements.
      - ``Cells/RawCharges.AgreeWithMeasStatements/*`` at every kit point of every library cell, which fails an unlisted point past 0.01 % and a listed point that meets it.
    * - X3
      - Measure statements took about half of a four-input walk.
