@@ -331,4 +331,4 @@ Each fault's build remakes only the faulted cell, and only at the corners that i
 Figures
 -------
 
-``make models``, then ``signoff run signoff/thrycap.toml``, gave a kit median error of 6.72 % (at most 25 %), worst direct ratios of 0.148 (DFFHQNx1, ss_0p63v_100c), 0.138 (DHLx1, tt_0p70v_25c) and 0.147 (DLLx1, ss_0p63v_100c), and a worst timed-path error of 5.46 % (tt_0p70v_25c), and ended SIGNOFF PASS. The direct bench of that run measured the whole history walk as well as the cases, and the walk's extremes lie up to 0.14 of the tolerance outside the written range, which the cases alone span. ``signoff run signoff/thrycap_predicted.toml`` on the same build gave a worst direct ratio of 0.352 (DFFHQNx1, ss_0p55v_125c) and ended SIGNOFF OPEN on the four 'tool:' items of DFFHQNx1 at ss_0p60v_m40c and ff_0p85v_m40c (Predicted corners). The design review gives the commit of both runs. Per-pin values are in the report "Input capacitance at the kit's corners".
+``.ci/run`` on a fresh clone (``make check``: the tests, ``make models`` and ``signoff run`` of both configurations) gave, for the kit corners, a kit median error of 8.27 % over the four cells (at most 25 %), worst direct ratios of 0.140 (DFFHQNx1), 0.110 (DHLx1), 0.167 (DLLx1) and 0.603 (SDFHx1), each at ss_0p63v_100c, a worst timed-path error of 5.46 % (tt_0p70v_25c), a held-out worst ratio of 0.258 and at most 27 transients a pin, and ended SIGNOFF PASS. The direct benches measure the cases and each corner's extreme windows of the committed walk. The predicted configuration ended SIGNOFF OPEN on the four 'tool:' items of DFFHQNx1 at ss_0p60v_m40c and ff_0p85v_m40c (Predicted corners). The design review gives the commit of the run. Per-pin values are in the report "Input capacitance at the kit's corners".
