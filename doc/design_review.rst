@@ -481,6 +481,6 @@ SDFHx1 entered the library at the kit corners. The cases below were found on the
 Runs behind the reference manual's figures
 ------------------------------------------
 
-The section Figures of the reference manual gives the figures of ``.ci/run`` on a fresh clone at commit c9b0ef3, pinned to six cores while other runs used the machine. Its test stage took 442 s, ``make models`` 117 s, and the kit configuration's checks 32 s (arcs), 42 s (logic), 195 s (spec) and 495 s (faults). The kit configuration ended SIGNOFF PASS with the four cells, and the predicted configuration SIGNOFF OPEN on the four items of W9.
+The section Figures of the reference manual gives the figures of ``.ci/run`` on a fresh clone at commit c9b0ef3, pinned to six cores while other runs used the machine. Its test stage took 442 s, ``make models`` 117 s and signoff 1014 s, 1626 s in all. The kit configuration's checks took 32 s (arcs), 42 s (logic), 195 s (spec) and 495 s (faults), and the predicted configuration's faults 284 s. The kit configuration ended SIGNOFF PASS with the four cells, and the predicted configuration SIGNOFF OPEN on the four items of W9.
 
 Before it, the run at commit 28129b2 with three cells gave a kit median error of 6.72 %, worst direct ratios of 0.148 (DFFHQNx1, ss_0p63v_100c), 0.138 (DHLx1, tt_0p70v_25c) and 0.147 (DLLx1, ss_0p63v_100c), and a worst timed-path error of 5.46 % (tt_0p70v_25c), and ended SIGNOFF PASS. Its direct benches, which measured the whole history walk as well as the cases, found the walk's extremes up to 0.14 of the tolerance outside the written range. The predicted configuration gave a worst direct ratio of 0.352 (DFFHQNx1, ss_0p55v_125c) and ended SIGNOFF OPEN on the four items of W9.
