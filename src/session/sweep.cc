@@ -86,13 +86,23 @@ SweepDeck sweep_deck(const Recipe &recipe, const std::string &id) {
   throw Error("'" + id + "' is not a deck of the sweep of " + recipe.name);
 }
 
-SessionPlan sweep_plan(const SessionPlan &plan, int piece) {
+namespace {
+
+// the plan with no step of its own, for a sequence of the walk's events
+SessionPlan without_steps(const SessionPlan &plan) {
   SessionPlan sweep = plan;
-  const auto &inputs = plan.recipe.inputs;
-  Walk walk = history_walk(inputs, sweep_depth);
   sweep.recipe.steps.clear();
   sweep.recipe.settle.clear();
   sweep.idle_ps = 0;
+  return sweep;
+}
+
+}  // namespace
+
+SessionPlan sweep_plan(const SessionPlan &plan, int piece) {
+  SessionPlan sweep = without_steps(plan);
+  const auto &inputs = plan.recipe.inputs;
+  Walk walk = history_walk(inputs, sweep_depth);
 
   // windows of the piece
   size_t first = 0, count = walk.windows.size();
@@ -170,30 +180,25 @@ std::vector<size_t> extreme_windows(const SweepReport &report, const Recipe &rec
     }
   }
   std::set<size_t> chosen;
-  std::set<std::tuple<std::string, std::string, Edge>> seen;
   for (const auto &[key, extreme] : extremes) {
     chosen.insert(index.at(extreme.least_after));
     chosen.insert(index.at(extreme.greatest_after));
-    seen.insert(key);
   }
 
   // every pin and edge at every kit corner
   for (const auto &corner : kit_corners())
     for (const auto &pin : recipe.inputs)
       for (Edge edge : {Edge::rise, Edge::fall})
-        if (!seen.count({corner.name, pin, edge}))
+        if (!extremes.count({corner.name, pin, edge}))
           throw Error("the sweep report of " + report.cell + " gives no walk extreme of " + pin + " " +
                       to_string(edge) + " at " + corner.name);
   return {chosen.begin(), chosen.end()};
 }
 
 SessionPlan windows_plan(const SessionPlan &plan, const std::vector<size_t> &windows) {
-  SessionPlan sweep = plan;
+  SessionPlan sweep = without_steps(plan);
   const auto &inputs = plan.recipe.inputs;
   Walk walk = history_walk(inputs, sweep_depth);
-  sweep.recipe.steps.clear();
-  sweep.recipe.settle.clear();
-  sweep.idle_ps = 0;
   if (windows.empty()) throw Error(plan.recipe.name + ": no window of the walk to play");
 
   std::vector<bool> levels(inputs.size(), false);
