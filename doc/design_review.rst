@@ -80,7 +80,7 @@ Second review
    * - S1
      - The six predicted corners are never compared with SPICE, because the direct benches run only at the signoff corners and all three of those are measured.
      - fixed
-     - The predicted corners are a signoff configuration of their own, ``signoff/thrycap_predicted.toml``, with the direct bench of every predicted cell at all six corners (D4). They hold DFFHQNx1 only, because the latches' settled values lie outside their models' ranges at ss_0p60v_m40c (G1). Signoff's logic and arcs checks cannot run DFFHQNx1 at the two corners of -40 C (W9).
+     - The predicted corners are a signoff configuration of their own, ``signoff/thrycap_predicted.toml``, with the direct bench of every predicted cell at all six corners (D4). They hold DFFHQNx1 only, because the latches' settled values lie outside their models' ranges at ss_0p60v_m40c (G1). Signoff's logic and arcs checks run DFFHQNx1 at the two corners of -40 C with a raised iteration limit of the DC operating point (W9).
    * - S2
      - The held-out and budget limits have no row in the locked table, so a model past them still signs off.
      - fixed
@@ -380,8 +380,8 @@ A probe of the program at commit f6b4833 found four results that a user could ta
    * - W9
      - In the predicted configuration, signoff's logic and arcs checks solve a DC operating point before their transients, and ngspice finds none for DFFHQNx1 at ss_0p60v_m40c and ff_0p85v_m40c (gmin and source stepping fail, then "Transient op failed, timestep too small"), the cold-corner failure of D1. ``start = {QN = "vdd"}`` puts ``.ic v(qn)`` in signoff's deck and the operating point still fails.
      - medium
-     - still open, a limit of the signoff tool. The four items stand in ``signoff/pending`` as 'tool:' rows. The direct bench of DFFHQNx1 at those corners stands in: it runs every case from a supply ramp with ``uic`` on signoff's netlist, holds every written figure within 5 % or 0.02 fF, and each switching case requires the stored state to follow D through the clock edge.
-     - The locked row ``direct_dffhqnx1`` of ``signoff/thrycap_predicted.toml`` at ss_0p60v_m40c and ff_0p85v_m40c.
+     - The operating point needed more Newton iterations than ngspice's default limit of 100 (``itl1``) at -40 C. Signoff's own logic and arcs decks of that run, copied from its run folder and run in ngspice 45 with ``itl1`` added to their options, converged: the logic decks at both corners with 1000, the arcs deck at ss_0p60v_m40c only with 20000 (5000 still failed). The predicted configuration sets ``options = "itl1=20000"`` under ``[spice]``, which signoff adds to every simulation of that configuration; it is the iteration limit of the DC solution alone and changes no element of the circuit. The four 'tool:' rows left ``signoff/pending``.
+     - Signoff's logic and arcs checks of ``signoff/thrycap_predicted.toml`` at ss_0p60v_m40c and ff_0p85v_m40c, which run in CI.
    * - W10
      - The gate that keeps an accuracy row off ``signoff/pending`` matched ``thrycap:`` and ``thrycap-scope:`` keys only, so a row of the predicted configuration (``thrycap_predicted:spec:direct_dffhqnx1``) could have stood there.
      - high

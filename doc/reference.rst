@@ -196,7 +196,7 @@ Predicted corners
 
 The predicted corners have a signoff configuration of their own, ``signoff/thrycap_predicted.toml``, which includes the locked limits of those corners and names the cells of ``PREDICTED_CELLS`` in ``[library]``. Signoff reads and simulates every predicted library as it does a measured one, and the direct bench of each predicted cell runs at every predicted corner on signoff's netlist, with its spec row in the locked form (``direct_dffhqnx1``). A cell that a corner leaves out cannot stand in a configuration that judges every cell at every corner, which is why the latches are in the kit configuration only. The timed path stays at the kit corners, the only ones with the kit's driver table. ``make check`` runs both configurations whole and fails when either fails. ``make corners`` runs a direct session of every cell at the six corners and writes the report "Predicted corners against direct runs" (``reports/corners.md``).
 
-Signoff's logic and arcs checks solve a DC operating point before their transients, and ngspice finds none for DFFHQNx1 at ss_0p60v_m40c and ff_0p85v_m40c. These four items, logic and arcs at each of the two corners, stand in ``signoff/pending`` as 'tool:' rows, a limit of the signoff tool. The direct bench of DFFHQNx1 at those corners stands in: it runs every case from a supply ramp with ``uic`` on signoff's netlist, holds every written figure within 5 % or 0.02 fF, and each switching case requires the stored state to follow D through the clock edge.
+Signoff's logic and arcs checks solve a DC operating point before their transients. At ss_0p60v_m40c and ff_0p85v_m40c that solution needs more Newton iterations than ngspice's default limit of 100, so the predicted configuration raises the limit of the DC solution alone (``itl1``) under ``[spice]``, which signoff adds to every simulation of that configuration.
 
 Liberty
 -------
