@@ -315,8 +315,11 @@ int command_idle_steps(const Arguments &arguments) {
       auto start = std::chrono::steady_clock::now();
       auto records = run_session(plan, &tally);
       double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-      bool ok = failures(records).empty();
+      auto failed = failures(records);
+      bool ok = failed.empty();
       passed = passed && ok;
+      for (const auto &failure : failed)
+        std::cerr << name << ", largest step " << format_number(step) << " ns at " << corner << ": " << failure << "\n";
       iterations += tally.iterations;
       out << "| " << format_number(step) << " ns | " << corner << " | " << tally.iterations << " | " << tally.timepoints
           << " | " << fixed(seconds, 1) << " | " << (ok ? "yes" : "no") << " |\n";

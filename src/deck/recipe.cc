@@ -100,6 +100,8 @@ void check_section(const Recipe &recipe, const std::vector<Step> &steps, const s
   for (const auto &step : steps) {
     std::string at = where + ": " + section + " step on " + step.pin;
     if (!high.count(step.pin)) throw Error(at + ", which is not an input");
+    std::vector<bool> before;
+    for (const auto &pin : recipe.inputs) before.push_back(high[pin]);
     high[step.pin] = !high[step.pin];
     Edge edge = high[step.pin] ? Edge::rise : Edge::fall;
     at += " " + std::string(to_string(edge));
@@ -116,6 +118,9 @@ void check_section(const Recipe &recipe, const std::vector<Step> &steps, const s
       throw Error(at + " is measured as " + to_string(*step.kase) +
                   (single ? ", but the edge has a single case" : ", but the edge is not listed as single"));
     if (step.history.empty()) throw Error(at + " " + to_string(*step.kase) + " names no history");
+    if (const NotMeasured *entry = recipe.excluded(before, step.pin))
+      throw Error(at + " " + to_string(*step.kase) + ", history '" + step.history + "', is measured in levels that " +
+                  "not_measured excludes: " + entry->reason);
     if (!histories.insert({step.pin, edge, *step.kase, step.history}).second)
       throw Error(at + " " + to_string(*step.kase) + ": history '" + step.history + "' is given twice");
     if (section == "settle" && !after_idle) throw Error(at + " is measured before any idle");
@@ -214,7 +219,6 @@ void check_cases(const Recipe &recipe, const std::string &where) {
   // settle section, which only a test circuit may leave out
   bool cell = !recipe.group.empty();
   if (cell && recipe.settle.empty()) throw Error(where + ": no settle section");
-  if (!recipe.settle.empty() && !recipe.settle.front().idle) throw Error(where + ": the settle section must begin with an idle");
 
   for (const auto &pin : recipe.inputs) {
     for (Edge edge : {Edge::rise, Edge::fall}) {
@@ -270,6 +274,25 @@ const std::vector<std::string> &Recipe::floating_nodes(const std::string &pin, E
   return edge_entry == pin_entry->second.end() ? none : edge_entry->second;
 }
 
+const NotMeasured *Recipe::excluded(const std::vector<bool> &before, const std::string &pin) const {
+  if (before.size() != inputs.size())
+    throw Error(name + ": " + std::to_string(before.size()) + " levels for " + std::to_string(inputs.size()) + " inputs");
+  auto at = std::find(inputs.begin(), inputs.end(), pin);
+  if (at == inputs.end()) throw Error(name + ": " + pin + " is not an input");
+  std::vector<bool> after = before;
+  after[static_cast<size_t>(at - inputs.begin())] = !after[static_cast<size_t>(at - inputs.begin())];
+  auto matches = [&](const NotMeasured &entry, const std::vector<bool> &levels) {
+    for (const auto &[input, level] : entry.levels) {
+      size_t i = static_cast<size_t>(std::find(inputs.begin(), inputs.end(), input) - inputs.begin());
+      if (i == inputs.size() || levels[i] != (level == Level::high)) return false;
+    }
+    return true;
+  };
+  for (const auto &entry : not_measured)
+    if (matches(entry, before) || matches(entry, after)) return &entry;
+  return nullptr;
+}
+
 bool Recipe::is_single(const std::string &pin, Edge edge) const {
   return std::any_of(single.begin(), single.end(),
                      [&](const SingleEdge &entry) { return entry.pin == pin && entry.edge == edge; });
@@ -312,7 +335,7 @@ Recipe read_recipe(const std::string &path) {
 
   only_keys(root,
             {"name", "cell", "inputs", "outputs", "clocks", "period_ps", "idle_step_ns", "walk_piece_windows", "liberty",
-             "facing", "single", "floating", "rails", "unreachable", "step", "settle"},
+             "facing", "single", "floating", "rails", "unreachable", "not_measured", "step", "settle"},
             path, "");
 
   Recipe recipe;
@@ -443,6 +466,25 @@ Recipe read_recipe(const std::string &path) {
       if (unreachable.moves.has_value() == !unreachable.node.empty())
         throw Error(where + " for " + unreachable.pin + " must give either moves or a node and level");
       recipe.unreachable.push_back(unreachable);
+    }
+  }
+
+  // levels in which nothing is measured
+  if (const toml::array *entries = tables_of(root, "not_measured", path)) {
+    for (size_t k = 0; k < entries->size(); ++k) {
+      const toml::node_view<const toml::node> item{(*entries)[k]};
+      std::string where = path + ": not_measured " + std::to_string(k + 1);
+      only_keys(item, {"levels", "reason"}, path, "not_measured", "not_measured " + std::to_string(k + 1));
+      NotMeasured entry;
+      if (!item["levels"]) throw Error(where + " gives no levels");
+      for (const auto &[pin, level] : strings_of(item["levels"], where + ".levels")) {
+        if (!contains(recipe.inputs, pin)) throw Error(where + ".levels: " + pin + " is not an input");
+        entry.levels[pin] = level_from(level);
+      }
+      if (entry.levels.empty()) throw Error(where + " gives no levels");
+      entry.reason = text_of(item["reason"], where + ".reason");
+      if (entry.reason.empty()) throw Error(where + " gives no reason");
+      recipe.not_measured.push_back(entry);
     }
   }
 

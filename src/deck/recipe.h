@@ -41,6 +41,12 @@ struct Unreachable {
   std::string reason;
 };
 
+// input levels in which no edge is measured, neither into them nor out of them; the walk still passes through
+struct NotMeasured {
+  std::map<std::string, Level> levels;  // input -> level
+  std::string reason;
+};
+
 struct MeasuredCase {
   std::string pin;
   Edge edge = Edge::rise;
@@ -74,6 +80,7 @@ struct Recipe {
   std::map<std::string, std::string> rails;  // floating node -> vss or vdd
   std::vector<SingleEdge> single;
   std::vector<Unreachable> unreachable;
+  std::vector<NotMeasured> not_measured;
   std::vector<Step> steps;   // short section
   std::vector<Step> settle;  // settle section, sweep only
   double idle_step_ps = 0;   // 0 when not given
@@ -82,6 +89,9 @@ struct Recipe {
   bool is_single(const std::string &pin, Edge edge) const;
   const std::string &facing_node(const std::string &pin, Edge edge) const;
   const std::vector<std::string> &floating_nodes(const std::string &pin, Edge edge) const;
+  // the entry of not_measured that the levels before an edge of the input, or those after it, match; null if none.
+  // before holds the inputs' levels in the order of inputs, true for high
+  const NotMeasured *excluded(const std::vector<bool> &before, const std::string &pin) const;
   std::vector<MeasuredCase> measured_cases() const;  // short section, in order
   std::vector<MeasuredCase> settled_cases() const;   // settle section, in order
 };

@@ -123,16 +123,19 @@ SessionPlan sweep_plan(const SessionPlan &plan, int piece) {
       sweep.recipe.steps.push_back(step);
     }
 
-  // leading events, then the measured ones
+  // leading events, then the measured ones, but for an edge into or out of levels that the recipe does not measure
+  std::vector<bool> levels = opening.levels;
   size_t depth = static_cast<size_t>(walk.depth);
   for (size_t k = first; k < first + depth + count; ++k) {
     Step step;
     step.pin = walk.events[k];
-    if (k >= first + depth) {
+    if (k >= first + depth && !plan.recipe.excluded(levels, step.pin)) {
       step.kase = Case::swept;
       step.history = walk.windows[k - depth].describe(inputs);
     }
     sweep.recipe.steps.push_back(step);
+    size_t pin = static_cast<size_t>(std::find(inputs.begin(), inputs.end(), step.pin) - inputs.begin());
+    levels[pin] = !levels[pin];
   }
 
   // the walk may end with inputs high, which no later section follows
@@ -230,6 +233,9 @@ SessionPlan windows_plan(const SessionPlan &plan, const std::vector<size_t> &win
 
     // leading events, then the measured one
     for (const auto &pin : window.earlier) play(pin_index(pin), std::nullopt);
+    if (const NotMeasured *entry = plan.recipe.excluded(levels, window.measured))
+      throw Error(plan.recipe.name + ": window " + std::to_string(number) + " of the walk (" + window.describe(inputs) +
+                  ") is in levels that not_measured excludes: " + entry->reason);
     play(pin_index(window.measured), window.describe(inputs));
   }
   return sweep;
