@@ -355,3 +355,83 @@ TEST(Recipe, EveryRecipeReads) {
     }
   EXPECT_EQ(error_of([] { read_recipe("tests/cases/unit/recipe_good.toml"); }), "");
 }
+
+// the asynchronous flop measures no edge into or out of RESETN and SETN low together, and says why
+namespace {
+
+std::string with_change(const std::string &name, const std::string &old_text, const std::string &new_text) {
+  std::string text = read_text("cells/DFFASRHQNx1.toml");
+  auto at = text.find(old_text);
+  if (at == std::string::npos) return "the recipe has no '" + old_text + "'";
+  text.replace(at, old_text.size(), new_text);
+  std::string dir = ::testing::TempDir() + name;
+  std::filesystem::create_directories(dir);
+  write_text(dir + "/DFFASRHQNx1.toml", text);
+  return error_of([&] { read_recipe(dir + "/DFFASRHQNx1.toml"); });
+}
+
+}  // namespace
+
+TEST(NotMeasured, EdgesIntoAndOutOfTheLevels) {
+  Recipe recipe = read_recipe("cells/DFFASRHQNx1.toml");
+  ASSERT_EQ(recipe.not_measured.size(), 1u);
+  EXPECT_FALSE(recipe.not_measured[0].reason.empty());
+
+  // CLK, D, RESETN, SETN
+  EXPECT_NE(recipe.excluded({false, false, false, false}, "RESETN"), nullptr);
+  EXPECT_NE(recipe.excluded({false, false, true, false}, "RESETN"), nullptr);
+  EXPECT_NE(recipe.excluded({false, false, false, true}, "SETN"), nullptr);
+  EXPECT_NE(recipe.excluded({true, false, false, false}, "D"), nullptr);
+  EXPECT_EQ(recipe.excluded({false, false, true, true}, "RESETN"), nullptr);
+  EXPECT_EQ(recipe.excluded({false, false, false, true}, "RESETN"), nullptr);
+  EXPECT_EQ(recipe.excluded({false, false, true, false}, "SETN"), nullptr);
+  EXPECT_EQ(recipe.excluded({true, true, false, true}, "CLK"), nullptr);
+  EXPECT_NE(error_of([&] { recipe.excluded({false, false, true}, "D"); }).find("3 levels for 4 inputs"),
+            std::string::npos);
+  EXPECT_NE(error_of([&] { recipe.excluded({false, false, true, true}, "Q"); }).find("Q is not an input"),
+            std::string::npos);
+}
+
+TEST(NotMeasured, MeasuredOutOfTheLevelsFails) {
+  std::string message = with_change("not_measured_out", "pin = \"RESETN\"              # set, SETN low\n",
+                                    "pin = \"RESETN\"\ncase = \"single\"\nhistory = \"out of set\"\n");
+  EXPECT_NE(message.find("step step on RESETN rise single, history 'out of set', is measured in levels that "
+                         "not_measured excludes"),
+            std::string::npos)
+      << message;
+}
+
+TEST(NotMeasured, MeasuredIntoTheLevelsFails) {
+  std::string message = with_change("not_measured_into", "pin = \"SETN\"                # both low, QN low\n",
+                                    "pin = \"SETN\"\ncase = \"held\"\nhistory = \"into set\"\n");
+  EXPECT_NE(message.find("SETN fall held, history 'into set', is measured in levels that not_measured excludes"),
+            std::string::npos)
+      << message;
+}
+
+TEST(NotMeasured, MeasuredInTheSettleSectionFails) {
+  std::string message = with_change("not_measured_settle", "pin = \"RESETN\"              # RESETN and SETN low\n",
+                                    "pin = \"RESETN\"\nidle = true\ncase = \"held\"\nhistory = \"settled into set\"\n");
+  EXPECT_NE(message.find("settle step on RESETN fall held, history 'settled into set', is measured in levels"),
+            std::string::npos)
+      << message;
+}
+
+TEST(NotMeasured, BrokenEntriesFail) {
+  const std::string levels = "levels = { RESETN = \"low\", SETN = \"low\" }";
+  EXPECT_NE(with_change("not_measured_pin", levels, "levels = { RESETN = \"low\", SET = \"low\" }")
+                .find("not_measured 1.levels: SET is not an input"),
+            std::string::npos);
+  EXPECT_NE(with_change("not_measured_level", levels, "levels = { RESETN = \"low\", SETN = \"half\" }")
+                .find("unknown level 'half'"),
+            std::string::npos);
+  EXPECT_NE(with_change("not_measured_empty", levels, "levels = {}").find("not_measured 1 gives no levels"),
+            std::string::npos);
+  EXPECT_NE(with_change("not_measured_none", levels + "\n", "").find("not_measured 1 gives no levels"),
+            std::string::npos);
+  EXPECT_NE(with_change("not_measured_key", levels, levels + "\nstate = \"set\"").find("unknown key not_measured.state"),
+            std::string::npos);
+  std::string reason = "reason = \"RESETN and SETN low together is the one state";
+  std::string message = with_change("not_measured_reason", reason, "# " + reason);
+  EXPECT_NE(message.find("not_measured 1.reason"), std::string::npos) << message;
+}

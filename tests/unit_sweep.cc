@@ -358,6 +358,42 @@ TEST(SweepPlan, PiecesJoinIntoTheWalk) {
   EXPECT_NE(error_of([&] { sweep_plan(plan, 3); }).find("no piece 3"), std::string::npos);
 }
 
+// the asynchronous flop's walk passes through RESETN and SETN low together but measures no edge into or out of
+// it, in the whole walk, in its pieces and in a played window
+TEST(SweepPlan, WalkMeasuresNoEdgeThatTheRecipeExcludes) {
+  SessionPlan plan;
+  plan.recipe = read_recipe("cells/DFFASRHQNx1.toml");
+  const auto &inputs = plan.recipe.inputs;
+  Walk walk = history_walk(inputs, sweep_depth);
+  std::set<std::string> kept;
+  size_t excluded = 0;
+  for (const auto &window : walk.windows) {
+    std::vector<bool> levels = window.levels;
+    for (const auto &pin : window.earlier) {
+      size_t i = static_cast<size_t>(std::find(inputs.begin(), inputs.end(), pin) - inputs.begin());
+      levels[i] = !levels[i];
+    }
+    if (plan.recipe.excluded(levels, window.measured))
+      ++excluded;
+    else
+      kept.insert(window.describe(inputs));
+  }
+  EXPECT_GT(excluded, 0u);
+  EXPECT_GT(kept.size(), 0u);
+
+  std::set<std::string> measured;
+  for (int piece = 0; piece < walk_pieces(plan.recipe); ++piece)
+    for (const auto &step : sweep_plan(plan, piece).recipe.steps)
+      if (step.kase) EXPECT_TRUE(measured.insert(step.history).second) << step.history;
+  EXPECT_EQ(measured, kept);
+  EXPECT_EQ(measured.size() + excluded, walk.windows.size());
+
+  // the first window of the walk starts from every input low
+  ASSERT_FALSE(kept.count(walk.windows[0].describe(inputs)));
+  EXPECT_NE(error_of([&] { windows_plan(plan, {0}); }).find("is in levels that not_measured excludes"),
+            std::string::npos);
+}
+
 // the least and greatest of both pins and edges at the three kit corners, with windows repeated within and across
 // corners, give each window once in walk order, whatever the order of the decks and rows; the idle deck is not read
 TEST(ExtremeWindows, UnionOfTheWalkRowsInBothOrders) {

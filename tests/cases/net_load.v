@@ -4,7 +4,7 @@ module net_load (a, clk, data);
 
   BUFx2_ASAP7_75t_R driver (.A(a), .Y(n));
 
-  // ten input pins of the four library cells on one net
+  // fourteen input pins of the five library cells on one net
   DFFHQNx1_ASAP7_75t_R flop_d (.CLK(clk), .D(n), .QN());
   DFFHQNx1_ASAP7_75t_R flop_clk (.CLK(n), .D(data), .QN());
   DHLx1_ASAP7_75t_R latch_d (.CLK(clk), .D(n), .Q());
@@ -15,4 +15,8 @@ module net_load (a, clk, data);
   SDFHx1_ASAP7_75t_R scan_d (.CLK(clk), .D(n), .SE(1'b0), .SI(data), .QN());
   SDFHx1_ASAP7_75t_R scan_se (.CLK(clk), .D(data), .SE(n), .SI(data), .QN());
   SDFHx1_ASAP7_75t_R scan_si (.CLK(clk), .D(data), .SE(1'b1), .SI(n), .QN());
+  DFFASRHQNx1_ASAP7_75t_R async_clk (.CLK(n), .D(data), .RESETN(1'b1), .SETN(1'b1), .QN());
+  DFFASRHQNx1_ASAP7_75t_R async_d (.CLK(clk), .D(n), .RESETN(1'b1), .SETN(1'b1), .QN());
+  DFFASRHQNx1_ASAP7_75t_R async_resetn (.CLK(clk), .D(data), .RESETN(n), .SETN(1'b1), .QN());
+  DFFASRHQNx1_ASAP7_75t_R async_setn (.CLK(clk), .D(data), .RESETN(1'b1), .SETN(n), .QN());
 endmodule

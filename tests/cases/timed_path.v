@@ -1,12 +1,13 @@
 module timed_path (in, data);
   input in, data;
-  wire net_dffhqnx1, net_dhlx1, net_dllx1, net_sdfhx1;
+  wire net_dffhqnx1, net_dhlx1, net_dllx1, net_sdfhx1, net_dffasrhqnx1;
 
   // one kit buffer for each library cell, so that each cell's pins are timed on a net of their own
   BUFx2_ASAP7_75t_R driver_dffhqnx1 (.A(in), .Y(net_dffhqnx1));
   BUFx2_ASAP7_75t_R driver_dhlx1 (.A(in), .Y(net_dhlx1));
   BUFx2_ASAP7_75t_R driver_dllx1 (.A(in), .Y(net_dllx1));
   BUFx2_ASAP7_75t_R driver_sdfhx1 (.A(in), .Y(net_sdfhx1));
+  BUFx2_ASAP7_75t_R driver_dffasrhqnx1 (.A(in), .Y(net_dffasrhqnx1));
 
   // every input pin of every library cell is a load, four of each, each in the case that its
   // written capacitance takes, which is the larger of the two cases that the
@@ -86,4 +87,31 @@ module timed_path (in, data);
   SDFHx1_ASAP7_75t_R scan_si1 (.CLK(1'b0), .D(1'b0), .SE(1'b1), .SI(net_sdfhx1), .QN());
   SDFHx1_ASAP7_75t_R scan_si2 (.CLK(1'b0), .D(1'b0), .SE(1'b1), .SI(net_sdfhx1), .QN());
   SDFHx1_ASAP7_75t_R scan_si3 (.CLK(1'b0), .D(1'b0), .SE(1'b1), .SI(net_sdfhx1), .QN());
+
+  // set/reset flop clock, held on both edges: D stays low with RESETN and SETN high, so the slave takes
+  // the 0 it holds on each rise and the master opens on its own 0 on each fall
+  DFFASRHQNx1_ASAP7_75t_R async_clk0 (.CLK(net_dffasrhqnx1), .D(1'b0), .RESETN(1'b1), .SETN(1'b1), .QN());
+  DFFASRHQNx1_ASAP7_75t_R async_clk1 (.CLK(net_dffasrhqnx1), .D(1'b0), .RESETN(1'b1), .SETN(1'b1), .QN());
+  DFFASRHQNx1_ASAP7_75t_R async_clk2 (.CLK(net_dffasrhqnx1), .D(1'b0), .RESETN(1'b1), .SETN(1'b1), .QN());
+  DFFASRHQNx1_ASAP7_75t_R async_clk3 (.CLK(net_dffasrhqnx1), .D(1'b0), .RESETN(1'b1), .SETN(1'b1), .QN());
+
+  // set/reset flop data, switching on both edges: CLK low keeps the master transparent
+  DFFASRHQNx1_ASAP7_75t_R async_d0 (.CLK(1'b0), .D(net_dffasrhqnx1), .RESETN(1'b1), .SETN(1'b1), .QN());
+  DFFASRHQNx1_ASAP7_75t_R async_d1 (.CLK(1'b0), .D(net_dffasrhqnx1), .RESETN(1'b1), .SETN(1'b1), .QN());
+  DFFASRHQNx1_ASAP7_75t_R async_d2 (.CLK(1'b0), .D(net_dffasrhqnx1), .RESETN(1'b1), .SETN(1'b1), .QN());
+  DFFASRHQNx1_ASAP7_75t_R async_d3 (.CLK(1'b0), .D(net_dffasrhqnx1), .RESETN(1'b1), .SETN(1'b1), .QN());
+
+  // reset, held on the fall and the single case on the rise: the first fall resets the flop, which
+  // then holds Q low through every later edge
+  DFFASRHQNx1_ASAP7_75t_R async_resetn0 (.CLK(1'b0), .D(1'b0), .RESETN(net_dffasrhqnx1), .SETN(1'b1), .QN());
+  DFFASRHQNx1_ASAP7_75t_R async_resetn1 (.CLK(1'b0), .D(1'b0), .RESETN(net_dffasrhqnx1), .SETN(1'b1), .QN());
+  DFFASRHQNx1_ASAP7_75t_R async_resetn2 (.CLK(1'b0), .D(1'b0), .RESETN(net_dffasrhqnx1), .SETN(1'b1), .QN());
+  DFFASRHQNx1_ASAP7_75t_R async_resetn3 (.CLK(1'b0), .D(1'b0), .RESETN(net_dffasrhqnx1), .SETN(1'b1), .QN());
+
+  // set, switching on both edges: with CLK and D low the transparent master holds node 9 high, so
+  // node 7, the NAND of node 9 and SETN, follows each edge
+  DFFASRHQNx1_ASAP7_75t_R async_setn0 (.CLK(1'b0), .D(1'b0), .RESETN(1'b1), .SETN(net_dffasrhqnx1), .QN());
+  DFFASRHQNx1_ASAP7_75t_R async_setn1 (.CLK(1'b0), .D(1'b0), .RESETN(1'b1), .SETN(net_dffasrhqnx1), .QN());
+  DFFASRHQNx1_ASAP7_75t_R async_setn2 (.CLK(1'b0), .D(1'b0), .RESETN(1'b1), .SETN(net_dffasrhqnx1), .QN());
+  DFFASRHQNx1_ASAP7_75t_R async_setn3 (.CLK(1'b0), .D(1'b0), .RESETN(1'b1), .SETN(net_dffasrhqnx1), .QN());
 endmodule
