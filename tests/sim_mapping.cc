@@ -9,16 +9,32 @@ using namespace thrycap::testing;
 
 namespace {
 
-// yosys/counter_map.ys on the library; the exit status and yosys's own words
-int map_counter(const std::string &library, const std::string &dir, std::string &log) {
-  write_text(dir + "/counter_map.ys",
-             fill(read_text("yosys/counter_map.ys"),
-                  {{"VERILOG", std::filesystem::absolute("tests/cases/counter.v").string()},
+// a script of yosys/ on a design of tests/cases and the library; the exit status and yosys's own words
+int map_design(const std::string &script, const std::string &design, const std::string &library,
+               const std::string &dir, std::string &log) {
+  write_text(dir + "/" + script + ".ys",
+             fill(read_text("yosys/" + script + ".ys"),
+                  {{"VERILOG", std::filesystem::absolute("tests/cases/" + design + ".v").string()},
                    {"LIBERTY", std::filesystem::absolute(library).string()}}));
   int status = 0;
-  log = run_tool(dir, "yosys", "-q counter_map.ys", "yosys.log", status);
+  log = run_tool(dir, "yosys", "-q " + script + ".ys", "yosys.log", status);
   return status;
 }
+
+int map_counter(const std::string &library, const std::string &dir, std::string &log) {
+  return map_design("counter_map", "counter", library, dir, log);
+}
+
+int map_async_counter(const std::string &library, const std::string &dir, std::string &log) {
+  return map_design("counter_async_map", "counter_async", library, dir, log);
+}
+
+// the committed measured sample; while it lacks DFFASRHQNx1 each of these fails
+class AsyncCounterMap : public ::testing::Test {
+ protected:
+  const std::string sample = "liberty/thrycap_tt_0p70v_25c.lib";
+  const std::string cell = "  cell (DFFASRHQNx1_ASAP7_75t_R)";
+};
 
 // the committed samples: the measured typical corner and a predicted corner, whose only cell is DFFHQNx1
 class CounterMap : public ::testing::TestWithParam<std::string> {
@@ -88,4 +104,47 @@ TEST(CounterMapBesideTheScanFlop, ScanFlopAloneCannotTakeTheCounter) {
   std::string log;
   EXPECT_NE(map_counter(dir + "/scan_only.lib", dir, log), 0) << log;
   EXPECT_NE(log.find("cannot be legalized"), std::string::npos) << log;
+}
+
+// the counter with asynchronous reset maps every flip-flop onto DFFASRHQNx1, and reset_n low gives count 0
+TEST_F(AsyncCounterMap, EveryFlipFlopOnDFFASRHQNx1) {
+  EXPECT_NE(read_text(sample).find(cell), std::string::npos) << sample << " has no DFFASRHQNx1";
+  std::string log;
+  EXPECT_EQ(map_async_counter(sample, run_folder("counter_async_map"), log), 0) << log;
+}
+
+// without the cell no flip-flop of the library has an asynchronous reset, and dfflegalize gives up
+TEST_F(AsyncCounterMap, LibraryWithoutTheCellFails) {
+  std::string text = read_text(sample);
+  size_t start = text.find(cell);
+  ASSERT_NE(start, std::string::npos) << sample << " has no DFFASRHQNx1";
+  size_t end = text.find("\n  cell (", start + 1);
+  if (end == std::string::npos) end = text.rfind("\n}");
+  ASSERT_NE(end, std::string::npos);
+  std::string dir = run_folder("counter_async_map_no_cell");
+  write_text(dir + "/no_cell.lib", text.substr(0, start) + text.substr(end + 1));
+  std::string log;
+  EXPECT_NE(map_async_counter(dir + "/no_cell.lib", dir, log), 0) << log;
+  EXPECT_NE(log.find("dffs with async set or reset are not supported"), std::string::npos) << log;
+}
+
+// with clear and preset swapped, dfflibmap puts reset_n on SETN, which sets the count to 15, so the proof fails
+TEST_F(AsyncCounterMap, SwappedClearAndPresetFailTheResetProof) {
+  std::string text = read_text(sample);
+  size_t start = text.find(cell);
+  ASSERT_NE(start, std::string::npos) << sample << " has no DFFASRHQNx1";
+  size_t end = text.find("\n  }\n", start);
+  ASSERT_NE(end, std::string::npos);
+  std::string group = text.substr(start, end - start);
+  for (const auto &[from, to] : {std::pair<std::string, std::string>{"clear : \"!SETN\";", "clear : \"!RESETN\";"},
+                                 {"preset : \"!RESETN\";", "preset : \"!SETN\";"}}) {
+    size_t at = group.find(from);
+    ASSERT_NE(at, std::string::npos) << group;
+    group.replace(at, from.size(), to);
+  }
+  std::string dir = run_folder("counter_async_map_swapped");
+  write_text(dir + "/swapped.lib", text.replace(start, end - start, group));
+  std::string log;
+  EXPECT_NE(map_async_counter(dir + "/swapped.lib", dir, log), 0) << log;
+  EXPECT_NE(log.find("proof did fail"), std::string::npos) << log;
 }
