@@ -30,7 +30,7 @@ A cell is taken from the kit's netlist with every ``PM_CELL%NET`` subcircuit tha
 Recipes
 -------
 
-A recipe in ``cells/`` gives the stimulus that sets every state it measures in, because the state after the supply ramp is not assumed. It has two sections of steps. Each step ramps one input to its other level, every input starts and ends each section low, and a step with a case is measured. The short section runs its steps 200 ps apart, the spacing that a clocked pin sees, and is what a point measures. The settle section lists the settled cases, one for each static state from which an edge is measured, each entered by a step marked ``idle``. Only the sweep runs it, after the short section has set the cell's state, with one idle before every step so marked.
+A recipe in ``cells/`` gives the stimulus that sets every state it measures in, because the state after the supply ramp is not assumed. It has two sections of steps. Each step ramps one input to its other level, every input starts and ends each section low, and a step with a case is measured. The short section runs its steps 200 ps apart, the spacing that a clocked pin sees, and is what a point measures. DFFASRHQNx1 takes 300 ps, because its slave, whose keeper is a NAND with SETN, flips node 11 only 84 % of the way within 200 ps at ss 0.55 V 125 C and 98.5 % within 300 ps. The settle section lists the settled cases, one for each static state from which an edge is measured, each entered by a step marked ``idle``. Only the sweep runs it, after the short section has set the cell's state, with one idle before every step so marked.
 
 ====================  ==================================================================================
 key                   meaning
@@ -49,12 +49,16 @@ floating              stack nodes of the facing stage that float before each pin
 rails                 the rail that each floating node sits near when its stage last conducted from that side
 single                an edge on which no state moves the facing node, with the reason
 unreachable           a history that the cell cannot set up, with the reason
+not_measured          input levels in which no edge is measured, in either section or the walk, with the
+                      reason
 step, settle          pin; where measured, ``case`` (switching, held or single) and ``history``, and for a
                       switching case ``moves`` (the way the facing node goes), for a held case ``levels``
                       (the class of each floating node before the edge); ``idle`` in the settle section
 ====================  ==================================================================================
 
-Every pin and edge must have a switching and a held case, or single cases only, in both sections, so every pin and edge has a settled value for the sweep to check. A switching case must be measured with the facing node going each way, and a held or single case with each floating node of its pin and edge low and high, unless the recipe declares the history unreachable with a reason. The recipe reader refuses a key that it does not know in any table, naming the file and the key (``cells/DHLx1.toml: unknown key liberty.cell_atributes``), a function for a pin that is not an output, a rail for a node that floats on no edge, a gap that is not declared, a history that is declared unreachable and also measured in either section, a history named twice, a level of a node that does not float on that edge, a settled case before any idle and a section that leaves an input high. The session plan refuses a facing or floating node that is not a net of the cell before any deck is written.
+Every pin and edge must have a switching and a held case, or single cases only, in both sections, so every pin and edge has a settled value for the sweep to check. A switching case must be measured with the facing node going each way, and a held or single case with each floating node of its pin and edge low and high, unless the recipe declares the history unreachable with a reason. The recipe reader refuses a key that it does not know in any table, naming the file and the key (``cells/DHLx1.toml: unknown key liberty.cell_atributes``), a function for a pin that is not an output, a rail for a node that floats on no edge, a gap that is not declared, a history that is declared unreachable and also measured in either section, an edge measured into or out of the levels of ``not_measured``, a history named twice, a level of a node that does not float on that edge, a settled case before any idle and a section that leaves an input high. The session plan refuses a facing or floating node that is not a net of the cell before any deck is written.
+
+DFFASRHQNx1 declares RESETN and SETN low together as ``not_measured``. That state is outside the flop's function, and Liberty gives its output by ``clear_preset_var1`` and ``clear_preset_var2`` alone. Every input starts low, so both sections begin and end there with unmeasured steps, and the history walk passes through it but measures no edge into or out of it. RESETN rise then has held cases only (``single``), because it moves node 12 only with node 11 high, and node 11 is high while RESETN is low only with SETN low as well.
 
 ===========  ============  ===================  ==================================  ========================================
 cell         pin, edge     facing node          floating nodes                      histories
@@ -82,14 +86,13 @@ DFFASRHQNx1  D             master node (net 9)  master stack nodes (nets 16, 23)
                                                                                     low
 DFFASRHQNx1  CLK rise      slave node (net 11)  master keeper nodes (nets 17, 13)   QN rising or falling, slave keeps 0 or 1
 DFFASRHQNx1  CLK fall      master node (net 9)  master stack nodes (nets 16, 23)    as DFFHQNx1
-DFFASRHQNx1  RESETN rise   NAND node (net 12)   NAND stack node (net 22)            SETN holding the flop set, or node 11
-                                                                                    low after each stack level
+DFFASRHQNx1  RESETN rise   NAND node (net 12)   NAND stack node (net 22)            one case: released after a set while
+                                                                                    reset, or after a reset pulse
 DFFASRHQNx1  RESETN fall   NAND node (net 12)   none                                the flop reset from set, or already
                                                                                     reset
 DFFASRHQNx1  SETN rise     NAND node (net 7)    NAND stack node (net 19)            node 9 high, or low after each stack
-                                                                                    level, with RESETN high and low
-DFFASRHQNx1  SETN fall     NAND node (net 7)    none                                node 9 high, or low with RESETN high
-                                                                                    and low
+                                                                                    level, with RESETN high
+DFFASRHQNx1  SETN fall     NAND node (net 7)    none                                node 9 high, or low, with RESETN high
 SDFHx1       D             master node (11)     n-stack node noxref_17 (rise),      as DFFHQNx1 with SE low, and held with
                                                 p-stack node (net 16, fall)         SI selected at both levels, open and
                                                                                     closed

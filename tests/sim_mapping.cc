@@ -29,6 +29,17 @@ int map_async_counter(const std::string &library, const std::string &dir, std::s
   return map_design("counter_async_map", "counter_async", library, dir, log);
 }
 
+// the library's text without a cell's group, up to the next cell or to the library's closing brace; empty if
+// the library has no such cell
+std::string without_cell(const std::string &text, const std::string &cell) {
+  size_t start = text.find("  cell (" + cell + ")");
+  if (start == std::string::npos) return "";
+  size_t end = text.find("\n  cell (", start + 1);
+  if (end == std::string::npos) end = text.rfind("\n}");
+  if (end == std::string::npos) return "";
+  return text.substr(0, start) + text.substr(end + 1);
+}
+
 // the committed measured sample; while it lacks DFFASRHQNx1 each of these fails
 class AsyncCounterMap : public ::testing::Test {
  protected:
@@ -51,18 +62,16 @@ TEST_P(CounterMap, EveryFlipFlopOnTheLibrarysCell) {
   EXPECT_EQ(map_counter(sample, folder("counter_map"), log), 0) << log;
 }
 
-// with the flip-flop taken out of the library the mapping fails, in this Yosys already in dfflibmap,
-// which cannot legalize a flip-flop for a library that has none
+// with the flip-flops taken out of the library the mapping fails, in this Yosys already in dfflibmap,
+// which cannot legalize a flip-flop for a library that has none; DFFASRHQNx1, where the sample has it, takes a
+// flip-flop without reset with its RESETN and SETN tied off, so it goes too
 TEST_P(CounterMap, LibraryWithoutTheFlipFlopFails) {
-  std::string text = read_text(sample);
-  size_t start = text.find("  cell (DFFHQNx1_ASAP7_75t_R)");
-  ASSERT_NE(start, std::string::npos);
-  // up to the next cell, or to the library's closing brace where the flip-flop is the last cell
-  size_t end = text.find("\n  cell (", start + 1);
-  if (end == std::string::npos) end = text.rfind("\n}");
-  ASSERT_NE(end, std::string::npos);
+  std::string text = without_cell(read_text(sample), "DFFHQNx1_ASAP7_75t_R");
+  ASSERT_FALSE(text.empty()) << sample << " has no DFFHQNx1";
+  if (text.find("  cell (DFFASRHQNx1_ASAP7_75t_R)") != std::string::npos)
+    text = without_cell(text, "DFFASRHQNx1_ASAP7_75t_R");
   std::string dir = folder("counter_map_no_flop");
-  write_text(dir + "/no_flop.lib", text.substr(0, start) + text.substr(end + 1));
+  write_text(dir + "/no_flop.lib", text);
   std::string log;
   EXPECT_NE(map_counter(dir + "/no_flop.lib", dir, log), 0) << log;
   EXPECT_NE(log.find("cannot be legalized"), std::string::npos) << log;
@@ -84,7 +93,8 @@ TEST_P(CounterMap, FlipFlopUnderAnotherNameFailsTheAssertion) {
 INSTANTIATE_TEST_SUITE_P(Samples, CounterMap, ::testing::Values("tt_0p70v_25c", "tt_0p80v_25c"));
 
 // dfflibmap of this Yosys skips SDFHx1, whose next_state is a mux of D and SI, so the counter stays on DFFHQNx1
-// with the scan flip-flop in the sample, and a library that keeps SDFHx1 without DFFHQNx1 cannot take the counter
+// with the scan flip-flop in the sample, and a library that keeps SDFHx1 without the other flip-flops cannot take
+// the counter
 TEST(CounterMapBesideTheScanFlop, EveryFlipFlopOnDFFHQNx1) {
   const std::string sample = "liberty/thrycap_tt_0p70v_25c.lib";
   ASSERT_NE(read_text(sample).find("  cell (SDFHx1_ASAP7_75t_R)"), std::string::npos);
@@ -94,13 +104,13 @@ TEST(CounterMapBesideTheScanFlop, EveryFlipFlopOnDFFHQNx1) {
 
 TEST(CounterMapBesideTheScanFlop, ScanFlopAloneCannotTakeTheCounter) {
   std::string text = read_text("liberty/thrycap_tt_0p70v_25c.lib");
-  size_t start = text.find("  cell (DFFHQNx1_ASAP7_75t_R)");
-  ASSERT_NE(start, std::string::npos);
-  size_t end = text.find("\n  cell (", start + 1);
-  ASSERT_NE(end, std::string::npos);
+  for (const char *cell : {"DFFHQNx1_ASAP7_75t_R", "DFFASRHQNx1_ASAP7_75t_R"}) {
+    text = without_cell(text, cell);
+    ASSERT_FALSE(text.empty()) << "the sample has no " << cell;
+  }
+  ASSERT_NE(text.find("  cell (SDFHx1_ASAP7_75t_R)"), std::string::npos);
   std::string dir = run_folder("counter_map_scan_only");
-  write_text(dir + "/scan_only.lib", text.substr(0, start) + text.substr(end + 1));
-  ASSERT_NE(read_text(dir + "/scan_only.lib").find("  cell (SDFHx1_ASAP7_75t_R)"), std::string::npos);
+  write_text(dir + "/scan_only.lib", text);
   std::string log;
   EXPECT_NE(map_counter(dir + "/scan_only.lib", dir, log), 0) << log;
   EXPECT_NE(log.find("cannot be legalized"), std::string::npos) << log;
@@ -115,14 +125,10 @@ TEST_F(AsyncCounterMap, EveryFlipFlopOnDFFASRHQNx1) {
 
 // without the cell no flip-flop of the library has an asynchronous reset, and dfflegalize gives up
 TEST_F(AsyncCounterMap, LibraryWithoutTheCellFails) {
-  std::string text = read_text(sample);
-  size_t start = text.find(cell);
-  ASSERT_NE(start, std::string::npos) << sample << " has no DFFASRHQNx1";
-  size_t end = text.find("\n  cell (", start + 1);
-  if (end == std::string::npos) end = text.rfind("\n}");
-  ASSERT_NE(end, std::string::npos);
+  std::string text = without_cell(read_text(sample), "DFFASRHQNx1_ASAP7_75t_R");
+  ASSERT_FALSE(text.empty()) << sample << " has no DFFASRHQNx1";
   std::string dir = run_folder("counter_async_map_no_cell");
-  write_text(dir + "/no_cell.lib", text.substr(0, start) + text.substr(end + 1));
+  write_text(dir + "/no_cell.lib", text);
   std::string log;
   EXPECT_NE(map_async_counter(dir + "/no_cell.lib", dir, log), 0) << log;
   EXPECT_NE(log.find("dffs with async set or reset are not supported"), std::string::npos) << log;

@@ -124,8 +124,8 @@ TEST(SweepDigests, ChangedInputsChangeTheDigests) {
   EXPECT_EQ(changed(plan, version + " (another build)"), sweep_decks(plan.recipe).size());
 }
 
-// the sweep's own set against half its largest step, ramp step and reltol: the first 16 windows of the walk at the
-// two kit corners furthest apart and the longest idle at TT, every swept value within 0.5 %
+// the sweep's own set against half its largest step, ramp step and reltol: the first 16 measured windows of the walk
+// at the two kit corners furthest apart and the longest idle at TT, every swept value within 0.5 %
 class SweepConvergence : public ::testing::TestWithParam<std::string> {};
 
 TEST_P(SweepConvergence, HalfTheStepAndReltol) {
@@ -136,8 +136,10 @@ TEST_P(SweepConvergence, HalfTheStepAndReltol) {
     SweepDeck deck = sweep_deck(load_recipe(name), id);
     auto plan = deck_plan(cell_session(kit, name, {}, dir), deck);
     if (deck.idle_ps == 0) {
-      std::vector<size_t> windows(16);
-      for (size_t k = 0; k < windows.size(); ++k) windows[k] = k;
+      Walk walk = history_walk(plan.recipe.inputs, sweep_depth);
+      std::vector<size_t> windows;
+      for (size_t k = 0; k < walk.windows.size() && windows.size() < 16; ++k)
+        if (measured_window(plan.recipe, walk.windows[k])) windows.push_back(k);
       plan = windows_plan(plan, windows);
     }
     auto chosen = run_session(plan);

@@ -99,6 +99,16 @@ SessionPlan without_steps(const SessionPlan &plan) {
 
 }  // namespace
 
+bool measured_window(const Recipe &recipe, const Window &window) {
+  std::vector<bool> levels = window.levels;
+  for (const auto &pin : window.earlier) {
+    auto at = std::find(recipe.inputs.begin(), recipe.inputs.end(), pin);
+    if (at == recipe.inputs.end()) throw Error(recipe.name + ": " + pin + " is not an input");
+    levels[static_cast<size_t>(at - recipe.inputs.begin())] = !levels[static_cast<size_t>(at - recipe.inputs.begin())];
+  }
+  return recipe.excluded(levels, window.measured) == nullptr;
+}
+
 SessionPlan sweep_plan(const SessionPlan &plan, int piece) {
   SessionPlan sweep = without_steps(plan);
   const auto &inputs = plan.recipe.inputs;
@@ -123,19 +133,16 @@ SessionPlan sweep_plan(const SessionPlan &plan, int piece) {
       sweep.recipe.steps.push_back(step);
     }
 
-  // leading events, then the measured ones, but for an edge into or out of levels that the recipe does not measure
-  std::vector<bool> levels = opening.levels;
+  // leading events, then the measured ones
   size_t depth = static_cast<size_t>(walk.depth);
   for (size_t k = first; k < first + depth + count; ++k) {
     Step step;
     step.pin = walk.events[k];
-    if (k >= first + depth && !plan.recipe.excluded(levels, step.pin)) {
+    if (k >= first + depth && measured_window(plan.recipe, walk.windows[k - depth])) {
       step.kase = Case::swept;
       step.history = walk.windows[k - depth].describe(inputs);
     }
     sweep.recipe.steps.push_back(step);
-    size_t pin = static_cast<size_t>(std::find(inputs.begin(), inputs.end(), step.pin) - inputs.begin());
-    levels[pin] = !levels[pin];
   }
 
   // the walk may end with inputs high, which no later section follows
@@ -233,9 +240,9 @@ SessionPlan windows_plan(const SessionPlan &plan, const std::vector<size_t> &win
 
     // leading events, then the measured one
     for (const auto &pin : window.earlier) play(pin_index(pin), std::nullopt);
-    if (const NotMeasured *entry = plan.recipe.excluded(levels, window.measured))
+    if (!measured_window(plan.recipe, window))
       throw Error(plan.recipe.name + ": window " + std::to_string(number) + " of the walk (" + window.describe(inputs) +
-                  ") is in levels that not_measured excludes: " + entry->reason);
+                  ") is in levels that not_measured excludes");
     play(pin_index(window.measured), window.describe(inputs));
   }
   return sweep;

@@ -5,6 +5,7 @@
 #include <utility>
 #include <vector>
 
+#include "deck/walk.h"
 #include "session/session.h"
 #include "types.h"
 
@@ -40,6 +41,10 @@ SweepDeck parse_deck_id(const std::string &id);
 
 // CI reruns the first piece of each walk and every eighth after it
 constexpr int sample_piece_stride = 8;
+
+// whether the recipe measures the window's last event, which it does not into or out of levels that not_measured
+// lists
+bool measured_window(const Recipe &recipe, const Window &window);
 
 // the plan of a cell's session made into its history walk, every edge after the leading three measured and
 // classified by its facing node: with a piece, its windows alone, after toggles from every input low to the levels
