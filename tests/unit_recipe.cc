@@ -410,9 +410,9 @@ TEST(NotMeasured, MeasuredIntoTheLevelsFails) {
 }
 
 TEST(NotMeasured, MeasuredInTheSettleSectionFails) {
-  std::string message = with_change("not_measured_settle", "pin = \"RESETN\"              # RESETN and SETN low\n",
-                                    "pin = \"RESETN\"\nidle = true\ncase = \"held\"\nhistory = \"settled into set\"\n");
-  EXPECT_NE(message.find("settle step on RESETN fall held, history 'settled into set', is measured in levels"),
+  std::string message = with_change("not_measured_settle", "pin = \"SETN\"                # RESETN and SETN low\n",
+                                    "pin = \"SETN\"\nidle = true\ncase = \"held\"\nhistory = \"settled into set\"\n");
+  EXPECT_NE(message.find("settle step on SETN fall held, history 'settled into set', is measured in levels"),
             std::string::npos)
       << message;
 }
