@@ -22,7 +22,7 @@ CORNERS ?= $(KIT_CORNERS)
 BUILD_CELLS ?= $(SWEPT_CELLS)
 # the cells whose quadratic Latin hypercube models are judged at the held-out points (spec rows heldout and
 # budget) and written at the predicted corners
-PREDICTED_CELLS := DFFHQNx1
+PREDICTED_CELLS := DFFHQNx1 DFFASRHQNx1
 # the corners that the kit lacks, predicted from the models; a fault build may leave them out
 MODEL_CORNERS := ss_0p55v_125c ss_0p60v_m40c tt_0p60v_85c tt_0p80v_25c ff_0p85v_m40c ff_0p85v_125c
 PREDICTED_CORNERS ?= $(MODEL_CORNERS)

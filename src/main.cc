@@ -352,6 +352,7 @@ int command_sweep_report(const Arguments &arguments) {
   SweepReportText text;
   text.run = run_name("sweep");
   text.ngspice = ngspice_version(run_dir);
+  text.period_ps = recipe.period_ps;
   text.idle_step_ps = recipe.idle_step_ps;
 
   // the recipe's idle step must be the one that the committed trials chose

@@ -65,6 +65,7 @@ SweepReportText report_text() {
   SweepReportText text;
   text.run = "`make sweep` in a test";
   text.ngspice = "** ngspice-45 : Circuit level simulation program";
+  text.period_ps = 200;
   text.idle_step_ps = 3e4;
   return text;
 }

@@ -31,6 +31,7 @@ struct SweepVerdict {
 struct SweepReportText {
   std::string run;      // make target and commit
   std::string ngspice;  // version line
+  double period_ps = 0;  // spacing of the walk's events
   double idle_step_ps = 0;
   std::vector<std::string> step_notes;  // idle step trials
 };

@@ -2,7 +2,7 @@
 
 Thrycap characterises the input pin capacitance of the ASAP7 sequential cells with ngspice and writes Liberty for them. Each input is driven by a straight ramp, and the charge that its source delivers between the slew thresholds of the kit's Liberty header is divided by the voltage between those thresholds. Every pin is measured on both edges, with the node that the pin faces moving (the switching case) and with it held, each after every history of events 200 ps apart that leaves the facing stage in a different state, so the Liberty figures carry the Miller part and the histories as a range. A committed sweep checks that range: every sequence of three earlier input events at the kit's corners, and every settled state after idles of 1 ns, 100 ns and 10 us at nine corners. The method and its checks are described in `doc/reference.rst`.
 
-This release measures DFFHQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, DLLx1_ASAP7_75t_R and the scan flip-flop SDFHx1_ASAP7_75t_R (R flavour) at the three corners that the kit ships.
+This release measures DFFHQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, DLLx1_ASAP7_75t_R, the scan flip-flop SDFHx1_ASAP7_75t_R and the flip-flop with asynchronous set and reset DFFASRHQNx1_ASAP7_75t_R (R flavour) at the three corners that the kit ships.
 
 | corner | process | vdd (V) | temperature (C) |
 |---|---|---|---|
@@ -43,4 +43,4 @@ The project needs the `signoff` tool. `make check` runs `signoff run` on two con
 
 ## The asynchronous flip-flop
 
-The specification names a flip-flop with asynchronous set and reset, ASYNC_DFFHx1. The kit's netlists contain no cell of that name, so DFFASRHQNx1_ASAP7_75t_R, the kit's flip-flop with asynchronous set and reset, takes its place. Its pins are named as the kit's `.sp` netlist names them (RESETN and SETN). It is not built yet and stands in `signoff/pending` until it is built and passes.
+The specification names a flip-flop with asynchronous set and reset, ASYNC_DFFHx1. The kit's netlists contain no cell of that name, so DFFASRHQNx1_ASAP7_75t_R, the kit's flip-flop with asynchronous set and reset, takes its place, and its row in `signoff/pending` keeps that substitution. Its pins are named as the kit's `.sp` netlist names them (RESETN and SETN, both active low). Its Liberty `ff` group carries `clear`, `preset` and both `clear_preset_var`s, and Yosys `dfflibmap` maps a counter with an asynchronous reset onto it (`yosys/counter_async_map.ys`). No edge into or out of RESETN and SETN low together is measured, because that state lies outside the flop's function.
