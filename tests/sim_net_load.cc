@@ -25,10 +25,10 @@ std::string with_line(const std::string &cell, const std::string &pin, const std
 
 }  // namespace
 
-// the ten loads of the net, as OpenSTA reads the committed sample, against its own figures
+// the fourteen loads of the net, as OpenSTA reads the committed sample, against its own figures
 TEST(NetLoad, SampleAgreesPinByPin) {
   auto result = run_net_load(asap7_kit(), sample, run_folder("net_load"));
-  EXPECT_EQ(result.reported.loads.size(), 10u);
+  EXPECT_EQ(result.reported.loads.size(), 14u);
   EXPECT_LE(result.worst_pct, net_load_limit_pct) << result.worst;
   EXPECT_NEAR(result.reported.upper, result.expected.upper, 1e-5);
 }
@@ -60,7 +60,7 @@ TEST(NetLoad, LibraryWithAWarningFails) {
 // the predicted corner's net, and the same net with DFFHQNx1 CLK's capacitance 0.2 % above its ranges
 TEST(NetLoad, PredictedSampleAgreesPinByPin) {
   auto result = run_net_load(asap7_kit(), predicted, run_folder("net_load_predicted"), predicted_net);
-  EXPECT_EQ(result.reported.loads.size(), 6u);
+  EXPECT_EQ(result.reported.loads.size(), 10u);
   EXPECT_LE(result.worst_pct, net_load_limit_pct) << result.worst;
   EXPECT_NEAR(result.reported.upper, result.expected.upper, 1e-5);
 }

@@ -53,7 +53,7 @@ TEST(TimedPath, DoubledPinMissesOnItsCellsNet) {
   ASSERT_NE(read_text(library).find("capacitance : 1.03756"), std::string::npos);
 
   auto edges = run_timed_path(kit, corner, dir, "", library);
-  ASSERT_EQ(edges.size(), 8u);
+  ASSERT_EQ(edges.size(), 2 * library_cells().size());
   for (const auto &edge : edges) {
     SCOPED_TRACE(edge.cell + " " + to_string(edge.edge));
     bool doubled = edge.cell == "DHLx1_ASAP7_75t_R";
@@ -93,7 +93,7 @@ TEST(TimedPath, StoppedTransientRunsAgainOnTheRetrySet) {
   std::string message = error_of([&] { edges = run_timed_path(kit, corner_from_name("tt_0p70v_25c"), dir, "", sample); });
   setenv("PATH", path.c_str(), 1);
   EXPECT_EQ(message, "");
-  EXPECT_EQ(edges.size(), 8u);
+  EXPECT_EQ(edges.size(), 2 * library_cells().size());
   EXPECT_TRUE(std::filesystem::exists(dir + "/timed_path_net_dhlx1_rise_retry_session.out"));
   EXPECT_FALSE(std::filesystem::exists(dir + "/timed_path_cells_retry_session.out"));
 }
