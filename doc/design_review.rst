@@ -80,7 +80,7 @@ Second review
    * - S1
      - The six predicted corners are never compared with SPICE, because the direct benches run only at the signoff corners and all three of those are measured.
      - fixed
-     - The predicted corners are a signoff configuration of their own, ``signoff/thrycap_predicted.toml``, with the direct bench of every predicted cell at all six corners (D4). They hold DFFHQNx1 only, because the latches' settled values lie outside their models' ranges at ss_0p60v_m40c (G1). Signoff's logic and arcs checks run DFFHQNx1 at the two corners of -40 C with a raised iteration limit of the DC operating point (W9).
+     - The predicted corners are a signoff configuration of their own, ``signoff/thrycap_predicted.toml``, with the direct bench of every predicted cell at all six corners (D4). They hold DFFHQNx1 and DFFASRHQNx1, because the latches' and SDFHx1's settled values lie outside their models' ranges at ss_0p60v_m40c (G1, Y4). Signoff's logic and arcs checks reach the DC operating point at the two corners of -40 C by ngspice's transient operating point with a finer step (W9).
    * - S2
      - The held-out and budget limits have no row in the locked table, so a model past them still signs off.
      - fixed
@@ -380,8 +380,8 @@ A probe of the program at commit f6b4833 found four results that a user could ta
    * - W9
      - In the predicted configuration, signoff's logic and arcs checks solve a DC operating point before their transients, and ngspice finds none for DFFHQNx1 at ss_0p60v_m40c and ff_0p85v_m40c (gmin and source stepping fail, then "Transient op failed, timestep too small"), the cold-corner failure of D1. ``start = {QN = "vdd"}`` puts ``.ic v(qn)`` in signoff's deck and the operating point still fails.
      - medium
-     - The operating point needed more Newton iterations than ngspice's default limit of 100 (``itl1``) at -40 C. Signoff's own logic and arcs decks of that run, copied from its run folder and run in ngspice 45 with ``itl1`` added to their options, converged: the logic decks at both corners with 1000, the arcs deck at ss_0p60v_m40c only with 20000 (5000 still failed). The predicted configuration sets ``options = "itl1=20000"`` under ``[spice]``, which signoff adds to every simulation of that configuration; it is the iteration limit of the DC solution alone and changes no element of the circuit. The four 'tool:' rows left ``signoff/pending``.
-     - Signoff's logic and arcs checks of ``signoff/thrycap_predicted.toml`` at ss_0p60v_m40c and ff_0p85v_m40c, which run in CI.
+     - Signoff's own logic and arcs decks of that run, copied from its run folder and run in ngspice 45, converged with a higher DC iteration limit (``itl1`` of 1000 for the logic decks and 20000 for the arcs deck at ss_0p60v_m40c), but DFFASRHQNx1's arcs deck at ss_0p60v_m40c still failed 3 of its 11 operating points at 100000 and passed only at 500000. ngspice's transient operating point, which it tries after gmin and source stepping, stops with a timestep too small at its default step of 100 ns over 10 us. With a step of 10 ps over 10 ns (``optran 1 1 1 10p 10n 0``) every deck of both cells converged at the default iteration limit, so the predicted configuration gives that line under ``[spice] init``, which signoff adds to every simulation of that configuration. It changes no element of the circuit, and ngspice takes it only where the plain solution, gmin stepping and source stepping fail. The four 'tool:' rows left ``signoff/pending``.
+     - Signoff's logic and arcs checks of ``signoff/thrycap_predicted.toml`` at ss_0p60v_m40c and ff_0p85v_m40c for DFFHQNx1 and DFFASRHQNx1, which run in CI.
    * - W10
      - The gate that keeps an accuracy row off ``signoff/pending`` matched ``thrycap:`` and ``thrycap-scope:`` keys only, so a row of the predicted configuration (``thrycap_predicted:spec:direct_dffhqnx1``) could have stood there.
      - high
@@ -477,6 +477,56 @@ SDFHx1 entered the library at the kit corners. The cases below were found on the
      - low
      - The loads take the case closest to the written one, and the file gives each shortfall. SDFHx1's timed-path error is at most 5.37 % (fall at ff_0p77v_0c, ``thrycap paths`` outside signoff on the kit's models).
      - ``TimedPath.*`` and the locked row ``timed_path`` (at most 10 %).
+
+The asynchronous flip-flop in the library
+-----------------------------------------
+
+DFFASRHQNx1 entered the library at the kit corners and the predicted corners, standing in for ASYNC_DFFHx1. The cases below were found on the way, each on the run named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Z1
+     - The recipe measured edges into and out of RESETN and SETN low together (RESETN rise out of the start, SETN edges while RESETN was low, and a settled SETN fall into it), a state outside the flop's function that Liberty gives by ``clear_preset_var1`` and ``clear_preset_var2`` alone.
+     - medium
+     - A recipe declares such levels under ``not_measured`` with a reason. The reader refuses an edge measured into or out of them in either section, and the walk passes through them without measuring such an edge. RESETN rise moves node 12 only from that state, so it has held cases alone (``single``).
+     - ``NotMeasured.*`` (an edge out of and into the levels, one in the settle section, an unknown pin, an unknown level, no levels, no reason, an unknown key) and ``SweepPlan.WalkMeasuresNoEdgeThatTheRecipeExcludes``.
+   * - Z2
+     - At 200 ps the slave's NAND stages flipped node 11 only 84.4 % of the way by the next event at ss 0.55 V 125 C (``thrycap idle-steps`` at commit 6eb11b5, every candidate step) and 87.6 % at the held-out point ss 0.563 V 34.4 C, so CLK rise switching (slave 0, D high) failed its facing-node check there.
+     - high
+     - The recipe's period is 300 ps. A session at the two points gave 98.5 % and 99.3 %, and 99.5 % at ss 0.55 V -40 C.
+     - The committed idle-step trials, which passed at every candidate, and the held-out runs of the spec row ``heldout``, whose points include ss 0.563 V 34.4 C.
+   * - Z3
+     - RESETN rise after a reset from Q high left the NAND stack node N_M13_d at 0.101 V of 0.7 V at TT, between the classes of a floating node.
+     - low
+     - The case with N_M13_d high follows a set pulse while RESETN is low, whose SETN edges are not measured (Z1).
+     - ``Recipes/FacingNode.EveryCaseAtTypical/DFFASRHQNx1``.
+   * - Z4
+     - The first sweep found RESETN fall and SETN fall above the written range at every kit corner (walk ratios up to 1.671 and 1.395, settled idles up to 1.545; ``make sweep`` at commit 7f00c93). SETN fall from reset sets the slave through its NAND as well as node 7, and RESETN fall while CLK is high resets the master through its NAND as well as node 12. No case of the recipe did either.
+     - high
+     - Two switching cases, "reset, transparent on D low" and "set while CLK high, D low", with their settled cases. At tt_0p70v_25c they give 1.022 and 0.7057 fF against the walk's largest 1.0218 and 0.7098 fF, and the committed sweep report has no miss.
+     - ``reports/sweep/DFFASRHQNx1.md``, ``SweepReportDigests.*`` and ``SweepReportSample.*``, and ``thrycap liberty``'s judgement of the report.
+   * - Z5
+     - A settle section had to begin with an idle, but the first edge out of every input low is not measured (Z1), and an idle before it would add 10 us of the set state to the longest deck.
+     - low
+     - The rule is dropped. A measured settled case must still follow an idle.
+     - ``Recipe.SettledCaseBeforeIdle``.
+   * - Z6
+     - ``thrycap idle-steps`` wrote only yes or no for each trial, so the failed case behind a no was not named.
+     - low
+     - Each failed case is written to standard error with its candidate step and point. The failures of Z2 were read that way.
+     - No test of its own.
+   * - Z7
+     - With DFFASRHQNx1 in the library, dfflibmap maps the counter without reset onto it, with RESETN and SETN tied off, once DFFHQNx1 is taken out, so the tests of a library without a flip-flop no longer failed where they meant to.
+     - low
+     - Those tests take out both flip-flops. A counter with an asynchronous reset maps onto DFFASRHQNx1, and a proof on a cell model written from the transistors shows count 0 while reset_n is low. A model built from the library's own ``ff`` group cannot serve, because dfflibmap wires the reset by the same ``clear`` and ``preset``.
+     - ``AsyncCounterMap.*`` (the library without the cell fails, and ``clear`` and ``preset`` swapped in a copy fail the proof) and ``CounterMap.*``.
 
 Runs behind the reference manual's figures
 ------------------------------------------

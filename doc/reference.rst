@@ -197,9 +197,9 @@ Predicted corners
 
 ``make liberty`` also writes the six corners that the kit lacks (ss_0p55v_125c, ss_0p60v_m40c, tt_0p60v_85c, tt_0p80v_25c, ff_0p85v_m40c and ff_0p85v_125c) for each predicted cell. ``thrycap liberty CELL CORNER OUT`` at such a corner fits the quadratic model of every case over the cell's Latin hypercube records and writes the case at the corner's supply, temperature and model corner, with the residual term at zero. The Liberty figures are then taken over the predicted cases as over measured ones, and the file's opening comment says that they are predicted. A failed training point fails the command, and a case predicted at zero or below is an error. The committed sweep report must pass at the kit corners and at the predicted points, or the cell is left out of every library. ``liberty/thrycap_tt_0p80v_25c.lib`` is the committed sample of a predicted corner.
 
-The predicted corners have a signoff configuration of their own, ``signoff/thrycap_predicted.toml``, which includes the locked limits of those corners and names the cells of ``PREDICTED_CELLS`` in ``[library]``. Signoff reads and simulates every predicted library as it does a measured one, and the direct bench of each predicted cell runs at every predicted corner on signoff's netlist, with its spec row in the locked form (``direct_dffhqnx1``). A cell that a corner leaves out cannot stand in a configuration that judges every cell at every corner, which is why the latches are in the kit configuration only. The timed path stays at the kit corners, the only ones with the kit's driver table. ``make check`` runs both configurations whole and fails when either fails. ``make corners`` runs a direct session of every cell at the six corners and writes the report "Predicted corners against direct runs" (``reports/corners.md``).
+The predicted corners have a signoff configuration of their own, ``signoff/thrycap_predicted.toml``, which includes the locked limits of those corners and names the cells of ``PREDICTED_CELLS`` in ``[library]``. Signoff reads and simulates every predicted library as it does a measured one, and the direct bench of each predicted cell runs at every predicted corner on signoff's netlist, with its spec row in the locked form (``direct_dffhqnx1``). A cell that a corner leaves out cannot stand in a configuration that judges every cell at every corner, which is why the latches and SDFHx1 are in the kit configuration only. The predicted cells are DFFHQNx1 and DFFASRHQNx1. The timed path stays at the kit corners, the only ones with the kit's driver table. ``make check`` runs both configurations whole and fails when either fails. ``make corners`` runs a direct session of every cell at the six corners and writes the report "Predicted corners against direct runs" (``reports/corners.md``).
 
-Signoff's logic and arcs checks solve a DC operating point before their transients. At ss_0p60v_m40c and ff_0p85v_m40c that solution needs more Newton iterations than ngspice's default limit of 100, so the predicted configuration raises the limit of the DC solution alone (``itl1``) under ``[spice]``, which signoff adds to every simulation of that configuration.
+Signoff's logic and arcs checks solve a DC operating point before their transients. At ss_0p60v_m40c and ff_0p85v_m40c the plain solution, gmin stepping and source stepping fail, and ngspice's transient operating point, which comes next, stops at its default step of 100 ns over 10 us. The predicted configuration gives it a step of 10 ps over 10 ns (``optran 1 1 1 10p 10n 0`` under ``[spice] init``), which signoff adds to every simulation of that configuration.
 
 Liberty
 -------
@@ -265,7 +265,7 @@ Verification
      - a kit BUFx2 into four of every input pin of each library cell on a net of its own, OpenSTA against ngspice for both edges, worst error at most 10 % of the ngspice delay; a pin doubled in a copy of the sample misses on its cell's net
      - bench ``timed_path`` (``thrycap paths``), spec row ``timed_path``, stretch row ``timed_path_point``, ``TimedPath.DoubledPinMissesOnItsCellsNet``
    * - net load
-     - OpenSTA's ``report_net -digits 6`` on a net of ten input pins of the four cells (``tests/cases/net_load.v``) in the committed measured sample, and on a net of six DFFHQNx1 pins on six flip-flops (``tests/cases/net_load_predicted.v``) in the committed predicted sample: each load's upper figure against its ``capacitance`` and its lower against its least range value, the net's lower against the lesser of the rise and fall sums of range minima and its upper against the greater of their sums of maxima (OpenSTA adds one edge at a time), within 0.1 %; a ``capacitance`` 0.2 % off its ranges, and a library that OpenSTA warns about, fail
+     - OpenSTA's ``report_net -digits 6`` on a net of fourteen input pins of the five cells (``tests/cases/net_load.v``) in the committed measured sample, and on a net of six DFFHQNx1 pins and the four DFFASRHQNx1 pins, each on a flip-flop of its own (``tests/cases/net_load_predicted.v``), in the committed predicted sample: each load's upper figure against its ``capacitance`` and its lower against its least range value, the net's lower against the lesser of the rise and fall sums of range minima and its upper against the greater of their sums of maxima (OpenSTA adds one edge at a time), within 0.1 %; a ``capacitance`` 0.2 % off its ranges, and a library that OpenSTA warns about, fail
      - ``tcl/report_net_check.tcl``, ``NetLoad.*``, ``ReportNet.*``, ``NetLoadCompare.*``
    * - mapping
      - Yosys ``dfflibmap`` of a 4-bit counter (``tests/cases/counter.v``) onto each committed sample, measured and predicted, maps all four flip-flops onto DFFHQNx1 and leaves none generic, also beside SDFHx1; without the flip-flop dfflibmap stops (it cannot legalize one, and SDFHx1 does not stand in), and with it under another name the count fails

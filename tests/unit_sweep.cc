@@ -562,6 +562,16 @@ TEST(SweepReport, ReadsWhatItWrites) {
   EXPECT_TRUE(digest_differences(read, report.decks).empty());
 }
 
+// the walk's spacing is the recipe's period, 300 ps for the asynchronous flop
+TEST(SweepReport, NamesTheRecipesSpacing) {
+  SweepReportText text = report_text();
+  EXPECT_NE(write_sweep_report(two_decks(), {}, text).find("events before each measured edge, 200 ps apart"),
+            std::string::npos);
+  text.period_ps = 300;
+  EXPECT_NE(write_sweep_report(two_decks(), {}, text).find("events before each measured edge, 300 ps apart"),
+            std::string::npos);
+}
+
 // a missing table, an unparsed row, a garbled value or digest, and a deck given twice fail, naming the line
 TEST(SweepReport, GarbledReportFails) {
   std::string text = write_sweep_report(two_decks(), {}, report_text());

@@ -101,15 +101,17 @@ module timed_path (in, data);
   DFFASRHQNx1_ASAP7_75t_R async_d2 (.CLK(1'b0), .D(net_dffasrhqnx1), .RESETN(1'b1), .SETN(1'b1), .QN());
   DFFASRHQNx1_ASAP7_75t_R async_d3 (.CLK(1'b0), .D(net_dffasrhqnx1), .RESETN(1'b1), .SETN(1'b1), .QN());
 
-  // reset, held on the fall and the single case on the rise: the first fall resets the flop, which
-  // then holds Q low through every later edge
+  // reset, with CLK and D low and SETN high: the fall resets the flop and the rise is the single case.
+  // The written fall resets master and slave together after a set while CLK is high (0.7057 fF at tt),
+  // which no static tie sets up, so the loads' fall takes a case of node 12 alone (0.6024 to 0.6554 fF)
   DFFASRHQNx1_ASAP7_75t_R async_resetn0 (.CLK(1'b0), .D(1'b0), .RESETN(net_dffasrhqnx1), .SETN(1'b1), .QN());
   DFFASRHQNx1_ASAP7_75t_R async_resetn1 (.CLK(1'b0), .D(1'b0), .RESETN(net_dffasrhqnx1), .SETN(1'b1), .QN());
   DFFASRHQNx1_ASAP7_75t_R async_resetn2 (.CLK(1'b0), .D(1'b0), .RESETN(net_dffasrhqnx1), .SETN(1'b1), .QN());
   DFFASRHQNx1_ASAP7_75t_R async_resetn3 (.CLK(1'b0), .D(1'b0), .RESETN(net_dffasrhqnx1), .SETN(1'b1), .QN());
 
   // set, switching on both edges: with CLK and D low the transparent master holds node 9 high, so
-  // node 7, the NAND of node 9 and SETN, follows each edge
+  // node 7, the NAND of node 9 and SETN, follows each edge. The written fall sets the slave as well,
+  // from reset (1.022 fF at tt), which these ties give only where the flop starts reset
   DFFASRHQNx1_ASAP7_75t_R async_setn0 (.CLK(1'b0), .D(1'b0), .RESETN(1'b1), .SETN(net_dffasrhqnx1), .QN());
   DFFASRHQNx1_ASAP7_75t_R async_setn1 (.CLK(1'b0), .D(1'b0), .RESETN(1'b1), .SETN(net_dffasrhqnx1), .QN());
   DFFASRHQNx1_ASAP7_75t_R async_setn2 (.CLK(1'b0), .D(1'b0), .RESETN(1'b1), .SETN(net_dffasrhqnx1), .QN());

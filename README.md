@@ -1,6 +1,6 @@
 # Thrycap
 
-Thrycap characterises the input pin capacitance of the ASAP7 sequential cells with ngspice and writes Liberty for them. Each input is driven by a straight ramp, and the charge that its source delivers between the slew thresholds of the kit's Liberty header is divided by the voltage between those thresholds. Every pin is measured on both edges, with the node that the pin faces moving (the switching case) and with it held, each after every history of events 200 ps apart that leaves the facing stage in a different state, so the Liberty figures carry the Miller part and the histories as a range. A committed sweep checks that range: every sequence of three earlier input events at the kit's corners, and every settled state after idles of 1 ns, 100 ns and 10 us at nine corners. The method and its checks are described in `doc/reference.rst`.
+Thrycap characterises the input pin capacitance of the ASAP7 sequential cells with ngspice and writes Liberty for them. Each input is driven by a straight ramp, and the charge that its source delivers between the slew thresholds of the kit's Liberty header is divided by the voltage between those thresholds. Every pin is measured on both edges, with the node that the pin faces moving (the switching case) and with it held, each after every history of events 200 ps apart (300 ps for DFFASRHQNx1) that leaves the facing stage in a different state, so the Liberty figures carry the Miller part and the histories as a range. A committed sweep checks that range: every sequence of three earlier input events at the kit's corners, and every settled state after idles of 1 ns, 100 ns and 10 us at nine corners. The method and its checks are described in `doc/reference.rst`.
 
 This release measures DFFHQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, DLLx1_ASAP7_75t_R, the scan flip-flop SDFHx1_ASAP7_75t_R and the flip-flop with asynchronous set and reset DFFASRHQNx1_ASAP7_75t_R (R flavour) at the three corners that the kit ships.
 
@@ -12,7 +12,7 @@ This release measures DFFHQNx1_ASAP7_75t_R, DHLx1_ASAP7_75t_R, DLLx1_ASAP7_75t_R
 
 ICGx1_ASAP7_75t_R has its recipe and tests but is left out of the libraries, because its pins miss the timed-path gate. It, the other cells, the response models and the predicted corners are listed in `signoff/pending` with the reason each is open.
 
-DFFHQNx1 is also written at the six corners that the kit lacks, from the quadratic response model of the Latin hypercube plan:
+DFFHQNx1 and DFFASRHQNx1 are also written at the six corners that the kit lacks, each from the quadratic response model of its Latin hypercube plan:
 
 | corner | process | vdd (V) | temperature (C) |
 |---|---|---|---|
@@ -23,7 +23,7 @@ DFFHQNx1 is also written at the six corners that the kit lacks, from the quadrat
 | ff_0p85v_m40c | FF | 0.85 | -40 |
 | ff_0p85v_125c | FF | 0.85 | 125 |
 
-Every CI run judges that model at 20 held-out points (spec rows `heldout` and `budget`), and signs off each predicted corner with the direct bench of DFFHQNx1 there. Both latches' models meet the held-out bound, but after a long transparent phase at ss_0p60v_m40c their settled D rise held lies above the range that their models would write there, so they are left out of the predicted corners. `make study` runs the random, Latin hypercube and Sobol plans and the held-out points on every library cell and writes `reports/surrogate.md`, and `make corners` compares every cell's predictions with direct runs in `reports/corners.md`.
+Every CI run judges those models at 20 held-out points each (spec rows `heldout` and `budget`), and signs off each predicted corner with the direct benches of both cells there. Both latches' and SDFHx1's models meet the held-out bound, but after a long idle at ss_0p60v_m40c a settled value of each lies above the range that its model would write there, so they are left out of the predicted corners. `make study` runs the random, Latin hypercube and Sobol plans and the held-out points on every library cell and writes `reports/surrogate.md`, and `make corners` compares every cell's predictions with direct runs in `reports/corners.md`.
 
 ## Commands
 
