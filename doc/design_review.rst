@@ -531,6 +531,8 @@ DFFASRHQNx1 entered the library at the kit corners and the predicted corners, st
 Runs behind the reference manual's figures
 ------------------------------------------
 
-The section Figures of the reference manual gives the figures of ``.ci/run`` on a fresh clone at commit c9b0ef3, pinned to six cores while other runs used the machine. Its test stage took 442 s, ``make models`` 117 s and signoff 1014 s, 1626 s in all. The kit configuration's checks took 32 s (arcs), 42 s (logic), 195 s (spec) and 495 s (faults), and the predicted configuration's faults 284 s. The kit configuration ended SIGNOFF PASS with the four cells, and the predicted configuration SIGNOFF OPEN on the four items of W9.
+The section Figures of the reference manual gives the figures of ``.ci/run`` on a fresh clone at commit e2f6b34, with an empty HOME, pinned to six cores while a two-core run of ``.ci/budget`` used the other two. Its test stage took 663 s, ``make models`` 335 s and signoff 1219 s, 2287 s in all. The kit configuration's checks took 66 s (arcs), 129 s (logic), 287 s (spec) and 476 s (faults), and the predicted configuration's 93 s (logic), 100 s (arcs), 144 s (spec) and 309 s (faults). Both configurations ended SIGNOFF PASS with the five cells at the kit corners and DFFHQNx1 and DFFASRHQNx1 at the predicted corners.
 
-Before it, the run at commit 28129b2 with three cells gave a kit median error of 6.72 %, worst direct ratios of 0.148 (DFFHQNx1, ss_0p63v_100c), 0.138 (DHLx1, tt_0p70v_25c) and 0.147 (DLLx1, ss_0p63v_100c), and a worst timed-path error of 5.46 % (tt_0p70v_25c), and ended SIGNOFF PASS. Its direct benches, which measured the whole history walk as well as the cases, found the walk's extremes up to 0.14 of the tolerance outside the written range. The predicted configuration gave a worst direct ratio of 0.352 (DFFHQNx1, ss_0p55v_125c) and ended SIGNOFF OPEN on the four items of W9.
+Before it, the run at commit c9b0ef3 with four cells took 1626 s (test 442 s, ``make models`` 117 s, signoff 1014 s) and gave a kit median error of 8.27 % and a worst timed-path error of 5.46 % (tt_0p70v_25c). The kit configuration ended SIGNOFF PASS, and the predicted configuration SIGNOFF OPEN on the four items of W9.
+
+Earlier, the run at commit 28129b2 with three cells gave a kit median error of 6.72 %, worst direct ratios of 0.148 (DFFHQNx1, ss_0p63v_100c), 0.138 (DHLx1, tt_0p70v_25c) and 0.147 (DLLx1, ss_0p63v_100c), and a worst timed-path error of 5.46 % (tt_0p70v_25c), and ended SIGNOFF PASS. Its direct benches, which measured the whole history walk as well as the cases, found the walk's extremes up to 0.14 of the tolerance outside the written range. The predicted configuration gave a worst direct ratio of 0.352 (DFFHQNx1, ss_0p55v_125c) and ended SIGNOFF OPEN on the four items of W9.

@@ -334,4 +334,4 @@ Each fault's build remakes only the faulted cell, and only at the corners that i
 Figures
 -------
 
-``.ci/run`` on a fresh clone (``make check``: the tests, ``make models`` and ``signoff run`` of both configurations) gave, for the kit corners, a kit median error of 8.27 % over the four cells (at most 25 %), worst direct ratios of 0.140 (DFFHQNx1), 0.110 (DHLx1), 0.167 (DLLx1) and 0.603 (SDFHx1), each at ss_0p63v_100c, a worst timed-path error of 5.46 % (tt_0p70v_25c), a held-out worst ratio of 0.258 and at most 27 transients a pin, and ended SIGNOFF PASS. The direct benches measure the cases and each corner's extreme windows of the committed walk. The predicted configuration ended SIGNOFF OPEN on the four 'tool:' items of DFFHQNx1 at ss_0p60v_m40c and ff_0p85v_m40c (Predicted corners). The design review gives the commit of the run. Per-pin values are in the report "Input capacitance at the kit's corners".
+``.ci/run`` on a fresh clone (``make check``: the tests, ``make models`` and ``signoff run`` of both configurations) gave, for the kit corners, a kit median error of 8.07 % over the five cells (at most 25 %), worst direct ratios of 0.140 (DFFHQNx1), 0.110 (DHLx1), 0.167 (DLLx1), 0.603 (SDFHx1) and 0.707 (DFFASRHQNx1), each at ss_0p63v_100c, a worst timed-path error of 7.40 % (DFFASRHQNx1's net, fall at ff_0p77v_0c), a held-out worst ratio of 0.258 and at most 27 transients a pin, and ended SIGNOFF PASS. The direct benches measure the cases and each corner's extreme windows of the committed walk. The predicted configuration gave worst direct ratios of 0.351 (DFFHQNx1, ss_0p55v_125c) and 0.745 (DFFASRHQNx1, tt_0p60v_85c) and ended SIGNOFF PASS. The design review gives the commit of the run. Per-pin values are in the report "Input capacitance at the kit's corners".

@@ -40,14 +40,14 @@ std::string without_cell(const std::string &text, const std::string &cell) {
   return text.substr(0, start) + text.substr(end + 1);
 }
 
-// the committed measured sample; while it lacks DFFASRHQNx1 each of these fails
+// the committed measured sample, which holds DFFASRHQNx1
 class AsyncCounterMap : public ::testing::Test {
  protected:
   const std::string sample = "liberty/thrycap_tt_0p70v_25c.lib";
   const std::string cell = "  cell (DFFASRHQNx1_ASAP7_75t_R)";
 };
 
-// the committed samples: the measured typical corner and a predicted corner, whose only cell is DFFHQNx1
+// the committed samples: the measured typical corner and a predicted corner, which hold DFFHQNx1 and DFFASRHQNx1
 class CounterMap : public ::testing::TestWithParam<std::string> {
  protected:
   std::string sample = "liberty/thrycap_" + GetParam() + ".lib";
