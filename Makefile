@@ -44,6 +44,11 @@ endif
 write_aside = partial=$@.partial.$$$$; trap 'rm -f "$$partial"' EXIT; $(1) > "$$partial"; mv "$$partial" $@
 
 PROGRAM := build/cmake/thrycap
+# ccache keeps the objects of unchanged sources under build/, so that a copy of the checkout in another folder (a
+# signoff fault), which must configure and build the program afresh, compiles only the sources that differ
+CCACHE := $(shell command -v ccache)
+export CCACHE_DIR := $(CURDIR)/build/ccache
+export CCACHE_BASEDIR := $(CURDIR)
 SOURCES := $(shell find src -name '*.cc' -o -name '*.h') CMakeLists.txt
 TEST_SOURCES := $(shell find tests -name '*.cc' -o -name '*.h') tests/CMakeLists.txt
 DECKS := $(wildcard decks/*.sp)
@@ -55,7 +60,7 @@ program: $(PROGRAM)
 # a build folder copied from another checkout names that checkout's sources, so it is remade
 $(PROGRAM): $(SOURCES)
 	@if [ -f build/cmake/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/cmake/CMakeCache.txt; then rm -rf build/cmake; fi
-	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release $(if $(CCACHE),-DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE)) > /dev/null
 	cmake --build build/cmake -j $(JOBS) --target thrycap
 	touch $@
 

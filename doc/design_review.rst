@@ -527,6 +527,11 @@ DFFASRHQNx1 entered the library at the kit corners and the predicted corners, st
      - low
      - Those tests take out both flip-flops. A counter with an asynchronous reset maps onto DFFASRHQNx1, and a proof on a cell model written from the transistors shows count 0 while reset_n is low. A model built from the library's own ``ff`` group cannot serve, because dfflibmap wires the reset by the same ``clear`` and ``preset``.
      - ``AsyncCounterMap.*`` (the library without the cell fails, and ``clear`` and ``preset`` swapped in a copy fail the proof) and ``CounterMap.*``.
+   * - Z8
+     - ``.ci/budget`` at commit e2f6b34 took 4158 s on two cores, past the 60-minute limit (test 1686 s, ``make models`` 426 s, signoff 1882 s). Every signoff fault whose patch touches the program configured and built it afresh in its copy, one job at a time, because a build folder copied from another checkout names that checkout's sources: ``swapped_columns`` spent 4.5 minutes building before its check ran.
+     - medium
+     - The program is compiled through ccache, whose store lies under ``build/`` with the checkout as its base folder, so a copy compiles only the sources that differ. A copy of a built checkout in another folder, with the ``swapped_columns`` patch applied, rebuilt the program at one job in 9.3 s with 34 of its 35 sources from the store.
+     - The faults stage of ``.ci/budget`` (reports/ci_budget.md).
 
 Runs behind the reference manual's figures
 ------------------------------------------

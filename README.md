@@ -35,7 +35,7 @@ Every CI run judges those models at 20 held-out points each (spec rows `heldout`
 
 Both commands set themselves up from a clean checkout. Every point that passes is kept in `build/cache/` under the digest of its deck, so a later `make liberty` simulates only the points whose deck, kit files or ngspice changed. `make liberty` reads the committed sweep reports and leaves out a cell whose report misses its written range or whose deck digests differ from the decks as built, so a change of a recipe, a netlist, a deck template or ngspice needs `make sweep`. CI checks every digest of the reports and runs the first piece of each walk and every eighth after it, and the idle decks at tt_0p70v_25c, again. `make report` regenerates `reports/capacitance.md`, and `make samples` copies the typical corner's library to `liberty/`, where it is committed and compared with every rebuild.
 
-The machine must have cmake, g++, Eigen, GoogleTest, Boost, nlohmann-json, toml++ and OpenSSL's libcrypto (`.ci/run` installs them with apt-get), ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT/asap7` and OpenROAD-flow-scripts in `$FLOW_HOME`, whose ASAP7 platform holds the kit's Liberty and LEF.
+The machine must have cmake, g++, ccache, Eigen, GoogleTest, Boost, nlohmann-json, toml++ and OpenSSL's libcrypto (`.ci/run` installs them with apt-get), ngspice 45 with OSDI, the ASAP7 kit in `$PDK_ROOT/asap7` and OpenROAD-flow-scripts in `$FLOW_HOME`, whose ASAP7 platform holds the kit's Liberty and LEF.
 
 ## Sign-off
 
