@@ -49,6 +49,9 @@ PROGRAM := build/cmake/thrycap
 CCACHE := $(shell command -v ccache)
 export CCACHE_DIR := $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
+# ccache keys an object on the locale too, and signoff's Python sets LC_CTYPE for the commands it runs, so every
+# compile takes the C locale
+BUILD_LOCALE := env LANG=C LC_ALL=C LC_CTYPE=C LC_MESSAGES=C
 SOURCES := $(shell find src -name '*.cc' -o -name '*.h') CMakeLists.txt
 TEST_SOURCES := $(shell find tests -name '*.cc' -o -name '*.h') tests/CMakeLists.txt
 DECKS := $(wildcard decks/*.sp)
@@ -61,7 +64,7 @@ program: $(PROGRAM)
 $(PROGRAM): $(SOURCES)
 	@if [ -f build/cmake/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/cmake/CMakeCache.txt; then rm -rf build/cmake; fi
 	cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release $(if $(CCACHE),-DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE)) > /dev/null
-	cmake --build build/cmake -j $(JOBS) --target thrycap
+	$(BUILD_LOCALE) cmake --build build/cmake -j $(JOBS) --target thrycap
 	touch $@
 
 # the kit files that each stage reads, as the program finds them under $PDK_ROOT and $FLOW_HOME; a stage follows
@@ -193,7 +196,7 @@ TESTS := build/cmake/tests/unit_tests build/cmake/tests/sim_tests
 
 # one build of both, because two builds in one tree under make -j would race
 $(TESTS) &: $(PROGRAM) $(TEST_SOURCES)
-	cmake --build build/cmake -j $(JOBS) --target $(notdir $(TESTS))
+	$(BUILD_LOCALE) cmake --build build/cmake -j $(JOBS) --target $(notdir $(TESTS))
 
 test: $(TESTS)
 	cd build/cmake && ctest --output-on-failure -j $(JOBS)

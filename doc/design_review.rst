@@ -530,7 +530,7 @@ DFFASRHQNx1 entered the library at the kit corners and the predicted corners, st
    * - Z8
      - ``.ci/budget`` at commit e2f6b34 took 4158 s on two cores, past the 60-minute limit (test 1686 s, ``make models`` 426 s, signoff 1882 s). Every signoff fault whose patch touches the program configured and built it afresh in its copy, one job at a time, because a build folder copied from another checkout names that checkout's sources: ``swapped_columns`` spent 4.5 minutes building before its check ran.
      - medium
-     - The program is compiled through ccache, whose store lies under ``build/`` with the checkout as its base folder, so a copy compiles only the sources that differ. A copy of a built checkout in another folder, with the ``swapped_columns`` patch applied, rebuilt the program at one job in 9.3 s with 34 of its 35 sources from the store.
+     - The program is compiled through ccache, whose store lies under ``build/`` with the checkout as its base folder, so a copy compiles only the sources that differ. ccache keys an object on the locale as well, and signoff's Python sets ``LC_CTYPE`` for the commands that it runs, so the copies of the first run with ccache (commit 9ea8f65) found none of the checkout's objects; every compile now takes the C locale. A copy of a checkout built with no locale set, in another folder, with the ``swapped_columns`` patch applied and ``LC_CTYPE=C.UTF-8`` as signoff sets it, rebuilt the program at one job in 12.9 s with 34 of its 35 sources from the store.
      - The faults stage of ``.ci/budget`` (reports/ci_budget.md).
 
 Runs behind the reference manual's figures
