@@ -536,7 +536,7 @@ DFFASRHQNx1 entered the library at the kit corners and the predicted corners, st
 Runs behind the reference manual's figures
 ------------------------------------------
 
-The section Figures of the reference manual gives the figures of ``.ci/run`` on a fresh clone at commit e2f6b34, with an empty HOME, pinned to six cores while a two-core run of ``.ci/budget`` used the other two. Its test stage took 663 s, ``make models`` 335 s and signoff 1219 s, 2287 s in all. The kit configuration's checks took 66 s (arcs), 129 s (logic), 287 s (spec) and 476 s (faults), and the predicted configuration's 93 s (logic), 100 s (arcs), 144 s (spec) and 309 s (faults). Both configurations ended SIGNOFF PASS with the five cells at the kit corners and DFFHQNx1 and DFFASRHQNx1 at the predicted corners.
+The section Figures of the reference manual gives the figures of ``.ci/run`` on a fresh clone at commit d1958d8, with an empty HOME, pinned to six cores while a two-core run of ``.ci/budget`` used the other two. Its test stage took 787 s, ``make models`` 383 s and signoff 795 s, 2047 s in all. The kit configuration's checks took 140 s (arcs), 141 s (logic), 329 s (spec) and 266 s (faults), and the predicted configuration's 122 s (logic), 115 s (arcs), 157 s (spec) and 40 s (faults). Both configurations ended SIGNOFF PASS with the five cells at the kit corners and DFFHQNx1 and DFFASRHQNx1 at the predicted corners. The same run at commit e2f6b34, before ccache (Z8), took 2287 s, 1219 s of it in signoff, whose faults took 476 s and 309 s, and gave the same figures.
 
 Before it, the run at commit c9b0ef3 with four cells took 1626 s (test 442 s, ``make models`` 117 s, signoff 1014 s) and gave a kit median error of 8.27 % and a worst timed-path error of 5.46 % (tt_0p70v_25c). The kit configuration ended SIGNOFF PASS, and the predicted configuration SIGNOFF OPEN on the four items of W9.
 
