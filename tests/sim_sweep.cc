@@ -139,7 +139,7 @@ TEST_P(SweepConvergence, HalfTheStepAndReltol) {
       Walk walk = history_walk(plan.recipe.inputs, sweep_depth);
       std::vector<size_t> windows;
       for (size_t k = 0; k < walk.windows.size() && windows.size() < 16; ++k)
-        if (measured_window(plan.recipe, walk.windows[k])) windows.push_back(k);
+        if (!excluded_window(plan.recipe, walk.windows[k])) windows.push_back(k);
       plan = windows_plan(plan, windows);
     }
     auto chosen = run_session(plan);

@@ -385,14 +385,17 @@ TEST(SweepPlan, WalkMeasuresNoEdgeThatTheRecipeExcludes) {
   std::set<std::string> measured;
   for (int piece = 0; piece < walk_pieces(plan.recipe); ++piece)
     for (const auto &step : sweep_plan(plan, piece).recipe.steps)
-      if (step.kase) EXPECT_TRUE(measured.insert(step.history).second) << step.history;
+      if (step.kase) {
+        EXPECT_TRUE(measured.insert(step.history).second) << step.history;
+      }
   EXPECT_EQ(measured, kept);
   EXPECT_EQ(measured.size() + excluded, walk.windows.size());
 
   // the first window of the walk starts from every input low
   ASSERT_FALSE(kept.count(walk.windows[0].describe(inputs)));
-  EXPECT_NE(error_of([&] { windows_plan(plan, {0}); }).find("is in levels that not_measured excludes"),
-            std::string::npos);
+  std::string message = error_of([&] { windows_plan(plan, {0}); });
+  EXPECT_NE(message.find("is in levels that not_measured excludes: RESETN and SETN low together"), std::string::npos)
+      << message;
 }
 
 // the least and greatest of both pins and edges at the three kit corners, with windows repeated within and across
@@ -562,13 +565,16 @@ TEST(SweepReport, ReadsWhatItWrites) {
   EXPECT_TRUE(digest_differences(read, report.decks).empty());
 }
 
-// the walk's spacing is the recipe's period, 300 ps for the asynchronous flop
+// the walk's spacing is the recipe's period, 300 ps for the asynchronous flop; a report given none fails
 TEST(SweepReport, NamesTheRecipesSpacing) {
   SweepReportText text = report_text();
   EXPECT_NE(write_sweep_report(two_decks(), {}, text).find("events before each measured edge, 200 ps apart"),
             std::string::npos);
   text.period_ps = 300;
   EXPECT_NE(write_sweep_report(two_decks(), {}, text).find("events before each measured edge, 300 ps apart"),
+            std::string::npos);
+  text.period_ps = 0;
+  EXPECT_NE(error_of([&] { write_sweep_report(two_decks(), {}, text); }).find("names no spacing of its walk"),
             std::string::npos);
 }
 

@@ -99,14 +99,15 @@ SessionPlan without_steps(const SessionPlan &plan) {
 
 }  // namespace
 
-bool measured_window(const Recipe &recipe, const Window &window) {
+const NotMeasured *excluded_window(const Recipe &recipe, const Window &window) {
   std::vector<bool> levels = window.levels;
   for (const auto &pin : window.earlier) {
     auto at = std::find(recipe.inputs.begin(), recipe.inputs.end(), pin);
     if (at == recipe.inputs.end()) throw Error(recipe.name + ": " + pin + " is not an input");
-    levels[static_cast<size_t>(at - recipe.inputs.begin())] = !levels[static_cast<size_t>(at - recipe.inputs.begin())];
+    size_t input = static_cast<size_t>(at - recipe.inputs.begin());
+    levels[input] = !levels[input];
   }
-  return recipe.excluded(levels, window.measured) == nullptr;
+  return recipe.excluded(levels, window.measured);
 }
 
 SessionPlan sweep_plan(const SessionPlan &plan, int piece) {
@@ -138,7 +139,7 @@ SessionPlan sweep_plan(const SessionPlan &plan, int piece) {
   for (size_t k = first; k < first + depth + count; ++k) {
     Step step;
     step.pin = walk.events[k];
-    if (k >= first + depth && measured_window(plan.recipe, walk.windows[k - depth])) {
+    if (k >= first + depth && !excluded_window(plan.recipe, walk.windows[k - depth])) {
       step.kase = Case::swept;
       step.history = walk.windows[k - depth].describe(inputs);
     }
@@ -240,9 +241,9 @@ SessionPlan windows_plan(const SessionPlan &plan, const std::vector<size_t> &win
 
     // leading events, then the measured one
     for (const auto &pin : window.earlier) play(pin_index(pin), std::nullopt);
-    if (!measured_window(plan.recipe, window))
+    if (const NotMeasured *entry = excluded_window(plan.recipe, window))
       throw Error(plan.recipe.name + ": window " + std::to_string(number) + " of the walk (" + window.describe(inputs) +
-                  ") is in levels that not_measured excludes");
+                  ") is in levels that not_measured excludes: " + entry->reason);
     play(pin_index(window.measured), window.describe(inputs));
   }
   return sweep;

@@ -42,9 +42,9 @@ SweepDeck parse_deck_id(const std::string &id);
 // CI reruns the first piece of each walk and every eighth after it
 constexpr int sample_piece_stride = 8;
 
-// whether the recipe measures the window's last event, which it does not into or out of levels that not_measured
-// lists
-bool measured_window(const Recipe &recipe, const Window &window);
+// the entry of not_measured whose levels the window's last event goes into or out of, so that the walk does not
+// measure it; null for a measured window
+const NotMeasured *excluded_window(const Recipe &recipe, const Window &window);
 
 // the plan of a cell's session made into its history walk, every edge after the leading three measured and
 // classified by its facing node: with a piece, its windows alone, after toggles from every input low to the levels
