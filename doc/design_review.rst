@@ -493,7 +493,7 @@ DFFASRHQNx1 entered the library at the kit corners and the predicted corners, st
      - fix
      - covered by
    * - Z1
-     - The recipe measured edges into and out of RESETN and SETN low together (RESETN rise out of the start, SETN edges while RESETN was low, and a settled SETN fall into it), a state outside the flop's function that Liberty gives by ``clear_preset_var1`` and ``clear_preset_var2`` alone.
+     - The recipe measured edges into and out of RESETN and SETN low together (RESETN rise out of the start, SETN edges while RESETN was low, and a settled SETN fall into it), a state whose output the written ``ff`` group gives by ``clear_preset_var1`` and ``clear_preset_var2``.
      - medium
      - A recipe declares such levels under ``not_measured`` with a reason. The reader refuses an edge measured into or out of them in either section, and the walk passes through them without measuring such an edge. RESETN rise moves node 12 only from that state, so it has held cases alone (``single``).
      - ``NotMeasured.*`` (an edge out of and into the levels, one in the settle section, an unknown pin, an unknown level, no levels, no reason, an unknown key) and ``SweepPlan.WalkMeasuresNoEdgeThatTheRecipeExcludes``.
@@ -532,6 +532,11 @@ DFFASRHQNx1 entered the library at the kit corners and the predicted corners, st
      - medium
      - The program is compiled through ccache, whose store lies under ``build/`` with the checkout as its base folder, so a copy compiles only the sources that differ. ccache keys an object on the locale as well, and signoff's Python sets ``LC_CTYPE`` for the commands that it runs, so the copies of the first run with ccache (commit 9ea8f65) found none of the checkout's objects; every compile now takes the C locale. A copy of a checkout built with no locale set, in another folder, with the ``swapped_columns`` patch applied and ``LC_CTYPE=C.UTF-8`` as signoff sets it, rebuilt the program at one job in 12.9 s with 34 of its 35 sources from the store.
      - The faults stage of ``.ci/budget`` (reports/ci_budget.md).
+   * - Z9
+     - The documents called RESETN and SETN low together outside the flop's function, though the ``ff`` group gives its output there, and RESETN rise out of it reads above the written figure.
+     - low
+     - The documents say so.
+     - Not measured (Z1).
 
 Runs behind the reference manual's figures
 ------------------------------------------

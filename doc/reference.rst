@@ -58,7 +58,7 @@ step, settle          pin; where measured, ``case`` (switching, held or single) 
 
 Every pin and edge must have a switching and a held case, or single cases only, in both sections, so every pin and edge has a settled value for the sweep to check. A switching case must be measured with the facing node going each way, and a held or single case with each floating node of its pin and edge low and high, unless the recipe declares the history unreachable with a reason. The recipe reader refuses a key that it does not know in any table, naming the file and the key (``cells/DHLx1.toml: unknown key liberty.cell_atributes``), a function for a pin that is not an output, a rail for a node that floats on no edge, a gap that is not declared, a history that is declared unreachable and also measured in either section, an edge measured into or out of the levels of ``not_measured``, a history named twice, a level of a node that does not float on that edge, a settled case before any idle and a section that leaves an input high. The session plan refuses a facing or floating node that is not a net of the cell before any deck is written.
 
-DFFASRHQNx1 declares RESETN and SETN low together as ``not_measured``. That state is outside the flop's function, and Liberty gives its output by ``clear_preset_var1`` and ``clear_preset_var2`` alone. Every input starts low, so both sections begin and end there with unmeasured steps, and the history walk passes through it but measures no edge into or out of it. RESETN rise then has held cases only (``single``), because it moves node 12 only with node 11 high, and node 11 is high while RESETN is low only with SETN low as well.
+DFFASRHQNx1 declares RESETN and SETN low together as ``not_measured``. The written ``ff`` group gives the output in that state by ``clear_preset_var1`` and ``clear_preset_var2``. No edge into or out of it is measured: every input starts low, so both sections begin and end there with unmeasured steps, and the history walk passes through it without measuring such an edge. RESETN rise then has held cases only (``single``), because it moves node 12 only with node 11 high, and node 11 is high while RESETN is low only with SETN low as well. RESETN rise out of that state (reset released while set is still asserted) does move node 12 and lies above the written RESETN rise figure, so that figure does not cover this use.
 
 ===========  ============  ===================  ==================================  ========================================
 cell         pin, edge     facing node          floating nodes                      histories

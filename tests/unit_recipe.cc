@@ -431,7 +431,7 @@ TEST(NotMeasured, BrokenEntriesFail) {
             std::string::npos);
   EXPECT_NE(with_change("not_measured_key", levels, levels + "\nstate = \"set\"").find("unknown key not_measured.state"),
             std::string::npos);
-  std::string reason = "reason = \"RESETN and SETN low together is the one state";
+  std::string reason = "reason = \"no edge into or out of RESETN and SETN low together is measured";
   std::string message = with_change("not_measured_reason", reason, "# " + reason);
   EXPECT_NE(message.find("not_measured 1.reason"), std::string::npos) << message;
 }

@@ -394,7 +394,8 @@ TEST(SweepPlan, WalkMeasuresNoEdgeThatTheRecipeExcludes) {
   // the first window of the walk starts from every input low
   ASSERT_FALSE(kept.count(walk.windows[0].describe(inputs)));
   std::string message = error_of([&] { windows_plan(plan, {0}); });
-  EXPECT_NE(message.find("is in levels that not_measured excludes: RESETN and SETN low together"), std::string::npos)
+  EXPECT_NE(message.find("is in levels that not_measured excludes: no edge into or out of RESETN and SETN low together"),
+            std::string::npos)
       << message;
 }
 

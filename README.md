@@ -43,4 +43,4 @@ The project needs the `signoff` tool. `make check` runs `signoff run` on two con
 
 ## The asynchronous flip-flop
 
-The specification names a flip-flop with asynchronous set and reset, ASYNC_DFFHx1. The kit's netlists contain no cell of that name, so DFFASRHQNx1_ASAP7_75t_R, the kit's flip-flop with asynchronous set and reset, takes its place, and its row in `signoff/pending` keeps that substitution. Its pins are named as the kit's `.sp` netlist names them (RESETN and SETN, both active low). Its Liberty `ff` group carries `clear`, `preset` and both `clear_preset_var`s, and Yosys `dfflibmap` maps a counter with an asynchronous reset onto it (`yosys/counter_async_map.ys`). No edge into or out of RESETN and SETN low together is measured, because that state lies outside the flop's function.
+The specification names a flip-flop with asynchronous set and reset, ASYNC_DFFHx1. The kit's netlists contain no cell of that name, so DFFASRHQNx1_ASAP7_75t_R, the kit's flip-flop with asynchronous set and reset, takes its place, and its row in `signoff/pending` keeps that substitution. Its pins are named as the kit's `.sp` netlist names them (RESETN and SETN, both active low). Its Liberty `ff` group carries `clear`, `preset` and both `clear_preset_var`s, and Yosys `dfflibmap` maps a counter with an asynchronous reset onto it (`yosys/counter_async_map.ys`). No edge into or out of RESETN and SETN low together is measured. RESETN rise out of that state (reset released while set is still asserted) moves node 12, which no measured case does, and lies above the written RESETN rise figure, so that figure does not cover this use.
